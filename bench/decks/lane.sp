@@ -1,0 +1,48 @@
+Wurrel lane, PRBS-7 at 12 Gb/s through the coupled channel with both aggressors
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/blocks/wurrel_rx.sp
+.include @ROOT@/bench/channel.sp
+.include @ROOT@/bench/pads.sp
+.include @SOURCES@
+.param wire=@WIRE@ mismatch=0
+
+* TRANSMITTERS BEHIND 50 OHM, VICTIM AC-COUPLED WITH A 1 US TIME CONSTANT
+Rvp txvp tvp 50
+Rvn txvn tvn 50
+Cvp tvp chvp 10n
+Cvn tvn chvn 10n
+Ra1p txa1p cha1p 50
+Ra1n txa1n cha1n 50
+Ra2p txa2p cha2p 50
+Ra2n txa2n cha2n 50
+
+* CHANNEL AND FAR ENDS
+xch chvp chvn cha1p cha1n cha2p cha2n padp padn pa1p pa1n pa2p pa2n 0 channel
+xpadv padp padn 0 rx_pad
+xpad1 pa1p pa1n 0 rx_pad
+xpad2 pa2p pa2n 0 rx_pad
+Rt1p pa1p 0 50
+Rt1n pa1n 0 50
+Rt2p pa2p 0 50
+Rt2n pa2n 0 50
+
+* CLOCKS THROUGH 50 OHM
+Rcki ckis cki 50
+Rckbi ckbis ckbi 50
+
+* RECEIVER AND ITS CODES
+Vrx vdd 0 {vdd}
+@CODES@
+xrx padp padn cki ckbi cal b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5
++ re0 re1 re2 re3 re4 re5 ro0 ro1 ro2 ro3 ro4 ro5 rx0 rx1 rx2 rx3 rx4 rx5
++ d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd 0 wurrel_rx
+
+.tran 1p @STOP@ 0 1p
+.control
+run
+linearize
+wrdata lane.txt v(xrx.sep) v(xrx.sen) v(xrx.sop) v(xrx.son) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(clk_1g5) v(err) i(vrx) v(padp) v(padn) v(xrx.qe) v(xrx.qo)
+quit
+.endc
+.end
