@@ -1,6 +1,7 @@
 namespace eval wurrel {
     variable lead_bits 32      ;# channel memory and the start of the DFE loop
-    variable compared_bits 136 ;# seventeen words of eight
+    variable compared_bits 136 ;# seventeen words, after four words that find the latency
+    variable align_bits 32
     variable tail_bits 40      ;# demux latency and the last words
     variable bisections 8
 }
@@ -106,6 +107,7 @@ proc wurrel::step_decision {boost first step stop} {
 proc wurrel::lane {} {
     variable lead_bits
     variable compared_bits
+    variable align_bits
     variable tail_bits
     corner
     set vdd [given SIGNOFF_VDD]
@@ -119,7 +121,7 @@ proc wurrel::lane {} {
     set delay [sample_delay $boost]
     puts [format "sample_delay_ps = %.2f" [expr {$delay * 1e12}]]
 
-    set bits [expr {$lead_bits + $compared_bits + $tail_bits}]
+    set bits [expr {$lead_bits + $align_bits + $compared_bits + $tail_bits}]
     set sources [file join [run_folder] lane_sources.sp]
     figures [python -m model.lane sources $sources --bits $bits --instant [need $codes instant_ps] \
                  --sample-delay [expr {$delay * 1e12}] --vdd $vdd]

@@ -253,14 +253,16 @@ def lane_figures(path, bits, lead, compared, instant, vdd):
     data = np.array([wave[f"d{k}"][late] for k in range(8)])
     words, captures = measure.capture_words(time[late], wave["clk_1g5"][late], data, vdd / 2)
     kept = words
-    received = measure.serialize(kept)[:compared]
-    if received.size < compared:
-        raise ModelError(f"{path}: only {received.size} bits captured after the lead-in, {compared} wanted")
-    lag, count, errors = measure.compare_bits(sent, received, bits - compared)
+    # The first ALIGN_BITS received bits find the latency; the ones after them are compared.
+    wanted = compared + measure.ALIGN_BITS
+    received = measure.serialize(kept)[:wanted]
+    if received.size < wanted:
+        raise ModelError(f"{path}: only {received.size} bits captured after the lead-in, {wanted} wanted")
+    lag, count, errors = measure.compare_bits(sent, received, bits - wanted)
     figures |= {"bits_compared": count, "bit_errors": errors, "latency_bits": lag}
 
     # Eye at the summer outputs, each half-rate summer on its own bits.
-    index = np.arange(lead, lead + compared)
+    index = np.arange(lead, lead + compared + measure.ALIGN_BITS)
     sets = []
     for parity, plus, minus in ((0, "sep", "sen"), (1, "sop", "son")):
         mine = index[index % 2 == parity]

@@ -6,6 +6,7 @@ Wurrel lane, PRBS-7 at 12 Gb/s through the coupled channel with both aggressors
 .include @ROOT@/bench/pads.sp
 .include @SOURCES@
 .param wire=@WIRE@ mismatch=0
+.option indverbosity=1
 
 * TRANSMITTERS BEHIND 50 OHM, VICTIM AC-COUPLED WITH A 1 US TIME CONSTANT
 Rvp txvp tvp 50

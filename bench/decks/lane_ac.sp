@@ -5,6 +5,7 @@ Wurrel lane, AC transfer from each transmitter to the even summer output
 .include @ROOT@/bench/channel.sp
 .include @ROOT@/bench/pads.sp
 .param wire=@WIRE@ mismatch=0
+.option indverbosity=1
 
 * TRANSMITTERS, ONE DIFFERENTIAL VOLT OPEN CIRCUIT
 Vvp tvp 0 dc 0 ac 0.5

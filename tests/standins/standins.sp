@@ -2,6 +2,8 @@
 Rp inp vcm 50
 Rn inn vcm 50
 Evcm vcm vss vdd vss 0.72
+* The whole lane's 14.4 mW budget, so the energy measure has a real load.
+Rbudget vdd vss 34
 .ends rx_term
 
 * CTLE: unity at DC, 1 + k(code) above a 1.5 GHz zero, 15 GHz output pole
@@ -81,28 +83,28 @@ Ce e vss 1f
 Aadc [de do e ck ckb] [dde ddo dex dck dckb] adc
 Aeven dde dckb NULL NULL se nse dff
 Aerr dex dckb NULL NULL sx nsx dff
-Ae1 se dck NULL NULL ea nea dff
-Ae2 ea dck NULL NULL eb neb dff
-Ae3 eb dck NULL NULL ec nec dff
-Ae4 ec dck NULL NULL ed ned dff
-Ao1 ddo dck NULL NULL oa noa dff
-Ao2 oa dck NULL NULL ob nob dff
-Ao3 ob dck NULL NULL oc noc dff
-Ao4 oc dck NULL NULL od nod dff
+Ae1 se dck NULL NULL even1 neven1 dff
+Ae2 even1 dck NULL NULL even2 neven2 dff
+Ae3 even2 dck NULL NULL even3 neven3 dff
+Ae4 even3 dck NULL NULL even4 neven4 dff
+Ao1 ddo dck NULL NULL odd1 nodd1 dff
+Ao2 odd1 dck NULL NULL odd2 nodd2 dff
+Ao3 odd2 dck NULL NULL odd3 nodd3 dff
+Ao4 odd3 dck NULL NULL odd4 nodd4 dff
 Ax1 sx dck NULL NULL xa nxa dff
 Ax2 xa dck NULL NULL xb nxb dff
 Ax3 xb dck NULL NULL xc nxc dff
 Ax4 xc dck NULL NULL xd nxd dff
 Adiv2 nc2 dckb NULL NULL c2 nc2 dff
 Adiv4 nc4 c2 NULL NULL c4 nc4 dff
-Aw0 ed c4 NULL NULL w0 nw0 dff
-Aw1 od c4 NULL NULL w1 nw1 dff
-Aw2 ec c4 NULL NULL w2 nw2 dff
-Aw3 oc c4 NULL NULL w3 nw3 dff
-Aw4 eb c4 NULL NULL w4 nw4 dff
-Aw5 ob c4 NULL NULL w5 nw5 dff
-Aw6 ea c4 NULL NULL w6 nw6 dff
-Aw7 oa c4 NULL NULL w7 nw7 dff
+Aw0 even4 c4 NULL NULL w0 nw0 dff
+Aw1 odd4 c4 NULL NULL w1 nw1 dff
+Aw2 even3 c4 NULL NULL w2 nw2 dff
+Aw3 odd3 c4 NULL NULL w3 nw3 dff
+Aw4 even2 c4 NULL NULL w4 nw4 dff
+Aw5 odd2 c4 NULL NULL w5 nw5 dff
+Aw6 even1 c4 NULL NULL w6 nw6 dff
+Aw7 odd1 c4 NULL NULL w7 nw7 dff
 Aw8 xd c4 NULL NULL w8 nw8 dff
 Adac [w0 w1 w2 w3 w4 w5 w6 w7 w8 nc4] [d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5] dac
 .model adc adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)

@@ -1,0 +1,33 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. The runs named are the ones that showed it.
+
+Lane bench on behavioural stand-ins
+-----------------------------------
+
+The lane was first closed on the stand-ins of ``tests/standins/standins.sp`` at tt
+(``tests/standins/run.sh lane standins``): 136 bits compared, no errors.
+
+- The stand-in demux read every even bit as unknown. Its shift register used the node name
+  ``eb``, which is also the error slicer's input port, so two drivers met on one node. The
+  internal nodes were renamed.
+- The first run compared 104 bits instead of 136, because the first 32 received bits only find
+  the latency. The bench now receives 32 more bits and simulates 240 in all.
+- The energy figure refused the stand-ins, whose controlled sources draw nothing from vdd. The
+  stand-in CTLE carries a 34 ohm load, the lane's 14.4 mW budget, so the measure has a real
+  current to integrate.
+- The tap-step deck's ``alter`` read a control variable that lived in the first operating
+  point's plot only. The supply is now copied into a string variable once.
+
+Channel
+-------
+
+- The first ladder of 24 sections of 12.5 ps, with three skin and three dielectric branches and
+  corners down to 0.2 GHz, took 16 to 22 UI to settle and read about 25 dB low at 20 GHz
+  against the same line cut into 96 sections. It now has 28 sections of about 9.8 ps, two
+  branches of each kind and corners of 1.2 GHz and above, and settles in 10.5 UI.
+- With 25 sections of 10 ps the section cutoff, counting the branch elements at low frequency,
+  fell to 17.7 GHz. Sections of 9 ps bring it to 20.2 GHz.
+- ngspice notes an incomplete set of K couplings for every section, because only neighbouring
+  lines couple. Decks that hold the channel set ``.option indverbosity=1``.

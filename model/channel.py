@@ -1,0 +1,234 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+AC_FILE = "channel_ac.txt"
+PULSE_FILE = "channel_pulse.txt"
+UNIT_INTERVAL = 1 / 12e9
+NYQUIST = 6e9
+
+# node voltages written by channel_ac.sp, one group per driven pair
+DRIVES = ("thru", "fext1", "fext2")
+NODES = ("src_p", "src_n", "near_p", "near_n", "far_p", "far_n")
+
+
+class ChannelDataError(Exception):
+    """A data file is missing or cannot be read as the deck wrote it."""
+
+
+@dataclass
+class AcData:
+    frequency: np.ndarray
+    voltages: dict
+
+
+# READING
+
+def _read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ChannelDataError(f"{path}: no such data file")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise ChannelDataError(f"{path}: too few lines for a data file")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise ChannelDataError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != len(names):
+            raise ChannelDataError(f"{path}:{number}: {len(values)} columns, header has {len(names)}")
+        rows.append(values)
+    table = np.array(rows)
+    if len(rows) < 2 or not np.all(np.isfinite(table)):
+        raise ChannelDataError(f"{path}: fewer than two rows or a value that is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ChannelDataError(f"{path}: the first column does not increase")
+    return names, table
+
+
+def load_ac(folder):
+    """Read channel_ac.txt, whose complex vectors take a real and an imaginary column each."""
+    path = Path(folder) / AC_FILE
+    names, table = _read_table(path)
+    if names[0] != "frequency" or len(names) % 2 != 1:
+        raise ChannelDataError(f"{path}: header is not a frequency column and complex pairs")
+    voltages = {}
+    for column in range(1, len(names), 2):
+        if names[column] != names[column + 1]:
+            raise ChannelDataError(f"{path}: column {names[column]} has no imaginary part")
+        voltages[names[column]] = table[:, column] + 1j * table[:, column + 1]
+    wanted = [f"{drive}_{node}" for drive in DRIVES for node in NODES]
+    missing = [name for name in wanted if name not in voltages]
+    if missing:
+        raise ChannelDataError(f"{path}: missing vectors {', '.join(missing)}")
+    frequency = table[:, 0]
+    if not frequency[0] <= NYQUIST <= frequency[-1]:
+        raise ChannelDataError(f"{path}: sweep does not cover {NYQUIST / 1e9:g} GHz")
+    return AcData(frequency, voltages)
+
+
+def load_pulse(folder):
+    """Read channel_pulse.txt and return time and the far-end differential voltage."""
+    path = Path(folder) / PULSE_FILE
+    names, table = _read_table(path)
+    if names[:1] != ["time"] or "far_diff" not in names:
+        raise ChannelDataError(f"{path}: header lacks time or far_diff")
+    return table[:, 0], table[:, names.index("far_diff")]
+
+
+# TRANSFERS
+
+def differential_transfer(src_p, src_n, out_p, out_n):
+    """Mixed-mode transfer in 50 ohm per side.
+
+    The sources are the open-circuit voltages behind 50 ohm, so a matched lossless through
+    delivers half of them to its far end and gives 1.
+    """
+    return 2 * (np.asarray(out_p) - np.asarray(out_n)) / (np.asarray(src_p) - np.asarray(src_n))
+
+
+def _far_end_transfer(data, drive):
+    volts = data.voltages
+    return differential_transfer(volts[f"{drive}_src_p"], volts[f"{drive}_src_n"],
+                                 volts[f"{drive}_far_p"], volts[f"{drive}_far_n"])
+
+
+def through(data):
+    """Victim S21dd with the pads at its far end."""
+    return _far_end_transfer(data, "thru")
+
+
+def crosstalk(data, aggressor):
+    """Far-end crosstalk from aggressor 1 or 2 into the victim."""
+    if aggressor not in (1, 2):
+        raise ValueError("aggressor must be 1 or 2")
+    return _far_end_transfer(data, f"fext{aggressor}")
+
+
+def db(transfer):
+    return 20 * np.log10(np.abs(transfer))
+
+
+def db_at(frequency, transfer, target=NYQUIST):
+    """Magnitude in dB at one frequency, linear in dB against log frequency between points."""
+    return float(np.interp(math.log(target), np.log(frequency), db(transfer)))
+
+
+def figures(data):
+    through_db = db_at(data.frequency, through(data))
+    rows = [("channel_loss_db", -through_db)]
+    for aggressor in (1, 2):
+        rows.append(("fext_below_through_db", through_db - db_at(data.frequency, crosstalk(data, aggressor))))
+    return rows
+
+
+# PULSE RESPONSE
+
+def bit_spectrum(frequency, width=UNIT_INTERVAL, edge=20e-12, start=50e-12):
+    """Spectrum of a unit trapezoid whose edges are linear, width taken at half height."""
+    frequency = np.asarray(frequency)
+    shape = width * np.sinc(frequency * width) * np.sinc(frequency * edge)
+    return shape * np.exp(-2j * np.pi * frequency * (start + (width + edge) / 2))
+
+
+def pulse_response(frequency, transfer, amplitude=1.0, width=UNIT_INTERVAL, edge=20e-12, start=50e-12,
+                   step=1e-12, span=5e-9, resolution=10e6):
+    """Far-end response by FFT to one bit of the given amplitude launched into a matched line.
+
+    The amplitude is the differential voltage the bit would put across a matched 100 ohm load,
+    which is half the source swing. The transfer is resampled on a uniform grid after its bulk
+    delay is taken out, so the phase between sweep points stays small.
+    """
+    frequency = np.asarray(frequency, float)
+    transfer = np.asarray(transfer, complex)
+    phase = np.unwrap(np.angle(transfer))
+    upper = frequency > 0.3 * frequency[-1]
+    delay = -np.polyfit(2 * np.pi * frequency[upper], phase[upper], 1)[0]
+    smooth = transfer * np.exp(2j * np.pi * frequency * delay)
+
+    # uniform grid to the top of the sweep
+    bins = int(round(0.5 / step / resolution))
+    grid = np.arange(bins + 1) * resolution
+    inside = grid <= frequency[-1]
+    resampled = np.zeros(bins + 1, complex)
+    resampled[inside] = (np.interp(grid[inside], frequency, smooth.real)
+                         + 1j * np.interp(grid[inside], frequency, smooth.imag))
+    resampled[0] = resampled[0].real
+
+    # The top fifth of the sweep is rolled off with a half cosine to avoid ringing from the cut.
+    taper_start = 0.8 * frequency[-1]
+    rolled = inside & (grid > taper_start)
+    resampled[rolled] *= 0.5 * (1 + np.cos(np.pi * (grid[rolled] - taper_start) / (frequency[-1] - taper_start)))
+
+    spectrum = amplitude * resampled * np.exp(-2j * np.pi * grid * delay) * bit_spectrum(grid, width, edge, start)
+    points = 2 * bins
+    wave = np.fft.irfft(spectrum, points) * points * resolution
+    time = np.arange(points) / (points * resolution)
+    keep = time <= span
+    return time[keep], wave[keep]
+
+
+def settle_ui(time, wave, fraction=0.01):
+    """Unit intervals from the peak until the response stays within the fraction of its peak."""
+    peak = int(np.argmax(np.abs(wave)))
+    outside = np.nonzero(np.abs(wave) > fraction * abs(wave[peak]))[0]
+    return (time[outside[-1]] - time[peak]) / UNIT_INTERVAL
+
+
+# RUNNING THE DECKS
+
+class SimulationError(Exception):
+    """ngspice failed or logged an error."""
+
+
+def run_deck(name, folder, root=None, timeout=300):
+    """Run bench/decks/NAME.sp at the typical corner in folder, for the tests and the plot."""
+    root = Path(root) if root else Path(__file__).resolve().parents[1]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    header = folder / "header.sp"
+    header.write_text(f".include {pdk}/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
+                      ".param vdd=0.7 rscale=1 cscale=1\n.option seed=1\n")
+    deck = (root / "bench" / "decks" / f"{name}.sp").read_text()
+    deck = deck.replace("@HEADER@", str(header)).replace("@ROOT@", str(root)).replace("@WIRE@", "1")
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"\berror\b|timestep too small|aborted", log, re.IGNORECASE):
+        raise SimulationError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return folder
+
+
+# COMMAND LINE
+
+def main(argv):
+    if len(argv) != 2 or argv[0] != "figures":
+        print("usage: python -m model.channel figures DATA_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        data = load_ac(argv[1])
+    except ChannelDataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures(data):
+        print(f"{name} = {round(value, 2) + 0.0:.2f}")  # adding zero turns -0.00 into 0.00
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,152 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import channel  # noqa: E402
+
+PEAK_TOLERANCE = 0.03  # transient against FFT pulse, relative to the transient peak
+RMS_TOLERANCE = 0.02
+
+
+# SIMULATED CHANNEL
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    # The two decks run one after the other, never side by side.
+    ac = channel.run_deck("channel_ac", tmp_path_factory.mktemp("ac"), ROOT, timeout=120)
+    pulse = channel.run_deck("channel_pulse", tmp_path_factory.mktemp("pulse"), ROOT, timeout=120)
+    return ac, pulse
+
+
+def test_ac_run_is_complete(runs):
+    data = channel.load_ac(runs[0])
+    assert len(data.frequency) > 800
+    assert data.frequency[0] == pytest.approx(1e6)
+    assert data.frequency[-1] == pytest.approx(20e9, rel=1e-3)
+
+
+def test_figures_inside_windows(runs):
+    loss, fext1, fext2 = (value for _, value in channel.figures(channel.load_ac(runs[0])))
+    assert 16.0 < loss < 16.5
+    assert 24.5 < fext1 < 25.0
+    assert 24.5 < fext2 < 25.0
+
+
+def test_transient_pulse_matches_fft_pulse(runs):
+    # Peak within 3% and RMS error under 2% of the peak, over the whole transient.
+    data = channel.load_ac(runs[0])
+    time, far = channel.load_pulse(runs[1])
+    assert time[-1] > 2.9e-9
+    source = np.loadtxt(runs[1] / channel.PULSE_FILE, skiprows=1)[:, 1]
+    amplitude = source.max() / 2
+    assert amplitude == pytest.approx(0.8)
+
+    fft_time, fft_wave = channel.pulse_response(data.frequency, channel.through(data), amplitude)
+    fft_far = np.interp(time, fft_time, fft_wave)
+    peak = far.max()
+    assert abs(fft_wave.max() - peak) < PEAK_TOLERANCE * peak
+    assert np.sqrt(np.mean((fft_far - far) ** 2)) < RMS_TOLERANCE * peak
+
+
+# S-PARAMETER ARITHMETIC
+
+def through_voltages(attenuation_db):
+    """Node voltages of a matched differential pad driven by 1 V differential behind 50 ohm per side."""
+    ratio = 10 ** (-attenuation_db / 20)
+    return {"src_p": 0.5, "src_n": -0.5, "near_p": 0.25, "near_n": -0.25,
+            "far_p": 0.25 * ratio, "far_n": -0.25 * ratio}
+
+
+def write_ac_file(folder, attenuation_db, fext1_db, fext2_db):
+    frequency = np.logspace(6, np.log10(20e9), 50)
+    delay = np.exp(-2j * np.pi * frequency * 250e-12)
+    columns = {}
+    for drive, extra_db in (("thru", 0.0), ("fext1", fext1_db), ("fext2", fext2_db)):
+        for node, value in through_voltages(attenuation_db + extra_db).items():
+            columns[f"{drive}_{node}"] = value * (delay if node.startswith("far") else 1) * np.ones_like(frequency)
+    names = ["frequency"] + [name for name in columns for _ in (0, 1)]
+    rows = [[f] + [part for value in columns.values() for part in (value[k].real, value[k].imag)]
+            for k, f in enumerate(frequency)]
+    path = Path(folder) / channel.AC_FILE
+    np.savetxt(path, np.array(rows), header=" ".join(names), comments=" ")
+    return path
+
+
+def test_matched_through_is_unity():
+    volts = through_voltages(0.0)
+    transfer = channel.differential_transfer(volts["src_p"], volts["src_n"], volts["far_p"], volts["far_n"])
+    assert transfer == pytest.approx(1.0, abs=1e-12)
+
+
+def test_pad_of_6_db():
+    volts = through_voltages(6.0)
+    transfer = channel.differential_transfer(volts["src_p"], volts["src_n"], volts["far_p"], volts["far_n"])
+    assert channel.db(transfer) == pytest.approx(-6.0, abs=1e-9)
+
+
+def test_figures_from_file(tmp_path, capsys):
+    # A 6 dB through with aggressors 24 dB and 25 dB under it, so a lost factor of 2, a near end
+    # read as far end or swapped aggressors all change the printed lines.
+    write_ac_file(tmp_path, 6.0, 24.0, 25.0)
+    assert channel.main(["figures", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "channel_loss_db = 6.00",
+        "fext_below_through_db = 24.00",
+        "fext_below_through_db = 25.00",
+    ]
+
+
+def test_command_line(tmp_path):
+    write_ac_file(tmp_path, 0.0, 30.0, 30.0)
+    result = subprocess.run([sys.executable, "-m", "model.channel", "figures", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[0] == "channel_loss_db = 0.00"
+
+
+# BAD DATA FILES
+
+def test_missing_file(tmp_path, capsys):
+    assert channel.main(["figures", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no such data file" in captured.err
+
+
+def test_garbled_row(tmp_path, capsys):
+    path = write_ac_file(tmp_path, 6.0, 24.0, 25.0)
+    lines = path.read_text().splitlines()
+    lines[10] = lines[10].replace("e", "x", 3)
+    path.write_text("\n".join(lines) + "\n")
+    assert channel.main(["figures", str(tmp_path)]) != 0
+    assert "not a row of numbers" in capsys.readouterr().err
+
+
+def test_truncated_file(tmp_path, capsys):
+    path = write_ac_file(tmp_path, 6.0, 24.0, 25.0)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:20] + [" ".join(lines[20].split()[:7])]) + "\n")
+    assert channel.main(["figures", str(tmp_path)]) != 0
+    assert "columns" in capsys.readouterr().err
+
+
+def test_missing_vector(tmp_path):
+    path = write_ac_file(tmp_path, 6.0, 24.0, 25.0)
+    path.write_text(path.read_text().replace("fext2_far_n", "fext2_far_x"))
+    with pytest.raises(channel.ChannelDataError, match="fext2_far_n"):
+        channel.load_ac(tmp_path)
+
+
+def test_garbled_command_line(tmp_path):
+    (tmp_path / channel.AC_FILE).write_text("frequency thru_src_p\n#### garbage ####\n")
+    result = subprocess.run([sys.executable, "-m", "model.channel", "figures", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("error:")
