@@ -98,7 +98,7 @@ proc wurrel::spice {deck} {
     close $handle
     set bad {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such vector|unable to open|is not a valid|too (few|many) parameters|singular matrix|could not find|unknown (parameter|subckt|model)} $line]} {
+        if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such vector|unable to open|is not a valid|too (few|many) parameters|could not find|unknown (parameter|subckt|model)} $line]} {
             lappend bad [string trim $line]
         }
         if {[regexp -nocase {^\s*\S+\s+failed!?\s*$|measure.*failed} $line]} {

@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import sys
 from pathlib import Path
@@ -235,6 +236,29 @@ def falling_crossing(path, after):
     return time[k] + (time[k + 1] - time[k]) * summer[k] / (summer[k] - summer[k + 1])
 
 
+def tap_loop_delay(path, after, vdd_fraction=0.5, settled=0.9):
+    """From the odd clock's first rising edge after `after` to 90% of the even summer's tap step."""
+    time, (summer, latch, clock) = measure.read_wrdata(path, 3)
+    edges = measure.rising_crossings(time, clock, vdd_fraction * np.max(clock))
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise ModelError(f"{path}: no rising edge of the odd clock after {after * 1e12:.1f} ps")
+    edge = edges[0]
+    end = edge + UNIT_INTERVAL * 1.8
+    if end > time[-1]:
+        raise ModelError(f"{path}: the run ends {1e12 * (end - time[-1]):.1f} ps too early")
+    before, final = measure.sample_at(time, summer, np.array([edge, end]))
+    latch_before, latch_after = measure.sample_at(time, latch, np.array([edge, end]))
+    if np.sign(latch_before) == np.sign(latch_after):
+        raise ModelError(f"{path}: the odd slicer did not flip at the edge at {edge * 1e12:.1f} ps")
+    step = final - before
+    late = (time > edge) & (time <= end)
+    moved = np.nonzero(np.abs(summer[late] - before) >= settled * abs(step))[0]
+    if moved.size == 0:
+        raise ModelError(f"{path}: the summer output never reaches {settled:.0%} of its step")
+    return time[late][moved[0]] - edge, step
+
+
 # LANE FIGURES
 
 LANE_VECTORS = ["sep", "sen", "sop", "son", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7",
@@ -300,6 +324,9 @@ def main(argv=None):
     crossing = verbs.add_parser("crossing", help="when the summer output crosses zero in a clock-to-sample run")
     crossing.add_argument("path")
     crossing.add_argument("--after", type=float, required=True, help="seconds")
+    loop = verbs.add_parser("tap-loop", help="delay of the direct tap loop from the odd clock edge")
+    loop.add_argument("path")
+    loop.add_argument("--after", type=float, required=True, help="seconds")
     lane = verbs.add_parser("measure", help="bits, eye and energy of a lane run")
     lane.add_argument("path")
     lane.add_argument("--bits", type=int, required=True)
@@ -330,9 +357,16 @@ def main(argv=None):
             print(f"decision = {decision(arguments.path, arguments.at)}")
         elif arguments.verb == "crossing":
             print(f"crossing_ps = {falling_crossing(arguments.path, arguments.after) * 1e12:.3f}")
+        elif arguments.verb == "tap-loop":
+            delay, step = tap_loop_delay(arguments.path, arguments.after)
+            print(f"tap_loop_delay_ps = {delay * 1e12:.2f}")
+            print(f"tap_loop_step_mv = {step * 1e3:.2f}")
         elif arguments.verb == "measure":
             figures = lane_figures(arguments.path, arguments.bits, arguments.lead, arguments.compared,
                                    arguments.instant * 1e-12, arguments.vdd)
+            # The eye plot reads the run back from this record.
+            record = vars(arguments) | {"figures": {name: float(value) for name, value in figures.items()}}
+            Path(arguments.path).with_suffix(".json").write_text(json.dumps(record, indent=1) + "\n")
             for name, value in figures.items():
                 print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
         else:

@@ -5,7 +5,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bench=${1:?usage: tests/standins/run.sh BENCH [standins|blocks]}
 netlist_kind=${2:-standins}
-folder=$root/build/standins/$bench-$netlist_kind
+folder=$root/build/standins/$bench-${netlist_kind//[:,]/_}
 rm -rf "$folder"
 mkdir -p "$folder"
 cat > "$folder/header.spice" <<HEADER
@@ -16,11 +16,19 @@ cat > "$folder/header.spice" <<HEADER
 .param rscale=1.0
 .param cscale=1.0
 HEADER
+# ngspice keeps the first definition of a subcircuit, so the transistor blocks named in
+# "swap:rx_a,rx_b" come ahead of the stand-ins and replace them.
 case $netlist_kind in
   standins) echo ".include $root/tests/standins/standins.sp" > "$folder/cells.spice" ;;
   blocks) for cell in rx_term rx_ctle rx_summer rx_slicer rx_errslicer rx_demux rx_clkbuf; do
             cat "$root/blocks/$cell.sp"; done > "$folder/cells.spice" ;;
-  *) echo "unknown netlist kind $netlist_kind: standins or blocks" >&2; exit 2 ;;
+  swap:*) IFS=, read -r -a swapped <<< "${netlist_kind#swap:}"
+          for cell in "${swapped[@]}"; do
+            [ -f "$root/blocks/$cell.sp" ] || { echo "no block $cell" >&2; exit 2; }
+            cat "$root/blocks/$cell.sp"
+          done > "$folder/cells.spice"
+          echo ".include $root/tests/standins/standins.sp" >> "$folder/cells.spice" ;;
+  *) echo "unknown netlist kind $netlist_kind: standins, blocks or swap:CELL,CELL" >&2; exit 2 ;;
 esac
 printf 'set num_threads=1\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > "$folder/.spiceinit"
 cd "$root"

@@ -30,7 +30,8 @@ Eoutn outn vss vol = '0.5 - 0.5*v(pole)'
 
 * SLICERS: master tracks while ck is low, slave takes it while ck is high
 .subckt rx_slicer inp inn ck q qb r0 r1 r2 r3 r4 r5 vdd vss
-Ein in vss inp inn 1
+Bin in vss v = v(inp) - v(inn) + (1 - 2*v(r5)/v(vdd)) * 6m
++ * (v(r0) + 2*v(r1) + 4*v(r2) + 8*v(r3) + 16*v(r4)) / v(vdd)
 Smaster in master vss ck swlow
 Cmaster master vss 10f
 Ebuf buf vss master vss 1

@@ -1,0 +1,24 @@
+.subckt rx_term inp inn cal vcm vdd vss
+
+* TERMINATION
+Rtp inp vcm {50*rscale}
+Rtn inn vcm {50*rscale}
+
+* COMMON MODE
+* The divider carries 45 uW at tt, so vcm is a weak source (about 2 kohm).
+* The channel must be AC coupled or driven at this level.
+Rtop vdd vcm {2.6k*rscale}
+Rbot vcm vss {8.4k*rscale}
+Cdec vcm vss {2p*cscale} $ 40 MHz corner with the divider
+
+* CALIBRATION SHORT
+Ncalp calb cal vdd vdd pmos_rvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ static inverter
+Ncaln calb cal vss vss nmos_rvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ as Ncalp
+* At the pad level (about 0.53 V) a PMOS has three times the gate drive of an NMOS,
+* so the short is a PMOS alone.
+Nshort inp calb inn vdd pmos_slvt l=20n nfin=16 m=4 asej={16*729e-18} adej={16*729e-18} psej={2*(16*27n+27n)} pdej={2*(16*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 130 ohm on at tt, 2.5 fF per pad off
+
+* WIRE LOAD
+Cw_vcm vcm vss {0.15f*wire}
+Cw_calb calb vss {0.15f*wire}
+.ends rx_term

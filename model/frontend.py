@@ -1,0 +1,175 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CODES = range(16)
+TOP_CODE = 15
+BOTTOM_CODE = 0
+NYQUIST = 6e9
+BAND = (10e6, 6e9)  # return loss band
+REFERENCE = 100.0  # differential reference impedance, ohm
+MIN_ROWS = 20
+VECTORS = ("ctle_in", "ctle_out", "pad_current")
+OPERATING = ("power_term", "power_ctle", "power_summers", "input_cm", "output_cm", "output_offset")
+
+
+class FrontEndDataError(Exception):
+    """A data file is missing, short or not as ac_frontend.sp writes it."""
+
+
+def code_file(folder, code):
+    return Path(folder) / f"ac_frontend_code{code}.txt"
+
+
+def operating_file(folder):
+    return Path(folder) / "ac_frontend_op.txt"
+
+
+# READING
+
+def read_code(path):
+    """Read one code's file: frequency and the complex CTLE input, output and pad current."""
+    path = Path(path)
+    if not path.is_file():
+        raise FrontEndDataError(f"{path}: no such data file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise FrontEndDataError(f"{path}: empty file")
+    expected = ["frequency"] + [name for name in VECTORS for _ in (0, 1)]
+    if lines[0].split() != expected:
+        raise FrontEndDataError(f"{path}: header is not '{' '.join(expected)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise FrontEndDataError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != len(expected):
+            raise FrontEndDataError(f"{path}:{number}: {len(row)} columns, expected {len(expected)}")
+        rows.append(row)
+    if len(rows) < MIN_ROWS:
+        raise FrontEndDataError(f"{path}: {len(rows)} rows, expected at least {MIN_ROWS}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise FrontEndDataError(f"{path}: a value is not finite")
+    frequency = table[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise FrontEndDataError(f"{path}: frequency is not positive and increasing")
+    if frequency[0] > BAND[0] or frequency[-1] < NYQUIST:
+        raise FrontEndDataError(f"{path}: sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
+                                f"{BAND[0]:g} to {NYQUIST:g} Hz")
+    vectors = {name: table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index] for index, name in enumerate(VECTORS)}
+    if np.any(vectors["ctle_in"] == 0) or np.any(vectors["pad_current"] == 0):
+        raise FrontEndDataError(f"{path}: zero input voltage or current")
+    return frequency, vectors
+
+
+def load(folder):
+    return {code: read_code(code_file(folder, code)) for code in CODES}
+
+
+def read_operating(folder):
+    """Read the operating-point file, one 'name value' pair a line."""
+    path = operating_file(folder)
+    if not path.is_file():
+        raise FrontEndDataError(f"{path}: no such data file")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != 2:
+                raise ValueError
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise FrontEndDataError(f"{path}:{number}: not a 'name value' line") from None
+    missing = [name for name in OPERATING if name not in values]
+    if missing:
+        raise FrontEndDataError(f"{path}: missing {', '.join(missing)}")
+    if not all(math.isfinite(values[name]) for name in OPERATING):
+        raise FrontEndDataError(f"{path}: a value is not finite")
+    return values
+
+
+# MEASUREMENTS
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def db_at(frequency, transfer, target=NYQUIST):
+    """Magnitude in dB at one frequency, linear in dB against log frequency between points."""
+    return float(np.interp(math.log(target), np.log(frequency), db(transfer)))
+
+
+def sdd11(voltage, current):
+    """Differential reflection from the pad voltage (p minus n) and the current (p minus n, halved)."""
+    impedance = np.asarray(voltage) / np.asarray(current)
+    return (impedance - REFERENCE) / (impedance + REFERENCE)
+
+
+def worst_return_loss_db(frequency, voltage, current, band=BAND):
+    """Highest 20log10|Sdd11| inside the band."""
+    frequency = np.asarray(frequency)
+    reflection = sdd11(np.broadcast_to(voltage, frequency.shape), np.broadcast_to(current, frequency.shape))
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    return float(np.max(db(reflection[inside])))
+
+
+def dc_gain_db(transfer):
+    """Gain at the first sweep point, which lies far below the CTLE zero."""
+    return float(db(transfer[0]))
+
+
+def boost_db(frequency, transfer):
+    return db_at(frequency, transfer) - dc_gain_db(transfer)
+
+
+def ctle_transfer(vectors):
+    return vectors["ctle_out"] / vectors["ctle_in"]
+
+
+def figures(data):
+    """Figure lines for signoff, in their fixed order."""
+    return_loss = max(worst_return_loss_db(frequency, vectors["ctle_in"], vectors["pad_current"])
+                      for frequency, vectors in data.values())
+    boost = {code: boost_db(frequency, ctle_transfer(vectors)) for code, (frequency, vectors) in data.items()}
+    rows = [("return_loss_db", return_loss),
+            ("boost_top_db", boost[TOP_CODE]),
+            ("boost_bottom_db", boost[BOTTOM_CODE])]
+    rows += [(f"boost_code{code}_db", boost[code]) for code in CODES]
+    rows += [("ctle_dc_gain_top_db", dc_gain_db(ctle_transfer(data[TOP_CODE][1]))),
+             ("ctle_dc_gain_bottom_db", dc_gain_db(ctle_transfer(data[BOTTOM_CODE][1])))]
+    return rows
+
+
+def operating(values):
+    return [("power_term_mw", 1e3 * values["power_term"]),
+            ("power_ctle_mw", 1e3 * values["power_ctle"]),
+            ("ctle_input_cm_v", values["input_cm"]),
+            ("ctle_output_cm_v", values["output_cm"])]
+
+
+# COMMAND LINE
+
+def main(argv):
+    commands = {"figures": (load, figures, 2), "operating": (read_operating, operating, 3)}
+    if len(argv) != 2 or argv[0] not in commands:
+        print("usage: python -m model.frontend figures|operating DATA_FOLDER", file=sys.stderr)
+        return 2
+    reader, measure, places = commands[argv[0]]
+    try:
+        rows = measure(reader(argv[1]))
+    except FrontEndDataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in rows:
+        print(f"{name} = {round(value, places) + 0.0:.{places}f}")  # adding zero turns -0.00 into 0.00
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

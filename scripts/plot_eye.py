@@ -1,0 +1,58 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import lane, measure  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Eye of a lane run at the summer outputs, folded on two UI around the sampling instant.")
+    parser.add_argument("folder", help="the lane bench's run folder, holding lane.txt and lane.json")
+    parser.add_argument("output", help="PNG to write")
+    parser.add_argument("--title", default="")
+    arguments = parser.parse_args()
+
+    folder = Path(arguments.folder)
+    record_path = folder / "lane.json"
+    if not record_path.is_file():
+        sys.exit(f"plot_eye: {record_path} is missing; run the lane bench first")
+    record = json.loads(record_path.read_text())
+    time, columns = measure.read_wrdata(folder / "lane.txt", len(lane.LANE_VECTORS))
+    wave = dict(zip(lane.LANE_VECTORS, columns))
+    instant = record["instant"] * 1e-12
+    ui = lane.UNIT_INTERVAL
+    lead = record["lead"]
+    last = lead + record["compared"] + measure.ALIGN_BITS
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for parity, plus, minus, colour in ((0, "sep", "sen", "tab:blue"), (1, "sop", "son", "tab:orange")):
+        difference = 1e3 * (wave[plus] - wave[minus])
+        for bit in range(lead + parity, last, 2):
+            centre = instant + bit * ui
+            window = (time >= centre - ui) & (time <= centre + ui)
+            axis.plot(1e12 * (time[window] - centre), difference[window], color=colour, linewidth=0.4, alpha=0.5)
+    figures = record["figures"]
+    axis.axvline(0.0, color="black", linewidth=0.6)
+    axis.set_xlabel("time from the sampling instant (ps)")
+    axis.set_ylabel("summer output, differential (mV)")
+    axis.set_title(arguments.title or f"eye height {figures['eye_height_mv']:.0f} mV, width {figures['eye_width_ui']:.2f} UI, "
+                   f"{int(figures['bits_compared'])} bits, {int(figures['bit_errors'])} errors", fontsize=9)
+    axis.plot([], [], color="tab:blue", label="even summer, even bits")
+    axis.plot([], [], color="tab:orange", label="odd summer, odd bits")
+    axis.legend(fontsize=8, loc="upper right")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(arguments.output, dpi=100)
+
+
+if __name__ == "__main__":
+    main()
