@@ -56,12 +56,19 @@ proc wurrel::code_sources {boost tap level {odd_trim 0} {skip {}}} {
 
 # FRONT END ON THE MODEL
 
+# The victim runs at every boost code. The aggressors run once, at the top code: what they
+# put on the victim's pads does not depend on the code, and the model carries it through each
+# code's own front end.
 proc wurrel::search_codes {} {
     for {set code 0} {$code < 16} {incr code} {
-        spice [deck lane_ac lane_ac_$code [list {*}[boost_tokens $code] CODE $code]]
-        foreach path {victim aggressor1 aggressor2} {
-            data lane_ac_${path}_$code.txt 100
-        }
+        set tokens [list {*}[boost_tokens $code] NAME victim_$code VICTIM 0.5 AGGRESSOR1 0 AGGRESSOR2 0]
+        spice [deck lane_ac lane_ac_$code $tokens]
+        data lane_ac_victim_$code.txt 100
+    }
+    foreach aggressor {1 2} other {2 1} {
+        set tokens [list {*}[boost_tokens 15] NAME aggressor$aggressor VICTIM 0 AGGRESSOR$aggressor 0.5 AGGRESSOR$other 0]
+        spice [deck lane_ac lane_ac_aggressor$aggressor $tokens]
+        data lane_ac_aggressor$aggressor.txt 100
     }
     spice [deck tap_step tap_step [boost_tokens 15]]
     set tap [parse [python -m model.lane tap [data tap_step.txt 4]]]

@@ -17,8 +17,57 @@ The lane was first closed on the stand-ins of ``tests/standins/standins.sp`` at 
 - The energy figure refused the stand-ins, whose controlled sources draw nothing from vdd. The
   stand-in CTLE carries a 34 ohm load, the lane's 14.4 mW budget, so the measure has a real
   current to integrate.
+- The clock-to-sample deck drove the pads DC-coupled from sources at 0 V, which pulled the
+  termination's common mode (a 2 kohm divider in ``rx_term``) to ground and left the CTLE without
+  bias, so the slicer never decided. The step is now AC-coupled like the lane's transmitter and
+  rises to its first level after the operating point.
+- ngspice's "singular matrix" note at the first iteration of an operating point, which gmin
+  stepping then clears, was read as a failure. Only errors, aborts and a timestep too small fail
+  a run now.
 - The tap-step deck's ``alter`` read a control variable that lived in the first operating
   point's plot only. The supply is now copied into a string variable once.
+
+Swapping blocks into the lane
+-----------------------------
+
+Each transistor block was put into the stand-in lane in turn at tt (``tests/standins/run.sh lane
+swap:...``), with the codes from the model search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistor blocks
+     - Bits compared
+     - Errors
+     - Eye height (mV)
+     - Eye width (UI)
+   * - none
+     - 136
+     - 0
+     - 1052
+     - 0.86
+   * - rx_clkbuf
+     - 136
+     - 0
+     - 1052
+     - 0.86
+   * - rx_clkbuf, rx_term, rx_ctle, rx_summer
+     - 136
+     - 0
+     - 317
+     - 0.56
+   * - rx_clkbuf, rx_term, rx_ctle, rx_summer, rx_demux
+     - 136
+     - 0
+     - 317
+     - 0.56
+
+- With the transistor CTLE the model's linear analysis put a main cursor of 1.9 V at the summer
+  output, where the summer saturates near 0.3 V. The first CTLE had about 20 dB too much gain at
+  6 GHz and a linear range of about 100 mV against 0.4 V of low-frequency swing at the pads. Its
+  gain plan is being re-targeted, so the eye heights above are those of a clipping front end.
+- A lane run with every node saved grew to 360 MB and took 12 minutes with the transistor demux.
+  The decks now save only the measured vectors.
 
 Channel
 -------

@@ -11,7 +11,7 @@ NYQUIST = 6e9
 BAND = (10e6, 6e9)  # return loss band
 REFERENCE = 100.0  # differential reference impedance, ohm
 MIN_ROWS = 20
-VECTORS = ("ctle_in", "ctle_out", "pad_current")
+VECTORS = ("ctle_in", "ctle_out", "pad_current", "summer_out")
 OPERATING = ("power_term", "power_ctle", "power_summers", "input_cm", "output_cm", "output_offset")
 
 
@@ -30,7 +30,7 @@ def operating_file(folder):
 # READING
 
 def read_code(path):
-    """Read one code's file: frequency and the complex CTLE input, output and pad current."""
+    """Read one code's file: frequency and the complex CTLE input, output, pad current and summer output."""
     path = Path(path)
     if not path.is_file():
         raise FrontEndDataError(f"{path}: no such data file")
@@ -132,6 +132,11 @@ def ctle_transfer(vectors):
     return vectors["ctle_out"] / vectors["ctle_in"]
 
 
+def summer_transfer(vectors):
+    """From the pads to the even summer output, since the CTLE input is the pad voltage."""
+    return vectors["summer_out"] / vectors["ctle_in"]
+
+
 def figures(data):
     """Figure lines for signoff, in their fixed order."""
     return_loss = max(worst_return_loss_db(frequency, vectors["ctle_in"], vectors["pad_current"])
@@ -141,8 +146,14 @@ def figures(data):
             ("boost_top_db", boost[TOP_CODE]),
             ("boost_bottom_db", boost[BOTTOM_CODE])]
     rows += [(f"boost_code{code}_db", boost[code]) for code in CODES]
-    rows += [("ctle_dc_gain_top_db", dc_gain_db(ctle_transfer(data[TOP_CODE][1]))),
-             ("ctle_dc_gain_bottom_db", dc_gain_db(ctle_transfer(data[BOTTOM_CODE][1])))]
+    top_frequency, top_vectors = data[TOP_CODE]
+    bottom_frequency, bottom_vectors = data[BOTTOM_CODE]
+    rows += [("ctle_dc_gain_top_db", dc_gain_db(ctle_transfer(top_vectors))),
+             ("ctle_dc_gain_bottom_db", dc_gain_db(ctle_transfer(bottom_vectors))),
+             ("ctle_gain_6ghz_top_db", db_at(top_frequency, ctle_transfer(top_vectors))),
+             ("ctle_gain_6ghz_bottom_db", db_at(bottom_frequency, ctle_transfer(bottom_vectors))),
+             ("summer_dc_gain_top_db", dc_gain_db(summer_transfer(top_vectors))),
+             ("summer_gain_6ghz_top_db", db_at(top_frequency, summer_transfer(top_vectors)))]
     return rows
 
 

@@ -128,15 +128,24 @@ def best_instant(pulse, tap_step, crosstalk):
     return best
 
 
+def aggressor_at_summer(front_end, frequency, path):
+    """An aggressor's transfer to the summer output: its voltage on the victim's pads times the front end."""
+    frequency_x, (summer, pads) = read_ac(path, 2)
+    if frequency_x.shape != frequency.shape or not np.allclose(frequency_x, frequency, rtol=1e-6, atol=0):
+        raise ModelError(f"{path}: frequencies differ from the victim's run")
+    return front_end * pads
+
+
 def search(folder, tap_step):
     """Every boost code: its pulse at the summer output, the tap that cancels h1 and the worst eye."""
     table = []
     for code in range(CODES):
-        frequency, (victim,) = read_ac(Path(folder, f"lane_ac_victim_{code}.txt"))
+        frequency, (victim, pads) = read_ac(Path(folder, f"lane_ac_victim_{code}.txt"), 2)
+        front_end = victim / pads
         crosstalk = 0.0
         for aggressor in ("aggressor1", "aggressor2"):
-            frequency_x, (path,) = read_ac(Path(folder, f"lane_ac_{aggressor}_{code}.txt"))
-            crosstalk += worst_crosstalk(pulse_response(frequency_x, path)[1])
+            path = aggressor_at_summer(front_end, frequency, Path(folder, f"lane_ac_{aggressor}.txt"))
+            crosstalk += worst_crosstalk(pulse_response(frequency, path)[1])
         time, pulse = pulse_response(frequency, victim)
         best = best_instant(pulse, tap_step, crosstalk)
         best |= {"code": code, "crosstalk": crosstalk, "instant": time[best["index"]]}

@@ -14,14 +14,15 @@ from model import frontend  # noqa: E402
 FREQUENCY = np.logspace(6, math.log10(20e9), 431)  # 1 MHz to 20 GHz, 100 points a decade
 ZERO = 1e9
 POLE = 10e9
+SUMMER_GAIN = 1.8
 
 
 # SYNTHETIC FILES
 
-def write_code(path, frequency, ctle_in, ctle_out, pad_current):
+def write_code(path, frequency, ctle_in, ctle_out, pad_current, summer_out):
     header = "frequency" + "".join(f" {name} {name}" for name in frontend.VECTORS)
     columns = [frequency]
-    for vector in (ctle_in, ctle_out, pad_current):
+    for vector in (ctle_in, ctle_out, pad_current, summer_out):
         vector = np.broadcast_to(np.asarray(vector, complex), frequency.shape)
         columns += [vector.real, vector.imag]
     rows = [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
@@ -34,14 +35,18 @@ def single_zero(frequency, gain=1.0):
 
 
 def write_folder(folder, impedance=None, transfer=None):
-    """Sixteen code files, 80 ohm and a single zero unless a code is given its own values."""
+    """Sixteen code files, 80 ohm and a single zero unless a code is given its own values.
+
+    The summer follows the CTLE with a flat gain of SUMMER_GAIN.
+    """
     impedance = impedance or {}
     transfer = transfer or {}
     current = 1e-3
     for code in frontend.CODES:
         voltage = impedance.get(code, 80.0) * current
         gain = transfer.get(code, single_zero(FREQUENCY))
-        write_code(frontend.code_file(folder, code), FREQUENCY, voltage, voltage * gain, current)
+        write_code(frontend.code_file(folder, code), FREQUENCY, voltage, voltage * gain, current,
+                   voltage * gain * SUMMER_GAIN)
     return folder
 
 
@@ -68,6 +73,17 @@ def test_gain_of_two_and_inverted_output(tmp_path):
     assert figures["boost_top_db"] == pytest.approx(figures["boost_bottom_db"], abs=1e-9)
 
 
+def test_gains_at_nyquist(tmp_path):
+    # A flat bottom code shows its DC gain at 6 GHz, and the top code's 6 GHz gain is its DC gain plus the boost.
+    flat = np.full_like(FREQUENCY, 0.5, dtype=complex)
+    figures = figure_map(write_folder(tmp_path, transfer={frontend.BOTTOM_CODE: flat}))
+    assert figures["ctle_gain_6ghz_top_db"] == pytest.approx(14.35, abs=0.02)
+    assert figures["ctle_gain_6ghz_bottom_db"] == pytest.approx(-6.02, abs=0.01)
+    assert figures["summer_dc_gain_top_db"] == pytest.approx(20 * math.log10(SUMMER_GAIN), abs=0.01)
+    summer_6ghz = figures["ctle_gain_6ghz_top_db"] + 20 * math.log10(SUMMER_GAIN)
+    assert figures["summer_gain_6ghz_top_db"] == pytest.approx(summer_6ghz, abs=1e-9)
+
+
 def test_each_code_keeps_its_own_boost(tmp_path):
     flat = np.ones_like(FREQUENCY, dtype=complex)
     transfer = {code: single_zero(FREQUENCY) if code == 9 else flat for code in frontend.CODES}
@@ -81,7 +97,8 @@ def test_figure_names_in_order(tmp_path):
     names = [name for name, _ in frontend.figures(frontend.load(write_folder(tmp_path)))]
     assert names == (["return_loss_db", "boost_top_db", "boost_bottom_db"]
                      + [f"boost_code{code}_db" for code in range(16)]
-                     + ["ctle_dc_gain_top_db", "ctle_dc_gain_bottom_db"])
+                     + ["ctle_dc_gain_top_db", "ctle_dc_gain_bottom_db", "ctle_gain_6ghz_top_db",
+                        "ctle_gain_6ghz_bottom_db", "summer_dc_gain_top_db", "summer_gain_6ghz_top_db"])
 
 
 # RETURN LOSS
@@ -161,7 +178,7 @@ def test_wrong_header_fails(tmp_path):
 def test_sweep_short_of_nyquist_fails(tmp_path):
     write_folder(tmp_path)
     inside = FREQUENCY < 5e9
-    write_code(frontend.code_file(tmp_path, 5), FREQUENCY[inside], 0.1, 0.1, 1e-3)
+    write_code(frontend.code_file(tmp_path, 5), FREQUENCY[inside], 0.1, 0.1, 1e-3, 0.18)
     with pytest.raises(frontend.FrontEndDataError, match="does not cover"):
         frontend.load(tmp_path)
 
@@ -177,7 +194,7 @@ def test_command_prints_figures(tmp_path):
     result = run_command("figures", write_folder(tmp_path))
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 21
+    assert len(lines) == 25
     assert lines[1] == "boost_top_db = 14.35"
 
 

@@ -100,16 +100,34 @@ def test_best_instant_subtracts_residual_tap_and_other_cursors():
     assert best["half_eye"] == pytest.approx(0.2 - 0.02 - 0.01 - residual - 0.005)
 
 
+def write_ac_pair(path, frequency, summer, pads):
+    rows = [f"{f:.8e} {s.real:.8e} {s.imag:.8e} {f:.8e} {p.real:.8e} {p.imag:.8e}"
+            for f, s, p in zip(frequency, summer, pads)]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def test_search_picks_the_code_with_the_widest_eye(tmp_path):
     frequency = np.logspace(6, np.log10(30e9), 300)
+    flat = np.ones_like(frequency, dtype=complex)
     for code in range(lane.CODES):
         gain = 0.3 if code == 7 else 0.2
-        write_ac(tmp_path / f"lane_ac_victim_{code}.txt", frequency, gain * np.ones_like(frequency, dtype=complex))
-        for aggressor in ("aggressor1", "aggressor2"):
-            write_ac(tmp_path / f"lane_ac_{aggressor}_{code}.txt", frequency, 0.01 * np.ones_like(frequency, dtype=complex))
+        write_ac_pair(tmp_path / f"lane_ac_victim_{code}.txt", frequency, gain * flat, 0.5 * flat)
+    for aggressor in ("aggressor1", "aggressor2"):
+        write_ac_pair(tmp_path / f"lane_ac_{aggressor}.txt", frequency, 0.01 * flat, 0.02 * flat)
     best, table = lane.search(tmp_path, 0.0024)
     assert best["code"] == 7
     assert len(table) == lane.CODES
+
+
+def test_aggressor_goes_through_each_code_front_end(tmp_path):
+    frequency = np.logspace(6, np.log10(30e9), 300)
+    flat = np.ones_like(frequency, dtype=complex)
+    path = tmp_path / "lane_ac_aggressor1.txt"
+    write_ac_pair(path, frequency, 7.0 * flat, 0.02 * flat)
+    front_end = 3.0 * flat
+    assert lane.aggressor_at_summer(front_end, frequency, path) == pytest.approx(0.06 * flat)
+    with pytest.raises(lane.ModelError, match="frequencies differ"):
+        lane.aggressor_at_summer(front_end, frequency * 1.01, path)
 
 
 # INPUT CHECKS

@@ -32,7 +32,7 @@ xpad padp padn 0 rx_pad
 xterm padp padn calterm vcm vdd_term 0 rx_term
 xctle padp padn ctp ctn b0 b1 b2 b3 vdd_ctle 0 rx_ctle
 
-* SUMMERS AS LOAD, TAP OFF
+* SUMMERS, TAP OFF
 Vcal cal 0 {vdd}
 Vhigh high 0 {vdd}
 Vlow low 0 0
@@ -56,7 +56,8 @@ echo "output_offset $&output_offset" >> ac_frontend_op.txt
 
 * ONE FILE PER CODE
 * The CTLE input is the pad voltage, and the differential current into the pads
-* gives the input impedance for the return loss.
+* gives the input impedance for the return loss. The even summer output gives the
+* gain from the pads to the slicer input.
 set wr_vecnames
 set wr_singlescale
 foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -66,7 +67,8 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let ctle_in = v(padp)-v(padn)
   let ctle_out = v(ctp)-v(ctn)
   let pad_current = (i(vsn)-i(vsp))/2
-  wrdata ac_frontend_code{$step}.txt ctle_in ctle_out pad_current
+  let summer_out = v(sep)-v(sen)
+  wrdata ac_frontend_code{$step}.txt ctle_in ctle_out pad_current summer_out
 end
 quit
 .endc

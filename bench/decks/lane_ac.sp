@@ -1,4 +1,4 @@
-Wurrel lane, AC transfer from each transmitter to the even summer output
+Wurrel lane, AC transfer from one transmitter to the pads and the even summer output
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/blocks/wurrel_rx.sp
@@ -8,12 +8,12 @@ Wurrel lane, AC transfer from each transmitter to the even summer output
 .option indverbosity=1
 
 * TRANSMITTERS, ONE DIFFERENTIAL VOLT OPEN CIRCUIT
-Vvp tvp 0 dc 0 ac 0.5
-Vvn tvn 0 dc 0 ac 0.5 180
-Va1p ta1p 0 dc 0 ac 0
-Va1n ta1n 0 dc 0 ac 0 180
-Va2p ta2p 0 dc 0 ac 0
-Va2n ta2n 0 dc 0 ac 0 180
+Vvp tvp 0 dc 0 ac @VICTIM@
+Vvn tvn 0 dc 0 ac @VICTIM@ 180
+Va1p ta1p 0 dc 0 ac @AGGRESSOR1@
+Va1n ta1n 0 dc 0 ac @AGGRESSOR1@ 180
+Va2p ta2p 0 dc 0 ac @AGGRESSOR2@
+Va2n ta2n 0 dc 0 ac @AGGRESSOR2@ 180
 Rvp tvp txvp 50
 Rvn tvn txvn 50
 Ra1p ta1p cha1p 50
@@ -51,19 +51,7 @@ xrx padp padn cki ckbi cal b0 b1 b2 b3 zero zero zero zero zero zero zero zero z
 
 .control
 ac dec 100 1e6 30e9
-wrdata lane_ac_victim_@CODE@.txt v(xrx.sep)-v(xrx.sen)
-alter vvp acmag = 0
-alter vvn acmag = 0
-alter va1p acmag = 0.5
-alter va1n acmag = 0.5
-ac dec 100 1e6 30e9
-wrdata lane_ac_aggressor1_@CODE@.txt v(xrx.sep)-v(xrx.sen)
-alter va1p acmag = 0
-alter va1n acmag = 0
-alter va2p acmag = 0.5
-alter va2n acmag = 0.5
-ac dec 100 1e6 30e9
-wrdata lane_ac_aggressor2_@CODE@.txt v(xrx.sep)-v(xrx.sen)
+wrdata lane_ac_@NAME@.txt v(xrx.sep)-v(xrx.sen) v(padp)-v(padn)
 quit
 .endc
 .end

@@ -5,11 +5,15 @@ Wurrel clock-to-sample delay, a step at the pads against one clock edge
 .param wire=@WIRE@ mismatch=0
 .param period={2/12e9} edge=15p first=@FIRST@ step=@STEP@ swing=20m
 
-* Differential step of 2 x swing at the pads, from high to low at time step, with the 20 ps edge of the transmitter.
-Vsp sp 0 pwl(0 {swing} {step} {swing} {step+20p} {-swing})
-Vsn sn 0 pwl(0 {-swing} {step} {-swing} {step+20p} {swing})
-Rsp sp padp 50
-Rsn sn padn 50
+* The source rises to swing after the operating point and falls to -swing at time step, with
+* the 20 ps edges of the transmitter. It is AC-coupled like the lane's, 1 us behind 100 ohm,
+* so the termination keeps its own common mode.
+Vsp sp 0 pwl(0 0 20p {swing} {step} {swing} {step+20p} {-swing})
+Vsn sn 0 pwl(0 0 20p {-swing} {step} {-swing} {step+20p} {swing})
+Rsp sp cp 50
+Rsn sn cn 50
+Ccp cp padp 10n
+Ccn cn padn 10n
 
 * CLOCKS THROUGH 50 OHM, FIRST RISING EDGE OF CKI AT ITS 50% POINT AT first
 Vcki ckis 0 pulse(0 {vdd} {first-edge/2} {edge} {edge} {period/2-edge} {period})
@@ -29,6 +33,7 @@ xrx padp padn cki ckbi cal b0 b1 b2 b3 zero zero zero zero zero zero zero zero z
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd 0 wurrel_rx
 
+.save v(xrx.sep) v(xrx.sen) v(xrx.qe) v(xrx.qeb)
 .tran 0.5p @STOP@ 0 0.5p
 .control
 run
