@@ -3,7 +3,7 @@ namespace eval wurrel {
     variable compared_bits 136 ;# seventeen words, after four words that find the latency
     variable align_bits 32
     variable tail_bits 40      ;# demux latency and the last words
-    variable bisections 8
+    variable bisections 7
 }
 
 proc wurrel::code_bits {code count} {
@@ -60,16 +60,28 @@ proc wurrel::code_sources {boost tap level {odd_trim 0} {skip {}}} {
 # put on the victim's pads does not depend on the code, and the model carries it through each
 # code's own front end.
 proc wurrel::search_codes {} {
+    set vdd [given SIGNOFF_VDD]
+    set sweep "ac dec 100 1e6 30e9"
+    set probes "v(xrx.sep)-v(xrx.sen) v(padp)-v(padn)"
+    set lines {}
     for {set code 0} {$code < 16} {incr code} {
-        set tokens [list {*}[boost_tokens $code] NAME victim_$code VICTIM 0.5 AGGRESSOR1 0 AGGRESSOR2 0]
-        spice [deck lane_ac lane_ac_$code $tokens]
+        foreach bit [code_bits $code 4] index {0 1 2 3} {
+            lappend lines "alter vb$index dc = [expr {$bit * $vdd}]"
+        }
+        lappend lines $sweep "wrdata lane_ac_victim_$code.txt $probes"
+    }
+    lappend lines "alter vvp acmag = 0" "alter vvn acmag = 0"
+    foreach aggressor {1 2} {
+        lappend lines "alter va${aggressor}p acmag = 0.5" "alter va${aggressor}n acmag = 0.5" $sweep \
+            "wrdata lane_ac_aggressor$aggressor.txt $probes" "alter va${aggressor}p acmag = 0" "alter va${aggressor}n acmag = 0"
+    }
+    spice [deck lane_ac lane_ac [list ANALYSES [join $lines \n]]]
+    for {set code 0} {$code < 16} {incr code} {
         data lane_ac_victim_$code.txt 100
     }
-    foreach aggressor {1 2} other {2 1} {
-        set tokens [list {*}[boost_tokens 15] NAME aggressor$aggressor VICTIM 0 AGGRESSOR$aggressor 0.5 AGGRESSOR$other 0]
-        spice [deck lane_ac lane_ac_aggressor$aggressor $tokens]
-        data lane_ac_aggressor$aggressor.txt 100
-    }
+    data lane_ac_aggressor1.txt 100
+    data lane_ac_aggressor2.txt 100
+
     spice [deck tap_step tap_step [boost_tokens 15]]
     set tap [parse [python -m model.lane tap [data tap_step.txt 4]]]
     set found [parse [python -m model.lane search [run_folder] --tap-step [need $tap tap_step_v]]]

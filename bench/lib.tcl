@@ -55,7 +55,7 @@ proc wurrel::deck {template name {tokens {}}} {
     set text [read $handle]
     close $handle
     set map [list @HEADER@ [readable SIGNOFF_HEADER] @NETLIST@ [readable SIGNOFF_NETLIST] \
-                 @ROOT@ $root @WIRE@ [wire]]
+                 @ROOT@ $root @WIRE@ [wire] @VDD@ [given SIGNOFF_VDD]]
     foreach {key value} $tokens {
         lappend map @$key@ $value
     }

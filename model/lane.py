@@ -194,7 +194,8 @@ def write_sources(path, bits, instant, sample_delay, vdd, edge=15e-12):
         pattern = measure.prbs7(bits, PRBS_STATES[lane])
         lines += pwl_source(lane, plus, minus, pwl(pattern))
     lines.append(f"Vcki ckis 0 pulse(0 {vdd} {delay:.6e} {edge:.3e} {edge:.3e} {width:.6e} {period:.6e})")
-    lines.append(f"Vckbi ckbis 0 pulse({vdd} 0 {delay:.6e} {edge:.3e} {edge:.3e} {width:.6e} {period:.6e})")
+    # ckbi starts low and rises as cki first falls, so no StrongARM evaluates through the operating point.
+    lines.append(f"Vckbi ckbis 0 pulse(0 {vdd} {delay + period / 2:.6e} {edge:.3e} {edge:.3e} {width:.6e} {period:.6e})")
     Path(path).write_text("\n".join(lines) + "\n")
     return delay
 

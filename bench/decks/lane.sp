@@ -6,6 +6,9 @@ Wurrel lane, PRBS-7 at 12 Gb/s through the coupled channel with both aggressors
 .include @ROOT@/bench/pads.sp
 .include @SOURCES@
 .param wire=@WIRE@ mismatch=0
+* With the demux's static latches the whole receiver's operating point fails without a path
+* from every node to ground, so each node carries 100 Mohm, at most 7 nA.
+.option rshunt=1e8
 .option indverbosity=1
 
 * TRANSMITTERS BEHIND 50 OHM, VICTIM AC-COUPLED WITH A 1 US TIME CONSTANT
@@ -38,6 +41,7 @@ Vrx vdd 0 {vdd}
 xrx padp padn cki ckbi cal b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5
 + re0 re1 re2 re3 re4 re5 ro0 ro1 ro2 ro3 ro4 ro5 rx0 rx1 rx2 rx3 rx4 rx5
 + d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd 0 wurrel_rx
+.nodeset v(xrx.qe)=0 v(xrx.qeb)=@VDD@ v(xrx.qo)=0 v(xrx.qob)=@VDD@ v(xrx.qx)=0 v(xrx.qxb)=@VDD@
 
 * Only what is measured is kept, to bound the memory and time of the whole lane.
 .save v(xrx.sep) v(xrx.sen) v(xrx.sop) v(xrx.son) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

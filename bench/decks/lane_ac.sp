@@ -1,19 +1,18 @@
-Wurrel lane, AC transfer from one transmitter to the pads and the even summer output
+Wurrel lane, AC transfer from each transmitter to the pads and the even summer output, every boost code
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/blocks/wurrel_rx.sp
 .include @ROOT@/bench/channel.sp
 .include @ROOT@/bench/pads.sp
 .param wire=@WIRE@ mismatch=0
 .option indverbosity=1
 
 * TRANSMITTERS, ONE DIFFERENTIAL VOLT OPEN CIRCUIT
-Vvp tvp 0 dc 0 ac @VICTIM@
-Vvn tvn 0 dc 0 ac @VICTIM@ 180
-Va1p ta1p 0 dc 0 ac @AGGRESSOR1@
-Va1n ta1n 0 dc 0 ac @AGGRESSOR1@ 180
-Va2p ta2p 0 dc 0 ac @AGGRESSOR2@
-Va2n ta2n 0 dc 0 ac @AGGRESSOR2@ 180
+Vvp tvp 0 dc 0 ac 0.5
+Vvn tvn 0 dc 0 ac 0.5 180
+Va1p ta1p 0 dc 0 ac 0
+Va1n ta1n 0 dc 0 ac 0 180
+Va2p ta2p 0 dc 0 ac 0
+Va2n ta2n 0 dc 0 ac 0 180
 Rvp tvp txvp 50
 Rvn tvn txvn 50
 Ra1p ta1p cha1p 50
@@ -35,23 +34,38 @@ Rt1n pa1n 0 50
 Rt2p pa2p 0 50
 Rt2n pa2n 0 50
 
-* RECEIVER, CLOCKS HELD, TAP AND TRIMS AT ZERO
+* RECEIVER, BOTH CLOCKS LOW, TAP AND TRIMS AT ZERO
+* With both clocks low every StrongARM is in precharge. The SR latches hold either state, so
+* a nodeset picks one, written as a number because ngspice does not evaluate an expression there.
 Vrx vdd 0 {vdd}
 Vcki cki 0 0
-Vckbi ckbi 0 {vdd}
+Vckbi ckbi 0 0
 Vcal cal 0 0
-Vb0 b0 0 {@B0@*vdd}
-Vb1 b1 0 {@B1@*vdd}
-Vb2 b2 0 {@B2@*vdd}
-Vb3 b3 0 {@B3@*vdd}
-Vzero zero 0 0
-xrx padp padn cki ckbi cal b0 b1 b2 b3 zero zero zero zero zero zero zero zero zero zero zero zero
-+ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
-+ d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd 0 wurrel_rx
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+xrx padp padn cki ckbi cal b0 b1 b2 b3 vdd 0 wurrel_rx_front
 
+* The lane's blocks under their lane names, less the demux. The demux loads only the latch
+* outputs, and with its static latches the operating point of every code could not be found
+* within the run's time.
+.subckt wurrel_rx_front inp inn cki ckbi cal b0 b1 b2 b3 vdd vss
+xterm inp inn cal vcm vdd vss rx_term
+xctle inp inn ctp ctn b0 b1 b2 b3 vdd vss rx_ctle
+xsum_e ctp ctn sep sen qo qob vss vss vss vss vss vss cal vdd vss rx_summer
+xsum_o ctp ctn sop son qe qeb vss vss vss vss vss vss cal vdd vss rx_summer
+xclk cki ckbi ck_e ck_o ck_x ck_d ckb_d vdd vss rx_clkbuf
+xslice_e sep sen ck_e qe qeb vss vss vss vss vss vss vdd vss rx_slicer
+xslice_o sop son ck_o qo qob vss vss vss vss vss vss vdd vss rx_slicer
+xslice_x sep sen ck_x qx qxb vss vss vss vss vss vss vss vss vss vss vss vss vdd vss rx_errslicer
+.ends wurrel_rx_front
+
+.nodeset v(xrx.qe)=0 v(xrx.qeb)=@VDD@ v(xrx.qo)=0 v(xrx.qob)=@VDD@ v(xrx.qx)=0 v(xrx.qxb)=@VDD@
+
+* Every code and both aggressors run in one session, so the circuit is read once.
 .control
-ac dec 100 1e6 30e9
-wrdata lane_ac_@NAME@.txt v(xrx.sep)-v(xrx.sen) v(padp)-v(padn)
+@ANALYSES@
 quit
 .endc
 .end

@@ -1,0 +1,204 @@
+.subckt rx_slicer inp inn ck q qb r0 r1 r2 r3 r4 r5 vdd vss
+
+* INPUT PAIR AND TAIL
+Nin_p drain_p inp tail vss nmos_slvt l=20n nfin=19 asej={19*729e-18} adej={19*729e-18} psej={2*(19*27n+27n)} pdej={2*(19*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 19 fins put one unit fin near 7 mV
+Nin_n drain_n inn tail vss nmos_slvt l=20n nfin=19 asej={19*729e-18} adej={19*729e-18} psej={2*(19*27n+27n)} pdej={2*(19*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 19 fins put one unit fin near 7 mV
+Ntail tail ck vss vss nmos_lvt l=20n nfin=48 asej={48*729e-18} adej={48*729e-18} psej={2*(48*27n+27n)} pdej={2*(48*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ low tail voltage keeps the pair out of weak inversion, which widens the trim range
+
+* REGENERATION
+Ncross_p setb resetb drain_p vss nmos_lvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={2*(6*27n+27n)} pdej={2*(6*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ resolves 5 mV within 34 ps at ss
+Ncross_n resetb setb drain_n vss nmos_lvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={2*(6*27n+27n)} pdej={2*(6*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ resolves 5 mV within 34 ps at ss
+Npcross_p setb resetb vdd vdd pmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={2*(3*27n+27n)} pdej={2*(3*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ half the NMOS, restores the winning side
+Npcross_n resetb setb vdd vdd pmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={2*(3*27n+27n)} pdej={2*(3*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ half the NMOS, restores the winning side
+
+* PRECHARGE
+Npre_drain_p drain_p ck vdd vdd pmos_lvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={2*(4*27n+27n)} pdej={2*(4*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ recharges the drains fully in half a cycle at ss
+Npre_drain_n drain_n ck vdd vdd pmos_lvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={2*(4*27n+27n)} pdej={2*(4*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ recharges the drains fully in half a cycle at ss
+Npre_setb setb ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ output nodes carry little charge
+Npre_resetb resetb ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ output nodes carry little charge
+
+* SR LATCH
+* The StrongARM outputs see only an inverter and a pull-up gate, never the latch state,
+* so the previous decision cannot load one side and bias the next one.
+Nset_n set setb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
+Nset_p set setb vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
+Nreset_n reset resetb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
+Nreset_p reset resetb vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
+Nup_q q setb vdd vdd pmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={2*(3*27n+27n)} pdej={2*(3*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ drives the tap pair and demux load within 25 ps at ss
+Ndown_q q reset vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ matches the pull-up edge
+Nup_qb qb resetb vdd vdd pmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={2*(3*27n+27n)} pdej={2*(3*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ drives the tap pair and demux load within 25 ps at ss
+Ndown_qb qb set vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ matches the pull-up edge
+Nkeep_q_n q qb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
+Nkeep_q_p q qb vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
+Nkeep_qb_n qb q vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
+Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
+
+* UNIT BIAS
+* Unit gates sit at the input common mode, sensed here, so one unit fin tracks one input
+* fin across corners and common mode. A unit is switched at its gate, which leaves no
+* floating node to remember the previous decision.
+Rcm_p inp cm {100k*rscale} $ 200k differential load on the summer, negligible
+Rcm_n inn cm {100k*rscale}
+Ccm cm vss {20f*cscale}
+
+* sign select
+Nsign_n r5b r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Nsign_p r5b r5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Nrail_p_n rail_p r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_p_p rail_p r5 cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_n_n rail_n r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_n_p rail_n r5b cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Crail_p rail_p vss {10f*cscale}
+Crail_n rail_n vss {10f*cscale}
+
+* code inverters
+Ncode0_n r0b r0 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode0_p r0b r0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode1_n r1b r1 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode1_p r1b r1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode2_n r2b r2 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode2_p r2b r2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode3_n r3b r3 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode3_p r3b r3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode4_n r4b r4 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode4_p r4b r4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+
+* unit gate drivers
+Nbias_p0_n bias_p0 r0b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_p0_p bias_p0 r0b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Cbias_p0 bias_p0 vss {2f*cscale} $ 2 fF per unit fin holds the gates through the tail edge
+Nbias_p1_n bias_p1 r1b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_p1_p bias_p1 r1b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Cbias_p1 bias_p1 vss {4f*cscale}
+Nbias_p2_n bias_p2 r2b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_p2_p bias_p2 r2b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Cbias_p2 bias_p2 vss {8f*cscale}
+Nbias_p3_n bias_p3 r3b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_p3_p bias_p3 r3b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Cbias_p3 bias_p3 vss {16f*cscale}
+Nbias_p4_n bias_p4 r4b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_p4_p bias_p4 r4b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Cbias_p4 bias_p4 vss {32f*cscale}
+Nbias_n0_n bias_n0 r0b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_n0_p bias_n0 r0b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Cbias_n0 bias_n0 vss {2f*cscale}
+Nbias_n1_n bias_n1 r1b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_n1_p bias_n1 r1b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Cbias_n1 bias_n1 vss {4f*cscale}
+Nbias_n2_n bias_n2 r2b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_n2_p bias_n2 r2b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Cbias_n2 bias_n2 vss {8f*cscale}
+Nbias_n3_n bias_n3 r3b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_n3_p bias_n3 r3b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Cbias_n3 bias_n3 vss {16f*cscale}
+Nbias_n4_n bias_n4 r4b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_n4_p bias_n4 r4b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Cbias_n4 bias_n4 vss {32f*cscale}
+
+* TRIM UNITS
+* r5 high raises the threshold (units on drain_n), r5 low lowers it. Every unit is its own
+* one-fin device, as a unit cell is in layout, so each draws its own mismatch.
+* drain_p, bit 0
+Ntrim_p0_0 drain_p bias_p0 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+* drain_p, bit 1
+Ntrim_p1_0 drain_p bias_p1 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+Ntrim_p1_1 drain_p bias_p1 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+* drain_p, bit 2
+Ntrim_p2_0 drain_p bias_p2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+Ntrim_p2_1 drain_p bias_p2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p2_2 drain_p bias_p2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p2_3 drain_p bias_p2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+* drain_p, bit 3
+Ntrim_p3_0 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+Ntrim_p3_1 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_2 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_3 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_4 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_5 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_6 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_7 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+* drain_p, bit 4
+Ntrim_p4_0 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+Ntrim_p4_1 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_2 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_3 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_4 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_5 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_6 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_7 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_8 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_9 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_10 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_11 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_12 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_13 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_14 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_15 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+* drain_n, bit 0
+Ntrim_n0_0 drain_n bias_n0 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+* drain_n, bit 1
+Ntrim_n1_0 drain_n bias_n1 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+Ntrim_n1_1 drain_n bias_n1 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+* drain_n, bit 2
+Ntrim_n2_0 drain_n bias_n2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+Ntrim_n2_1 drain_n bias_n2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n2_2 drain_n bias_n2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n2_3 drain_n bias_n2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+* drain_n, bit 3
+Ntrim_n3_0 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+Ntrim_n3_1 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_2 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_3 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_4 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_5 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_6 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_7 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+* drain_n, bit 4
+Ntrim_n4_0 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+Ntrim_n4_1 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_2 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_3 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_4 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_5 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_6 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_7 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_8 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_9 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_10 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_11 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_12 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_13 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_14 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_15 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+
+* WIRE LOAD
+Cw_tail tail vss {0.15f*wire}
+Cw_drain_p drain_p vss {0.15f*wire}
+Cw_drain_n drain_n vss {0.15f*wire}
+Cw_setb setb vss {0.15f*wire}
+Cw_resetb resetb vss {0.15f*wire}
+Cw_set set vss {0.15f*wire}
+Cw_reset reset vss {0.15f*wire}
+Cw_q q vss {0.15f*wire}
+Cw_qb qb vss {0.15f*wire}
+Cw_cm cm vss {0.15f*wire}
+Cw_r5b r5b vss {0.15f*wire}
+Cw_rail_p rail_p vss {0.15f*wire}
+Cw_rail_n rail_n vss {0.15f*wire}
+Cw_r0b r0b vss {0.15f*wire}
+Cw_r1b r1b vss {0.15f*wire}
+Cw_r2b r2b vss {0.15f*wire}
+Cw_r3b r3b vss {0.15f*wire}
+Cw_r4b r4b vss {0.15f*wire}
+Cw_bias_p0 bias_p0 vss {0.15f*wire}
+Cw_bias_p1 bias_p1 vss {0.15f*wire}
+Cw_bias_p2 bias_p2 vss {0.15f*wire}
+Cw_bias_p3 bias_p3 vss {0.15f*wire}
+Cw_bias_p4 bias_p4 vss {0.15f*wire}
+Cw_bias_n0 bias_n0 vss {0.15f*wire}
+Cw_bias_n1 bias_n1 vss {0.15f*wire}
+Cw_bias_n2 bias_n2 vss {0.15f*wire}
+Cw_bias_n3 bias_n3 vss {0.15f*wire}
+Cw_bias_n4 bias_n4 vss {0.15f*wire}
+
+.ends rx_slicer
