@@ -40,14 +40,12 @@ proc wurrel::need {values name} {
 }
 
 # One DC source a code pin; every bus LSB first.
-proc wurrel::code_sources {boost tap level {odd_trim 0} {skip {}}} {
+proc wurrel::code_sources {boost tap level} {
     set lines [list "Vcal cal 0 0"]
-    foreach {prefix code count} [list b $boost 4 t $tap 6 l $level 6 re 0 6 ro $odd_trim 6 rx 0 6] {
+    foreach {prefix code count} [list b $boost 4 t $tap 6 l $level 6 re 0 6 ro 0 6 rx 0 6] {
         set index 0
         foreach bit [code_bits $code $count] {
-            if {"$prefix$index" ni $skip} {
-                lappend lines "V$prefix$index $prefix$index 0 {$bit*vdd}"
-            }
+            lappend lines "V$prefix$index $prefix$index 0 {$bit*vdd}"
             incr index
         }
     }
@@ -125,14 +123,13 @@ proc wurrel::step_decision {boost first step stop} {
 
 # DIRECT TAP LOOP
 
-# The odd slicer's trim sign flips between two of its clock edges, so its next decision
-# flips and steps the even summer's tap. The delay runs from that clock edge at the bench
-# source to 90% of the step at the even summer output.
+# A step at the odd slicer's input flips its decision at one clock edge, which steps the
+# even summer's tap. The delay runs from that clock edge at the bench source to 90% of the
+# step at the even summer output.
 proc wurrel::tap_loop {boost tap} {
     set flip 650e-12
     set stop 950e-12
-    set tokens [list {*}[boost_tokens $boost] FLIP $flip STOP $stop \
-                    CODES [code_sources $boost $tap 0 31 ro5]]
+    set tokens [list FLIP $flip STOP $stop CODES [code_sources $boost $tap 0]]
     spice [deck tap_loop tap_loop $tokens]
     return [python -m model.lane tap-loop [data tap_loop.txt 100] --after $flip]
 }

@@ -69,6 +69,52 @@ swap:...``), with the codes from the model search.
 - A lane run with every node saved grew to 360 MB and took 12 minutes with the transistor demux.
   The decks now save only the measured vectors.
 
+Operating point of the whole receiver
+-------------------------------------
+
+- With the odd clock high through the operating point, the odd StrongARM evaluated a zero
+  input and sat at its balanced point, where Newton's method fails. Every deck now holds both
+  clocks low through the operating point, and the odd clock first rises as the even one falls.
+- The SR latches hold either state, so the operating point also started from a balanced latch.
+  A nodeset picks a state for each. ngspice took ``{vdd}`` there as zero, so the bench writes the
+  corner's supply as a number.
+- With the demux in the netlist, gmin and source stepping still failed at some boost codes and
+  in the tap-loop run, and ngspice fell back to a transient operating point that ran for many
+  minutes. The lane's AC deck now leaves the demux out, since it loads only the latch outputs,
+  and the transient decks give every node 100 Mohm to ground (``rshunt``), at most 7 nA a node,
+  with which the operating point converged in 16 s.
+
+Front end
+---------
+
+- The first CTLE had about 20 dB too much gain at 6 GHz and a linear range of about 100 mV,
+  against 0.4 V of low-frequency swing at the pads, so the model's linear analysis put a 1.9 V
+  main cursor at the summer output. The gain plan was moved to about -16 dB at DC and 0 dB at
+  6 GHz at the top codes, with the first stage linear to 0.4 V.
+- A single degenerated stage met that plan but the specification asks for two stages. The two
+  stages now share one code. The second stage's pair dominates the offset (12 mV of 14.3 mV
+  sigma at code 15 over 20 seeds at tt), because every device instance draws the same 15 mV.
+- A direct split of the boost with slvt pairs put the rising-side input device in triode at ss
+  (compression 12.6% at code 12). Stage 1 uses lvt devices and 190 ohm loads, stage 2 rvt.
+- In the summer, single-fin DAC units gave 2.2 LSB of INL as the tap source node fell with the
+  code. Stacked units bring it to 1.4 LSB.
+- With mismatch on, the summer's tap DAC is not monotonic (DNL down to -10 LSB over 10 seeds),
+  because an ``m`` factor shares one threshold draw. The lane runs without mismatch, and this
+  stands open for the offset bench.
+
+Slicers
+-------
+
+- A NAND SR latch straight on the StrongARM outputs loaded them according to the stored bit, so
+  5 mV never flipped the decision. Inverters now buffer the StrongARM outputs, and q/qb are
+  driven by pull-up and pull-down devices with a keeper.
+- Trim units with a series code switch left floating nodes and 17 to 100 mV of hysteresis. Each
+  unit is now switched at its gate between ground and the sensed input common mode.
+- One-fin drain precharge left the drains at 0.5 to 0.6 V at the clock edge, so each decision
+  moved the next. The precharge is 4 fins (6 in the error slicer).
+- The error slicer's level reaches 164 to 183 mV, not the 250 mV aimed at, with steps of 4 mV at
+  the bottom and about 2 mV at the top. This stands open.
+
 Channel
 -------
 

@@ -1,39 +1,51 @@
 Wurrel direct tap loop, odd slicer decision to the even summer output
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/blocks/wurrel_rx.sp
 .param wire=@WIRE@ mismatch=0
-* With the demux's static latches the whole receiver's operating point fails without a path
-* from every node to ground, so each node carries 100 Mohm, at most 7 nA.
+* With the demux's static latches the operating point fails without a path from every node
+* to ground, so each node carries 100 Mohm, at most 7 nA.
 .option rshunt=1e8
-.param period={2/12e9} edge=15p first=200p flip=@FLIP@
+.param period={2/12e9} edge=15p first=200p flip=@FLIP@ level=0.5 swing=20m
 
-* Idle far end: the pads see only the termination. The odd slicer's trim sign flips at
-* time flip, so its next decision flips and with it the even summer's tap.
+* IDLE FRONT END AT THE CHOSEN BOOST, TAP AT THE CHOSEN CODE
 Rsp padp 0 1meg
 Rsn padn 0 1meg
+Vrx vdd 0 {vdd}
+@CODES@
+xterm padp padn cal vcm vdd 0 rx_term
+xctle padp padn ctp ctn b0 b1 b2 b3 vdd 0 rx_ctle
+xsum_e ctp ctn sep sen qo qob t0 t1 t2 t3 t4 t5 cal vdd 0 rx_summer
+xsum_o ctp ctn sop son qe qeb t0 t1 t2 t3 t4 t5 cal vdd 0 rx_summer
+
+* ODD SLICER INPUT
+* The odd slicer sees a bench step behind the summer's 1.5 kohm output resistance instead of
+* its summer, so its decision flips at the first odd edge after time flip while the even
+* summer's own input stays at rest.
+Vdp dp 0 pwl(0 {level+swing} {flip} {level+swing} {flip+10p} {level-swing})
+Vdn dn 0 pwl(0 {level-swing} {flip} {level-swing} {flip+10p} {level+swing})
+Rdp dp slicep 1.5k
+Rdn dn slicen 1.5k
 
 * CLOCKS THROUGH 50 OHM, BOTH LOW THROUGH THE OPERATING POINT
 Vcki ckis 0 pulse(0 {vdd} {first-edge/2} {edge} {edge} {period/2-edge} {period})
 Vckbi ckbis 0 pulse(0 {vdd} {first+period/2-edge/2} {edge} {edge} {period/2-edge} {period})
 Rcki ckis cki 50
 Rckbi ckbis ckbi 50
+xclk cki ckbi ck_e ck_o ck_x ck_d ckb_d vdd 0 rx_clkbuf
 
-* RECEIVER, TAP AT THE CHOSEN CODE, ODD TRIM AT FULL MAGNITUDE
-Vrx vdd 0 {vdd}
-@CODES@
-Vro5 ro5 0 pwl(0 0 {flip} 0 {flip+10p} {vdd})
-xrx padp padn cki ckbi cal b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5
-+ re0 re1 re2 re3 re4 re5 ro0 ro1 ro2 ro3 ro4 ro5 rx0 rx1 rx2 rx3 rx4 rx5
-+ d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd 0 wurrel_rx
-.nodeset v(xrx.qe)=0 v(xrx.qeb)=@VDD@ v(xrx.qo)=0 v(xrx.qob)=@VDD@ v(xrx.qx)=0 v(xrx.qxb)=@VDD@
+* SLICERS AND DEMUX AS IN THE LANE
+xslice_e sep sen ck_e qe qeb re0 re1 re2 re3 re4 re5 vdd 0 rx_slicer
+xslice_o slicep slicen ck_o qo qob ro0 ro1 ro2 ro3 ro4 ro5 vdd 0 rx_slicer
+xslice_x sep sen ck_x qx qxb l0 l1 l2 l3 l4 l5 rx0 rx1 rx2 rx3 rx4 rx5 vdd 0 rx_errslicer
+xdemux qe qeb qo qob qx qxb ck_d ckb_d d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd 0 rx_demux
+.nodeset v(qe)=0 v(qeb)=@VDD@ v(qo)=0 v(qob)=@VDD@ v(qx)=0 v(qxb)=@VDD@
 
-.save v(xrx.sep) v(xrx.sen) v(xrx.qo) v(xrx.qob) v(ckbis)
+.save v(sep) v(sen) v(qo) v(qob) v(ckbis)
 .tran 0.5p @STOP@ 0 0.5p
 .control
 run
 linearize
-wrdata tap_loop.txt v(xrx.sep)-v(xrx.sen) v(xrx.qo)-v(xrx.qob) v(ckbis)
+wrdata tap_loop.txt v(sep)-v(sen) v(qo)-v(qob) v(ckbis)
 quit
 .endc
 .end
