@@ -115,6 +115,32 @@ Slicers
 - The error slicer's level reaches 164 to 183 mV, not the 250 mV aimed at, with steps of 4 mV at
   the bottom and about 2 mV at the top. This stands open.
 
+Demux and clock buffer
+----------------------
+
+- Stacked-transistor delay cells in the demux's late clock failed their operating point at ff.
+  A plain inverter chain replaced them.
+- With ``ck`` and ``ckb`` at one level, as a bench may start, every demux flop was transparent
+  and the dividers had no operating point. Both internal clock phases are now made from ``ck``
+  alone.
+- Flops of one-fin devices were slow under the wire loads (about 40 ps setup and 45 ps
+  clock-to-q at tt). The forward path is two fins with one-fin keepers.
+- With the two ripple toggle flops driving the word register directly, the register captured
+  only 20 ps before the shift registers changed at ss. The divided clock is retimed by one more
+  flop.
+- The clock buffer, first sized for 16 fins of slicer clock, gave 35 ps edges on the real
+  slicers, which present 60 and 80 fins. It is sized for those.
+- A six-stage late clock sampled the latch outputs late against the real slicers' clock-to-q
+  of 14 to 36 ps, so it has four stages.
+
+Tap-loop run
+------------
+
+- The first tap-loop run flipped the odd slicer's trim sign to flip its decision. The trim
+  gates are decoupled and settle slowly, so no decision flipped within the run. The run now
+  drives the odd slicer from a bench step behind the summer's 1.5 kohm output resistance while
+  the even summer's own input stays at rest.
+
 Channel
 -------
 

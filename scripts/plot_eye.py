@@ -1,4 +1,5 @@
 import argparse
+import io
 import json
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -33,7 +35,7 @@ def main():
     lead = record["lead"]
     last = lead + record["compared"] + measure.ALIGN_BITS
 
-    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    figure, axis = plt.subplots(figsize=(6.0, 3.8))
     for parity, plus, minus, colour in ((0, "sep", "sen", "tab:blue"), (1, "sop", "son", "tab:orange")):
         difference = 1e3 * (wave[plus] - wave[minus])
         for bit in range(lead + parity, last, 2):
@@ -51,7 +53,11 @@ def main():
     axis.legend(fontsize=8, loc="upper right")
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(arguments.output, dpi=100)
+    # A 64-colour palette keeps the committed PNG small.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=80)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(arguments.output, optimize=True)
 
 
 if __name__ == "__main__":

@@ -47,4 +47,50 @@ unmet figures and of parts not built yet.
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit `cca6e83`
+(signoff 1.6c), on the schematic netlists with 0.15 fF on every local net and without
+mismatch. The verdict was `SIGNOFF OPEN`: every row that was measured is met, and the rows of
+the parts not built yet stand in `signoff/pending`. The lane simulated 240 bits at each
+corner and compared 136 of them, which proves no error rate.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS-7 bit errors with both aggressors (lane) | 0 | 0 | 0 | 0 |
+| Bits compared (lane) | at least 127 | 136 | 136 | 136 |
+| Eye height at the summer output (lane) | at least 50 mV at ss | 149 mV | 100 mV | 182 mV |
+| Eye width at the summer output (lane, stretch) | at least 0.35 UI at ss | 0.87 UI | 0.77 UI | 0.94 UI |
+| Energy of all seven blocks (lane) | at most 1.2 pJ/bit at tt | 0.197 pJ/bit | 0.147 pJ/bit | 0.274 pJ/bit |
+| CTLE boost, top code (ac) | at least 11 dB at ss | 15.38 dB | 14.28 dB | 15.69 dB |
+| CTLE boost, top code, ss with R and C 20% low (ac) | at least 11 dB | | 13.02 dB | |
+| CTLE boost, bottom code (ac) | at most 4 dB at ss | 0.87 dB | 1.40 dB | 0.48 dB |
+| Return loss to 6 GHz, pads included (ac) | at most -10 dB | -14.06 dB | -12.70 dB | -13.62 dB |
+| Channel loss at 6 GHz (ac, channel model) | 16 to 16.5 dB | 16.24 dB | | |
+| Far-end crosstalk under the through path (ac, channel model) | 24.5 to 25 dB | 24.75 dB each | | |
+
+The lane ran with the codes that the model's peak-distortion search found on the lane's own
+AC runs at that corner, since the logic that trains them is not built yet.
+
+| Lane setting (model search and block runs) | tt | ss | ff |
+|---|---|---|---|
+| Boost code | 12 | 15 | 7 |
+| Tap code (tap step) | 21 (2.38 mV) | 20 (2.19 mV) | 21 (2.55 mV) |
+| Main cursor at the summer output | 179 mV | 142 mV | 179 mV |
+| Peak-distortion eye, aggressors at worst alignment | 139 mV | 44 mV | 223 mV |
+| Clock pin to the slicer's sampling instant | 21.9 ps | 28.0 ps | 19.6 ps |
+| Direct tap loop, clock edge to 90% of the tap step | 46.7 ps | 60.2 ps | 38.2 ps |
+
+The whole CI run took about 33 minutes on 8 cores, against an aim of 30. The benches ran side by
+side, each as one single-threaded ngspice process at a time, so their wall times below bound
+their CPU times; CPU time was not measured apart.
+
+| Bench | tt | ss | ss, R and C 20% low | ff |
+|---|---|---|---|---|
+| ac | 7 s | 7 s | 6 s | 8 s |
+| lane | 29.3 min | 31.9 min | | 28.6 min |
+
+Not built yet, and listed in `signoff/pending`: the offset bench and its mismatch run, the model
+bench (training time and the peak-distortion margin row), the model's comparison with the lane,
+the logic with its firmware and bench, the logic's flow, the four planted faults, the crossed
+corners and the doubled wire loads. `doc/eye_tt.png` is the tt lane's eye from the run above, made by
+`scripts/plot_eye.py`. `doc/channel.png` is made by `scripts/plot_channel.py` from a run of the
+channel's AC deck, `bench/decks/channel_ac.sp`. The datasheet is `doc/datasheet.rst`.
