@@ -59,7 +59,8 @@ with a part that is not built yet, the row says so and the case stands in ``sign
      - blocks the lane at ss
      - The SR latch drives only the two tap pairs and one demux buffer. The budget at ss is
        34 ps for the StrongARM, 25 ps for the latch, 15 ps of tap settling and 8 ps of setup.
-     - The lane bench prints ``tap_loop_delay_ps`` from a block run at each corner.
+     - The lane bench prints ``tap_loop_delay_ps`` from a block run at each corner, from the
+       bench clock edge to 90% of the tap step (60.2 ps at ss in the run the README names).
    * - DR-7
      - The vertical budget took each term off the whole eye and left out the unsettled tap.
      - misreports the stretch row
@@ -114,7 +115,8 @@ with a part that is not built yet, the row says so and the case stands in ``sign
      - ``rx_demux`` changes ``d`` and ``err`` on the falling edge of ``clk_1g5``, and the logic
        captures on the rising edge. The clock-to-data delay at each corner sets the flow's
        input delays.
-     - The demux's own run. Not built yet: the flow's input delays.
+     - The lane bench captures ``d[7:0]`` on the rising edge of ``clk_1g5`` at each corner and
+       fails on any sample between the rails. Not built yet: the flow's input delays.
    * - R2-4
      - ``converged`` could be set, and training time stop, before the final calibration, so the
        firmware could read stale trims with the input still shorted.
