@@ -1,6 +1,5 @@
 import argparse
 import json
-import math
 import sys
 from pathlib import Path
 
