@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv lane test unit lane-standins clean
+.PHONY: all venv logic lane test unit lane-standins clean
 
 all: venv
 
@@ -13,7 +13,11 @@ build/venv/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-unit: venv
+# The firmware and the two Verilator harnesses, in build/logic.
+logic:
+	tb/build.sh build/logic
+
+unit: venv logic
 	$(PYTHON) -m pytest -q tests
 
 lane: venv
@@ -23,7 +27,7 @@ lane: venv
 lane-standins: venv
 	tests/standins/run.sh lane standins
 
-test: venv unit
+test: venv logic unit
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -1,48 +1,20 @@
 namespace eval wurrel {
-    variable lead_bits 32      ;# channel memory and the start of the DFE loop
-    variable compared_bits 136 ;# seventeen words, after four words that find the latency
-    variable align_bits 32
-    variable tail_bits 40      ;# demux latency and the last words
-    variable bisections 7
+    variable lead_bits 16      ;# victim pulse at the summer output stays within 1% of its peak 12.0 UI after it (ss, code 15)
+    variable compared_bits 128 ;# four 32-bit words
+    variable align_bits 32     ;# the window that finds the latency
+    variable tail_bits 24      ;# t* (4.4 UI) and the 16-UI capture offset (demux latency 14.7 UI), within a word of phase
+    variable bisections 8      ;# 120 ps bracket down to 0.47 ps
 }
 
-proc wurrel::code_bits {code count} {
-    set bits {}
-    for {set bit 0} {$bit < $count} {incr bit} {
-        lappend bits [expr {($code >> $bit) & 1}]
-    }
-    return $bits
-}
-
-proc wurrel::boost_tokens {code} {
-    set tokens {}
-    foreach bit [code_bits $code 4] name {B0 B1 B2 B3} {
-        lappend tokens $name $bit
-    }
-    return $tokens
-}
-
-proc wurrel::parse {text} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
-proc wurrel::need {values name} {
-    if {![dict exists $values $name]} {
-        fail "the model printed no $name"
-    }
-    return [dict get $values $name]
-}
-
-# One DC source a code pin; every bus LSB first.
-proc wurrel::code_sources {boost tap level} {
+# One DC source a code pin; every bus LSB first. A trim is signed and goes out as sign and
+# magnitude, bit 5 set for a negative trim, as wurrel_dig drives it.
+proc wurrel::code_sources {boost tap level {trims {0 0 0}}} {
     set lines [list "Vcal cal 0 0"]
-    foreach {prefix code count} [list b $boost 4 t $tap 6 l $level 6 re 0 6 ro 0 6 rx 0 6] {
+    set codes [list b $boost 4 t $tap 6 l $level 6]
+    foreach prefix {re ro rx} trim $trims {
+        lappend codes $prefix [expr {($trim < 0 ? 32 : 0) | abs($trim)}] 6
+    }
+    foreach {prefix code count} $codes {
         set index 0
         foreach bit [code_bits $code $count] {
             lappend lines "V$prefix$index $prefix$index 0 {$bit*vdd}"
@@ -52,73 +24,19 @@ proc wurrel::code_sources {boost tap level} {
     return [join $lines \n]
 }
 
-# FRONT END ON THE MODEL
-
-# The victim runs at every boost code. The aggressors run once, at the top code: what they
-# put on the victim's pads does not depend on the code, and the model carries it through each
-# code's own front end.
-proc wurrel::search_codes {} {
-    set vdd [given SIGNOFF_VDD]
-    set sweep "ac dec 100 1e6 30e9"
-    set probes "v(xrx.sep)-v(xrx.sen) v(padp)-v(padn)"
-    set lines {}
-    for {set code 0} {$code < 16} {incr code} {
-        foreach bit [code_bits $code 4] index {0 1 2 3} {
-            lappend lines "alter vb$index dc = [expr {$bit * $vdd}]"
-        }
-        lappend lines $sweep "wrdata lane_ac_victim_$code.txt $probes"
-    }
-    lappend lines "alter vvp acmag = 0" "alter vvn acmag = 0"
-    foreach aggressor {1 2} {
-        lappend lines "alter va${aggressor}p acmag = 0.5" "alter va${aggressor}n acmag = 0.5" $sweep \
-            "wrdata lane_ac_aggressor$aggressor.txt $probes" "alter va${aggressor}p acmag = 0" "alter va${aggressor}n acmag = 0"
-    }
-    spice [deck lane_ac lane_ac [list ANALYSES [join $lines \n]]]
-    for {set code 0} {$code < 16} {incr code} {
-        data lane_ac_victim_$code.txt 100
-    }
-    data lane_ac_aggressor1.txt 100
-    data lane_ac_aggressor2.txt 100
-
-    spice [deck tap_step tap_step [boost_tokens 15]]
-    set tap [parse [python -m model.lane tap [data tap_step.txt 4]]]
-    set found [parse [python -m model.lane search [run_folder] --tap-step [need $tap tap_step_v]]]
-    return [dict merge $tap $found]
-}
-
 # SAMPLING INSTANT
 
-# The step at the pads moves later until the even slicer's first decision flips;
-# the summer output's crossing at that step is the slicer's sampling instant.
+# One ngspice session moves a step at the pads against the first even clock edge and bisects
+# it to the step that flips the even slicer's decision. Times in ps.
 proc wurrel::sample_delay {boost} {
     variable bisections
-    set first 300e-12
-    set stop [expr {$first + 140e-12}]
-    set early [expr {$first - 160e-12}]
-    set late [expr {$first + 80e-12}]
-    foreach {end expected} [list $early 0 $late 1] {
-        if {[step_decision $boost $first $end $stop] != $expected} {
-            fail "the slicer's decision does not change between steps at [format %.1f [expr {$early * 1e12}]] and [format %.1f [expr {$late * 1e12}]] ps"
-        }
-    }
-    for {set round 0} {$round < $bisections} {incr round} {
-        set middle [expr {($early + $late) / 2}]
-        if {[step_decision $boost $first $middle $stop]} {
-            set late $middle
-        } else {
-            set early $middle
-        }
-    }
-    set step [expr {($early + $late) / 2}]
-    set crossing [parse [python -m model.lane crossing [data sample_delay.txt 10] --after $early]]
-    set front [expr {[need $crossing crossing_ps] * 1e-12 - $early}]
-    return [expr {$step + $front - $first}]
-}
-
-proc wurrel::step_decision {boost first step stop} {
-    spice [deck sample_delay sample_delay [list {*}[boost_tokens $boost] FIRST $first STEP $step STOP $stop]]
-    set values [parse [python -m model.lane decision [data sample_delay.txt 10] --at [expr {$first + 120e-12}]]]
-    return [need $values decision]
+    set first 200
+    set tokens [list {*}[boost_tokens $boost] FIRST $first EARLY [expr {$first - 80}] LATE [expr {$first + 40}] \
+                    READ [expr {$first + 100}] STOP [expr {$first + 105}] BISECTIONS $bisections]
+    spice [deck sample_delay sample_delay $tokens]
+    set found [parse [python -m model.timing sample-delay [data sample_delay.txt [expr {$bisections + 2}]] \
+                          --first $first --bisections $bisections --vdd [given SIGNOFF_VDD]]]
+    return [expr {[need $found sample_delay_ps] * 1e-12}]
 }
 
 # DIRECT TAP LOOP
@@ -136,6 +54,8 @@ proc wurrel::tap_loop {boost tap} {
 
 # LANE
 
+# The lane repeats the model bench's block runs and training at its corner, because benches
+# share no results, and runs on the codes and trims that the logic found there.
 proc wurrel::lane {} {
     variable lead_bits
     variable compared_bits
@@ -143,23 +63,50 @@ proc wurrel::lane {} {
     variable tail_bits
     corner
     set vdd [given SIGNOFF_VDD]
+    set folder [run_folder]
+    set replay [logic_binary wurrel_replay]
 
-    set codes [search_codes]
-    set boost [need $codes boost_code]
-    set tap [need $codes tap_code]
-    set level [need $codes level_code]
-    figures [join [lmap {name value} $codes {string cat "$name = $value"}] \n]
+    set trained [trained]
+    set boost [need $trained boost_code]
+    set tap [need $trained tap_code]
+    set level [need $trained level_code]
+    set trims [lmap name {trim_even trim_odd trim_error} {need $trained $name}]
+    set instant [need $trained instant_ps]
+    set table [file join $folder wurrel_table.txt]
 
     figures [tap_loop $boost $tap]
     set delay [sample_delay $boost]
     puts [format "sample_delay_ps = %.2f" [expr {$delay * 1e12}]]
 
+    # AGGRESSORS AT THEIR WORST DELAY FOR THE LANE'S OWN PATTERN
     set bits [expr {$lead_bits + $align_bits + $compared_bits + $tail_bits}]
-    set sources [file join [run_folder] lane_sources.sp]
-    figures [python -m model.lane sources $sources --bits $bits --instant [need $codes instant_ps] \
-                 --sample-delay [expr {$delay * 1e12}] --vdd $vdd]
+    set pattern [list --table $table --boost $boost --tap $tap --instant $instant --bits $bits \
+                     --lead $lead_bits --compared $compared_bits]
+    set worst [parse [python -m model.lane aggressor-delay $folder {*}$pattern]]
+    figures [join [lmap {name value} $worst {string cat "$name = $value"}] \n]
+    set delays [list --aggressor1-delay [need $worst aggressor1_delay_ps] --aggressor2-delay [need $worst aggressor2_delay_ps]]
+
+    # TRANSISTOR LANE
+    set sources [file join $folder lane_sources.sp]
+    figures [python -m model.lane sources $sources --bits $bits --instant $instant \
+                 --sample-delay [expr {$delay * 1e12}] --vdd $vdd {*}$delays]
     set stop [format %.6e [expr {$bits / 12e9}]]
-    spice [deck lane lane [list SOURCES $sources STOP $stop CODES [code_sources $boost $tap $level]]]
-    figures [python -m model.lane measure [data lane.txt 1000] --bits $bits --lead $lead_bits \
-                 --compared $compared_bits --instant [need $codes instant_ps] --vdd $vdd]
+    spice [deck lane lane [list SOURCES $sources STOP $stop CODES [code_sources $boost $tap $level $trims]]]
+    set wave [data lane.txt 1000]
+
+    # BITS THROUGH THE LOGIC
+    set captures [file join $folder lane_captures.txt]
+    set words [file join $folder lane_words.txt]
+    figures [python -m model.lane captures $wave --out $captures --lead $lead_bits --instant $instant --vdd $vdd]
+    if {[catch {exec -ignorestderr $replay --captures $captures --words $words 2>@stderr} message]} {
+        fail "wurrel_replay failed: $message"
+    }
+    set measured [python -m model.lane measure $wave --bits $bits --lead $lead_bits --compared $compared_bits \
+                      --instant $instant --vdd $vdd --words $words]
+    figures $measured
+
+    # MODEL ON THE SAME BITS
+    figures [python -m model.lane model-eye $folder {*}$pattern {*}$delays \
+                 --lane-eye [need [parse $measured] eye_height_mv]]
+    puts "cpu_minutes = [cpu_minutes]"
 }

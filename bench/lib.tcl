@@ -134,6 +134,51 @@ proc wurrel::data {name {rows 2}} {
     return $path
 }
 
+# CODES AND FIGURES
+
+proc wurrel::code_bits {code count} {
+    set bits {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend bits [expr {($code >> $bit) & 1}]
+    }
+    return $bits
+}
+
+proc wurrel::boost_tokens {code} {
+    set tokens {}
+    foreach bit [code_bits $code 4] name {B0 B1 B2 B3} {
+        lappend tokens $name $bit
+    }
+    return $tokens
+}
+
+proc wurrel::parse {text} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc wurrel::need {values name} {
+    if {![dict exists $values $name]} {
+        fail "the model printed no $name"
+    }
+    return [dict get $values $name]
+}
+
+# A binary of `make logic`.
+proc wurrel::logic_binary {name} {
+    variable root
+    set binary [file join $root build logic $name]
+    if {![file executable $binary]} {
+        fail "$binary is missing; build it with `make logic`"
+    }
+    return $binary
+}
+
 # PYTHON
 
 # Figures go to stdout as signoff reads them; anything else the model says goes to stderr.
@@ -161,4 +206,29 @@ proc wurrel::figures {text} {
             puts stderr $line
         }
     }
+}
+
+# CPU TIME
+
+# User and system time of this process and of every child it has waited for, from
+# /proc/PID/stat (fields 14 to 17, in clock ticks of 1/100 s on Linux).
+proc wurrel::cpu_minutes {} {
+    set path /proc/[pid]/stat
+    if {![file readable $path]} {
+        fail "cannot read $path for the bench's CPU time"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    # The command name in parentheses may hold spaces, so count fields after its closing one.
+    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 2}] end]]]
+    set ticks 0
+    foreach index {11 12 13 14} {
+        set value [lindex $fields $index]
+        if {![string is integer -strict $value]} {
+            fail "unexpected field '$value' in $path"
+        }
+        incr ticks $value
+    }
+    return [format %.2f [expr {$ticks / 100.0 / 60.0}]]
 }

@@ -1,9 +1,20 @@
 .subckt rx_errslicer inp inn ck q qb l0 l1 l2 l3 l4 l5 r0 r1 r2 r3 r4 r5 vdd vss
 
 * INPUT PAIR AND TAIL
-Nin_p drain_p inp tail vss nmos_slvt l=20n nfin=21 asej={21*729e-18} adej={21*729e-18} psej={2*(21*27n+27n)} pdej={2*(21*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 21 fins put one unit fin near 7 mV
-Nin_n drain_n inn tail vss nmos_slvt l=20n nfin=21 asej={21*729e-18} adej={21*729e-18} psej={2*(21*27n+27n)} pdej={2*(21*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 21 fins put one unit fin near 7 mV
+Nin_p drain_p inp tail vss nmos_lvt l=20n nfin=23 asej={23*729e-18} adej={23*729e-18} psej={2*(23*27n+27n)} pdej={2*(23*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ lvt, 23 fins put the level's full scale near 250 mV at tt
+Nin_n drain_n inn tail vss nmos_lvt l=20n nfin=23 asej={23*729e-18} adej={23*729e-18} psej={2*(23*27n+27n)} pdej={2*(23*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ lvt, 23 fins put the level's full scale near 250 mV at tt
 Ntail tail ck vss vss nmos_lvt l=20n nfin=64 asej={64*729e-18} adej={64*729e-18} psej={2*(64*27n+27n)} pdej={2*(64*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ low tail voltage keeps the pair out of weak inversion, which widens the trim range
+
+* KICKBACK CANCELLATION
+* As the tail falls the input pair draws its channel charge from the summer output, more on the
+* higher input, which pulled the summer output about a fifth of the way to zero at each
+* decision. A dummy on each input, its source and drain on a delayed copy of the clock, turns
+* off as the pair turns on and gives the same charge back. The common-mode dip goes with it,
+* which had lowered the pair's drive while it decided, so the pair is lvt to keep the trim and
+* level units' weight.
+Rkick ck kick {1k*rscale} $ lines the dummies' turn-off up with the tail's fall
+Nkick_p kick inp kick vss nmos_lvt l=20n nfin=29 asej={29*729e-18} adej={29*729e-18} psej={2*(29*27n+27n)} pdej={2*(29*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 29 fins against the pair's 23, as in rx_slicer
+Nkick_n kick inn kick vss nmos_lvt l=20n nfin=29 asej={29*729e-18} adej={29*729e-18} psej={2*(29*27n+27n)} pdej={2*(29*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Nkick_p
 
 * REGENERATION
 Ncross_p setb resetb drain_p vss nmos_lvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={2*(6*27n+27n)} pdej={2*(6*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ resolves 5 mV within 34 ps at ss
@@ -44,10 +55,10 @@ Ccm cm vss {20f*cscale}
 * sign select
 Nsign_n r5b r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
 Nsign_p r5b r5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
-Nrail_p_n rail_p r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nrail_p_p rail_p r5 cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nrail_n_n rail_n r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nrail_n_p rail_n r5b cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_p_n rail_p r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_p_p rail_p r5b cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_n_n rail_n r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_n_p rail_n r5 cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
 Crail_p rail_p vss {10f*cscale}
 Crail_n rail_n vss {10f*cscale}
 
@@ -96,8 +107,9 @@ Nbias_n4_p bias_n4 r4b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1
 Cbias_n4 bias_n4 vss {32f*cscale}
 
 * TRIM UNITS
-* r5 high raises the threshold (units on drain_n), r5 low lowers it. Every unit is its own
-* one-fin device, as a unit cell is in layout, so each draws its own mismatch.
+* A positive trim (r5 low) raises the threshold through the units on drain_n, a negative one
+* (r5 high) lowers it. Every unit is its own one-fin device, as a unit cell is in layout, so
+* each draws its own mismatch.
 * drain_p, bit 0
 Ntrim_p0_0 drain_p bias_p0 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
 * drain_p, bit 1
@@ -172,7 +184,7 @@ Ntrim_n4_14 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} ade
 Ntrim_n4_15 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 
 * LEVEL UNITS
-* l5..l0 raise the threshold through LVT units on drain_n, each about 60 % of a trim unit.
+* l5..l0 raise the threshold through units on drain_n of the same device as a trim unit.
 * The dummy bank keeps the drain_p capacitance equal to drain_n.
 Nlevel_code0_n l0b l0 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
 Nlevel_code0_p l0b l0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
@@ -205,78 +217,79 @@ Nlevel_bias5_n level_bias5 l5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} ad
 Nlevel_bias5_p level_bias5 l5b cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
 Clevel_bias5 level_bias5 vss {64f*cscale}
 * bit 0
-Nlevel0_0 drain_n level_bias0 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one LVT fin per unit, about 4 mV
+Nlevel0_0 drain_n level_bias0 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one slvt fin per unit, about 4 mV
 * bit 1
-Nlevel1_0 drain_n level_bias1 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one LVT fin per unit, about 4 mV
-Nlevel1_1 drain_n level_bias1 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel1_0 drain_n level_bias1 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one slvt fin per unit, about 4 mV
+Nlevel1_1 drain_n level_bias1 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * bit 2
-Nlevel2_0 drain_n level_bias2 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one LVT fin per unit, about 4 mV
-Nlevel2_1 drain_n level_bias2 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel2_2 drain_n level_bias2 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel2_3 drain_n level_bias2 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel2_0 drain_n level_bias2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one slvt fin per unit, about 4 mV
+Nlevel2_1 drain_n level_bias2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel2_2 drain_n level_bias2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel2_3 drain_n level_bias2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * bit 3
-Nlevel3_0 drain_n level_bias3 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one LVT fin per unit, about 4 mV
-Nlevel3_1 drain_n level_bias3 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel3_2 drain_n level_bias3 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel3_3 drain_n level_bias3 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel3_4 drain_n level_bias3 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel3_5 drain_n level_bias3 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel3_6 drain_n level_bias3 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel3_7 drain_n level_bias3 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel3_0 drain_n level_bias3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one slvt fin per unit, about 4 mV
+Nlevel3_1 drain_n level_bias3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel3_2 drain_n level_bias3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel3_3 drain_n level_bias3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel3_4 drain_n level_bias3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel3_5 drain_n level_bias3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel3_6 drain_n level_bias3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel3_7 drain_n level_bias3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * bit 4
-Nlevel4_0 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one LVT fin per unit, about 4 mV
-Nlevel4_1 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_2 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_3 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_4 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_5 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_6 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_7 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_8 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_9 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_10 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_11 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_12 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_13 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_14 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel4_15 drain_n level_bias4 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_0 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one slvt fin per unit, about 4 mV
+Nlevel4_1 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_2 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_3 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_4 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_5 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_6 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_7 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_8 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_9 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_10 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_11 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_12 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_13 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_14 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel4_15 drain_n level_bias4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * bit 5
-Nlevel5_0 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one LVT fin per unit, about 4 mV
-Nlevel5_1 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_2 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_3 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_4 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_5 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_6 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_7 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_8 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_9 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_10 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_11 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_12 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_13 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_14 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_15 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_16 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_17 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_18 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_19 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_20 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_21 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_22 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_23 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_24 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_25 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_26 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_27 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_28 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_29 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_30 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel5_31 drain_n level_bias5 tail vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Nlevel_dummy drain_p vss tail vss nmos_lvt l=20n m=63 nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ matches the 63 level fins, always off
+Nlevel5_0 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one slvt fin per unit, about 4 mV
+Nlevel5_1 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_2 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_3 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_4 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_5 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_6 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_7 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_8 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_9 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_10 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_11 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_12 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_13 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_14 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_15 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_16 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_17 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_18 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_19 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_20 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_21 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_22 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_23 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_24 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_25 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_26 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_27 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_28 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_29 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_30 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel5_31 drain_n level_bias5 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Nlevel_dummy drain_p vss tail vss nmos_slvt l=20n m=63 nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ matches the 63 level fins, always off
 
 * WIRE LOAD
 Cw_tail tail vss {0.15f*wire}
+Cw_kick kick vss {0.15f*wire}
 Cw_drain_p drain_p vss {0.15f*wire}
 Cw_drain_n drain_n vss {0.15f*wire}
 Cw_setb setb vss {0.15f*wire}

@@ -1,9 +1,20 @@
 .subckt rx_slicer inp inn ck q qb r0 r1 r2 r3 r4 r5 vdd vss
 
 * INPUT PAIR AND TAIL
-Nin_p drain_p inp tail vss nmos_slvt l=20n nfin=19 asej={19*729e-18} adej={19*729e-18} psej={2*(19*27n+27n)} pdej={2*(19*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 19 fins put one unit fin near 7 mV
-Nin_n drain_n inn tail vss nmos_slvt l=20n nfin=19 asej={19*729e-18} adej={19*729e-18} psej={2*(19*27n+27n)} pdej={2*(19*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 19 fins put one unit fin near 7 mV
+Nin_p drain_p inp tail vss nmos_lvt l=20n nfin=19 asej={19*729e-18} adej={19*729e-18} psej={2*(19*27n+27n)} pdej={2*(19*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ lvt, 19 fins put one unit fin near 7 mV at tt
+Nin_n drain_n inn tail vss nmos_lvt l=20n nfin=19 asej={19*729e-18} adej={19*729e-18} psej={2*(19*27n+27n)} pdej={2*(19*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ lvt, 19 fins put one unit fin near 7 mV at tt
 Ntail tail ck vss vss nmos_lvt l=20n nfin=48 asej={48*729e-18} adej={48*729e-18} psej={2*(48*27n+27n)} pdej={2*(48*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ low tail voltage keeps the pair out of weak inversion, which widens the trim range
+
+* KICKBACK CANCELLATION
+* As the tail falls the input pair draws its channel charge from the summer output, more on the
+* higher input, which pulled the summer output about a fifth of the way to zero at each
+* decision. A dummy on each input, its source and drain on a delayed copy of the clock, turns
+* off as the pair turns on and gives the same charge back. The common-mode dip goes with it,
+* which had lowered the pair's drive while it decided, so the pair is lvt to keep the trim and
+* level units' weight.
+Rkick ck kick {1k*rscale} $ lines the dummies' turn-off up with the tail's fall
+Nkick_p kick inp kick vss nmos_lvt l=20n nfin=24 asej={24*729e-18} adej={24*729e-18} psej={2*(24*27n+27n)} pdej={2*(24*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 24 fins against the pair's 19, the smallest residue on the kickback run
+Nkick_n kick inn kick vss nmos_lvt l=20n nfin=24 asej={24*729e-18} adej={24*729e-18} psej={2*(24*27n+27n)} pdej={2*(24*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Nkick_p
 
 * REGENERATION
 Ncross_p setb resetb drain_p vss nmos_lvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={2*(6*27n+27n)} pdej={2*(6*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ resolves 5 mV within 34 ps at ss
@@ -44,10 +55,10 @@ Ccm cm vss {20f*cscale}
 * sign select
 Nsign_n r5b r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
 Nsign_p r5b r5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
-Nrail_p_n rail_p r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nrail_p_p rail_p r5 cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nrail_n_n rail_n r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nrail_n_p rail_n r5b cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_p_n rail_p r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_p_p rail_p r5b cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_n_n rail_n r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_n_p rail_n r5 cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
 Crail_p rail_p vss {10f*cscale}
 Crail_n rail_n vss {10f*cscale}
 
@@ -96,8 +107,9 @@ Nbias_n4_p bias_n4 r4b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1
 Cbias_n4 bias_n4 vss {32f*cscale}
 
 * TRIM UNITS
-* r5 high raises the threshold (units on drain_n), r5 low lowers it. Every unit is its own
-* one-fin device, as a unit cell is in layout, so each draws its own mismatch.
+* A positive trim (r5 low) raises the threshold through the units on drain_n, a negative one
+* (r5 high) lowers it. Every unit is its own one-fin device, as a unit cell is in layout, so
+* each draws its own mismatch.
 * drain_p, bit 0
 Ntrim_p0_0 drain_p bias_p0 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
 * drain_p, bit 1
@@ -173,6 +185,7 @@ Ntrim_n4_15 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} ade
 
 * WIRE LOAD
 Cw_tail tail vss {0.15f*wire}
+Cw_kick kick vss {0.15f*wire}
 Cw_drain_p drain_p vss {0.15f*wire}
 Cw_drain_n drain_n vss {0.15f*wire}
 Cw_setb setb vss {0.15f*wire}

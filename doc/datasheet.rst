@@ -56,8 +56,8 @@ Blocks and ports
      - input pair and tap pair on 1.5 kohm loads; 6-bit binary tap DAC; ``cal`` turns the tap off
    * - rx_slicer
      - ``inp inn ck q qb r0..r5 vdd vss``
-     - StrongARM with buffered SR latch; ``r5`` is the trim sign (high raises the threshold),
-       ``r0..r4`` the magnitude
+     - StrongARM with buffered SR latch and a charge-cancelling dummy on each input; ``r5`` is
+       the trim sign (high lowers the threshold), ``r0..r4`` the magnitude
    * - rx_errslicer
      - ``inp inn ck q qb l0..l5 r0..r5 vdd vss``
      - the same StrongARM whose threshold is raised by the 6-bit level, with the same trim
@@ -72,6 +72,159 @@ Blocks and ports
      - one inverter chain a clock from the two bench clocks
 
 Code inputs are CMOS levels, static during a lane run, and every bus is written LSB first.
+
+Logic
+-----
+
+``wurrel_dig`` captures the demux's eight bits and ``err`` on the rising edge of ``clk_1g5``,
+divides that clock by four into ``clk_word`` (375 MHz) and runs everything else on it: the
+32-bit word, the register block and the sequencer that trains the lane. The C firmware in
+``fw/`` drives it through the register block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk_1g5_i``
+     - in
+     - 1
+     - 1.5 GHz clock from ``rx_demux``
+   * - ``rst_ni``
+     - in
+     - 1
+     - asynchronous reset, active low, synchronised into each clock
+   * - ``d_i``
+     - in
+     - 8
+     - demux bits, ``d_i[0]`` the oldest; even-slicer bits on 0, 2, 4 and 6
+   * - ``err_i``
+     - in
+     - 1
+     - error slicer bit, belonging to the bit on ``d_i[0]``
+   * - ``clk_word_o``
+     - out
+     - 1
+     - ``clk_1g5`` divided by four, from a register
+   * - ``word_o``
+     - out
+     - 32
+     - four captures, oldest in bits 7:0, so ``word_o[0]`` is the oldest bit
+   * - ``word_err_o``
+     - out
+     - 4
+     - ``err`` of each capture, bit k with ``word_o[8k]``
+   * - ``psel_i``, ``penable_i``, ``pwrite_i``, ``paddr_i[7:0]``, ``pwdata_i[31:0]``
+     - in
+     -
+     - APB-style register access on ``clk_word_o``
+   * - ``prdata_o[31:0]``, ``pready_o``
+     - out
+     -
+     - read data, ready
+   * - ``b_o``
+     - out
+     - 4
+     - CTLE boost code
+   * - ``t_o``
+     - out
+     - 6
+     - DFE tap code
+   * - ``l_o``
+     - out
+     - 6
+     - error slicer level code
+   * - ``re_o``, ``ro_o``, ``rx_o``
+     - out
+     - 6 each
+     - trims of the even, odd and error slicers, bit 5 the sign (set for a negative trim), bits
+       4:0 the magnitude; a positive trim raises the slicer's threshold
+   * - ``cal_o``
+     - out
+     - 1
+     - shorts the input at the termination and turns the tap off
+   * - ``idle_req_o``
+     - out
+     - 1
+     - asks the far end to go idle
+
+Registers, 32 bits at byte addresses on ``clk_word``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+   * - 0x00
+     - CTRL
+     - [0] start, [1] soft reset (both self-clearing), [2] manual override of the codes,
+       [3] manual idle request, [4] manual cal
+   * - 0x04
+     - STATUS
+     - [0] busy, [1] done, [7:4] step, [8] calibration time-out, [9] LMS time-out,
+       [10] converged, [13:11] slicers that timed out in calibration (even, odd, error)
+   * - 0x08
+     - CODES0
+     - [3:0] boost, [13:8] tap, [21:16] level; reads the outputs, writes take effect under override
+   * - 0x0C
+     - CODES1
+     - [5:0] even trim, [13:8] odd trim, [21:16] error trim
+   * - 0x10
+     - LIMIT_CAL
+     - [19:0] time-out of each calibration pass, ``clk_word`` cycles (reset 40,000, 106.7 us)
+   * - 0x14
+     - LIMIT_LMS
+     - [19:0] time-out of the LMS passes together (reset 40,000)
+   * - 0x18
+     - LIMIT_WAIT
+     - [15:0] wait after asserting the idle request, [31:16] after releasing it (reset 1,024 each)
+   * - 0x1C
+     - LIMIT_LOOP
+     - [3:0] calibration window, 2^n words (6); [7:4], [11:8], [15:12] LMS blocks of the level,
+       tap and boost, 2^n words (3, 5, 6); [19:16] reversals before a freeze (6); [27:20] step
+       requests at an end code before a freeze, and blocks without a sign before a tap or boost
+       freeze while the level is pinned (8); [31:28] words skipped after a step (8)
+   * - 0x20
+     - TIMER
+     - ``clk_word`` cycles since start, held once done is set
+
+The sequencer steps through these values of STATUS step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - State
+   * - 0
+     - idle, and after done
+   * - 1
+     - idle requested, waiting
+   * - 2
+     - first calibration, boost 15, level 0, ``cal`` closed
+   * - 3
+     - ``cal`` and idle released, waiting
+   * - 4
+     - sign-sign LMS of level, tap and boost
+   * - 5
+     - idle requested, waiting
+   * - 6
+     - second calibration at the trained boost
+   * - 7
+     - released, waiting
+   * - 8
+     - level-only pass with tap and boost held; converged and done at its end
+
+Each trim steps toward the minority sign while the majority holds, stops at the first
+reversal and keeps the code whose count of ones lies nearer half. A trim that reaches its end
+still one-sided, or a timer that expires, ends training with the calibration time-out set and
+converged clear. In LMS, ``err`` is used only for bits decided 1: the level follows ``err``, the
+tap ``err`` times d(n-1) and the boost ``err`` times d(n-2), each summed over a block before it
+steps. A block whose share of ``err`` ones lies outside 1/8 to 7/8 takes its sign from the
+minority side alone. The boost freezes after the set count of reversals at the code it held
+longer, then the tap and the level, and a loop held against an end code freezes there.
 
 Figures
 -------

@@ -36,8 +36,11 @@ with a part that is not built yet, the row says so and the case stands in ``sign
      - Each slicer is trimmed against its whole path, with the far end idle, the input shorted at
        the termination (``cal``) and the tap off. The trims cover four times the path sigma in
        steps of 8 mV or less, and calibration runs again at the trained boost.
-     - Not built yet: the offset bench and the logic. ``rx_term`` has the ``cal`` switch and
-       ``rx_summer`` turns its tap off under ``cal``.
+     - The logic calibrates with ``cal`` closed, the tap off, the level at zero and the far end
+       idle (``rtl/wurrel_seq.sv``), and every ``*_normal`` case of the logic bench checks the
+       three trims against the offsets of its table. Not built yet: the offset bench, which
+       measures the path offsets on transistors, and a logic case whose offset is mostly the
+       CTLE's.
    * - DR-4
      - Mismatch drawn per instance path differs between a block bench and the lane, so trims
        found on the model cancel offsets that the lane does not have.
@@ -66,7 +69,8 @@ with a part that is not built yet, the row says so and the case stands in ``sign
      - misreports the stretch row
      - Every term comes off half the eye, the tap residual is added, and the design aims at a
        105 mV peak-distortion eye at ss.
-     - Not built yet: the model bench and its known-answer test of the margin arithmetic.
+     - ``tests/test_link.py`` (``test_margin_*``) holds the arithmetic to a known answer, and the
+       model bench prints ``pd_margin_mv`` at every corner.
    * - DR-8
      - A lane bench that repeated every block bench would take about 154 minutes of CI.
      - breaks CI time
@@ -78,14 +82,17 @@ with a part that is not built yet, the row says so and the case stands in ``sign
      - misses logic rows
      - Step while the majority sign holds, stop at the first reversal and keep the code nearer
        half. Flag only at a trim end still one-sided or at the timer.
-     - Not built yet: the logic bench case with noise.
+     - The ``*_cal_dither`` cases of the logic bench, at each corner's table, with noise larger
+       than a trim step. A scratch copy of the first RTL with the old rule (stop only at an even split) ended
+       all three in a calibration time-out.
    * - DR-10
      - Sign-sign LMS on quantised codes dithers between two codes, so "every code within one
        step" is never met.
      - misses training_time
      - The boost freezes after a set count of reversals at the code it held longer, then the tap
        and the level freeze the same way.
-     - Not built yet: the logic cases at each corner.
+     - The ``*_normal`` cases of the logic bench converge and hold their codes at each corner,
+       and the model bench trains to converged at tt, ss and ff.
    * - DR-11
      - Slow devices with resistors and capacitors 20% low move the zero up and leave about
        10.4 dB of top boost against 11 dB.
@@ -99,15 +106,18 @@ with a part that is not built yet, the row says so and the case stands in ``sign
      - Calibration and LMS start at the top boost code, where the DC gain is lowest. The offset
        run measures sigma and residual at the start code and at the trained code, and the trims
        are sized for the larger.
-     - Not built yet: the offset bench and the logic. The rule stands in ``signoff/pending``.
+     - The logic calibrates first at boost code 15 and again at the trained code; the harness
+       prints ``cal1_boost`` and the cases check it. Not built yet: the offset run at the start
+       and the trained code, which sizes the trims.
    * - R2-2
      - The order of ``d[7:0]`` between the demux and the logic was undefined, so the logic could
        count each slicer's ones wrongly and scramble the word with every row passing.
      - scrambles the word
      - ``d0`` is the oldest bit, even-slicer bits are ``d0 d2 d4 d6``, and ``err`` belongs to the
        bit on ``d0``.
-     - The lane bench compares ``d0`` first, so a wrong order fails ``prbs_errors_tt``. Not built
-       yet: replaying the lane's ``d[7:0]`` and ``err`` into the RTL.
+     - The lane bench replays its captured ``d[7:0]`` and ``err`` into ``wurrel_dig`` under
+       Verilator (``wurrel_replay``) and counts ``bit_errors`` on the 32-bit words it assembles.
+       ``tests/test_replay.py`` holds the order of the words to a known pattern.
    * - R2-3
      - No edge or delay was defined for the 1.5 GHz capture, so a hold miss between the demux and
        the logic's capture flops would pass every row.
@@ -123,17 +133,132 @@ with a part that is not built yet, the row says so and the case stands in ``sign
      - misses training_time
      - ``converged`` is set only after the second calibration succeeds and ``cal`` is released,
        and training time runs to that point.
-     - Not built yet: the logic. The rule stands in ``signoff/pending``.
+     - Every converging case of the logic bench checks ``cal_passes``, ``cal_at_converged`` and
+       ``idle_at_converged``. A scratch copy of the first RTL that set converged before the second calibration
+       was caught by ``idle_at_converged``.
    * - R2-5
      - An LMS loop that settles at an end code never reverses, so it never freezes and ends in an
        LMS time-out although its code is the best one.
      - misses training_time at a crossing
      - A loop held at an end code for a set number of step requests freezes there.
-     - Not built yet: the logic and a case for each end. The rule stands in ``signoff/pending``.
+     - The ``*_boost_top``, ``*_boost_bottom``, ``*_tap_top``, ``*_tap_bottom``, ``*_level_top`` and
+       ``*_level_bottom`` cases at each corner. A scratch copy of the first RTL without the end-hold freeze ended
+       all six end-code cases in an LMS time-out.
    * - R2-6
      - Calibration did not wait for the far end to fall idle or to resume, so live data could
        stop a trim search at a wrong code with no flag.
      - wrong trims with no flag
      - The sequencer drives the idle request and waits a programmable time after asserting and
        after releasing it. The harness's link partner answers with a delay both ways.
-     - Not built yet: the logic. The rule stands in ``signoff/pending``.
+     - The ``*_slow_partner`` cases, whose partner takes 0.9 of each wait, and the harness's
+       ``cal_bits_live`` and ``steps_while_idle`` counts.
+
+Review of the plan for training, mismatch and the flow
+------------------------------------------------------
+
+These rows were found in the plan before the logic and the model bench were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB-1
+     - With the model, offset and flow benches and four faults added, CI would need at least
+       180 CPU minutes at the first lane's cost of 5.5 CPU seconds a bit.
+     - breaks CI time
+     - A ledger of measured CPU minutes of each bench at each corner. The clock-to-sample search
+       runs in the lane alone, in one ngspice session. The lane simulates 200 bits, not 240.
+     - Every bench prints ``cpu_minutes``, and the README's ledger takes them from the CI run it
+       names.
+   * - RB-2
+     - On the victim's own bit grid the aggressors' far-end crosstalk passes through zero near
+       t*, so the lane never meets the alignment that the model's worst case assumes.
+     - passes dishonestly
+     - The lane runs each aggressor at the delay within one UI that the model finds worst for the
+       lane's own victim pattern, and the model's eye on the lane's bits uses the same delays.
+     - The lane bench prints ``aggressor1_delay_ps`` and ``aggressor2_delay_ps`` from
+       ``python -m model.lane aggressor-delay``; ``tests/test_link.py`` holds the pick to unequal
+       eyes in both orders.
+   * - RB-3
+     - Training freezes every loop within counts that the logic sets, so a circuit slip that moves
+       the codes leaves ``training_time`` met.
+     - leaves a requirement unbuilt
+     - A training that ends without converged or with a time-out prints a ``training_time_us`` no
+       lower than its time-out, past 100 us, and the bench exits 0.
+     - ``model/train.py`` refuses a failed training reported inside the limit, and
+       ``tests/test_train.py`` holds it. The planted circuit fault on the model is not built yet.
+   * - RB-4
+     - A miss at a crossing or at doubled wire loads cannot stay as a pending row that is met at
+       the locked corners.
+     - passes dishonestly
+     - Such misses are listed under keys with no colon that name them.
+     - Not run yet: the crossed corners and the doubled wire loads.
+   * - RB-5
+     - A level full scale of 1.2 times the largest main cursor is nearly out of reach, and the tap
+       and boost loops keep their sign for any level inside the spread of the sampled ones.
+     - wastes design time
+     - The level stays six bits. The model bench prints the share of ``err`` ones at the trained
+       level, which must lie between 0.2 and 0.8.
+     - The model bench prints ``err_share_at_level`` at every corner (0.46, 0.59 and 0.46 at tt,
+       ss and ff in the CI run the README names).
+
+Review of the first lane
+------------------------
+
+These rows were found by reading the first lane's decks and the figures of its CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1-1
+     - The lane's AC deck wired a copy of the receiver less the demux, so the model took its
+       pulses from a netlist that the lane never runs.
+     - model off the product
+     - The AC runs on ``wurrel_rx`` itself, with 100 Mohm from every node to ground, source
+       stepping first, and 100 Mohm pulls that start the SR latches in one state. The copy is
+       deleted.
+     - The lane and model benches at every corner. At tt on the first lane's blocks the top boost
+       at the summer output moved from 14.30 to 14.23 dB and the main cursor from 178.7 to
+       178.0 mV.
+   * - L1-2
+     - The slicers kicked back about 46 mV into the summer output at the sampling instant, a
+       quarter of the tt eye, which the model did not know.
+     - eye and model agreement
+     - A dummy device on each slicer input, switched by the slicer clock through 1 kohm, returns
+       the charge that the input pair draws.
+     - The model bench prints the dip (``kickback_*``) at every corner: 46 mV before and 9 mV
+       after at tt for 150 mV of input.
+   * - L1-3
+     - The error slicer's level reached 164 to 183 mV against a main cursor of 179 mV, so the
+       level loop could end at its top code.
+     - wrong sign of the LMS error
+     - The level stays six bits. After the kickback repair the level units are slvt and reach
+       229 to 254 mV over the corners.
+     - The model bench's slicer-step run prints the level's full scale, and
+       ``err_share_at_level`` lies between 0.2 and 0.8 at every corner.
+   * - L1-4
+     - CI took 29 to 37 minutes, almost all of it the lane, before any bench of the training
+       existed.
+     - breaks CI time
+     - The clock-to-sample search runs in one ngspice session on the front end, clock buffer and
+       two slicers. The lead-in (16 bits) comes from the victim pulse's settling (12 UI at ss)
+       and the tail (24 bits) from the demux latency (14.7 UI).
+     - The README's ledger.
+   * - L1-5
+     - The model read ngspice's AC output in three places and wrote its own mixed-mode algebra.
+     - repeated code
+     - ``model/acdata.py`` is the one reader. The channel's figures come from a scikit-rf network
+       of the channel's AC run, also written as ``channel.s4p`` in the run folder.
+     - ``tests/test_acdata.py`` and ``tests/test_channel.py``; the ac bench's channel figures
+       are unchanged (16.24 dB and 24.75 dB).

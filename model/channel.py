@@ -7,6 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import skrf
+
+from model.acdata import AcDataError, read_ac
 
 AC_FILE = "channel_ac.txt"
 PULSE_FILE = "channel_pulse.txt"
@@ -16,104 +19,101 @@ NYQUIST = 6e9
 # node voltages written by channel_ac.sp, one group per driven pair
 DRIVES = ("thru", "fext1", "fext2")
 NODES = ("src_p", "src_n", "near_p", "near_n", "far_p", "far_n")
+PORTS = ("victim near end", "victim far end", "aggressor 1 near end", "aggressor 2 near end")
+REFERENCE = 100.0  # differential, ohm: 50 ohm from each side to ground at every end
 
-
-class ChannelDataError(Exception):
-    """A data file is missing or cannot be read as the deck wrote it."""
+ChannelDataError = AcDataError
 
 
 @dataclass
 class AcData:
     frequency: np.ndarray
     voltages: dict
+    network: skrf.Network
 
 
 # READING
 
-def _read_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ChannelDataError(f"{path}: no such data file")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise ChannelDataError(f"{path}: too few lines for a data file")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise ChannelDataError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != len(names):
-            raise ChannelDataError(f"{path}:{number}: {len(values)} columns, header has {len(names)}")
-        rows.append(values)
-    table = np.array(rows)
-    if len(rows) < 2 or not np.all(np.isfinite(table)):
-        raise ChannelDataError(f"{path}: fewer than two rows or a value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise ChannelDataError(f"{path}: the first column does not increase")
-    return names, table
-
-
 def load_ac(folder):
-    """Read channel_ac.txt, whose complex vectors take a real and an imaginary column each."""
+    """Read channel_ac.txt and build the channel's network from it."""
     path = Path(folder) / AC_FILE
-    names, table = _read_table(path)
-    if names[0] != "frequency" or len(names) % 2 != 1:
-        raise ChannelDataError(f"{path}: header is not a frequency column and complex pairs")
-    voltages = {}
-    for column in range(1, len(names), 2):
-        if names[column] != names[column + 1]:
-            raise ChannelDataError(f"{path}: column {names[column]} has no imaginary part")
-        voltages[names[column]] = table[:, column] + 1j * table[:, column + 1]
     wanted = [f"{drive}_{node}" for drive in DRIVES for node in NODES]
-    missing = [name for name in wanted if name not in voltages]
-    if missing:
-        raise ChannelDataError(f"{path}: missing vectors {', '.join(missing)}")
-    frequency = table[:, 0]
+    frequency, voltages = read_ac(path, names=wanted)
     if not frequency[0] <= NYQUIST <= frequency[-1]:
         raise ChannelDataError(f"{path}: sweep does not cover {NYQUIST / 1e9:g} GHz")
-    return AcData(frequency, voltages)
+    return AcData(frequency, voltages, network(frequency, voltages))
 
 
 def load_pulse(folder):
     """Read channel_pulse.txt and return time and the far-end differential voltage."""
     path = Path(folder) / PULSE_FILE
-    names, table = _read_table(path)
+    if not path.is_file():
+        raise ChannelDataError(f"{path}: no such data file")
+    lines = path.read_text(errors="replace").splitlines()
+    names = lines[0].split() if lines else []
     if names[:1] != ["time"] or "far_diff" not in names:
         raise ChannelDataError(f"{path}: header lacks time or far_diff")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise ChannelDataError(f"{path}: a row is not numbers") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise ChannelDataError(f"{path}: rows do not match the header or are not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ChannelDataError(f"{path}: time does not increase")
     return table[:, 0], table[:, names.index("far_diff")]
+
+
+# NETWORK
+
+def network(frequency, voltages):
+    """The channel as a four-port of differential ports in a 100 ohm reference.
+
+    Ports are the victim's near and far ends and the aggressors' near ends. Each drive of the
+    deck is a source of Vs differential behind 50 ohm a side, so it sends the power wave
+    a = Vs / (2 sqrt(Z)) into its port. Every other end is matched, so its outgoing wave is
+    b = V / sqrt(Z), and the driven end's is (2 V - Vs) / (2 sqrt(Z)). The three drives give the
+    columns of ports 1, 3 and 4 at ports 1 and 2, and reciprocity gives rows 1 and 2 of those
+    columns. The run never drives the far end or looks at an aggressor, so S22, S33, S34, S43
+    and S44 are not measured and are written as zero.
+    """
+    def differential(drive, node):
+        return voltages[f"{drive}_{node}_p"] - voltages[f"{drive}_{node}_n"]
+
+    s = np.zeros((len(frequency), 4, 4), complex)
+    for port, drive in ((0, "thru"), (2, "fext1"), (3, "fext2")):
+        source = differential(drive, "src")
+        near = 2 * differential(drive, "near") / source
+        s[:, 1, port] = 2 * differential(drive, "far") / source
+        s[:, 0, port] = near - 1 if port == 0 else near
+    for port in (2, 3):
+        s[:, port, 0] = s[:, 0, port]
+        s[:, port, 1] = s[:, 1, port]
+    s[:, 0, 1] = s[:, 1, 0]
+    comments = ("Wurrel channel from channel_ac.sp, differential ports in 100 ohm: " + ", ".join(
+        f"{number} {name}" for number, name in enumerate(PORTS, start=1))
+        + "\nS22, S33, S34, S43 and S44 are not measured by that run and are written as zero")
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=REFERENCE,
+                        name="channel", comments=comments)
+
+
+def write_touchstone(data, folder):
+    data.network.write_touchstone(filename="channel", dir=str(folder))
+    return Path(folder) / "channel.s4p"
 
 
 # TRANSFERS
 
-def differential_transfer(src_p, src_n, out_p, out_n):
-    """Mixed-mode transfer in 50 ohm per side.
-
-    The sources are the open-circuit voltages behind 50 ohm, so a matched lossless through
-    delivers half of them to its far end and gives 1.
-    """
-    return 2 * (np.asarray(out_p) - np.asarray(out_n)) / (np.asarray(src_p) - np.asarray(src_n))
-
-
-def _far_end_transfer(data, drive):
-    volts = data.voltages
-    return differential_transfer(volts[f"{drive}_src_p"], volts[f"{drive}_src_n"],
-                                 volts[f"{drive}_far_p"], volts[f"{drive}_far_n"])
-
-
 def through(data):
     """Victim S21dd with the pads at its far end."""
-    return _far_end_transfer(data, "thru")
+    return data.network.s[:, 1, 0]
 
 
 def crosstalk(data, aggressor):
     """Far-end crosstalk from aggressor 1 or 2 into the victim."""
     if aggressor not in (1, 2):
         raise ValueError("aggressor must be 1 or 2")
-    return _far_end_transfer(data, f"fext{aggressor}")
+    return data.network.s[:, 1, 1 + aggressor]
 
 
 def db(transfer):
@@ -126,10 +126,11 @@ def db_at(frequency, transfer, target=NYQUIST):
 
 
 def figures(data):
-    through_db = db_at(data.frequency, through(data))
+    at_nyquist = data.network.interpolate(skrf.Frequency.from_f([NYQUIST], unit="Hz"), coords="polar")
+    through_db = float(at_nyquist.s21.s_db[0, 0, 0])
     rows = [("channel_loss_db", -through_db)]
-    for aggressor in (1, 2):
-        rows.append(("fext_below_through_db", through_db - db_at(data.frequency, crosstalk(data, aggressor))))
+    for fext in (at_nyquist.s23, at_nyquist.s24):
+        rows.append(("fext_below_through_db", through_db - float(fext.s_db[0, 0, 0])))
     return rows
 
 
@@ -222,7 +223,8 @@ def main(argv):
         return 2
     try:
         data = load_ac(argv[1])
-    except ChannelDataError as error:
+        write_touchstone(data, argv[1])
+    except (ChannelDataError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures(data):

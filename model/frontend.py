@@ -3,6 +3,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import skrf
+
+from model.acdata import AcDataError, read_ac
 
 CODES = range(16)
 TOP_CODE = 15
@@ -15,8 +18,7 @@ VECTORS = ("ctle_in", "ctle_out", "pad_current", "summer_out")
 OPERATING = ("power_term", "power_ctle", "power_summers", "input_cm", "output_cm", "output_offset")
 
 
-class FrontEndDataError(Exception):
-    """A data file is missing, short or not as ac_frontend.sp writes it."""
+FrontEndDataError = AcDataError
 
 
 def code_file(folder, code):
@@ -31,36 +33,10 @@ def operating_file(folder):
 
 def read_code(path):
     """Read one code's file: frequency and the complex CTLE input, output, pad current and summer output."""
-    path = Path(path)
-    if not path.is_file():
-        raise FrontEndDataError(f"{path}: no such data file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise FrontEndDataError(f"{path}: empty file")
-    expected = ["frequency"] + [name for name in VECTORS for _ in (0, 1)]
-    if lines[0].split() != expected:
-        raise FrontEndDataError(f"{path}: header is not '{' '.join(expected)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise FrontEndDataError(f"{path}:{number}: not a row of numbers") from None
-        if len(row) != len(expected):
-            raise FrontEndDataError(f"{path}:{number}: {len(row)} columns, expected {len(expected)}")
-        rows.append(row)
-    if len(rows) < MIN_ROWS:
-        raise FrontEndDataError(f"{path}: {len(rows)} rows, expected at least {MIN_ROWS}")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise FrontEndDataError(f"{path}: a value is not finite")
-    frequency = table[:, 0]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise FrontEndDataError(f"{path}: frequency is not positive and increasing")
+    frequency, vectors = read_ac(path, names=VECTORS, min_rows=MIN_ROWS)
     if frequency[0] > BAND[0] or frequency[-1] < NYQUIST:
         raise FrontEndDataError(f"{path}: sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
                                 f"{BAND[0]:g} to {NYQUIST:g} Hz")
-    vectors = {name: table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index] for index, name in enumerate(VECTORS)}
     if np.any(vectors["ctle_in"] == 0) or np.any(vectors["pad_current"] == 0):
         raise FrontEndDataError(f"{path}: zero input voltage or current")
     return frequency, vectors
@@ -107,8 +83,8 @@ def db_at(frequency, transfer, target=NYQUIST):
 
 def sdd11(voltage, current):
     """Differential reflection from the pad voltage (p minus n) and the current (p minus n, halved)."""
-    impedance = np.asarray(voltage) / np.asarray(current)
-    return (impedance - REFERENCE) / (impedance + REFERENCE)
+    impedance = np.asarray(voltage, complex) / np.asarray(current, complex)
+    return skrf.network.z2s(impedance.reshape(-1, 1, 1), z0=REFERENCE).reshape(impedance.shape)
 
 
 def worst_return_loss_db(frequency, voltage, current, band=BAND):

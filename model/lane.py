@@ -5,164 +5,24 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from model import link, measure, tables
+from model.acdata import AcDataError
+from model.link import BIT_VOLTS, EDGE, PRBS_STATES, SAMPLES_PER_UI, UNIT_INTERVAL, ModelError
 
-UNIT_INTERVAL = 1 / 12e9
-EDGE = 20e-12
-BIT_VOLTS = 0.8          # open-circuit differential level of one bit: 1.6 Vppd behind 2 x 50 ohm
-CODES = 16
-TAP_CODES = 64
-SAMPLES_PER_UI = 64
-WINDOW_UI = 256
-CURSORS_AFTER = 40       # post-cursors summed into the peak distortion
-CURSORS_BEFORE = 4
-PRBS_STATES = {"victim": 0x7F, "aggressor1": 0x35, "aggressor2": 0x4B}
-
-
-class ModelError(ValueError):
-    pass
-
-
-# AC DATA
-
-def read_ac(path, vectors=1):
-    """ngspice wrdata of complex vectors: frequency, real and imaginary part for each."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 3 * vectors:
-            raise ModelError(f"{path}:{number}: {len(words)} columns, expected {3 * vectors}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if len(rows) < 20:
-        raise ModelError(f"{path}: {len(rows)} frequency points, too few")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: a value is not finite")
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise ModelError(f"{path}: frequency does not increase")
-    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
-
-
-# PULSE RESPONSE
-
-def time_grid():
-    step = UNIT_INTERVAL / SAMPLES_PER_UI
-    count = SAMPLES_PER_UI * WINDOW_UI
-    return step, count
-
-
-def bit_spectrum(frequency):
-    """One bit of BIT_VOLTS for one UI, with linear edges of EDGE: a rectangle convolved with a box."""
-    shape = UNIT_INTERVAL * np.sinc(frequency * UNIT_INTERVAL) * np.exp(-1j * np.pi * frequency * UNIT_INTERVAL)
-    edge = np.sinc(frequency * EDGE) * np.exp(-1j * np.pi * frequency * EDGE)
-    return BIT_VOLTS * shape * edge
-
-
-def on_grid(frequency, transfer, grid):
-    """Interpolate magnitude and unwrapped phase; nothing above the last simulated frequency."""
-    magnitude = np.interp(grid, frequency, np.abs(transfer), right=0.0)
-    phase = np.interp(grid, frequency, np.unwrap(np.angle(transfer)))
-    result = magnitude * np.exp(1j * phase)
-    # Below the first point the transfer is taken as flat and real, since the AC coupling's
-    # corner lies far below the band of a 127-bit run.
-    low = grid < frequency[0]
-    result[low] = np.abs(transfer[0]) * np.sign(transfer[0].real or 1.0)
-    return result
-
-
-def pulse_response(frequency, transfer):
-    step, count = time_grid()
-    grid = np.fft.rfftfreq(count, step)
-    spectrum = on_grid(frequency, transfer, grid) * bit_spectrum(grid)
-    return np.arange(count) * step, np.fft.irfft(spectrum, count) / step
-
-
-# PEAK DISTORTION
-
-def cursors(pulse, start):
-    """Samples one UI apart from index start, before and after."""
-    offsets = np.arange(-CURSORS_BEFORE, CURSORS_AFTER + 1)
-    index = start + offsets * SAMPLES_PER_UI
-    inside = (index >= 0) & (index < pulse.size)
-    values = np.zeros(offsets.size)
-    values[inside] = pulse[index[inside]]
-    return offsets, values
-
-
-def worst_crosstalk(pulse):
-    """The aggressor at its worst alignment: the largest sum of cursor magnitudes over all phases."""
-    whole = pulse[: (pulse.size // SAMPLES_PER_UI) * SAMPLES_PER_UI].reshape(-1, SAMPLES_PER_UI)
-    return float(np.max(np.sum(np.abs(whole), axis=0)))
-
-
-def tap_code(first_post_cursor, tap_step):
-    if tap_step <= 0:
-        raise ModelError(f"tap step {tap_step} V is not positive")
-    return int(np.clip(round(first_post_cursor / tap_step), 0, TAP_CODES - 1))
-
-
-def best_instant(pulse, tap_step, crosstalk):
-    """The sample of the main cursor that leaves the widest peak-distortion eye with the tap quantised."""
-    peak = int(np.argmax(pulse))
-    best = None
-    for start in range(max(peak - SAMPLES_PER_UI // 2, 0), min(peak + SAMPLES_PER_UI // 2, pulse.size)):
-        offsets, values = cursors(pulse, start)
-        main = values[offsets == 0][0]
-        first = values[offsets == 1][0]
-        code = tap_code(first, tap_step)
-        residual = abs(first - code * tap_step)
-        others = np.sum(np.abs(values[(offsets != 0) & (offsets != 1)]))
-        half = main - others - residual - crosstalk
-        if best is None or half > best["half_eye"]:
-            best = {"index": start, "main": main, "first": first, "tap": code, "half_eye": half}
-    return best
-
-
-def aggressor_at_summer(front_end, frequency, path):
-    """An aggressor's transfer to the summer output: its voltage on the victim's pads times the front end."""
-    frequency_x, (summer, pads) = read_ac(path, 2)
-    if frequency_x.shape != frequency.shape or not np.allclose(frequency_x, frequency, rtol=1e-6, atol=0):
-        raise ModelError(f"{path}: frequencies differ from the victim's run")
-    return front_end * pads
-
-
-def search(folder, tap_step):
-    """Every boost code: its pulse at the summer output, the tap that cancels h1 and the worst eye."""
-    table = []
-    for code in range(CODES):
-        frequency, (victim, pads) = read_ac(Path(folder, f"lane_ac_victim_{code}.txt"), 2)
-        front_end = victim / pads
-        crosstalk = 0.0
-        for aggressor in ("aggressor1", "aggressor2"):
-            path = aggressor_at_summer(front_end, frequency, Path(folder, f"lane_ac_{aggressor}.txt"))
-            crosstalk += worst_crosstalk(pulse_response(frequency, path)[1])
-        time, pulse = pulse_response(frequency, victim)
-        best = best_instant(pulse, tap_step, crosstalk)
-        best |= {"code": code, "crosstalk": crosstalk, "instant": time[best["index"]]}
-        table.append(best)
-    return max(table, key=lambda row: row["half_eye"]), table
+AGGRESSOR_NODES = {"aggressor1": ("txa1p", "txa1n"), "aggressor2": ("txa2p", "txa2n")}
 
 
 # LANE STIMULUS
 
-def pwl(bits, start_volts=0.0):
-    """Points of a differential PWL: zero through the operating point, each bit entered with an EDGE ramp."""
+def pwl(bits, start_volts=0.0, delay=0.0):
+    """Points of a differential PWL: zero until delay, each bit entered with an EDGE ramp from there."""
     points = [(0.0, start_volts)]
     level = start_volts
     for index, bit in enumerate(bits):
         target = BIT_VOLTS if bit else -BIT_VOLTS
         if target != level:
-            points.append((index * UNIT_INTERVAL, level))
-            points.append((index * UNIT_INTERVAL + EDGE, target))
+            points.append((delay + index * UNIT_INTERVAL, level))
+            points.append((delay + index * UNIT_INTERVAL + EDGE, target))
             level = target
     return points
 
@@ -182,16 +42,20 @@ def clock_delay(instant, sample_delay):
     return (instant - sample_delay) % period
 
 
-def write_sources(path, bits, instant, sample_delay, vdd, edge=15e-12):
+def write_sources(path, bits, instant, sample_delay, vdd, edge=15e-12, aggressor_delays=(0.0, 0.0)):
+    """Transmitters and clocks of the lane deck; each aggressor starts its pattern at its own delay."""
     period = 2 * UNIT_INTERVAL
     delay = clock_delay(instant, sample_delay) - edge / 2
     if delay < 0:
         delay += period
     width = period / 2 - edge
-    lines = []
-    for lane, plus, minus in (("victim", "txvp", "txvn"), ("aggressor1", "txa1p", "txa1n"), ("aggressor2", "txa2p", "txa2n")):
+    for late in aggressor_delays:
+        if not 0 <= late < UNIT_INTERVAL:
+            raise ModelError(f"aggressor delay {late * 1e12:.2f} ps lies outside one UI")
+    lines = pwl_source("victim", "txvp", "txvn", pwl(measure.prbs7(bits, PRBS_STATES["victim"])))
+    for (lane, (plus, minus)), late in zip(AGGRESSOR_NODES.items(), aggressor_delays):
         pattern = measure.prbs7(bits, PRBS_STATES[lane])
-        lines += pwl_source(lane, plus, minus, pwl(pattern))
+        lines += pwl_source(lane, plus, minus, pwl(pattern, delay=late))
     lines.append(f"Vcki ckis 0 pulse(0 {vdd} {delay:.6e} {edge:.3e} {edge:.3e} {width:.6e} {period:.6e})")
     # ckbi starts low and rises as cki first falls, so no StrongARM evaluates through the operating point.
     lines.append(f"Vckbi ckbis 0 pulse(0 {vdd} {delay + period / 2:.6e} {edge:.3e} {edge:.3e} {width:.6e} {period:.6e})")
@@ -199,51 +63,7 @@ def write_sources(path, bits, instant, sample_delay, vdd, edge=15e-12):
     return delay
 
 
-
 # BLOCK RUNS
-
-def tap_step(path):
-    """Tap weight of one code from the summer's output at codes 63 and 32, each with both feedback signs."""
-    values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        words = line.split()
-        if len(words) != 2:
-            raise ModelError(f"{path}:{number}: expected a name and a value, got {line.strip()!r}")
-        try:
-            values[words[0]] = float(words[1])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    missing = {"full_high", "full_low", "half_high", "half_low"} - set(values)
-    if missing:
-        raise ModelError(f"{path}: no {', '.join(sorted(missing))}")
-    full = (values["full_low"] - values["full_high"]) / 2
-    half = (values["half_low"] - values["half_high"]) / 2
-    if full <= 0 or half <= 0:
-        raise ModelError(f"{path}: the tap adds to the eye instead of cancelling h1 (weights {full:.4g} V, {half:.4g} V)")
-    return full / (TAP_CODES - 1), full, half
-
-
-def decision(path, at):
-    """The even slicer's SR latch at time at: 1, 0, or an error when it sits between the rails."""
-    time, (summer, latch) = measure.read_wrdata(path, 2)
-    value = measure.sample_at(time, latch, np.array([at]))[0]
-    supply = np.max(np.abs(latch))
-    if abs(value) < 0.5 * supply:
-        raise ModelError(f"{path}: the latch reads {value:.3f} V at {at * 1e12:.1f} ps, no decision")
-    return int(value > 0)
-
-
-def falling_crossing(path, after):
-    """First time after `after` at which the summer output crosses zero going down."""
-    time, (summer, latch) = measure.read_wrdata(path, 2)
-    late = time >= after
-    time, summer = time[late], summer[late]
-    below = np.nonzero((summer[:-1] > 0) & (summer[1:] <= 0))[0]
-    if below.size == 0:
-        raise ModelError(f"{path}: the summer output never crosses zero after {after * 1e12:.1f} ps")
-    k = below[0]
-    return time[k] + (time[k + 1] - time[k]) * summer[k] / (summer[k] - summer[k + 1])
-
 
 def tap_loop_delay(path, after, vdd_fraction=0.5, settled=0.9):
     """From the odd clock's first rising edge after `after` to 90% of the even summer's tap step."""
@@ -274,23 +94,58 @@ LANE_VECTORS = ["sep", "sen", "sop", "son", "d0", "d1", "d2", "d3", "d4", "d5", 
                 "clk_1g5", "err", "supply", "padp", "padn", "qe", "qo"]
 
 
-def lane_figures(path, bits, lead, compared, instant, vdd):
+# The replay's first words hold the logic's reset state: wurrel_replay puts the first capture
+# 56 bits into its output, behind one word and three bytes of it.
+REPLAY_FILLER_BITS = 56
+
+
+def lane_captures(path, lead, instant, vdd):
+    """d7..d0 and err at each rising edge of clk_1g5 after the lead-in and the demux latency."""
+    time, columns = measure.read_wrdata(path, len(LANE_VECTORS))
+    wave = dict(zip(LANE_VECTORS, columns))
+    late = time > instant + (lead + 16) * UNIT_INTERVAL
+    data = np.array([wave[f"d{k}"][late] for k in range(8)] + [wave["err"][late]])
+    words, _ = measure.capture_words(time[late], wave["clk_1g5"][late], data[:8], vdd / 2)
+    errors, _ = measure.capture_words(time[late], wave["clk_1g5"][late], np.repeat(data[8:], 8, axis=0), vdd / 2)
+    return words, errors[:, 0]
+
+
+def write_captures(out, words, errors):
+    """One line a capture: d7 first, then err, as wurrel_replay reads them."""
+    lines = ["".join(str(bit) for bit in word[::-1]) + f" {error}" for word, error in zip(words, errors)]
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+def read_words(path):
+    """wurrel_replay's words, 32 digits MSB first and four err digits a line, as bits oldest first."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such words file")
+    bits = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or len(fields[0]) != 32 or len(fields[1]) != 4 or set(fields[0] + fields[1]) - {"0", "1"}:
+            raise ModelError(f"{path}:{number}: expected 32 and 4 binary digits, got {line.strip()!r}")
+        bits.extend(int(digit) for digit in reversed(fields[0]))
+    if not bits:
+        raise ModelError(f"{path}: no words")
+    return np.array(bits, dtype=int)
+
+
+def lane_figures(path, bits, lead, compared, instant, vdd, words_path):
     time, columns = measure.read_wrdata(path, len(LANE_VECTORS))
     wave = dict(zip(LANE_VECTORS, columns))
     sent = measure.prbs7(bits, PRBS_STATES["victim"])
     figures = {"ctle_input_t0_mv": 1e3 * (wave["padp"][0] - wave["padn"][0])}
 
-    # Words taken after the lead-in and the demux latency are compared.
-    first_compared = instant + (lead + 16) * UNIT_INTERVAL
-    late = time > first_compared
-    data = np.array([wave[f"d{k}"][late] for k in range(8)])
-    words, captures = measure.capture_words(time[late], wave["clk_1g5"][late], data, vdd / 2)
-    kept = words
-    # The first ALIGN_BITS received bits find the latency; the ones after them are compared.
+    # Bits are counted on the 32-bit words that the logic assembled from the lane's captures.
+    # The first ALIGN_BITS of them find the latency; the ones after them are compared.
     wanted = compared + measure.ALIGN_BITS
-    received = measure.serialize(kept)[:wanted]
+    received = read_words(words_path)[REPLAY_FILLER_BITS:REPLAY_FILLER_BITS + wanted]
     if received.size < wanted:
-        raise ModelError(f"{path}: only {received.size} bits captured after the lead-in, {wanted} wanted")
+        raise ModelError(f"{words_path}: only {received.size} bits after the reset words, {wanted} wanted")
     lag, count, errors = measure.compare_bits(sent, received, bits - wanted)
     figures |= {"bits_compared": count, "bit_errors": errors, "latency_bits": lag}
 
@@ -311,7 +166,139 @@ def lane_figures(path, bits, lead, compared, instant, vdd):
     return figures
 
 
+# MODEL OF THE LANE'S OWN BITS
+
+def lane_model(folder, table_path, boost, tap, instant, bits):
+    """The lane's own patterns through the model: the victim's summer output at every bit with the tap on."""
+    table = tables.read(table_path)
+    if not 0 <= boost < link.CODES or not 0 <= tap < tables.TAP_CODES:
+        raise ModelError(f"boost code {boost} or tap code {tap} is out of range")
+    pulses = link.load_pulses(folder, cal=False)
+    index = link.instant_index(pulses, instant)
+    patterns = link.lane_bits(bits)
+    victim = link.victim_samples(pulses.victim[boost], index, patterns["victim"], table["tap"][tap])
+    return pulses, index, patterns, victim
+
+
+def aggressor_shares(pulses, boost, index, patterns, delays):
+    """[aggressor, delay, bit]: each aggressor's share of the summer output at every candidate delay."""
+    return np.array([[link.aggressor_samples(pulses.aggressors[number, boost], index, patterns[name], delay)
+                      for delay in delays] for number, name in enumerate(link.AGGRESSORS)])
+
+
+def worst_alignment(folder, table_path, boost, tap, instant, bits, lead, compared):
+    """Aggressor delays within one UI of the victim's grid that close the lane's own eye most."""
+    pulses, index, patterns, victim = lane_model(folder, table_path, boost, tap, instant, bits)
+    delays = link.candidate_delays()
+    shares = aggressor_shares(pulses, boost, index, patterns, delays)
+    indices = link.compared(lead, compared)
+    (first, second), worst = link.worst_delays(victim, shares, patterns["victim"], indices)
+    return {"aggressor1_delay_ps": 1e12 * delays[first], "aggressor2_delay_ps": 1e12 * delays[second],
+            "model_eye_worst_mv": 1e3 * worst,
+            "model_eye_on_grid_mv": 1e3 * link.eye_height(victim + shares[0, 0] + shares[1, 0],
+                                                          patterns["victim"], indices),
+            "model_eye_alone_mv": 1e3 * link.eye_height(victim, patterns["victim"], indices)}
+
+
+def model_eye(folder, table_path, boost, tap, instant, bits, lead, compared, delays):
+    pulses, index, patterns, victim = lane_model(folder, table_path, boost, tap, instant, bits)
+    for number, name in enumerate(link.AGGRESSORS):
+        victim = victim + link.aggressor_samples(pulses.aggressors[number, boost], index, patterns[name],
+                                                 delays[number])
+    return link.eye_height(victim, patterns["victim"], link.compared(lead, compared))
+
+
+def model_error_pct(model_mv, lane_mv):
+    """The model's eye against the transistors', relative to the transistors'."""
+    if lane_mv <= 0:
+        raise ModelError(f"the lane's eye of {lane_mv} mV is closed, so no relative error can be taken")
+    return 100 * abs(model_mv - lane_mv) / lane_mv
+
+
 # COMMAND LINE
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def search_verb(arguments):
+    pulses = link.load_pulses(arguments.folder, cal=False)
+    tap = np.arange(tables.TAP_CODES) * arguments.tap_step
+    best, rows = link.search(pulses, tap)
+    for row in rows:
+        print(f"pd_eye_code{row['code']}_mv = {2e3 * row['half_eye']:.2f}", file=sys.stderr)
+    print(f"boost_code = {best['code']}")
+    print(f"tap_code = {best['tap']}")
+    print(f"instant_ps = {best['instant'] * 1e12:.3f}")
+    print(f"main_cursor_mv = {best['main'] * 1e3:.2f}")
+    print(f"first_post_cursor_mv = {best['first'] * 1e3:.2f}")
+    print(f"crosstalk_mv = {best['crosstalk'] * 1e3:.2f}")
+    print(f"pd_eye_mv = {2e3 * best['half_eye']:.2f}")
+    print("level_code = 0")
+
+
+def tap_verb(arguments):
+    half, full = tables.read_tap_step(arguments.path)
+    print(f"tap_step_v = {full / (tables.TAP_CODES - 1):.6e}")
+    print(f"tap_full_scale_mv = {full * 1e3:.2f}")
+    print(f"tap_half_scale_mv = {half * 1e3:.2f}")
+
+
+def tap_loop_verb(arguments):
+    delay, step = tap_loop_delay(arguments.path, arguments.after)
+    print(f"tap_loop_delay_ps = {delay * 1e12:.2f}")
+    print(f"tap_loop_step_mv = {step * 1e3:.2f}")
+
+
+def captures_verb(arguments):
+    words, errors = lane_captures(arguments.path, arguments.lead, arguments.instant * 1e-12, arguments.vdd)
+    write_captures(arguments.out, words, errors)
+    print(f"captures = {len(words)}")
+
+
+def measure_verb(arguments):
+    figures = lane_figures(arguments.path, arguments.bits, arguments.lead, arguments.compared,
+                           arguments.instant * 1e-12, arguments.vdd, arguments.words)
+    # The eye plot reads the run back from this record.
+    record = {name: value for name, value in vars(arguments).items() if name != "run"}
+    record["figures"] = {name: float(value) for name, value in figures.items()}
+    Path(arguments.path).with_suffix(".json").write_text(json.dumps(record, indent=1) + "\n")
+    print_figures(figures)
+
+
+def sources_verb(arguments):
+    delay = write_sources(arguments.path, arguments.bits, arguments.instant * 1e-12,
+                          arguments.sample_delay * 1e-12, arguments.vdd,
+                          aggressor_delays=(arguments.aggressor1_delay * 1e-12, arguments.aggressor2_delay * 1e-12))
+    print(f"clock_delay_ps = {delay * 1e12:.3f}")
+
+
+def aggressor_delay_verb(arguments):
+    print_figures(worst_alignment(arguments.folder, arguments.table, arguments.boost, arguments.tap,
+                                  arguments.instant * 1e-12, arguments.bits, arguments.lead, arguments.compared))
+
+
+def model_eye_verb(arguments):
+    delays = (arguments.aggressor1_delay * 1e-12, arguments.aggressor2_delay * 1e-12)
+    eye = 1e3 * model_eye(arguments.folder, arguments.table, arguments.boost, arguments.tap,
+                          arguments.instant * 1e-12, arguments.bits, arguments.lead, arguments.compared, delays)
+    figures = {"model_eye_mv": eye}
+    if arguments.lane_eye is not None:
+        figures["model_error_pct"] = model_error_pct(eye, arguments.lane_eye)
+    print_figures(figures)
+
+
+def add_lane_model(verb):
+    verb.add_argument("folder", help="run folder holding the lane's AC runs")
+    verb.add_argument("--table", required=True, help="the model bench's harness table, for the tap weights")
+    verb.add_argument("--boost", type=int, required=True)
+    verb.add_argument("--tap", type=int, required=True)
+    verb.add_argument("--instant", type=float, required=True, help="t*, ps")
+    verb.add_argument("--bits", type=int, required=True)
+    verb.add_argument("--lead", type=int, required=True)
+    verb.add_argument("--compared", type=int, required=True)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.lane")
@@ -319,23 +306,23 @@ def main(argv=None):
     found = verbs.add_parser("search", help="pick the boost, tap and sampling instant from the lane's AC runs")
     found.add_argument("folder")
     found.add_argument("--tap-step", type=float, required=True, help="tap weight of one code at the summer output, V")
+    found.set_defaults(run=search_verb)
     sources = verbs.add_parser("sources", help="write the transmitters and clocks of the lane deck")
     sources.add_argument("path")
     sources.add_argument("--bits", type=int, required=True)
     sources.add_argument("--instant", type=float, required=True)
     sources.add_argument("--sample-delay", type=float, required=True)
     sources.add_argument("--vdd", type=float, required=True)
+    sources.add_argument("--aggressor1-delay", type=float, default=0.0, help="ps, within one UI")
+    sources.add_argument("--aggressor2-delay", type=float, default=0.0, help="ps, within one UI")
+    sources.set_defaults(run=sources_verb)
     tap = verbs.add_parser("tap", help="tap weight of one code from the tap-step run")
     tap.add_argument("path")
-    latch = verbs.add_parser("decision", help="the even slicer's decision in a clock-to-sample run")
-    latch.add_argument("path")
-    latch.add_argument("--at", type=float, required=True, help="seconds")
-    crossing = verbs.add_parser("crossing", help="when the summer output crosses zero in a clock-to-sample run")
-    crossing.add_argument("path")
-    crossing.add_argument("--after", type=float, required=True, help="seconds")
+    tap.set_defaults(run=tap_verb)
     loop = verbs.add_parser("tap-loop", help="delay of the direct tap loop from the odd clock edge")
     loop.add_argument("path")
     loop.add_argument("--after", type=float, required=True, help="seconds")
+    loop.set_defaults(run=tap_loop_verb)
     lane = verbs.add_parser("measure", help="bits, eye and energy of a lane run")
     lane.add_argument("path")
     lane.add_argument("--bits", type=int, required=True)
@@ -343,46 +330,28 @@ def main(argv=None):
     lane.add_argument("--compared", type=int, required=True)
     lane.add_argument("--instant", type=float, required=True, help="ps")
     lane.add_argument("--vdd", type=float, required=True)
+    lane.add_argument("--words", required=True, help="the words that wurrel_replay assembled from the captures")
+    lane.set_defaults(run=measure_verb)
+    captured = verbs.add_parser("captures", help="the lane's captures at clk_1g5, for wurrel_replay")
+    captured.add_argument("path")
+    captured.add_argument("--out", required=True)
+    captured.add_argument("--lead", type=int, required=True)
+    captured.add_argument("--instant", type=float, required=True, help="ps")
+    captured.add_argument("--vdd", type=float, required=True)
+    captured.set_defaults(run=captures_verb)
+    worst = verbs.add_parser("aggressor-delay", help="the aggressor delays that close the lane's own eye most")
+    add_lane_model(worst)
+    worst.set_defaults(run=aggressor_delay_verb)
+    eye = verbs.add_parser("model-eye", help="the model's eye on the lane's own bits")
+    add_lane_model(eye)
+    eye.add_argument("--aggressor1-delay", type=float, required=True, help="ps")
+    eye.add_argument("--aggressor2-delay", type=float, required=True, help="ps")
+    eye.add_argument("--lane-eye", type=float, help="the transistor lane's eye height, mV, for model_error_pct")
+    eye.set_defaults(run=model_eye_verb)
     arguments = parser.parse_args(argv)
     try:
-        if arguments.verb == "search":
-            best, table = search(arguments.folder, arguments.tap_step)
-            for row in table:
-                print(f"pd_eye_code{row['code']}_mv = {2e3 * row['half_eye']:.2f}", file=sys.stderr)
-            print(f"boost_code = {best['code']}")
-            print(f"tap_code = {best['tap']}")
-            print(f"instant_ps = {best['instant'] * 1e12:.3f}")
-            print(f"main_cursor_mv = {best['main'] * 1e3:.2f}")
-            print(f"first_post_cursor_mv = {best['first'] * 1e3:.2f}")
-            print(f"crosstalk_mv = {best['crosstalk'] * 1e3:.2f}")
-            print(f"pd_eye_mv = {2e3 * best['half_eye']:.2f}")
-            print("level_code = 0")
-        elif arguments.verb == "tap":
-            step, full, half = tap_step(arguments.path)
-            print(f"tap_step_v = {step:.6e}")
-            print(f"tap_full_scale_mv = {full * 1e3:.2f}")
-            print(f"tap_half_scale_mv = {half * 1e3:.2f}")
-        elif arguments.verb == "decision":
-            print(f"decision = {decision(arguments.path, arguments.at)}")
-        elif arguments.verb == "crossing":
-            print(f"crossing_ps = {falling_crossing(arguments.path, arguments.after) * 1e12:.3f}")
-        elif arguments.verb == "tap-loop":
-            delay, step = tap_loop_delay(arguments.path, arguments.after)
-            print(f"tap_loop_delay_ps = {delay * 1e12:.2f}")
-            print(f"tap_loop_step_mv = {step * 1e3:.2f}")
-        elif arguments.verb == "measure":
-            figures = lane_figures(arguments.path, arguments.bits, arguments.lead, arguments.compared,
-                                   arguments.instant * 1e-12, arguments.vdd)
-            # The eye plot reads the run back from this record.
-            record = vars(arguments) | {"figures": {name: float(value) for name, value in figures.items()}}
-            Path(arguments.path).with_suffix(".json").write_text(json.dumps(record, indent=1) + "\n")
-            for name, value in figures.items():
-                print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-        else:
-            delay = write_sources(arguments.path, arguments.bits, arguments.instant * 1e-12,
-                                  arguments.sample_delay * 1e-12, arguments.vdd)
-            print(f"clock_delay_ps = {delay * 1e12:.3f}")
-    except (ModelError, measure.MeasurementError, OSError) as error:
+        arguments.run(arguments)
+    except (ModelError, AcDataError, tables.TableError, measure.MeasurementError, OSError) as error:
         print(f"model.lane: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -56,10 +57,13 @@ def test_transient_pulse_matches_fft_pulse(runs):
 
 # S-PARAMETER ARITHMETIC
 
-def through_voltages(attenuation_db):
-    """Node voltages of a matched differential pad driven by 1 V differential behind 50 ohm per side."""
+def through_voltages(attenuation_db, near=0.25):
+    """Node voltages of a differential pad driven by 1 V differential behind 50 ohm per side.
+
+    A matched near end sits at half the source; the far end is attenuated from there.
+    """
     ratio = 10 ** (-attenuation_db / 20)
-    return {"src_p": 0.5, "src_n": -0.5, "near_p": 0.25, "near_n": -0.25,
+    return {"src_p": 0.5, "src_n": -0.5, "near_p": near, "near_n": -near,
             "far_p": 0.25 * ratio, "far_n": -0.25 * ratio}
 
 
@@ -68,7 +72,8 @@ def write_ac_file(folder, attenuation_db, fext1_db, fext2_db):
     delay = np.exp(-2j * np.pi * frequency * 250e-12)
     columns = {}
     for drive, extra_db in (("thru", 0.0), ("fext1", fext1_db), ("fext2", fext2_db)):
-        for node, value in through_voltages(attenuation_db + extra_db).items():
+        near = 0.25 if drive == "thru" else 0.0
+        for node, value in through_voltages(attenuation_db + extra_db, near).items():
             columns[f"{drive}_{node}"] = value * (delay if node.startswith("far") else 1) * np.ones_like(frequency)
     names = ["frequency"] + [name for name in columns for _ in (0, 1)]
     rows = [[f] + [part for value in columns.values() for part in (value[k].real, value[k].imag)]
@@ -78,16 +83,46 @@ def write_ac_file(folder, attenuation_db, fext1_db, fext2_db):
     return path
 
 
-def test_matched_through_is_unity():
-    volts = through_voltages(0.0)
-    transfer = channel.differential_transfer(volts["src_p"], volts["src_n"], volts["far_p"], volts["far_n"])
-    assert transfer == pytest.approx(1.0, abs=1e-12)
+def test_network_of_a_known_channel(tmp_path):
+    # 6 dB and 250 ps of through, the near end matched, aggressors 24 and 25 dB under the through.
+    write_ac_file(tmp_path, 6.0, 24.0, 25.0)
+    data = channel.load_ac(tmp_path)
+    network = data.network
+    assert network.nports == 4
+    assert network.z0 == pytest.approx(np.full((len(data.frequency), 4), 100.0))
+    delay = np.exp(-2j * np.pi * data.frequency * 250e-12)
+    assert network.s[:, 1, 0] == pytest.approx(10 ** (-6 / 20) * delay)
+    assert network.s[:, 0, 1] == pytest.approx(network.s[:, 1, 0])
+    assert network.s[:, 0, 0] == pytest.approx(np.zeros(len(data.frequency)), abs=1e-12)
+    assert network.s[:, 1, 2] == pytest.approx(10 ** (-30 / 20) * delay)
+    assert network.s[:, 1, 3] == pytest.approx(10 ** (-31 / 20) * delay)
+    assert network.s[:, 2, 1] == pytest.approx(network.s[:, 1, 2])
 
 
-def test_pad_of_6_db():
-    volts = through_voltages(6.0)
-    transfer = channel.differential_transfer(volts["src_p"], volts["src_n"], volts["far_p"], volts["far_n"])
-    assert channel.db(transfer) == pytest.approx(-6.0, abs=1e-9)
+def test_inverted_far_end_keeps_its_magnitude_and_flips_its_sign(tmp_path):
+    path = write_ac_file(tmp_path, 6.0, 24.0, 25.0)
+    text = path.read_text().splitlines()
+    names = text[0].split()
+    table = np.loadtxt(path, skiprows=1)
+    for column, name in enumerate(names):
+        if name in ("thru_far_p", "thru_far_n"):
+            table[:, column] *= -1
+    np.savetxt(path, table, header=text[0].strip(), comments=" ")
+    data = channel.load_ac(tmp_path)
+    delay = np.exp(-2j * np.pi * data.frequency * 250e-12)
+    assert data.network.s[:, 1, 0] == pytest.approx(-10 ** (-6 / 20) * delay)
+    assert dict(channel.figures(data))["channel_loss_db"] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_touchstone_is_written_and_reads_back(tmp_path):
+    write_ac_file(tmp_path, 6.0, 24.0, 25.0)
+    assert channel.main(["figures", str(tmp_path)]) == 0
+    written = skrf.Network(str(tmp_path / "channel.s4p"))
+    data = channel.load_ac(tmp_path)
+    assert written.f == pytest.approx(data.frequency)
+    assert written.s[:, 1, 0] == pytest.approx(data.network.s[:, 1, 0], rel=1e-6)
+    assert written.s[:, 1, 3] == pytest.approx(data.network.s[:, 1, 3], rel=1e-6)
+    assert "not measured" in (tmp_path / "channel.s4p").read_text()
 
 
 def test_figures_from_file(tmp_path, capsys):

@@ -1,20 +1,19 @@
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from model import lane  # noqa: E402
+from model import lane, link, tables  # noqa: E402
+
+import synthetic  # noqa: E402
+from test_tables import sample_table  # noqa: E402
 
 UI = lane.UNIT_INTERVAL
-CASES = Path(__file__).resolve().parent / "cases" / "lane"
-
-
-def write_ac(path, frequency, transfer):
-    rows = [f"{f:.8e} {h.real:.8e} {h.imag:.8e}" for f, h in zip(frequency, transfer)]
-    path.write_text("\n".join(rows) + "\n")
 
 
 # STIMULUS
@@ -45,129 +44,149 @@ def test_clock_delay_wraps_to_two_ui():
     assert lane.clock_delay(10e-12, 30e-12) == pytest.approx(2 * UI - 20e-12)
 
 
-# PULSE RESPONSE
-
-def test_flat_transfer_gives_the_transmitted_bit():
-    frequency = np.logspace(6, np.log10(30e9), 400)
-    time, pulse = lane.pulse_response(frequency, np.ones_like(frequency, dtype=complex))
-    middle = np.argmin(abs(time - UI / 2 - lane.EDGE / 2))
-    assert pulse[middle] == pytest.approx(lane.BIT_VOLTS, rel=0.02)
-    assert abs(pulse[np.argmin(abs(time - 3 * UI))]) < 0.02
+def test_pwl_with_a_delay_holds_zero_until_then():
+    points = lane.pwl([1, 0], delay=30e-12)
+    expected = [(0, 0), (30e-12, 0), (30e-12 + lane.EDGE, 0.8), (30e-12 + UI, 0.8), (30e-12 + UI + lane.EDGE, -0.8)]
+    assert np.ravel(points) == pytest.approx(np.ravel(expected))
+    assert lane.pwl([1, 0], delay=0.0) == lane.pwl([1, 0])
 
 
-def test_half_gain_and_delay_are_kept():
-    frequency = np.logspace(6, np.log10(30e9), 2000)
-    delay = 200e-12
-    transfer = 0.5 * np.exp(-2j * np.pi * frequency * delay)
-    time, pulse = lane.pulse_response(frequency, transfer)
-    middle = np.argmin(abs(time - delay - UI / 2 - lane.EDGE / 2))
-    assert pulse[middle] == pytest.approx(0.4, rel=0.02)
-    assert abs(pulse[np.argmin(abs(time - UI / 2))]) < 0.02
+def source_lines(path):
+    return {line.split()[0]: line for line in path.read_text().splitlines()}
 
 
-# PEAK DISTORTION
-
-def pulse_from_cursors(values, start=10):
-    pulse = np.zeros(lane.SAMPLES_PER_UI * 64)
-    for offset, value in values.items():
-        pulse[(start + offset) * lane.SAMPLES_PER_UI] = value
-    return pulse
-
-
-def test_worst_crosstalk_sums_magnitudes_at_the_worst_phase():
-    pulse = np.zeros(lane.SAMPLES_PER_UI * 8)
-    pulse[3] = 0.01
-    pulse[3 + lane.SAMPLES_PER_UI] = -0.02
-    pulse[7] = 0.025
-    assert lane.worst_crosstalk(pulse) == pytest.approx(0.03)
-    assert lane.worst_crosstalk(-pulse) == pytest.approx(0.03)
+def test_sources_default_to_the_victim_grid(tmp_path):
+    lane.write_sources(tmp_path / "plain.sp", 8, 500e-12, 30e-12, 0.7)
+    lane.write_sources(tmp_path / "delayed.sp", 8, 500e-12, 30e-12, 0.7, aggressor_delays=(20e-12, 50e-12))
+    plain, delayed = source_lines(tmp_path / "plain.sp"), source_lines(tmp_path / "delayed.sp")
+    assert plain["Vvictim_txvp"] == delayed["Vvictim_txvp"]
+    assert plain["Vcki"] == delayed["Vcki"]
+    first = lane.pwl(lane.measure.prbs7(8, 0x35), delay=20e-12)
+    second = lane.pwl(lane.measure.prbs7(8, 0x4B), delay=50e-12)
+    assert delayed["Vaggressor1_txa1p"] == lane.pwl_source("aggressor1", "txa1p", "txa1n", first)[0]
+    assert delayed["Vaggressor2_txa2n"] == lane.pwl_source("aggressor2", "txa2p", "txa2n", second)[1]
+    assert plain["Vaggressor1_txa1p"] == lane.pwl_source(
+        "aggressor1", "txa1p", "txa1n", lane.pwl(lane.measure.prbs7(8, 0x35)))[0]
 
 
-def test_tap_code_rounds_and_clips():
-    assert lane.tap_code(0.0244, 0.0024) == 10
-    assert lane.tap_code(1.0, 0.0024) == 63
-    assert lane.tap_code(-0.01, 0.0024) == 0
-    with pytest.raises(lane.ModelError):
-        lane.tap_code(0.01, 0.0)
+def test_sources_refuse_a_delay_past_one_ui(tmp_path):
+    with pytest.raises(lane.ModelError, match="outside one UI"):
+        lane.write_sources(tmp_path / "s.sp", 8, 500e-12, 30e-12, 0.7, aggressor_delays=(0.0, UI))
 
 
-def test_best_instant_subtracts_residual_tap_and_other_cursors():
-    pulse = pulse_from_cursors({0: 0.2, 1: 0.05, 2: 0.02, -1: -0.01})
-    best = lane.best_instant(pulse, 0.0024, crosstalk=0.005)
-    assert best["index"] == 10 * lane.SAMPLES_PER_UI
-    assert best["tap"] == 21
-    residual = abs(0.05 - 21 * 0.0024)
-    assert best["half_eye"] == pytest.approx(0.2 - 0.02 - 0.01 - residual - 0.005)
+def run_lane(*arguments):
+    return subprocess.run([sys.executable, "-m", "model.lane", *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
 
 
-def write_ac_pair(path, frequency, summer, pads):
-    rows = [f"{f:.8e} {s.real:.8e} {s.imag:.8e} {f:.8e} {p.real:.8e} {p.imag:.8e}"
-            for f, s, p in zip(frequency, summer, pads)]
-    path.write_text("\n".join(rows) + "\n")
+def test_sources_command_takes_delays(tmp_path):
+    path = tmp_path / "sources.sp"
+    result = run_lane("sources", path, "--bits", 8, "--instant", 500, "--sample-delay", 30, "--vdd", 0.7,
+                      "--aggressor2-delay", 41.5)
+    assert result.returncode == 0, result.stderr
+    assert " 4.150000e-11 0.000000" in source_lines(path)["Vaggressor2_txa2p"]
+    assert "4.150000e-11" not in source_lines(path)["Vaggressor1_txa1p"]
 
+
+# MODEL OF THE LANE'S OWN BITS
+
+LANE = ["--bits", 240, "--lead", 32, "--compared", 136]
+
+
+def lane_table(folder):
+    table = sample_table()
+    table["tap"] = tables.tap_table(0.04, 0.075)
+    return tables.write(Path(folder) / "table.txt", table)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+def test_model_eye_of_a_flat_lane(tmp_path):
+    # A flat front end puts 0.198 V on the summer at the peak of a bit, so the eye is 396 mV less
+    # twice the tap (0.04 V at code 32) and twice each aggressor's 5 mV share.
+    folder = synthetic.lane_folder(tmp_path)
+    table = lane_table(tmp_path)
+    instant = 1e12 * (UI / 2 + 10e-12)
+    base = ["model-eye", folder, "--table", table, "--boost", 4, "--instant", instant, *LANE,
+            "--aggressor1-delay", 0, "--aggressor2-delay", 0]
+    alone = run_lane(*base, "--tap", 0)
+    assert alone.returncode == 0, alone.stderr
+    assert figures(alone.stdout)["model_eye_mv"] == pytest.approx(396 - 20, abs=5)
+    tapped = run_lane(*base, "--tap", 32, "--lane-eye", 300)
+    result = figures(tapped.stdout)
+    assert result["model_eye_mv"] == pytest.approx(396 - 80 - 20, abs=5)
+    assert result["model_error_pct"] == pytest.approx(abs(result["model_eye_mv"] - 300) / 3, abs=1e-3)
+
+
+def test_aggressor_delay_command(tmp_path):
+    folder = synthetic.lane_folder(tmp_path, aggressor_pads=(0.0125, 0.025))
+    table = lane_table(tmp_path)
+    result = run_lane("aggressor-delay", folder, "--table", table, "--boost", 4, "--tap", 0,
+                      "--instant", 1e12 * (UI / 2 + 10e-12), *LANE)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert 0 <= found["aggressor1_delay_ps"] < 1e12 * UI
+    assert 0 <= found["aggressor2_delay_ps"] < 1e12 * UI
+    assert found["model_eye_alone_mv"] == pytest.approx(396, abs=5)
+    assert found["model_eye_worst_mv"] == pytest.approx(396 - 10 - 20, abs=5)
+    assert found["model_eye_worst_mv"] <= found["model_eye_on_grid_mv"]
+
+
+def test_model_eye_refuses_missing_runs(tmp_path):
+    folder = synthetic.lane_folder(tmp_path)
+    (folder / "lane_ac_victim_9.txt").unlink()
+    result = run_lane("model-eye", folder, "--table", lane_table(tmp_path), "--boost", 4, "--tap", 0,
+                      "--instant", 50, *LANE, "--aggressor1-delay", 0, "--aggressor2-delay", 0)
+    assert result.returncode != 0
+    assert "lane_ac_victim_9.txt: no such data file" in result.stderr
+
+
+def test_model_error_needs_an_open_lane_eye():
+    assert lane.model_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.model_error_pct(90.0, 100.0) == pytest.approx(10.0)
+    with pytest.raises(lane.ModelError, match="closed"):
+        lane.model_error_pct(90.0, -5.0)
+
+
+# SEARCH ON THE LANE'S AC RUNS
 
 def test_search_picks_the_code_with_the_widest_eye(tmp_path):
-    frequency = np.logspace(6, np.log10(30e9), 300)
-    flat = np.ones_like(frequency, dtype=complex)
-    for code in range(lane.CODES):
-        gain = 0.3 if code == 7 else 0.2
-        write_ac_pair(tmp_path / f"lane_ac_victim_{code}.txt", frequency, gain * flat, 0.5 * flat)
-    for aggressor in ("aggressor1", "aggressor2"):
-        write_ac_pair(tmp_path / f"lane_ac_{aggressor}.txt", frequency, 0.01 * flat, 0.02 * flat)
-    best, table = lane.search(tmp_path, 0.0024)
+    folder = synthetic.lane_folder(tmp_path, gains={7: 0.3})
+    best, rows = link.search(link.load_pulses(folder), np.arange(64) * 0.0024)
     assert best["code"] == 7
-    assert len(table) == lane.CODES
+    assert len(rows) == 16
+    result = run_lane("search", folder, "--tap-step", 0.0024)
+    assert result.returncode == 0, result.stderr
+    assert "boost_code = 7" in result.stdout.splitlines()
 
 
 def test_aggressor_goes_through_each_code_front_end(tmp_path):
-    frequency = np.logspace(6, np.log10(30e9), 300)
-    flat = np.ones_like(frequency, dtype=complex)
-    path = tmp_path / "lane_ac_aggressor1.txt"
-    write_ac_pair(path, frequency, 7.0 * flat, 0.02 * flat)
-    front_end = 3.0 * flat
-    assert lane.aggressor_at_summer(front_end, frequency, path) == pytest.approx(0.06 * flat)
-    with pytest.raises(lane.ModelError, match="frequencies differ"):
-        lane.aggressor_at_summer(front_end, frequency * 1.01, path)
+    # Code 3's front end has twice the gain of the others, so aggressor 1 reaches its summer at twice the level.
+    folder = synthetic.lane_folder(tmp_path, gains={3: 0.5})
+    pulses = link.load_pulses(folder)
+    assert link.worst_crosstalk(pulses.aggressors[0, 3]) == pytest.approx(
+        2 * link.worst_crosstalk(pulses.aggressors[0, 2]), rel=1e-6)
+    assert link.worst_crosstalk(pulses.aggressors[0, 2]) == pytest.approx(0.8 * 0.5 * 0.0125, rel=0.01)
 
 
-# INPUT CHECKS
-
-def test_read_ac_refuses_a_missing_file(tmp_path):
-    with pytest.raises(lane.ModelError, match="no such file"):
-        lane.read_ac(tmp_path / "absent.txt")
-
-
-def test_read_ac_refuses_garbled_rows(tmp_path):
-    path = tmp_path / "bad.txt"
-    frequency = np.logspace(6, 9, 30)
-    write_ac(path, frequency, np.ones(30, dtype=complex))
-    text = path.read_text().replace("1.00000000e+00", "one", 1)
-    path.write_text(text)
-    with pytest.raises(lane.ModelError, match="not a number"):
-        lane.read_ac(path)
+def test_unequal_sweeps_fail(tmp_path):
+    folder = synthetic.lane_folder(tmp_path)
+    flat = np.ones(synthetic.FREQUENCY.size, dtype=complex)
+    synthetic.write_pair(folder / "lane_ac_aggressor2.txt", flat, flat, synthetic.FREQUENCY * 1.01)
+    with pytest.raises(lane.AcDataError, match="frequencies differ"):
+        link.load_pulses(folder)
 
 
-def test_read_ac_refuses_a_short_file(tmp_path):
-    path = tmp_path / "short.txt"
-    write_ac(path, np.logspace(6, 9, 5), np.ones(5, dtype=complex))
-    with pytest.raises(lane.ModelError, match="too few"):
-        lane.read_ac(path)
+# TAP STEP
 
-
-def test_tap_step_known_answer_and_sign(tmp_path):
+def test_tap_command(tmp_path):
     path = tmp_path / "tap.txt"
     path.write_text("full_high -0.1512\nfull_low 0.1512\nhalf_low 0.0768\nhalf_high -0.0768\n")
-    step, full, half = lane.tap_step(path)
-    assert step == pytest.approx(0.0024)
-    assert full == pytest.approx(0.1512)
-    assert half == pytest.approx(0.0768)
-    path.write_text("full_high 0.1512\nfull_low -0.1512\nhalf_low -0.0768\nhalf_high 0.0768\n")
-    with pytest.raises(lane.ModelError, match="adds to the eye"):
-        lane.tap_step(path)
-
-
-def test_tap_step_refuses_a_missing_entry(tmp_path):
-    path = tmp_path / "tap.txt"
-    path.write_text("full_high -0.1512\nfull_low 0.1512\n")
-    with pytest.raises(lane.ModelError, match="no half_high"):
-        lane.tap_step(path)
+    result = run_lane("tap", path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["tap_step_v = 2.400000e-03", "tap_full_scale_mv = 151.20",
+                                          "tap_half_scale_mv = 76.80"]
+    path.write_text("full_high -0.1512\n")
+    assert run_lane("tap", path).returncode != 0

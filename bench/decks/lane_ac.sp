@@ -1,9 +1,17 @@
 Wurrel lane, AC transfer from each transmitter to the pads and the even summer output, every boost code
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/blocks/wurrel_rx.sp
 .include @ROOT@/bench/channel.sp
 .include @ROOT@/bench/pads.sp
 .param wire=@WIRE@ mismatch=0
+* With the demux's static latches the whole receiver's operating point fails without a path
+* from every node to ground, so each node carries 100 Mohm, at most 7 nA. Newton's first
+* try and gmin stepping fail on the whole receiver at most codes, so each code goes straight
+* to source stepping, whose steps may take 200 iterations because one code in a session of
+* sixteen failed at the default 50.
+.option rshunt=1e8
+.option noopiter gminsteps=0 itl2=200
 .option indverbosity=1
 
 * TRANSMITTERS, ONE DIFFERENTIAL VOLT OPEN CIRCUIT
@@ -34,34 +42,30 @@ Rt1n pa1n 0 50
 Rt2p pa2p 0 50
 Rt2n pa2n 0 50
 
-* RECEIVER, BOTH CLOCKS LOW, TAP AND TRIMS AT ZERO
-* With both clocks low every StrongARM is in precharge. The SR latches hold either state, so
-* a nodeset picks one, written as a number because ngspice does not evaluate an expression there.
+* CLOCKS LOW THROUGH 50 OHM
+* With both clocks low every StrongARM is in precharge.
+Vcki ckis 0 0
+Vckbi ckbis 0 0
+Rcki ckis cki 50
+Rckbi ckbis ckbi 50
+
+* RECEIVER, TAP, LEVEL AND TRIMS AT ZERO
 Vrx vdd 0 {vdd}
-Vcki cki 0 0
-Vckbi ckbi 0 0
 Vcal cal 0 0
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
-xrx padp padn cki ckbi cal b0 b1 b2 b3 vdd 0 wurrel_rx_front
-
-* The lane's blocks under their lane names, less the demux. The demux loads only the latch
-* outputs, and with its static latches the operating point of every code could not be found
-* within the run's time.
-.subckt wurrel_rx_front inp inn cki ckbi cal b0 b1 b2 b3 vdd vss
-xterm inp inn cal vcm vdd vss rx_term
-xctle inp inn ctp ctn b0 b1 b2 b3 vdd vss rx_ctle
-xsum_e ctp ctn sep sen qo qob vss vss vss vss vss vss cal vdd vss rx_summer
-xsum_o ctp ctn sop son qe qeb vss vss vss vss vss vss cal vdd vss rx_summer
-xclk cki ckbi ck_e ck_o ck_x ck_d ckb_d vdd vss rx_clkbuf
-xslice_e sep sen ck_e qe qeb vss vss vss vss vss vss vdd vss rx_slicer
-xslice_o sop son ck_o qo qob vss vss vss vss vss vss vdd vss rx_slicer
-xslice_x sep sen ck_x qx qxb vss vss vss vss vss vss vss vss vss vss vss vss vdd vss rx_errslicer
-.ends wurrel_rx_front
-
-.nodeset v(xrx.qe)=0 v(xrx.qeb)=@VDD@ v(xrx.qo)=0 v(xrx.qob)=@VDD@ v(xrx.qx)=0 v(xrx.qxb)=@VDD@
+Vzero zero 0 0
+xrx padp padn cki ckbi cal b0 b1 b2 b3 zero zero zero zero zero zero zero zero zero zero zero zero
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd 0 wurrel_rx
+* Source stepping drops a nodeset and leaves each SR latch balanced, which holds both devices
+* of a tap pair half on and moved h1 by 4%. A pull of 100 Mohm to vdd on each qb, no more than
+* rshunt's own, sets the latches as the lane runs them.
+Rpick_e xrx.qeb vdd 100meg
+Rpick_o xrx.qob vdd 100meg
+Rpick_x xrx.qxb vdd 100meg
 
 * Every code and both aggressors run in one session, so the circuit is read once.
 .control

@@ -1,0 +1,339 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+SLICERS = ("even", "odd", "error")
+TRIM_END = 31
+LEVEL_END = 63
+
+
+class SlicerError(ValueError):
+    pass
+
+
+# RECORDS
+
+def read_records(path):
+    """The probe pairs of slicer_steps_*.sp, one a line.
+
+    Each line holds the kind, slicer and code, the summer output x (V) just before each of the
+    two clock edges with the latch q - qb after it, then for each delay after the slicer's own
+    clock edge the StrongARM's setb - resetb at both probes.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SlicerError(f"{path}: no such file")
+    records = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path.name}:{number}"
+        if len(words) < 10 or (len(words) - 7) % 3:
+            raise SlicerError(f"{where}: {len(words)} columns, expected 7 and three for each delay")
+        kind, slicer, code = words[:3]
+        if kind not in ("trim", "level"):
+            raise SlicerError(f"{where}: unknown kind {kind!r}")
+        if slicer not in SLICERS:
+            raise SlicerError(f"{where}: unknown slicer {slicer!r}")
+        try:
+            code = int(code)
+            values = [float(word) for word in words[3:]]
+        except ValueError:
+            raise SlicerError(f"{where}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SlicerError(f"{where}: a value is not finite")
+        x1, q1, x2, q2 = values[:4]
+        regeneration = [tuple(values[index:index + 3]) for index in range(4, len(values), 3)]
+        delays = [delay for delay, _, _ in regeneration]
+        if delays != sorted(delays) or len(set(delays)) != len(delays):
+            raise SlicerError(f"{where}: the delays do not rise")
+        records.append({"kind": kind, "slicer": slicer, "code": code, "probes": ((x1, q1), (x2, q2)),
+                        "regeneration": regeneration, "where": where})
+    return records
+
+
+# THRESHOLD
+
+def decisions(record, vdd):
+    """0 or 1 for each probe; a latch between the rails is no decision."""
+    found = []
+    for x, latch in record["probes"]:
+        if abs(latch) < 0.5 * vdd:
+            raise SlicerError(f"{record['where']}: the latch reads {latch:.3f} V at {x * 1e3:.2f} mV, no decision")
+        found.append(int(latch > 0))
+    return found
+
+
+def bracketed(record, vdd):
+    """True when the low probe decides 0 and the high one 1."""
+    (x1, _), (x2, _) = record["probes"]
+    if not x1 < x2:
+        raise SlicerError(f"{record['where']}: the probes sit at {x1 * 1e3:.2f} and {x2 * 1e3:.2f} mV, not rising")
+    return decisions(record, vdd) == [0, 1]
+
+
+def threshold(record, vdd, linear):
+    """Summer output at which the decision flips, from a probe pair that decides 0 then 1.
+
+    The StrongARM's regeneration difference y falls through zero at the flip. Early after the
+    clock edge it still carries the edge's own transient, and late it saturates, so the flip is
+    read at the latest delay whose two values lie within +-linear and agree in sign with the
+    decisions (y > 0 decides 0), on the line through them. With no such delay the middle of the
+    bracket stands. Returns the threshold and the bracket width, in volts.
+    """
+    if not bracketed(record, vdd):
+        raise SlicerError(f"{record['where']}: the probes decide {decisions(record, vdd)}, not 0 then 1")
+    (x1, _), (x2, _) = record["probes"]
+    flip = (x1 + x2) / 2
+    for _, y1, y2 in record["regeneration"]:
+        if linear > y1 > 0 > y2 > -linear:
+            flip = x1 + y1 * (x2 - x1) / (y1 - y2)
+    return flip, x2 - x1
+
+
+def thresholds(records, vdd, linear, widest, expect=()):
+    """Threshold per (kind, slicer, code), one record each.
+
+    The deck writes a pair only once it brackets the flip within widest (V), so any other
+    record is an error, as is a missing one of expect. The error slicer's trim 0 is also its
+    level 0.
+    """
+    found = {}
+    for record in records:
+        key = (record["kind"], record["slicer"], record["code"])
+        if key in found:
+            raise SlicerError(f"{record['where']}: {' '.join(map(str, key))} was found before")
+        flip, width = threshold(record, vdd, linear)
+        if width > widest:
+            raise SlicerError(f"{record['where']}: the bracket is {width * 1e3:.2f} mV wide, "
+                              f"more than {widest * 1e3:.2f} mV")
+        found[key] = (flip, width)
+    if ("trim", "error", 0) in found and ("level", "error", 0) not in found:
+        found[("level", "error", 0)] = found[("trim", "error", 0)]
+    missing = [key for key in expect if key not in found]
+    if missing:
+        raise SlicerError("no probe pair brackets the flip of " + ", ".join(" ".join(map(str, key)) for key in missing))
+    return found
+
+
+def expected(text):
+    """kind:slicer:code items, comma separated."""
+    keys = []
+    for item in filter(None, text.split(",")):
+        parts = item.split(":")
+        if len(parts) != 3 or parts[0] not in ("trim", "level") or parts[1] not in SLICERS:
+            raise SlicerError(f"cannot read {item!r} as kind:slicer:code")
+        try:
+            keys.append((parts[0], parts[1], int(parts[2])))
+        except ValueError:
+            raise SlicerError(f"cannot read {item!r} as kind:slicer:code") from None
+    return keys
+
+
+# STEPS
+
+def steps(found):
+    """Level thresholds and trim voltages as slicer_steps.txt holds them.
+
+    A trim adds minus its shift of the threshold from that slicer's code 0, so every table
+    reads 0 at code 0 and falls with the signed code.
+    """
+    levels = {code: flip for (kind, _, code), (flip, _) in found.items() if kind == "level"}
+    if 0 not in levels or LEVEL_END not in levels:
+        raise SlicerError(f"the level codes {sorted(levels)} miss 0 or {LEVEL_END}")
+    codes = sorted(levels)
+    for lower, upper in zip(codes, codes[1:]):
+        if not levels[upper] > levels[lower]:
+            raise SlicerError(f"level {upper} sits at {levels[upper] * 1e3:.2f} mV, not above "
+                              f"level {lower} at {levels[lower] * 1e3:.2f} mV")
+
+    trims = {}
+    for slicer in SLICERS:
+        table = {code: flip for (kind, name, code), (flip, _) in found.items()
+                 if kind == "trim" and name == slicer}
+        for end in (-TRIM_END, 0, TRIM_END):
+            if end not in table:
+                raise SlicerError(f"the {slicer} slicer has no trim {end:+d}")
+        zero = table[0]
+        added = {code: -(flip - zero) for code, flip in table.items()}
+        codes = sorted(added)
+        for lower, upper in zip(codes, codes[1:]):
+            if not added[upper] < added[lower]:
+                raise SlicerError(f"the {slicer} trim adds {added[upper] * 1e3:.2f} mV at {upper:+d}, "
+                                  f"not less than {added[lower] * 1e3:.2f} mV at {lower:+d}")
+        trims[slicer] = added
+    return levels, trims
+
+
+def write_steps(path, levels, trims):
+    lines = [f"level {code} {volts:.6e}" for code, volts in sorted(levels.items())]
+    for slicer in SLICERS:
+        lines += [f"trim {slicer} {code} {volts:.6e}" for code, volts in sorted(trims[slicer].items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# FIGURES
+
+def largest_step(table):
+    """Largest mean step between neighbouring codes of a table, in volts per code."""
+    codes = sorted(table)
+    return max(abs(table[upper] - table[lower]) / (upper - lower) for lower, upper in zip(codes, codes[1:]))
+
+
+def figures(found, levels, trims):
+    values = {
+        "level_full_scale_mv": (levels[LEVEL_END] - levels[0]) * 1e3,
+        "level_step_mean_mv": (levels[LEVEL_END] - levels[0]) / LEVEL_END * 1e3,
+        "level_step_max_mv": largest_step(levels) * 1e3,
+    }
+    for slicer in SLICERS:
+        table = trims[slicer]
+        values[f"trim_{slicer}_top_mv"] = table[TRIM_END] * 1e3
+        values[f"trim_{slicer}_bottom_mv"] = table[-TRIM_END] * 1e3
+        values[f"trim_{slicer}_step_max_mv"] = largest_step(table) * 1e3
+        values[f"trim_{slicer}_zero_threshold_mv"] = found[("trim", slicer, 0)][0] * 1e3
+    values["steps_bracket_max_mv"] = max(width for _, width in found.values()) * 1e3
+    return values
+
+
+# KICKBACK
+
+def read_waves(path):
+    """kickback.txt: time, even and odd summer outputs, both bench clocks, one sample a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise SlicerError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words or number == 1 and not words[0][0].isdigit() and words[0][0] not in "+-.":
+            continue
+        if len(words) != 5:
+            raise SlicerError(f"{path}:{number}: {len(words)} columns, expected 5")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise SlicerError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise SlicerError(f"{path}:{number}: a value is not finite")
+        rows.append(row)
+    if len(rows) < 100:
+        raise SlicerError(f"{path}: {len(rows)} samples, too few")
+    columns = list(zip(*rows))
+    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
+        raise SlicerError(f"{path}: time does not rise")
+    return columns
+
+
+def rising(times, clock, level):
+    """Times at which clock rises through level, interpolated."""
+    edges = []
+    for index in range(1, len(times)):
+        if clock[index - 1] < level <= clock[index]:
+            share = (level - clock[index - 1]) / (clock[index] - clock[index - 1])
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
+
+
+def sample(times, wave, instant):
+    for index in range(1, len(times)):
+        if times[index] >= instant:
+            share = (instant - times[index - 1]) / (times[index] - times[index - 1])
+            return wave[index - 1] + share * (wave[index] - wave[index - 1])
+    raise SlicerError(f"no sample at {instant * 1e12:.1f} ps")
+
+
+def dips(times, wave, edges, window):
+    """(level, dip, overshoot) at each clock edge, volts.
+
+    The level is the summer output 1 ps before the bench clock edge. The dip is how far the
+    output falls toward zero from it within window after the edge, and the overshoot how far
+    it rises away from zero.
+    """
+    found = []
+    for edge in edges:
+        level = sample(times, wave, edge - 1e-12)
+        inside = [value for time, value in zip(times, wave) if edge <= time <= edge + window]
+        if not inside or times[-1] < edge + window:
+            raise SlicerError(f"the run ends before {(edge + window) * 1e12:.1f} ps")
+        sign = 1.0 if level >= 0 else -1.0
+        away = [sign * value for value in inside]
+        found.append((abs(level), abs(level) - min(away), max(away) - abs(level)))
+    return found
+
+
+def kickback_figures(even, odd, stated):
+    """The even output's dip at the stated level, interpolated between the levels run, the dip
+    per volt of level of each output, fitted through the origin, and the largest dip and
+    overshoot of each."""
+    even = sorted(even)
+    levels = [level for level, _, _ in even]
+    if not levels[0] <= stated <= levels[-1]:
+        raise SlicerError(f"the levels run, {levels[0] * 1e3:.1f} to {levels[-1] * 1e3:.1f} mV, "
+                          f"miss {stated * 1e3:.1f} mV")
+    at = None
+    for (low, low_dip, _), (high, high_dip, _) in zip(even, even[1:]):
+        if low <= stated <= high and high > low:
+            at = low_dip + (stated - low) / (high - low) * (high_dip - low_dip)
+            break
+    values = {"kickback_level_mv": stated * 1e3, "kickback_mv": at * 1e3}
+    for name, found in (("even", even), ("odd", odd)):
+        values[f"kickback_{name}_per_mv"] = (sum(level * dip for level, dip, _ in found)
+                                             / sum(level * level for level, _, _ in found))
+        values[f"kickback_{name}_max_mv"] = max(dip for _, dip, _ in found) * 1e3
+        values[f"kickback_{name}_overshoot_mv"] = max(over for _, _, over in found) * 1e3
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Slicer steps and kickback from their block runs")
+    commands = parser.add_subparsers(dest="command", required=True)
+    steps_parser = commands.add_parser("steps", help="level and trim steps from the probe records")
+    steps_parser.add_argument("records", nargs="+", help="probe records written by slicer_steps.sp")
+    steps_parser.add_argument("--vdd", type=float, required=True)
+    steps_parser.add_argument("--linear", type=float, required=True, help="largest regeneration difference read as linear, V")
+    steps_parser.add_argument("--bracket", type=float, required=True, help="widest bracket that gives a threshold, V")
+    steps_parser.add_argument("--expect", default="", help="kind:slicer:code items that must be found, comma separated")
+    steps_parser.add_argument("--out", required=True, help="slicer_steps.txt to write")
+    kick_parser = commands.add_parser("kickback", help="summer output dips at the slicers' clock edges")
+    kick_parser.add_argument("waves", help="kickback.txt written by kickback.sp")
+    kick_parser.add_argument("--vdd", type=float, required=True)
+    kick_parser.add_argument("--level", type=float, default=0.15, help="summer output level of kickback_mv, V")
+    kick_parser.add_argument("--window", type=float, default=45e-12, help="time after the edge searched for the dip, s")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "steps":
+            records = []
+            for path in args.records:
+                records += read_records(path)
+            found = thresholds(records, args.vdd, args.linear, args.bracket, expected(args.expect))
+            levels, trims = steps(found)
+            write_steps(args.out, levels, trims)
+            values = figures(found, levels, trims)
+        else:
+            times, even, odd, even_clock, odd_clock = read_waves(args.waves)
+            # The first edge of each clock brings its slicer out of the operating point, and at
+            # the second the tap that the other slicer's first decision switched still settles.
+            even_edges = [edge for edge in rising(times, even_clock, args.vdd / 2)[2:] if edge + args.window <= times[-1]]
+            odd_edges = [edge for edge in rising(times, odd_clock, args.vdd / 2)[2:] if edge + args.window <= times[-1]]
+            if len(even_edges) < 2 or len(odd_edges) < 2:
+                raise SlicerError(f"{len(even_edges)} even and {len(odd_edges)} odd clock edges, too few")
+            even_dips = dips(times, even, even_edges, args.window)
+            odd_dips = dips(times, odd, odd_edges, args.window)
+            for name, found in (("even", even_dips), ("odd", odd_dips)):
+                for level, dip, over in found:
+                    print(f"{name} summer output {level * 1e3:.1f} mV dips {dip * 1e3:.2f} mV, "
+                          f"overshoots {over * 1e3:.2f} mV", file=sys.stderr)
+            values = kickback_figures(even_dips, odd_dips, args.level)
+        for name, value in values.items():
+            print(f"{name} = {value:.4g}" if "per_mv" in name else f"{name} = {value:.3f}")
+    except SlicerError as error:
+        print(f"slicer: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

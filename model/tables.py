@@ -1,0 +1,227 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+CODES = 16
+TAP_CODES = 64
+LEVEL_CODES = 64
+TRIM_RANGE = 31
+SLICERS = ("even", "odd", "error")
+AGGRESSOR_SEEDS = {1: 0x35, 2: 0x4B}
+VICTIM_SEED = 0x7F
+
+
+class TableError(ValueError):
+    pass
+
+
+def _number(word, where):
+    try:
+        value = float(word)
+    except ValueError:
+        raise TableError(f"{where}: {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TableError(f"{where}: {word!r} is not finite")
+    return value
+
+
+def _integer(word, where):
+    try:
+        return int(word, 0)
+    except ValueError:
+        raise TableError(f"{where}: {word!r} is not an integer") from None
+
+
+# BLOCK RUNS
+
+def read_tap_step(path):
+    """Tap weight at codes 32 and 63 from the summer's output with both feedback signs."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise TableError(f"{path}:{number}: expected a name and a value, got {line.strip()!r}")
+        values[words[0]] = _number(words[1], f"{path}:{number}")
+    missing = {"full_high", "full_low", "half_high", "half_low"} - set(values)
+    if missing:
+        raise TableError(f"{path}: no {', '.join(sorted(missing))}")
+    full = (values["full_low"] - values["full_high"]) / 2
+    half = (values["half_low"] - values["half_high"]) / 2
+    if full <= 0 or half <= 0:
+        raise TableError(f"{path}: the tap adds to the eye instead of cancelling h1 "
+                         f"(weights {full:.4g} V, {half:.4g} V)")
+    return half, full
+
+
+def tap_table(half, full):
+    """Weight of every tap code, straight between code 0 (no current), 32 and 63."""
+    if not 0 < half < full:
+        raise TableError(f"tap weights {half:.4g} V at code 32 and {full:.4g} V at code 63 do not increase")
+    return np.interp(np.arange(TAP_CODES), [0, 32, TAP_CODES - 1], [0.0, half, full])
+
+
+def read_slicer_steps(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    return parse_slicer_steps(path.read_text(errors="replace"), path)
+
+
+def parse_slicer_steps(text, name="steps"):
+    """Level and trim steps of the slicers: `level CODE VOLTS` and `trim SLICER S VOLTS` lines."""
+    level = {}
+    trims = {slicer: {} for slicer in SLICERS}
+    for number, line in enumerate(text.splitlines(), start=1):
+        where = f"{name}:{number}"
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if words[0] == "level" and len(words) == 3:
+            code = _integer(words[1], where)
+            if not 0 <= code < LEVEL_CODES or code in level:
+                raise TableError(f"{where}: level code {code} is out of range or repeated")
+            level[code] = _number(words[2], where)
+        elif words[0] == "trim" and len(words) == 4:
+            if words[1] not in SLICERS:
+                raise TableError(f"{where}: unknown slicer {words[1]!r}")
+            signed = _integer(words[2], where)
+            if not -TRIM_RANGE <= signed <= TRIM_RANGE or signed in trims[words[1]]:
+                raise TableError(f"{where}: trim {signed} is out of range or repeated")
+            trims[words[1]][signed] = _number(words[3], where)
+        else:
+            raise TableError(f"{where}: expected `level CODE VOLTS` or `trim SLICER S VOLTS`, got {line.strip()!r}")
+    return level, trims
+
+
+def interpolated(points, first, last, name):
+    """Every code from first to last, straight between the measured ones, which must include both ends."""
+    if first not in points or last not in points:
+        raise TableError(f"{name}: the steps lack code {first if first not in points else last}")
+    codes = sorted(points)
+    return np.interp(np.arange(first, last + 1), codes, [points[code] for code in codes])
+
+
+def level_table(points):
+    table = interpolated(points, 0, LEVEL_CODES - 1, "level")
+    if np.any(np.diff(table) <= 0):
+        raise TableError("level: the threshold does not rise with the code")
+    return table
+
+
+def trim_table(points, slicer):
+    if 0 not in points:
+        raise TableError(f"trim {slicer}: the steps lack s = 0")
+    table = interpolated(points, -TRIM_RANGE, TRIM_RANGE, f"trim {slicer}")
+    if np.any(np.diff(table) >= 0):
+        raise TableError(f"trim {slicer}: the voltage at the slicer input does not fall as s rises")
+    return table
+
+
+# HARNESS TABLE
+
+def check(table):
+    """The contract's directions and sizes: a table that breaks one is refused, never written."""
+    before, after = table["cursors_before"], table["cursors_after"]
+    width = before + after + 1
+    for name in ("victim", "aggressor1", "aggressor2"):
+        rows = np.asarray(table[name], float)
+        if rows.shape != (CODES, width):
+            raise TableError(f"{name}: shape {rows.shape}, expected {CODES} codes of {width} cursors")
+    tap, level = np.asarray(table["tap"], float), np.asarray(table["level"], float)
+    if tap.shape != (TAP_CODES,) or tap[0] < 0 or np.any(np.diff(tap) <= 0):
+        raise TableError("tap: 64 weights that start at zero or above and increase are needed")
+    if level.shape != (LEVEL_CODES,) or np.any(np.diff(level) <= 0):
+        raise TableError("level: 64 increasing thresholds are needed")
+    for slicer in SLICERS:
+        trim = np.asarray(table["trim"][slicer], float)
+        if trim.shape != (2 * TRIM_RANGE + 1,) or np.any(np.diff(trim) >= 0):
+            raise TableError(f"trim {slicer}: 63 values falling as s rises are needed")
+        if np.shape(table["offset"][slicer]) != (CODES,):
+            raise TableError(f"offset {slicer}: {CODES} values are needed")
+    if not 0 < table["noise_sigma"] < 0.1:
+        raise TableError(f"noise sigma {table['noise_sigma']} V is out of range")
+    if not 0 <= table["cal_leak"] <= 1:
+        raise TableError(f"cal leak {table['cal_leak']} is not a share between 0 and 1")
+    numbers = [np.ravel(np.asarray(table[name], float)) for name in ("victim", "aggressor1", "aggressor2", "tap", "level")]
+    numbers += [np.asarray(table[group][slicer], float) for group in ("trim", "offset") for slicer in SLICERS]
+    if not all(np.all(np.isfinite(values)) for values in numbers):
+        raise TableError("a value of the table is not finite")
+
+
+def write(path, table, comments=()):
+    check(table)
+
+    def row(values):
+        return " ".join(f"{value:.6e}" for value in values)
+
+    lines = [f"# {line}" for line in comments]
+    lines += [f"corner {table['corner']}", f"ui {table['ui']:.6e}",
+              f"cursors_before {table['cursors_before']}", f"cursors_after {table['cursors_after']}"]
+    for name in ("victim", "aggressor1", "aggressor2"):
+        lines += [f"{name} {code} {row(values)}" for code, values in enumerate(table[name])]
+    lines += [f"aggressor_seed {number} {seed:#04x}" for number, seed in AGGRESSOR_SEEDS.items()]
+    lines += [f"victim_seed {VICTIM_SEED:#04x}", f"tap {row(table['tap'])}", f"level {row(table['level'])}"]
+    lines += [f"trim {slicer} {row(table['trim'][slicer])}" for slicer in SLICERS]
+    lines += [f"offset {slicer} {row(table['offset'][slicer])}" for slicer in SLICERS]
+    lines += [f"noise_sigma {table['noise_sigma']:.6e}", f"cal_leak {table['cal_leak']:.6e}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read(path):
+    """Read a table back, refusing an unknown key, a short line or a word that is not a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    table = {"trim": {}, "offset": {}, "aggressor_seed": {}}
+    rows = {"victim": {}, "aggressor1": {}, "aggressor2": {}}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        where = f"{path}:{number}"
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key, rest = words[0], words[1:]
+        if not rest:
+            raise TableError(f"{where}: {key} has no value")
+        if key == "corner":
+            table[key] = rest[0]
+        elif key in ("ui", "noise_sigma", "cal_leak"):
+            table[key] = _number(rest[0], where)
+        elif key in ("cursors_before", "cursors_after", "victim_seed"):
+            table[key] = _integer(rest[0], where)
+        elif key == "aggressor_seed":
+            if len(rest) != 2:
+                raise TableError(f"{where}: aggressor_seed needs a number and a seed")
+            table[key][_integer(rest[0], where)] = _integer(rest[1], where)
+        elif key in rows:
+            code = _integer(rest[0], where)
+            rows[key][code] = [_number(word, where) for word in rest[1:]]
+        elif key in ("tap", "level"):
+            table[key] = [_number(word, where) for word in rest]
+        elif key in ("trim", "offset"):
+            if rest[0] not in SLICERS:
+                raise TableError(f"{where}: unknown slicer {rest[0]!r}")
+            table[key][rest[0]] = [_number(word, where) for word in rest[1:]]
+        else:
+            raise TableError(f"{where}: unknown key {key!r}")
+    for key in ("corner", "ui", "cursors_before", "cursors_after", "tap", "level", "noise_sigma", "cal_leak"):
+        if key not in table:
+            raise TableError(f"{path}: no {key} line")
+    for name, by_code in rows.items():
+        if sorted(by_code) != list(range(CODES)):
+            raise TableError(f"{path}: {name} lines for codes {sorted(by_code)}, expected 0 to {CODES - 1}")
+        if len({len(values) for values in by_code.values()}) != 1:
+            raise TableError(f"{path}: {name} lines of unequal length")
+        table[name] = np.array([by_code[code] for code in range(CODES)])
+    for group in ("trim", "offset"):
+        missing = [slicer for slicer in SLICERS if slicer not in table[group]]
+        if missing:
+            raise TableError(f"{path}: no {group} line for {', '.join(missing)}")
+    check(table)
+    return table

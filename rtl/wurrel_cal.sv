@@ -1,0 +1,119 @@
+// Offset calibration of the even, odd and error slicers in common windows.
+module wurrel_cal (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        clear_i,
+  input  logic        run_i,
+  input  logic [31:0] word_i,
+  input  logic [3:0]  word_err_i,
+  input  logic [3:0]  window_i,       // log2 of the window, words
+  input  logic [3:0]  settle_i,       // words after a step before counting
+  output logic [5:0]  trim_even_o,    // two's complement
+  output logic [5:0]  trim_odd_o,
+  output logic [5:0]  trim_error_o,
+  output logic [2:0]  done_o,         // even, odd, error
+  output logic [2:0]  fail_o
+);
+
+  // WINDOW
+  logic        settling_q, settling_d;
+  logic [15:0] count_q, count_d;
+  logic [15:0] window_last;
+  logic        counting, last;
+
+  assign window_last = (16'd1 << window_i) - 16'd1;
+  assign counting    = run_i & ~settling_q;
+  assign last        = counting & (count_q == window_last);
+
+  always_comb begin
+    settling_d = settling_q;
+    count_d    = count_q + 16'd1;
+    if (!run_i) begin
+      settling_d = 1'b1;
+      count_d    = '0;
+    end else if (settling_q) begin
+      if (count_q + 16'd1 >= {12'd0, settle_i}) begin
+        settling_d = 1'b0;
+        count_d    = '0;
+      end
+    end else if (last) begin
+      settling_d = 1'b1;
+      count_d    = '0;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      settling_q <= 1'b1;
+      count_q    <= '0;
+    end else begin
+      settling_q <= settling_d;
+      count_q    <= count_d;
+    end
+  end
+
+  // COUNT
+  // Even-slicer bits are d0 d2 d4 d6 of each capture, odd-slicer bits d1 d3 d5 d7.
+  logic [4:0]  ones_even, ones_odd, ones_error;
+  logic [19:0] half_data, half_error;
+
+  always_comb begin
+    ones_even  = '0;
+    ones_odd   = '0;
+    ones_error = '0;
+    for (int i = 0; i < 16; i++) begin
+      ones_even = ones_even + {4'd0, word_i[2*i]};
+      ones_odd  = ones_odd + {4'd0, word_i[2*i+1]};
+    end
+    for (int k = 0; k < 4; k++) begin
+      ones_error = ones_error + {4'd0, word_err_i[k]};
+    end
+  end
+
+  assign half_data  = 20'd8 << window_i;
+  assign half_error = 20'd2 << window_i;
+
+  // SLICERS
+  wurrel_trim u_trim_even (
+    .clk_i,
+    .rst_ni,
+    .clear_i,
+    .run_i,
+    .count_i (counting),
+    .last_i  (last),
+    .ones_i  (ones_even),
+    .half_i  (half_data),
+    .trim_o  (trim_even_o),
+    .done_o  (done_o[0]),
+    .fail_o  (fail_o[0])
+  );
+
+  wurrel_trim u_trim_odd (
+    .clk_i,
+    .rst_ni,
+    .clear_i,
+    .run_i,
+    .count_i (counting),
+    .last_i  (last),
+    .ones_i  (ones_odd),
+    .half_i  (half_data),
+    .trim_o  (trim_odd_o),
+    .done_o  (done_o[1]),
+    .fail_o  (fail_o[1])
+  );
+
+  wurrel_trim u_trim_error (
+    .clk_i,
+    .rst_ni,
+    .clear_i,
+    .run_i,
+    .count_i (counting),
+    .last_i  (last),
+    .ones_i  (ones_error),
+    .half_i  (half_error),
+    .trim_o  (trim_error_o),
+    .done_o  (done_o[2]),
+    .fail_o  (fail_o[2])
+  );
+
+endmodule

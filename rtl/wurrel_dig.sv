@@ -1,0 +1,240 @@
+// Receiver logic of the Wurrel lane, from the demux bits to the word and the trained codes.
+module wurrel_dig (
+  input  logic        clk_1g5_i,
+  input  logic        rst_ni,
+  input  logic [7:0]  d_i,
+  input  logic        err_i,
+  output logic        clk_word_o,
+  output logic [31:0] word_o,
+  output logic [3:0]  word_err_o,
+
+  input  logic        psel_i,
+  input  logic        penable_i,
+  input  logic        pwrite_i,
+  input  logic [7:0]  paddr_i,
+  input  logic [31:0] pwdata_i,
+  output logic [31:0] prdata_o,
+  output logic        pready_o,
+
+  output logic [3:0]  b_o,
+  output logic [5:0]  t_o,
+  output logic [5:0]  l_o,
+  output logic [5:0]  re_o,
+  output logic [5:0]  ro_o,
+  output logic [5:0]  rx_o,
+  output logic        cal_o,
+  output logic        idle_req_o
+);
+
+  // CLOCK AND RESETS
+  logic clk_word, rst_1g5_n, rst_word_n;
+
+  wurrel_rst_sync u_rst_1g5 (
+    .clk_i  (clk_1g5_i),
+    .rst_ni,
+    .rst_no (rst_1g5_n)
+  );
+
+  // The word domain is reset from the 1.5 GHz one, so it is held in reset while clk_word is
+  // stopped and still resets when rst_ni is low from time zero with only clk_1g5_i running.
+  wurrel_rst_sync u_rst_word (
+    .clk_i  (clk_word),
+    .rst_ni (rst_1g5_n),
+    .rst_no (rst_word_n)
+  );
+
+  // CAPTURE
+  logic [31:0] word;
+  logic [3:0]  word_err;
+
+  wurrel_capture u_capture (
+    .clk_1g5_i,
+    .rst_1g5_ni  (rst_1g5_n),
+    .rst_word_ni (rst_word_n),
+    .d_i,
+    .err_i,
+    .clk_word_o  (clk_word),
+    .word_o      (word),
+    .word_err_o  (word_err)
+  );
+
+  assign clk_word_o = clk_word;
+  assign word_o     = word;
+  assign word_err_o = word_err;
+
+  // REGISTERS
+  logic        start, soft_reset, override, manual_idle, manual_cal;
+  logic [3:0]  manual_boost;
+  logic [5:0]  manual_tap, manual_level, manual_even, manual_odd, manual_error;
+  logic [19:0] limit_cal, limit_lms;
+  logic [15:0] wait_idle, wait_resume;
+  logic [3:0]  window, level_length, tap_length, boost_length, reversals, settle;
+  logic [7:0]  end_hold;
+  logic [31:0] status, timer;
+
+  logic [3:0]  b_q;
+  logic [5:0]  t_q, l_q, re_q, ro_q, rx_q;
+  logic        cal_q, idle_req_q;
+
+  wurrel_regs u_regs (
+    .clk_i          (clk_word),
+    .rst_ni         (rst_word_n),
+    .psel_i,
+    .penable_i,
+    .pwrite_i,
+    .paddr_i,
+    .pwdata_i,
+    .prdata_o,
+    .status_i       (status),
+    .timer_i        (timer),
+    .boost_i        (b_q),
+    .tap_i          (t_q),
+    .level_i        (l_q),
+    .trim_even_i    (re_q),
+    .trim_odd_i     (ro_q),
+    .trim_error_i   (rx_q),
+    .start_o        (start),
+    .soft_reset_o   (soft_reset),
+    .override_o     (override),
+    .idle_req_o     (manual_idle),
+    .cal_o          (manual_cal),
+    .boost_o        (manual_boost),
+    .tap_o          (manual_tap),
+    .level_o        (manual_level),
+    .trim_even_o    (manual_even),
+    .trim_odd_o     (manual_odd),
+    .trim_error_o   (manual_error),
+    .limit_cal_o    (limit_cal),
+    .limit_lms_o    (limit_lms),
+    .wait_idle_o    (wait_idle),
+    .wait_resume_o  (wait_resume),
+    .window_o       (window),
+    .level_length_o (level_length),
+    .tap_length_o   (tap_length),
+    .boost_length_o (boost_length),
+    .reversals_o    (reversals),
+    .end_hold_o     (end_hold),
+    .settle_o       (settle)
+  );
+
+  assign pready_o = 1'b1;
+
+  // SEQUENCER
+  logic       clear, cal_run, lms_run, level_run, seq_idle, lms_converged, level_done;
+  logic [2:0] cal_done, cal_fail;
+
+  wurrel_seq u_seq (
+    .clk_i           (clk_word),
+    .rst_ni          (rst_word_n),
+    .start_i         (start),
+    .soft_reset_i    (soft_reset),
+    .limit_cal_i     (limit_cal),
+    .limit_lms_i     (limit_lms),
+    .wait_idle_i     (wait_idle),
+    .wait_resume_i   (wait_resume),
+    .cal_done_i      (cal_done),
+    .cal_fail_i      (cal_fail),
+    .lms_converged_i (lms_converged),
+    .level_done_i    (level_done),
+    .clear_o         (clear),
+    .cal_run_o       (cal_run),
+    .lms_run_o       (lms_run),
+    .level_run_o     (level_run),
+    .idle_req_o      (seq_idle),
+    .status_o        (status),
+    .timer_o         (timer)
+  );
+
+  // CALIBRATION
+  logic [5:0] trim_even, trim_odd, trim_error;
+
+  wurrel_cal u_cal (
+    .clk_i        (clk_word),
+    .rst_ni       (rst_word_n),
+    .clear_i      (clear),
+    .run_i        (cal_run),
+    .word_i       (word),
+    .word_err_i   (word_err),
+    .window_i     (window),
+    .settle_i     (settle),
+    .trim_even_o  (trim_even),
+    .trim_odd_o   (trim_odd),
+    .trim_error_o (trim_error),
+    .done_o       (cal_done),
+    .fail_o       (cal_fail)
+  );
+
+  // LMS
+  logic [3:0] boost;
+  logic [5:0] tap, level;
+
+  wurrel_lms u_lms (
+    .clk_i          (clk_word),
+    .rst_ni         (rst_word_n),
+    .clear_i        (clear),
+    .run_i          (lms_run),
+    .level_run_i    (level_run),
+    .word_i         (word),
+    .word_err_i     (word_err),
+    .level_length_i (level_length),
+    .tap_length_i   (tap_length),
+    .boost_length_i (boost_length),
+    .reversals_i    (reversals),
+    .end_hold_i     (end_hold),
+    .settle_i       (settle),
+    .boost_o        (boost),
+    .tap_o          (tap),
+    .level_o        (level),
+    .converged_o    (lms_converged),
+    .level_done_o   (level_done)
+  );
+
+  // OUTPUT REGISTERS
+  // The analog codes come straight from flops so that they never glitch.
+  function automatic logic [5:0] sign_magnitude(logic [5:0] value);
+    logic [4:0] magnitude;
+    magnitude = value[5] ? 5'd0 - value[4:0] : value[4:0];
+    return {value[5], magnitude};
+  endfunction
+
+  always_ff @(posedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      b_q        <= 4'd15;
+      t_q        <= '0;
+      l_q        <= '0;
+      re_q       <= '0;
+      ro_q       <= '0;
+      rx_q       <= '0;
+      cal_q      <= 1'b0;
+      idle_req_q <= 1'b0;
+    end else begin
+      if (override) begin
+        b_q  <= manual_boost;
+        t_q  <= manual_tap;
+        l_q  <= manual_level;
+        re_q <= manual_even;
+        ro_q <= manual_odd;
+        rx_q <= manual_error;
+      end else begin
+        b_q  <= boost;
+        t_q  <= tap;
+        l_q  <= cal_run ? 6'd0 : level;
+        re_q <= sign_magnitude(trim_even);
+        ro_q <= sign_magnitude(trim_odd);
+        rx_q <= sign_magnitude(trim_error);
+      end
+      cal_q      <= cal_run | manual_cal;
+      idle_req_q <= seq_idle | manual_idle;
+    end
+  end
+
+  assign b_o        = b_q;
+  assign t_o        = t_q;
+  assign l_o        = l_q;
+  assign re_o       = re_q;
+  assign ro_o       = ro_q;
+  assign rx_o       = rx_q;
+  assign cal_o      = cal_q;
+  assign idle_req_o = idle_req_q;
+
+endmodule

@@ -1,0 +1,484 @@
+import argparse
+import functools
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.special import ndtr
+
+HERE = Path(__file__).resolve().parent
+GENERATOR = "tests/cases/logic/make_cases.py"
+CODES = 16
+CODES6 = 64
+TRIM_STEPS = 63
+SLICERS = ("even", "odd", "error")
+PERIOD = 127
+WAIT_CYCLES = 1024          # the firmware's default waits, clk_word cycles
+UI_PER_WORD = 32            # bits in one clk_word cycle
+US_LIMIT = 100.0
+TOP_START = 15              # calibration and LMS start at the top boost code
+
+# A path offset of each slicer at the top code, for tables that carry none (mV); it grows with
+# the DC gain at lower codes.
+MISMATCH_MV = {"even": 18.0, "odd": -27.0, "error": 9.0}
+
+
+class CaseError(ValueError):
+    pass
+
+
+# TABLES
+
+class Table:
+    def __init__(self):
+        self.scalars = {}
+        self.victim = np.zeros((CODES, 0))
+        self.aggressor = {1: None, 2: None}
+        self.aggressor_seed = {}
+        self.tap = None
+        self.level = None
+        self.trim = {}
+        self.offset = {}
+        self.comments = []
+
+    def copy(self):
+        other = Table()
+        other.scalars = dict(self.scalars)
+        other.victim = self.victim.copy()
+        other.aggressor = {k: v.copy() for k, v in self.aggressor.items()}
+        other.aggressor_seed = dict(self.aggressor_seed)
+        other.tap = self.tap.copy()
+        other.level = self.level.copy()
+        other.trim = {k: v.copy() for k, v in self.trim.items()}
+        other.offset = {k: v.copy() for k, v in self.offset.items()}
+        other.comments = list(self.comments)
+        return other
+
+    @property
+    def before(self):
+        return int(self.scalars["cursors_before"])
+
+    @property
+    def corner(self):
+        return self.scalars["corner"]
+
+    @property
+    def sigma(self):
+        return float(self.scalars["noise_sigma"])
+
+    def cursor(self, k):
+        """Column of cursor h[k] over the codes."""
+        return self.before + k
+
+
+def _numbers(words, where, count=None):
+    if count is not None and len(words) != count:
+        raise CaseError(f"{where}: {len(words)} values, expected {count}")
+    try:
+        values = np.array([float(word) for word in words])
+    except ValueError:
+        raise CaseError(f"{where}: a value is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise CaseError(f"{where}: a value is not finite")
+    return values
+
+
+def _integer(word, where):
+    try:
+        return int(word, 0)
+    except ValueError:
+        raise CaseError(f"{where}: {word!r} is not a whole number") from None
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CaseError(f"{path}: no such file")
+    table = Table()
+    victim, aggressor = {}, {1: {}, 2: {}}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        where = f"{path}:{number}"
+        text, _, comment = line.partition("#")
+        words = text.split()
+        if not words:
+            if comment.strip() and not table.scalars:
+                table.comments.append(comment.strip())
+            continue
+        key, values = words[0], words[1:]
+        if key in ("corner", "ui", "cursors_before", "cursors_after", "victim_seed", "noise_sigma", "cal_leak"):
+            if len(values) != 1:
+                raise CaseError(f"{where}: '{key}' takes one value")
+            table.scalars[key] = values[0]
+        elif key in ("victim", "aggressor1", "aggressor2"):
+            code = _integer(values[0], where) if values else -1
+            target = victim if key == "victim" else aggressor[int(key[-1])]
+            target[code] = _numbers(values[1:], where)
+        elif key == "aggressor_seed":
+            if len(values) != 2:
+                raise CaseError(f"{where}: 'aggressor_seed' takes an aggressor and a seed")
+            table.aggressor_seed[_integer(values[0], where)] = values[1]
+        elif key in ("tap", "level"):
+            setattr(table, key, _numbers(values, where, CODES6))
+        elif key in ("trim", "offset"):
+            if not values or values[0] not in SLICERS:
+                raise CaseError(f"{where}: '{key}' needs a slicer ({', '.join(SLICERS)})")
+            target = table.trim if key == "trim" else table.offset
+            target[values[0]] = _numbers(values[1:], where, TRIM_STEPS if key == "trim" else CODES)
+        elif key in ("seed", "partner_idle_delay", "partner_resume_delay", "expect", "limits"):
+            raise CaseError(f"{where}: '{key}' belongs in a case, not in a source table")
+        else:
+            raise CaseError(f"{where}: unknown key '{key}'")
+    width = (_integer(table.scalars.get("cursors_before", "-1"), f"{path}: cursors_before")
+             + _integer(table.scalars.get("cursors_after", "-1"), f"{path}: cursors_after") + 1)
+    for name, rows in [("victim", victim), ("aggressor1", aggressor[1]), ("aggressor2", aggressor[2])]:
+        if sorted(rows) != list(range(CODES)):
+            raise CaseError(f"{path}: '{name}' lines for codes {sorted(rows)}, expected 0..15")
+        if any(len(row) != width for row in rows.values()):
+            raise CaseError(f"{path}: '{name}' lines need {width} cursors")
+    table.victim = np.array([victim[c] for c in range(CODES)])
+    table.aggressor = {k: np.array([aggressor[k][c] for c in range(CODES)]) for k in (1, 2)}
+    for key in ("corner", "ui", "cursors_before", "cursors_after", "victim_seed", "noise_sigma", "cal_leak"):
+        if key not in table.scalars:
+            raise CaseError(f"{path}: no '{key}' line")
+    for key in ("ui", "noise_sigma", "cal_leak"):
+        _numbers([table.scalars[key]], f"{path}: {key}")
+    for key in ("cursors_before", "cursors_after", "victim_seed"):
+        _integer(table.scalars[key], f"{path}: {key}")
+    for which, seed in table.aggressor_seed.items():
+        _integer(seed, f"{path}: aggressor_seed {which}")
+    if sorted(table.aggressor_seed) != [1, 2] or table.tap is None or table.level is None:
+        raise CaseError(f"{path}: aggressor seeds, tap or level missing")
+    if sorted(table.trim) != sorted(SLICERS) or sorted(table.offset) != sorted(SLICERS):
+        raise CaseError(f"{path}: trim and offset lines are needed for {', '.join(SLICERS)}")
+    return table
+
+
+def _row(values):
+    return " ".join(f"{value:.7g}" for value in values)
+
+
+def write_case(path, header, table, case_lines):
+    lines = [f"# {line}" for line in header]
+    lines += [f"corner {table.corner}", f"ui {table.scalars['ui']}",
+              f"cursors_before {table.scalars['cursors_before']}", f"cursors_after {table.scalars['cursors_after']}"]
+    lines += [f"victim {code} {_row(table.victim[code])}" for code in range(CODES)]
+    for which in (1, 2):
+        lines += [f"aggressor{which} {code} {_row(table.aggressor[which][code])}" for code in range(CODES)]
+    lines += [f"aggressor_seed {which} {table.aggressor_seed[which]}" for which in (1, 2)]
+    lines += [f"victim_seed {table.scalars['victim_seed']}", f"tap {_row(table.tap)}", f"level {_row(table.level)}"]
+    lines += [f"trim {slicer} {_row(table.trim[slicer])}" for slicer in SLICERS]
+    lines += [f"offset {slicer} {_row(table.offset[slicer])}" for slicer in SLICERS]
+    lines += [f"noise_sigma {table.scalars['noise_sigma']}", f"cal_leak {table.scalars['cal_leak']}"]
+    lines += case_lines
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# REFERENCE LMS
+
+@functools.lru_cache(maxsize=None)
+def _prbs7(count, state):
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(1.0 if bit else -1.0)
+    return tuple(bits)
+
+
+def prbs7(count, state):
+    """PRBS-7 (x^7 + x^6 + 1) as +1/-1, the same sequence as model/measure.py."""
+    return np.array(_prbs7(count, state))
+
+
+def periodic_convolve(cursors, symbols, before):
+    """y[n] = sum_k h[k] a[n - k] over one period of a periodic pattern."""
+    total = np.zeros(symbols.size)
+    for index, value in enumerate(cursors):
+        total += value * np.roll(symbols, index - before)
+    return total
+
+
+def untapped(table):
+    """Summer output of every bit of one period at each boost code, before the tap."""
+    victim = prbs7(PERIOD, int(table.scalars["victim_seed"], 0))
+    totals = []
+    for boost in range(CODES):
+        total = periodic_convolve(table.victim[boost], victim, table.before)
+        for which in (1, 2):
+            aggressor = prbs7(PERIOD, int(table.aggressor_seed[which], 0))
+            total += periodic_convolve(table.aggressor[which][boost], aggressor, table.before)
+        totals.append(total)
+    return victim, np.array(totals)
+
+
+def summer(table, boost, tap_code, cache=None):
+    """Summer output of every bit of one period, tap on, decisions taken as correct."""
+    victim, totals = cache or untapped(table)
+    return victim, totals[boost] - table.tap[tap_code] * np.roll(victim, 1)
+
+
+def loop_gradients(table, boost, tap, level, cache=None):
+    """Mean sign-sign updates of level, tap and boost over the bits decided 1, with the noise
+    averaged. The error slicer keeps the offset left by calibration at the top code."""
+    victim, y = summer(table, boost, tap, cache)
+    shift = table.offset["error"][boost] - table.offset["error"][TOP_START]
+    ones = victim > 0
+    margin = y[ones] + shift - table.level[level]
+    sigma = max(table.sigma, 1e-6)
+    chance = ndtr(margin / sigma)
+    sign = 2 * chance - 1
+    return (chance.mean() - 0.5, np.mean(sign * np.roll(victim, 1)[ones]),
+            np.mean(sign * np.roll(victim, 2)[ones]), chance.mean())
+
+
+def lms_reference(table, steps=600, settle=400):
+    """All three loops stepped together by the sign of their mean update from the start codes.
+    Returns the codes each loop visits once settled and the err share there."""
+    boost, tap, level = TOP_START, 0, 0
+    visits = {"boost": set(), "tap": set(), "level": set()}
+    shares = []
+    cache = untapped(table)
+    for step in range(steps):
+        up_level, up_tap, up_boost, share = loop_gradients(table, boost, tap, level, cache)
+        if step >= settle:
+            visits["boost"].add(boost)
+            visits["tap"].add(tap)
+            visits["level"].add(level)
+            shares.append(share)
+        level = int(np.clip(level + np.sign(up_level), 0, CODES6 - 1))
+        tap = int(np.clip(tap + np.sign(up_tap), 0, CODES6 - 1))
+        boost = int(np.clip(boost + np.sign(up_boost), 0, CODES - 1))
+    return {name: (min(codes), max(codes)) for name, codes in visits.items()}, float(np.mean(shares))
+
+
+def ones_median(table, boost, tap):
+    victim, y = summer(table, boost, tap)
+    return float(np.median(y[victim > 0]))
+
+
+def trim_range(table, slicer):
+    return float(min(abs(table.trim[slicer][0]), abs(table.trim[slicer][-1])))
+
+
+def dc_gain(table):
+    return table.victim.sum(axis=1)
+
+
+# CASES
+
+def expect(name, low, high):
+    return f"expect {name} {low:g} {high:g}"
+
+
+def sound_checks():
+    return [expect("readback_mismatches", 0, 0), expect("cycle_cap_hit", 0, 0), expect("poll_timeout", 0, 0),
+            expect("cal_bits_live", 0, 0), expect("steps_while_idle", 0, 0)]
+
+
+def converged_checks():
+    return [expect("converged", 1, 1), expect("cal_timeout", 0, 0), expect("lms_timeout", 0, 0),
+            expect("training_time_us", 0, US_LIMIT), expect("cal_passes", 2, 2), expect("cal1_boost", 15, 15),
+            expect("cal2_boost_miss", 0, 0),
+            expect("cal_at_converged", 0, 0), expect("idle_at_converged", 0, 0)]
+
+
+def trim_checks():
+    return [expect(f"trim_{slicer}_miss", -1, 1) for slicer in SLICERS]
+
+
+# Sign-sign loops freeze on one of the codes they dither over, and a seed moves that by up to two
+# codes on a nominal table, so each window is the reference's settled codes widened by two.
+def code_checks(reference, margin=2):
+    names = {"boost": ("boost_code", CODES - 1), "tap": ("tap_code", CODES6 - 1), "level": ("level_code", CODES6 - 1)}
+    lines = []
+    for loop, (low, high) in reference.items():
+        figure, top = names[loop]
+        lines.append(expect(figure, max(low - margin, 0), min(high + margin, top)))
+    return lines
+
+
+def with_mismatch(table):
+    """The table's own path offsets, or a fixed sample that scales with the DC gain."""
+    if any(np.any(table.offset[slicer] != 0) for slicer in SLICERS):
+        return table, "the source table's path offsets"
+    made = table.copy()
+    gain = dc_gain(table) / dc_gain(table)[TOP_START]
+    for slicer in SLICERS:
+        made.offset[slicer] = MISMATCH_MV[slicer] * 1e-3 * gain
+    text = ", ".join(f"{slicer} {MISMATCH_MV[slicer]:+g} mV" for slicer in SLICERS)
+    return made, f"path offsets at the top code of {text}, scaled with the DC gain over the codes"
+
+
+def lms_case(table):
+    reference, share = lms_reference(table)
+    lines = code_checks(reference)
+    if 0.3 <= share <= 0.7:
+        lines.append(expect("err_share", 0.2, 0.8))
+    return reference, lines
+
+
+def h2_slope(table, crossing):
+    """Every code gets the cursors of the source's LMS-best code, with h2 falling through zero
+    at the code `crossing`, so the boost loop's best code is set by hand."""
+    reference, _ = lms_reference(table)
+    best = (reference["boost"][0] + reference["boost"][1]) // 2
+    made = table.copy()
+    main = table.victim[best, table.cursor(0)]
+    for code in range(CODES):
+        made.victim[code] = table.victim[best]
+        made.victim[code, table.cursor(2)] = 0.02 * main * (crossing - code)
+        made.aggressor[1][code] = table.aggressor[1][best]
+        made.aggressor[2][code] = table.aggressor[2][best]
+        for slicer in SLICERS:
+            made.offset[slicer][code] = table.offset[slicer][best]
+    return made, best
+
+
+def make_cases(table, seed):
+    corner = table.corner
+    cases = []
+    mismatched, mismatch_text = with_mismatch(table)
+
+    # normal training
+    normal, lines = lms_case(mismatched)
+    cases.append(("normal", f"training on the corner's table with {mismatch_text}",
+                  mismatched, [], converged_checks() + lines + trim_checks()))
+
+    # an offset past the trim range
+    beyond = mismatched.copy()
+    slicer, sign = {"tt": ("even", 1), "ss": ("odd", -1), "ff": ("error", 1)}.get(corner, ("even", 1))
+    beyond.offset[slicer] = np.full(CODES, sign * 1.4 * trim_range(table, slicer))
+    cases.append(("offset_beyond_trim",
+                  f"the {slicer} slicer's path offset is 1.4 times its trim range at every code, "
+                  "so calibration must end flagged and never converged",
+                  beyond, [], [expect("converged", 0, 0), expect("cal_timeout", 1, 1),
+                               expect(f"cal_timeout_{slicer}", 1, 1), expect(f"trim_{slicer}", 31 * sign, 31 * sign),
+                               expect("cal_passes", 1, 1), expect("cal1_boost", 15, 15),
+                               expect("training_time_us", US_LIMIT, 1e9)]))
+
+    # boost held at each end
+    for end, crossing in (("top", 18.0), ("bottom", -3.0)):
+        made, best = h2_slope(mismatched, crossing)
+        reference, lines = lms_case(made)
+        lines = _without(lines, "boost_code")
+        code = CODES - 1 if end == "top" else 0
+        cases.append((f"boost_{end}", f"every code carries the cursors of code {best} with h2 crossing zero at "
+                      f"code {crossing:g}, so the boost loop's best code is its {end} end",
+                      made, [], converged_checks() + [expect("boost_code", code, code)] + lines + trim_checks()))
+
+    # tap held at each end
+    boost = (normal["boost"][0] + normal["boost"][1]) // 2
+    h1 = mismatched.victim[boost, mismatched.cursor(1)]
+    steps = np.arange(CODES6)
+    made = mismatched.copy()
+    made.tap = 0.6 * h1 * steps / (CODES6 - 1)
+    made.tap[0] = 0.0
+    _, lines = lms_case(made)
+    cases.append(("tap_top", f"tap weights scaled so that code 63 cancels 0.6 of h1 ({h1 * 1e3:.1f} mV at boost {boost})",
+                  made, [], converged_checks() + [expect("tap_code", 63, 63)] + _without(lines, "tap_code")
+                  + trim_checks()))
+    made = mismatched.copy()
+    made.tap = 1.5 * h1 + mismatched.tap - mismatched.tap[0]
+    _, lines = lms_case(made)
+    cases.append(("tap_bottom", f"tap weights raised by 1.5 times h1 ({h1 * 1e3:.1f} mV at boost {boost}), "
+                  "so code 0 already over-cancels it",
+                  made, [], converged_checks() + [expect("tap_code", 0, 0)] + _without(lines, "tap_code")
+                  + trim_checks()))
+
+    # level held at each end
+    tap = (normal["tap"][0] + normal["tap"][1]) // 2
+    median = ones_median(mismatched, boost, tap)
+    made = mismatched.copy()
+    made.level = 0.6 * median * steps / (CODES6 - 1)
+    _, lines = lms_case(made)
+    cases.append(("level_top", f"level steps scaled so that code 63 sits at 0.6 of the median of the ones "
+                  f"({median * 1e3:.1f} mV)",
+                  made, [], converged_checks() + [expect("level_code", 63, 63)] + _without(lines, "level_code")
+                  + trim_checks()))
+
+    made, best = h2_slope(mismatched, -3.0)
+    room = trim_range(table, "error") - abs(made.offset["error"][TOP_START])
+    median = ones_median(made, 0, tap)
+    scale = 0.4 * room / median
+    made.victim *= scale
+    made.aggressor[1] *= scale
+    made.aggressor[2] *= scale
+    made.offset["error"][TOP_START] += 0.6 * room
+    _, lines = lms_case(made)
+    cases.append(("level_bottom", f"cursors of code {best} scaled by {scale:.3f} with h2 crossing zero at code -3, "
+                  f"and the error slicer's path offset {0.6 * room * 1e3:.1f} mV higher at the top code only. "
+                  "Calibration at the top code trims it away, so once the boost runs down from the top code the "
+                  "error slicer sits above most ones and the level's best code is 0",
+                  made, [], converged_checks() + [expect("level_code", 0, 0)]
+                  + _without(_without(lines, "level_code"), "err_share") + trim_checks()))
+
+    # link partner slow both ways
+    delay = int(0.9 * WAIT_CYCLES * UI_PER_WORD)
+    _, lines = lms_case(mismatched)
+    cases.append(("slow_partner", f"the link partner takes {delay} UI to fall idle and {delay} UI to resume, "
+                  f"0.9 of the firmware's waits of {WAIT_CYCLES} clk_word cycles",
+                  mismatched, [f"partner_idle_delay {delay}", f"partner_resume_delay {delay}"],
+                  converged_checks() + lines + trim_checks()))
+
+    # calibration where the trim would dither
+    made = table.copy()
+    steps_mv = []
+    for slicer, code in zip(SLICERS, (3, -6, 2)):
+        trim = table.trim[slicer]
+        reference_level = table.level[0] if slicer == "error" else 0.0
+        made.offset[slicer] = np.full(CODES, reference_level - (trim[code + 31] + trim[code + 32]) / 2)
+        steps_mv.append(abs(trim[code + 31] - trim[code + 32]) * 1e3)
+    made.scalars["noise_sigma"] = f"{0.8 * min(steps_mv) * 1e-3:.4g}"
+    _, lines = lms_case(made)
+    cases.append(("cal_dither", "every path offset halfway between trim codes 3 and 4 (even), -6 and -5 (odd) and "
+                  "2 and 3 (error), with noise of 0.8 of the smallest of those trim steps, so each slicer sees "
+                  "its count of ones near half at two codes",
+                  made, [], converged_checks() + lines + trim_checks()))
+
+    return [(f"{corner}_{name}", text, made, extra + [f"seed {seed + index}"], sound_checks() + checks)
+            for index, (name, text, made, extra, checks) in enumerate(cases)]
+
+
+def _without(lines, figure):
+    return [line for line in lines if not line.startswith(f"expect {figure} ")]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Writes the logic bench's cases from a model table of each corner.")
+    parser.add_argument("--table", action="append", required=True, metavar="CORNER=PATH")
+    parser.add_argument("--note", action="append", default=[], metavar="CORNER=TEXT",
+                        help="the run that made the corner's table")
+    parser.add_argument("--out", default=str(HERE))
+    args = parser.parse_args(argv)
+
+    notes = {}
+    for item in args.note:
+        corner, _, text = item.partition("=")
+        notes[corner] = text
+    try:
+        written = 0
+        for seed, item in enumerate(args.table):
+            corner, _, path = item.partition("=")
+            if not path:
+                raise CaseError(f"--table {item}: expected CORNER=PATH")
+            table = read_table(path)
+            if table.corner != corner:
+                raise CaseError(f"{path}: holds corner {table.corner}, not {corner}")
+            if corner not in notes:
+                raise CaseError(f"no --note {corner}=... naming the run that made {path}")
+            for name, text, made, extra, checks in make_cases(table, 100 * (seed + 1)):
+                header = [f"Made by {GENERATOR}; change the generator, not this file.",
+                          f"Source table: {Path(path).name}, {notes[corner]}"]
+                header += [f"Source note: {comment}" for comment in table.comments]
+                header += [f"Case {name}: {text}."]
+                write_case(Path(args.out, f"{name}.case"), header, made, extra + checks)
+                written += 1
+    except CaseError as error:
+        print(f"make_cases: {error}", file=sys.stderr)
+        return 2
+    print(f"make_cases: wrote {written} cases to {args.out}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

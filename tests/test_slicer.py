@@ -1,0 +1,246 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import slicer  # noqa: E402
+
+VDD = 0.7
+LINEAR = 0.3
+
+
+def record(code=8, kind="trim", name="even", x1=0.100, x2=0.110, q1=-VDD, q2=VDD, regeneration=None):
+    if regeneration is None:
+        regeneration = [(8e-12, 0.012, -0.008), (14e-12, 0.120, -0.080)]
+    return {"kind": kind, "slicer": name, "code": code, "probes": ((x1, q1), (x2, q2)),
+            "regeneration": regeneration, "where": "case"}
+
+
+def line(kind, name, code, flip, width=0.006):
+    """A probe record line whose latest delay crosses zero at flip."""
+    x1, x2 = flip - width / 2, flip + width / 2
+    return (f"{kind} {name} {code} {x1} {-VDD} {x2} {VDD} "
+            f"8e-12 0.001 -0.001 14e-12 {0.1 * (flip - x1) / width} {-0.1 * (x2 - flip) / width}")
+
+
+def write(path, lines):
+    path.write_text("* kind slicer code x1 q1 x2 q2, then delay y1 y2 for each delay\n" + "\n".join(lines) + "\n")
+    return path
+
+
+# THRESHOLD
+
+def test_threshold_known_answer():
+    flip, width = slicer.threshold(record(), VDD, LINEAR)
+    assert flip == pytest.approx(0.100 + 0.120 / 0.200 * 0.010)
+    assert width == pytest.approx(0.010)
+
+
+def test_threshold_reads_the_latest_delay_short_of_saturation():
+    saturated = record(regeneration=[(8e-12, 0.012, -0.008), (14e-12, 0.120, -0.080), (20e-12, 0.600, -0.100)])
+    flip, _ = slicer.threshold(saturated, VDD, LINEAR)
+    assert flip == pytest.approx(0.106)
+    flip, _ = slicer.threshold(saturated, VDD, 0.7)
+    assert flip == pytest.approx(0.100 + 0.6 / 0.7 * 0.010)
+
+
+def test_threshold_skips_a_delay_whose_signs_disagree_with_the_decisions():
+    late_wrong = record(regeneration=[(8e-12, 0.002, -0.008), (14e-12, -0.010, -0.080)])
+    flip, _ = slicer.threshold(late_wrong, VDD, LINEAR)
+    assert flip == pytest.approx(0.102)
+
+
+def test_threshold_falls_back_to_the_middle_of_the_bracket():
+    flat = record(regeneration=[(8e-12, -0.001, -0.002)])
+    assert slicer.threshold(flat, VDD, LINEAR)[0] == pytest.approx(0.105)
+
+
+def test_threshold_refuses_a_pair_that_decides_alike():
+    with pytest.raises(slicer.SlicerError, match=r"decide \[0, 0\]"):
+        slicer.threshold(record(q2=-VDD), VDD, LINEAR)
+
+
+def test_threshold_refuses_a_pair_that_decides_backwards():
+    with pytest.raises(slicer.SlicerError, match=r"decide \[1, 0\]"):
+        slicer.threshold(record(q1=VDD, q2=-VDD), VDD, LINEAR)
+
+
+def test_threshold_refuses_a_latch_between_the_rails():
+    with pytest.raises(slicer.SlicerError, match="no decision"):
+        slicer.threshold(record(q2=0.2), VDD, LINEAR)
+
+
+def test_threshold_refuses_probes_out_of_order():
+    with pytest.raises(slicer.SlicerError, match="not rising"):
+        slicer.threshold(record(x1=0.110, x2=0.100), VDD, LINEAR)
+
+
+# RECORDS AND STEPS
+
+def plan_lines(even_top=0.240, error_top=0.210, level_top=0.225):
+    lines = []
+    for name, top in (("even", even_top), ("odd", even_top), ("error", error_top)):
+        for code in (0, 8, -8, 31, -31):
+            lines.append(line("trim", name, code, top * code / 31))
+    for code, flip in ((16, 0.072), (40, 0.165), (63, level_top)):
+        lines.append(line("level", "error", code, flip))
+    return lines
+
+
+def test_steps_known_answer(tmp_path):
+    records = slicer.read_records(write(tmp_path / "probes.txt", plan_lines()))
+    found = slicer.thresholds(records, VDD, LINEAR, 0.010)
+    levels, trims = slicer.steps(found)
+    assert levels[0] == pytest.approx(0.0, abs=1e-9)
+    assert levels[63] == pytest.approx(0.225)
+    assert trims["even"][31] == pytest.approx(-0.240)
+    assert trims["error"][-31] == pytest.approx(0.210)
+    values = slicer.figures(found, levels, trims)
+    assert values["level_full_scale_mv"] == pytest.approx(225.0)
+    assert values["trim_even_step_max_mv"] == pytest.approx(240 / 31)
+
+    out = tmp_path / "slicer_steps.txt"
+    slicer.write_steps(out, levels, trims)
+    text = out.read_text().splitlines()
+    assert "level 63 2.250000e-01" in text
+    assert "trim even 31 -2.400000e-01" in text
+    assert "trim error -31 2.100000e-01" in text
+
+
+def test_steps_refuse_a_trim_that_raises_the_ones():
+    found = {("trim", name, code): (-0.008 * code, 0.006) for name in slicer.SLICERS for code in (-31, 0, 31)}
+    found.update({("level", "error", 0): (0.0, 0.006), ("level", "error", 63): (0.2, 0.006)})
+    with pytest.raises(slicer.SlicerError, match="not less than"):
+        slicer.steps(found)
+
+
+def test_steps_refuse_a_level_that_falls():
+    found = {("trim", name, code): (0.008 * code, 0.006) for name in slicer.SLICERS for code in (-31, 0, 31)}
+    found.update({("level", "error", 0): (0.0, 0.006), ("level", "error", 40): (0.15, 0.006),
+                  ("level", "error", 63): (0.12, 0.006)})
+    with pytest.raises(slicer.SlicerError, match="not above"):
+        slicer.steps(found)
+
+
+def test_largest_step_is_found_in_either_order():
+    assert slicer.largest_step({0: 0.0, 8: 0.080, 31: 0.240}) == pytest.approx(0.010)
+    assert slicer.largest_step({0: 0.0, 23: 0.160, 31: 0.240}) == pytest.approx(0.010)
+
+
+def test_thresholds_refuse_a_missing_expected_code(tmp_path):
+    records = slicer.read_records(write(tmp_path / "probes.txt", plan_lines()))
+    with pytest.raises(slicer.SlicerError, match="level error 24"):
+        slicer.thresholds(records, VDD, LINEAR, 0.010, [("level", "error", 24)])
+
+
+def test_thresholds_refuse_a_wide_bracket(tmp_path):
+    records = slicer.read_records(write(tmp_path / "probes.txt", [line("trim", "even", 0, 0.0, width=0.02)]))
+    with pytest.raises(slicer.SlicerError, match="wide"):
+        slicer.thresholds(records, VDD, LINEAR, 0.010)
+
+
+def test_read_records_refuses_a_garbled_line(tmp_path):
+    path = write(tmp_path / "probes.txt", [line("trim", "even", 0, 0.0).replace("14e-12", "x")])
+    with pytest.raises(slicer.SlicerError, match="not a number"):
+        slicer.read_records(path)
+
+
+def test_read_records_refuses_a_short_line(tmp_path):
+    with pytest.raises(slicer.SlicerError, match="columns"):
+        slicer.read_records(write(tmp_path / "probes.txt", ["trim even 0 0.1 -0.7 0.2 0.7"]))
+
+
+def test_read_records_refuses_an_unknown_slicer(tmp_path):
+    with pytest.raises(slicer.SlicerError, match="unknown slicer"):
+        slicer.read_records(write(tmp_path / "probes.txt", [line("trim", "third", 0, 0.0)]))
+
+
+def test_read_records_refuses_a_missing_file(tmp_path):
+    with pytest.raises(slicer.SlicerError, match="no such file"):
+        slicer.read_records(tmp_path / "absent.txt")
+
+
+def test_expected_refuses_a_garbled_item():
+    assert slicer.expected("trim:even:0,level:error:63") == [("trim", "even", 0), ("level", "error", 63)]
+    with pytest.raises(slicer.SlicerError, match="kind:slicer:code"):
+        slicer.expected("trim:even")
+
+
+# KICKBACK
+
+def waves(levels, fraction, period=1 / 6e9, step=1e-12):
+    """Summer outputs at the levels given, one a cycle, each dipping toward zero by fraction of
+    its level for 10 ps after its clock edge; the odd output carries the negative levels."""
+    times, even, odd, even_clock, odd_clock = [], [], [], [], []
+    count = int((len(levels) + 0.5) * period / step)
+    for index in range(count):
+        time = index * step
+        cycle = min(int(time / period), len(levels) - 1)
+        phase = time - cycle * period
+        level = levels[cycle]
+        after = phase - 20e-12
+        dip = fraction * level if 2e-12 <= after <= 12e-12 else 0.0
+        times.append(time)
+        even.append(level - dip)
+        odd_after = phase - 20e-12 - period / 2
+        odd.append(-level + (fraction / 2 * level if 2e-12 <= odd_after <= 12e-12 else 0.0))
+        even_clock.append(VDD if 0 <= phase - 20e-12 < period / 2 else 0.0)
+        odd_clock.append(VDD if 0 <= phase - 20e-12 - period / 2 < period / 2 else 0.0)
+    return times, even, odd, even_clock, odd_clock
+
+
+def test_kickback_known_answer():
+    times, even, odd, even_clock, odd_clock = waves([0.05, 0.05, 0.10, 0.15, 0.20], 0.25)
+    edges = slicer.rising(times, even_clock, VDD / 2)[1:]
+    found = slicer.dips(times, even, edges, 45e-12)
+    assert [level for level, _, _ in found] == pytest.approx([0.05, 0.10, 0.15, 0.20])
+    assert [dip for _, dip, _ in found] == pytest.approx([0.0125, 0.025, 0.0375, 0.05])
+    assert [over for _, _, over in found] == pytest.approx([0.0, 0.0, 0.0, 0.0])
+    odd_edges = slicer.rising(times, odd_clock, VDD / 2)[1:]
+    odd_found = slicer.dips(times, odd, odd_edges, 45e-12)
+    values = slicer.kickback_figures(found, odd_found, 0.125)
+    assert values["kickback_mv"] == pytest.approx(31.25)
+    assert values["kickback_even_per_mv"] == pytest.approx(0.25)
+    assert values["kickback_odd_per_mv"] == pytest.approx(0.125)
+    assert values["kickback_even_max_mv"] == pytest.approx(50.0)
+    assert values["kickback_odd_overshoot_mv"] == pytest.approx(0.0)
+
+
+def test_kickback_overshoot_away_from_zero():
+    times, even, _, even_clock, _ = waves([0.10, 0.10, 0.10], -0.2)
+    found = slicer.dips(times, even, slicer.rising(times, even_clock, VDD / 2)[1:], 45e-12)
+    assert [value for _, dip, over in found for value in (dip, over)] == pytest.approx([0.0, 0.02] * 2)
+    negative = slicer.dips(times, [-value for value in even], slicer.rising(times, even_clock, VDD / 2)[1:], 45e-12)
+    assert [value for _, dip, over in negative for value in (dip, over)] == pytest.approx([0.0, 0.02] * 2)
+
+
+def test_kickback_refuses_a_level_outside_the_run():
+    found = [(0.05, 0.01, 0.0), (0.10, 0.02, 0.0)]
+    with pytest.raises(slicer.SlicerError, match="miss 150.0 mV"):
+        slicer.kickback_figures(found, found, 0.15)
+
+
+def test_kickback_refuses_a_run_that_ends_early():
+    times, even, _, even_clock, _ = waves([0.05, 0.10], 0.25)
+    edges = slicer.rising(times, even_clock, VDD / 2)
+    with pytest.raises(slicer.SlicerError, match="ends before"):
+        slicer.dips(times, even, [times[-1] - 5e-12], 45e-12)
+    assert len(edges) == 2
+
+
+def test_read_waves_refuses_garbled_and_missing_files(tmp_path):
+    path = tmp_path / "kickback.txt"
+    path.write_text("time a b c d\n" + "\n".join(f"{i}e-12 0 0 0 0" for i in range(200)) + "\n1e-9 0 x 0 0\n")
+    with pytest.raises(slicer.SlicerError, match="not a number"):
+        slicer.read_waves(path)
+    with pytest.raises(slicer.SlicerError, match="no such file"):
+        slicer.read_waves(tmp_path / "absent.txt")
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    status = slicer.main(["steps", str(tmp_path / "absent.txt"), "--vdd", "0.7", "--linear", "0.3",
+                          "--bracket", "0.01", "--out", str(tmp_path / "out.txt")])
+    assert status == 1
+    assert "no such file" in capsys.readouterr().err

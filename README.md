@@ -1,21 +1,23 @@
 # Wurrel
 
 Wurrel is the receive end of a 12 Gb/s NRZ lane on the ASAP7 predictive FinFET kit at 0.7 V,
-from the pads to a word of eight bits at 1.5 GHz. Six transistor blocks and their clock buffer
+from the pads to a 32-bit word at 375 MHz. Six transistor blocks and their clock buffer
 make up the lane: a 50 ohm termination, a two-stage CTLE, two half-rate current-mode summers
 with a direct first DFE tap, StrongARM slicers with SR latches, an error slicer and a 1:4 demux.
-A Python link model takes the front end's AC response from the same simulations and picks the
-boost, the tap and the sampling instant. The logic that finishes the 32-bit word and trains the
-lane is not built yet.
+The logic, `wurrel_dig`, assembles the 32-bit word and trains the lane: it calibrates the three
+slicers' offsets and adapts the level, the tap and the boost by sign-sign LMS, under C firmware.
+A Python link model takes the front end's responses from block simulations at each corner and
+stands in for the analog path while the logic trains under Verilator. The transistor lane then
+runs on the codes that the logic found.
 
 Two things set the design apart. One 4-bit boost code moves Rs and Cs of both CTLE stages
 together, so the zero 1/(RsCs) holds over all sixteen codes. The first tap of each summer is
 steered straight from the opposite half-rate SR latch, with no speculation.
 
 ```
- bench TX 800 mVppd --> coupled channel, --> pads --> rx_term --> rx_ctle --+--> rx_summer even --> rx_slicer even ---+--> rx_demux --> d[7:0]
- PRBS-7, 2 aggressors   16 dB at 6 GHz      200 fF    (cal)      b[3:0]    |        ^  t[5:0]  --> rx_errslicer ----+      err, clk_1g5
-                                                                           +--> rx_summer odd  --> rx_slicer odd ----+
+ bench TX 800 mVppd --> coupled channel, --> pads --> rx_term --> rx_ctle --+--> rx_summer even --> rx_slicer even ---+--> rx_demux --> d[7:0] --> wurrel_dig --> word[31:0]
+ PRBS-7, 2 aggressors   16 dB at 6 GHz      200 fF    (cal)      b[3:0]    |        ^  t[5:0]  --> rx_errslicer ----+      err, clk_1g5     APB, firmware
+                                                                           +--> rx_summer odd  --> rx_slicer odd ----+                       b t l re ro rx cal
                                                                                    ^___ tap from the opposite latch
  bench clocks 6 GHz, 50 ohm, 15 ps --> rx_clkbuf --> ck_e ck_o ck_x ck_d ckb_d
 ```
@@ -25,24 +27,39 @@ steered straight from the opposite half-rate SR latch, with no speculation.
 | Command | What it does |
 |---|---|
 | `make` | builds the Python environment in `build/venv` |
+| `make logic` | builds the firmware and the Verilator harnesses `wurrel_train` and `wurrel_replay` in `build/logic` |
 | `make lane` | the whole transistor lane at the typical corner, through `signoff sim` |
-| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the logic, the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make lane-standins` | the lane bench on the behavioural stand-ins of `tests/standins/`, outside signoff |
 
-The project needs the `signoff` command of the chip machine, with ngspice 45 and the ASAP7
-models under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
-`SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, which is the one list of
-unmet figures and of parts not built yet.
+The project needs the `signoff` command of the chip machine, with ngspice 45, Verilator 5,
+Icarus Verilog and the ASAP7 models under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means that every miss is listed in
+`signoff/pending`, which is the one list of unmet figures and of parts not built yet.
+
+## Benches
+
+`bench/wurrel.tcl` serves every bench. Each prints its figures and its own `cpu_minutes`.
+
+| Bench | Corners | What it runs |
+|---|---|---|
+| `ac` | every corner | the channel's AC (a scikit-rf network, also written as `channel.s4p`) and the front end's AC over the sixteen boost codes |
+| `model` | every corner | the lane's AC on `wurrel_rx` over every code and both aggressors, the tap step, the slicers' level and trim steps, the model's table and peak-distortion margin, training under Verilator, and the slicers' kickback |
+| `logic` | none | thirty self-checking cases of `wurrel_dig` under `wurrel_train` around the model's tables of every corner, and the Icarus reset test |
+| `lane` | every corner | the model bench's runs and training again, the tap loop, the clock-to-sample delay, the aggressors' worst delay for the lane's own pattern, 200 bits of PRBS-7 on transistors, the bits through `wurrel_dig`, the eye and the energy, and the model's eye on the same bits |
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, and `wurrel_rx.sp`, which only wires them |
+| `rtl/` | `wurrel_dig` and its modules, one a file |
+| `fw/` | the training firmware and its register access layer |
+| `tb/` | the Verilator harnesses, their build script and the Icarus reset test |
 | `bench/` | `wurrel.tcl` and its bench procedures, the channel and pad models, and the deck templates in `decks/` |
-| `model/` | the channel's S-parameters, the front end's figures, the lane's peak-distortion search and its measurements |
+| `model/` | the AC reader, the channel's network, the front end's figures, the link model and its tables, the training run, the lane's measurements |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code and the model, the stand-ins, and their inputs in `cases/` |
+| `tests/` | unit tests of the model and the measurements, the logic cases in `cases/logic/` with their generator, the stand-ins |
 | `doc/` | the review table, the design failures, the datasheet and the plots |
 
 ## Results
