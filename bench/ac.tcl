@@ -8,4 +8,5 @@ proc wurrel::ac {} {
     # FRONT END
     spice [deck ac_frontend ac_frontend]
     figures [python -m model.frontend figures [run_folder]]
+    puts "cpu_minutes = [cpu_minutes]"
 }

@@ -66,6 +66,7 @@ proc wurrel::logic {} {
     puts "failures = $failures"
     puts "cal_timeouts_flagged = $flagged"
     puts "reset_unknown_bits = $unknown"
+    puts "cpu_minutes = [cpu_minutes]"
 }
 
 # The logic bench has no corner; signoff still gives it a run folder.

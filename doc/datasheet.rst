@@ -229,7 +229,7 @@ longer, then the tap and the level, and a loop held against an end code freezes 
 Figures
 -------
 
-All figures here come from the run of ``.ci/run`` on commit ``cca6e83`` that the README
+All figures here come from the run of ``.ci/run`` on commit ``957df35`` that the README
 names, at the three locked corners, without mismatch.
 
 CTLE boost at 6 GHz over DC, by code (ac bench, CTLE ports, both summers as load):
@@ -276,8 +276,9 @@ At the top code the CTLE's gain is -15.7 dB at DC and -0.3 dB at 6 GHz at tt, -1
 top-code boost is 13.02 dB. Return loss to 6 GHz with the pads is -14.06 dB at tt, -12.70 dB at
 ss and -13.62 dB at ff.
 
-The lane (PRBS-7 at 12 Gb/s through the coupled channel with both aggressors on other seeds,
-240 bits simulated, 136 compared):
+The lane (PRBS-7 at 12 Gb/s through the coupled channel with both aggressors on other seeds at
+their worst delay for the lane's own pattern, 200 bits simulated, 128 compared on the words
+that ``wurrel_dig`` assembled), on the codes that the logic trained on the model:
 
 .. list-table::
    :header-rows: 1
@@ -291,37 +292,85 @@ The lane (PRBS-7 at 12 Gb/s through the coupled channel with both aggressors on 
      - 0
      - 0
    * - Eye height at the summer output
-     - 149 mV
-     - 100 mV
-     - 182 mV
+     - 180 mV
+     - 102 mV
+     - 230 mV
    * - Eye width at the summer output
-     - 0.87 UI
-     - 0.77 UI
-     - 0.94 UI
+     - 0.81 UI
+     - 0.73 UI
+     - 0.90 UI
    * - Energy of all seven blocks
-     - 0.197 pJ/bit
-     - 0.147 pJ/bit
+     - 0.200 pJ/bit
+     - 0.148 pJ/bit
      - 0.274 pJ/bit
-   * - Boost and tap codes from the model search
-     - 12, 21
-     - 15, 20
-     - 7, 21
+   * - Trained boost, tap and level codes
+     - 11, 24, 37
+     - 15, 20, 27
+     - 10, 14, 41
+   * - Model eye on the lane's bits, and its error
+     - 216 mV, 20.2%
+     - 134 mV, 31.3%
+     - 247 mV, 7.6%
    * - Clock pin to sampling instant
-     - 21.9 ps
-     - 28.0 ps
-     - 19.6 ps
+     - 24.5 ps
+     - 33.1 ps
+     - 19.0 ps
    * - Direct tap loop to 90% settled
+     - 57.2 ps
+     - 73.7 ps
      - 46.7 ps
-     - 60.2 ps
-     - 38.2 ps
 
-The eye is read at the sampling instant that the model's search chose, with the sent bits.
-The summer output dips toward zero for a few picoseconds at that instant, as the slicers'
-clocks rise, and the eye height includes the dip (``doc/eye_tt.png``).
+The eye is read at the model's instant t* with the sent bits. The direct tap loop at ss takes
+73.7 ps of the 83.3 ps UI, because the kickback dummies load the summer outputs while the tap
+settles, and leaves less than the plan's 8 ps of setup.
+
+Slicers, from the slicer-step run of the model bench (threshold steps referred to the summer
+output, differential):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Error slicer level, full scale (mean step)
+     - 254 mV (4.0 mV)
+     - 245 mV (3.9 mV)
+     - 229 mV (3.6 mV)
+   * - Data slicer trim range (largest step)
+     - 180 mV (7.2 mV)
+     - 193 mV (7.8 mV)
+     - 152 mV (6.3 mV)
+   * - Error slicer trim range (largest step)
+     - 152 mV (5.8 mV)
+     - 151 mV (6.0 mV)
+     - 131 mV (5.1 mV)
+   * - Kickback into the summer output at 150 mV
+     - 8.8 mV
+     - 7.3 mV
+     - 1.7 mV
+   * - Share of the victim's signal past the ``cal`` short
+     - 75%
+     - 81%
+     - 70%
+
+The ``cal`` switch shorts the input through about 130 ohm across the 100 ohm termination, so
+calibration relies on the far end going idle, which the sequencer requests and waits for.
+
+Training on the model
+---------------------
+
+The model bench trains ``wurrel_dig`` under Verilator with the firmware, on a table of the
+corner's cursors, crosstalk, tap, level and trim steps, with Gaussian noise of 1.5 mV sigma at
+each decision. Training converged in 17.6 us at tt, 18.8 us at ss and 16.9 us at ff
+(``doc/training_tt.png``). The peak-distortion margin with every aggressor at its worst
+alignment, less the half-eye budget of 10 mV offset, 5 mV sensitivity, 10% of 2*h1 and
+10.5 mV of noise, is 32.6 mV at tt, -14.3 mV at ss and 72.5 mV at ff. No error rate is
+estimated here.
 
 Not characterised yet
 ---------------------
 
-The offsets before and after trim, the model's comparison with the lane, the training time,
-the eye height and boost with every wire load doubled, and the crossed corners are not run yet.
-They stand in ``signoff/pending``.
+The offsets before and after trim, the eye height and boost with every wire load doubled,
+and the crossed corners are not run yet. They stand in ``signoff/pending``.

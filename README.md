@@ -64,50 +64,74 @@ Icarus Verilog and the ASAP7 models under `$PDK_ROOT`. Only a last line of `SIGN
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit `cca6e83`
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit `957df35`
 (signoff 1.6c), on the schematic netlists with 0.15 fF on every local net and without
-mismatch. The verdict was `SIGNOFF OPEN`: every row that was measured is met, and the rows of
-the parts not built yet stand in `signoff/pending`. The lane simulated 240 bits at each
-corner and compared 136 of them, which proves no error rate.
+mismatch. The verdict was `SIGNOFF OPEN`: 15 of 27 items passed, and every miss stands in
+`signoff/pending`. Each figure says where it comes from: the schematic (ngspice on the
+blocks), the model (the link model on the same run's block simulations) or the RTL (the logic
+under Verilator or Icarus). The lane simulated 200 bits at each corner and compared 128 of them
+on the words that `wurrel_dig` assembled, which proves no error rate.
 
-| Row | Limit | tt | ss | ff |
+| Row | Source | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| PRBS-7 bit errors with both aggressors (lane) | schematic, RTL words | 0 | 0 | 0 | 0 |
+| Bits compared (lane) | schematic | at least 127 | 128 | 128 | 128 |
+| Eye height at the summer output (lane) | schematic | at least 50 mV at ss | 180 mV | 102 mV | 230 mV |
+| Eye width at the summer output (lane, stretch) | schematic | at least 0.35 UI at ss | 0.81 UI | 0.73 UI | 0.90 UI |
+| Energy of all seven blocks (lane) | schematic | at most 1.2 pJ/bit at tt | 0.200 pJ/bit | 0.148 pJ/bit | 0.274 pJ/bit |
+| Model eye against the lane's (lane) | model against schematic | at most 20% | 20.2% (missed) | 31.3% (missed) | 7.6% |
+| Training time to converged (model) | model, RTL | at most 100 us | 17.6 us | 18.8 us | 16.9 us |
+| Peak-distortion margin, worst crosstalk (model, stretch) | model | at least 20 mV | 32.6 mV | -14.3 mV (missed) | 72.5 mV |
+| CTLE boost, top code (ac) | schematic | at least 11 dB at ss | 15.38 dB | 14.28 dB | 15.69 dB |
+| CTLE boost, top code, ss with R and C 20% low (ac) | schematic | at least 11 dB | | 13.02 dB | |
+| CTLE boost, bottom code (ac) | schematic | at most 4 dB at ss | 0.87 dB | 1.40 dB | 0.48 dB |
+| Return loss to 6 GHz, pads included (ac) | schematic | at most -10 dB | -14.06 dB | -12.70 dB | -13.62 dB |
+| Channel loss at 6 GHz (ac) | channel model | 16 to 16.5 dB | 16.24 dB | | |
+| Far-end crosstalk under the through path (ac) | channel model | 24.5 to 25 dB | 24.75 dB each | | |
+| Failed checks of the logic bench (logic) | RTL | 0 | 9 of 627 (missed) | | |
+| Logic cases, and those flagged beyond the trim range (logic) | RTL | at least 4, at least 1 | 30, 3 | | |
+| Output bits unknown after reset (logic, Icarus) | RTL | 0 | 0 | | |
+
+The lane ran on the codes that the logic and its firmware found on the model of that corner.
+The model's own peak-distortion search is printed beside them as a check of where the loops
+should land.
+
+| Lane setting | Source | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS-7 bit errors with both aggressors (lane) | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | at least 127 | 136 | 136 | 136 |
-| Eye height at the summer output (lane) | at least 50 mV at ss | 149 mV | 100 mV | 182 mV |
-| Eye width at the summer output (lane, stretch) | at least 0.35 UI at ss | 0.87 UI | 0.77 UI | 0.94 UI |
-| Energy of all seven blocks (lane) | at most 1.2 pJ/bit at tt | 0.197 pJ/bit | 0.147 pJ/bit | 0.274 pJ/bit |
-| CTLE boost, top code (ac) | at least 11 dB at ss | 15.38 dB | 14.28 dB | 15.69 dB |
-| CTLE boost, top code, ss with R and C 20% low (ac) | at least 11 dB | | 13.02 dB | |
-| CTLE boost, bottom code (ac) | at most 4 dB at ss | 0.87 dB | 1.40 dB | 0.48 dB |
-| Return loss to 6 GHz, pads included (ac) | at most -10 dB | -14.06 dB | -12.70 dB | -13.62 dB |
-| Channel loss at 6 GHz (ac, channel model) | 16 to 16.5 dB | 16.24 dB | | |
-| Far-end crosstalk under the through path (ac, channel model) | 24.5 to 25 dB | 24.75 dB each | | |
+| Trained boost, tap, level | model, RTL | 11, 24, 37 | 15, 20, 27 | 10, 14, 41 |
+| Trained trims, even, odd, error | model, RTL | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Share of err ones at the trained level | model, RTL | 0.46 | 0.59 | 0.46 |
+| Search's boost, tap, level | model | 12, 21, 37 | 15, 20, 29 | 7, 21, 43 |
+| Main cursor at the summer output, t* | model | 176 mV | 140 mV | 175 mV |
+| Aggressor delays, worst for the lane's pattern | model | 39.1, 39.1 ps | 43.0, 44.3 ps | 43.0, 43.0 ps |
+| Model eye on the lane's own bits | model | 216 mV | 134 mV | 247 mV |
+| Clock pin to the slicer's sampling instant | schematic | 24.5 ps | 33.1 ps | 19.0 ps |
+| Direct tap loop, clock edge to 90% of the tap step | schematic | 57.2 ps | 73.7 ps | 46.7 ps |
+| Slicer kickback at 150 mV of input | schematic | 8.8 mV | 7.3 mV | 1.7 mV |
 
-The lane ran with the codes that the model's peak-distortion search found on the lane's own
-AC runs at that corner, since the logic that trains them is not built yet.
+The model's eye exceeds the transistors' at tt and ss. At ss the lane's mean of ones at t* is
+118 mV against the model's main cursor of 140 mV, so the front end compresses at full swing,
+which the model's small-signal pulses do not see. `doc/eye_tt.png` is the tt lane's eye from
+the run above (`scripts/plot_eye.py`), `doc/training_tt.png` the training at tt from the same
+run's model bench (`scripts/plot_training.py`), and `doc/channel.png` the channel's loss
+(`scripts/plot_channel.py`, from `bench/decks/channel_ac.sp`). The datasheet is
+`doc/datasheet.rst`.
 
-| Lane setting (model search and block runs) | tt | ss | ff |
-|---|---|---|---|
-| Boost code | 12 | 15 | 7 |
-| Tap code (tap step) | 21 (2.38 mV) | 20 (2.19 mV) | 21 (2.55 mV) |
-| Main cursor at the summer output | 179 mV | 142 mV | 179 mV |
-| Peak-distortion eye, aggressors at worst alignment | 139 mV | 44 mV | 223 mV |
-| Clock pin to the slicer's sampling instant | 21.9 ps | 28.0 ps | 19.6 ps |
-| Direct tap loop, clock edge to 90% of the tap step | 46.7 ps | 60.2 ps | 38.2 ps |
+## CPU ledger
 
-The whole CI run took about 33 minutes on 8 cores, against an aim of 30. The benches ran side by
-side, each as one single-threaded ngspice process at a time, so their wall times below bound
-their CPU times; CPU time was not measured apart.
+CI must finish within 30 minutes on 8 cores and within 180 CPU minutes, so that a 2-core
+machine still finishes inside CI's 120 minutes. Every bench prints `cpu_minutes`, its own and
+its children's user and system time. The whole `.ci/run` above took 28.1 minutes and
+94.7 CPU minutes (`/usr/bin/time`), the build and unit tests included.
 
-| Bench | tt | ss | ss, R and C 20% low | ff |
-|---|---|---|---|---|
-| ac | 7 s | 7 s | 6 s | 8 s |
-| lane | 29.3 min | 31.9 min | | 28.6 min |
+| Bench | tt | ss | ss, R and C 20% low | ff | Source |
+|---|---|---|---|---|---|
+| ac | 0.15 | | 0.15 | | separate `signoff sim` runs of the final tree |
+| model | 6.38 | 3.90 | | 6.60 | the CI run above |
+| logic (no corners) | 0.07 | | | | separate `signoff sim` run of the final tree |
+| lane | 25.23 | 22.80 | | 25.58 | the CI run above |
+| planted faults | none built yet | | | | |
 
-Not built yet, and listed in `signoff/pending`: the offset bench and its mismatch run, the model
-bench (training time and the peak-distortion margin row), the model's comparison with the lane,
-the logic with its firmware and bench, the logic's flow, the four planted faults, the crossed
-corners and the doubled wire loads. `doc/eye_tt.png` is the tt lane's eye from the run above, made by
-`scripts/plot_eye.py`. `doc/channel.png` is made by `scripts/plot_channel.py` from a run of the
-channel's AC deck, `bench/decks/channel_ac.sp`. The datasheet is `doc/datasheet.rst`.
+The lane repeats the model bench's block runs and training (about 4 to 6.5 CPU minutes) before
+its own tap loop, clock-to-sample search and 200-bit transient. The ac figures at ss and ff
+were not measured apart and are taken as equal to tt's, since the deck is the same.
