@@ -121,17 +121,19 @@ run's model bench (`scripts/plot_training.py`), and `doc/channel.png` the channe
 
 CI must finish within 30 minutes on 8 cores and within 180 CPU minutes, so that a 2-core
 machine still finishes inside CI's 120 minutes. Every bench prints `cpu_minutes`, its own and
-its children's user and system time. The whole `.ci/run` above took 28.1 minutes and
-94.7 CPU minutes (`/usr/bin/time`), the build and unit tests included.
+its children's user and system time. The figures below come from a run of `.ci/run` in a fresh
+clone of commit `350bbd1`, which gave every figure of the results above unchanged. The whole
+run took 26.1 minutes and 90.4 CPU minutes (`/usr/bin/time`), the build and unit tests
+included, against 28.1 and 94.7 for the run of `957df35`.
 
-| Bench | tt | ss | ss, R and C 20% low | ff | Source |
-|---|---|---|---|---|---|
-| ac | 0.15 | | 0.15 | | separate `signoff sim` runs of the final tree |
-| model | 6.38 | 3.90 | | 6.60 | the CI run above |
-| logic (no corners) | 0.07 | | | | separate `signoff sim` run of the final tree |
-| lane | 25.23 | 22.80 | | 25.58 | the CI run above |
-| planted faults | none built yet | | | | |
+| Bench | tt | ss | ss, R and C 20% low | ff |
+|---|---|---|---|---|
+| ac | 0.14 | 0.13 | 0.14 | 0.11 |
+| model | 6.74 | 3.63 | | 6.71 |
+| logic (no corners) | 0.08 | | | |
+| lane | 23.84 | 21.70 | | 23.85 |
+| planted faults | none built yet | | | |
 
-The lane repeats the model bench's block runs and training (about 4 to 6.5 CPU minutes) before
-its own tap loop, clock-to-sample search and 200-bit transient. The ac figures at ss and ff
-were not measured apart and are taken as equal to tt's, since the deck is the same.
+The lane repeats the model bench's block runs and training (3.6 to 6.7 CPU minutes) before its
+own tap loop, clock-to-sample search and 200-bit transient. The benches add up to 87.1 CPU
+minutes; the build of the logic, the Python environment and the unit tests take the rest.
