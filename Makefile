@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv logic lane test unit lane-standins clean
+.PHONY: all venv logic logic-cases lane test unit lane-standins crossed wire2 clean
 
 all: venv
 
@@ -17,6 +17,10 @@ build/venv/ready: requirements.txt
 logic:
 	tb/build.sh build/logic
 
+# The logic bench's cases, remade from the committed model tables (identical files).
+logic-cases: venv
+	$(PYTHON) tests/cases/logic/make_cases.py
+
 unit: venv logic
 	$(PYTHON) -m pytest -q tests
 
@@ -30,6 +34,17 @@ lane-standins: venv
 test: venv logic unit
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Outside CI: each block's shortest bench at the crossed corners and the lane at the two worst,
+# and the ac, model and lane benches with every wire load doubled. Tables go to build/ and doc/.
+# WIRE1 names a run folder that holds the same benches at wire 1 (for example a CI run's
+# build/signoff/wurrel); without it wire 1 is run too.
+crossed: venv logic
+	tclsh scripts/corners.tcl crossed
+
+WIRE1 ?=
+wire2: venv logic
+	tclsh scripts/corners.tcl wire2 $(if $(WIRE1),-reference $(WIRE1),-wire1)
 
 clean:
 	rm -rf build

@@ -4,6 +4,8 @@ namespace eval wurrel {
     variable align_bits 32     ;# the window that finds the latency
     variable tail_bits 24      ;# t* (4.4 UI) and the 16-UI capture offset (demux latency 14.7 UI), within a word of phase
     variable bisections 8      ;# 120 ps bracket down to 0.47 ps
+    variable first_edge 200    ;# ps, the first even clock edge of the clock-to-sample search
+    variable lane_seed 1       ;# the lane's mismatch sample, the first of the offset run's seeds
 }
 
 # One DC source a code pin; every bus LSB first. A trim is signed and goes out as sign and
@@ -28,14 +30,20 @@ proc wurrel::code_sources {boost tap level {trims {0 0 0}}} {
 
 # One ngspice session moves a step at the pads against the first even clock edge and bisects
 # it to the step that flips the even slicer's decision. Times in ps.
-proc wurrel::sample_delay {boost} {
+proc wurrel::sample_delay_start {boost} {
     variable bisections
-    set first 200
+    variable first_edge
+    set first $first_edge
     set tokens [list {*}[boost_tokens $boost] FIRST $first EARLY [expr {$first - 80}] LATE [expr {$first + 40}] \
                     READ [expr {$first + 100}] STOP [expr {$first + 105}] BISECTIONS $bisections]
-    spice [deck sample_delay sample_delay $tokens]
+    return [spice_start [deck sample_delay sample_delay $tokens]]
+}
+
+proc wurrel::sample_delay_result {} {
+    variable bisections
+    variable first_edge
     set found [parse [python -m model.timing sample-delay [data sample_delay.txt [expr {$bisections + 2}]] \
-                          --first $first --bisections $bisections --vdd [given SIGNOFF_VDD]]]
+                          --first $first_edge --bisections $bisections --vdd [given SIGNOFF_VDD]]]
     return [expr {[need $found sample_delay_ps] * 1e-12}]
 }
 
@@ -44,29 +52,38 @@ proc wurrel::sample_delay {boost} {
 # A step at the odd slicer's input flips its decision at one clock edge, which steps the
 # even summer's tap. The delay runs from that clock edge at the bench source to 90% of the
 # step at the even summer output.
-proc wurrel::tap_loop {boost tap} {
-    set flip 650e-12
+proc wurrel::tap_loop_start {boost tap} {
     set stop 950e-12
-    set tokens [list FLIP $flip STOP $stop CODES [code_sources $boost $tap 0]]
-    spice [deck tap_loop tap_loop $tokens]
-    return [python -m model.lane tap-loop [data tap_loop.txt 100] --after $flip]
+    set tokens [list FLIP [tap_loop_flip] STOP $stop CODES [code_sources $boost $tap 0]]
+    return [spice_start [deck tap_loop tap_loop $tokens]]
+}
+
+proc wurrel::tap_loop_flip {} {
+    return 650e-12
+}
+
+proc wurrel::tap_loop_result {} {
+    return [python -m model.lane tap-loop [data tap_loop.txt 100] --after [tap_loop_flip]]
 }
 
 # LANE
 
 # The lane repeats the model bench's block runs and training at its corner, because benches
-# share no results, and runs on the codes and trims that the logic found there.
+# share no results. The logic trains on the model of the lane's mismatch sample, and the lane
+# deck draws that sample's mismatch with those codes and trims. The tap-loop and clock-to-sample
+# runs stay without mismatch, as block timing runs.
 proc wurrel::lane {} {
     variable lead_bits
     variable compared_bits
     variable align_bits
     variable tail_bits
+    variable lane_seed
     corner
     set vdd [given SIGNOFF_VDD]
     set folder [run_folder]
     set replay [logic_binary wurrel_replay]
 
-    set trained [trained]
+    set trained [trained $lane_seed]
     set boost [need $trained boost_code]
     set tap [need $trained tap_code]
     set level [need $trained level_code]
@@ -74,8 +91,13 @@ proc wurrel::lane {} {
     set instant [need $trained instant_ps]
     set table [file join $folder wurrel_table.txt]
 
-    figures [tap_loop $boost $tap]
-    set delay [sample_delay $boost]
+    # The tap loop and the clock-to-sample search run at once.
+    set loop [tap_loop_start $boost $tap]
+    set search [sample_delay_start $boost]
+    spice_wait $loop
+    figures [tap_loop_result]
+    spice_wait $search
+    set delay [sample_delay_result]
     puts [format "sample_delay_ps = %.2f" [expr {$delay * 1e12}]]
 
     # AGGRESSORS AT THEIR WORST DELAY FOR THE LANE'S OWN PATTERN
@@ -91,7 +113,7 @@ proc wurrel::lane {} {
     figures [python -m model.lane sources $sources --bits $bits --instant $instant \
                  --sample-delay [expr {$delay * 1e12}] --vdd $vdd {*}$delays]
     set stop [format %.6e [expr {$bits / 12e9}]]
-    spice [deck lane lane [list SOURCES $sources STOP $stop CODES [code_sources $boost $tap $level $trims]]]
+    spice [mismatch_deck lane lane [list SOURCES $sources STOP $stop CODES [code_sources $boost $tap $level $trims]] $lane_seed]
     set wave [data lane.txt 1000]
 
     # BITS THROUGH THE LOGIC

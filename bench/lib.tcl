@@ -84,12 +84,32 @@ proc wurrel::wire {} {
 
 # ngspice can abort a run and still exit 0, so the log decides as much as the status.
 proc wurrel::spice {deck} {
+    return [spice_wait [spice_start $deck]]
+}
+
+# Independent runs can go at once, one ngspice process each: start them all, then wait for
+# each in turn.
+proc wurrel::spice_start {deck} {
     set folder [file dirname $deck]
     set log [file rootname $deck].log
     set here [pwd]
     cd $folder
-    set status [catch {exec -ignorestderr ngspice -b -o $log $deck 2>@1} output]
+    set status [catch {open [list |ngspice -b -o $log $deck 2>@1] r} channel]
     cd $here
+    if {$status} {
+        fail "ngspice could not start on [file tail $deck]: $channel"
+    }
+    return [list $channel $deck]
+}
+
+proc wurrel::spice_wait {run} {
+    lassign $run channel deck
+    set log [file rootname $deck].log
+    set output [read $channel]
+    set status [catch {close $channel} message]
+    if {$status} {
+        append output $message
+    }
     if {![file readable $log]} {
         fail "ngspice wrote no log for $deck: $output"
     }

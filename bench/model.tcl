@@ -9,6 +9,11 @@ namespace eval wurrel {
 # put on the victim's pads does not depend on the code, and the model carries it through each
 # code's own front end.
 proc wurrel::lane_ac_runs {} {
+    spice_wait [lane_ac_start]
+    lane_ac_check
+}
+
+proc wurrel::lane_ac_start {} {
     set vdd [given SIGNOFF_VDD]
     set sweep "ac dec 100 1e6 30e9"
     set probes "v(xrx.sep)-v(xrx.sen) v(padp)-v(padn)"
@@ -25,7 +30,10 @@ proc wurrel::lane_ac_runs {} {
         lappend lines "alter va${aggressor}p acmag = 0.5" "alter va${aggressor}n acmag = 0.5" $sweep \
             "wrdata lane_ac_aggressor$aggressor.txt $probes" "alter va${aggressor}p acmag = 0" "alter va${aggressor}n acmag = 0"
     }
-    spice [deck lane_ac lane_ac [list ANALYSES [join $lines \n]]]
+    return [spice_start [deck lane_ac lane_ac [list ANALYSES [join $lines \n]]]]
+}
+
+proc wurrel::lane_ac_check {} {
     for {set code 0} {$code < 16} {incr code} {
         data lane_ac_victim_$code.txt 100
     }
@@ -34,10 +42,23 @@ proc wurrel::lane_ac_runs {} {
     }
 }
 
-# The tap step runs at the top code, where the summer's input pair sees the largest swing.
+# The tap step runs at the top code, where the summer's input pair sees the largest swing. Every
+# code is an operating point with each feedback sign, because the DAC compresses at the top.
 proc wurrel::tap_run {} {
-    spice [deck tap_step tap_step [boost_tokens 15]]
-    return [data tap_step.txt 4]
+    set vdd [given SIGNOFF_VDD]
+    set lines {}
+    for {set code 0} {$code < 64} {incr code} {
+        set into [expr {$code == 0 ? ">" : ">>"}]
+        foreach bit [code_bits $code 6] index {0 1 2 3 4 5} {
+            lappend lines "alter vt$index dc = [expr {$bit * $vdd}]"
+        }
+        lappend lines "alter vfbp dc = $vdd" "alter vfbn dc = 0" op "let high = v(sep) - v(sen)" \
+            "set high = \"\$&high\"" "destroy all" \
+            "alter vfbp dc = 0" "alter vfbn dc = $vdd" op "let low = v(sep) - v(sen)" \
+            "echo \"tap $code \$high \$&low\" $into tap_step.txt" "destroy all"
+    }
+    spice [deck tap_step tap_step [list {*}[boost_tokens 15] CONTROL [join $lines \n]]]
+    return [data tap_step.txt 64]
 }
 
 proc wurrel::slicer_script {} {
@@ -63,27 +84,59 @@ proc wurrel::slicer_run {} {
     return $path
 }
 
+# One transient run at the trained codes checks the AC-derived pulse at full swing. Its fit is
+# left in the run folder, where every later eye of the model reads it.
+proc wurrel::pulse_run {trained tap_step} {
+    set folder [run_folder]
+    set boost [need $trained boost_code]
+    set instant [need $trained instant_ps]
+    set trims [lmap name {trim_even trim_odd trim_error} {need $trained $name}]
+    set codes [code_sources $boost [need $trained tap_code] [need $trained level_code] $trims]
+
+    set sources [file join $folder lane_pulse_sources.sp]
+    set stop [need [parse [python -m model.pulse sources $sources --instant $instant]] stop_s]
+    spice [deck lane_pulse lane_pulse [list SOURCES $sources STOP $stop CODES $codes]]
+    return [python -m model.pulse check $folder [data lane_pulse.txt 1000] --boost $boost --instant $instant \
+                --tap $tap_step]
+}
+
 # MODEL BENCH
 
-# The block runs at the corner, the model's search and margin, the harness's table and the
-# training on it. Every figure is printed, and the search's and the training's are returned.
-proc wurrel::trained {} {
+# The block runs at the corner, the model's search, the harness's table, the training on it and
+# the pulse check with the margin at the trained codes. Every figure is printed and returned.
+# Given a mismatch seed, the training runs on the table with that sample's path offsets.
+proc wurrel::trained {{seed {}}} {
     variable train_seed
     set corner [corner]
     set binary [logic_binary wurrel_train]
     slicer_script
 
-    lane_ac_runs
+    # The lane AC session runs beside the tap and slicer steps.
+    set ac [lane_ac_start]
     set tap [tap_run]
     set steps [slicer_run]
+    spice_wait $ac
+    lane_ac_check
 
     set table [file join [run_folder] wurrel_table.txt]
     set found [python -m model.link table [run_folder] --tap $tap --steps $steps --corner $corner --out $table]
     figures $found
+    if {$seed ne ""} {
+        set offsets [sample_offsets $seed $table]
+        puts "mismatch_seed = $seed"
+        foreach slicer {even odd error} {
+            puts [format "sample_offset_%s_top_mv = %.2f" $slicer [expr {1e3 * [lindex [dict get $offsets $slicer] 15]}]]
+        }
+        set table [sample_table $table $offsets wurrel_table_seed$seed]
+    }
     set trace [file join [run_folder] training_trace.csv]
     set outcome [python -m model.train $table --binary $binary --seed $train_seed --trace $trace]
     figures $outcome
-    return [dict merge [parse $found] [parse $outcome]]
+    set trained [dict merge [parse $found] [parse $outcome]]
+
+    set checked [pulse_run $trained $tap]
+    figures $checked
+    return [dict merge $trained [parse $checked]]
 }
 
 # The slicers' kickback into the summer output is measured here alone; the model does not carry it.

@@ -8,12 +8,12 @@ namespace eval wurrel {
         x error {trim 0 trim 8 level 16 level 40 level 63 trim -8 trim 31 trim -31} {}
     }
     variable steps_tap 21            ;# near the trained tap at every corner of the first lane
-    variable steps_retries 8         ;# rounds the deck may add for pairs that miss
-    variable steps_tries 3           ;# extra pairs one code may take
+    variable steps_retries 14        ;# rounds the deck may add for pairs that miss
+    variable steps_tries 5           ;# extra pairs one code may take
     variable steps_trim_slope 8e-3   ;# first guesses, volts per code at the summer output
     variable steps_level_slope 5e-3
     variable steps_level_unit 1.0    ;# level unit against a trim unit, for the first level guess
-    variable steps_error_scale 0.87  ;# error slicer's trim against the even slicer's
+    variable steps_error_scale 1.0   ;# error slicer's trim against the even slicer's
     variable steps_width 3e-3        ;# least half-width of a probe pair
     variable steps_bracket 10e-3     ;# widest bracket that ends a search
     variable steps_delays {8e-12 11e-12 14e-12 17e-12 20e-12 23e-12}  ;# after the slicer clock edge
@@ -259,11 +259,22 @@ proc wurrel::steps_scaled {code origin trim own} {
     return [list {*}$lines "else" {*}[lmap line $own {string cat "  " $line}] "end"]
 }
 
-# The first guess of whichever entry k_tag now points at.
-proc wurrel::steps_next_guess {tag plan indent} {
+# The first guess of whichever entry k_tag now points at. A caller that knows where a flip
+# lies gives it as a guess and half-width for entry j under the key tag,j, or as
+# {relative SHIFT WIDTH} from the flip of entry 1.
+proc wurrel::steps_next_guess {tag plan indent {known {}}} {
     set lines {}
     for {set j 1} {$j <= [llength $plan] / 2} {incr j} {
-        lappend lines "if \$k_$tag eq $j" {*}[lmap line [steps_guess $tag $plan $j] {string cat "  " $line}] \
+        if {[dict exists $known $tag,$j] && [lindex [dict get $known $tag,$j] 0] eq "relative"} {
+            lassign [dict get $known $tag,$j] - shift width
+            set first [list [format "let guess = \$r_${tag}_1 + (%.6e)" $shift] [format "let width = %.6e" $width]]
+        } elseif {[dict exists $known $tag,$j]} {
+            lassign [dict get $known $tag,$j] guess width
+            set first [list [format "let guess = %.6e" $guess] [format "let width = %.6e" $width]]
+        } else {
+            set first [steps_guess $tag $plan $j]
+        }
+        lappend lines "if \$k_$tag eq $j" {*}[lmap line $first {string cat "  " $line}] \
             "  set g_$tag = \"\$&guess\"" "  set w_$tag = \"\$&width\"" "end"
     }
     return [lmap line $lines {string cat $indent $line}]
@@ -284,12 +295,22 @@ proc wurrel::steps_secant {tag i} {
 }
 
 proc wurrel::steps_control {slicers timing vdd file} {
+    return [join [list [steps_pass $slicers $timing $vdd $file] rusage] \n]
+}
+
+# One search over the slicers' plans, which writes its pairs to file. Several passes can
+# share a session, each after its own alter lines. A pass may end on a bracket wider than
+# steps_bracket, up to widest.
+proc wurrel::steps_pass {slicers timing vdd file {known {}} {widest {}}} {
     variable steps_retries
     variable steps_tries
     variable steps_delays
     variable steps_linear
     variable steps_width
     variable steps_bracket
+    if {$widest eq ""} {
+        set widest $steps_bracket
+    }
     set half [dict get $timing half]
     set longest [tcl::mathfunc::max {*}[lmap item $slicers {expr {[llength [lindex $item 2]] / 2}}]]
     set required [tcl::mathfunc::max {*}[lmap item $slicers {lindex $item 3}]]
@@ -306,7 +327,7 @@ proc wurrel::steps_control {slicers timing vdd file} {
     }
     foreach item $slicers {
         lassign $item tag name plan
-        lappend lines {*}[steps_next_guess $tag $plan ""]
+        lappend lines {*}[steps_next_guess $tag $plan "" $known]
     }
 
     lappend lines "repeat [expr {$required + $steps_retries}]"
@@ -386,13 +407,13 @@ proc wurrel::steps_control {slicers timing vdd file} {
                 "      end" \
                 "    end"
         }
-        lappend lines "    if $decided and $bracketed and ((x2_$tag - x1_$tag) le $steps_bracket)" "      echo \"$record\" >> $file"
+        lappend lines "    if $decided and $bracketed and ((x2_$tag - x1_$tag) le $widest)" "      echo \"$record\" >> $file"
         for {set j 1} {$j <= $count} {incr j} {
             lappend lines "      if \$k_$tag eq $j" "        set r_${tag}_$j = \"\$&estimate\"" "      end"
         }
         lappend lines "      let next = \$k_$tag + 1" "      set k_$tag = \"\$&next\"" \
             "      set tries_$tag = 0" "      set low_$tag = -1" "      set high_$tag = 1" "      set shift_$tag = 0" \
-            {*}[steps_next_guess $tag $plan "      "] \
+            {*}[steps_next_guess $tag $plan "      " $known] \
             "    else"
 
         # An undecided pair is probed again twice as wide. With the flip bounded on both sides
@@ -436,10 +457,10 @@ proc wurrel::steps_control {slicers timing vdd file} {
         lappend lines "        echo \"probes: $name gives up \$kind_$tag \$code_$tag\"" \
             "        let next = \$k_$tag + 1" "        set k_$tag = \"\$&next\"" "        set tries_$tag = 0" \
             "        set low_$tag = -1" "        set high_$tag = 1" "        set shift_$tag = 0" \
-            {*}[steps_next_guess $tag $plan "        "] \
+            {*}[steps_next_guess $tag $plan "        " $known] \
             "      end" "    end" "  end"
     }
-    lappend lines "  destroy all" "end" "rusage"
+    lappend lines "  destroy all" "end"
     return [join $lines \n]
 }
 

@@ -32,22 +32,24 @@ Rtail1_p tail1_foot_p vss {185*rscale} $ 90 mV at tt
 Rtail1_n tail1_foot_n vss {185*rscale}
 
 * STAGE 1 DEGENERATION
-* Every unit has R*C = 400 ps (zero at 0.4 GHz), so Rs grows with the code while the zero holds.
+* Every unit has R*C = 200 ps (zero at 0.8 GHz), so Rs grows with the code while the zero holds.
+* A zero at 0.4 GHz put the whole boost below 1 GHz, over the channel's own low-frequency droop,
+* and left a long negative tail that closed the ss eye to 41 mV at the top code.
 * An on switch leaves about 8% of its unit in the string, which keeps the steps even. Rs runs
 * from about 480 ohm at code 0 to 1550 ohm at code 15.
 Rfix1_p source1_p string1_1 {198*rscale} $ never bypassed, sets the 6 GHz gain with 2/gm
 Nsw1_3 string1_1 b3b string1_2 vss nmos_slvt l=20n nfin=10 m=14 asej={10*729e-18} adej={10*729e-18} psej={2*(10*27n+27n)} pdej={2*(10*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 140 fins, 51 ohm on
 Rstep1_3 string1_1 string1_2 {616*rscale} $ eight steps
-Cstep1_3 string1_1 string1_2 {649f*cscale}
+Cstep1_3 string1_1 string1_2 {325f*cscale}
 Nsw1_1 string1_2 b1b string1_3 vss nmos_slvt l=20n nfin=10 m=56 asej={10*729e-18} adej={10*729e-18} psej={2*(10*27n+27n)} pdej={2*(10*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 560 fins, 13 ohm on
 Rstep1_1 string1_2 string1_3 {154*rscale} $ two steps
-Cstep1_1 string1_2 string1_3 {2.6p*cscale}
+Cstep1_1 string1_2 string1_3 {1.3p*cscale}
 Nsw1_0 string1_3 b0b string1_4 vss nmos_slvt l=20n nfin=10 m=112 asej={10*729e-18} adej={10*729e-18} psej={2*(10*27n+27n)} pdej={2*(10*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 1120 fins, 6.4 ohm on
 Rstep1_0 string1_3 string1_4 {77*rscale} $ one step
-Cstep1_0 string1_3 string1_4 {5.19p*cscale}
+Cstep1_0 string1_3 string1_4 {2.6p*cscale}
 Nsw1_2 string1_4 b2b string1_5 vss nmos_slvt l=20n nfin=10 m=28 asej={10*729e-18} adej={10*729e-18} psej={2*(10*27n+27n)} pdej={2*(10*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 280 fins, 26 ohm on
 Rstep1_2 string1_4 string1_5 {308*rscale} $ four steps
-Cstep1_2 string1_4 string1_5 {1.3p*cscale}
+Cstep1_2 string1_4 string1_5 {649f*cscale}
 Rfix1_n string1_5 source1_n {198*rscale}
 
 * STAGE 2
@@ -72,16 +74,16 @@ Rtail2_n tail2_foot_n vss {185*rscale}
 Rfix2_p source2_p string2_1 {78.6*rscale}
 Nsw2_3 string2_1 b3b string2_2 vss nmos_slvt l=20n nfin=10 m=30 asej={10*729e-18} adej={10*729e-18} psej={2*(10*27n+27n)} pdej={2*(10*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 300 fins, 23 ohm on
 Rstep2_3 string2_1 string2_2 {286*rscale}
-Cstep2_3 string2_1 string2_2 {1.4p*cscale}
+Cstep2_3 string2_1 string2_2 {700f*cscale}
 Nsw2_1 string2_2 b1b string2_3 vss nmos_slvt l=20n nfin=10 m=120 asej={10*729e-18} adej={10*729e-18} psej={2*(10*27n+27n)} pdej={2*(10*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 1200 fins, 5.7 ohm on
 Rstep2_1 string2_2 string2_3 {71.6*rscale}
-Cstep2_1 string2_2 string2_3 {5.59p*cscale}
+Cstep2_1 string2_2 string2_3 {2.8p*cscale}
 Nsw2_0 string2_3 b0b string2_4 vss nmos_slvt l=20n nfin=10 m=240 asej={10*729e-18} adej={10*729e-18} psej={2*(10*27n+27n)} pdej={2*(10*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 2400 fins, 2.8 ohm on
 Rstep2_0 string2_3 string2_4 {35.8*rscale}
-Cstep2_0 string2_3 string2_4 {11.2p*cscale}
+Cstep2_0 string2_3 string2_4 {5.6p*cscale}
 Nsw2_2 string2_4 b2b string2_5 vss nmos_slvt l=20n nfin=10 m=60 asej={10*729e-18} adej={10*729e-18} psej={2*(10*27n+27n)} pdej={2*(10*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 600 fins, 11 ohm on
 Rstep2_2 string2_4 string2_5 {143*rscale}
-Cstep2_2 string2_4 string2_5 {2.79p*cscale}
+Cstep2_2 string2_4 string2_5 {1.4p*cscale}
 Rfix2_n string2_5 source2_n {78.6*rscale}
 
 * WIRE LOAD

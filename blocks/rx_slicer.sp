@@ -45,20 +45,22 @@ Nkeep_qb_n qb q vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} 
 Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
 
 * UNIT BIAS
-* Unit gates sit at the input common mode, sensed here, so one unit fin tracks one input
-* fin across corners and common mode. A unit is switched at its gate, which leaves no
-* floating node to remember the previous decision.
-Rcm_p inp cm {100k*rscale} $ 200k differential load on the summer, negligible
-Rcm_n inn cm {100k*rscale}
-Ccm cm vss {20f*cscale}
+* Trim unit gates are driven from a fixed share of vdd, not from the input common mode.
+* With gates at the common mode the trim reached 195 mV at ss but only 152 mV at ff, and
+* with gates at vdd it was larger at ff. At 0.910 vdd with rvt units the two trends
+* cancel. A unit is switched at its gate, which leaves no floating node to remember the
+* previous decision.
+Rref_top vdd trim_ref {9k*rscale} $ with Rref_bottom puts the trim unit gates at 0.910 vdd
+Rref_bottom trim_ref vss {91k*rscale} $ 7 uA, so the reference settles long before the first decision
+Cref trim_ref vss {20f*cscale} $ holds the reference while a unit gate charges
 
 * sign select
 Nsign_n r5b r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
 Nsign_p r5b r5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
-Nrail_p_n rail_p r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nrail_p_p rail_p r5b cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nrail_n_n rail_n r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nrail_n_p rail_n r5 cm vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nrail_p_n rail_p r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nrail_p_p rail_p r5b trim_ref vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nrail_n_n rail_n r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nrail_n_p rail_n r5 trim_ref vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Crail_p rail_p vss {10f*cscale}
 Crail_n rail_n vss {10f*cscale}
 
@@ -75,113 +77,114 @@ Ncode4_n r4b r4 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} 
 Ncode4_p r4b r4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
 
 * unit gate drivers
-Nbias_p0_n bias_p0 r0b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nbias_p0_p bias_p0 r0b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_p0_n bias_p0 r0b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_p0_p bias_p0 r0b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Cbias_p0 bias_p0 vss {2f*cscale} $ 2 fF per unit fin holds the gates through the tail edge
-Nbias_p1_n bias_p1 r1b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nbias_p1_p bias_p1 r1b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_p1_n bias_p1 r1b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_p1_p bias_p1 r1b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Cbias_p1 bias_p1 vss {4f*cscale}
-Nbias_p2_n bias_p2 r2b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nbias_p2_p bias_p2 r2b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_p2_n bias_p2 r2b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_p2_p bias_p2 r2b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Cbias_p2 bias_p2 vss {8f*cscale}
-Nbias_p3_n bias_p3 r3b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nbias_p3_p bias_p3 r3b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_p3_n bias_p3 r3b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_p3_p bias_p3 r3b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Cbias_p3 bias_p3 vss {16f*cscale}
-Nbias_p4_n bias_p4 r4b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nbias_p4_p bias_p4 r4b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_p4_n bias_p4 r4b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_p4_p bias_p4 r4b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Cbias_p4 bias_p4 vss {32f*cscale}
-Nbias_n0_n bias_n0 r0b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nbias_n0_p bias_n0 r0b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_n0_n bias_n0 r0b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_n0_p bias_n0 r0b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Cbias_n0 bias_n0 vss {2f*cscale}
-Nbias_n1_n bias_n1 r1b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nbias_n1_p bias_n1 r1b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_n1_n bias_n1 r1b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_n1_p bias_n1 r1b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Cbias_n1 bias_n1 vss {4f*cscale}
-Nbias_n2_n bias_n2 r2b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nbias_n2_p bias_n2 r2b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_n2_n bias_n2 r2b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_n2_p bias_n2 r2b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Cbias_n2 bias_n2 vss {8f*cscale}
-Nbias_n3_n bias_n3 r3b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nbias_n3_p bias_n3 r3b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_n3_n bias_n3 r3b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_n3_p bias_n3 r3b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Cbias_n3 bias_n3 vss {16f*cscale}
-Nbias_n4_n bias_n4 r4b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
-Nbias_n4_p bias_n4 r4b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes cm to the gates only
+Nbias_n4_n bias_n4 r4b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_n4_p bias_n4 r4b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Cbias_n4 bias_n4 vss {32f*cscale}
 
 * TRIM UNITS
 * A positive trim (r5 low) raises the threshold through the units on drain_n, a negative one
 * (r5 high) lowers it. Every unit is its own one-fin device, as a unit cell is in layout, so
-* each draws its own mismatch.
+* each draws its own mismatch. The steps still shrink towards the top code, and a step
+* near code 0 is about 1.2 times the mean step.
 * drain_p, bit 0
-Ntrim_p0_0 drain_p bias_p0 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+Ntrim_p0_0 drain_p bias_p0 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
 * drain_p, bit 1
-Ntrim_p1_0 drain_p bias_p1 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
-Ntrim_p1_1 drain_p bias_p1 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p1_0 drain_p bias_p1 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
+Ntrim_p1_1 drain_p bias_p1 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_p, bit 2
-Ntrim_p2_0 drain_p bias_p2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
-Ntrim_p2_1 drain_p bias_p2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p2_2 drain_p bias_p2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p2_3 drain_p bias_p2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p2_0 drain_p bias_p2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
+Ntrim_p2_1 drain_p bias_p2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p2_2 drain_p bias_p2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p2_3 drain_p bias_p2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_p, bit 3
-Ntrim_p3_0 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
-Ntrim_p3_1 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_2 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_3 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_4 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_5 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_6 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_7 drain_p bias_p3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_0 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
+Ntrim_p3_1 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_2 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_3 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_4 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_5 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_6 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_7 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_p, bit 4
-Ntrim_p4_0 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
-Ntrim_p4_1 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_2 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_3 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_4 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_5 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_6 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_7 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_8 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_9 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_10 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_11 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_12 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_13 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_14 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_15 drain_p bias_p4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_0 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
+Ntrim_p4_1 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_2 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_3 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_4 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_5 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_6 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_7 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_8 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_9 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_10 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_11 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_12 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_13 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_14 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_15 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_n, bit 0
-Ntrim_n0_0 drain_n bias_n0 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
+Ntrim_n0_0 drain_n bias_n0 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
 * drain_n, bit 1
-Ntrim_n1_0 drain_n bias_n1 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
-Ntrim_n1_1 drain_n bias_n1 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n1_0 drain_n bias_n1 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
+Ntrim_n1_1 drain_n bias_n1 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_n, bit 2
-Ntrim_n2_0 drain_n bias_n2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
-Ntrim_n2_1 drain_n bias_n2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n2_2 drain_n bias_n2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n2_3 drain_n bias_n2 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n2_0 drain_n bias_n2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
+Ntrim_n2_1 drain_n bias_n2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n2_2 drain_n bias_n2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n2_3 drain_n bias_n2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_n, bit 3
-Ntrim_n3_0 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
-Ntrim_n3_1 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_2 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_3 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_4 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_5 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_6 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_7 drain_n bias_n3 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_0 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
+Ntrim_n3_1 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_2 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_3 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_4 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_5 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_6 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_7 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_n, bit 4
-Ntrim_n4_0 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one fin per unit
-Ntrim_n4_1 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_2 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_3 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_4 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_5 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_6 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_7 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_8 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_9 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_10 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_11 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_12 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_13 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_14 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_15 drain_n bias_n4 tail vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_0 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
+Ntrim_n4_1 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_2 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_3 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_4 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_5 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_6 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_7 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_8 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_9 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_10 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_11 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_12 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_13 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_14 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_15 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 
 * WIRE LOAD
 Cw_tail tail vss {0.15f*wire}
@@ -194,7 +197,7 @@ Cw_set set vss {0.15f*wire}
 Cw_reset reset vss {0.15f*wire}
 Cw_q q vss {0.15f*wire}
 Cw_qb qb vss {0.15f*wire}
-Cw_cm cm vss {0.15f*wire}
+Cw_trim_ref trim_ref vss {0.15f*wire}
 Cw_r5b r5b vss {0.15f*wire}
 Cw_rail_p rail_p vss {0.15f*wire}
 Cw_rail_n rail_n vss {0.15f*wire}

@@ -18,34 +18,31 @@ Ntap_p outp fbp tap_src vss nmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-
 Ntap_n outn fbn tap_src vss nmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Ntap_p
 
 * TAP DAC
-* Each unit is two stacked one-fin devices, because a single fin at 1.6 uA
-* changes its current too much as tap_src falls with the code.
-Ncell0 tap_src tap_bias dac_mid0 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one unit, 1 LSB
-Nfoot0 dac_mid0 tap_bias dac_foot0 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ lower half of the unit
-Nswitch0 dac_foot0 t0 vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ two fins per unit, a few mV drop
-Ncell1 tap_src tap_bias dac_mid1 vss nmos_lvt l=20n nfin=1 m=2 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 2 units
-Nfoot1 dac_mid1 tap_bias dac_foot1 vss nmos_lvt l=20n nfin=1 m=2 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 2 units
-Nswitch1 dac_foot1 t1 vss vss nmos_lvt l=20n nfin=2 m=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 2 units
-Ncell2 tap_src tap_bias dac_mid2 vss nmos_lvt l=20n nfin=1 m=4 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 4 units
-Nfoot2 dac_mid2 tap_bias dac_foot2 vss nmos_lvt l=20n nfin=1 m=4 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 4 units
-Nswitch2 dac_foot2 t2 vss vss nmos_lvt l=20n nfin=2 m=4 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 4 units
-Ncell3 tap_src tap_bias dac_mid3 vss nmos_lvt l=20n nfin=1 m=8 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 8 units
-Nfoot3 dac_mid3 tap_bias dac_foot3 vss nmos_lvt l=20n nfin=1 m=8 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 8 units
-Nswitch3 dac_foot3 t3 vss vss nmos_lvt l=20n nfin=2 m=8 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 8 units
-Ncell4 tap_src tap_bias dac_mid4 vss nmos_lvt l=20n nfin=1 m=16 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 16 units
-Nfoot4 dac_mid4 tap_bias dac_foot4 vss nmos_lvt l=20n nfin=1 m=16 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 16 units
-Nswitch4 dac_foot4 t4 vss vss nmos_lvt l=20n nfin=2 m=16 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 16 units
-Ncell5 tap_src tap_bias dac_mid5 vss nmos_lvt l=20n nfin=1 m=32 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 32 units
-Nfoot5 dac_mid5 tap_bias dac_foot5 vss nmos_lvt l=20n nfin=1 m=32 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 32 units
-Nswitch5 dac_foot5 t5 vss vss nmos_lvt l=20n nfin=2 m=32 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 32 units
+* Each bit is a resistor to vss through its code switch and the enable switch. The resistor
+* sets the bit's current, so a 15 mV draw moves it by about 0.1% and no carry can step back.
+* tap_src falls by about 0.23 V from code 1 to code 63, so the top steps are about half the mean.
+Rdac0 tap_src dac_mid0 {132k*rscale} $ 1 LSB, 150 mV full scale at tt
+Nswitch0 dac_mid0 t0 dac_foot0 vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ two fins per LSB, about 4% of the resistor
+Nenable0 dac_foot0 cal_n vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Nswitch0, cal turns the tap off here
+Rdac1 tap_src dac_mid1 {132k/2*rscale} $ 2 LSB
+Nswitch1 dac_mid1 t1 dac_foot1 vss nmos_lvt l=20n nfin=2 m=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015/sqrt(2),1)} $ 2 LSB
+Nenable1 dac_foot1 cal_n vss vss nmos_lvt l=20n nfin=2 m=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015/sqrt(2),1)} $ 2 LSB
+Rdac2 tap_src dac_mid2 {132k/4*rscale} $ 4 LSB
+Nswitch2 dac_mid2 t2 dac_foot2 vss nmos_lvt l=20n nfin=2 m=4 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015/sqrt(4),1)} $ 4 LSB
+Nenable2 dac_foot2 cal_n vss vss nmos_lvt l=20n nfin=2 m=4 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015/sqrt(4),1)} $ 4 LSB
+Rdac3 tap_src dac_mid3 {132k/8*rscale} $ 8 LSB
+Nswitch3 dac_mid3 t3 dac_foot3 vss nmos_lvt l=20n nfin=2 m=8 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015/sqrt(8),1)} $ 8 LSB
+Nenable3 dac_foot3 cal_n vss vss nmos_lvt l=20n nfin=2 m=8 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015/sqrt(8),1)} $ 8 LSB
+Rdac4 tap_src dac_mid4 {132k/16*rscale} $ 16 LSB
+Nswitch4 dac_mid4 t4 dac_foot4 vss nmos_lvt l=20n nfin=2 m=16 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015/sqrt(16),1)} $ 16 LSB
+Nenable4 dac_foot4 cal_n vss vss nmos_lvt l=20n nfin=2 m=16 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015/sqrt(16),1)} $ 16 LSB
+Rdac5 tap_src dac_mid5 {132k/32*rscale} $ 32 LSB
+Nswitch5 dac_mid5 t5 dac_foot5 vss nmos_lvt l=20n nfin=2 m=32 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015/sqrt(32),1)} $ 32 LSB
+Nenable5 dac_foot5 cal_n vss vss nmos_lvt l=20n nfin=2 m=32 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015/sqrt(32),1)} $ 32 LSB
 
-* TAP REFERENCE
-Ncal_switch tap_top cal vdd vdd pmos_lvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={2*(4*27n+27n)} pdej={2*(4*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ about 25 mV in series with Rtap
-Rtap tap_top tap_bias {24600*rscale} $ 8 LSB of reference, 150 mV full scale at tt
-Nref_top tap_bias tap_bias ref_mid vss nmos_lvt l=20n nfin=1 m=8 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 8 units
-Nref_bottom ref_mid tap_bias ref_foot vss nmos_lvt l=20n nfin=1 m=8 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 8 units
-Nref_foot ref_foot vdd vss vss nmos_lvt l=20n nfin=2 m=8 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ copies the drop of an on DAC switch
-Ncal tap_bias cal vss vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ only holds tap_bias at vss
+* TAP ENABLE
+Ncal_up cal_n cal vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ cal changes only between training steps
+Ncal_down cal_n cal vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Ncal_up
 
 * WIRE LOADS
 Cw_outp outp vss {0.15f*wire}
@@ -53,10 +50,7 @@ Cw_outn outn vss {0.15f*wire}
 Cw_tail tail vss {0.15f*wire}
 Cw_bias bias vss {0.15f*wire}
 Cw_tap_src tap_src vss {0.15f*wire}
-Cw_tap_bias tap_bias vss {0.15f*wire}
-Cw_tap_top tap_top vss {0.15f*wire}
-Cw_ref_mid ref_mid vss {0.15f*wire}
-Cw_ref_foot ref_foot vss {0.15f*wire}
+Cw_cal_n cal_n vss {0.15f*wire}
 Cw_dac_mid0 dac_mid0 vss {0.15f*wire}
 Cw_dac_mid1 dac_mid1 vss {0.15f*wire}
 Cw_dac_mid2 dac_mid2 vss {0.15f*wire}

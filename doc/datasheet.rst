@@ -184,7 +184,7 @@ Registers, 32 bits at byte addresses on ``clk_word``:
    * - 0x1C
      - LIMIT_LOOP
      - [3:0] calibration window, 2^n words (6); [7:4], [11:8], [15:12] LMS blocks of the level,
-       tap and boost, 2^n words (3, 5, 6); [19:16] reversals before a freeze (6); [27:20] step
+       tap and boost, 2^n words (5, 5, 6); [19:16] reversals before a freeze (6); [27:20] step
        requests at an end code before a freeze, and blocks without a sign before a tap or boost
        freeze while the level is pinned (8); [31:28] words skipped after a step (8)
    * - 0x20
@@ -223,7 +223,8 @@ still one-sided, or a timer that expires, ends training with the calibration tim
 converged clear. In LMS, ``err`` is used only for bits decided 1: the level follows ``err``, the
 tap ``err`` times d(n-1) and the boost ``err`` times d(n-2), each summed over a block before it
 steps. A block whose share of ``err`` ones lies outside 1/8 to 7/8 takes its sign from the
-minority side alone. The boost freezes after the set count of reversals at the code it held
+minority side alone. The boost counts reversals only once the tap and the level have reached
+their dither or an end code, and freezes after the set count of reversals at the code it held
 longer, then the tap and the level, and a loop held against an end code freezes there.
 
 Figures

@@ -36,19 +36,23 @@ with a part that is not built yet, the row says so and the case stands in ``sign
      - Each slicer is trimmed against its whole path, with the far end idle, the input shorted at
        the termination (``cal``) and the tap off. The trims cover four times the path sigma in
        steps of 8 mV or less, and calibration runs again at the trained boost.
-     - The logic calibrates with ``cal`` closed, the tap off, the level at zero and the far end
-       idle (``rtl/wurrel_seq.sv``), and every ``*_normal`` case of the logic bench checks the
-       three trims against the offsets of its table. Not built yet: the offset bench, which
-       measures the path offsets on transistors, and a logic case whose offset is mostly the
-       CTLE's.
+     - The ``offset`` bench at every corner: 20 seeds, each slicer's whole path from the
+       termination with ``cal`` closed, the tap off and the level at zero, the trims found by
+       ``wurrel_train`` on the model of each sample, and the residual on transistors with those
+       trims (``offset_residual_mv``). Every ``*_normal`` case of the logic bench checks the
+       three trims against its table's offsets. Not built: a logic case whose offset is mostly
+       the CTLE's.
    * - DR-4
      - Mismatch drawn per instance path differs between a block bench and the lane, so trims
        found on the model cancel offsets that the lane does not have.
      - misses a row
      - Every bench that draws mismatch instantiates the blocks under their lane names inside
        ``wurrel_rx``.
-     - Not built yet: the offset bench and its test on one slicer. The lane's own benches
-       already instantiate ``wurrel_rx``.
+     - The offset bench lists every device's draw from the whole ``wurrel_rx`` as the lane deck
+       places it and sets those draws by name in its front-end and slicer decks. It prints
+       ``draw_mismatches``, which must be 0, and
+       ``tests/test_offsets.py::test_one_seed_draws_the_same_slicer_in_the_offset_decks_and_in_the_lane``
+       checks the 123 devices of ``xslice_e`` at one seed and tells two seeds apart.
    * - DR-5
      - A bench clock set to the pulse peak at the summer output samples about 30 ps late,
        because of the clock buffer and the StrongARM's integration.
@@ -107,8 +111,9 @@ with a part that is not built yet, the row says so and the case stands in ``sign
        run measures sigma and residual at the start code and at the trained code, and the trims
        are sized for the larger.
      - The logic calibrates first at boost code 15 and again at the trained code; the harness
-       prints ``cal1_boost`` and the cases check it. Not built yet: the offset run at the start
-       and the trained code, which sizes the trims.
+       prints ``cal1_boost`` and the cases check it. The offset bench prints
+       ``offset_sigma_start_mv`` and ``offset_sigma_trained_mv`` and the trims' reach against
+       four times the larger (``trim_cover_ratio``).
    * - R2-2
      - The order of ``d[7:0]`` between the demux and the logic was undefined, so the logic could
        count each slicer's ones wrongly and scramble the word with every row passing.
@@ -174,7 +179,10 @@ These rows were found in the plan before the logic and the model bench were buil
      - A ledger of measured CPU minutes of each bench at each corner. The clock-to-sample search
        runs in the lane alone, in one ngspice session. The lane simulates 200 bits, not 240.
      - Every bench prints ``cpu_minutes``, and the README's ledger takes them from the CI run it
-       names.
+       names. The offset bench takes the path offsets from operating points of the front end with
+       each sample's draws and checks each found trim with one bracket, the three slicers in one
+       session, and prints its CPU split. The lane's independent runs go at once, one ngspice
+       process each.
    * - RB-2
      - On the victim's own bit grid the aggressors' far-end crosstalk passes through zero near
        t*, so the lane never meets the alignment that the model's worst case assumes.
@@ -197,7 +205,9 @@ These rows were found in the plan before the logic and the model bench were buil
        the locked corners.
      - passes dishonestly
      - Such misses are listed under keys with no colon that name them.
-     - Not run yet: the crossed corners and the doubled wire loads.
+     - The datasheet's crossed-corner and doubled-load tables, from ``make crossed`` and
+       ``make wire2`` (``scripts/corners.tcl``), and the keys with no colon in
+       ``signoff/pending`` that name each miss there.
    * - RB-5
      - A level full scale of 1.2 times the largest main cursor is nearly out of reach, and the tap
        and boost loops keep their sign for any level inside the spread of the sampled ones.

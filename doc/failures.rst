@@ -99,9 +99,57 @@ Front end
   (compression 12.6% at code 12). Stage 1 uses lvt devices and 190 ohm loads, stage 2 rvt.
 - In the summer, single-fin DAC units gave 2.2 LSB of INL as the tap source node fell with the
   code. Stacked units bring it to 1.4 LSB.
-- With mismatch on, the summer's tap DAC is not monotonic (DNL down to -10 LSB over 10 seeds),
-  because an ``m`` factor shares one threshold draw. The lane runs without mismatch, and this
-  stands open for the offset bench.
+- With mismatch on, the summer's tap DAC was not monotonic (DNL down to -10 LSB over 10 seeds),
+  because an ``m`` factor shares one threshold draw. With each binary group drawing
+  15 mV/sqrt(m) it was still monotonic on only 7, 8 and 8 of the offset run's 20 seeds at tt,
+  ss and ff, with DNL down to -2.9 LSB at the carries, because each 1.6 uA unit sat in weak
+  inversion, where 15 mV moves its current by about 30%. Degenerated current sources had no
+  headroom (``tap_src`` is 0.21 V at code 63 at ss). Each bit is now a resistor from ``tap_src``
+  through a code switch and an enable switch, so a 15 mV draw moves a bit by about 0.1%, and the
+  DAC is monotonic on 20 of 20 seeds at every corner (front-end operating points with the offset
+  run's draws, DNL -0.55 LSB at worst).
+- The resistor DAC compresses its top codes as ``tap_src`` falls by about 0.23 V (top steps
+  about half the mean, INL up to 12.7 LSB). A mirrored resistor DAC (INL 6.0 LSB), a regulated
+  cascode (out of headroom at code 63), switches at the top (INL 9.8 to 12.4) and an slvt tap
+  pair (INL 9.7) did not help enough. The model's tap table was straight between codes 0, 32
+  and 63, which would have put the tap up to 8.9 mV off at ss, so the tap-step run now measures
+  every code. The direct tap loop at ss went from 74.2 to 77.2 ps, because the resistive tail
+  sags while ``tap_src`` dips as the feedback crosses over, and 20 to 60 fF on ``tap_src``
+  slowed it to 81 to 83 ps, so none was added.
+
+Front end at the slow corner
+----------------------------
+
+- At ss the peak-distortion eye was 41 mV at the top code (margin -14.3 mV) and grew little above
+  code 10. The model bench's lane AC runs showed the front end's boost all below 1 GHz: at code 15
+  the receiver rose 11 dB from 10 MHz to 1 GHz and was flat from 1 to 8 GHz, while the channel
+  loses 4 dB below 1 GHz and 12 dB from 1 to 6 GHz. The low frequencies were lifted over the
+  channel's own droop, which made the long negative tail (h5 to h40 summing to 64 mV), and h1
+  stayed large. The cause was the degeneration zero at 0.4 GHz in both stages.
+- Both stages' degeneration capacitors were scaled, the resistors kept, and the lane AC deck of
+  the model bench run at ss for each scale, read by the model's search (pd eye at the best code):
+
+  ===================  ==========  ===============================  ===============
+  stage 1, stage 2     ss eye, mV  ss, R and C 20% low: eye, mV     receiver boost
+                                                                    at 6 GHz, dB
+  ===================  ==========  ===============================  ===============
+  1, 1 (as built)      41.0        80.7                             12.2
+  1, 0.25              126.1       not run                          not run
+  0.25, 1              118.6       not run                          not run
+  0.5, 0.5             141.4       66.3                             11.2
+  0.35, 0.35           167.5       44.3                             10.2
+  0.25, 0.25           152.1       27.6                             8.8
+  ===================  ==========  ===============================  ===============
+
+  The receiver's boost runs about 0.8 dB under the CTLE's own, which the ``ac`` bench measures
+  for the locked row at ss with R and C 20% low (13.02 dB as built). Scales under 0.5 would miss
+  that row, so both stages now have R*C = 200 ps (zero at 0.8 GHz). The ``ac`` bench at ss then
+  gives 14.08 dB at the top code, 12.05 dB with R and C 20% low, and 0.75 dB at the bottom code,
+  and the model bench at ss a pd eye of 141.3 mV and a margin of 38.6 mV at code 12. At tt and ff
+  the same scale gave 228.7 mV (code 7) and 194.5 mV (code 10).
+- With R and C 20% low at ss the front end loses about 5 dB of gain at every code, so the main
+  cursor is only 49 mV and the eye 66 mV there. That case is a crossing, not a locked corner, and
+  its figures are in the datasheet's crossed-corner table.
 
 Slicers
 -------
@@ -202,6 +250,32 @@ Training logic
   on gradients far below what 100 us of bits can resolve, so 9 checks fail on the current RTL
   (``signoff/pending``). The windows were first set at one code around the reference and widened
   to two after the first results, which is recorded here because they were not fixed in advance.
+- The harness's link partner stopped its PRBS while idle, so after the first idle period the
+  victim ran 29 bits behind the aggressors, while the case generator's reference assumed the
+  seeds' alignment. At the real alignment the reference gives tap 19 to 20 at boost 12 to 13, as
+  the logic found in tt_normal. The partner's generator now runs on while its output is idle.
+- The reference trimmed the error slicer exactly at the top code and had no second calibration
+  or level pass, so the level_bottom cases expected level 0 where the logic ends at 8 to 10, and
+  ff_tap_bottom expected 40 to 45 where the level pass at the frozen boost 9 gives 39. The
+  reference now models both calibrations on expected counts and the level pass, and the
+  level_bottom cases check the level at the end of LMS (``lms_level_code``) against 0.
+- With the level pinned, the reference stepped tap and boost on mean gradients of 1e-9 and
+  below, where the logic's blocks hold no minority ``err`` sample and its loops freeze by the
+  end-hold rule. The reference now holds such a loop when 8 blocks are more likely than not to
+  carry no minority sample, and freezes it while the level is pinned.
+- The level loop's 8-word block and 8-word settle repeat every 16 words, which is 4 PRBS-7
+  periods and 4 bits, so successive blocks sampled two fixed quarters of the pattern and the
+  level locked into a 30/31 dither at an ``err`` share of 0.33 (ss_tap_bottom on 4 of 10 seeds).
+  The level block is now 32 words (LIMIT_LOOP[7:4] resets to 5), so every block takes each bit
+  of the period once.
+- With the tap pinned at code 0 from the start, the boost counted reversals while the level was
+  still climbing and froze 2 to 3 codes high at ff. The boost now also waits for the level to
+  reach its dither or an end.
+- After these fixes the logic bench fails 0 of 636 checks. A sweep of seeds 1 to 70 over the 30
+  cases, outside CI, still gave 5 failed checks: ff_level_bottom's boost (4, 4 and 12 against 5
+  to 9) and ff_level_top's boost (13 twice against 7 to 11). In both the level is pinned, so tap
+  and boost move only on rare ``err`` samples, and where they freeze depends on the noise and on
+  which of two neighbouring trim codes calibration keeps. The committed seeds pass.
 
 Model and its bench
 -------------------
@@ -216,6 +290,66 @@ Model and its bench
   It is now sourced at global level.
 - The lane bench's first call of the aggressor-delay search passed the compared bits with the
   alignment bits already added, which the model adds itself, and read past the pattern.
+
+- The AC-derived pulse overstated the summer output at full swing. A transient of the lane's
+  first 20 bits at ss with the clocks held gave 0.80 of the AC prediction, the same share as the
+  lane itself (0.803), so the compression is in the front end, which small-signal AC cannot
+  show. The model bench now runs one transient pulse at the trained codes (``lane_pulse.sp``)
+  and fits a limit v = V_L tanh(x / V_L) on it alone.
+- A single scale factor fitted on that run (0.796 at ss) shrank h1 while the tap keeps its table
+  weight, and put the model's eye 15.5%, 16.7% and 5.3% under the lanes of ``957df35`` at tt,
+  ss and ff. Those lanes were used to choose the form of the model, not to fit it: a regression
+  on their samples with an ``x|x|`` term returned the tap at its table weight, so the limit now
+  acts on the victim and the crosstalk before the tap is added. On the same lanes that form gave
+  +0.7%, +12.6% and -1.3%.
+- A pulse run with the clocks running cost 145 CPU s against 91 s for 2 ns and put kickback and
+  switching taps on the summer output. Held clocks gave the same compression as the lane.
+
+Offset run
+----------
+
+- The first offset run put the residual after trim at 23.8, 16.2 and 20.5 mV at tt, ss and ff,
+  with 3 to 4 of 60 slicers a corner above 10 mV. A slicer's trim gain depends on its own draws
+  (0.75 to 1.37 of nominal, sigma 10 to 13%): in seed 4 at tt both even input devices drew about
+  -41 mV and trim 8 moved the threshold 77 mV against 57 mV nominal. The model's table carried
+  only the nominal trim steps, so calibration on the model picked the wrong code, where
+  calibration on silicon sees the real slicer.
+- A slicer's threshold was misread when a probe sat on the flip, because no delay's signs agreed
+  and the reading fell back to the middle of the bracket (4.8 mV off on seed 4).
+  ``model/slicer.py`` now takes the latest delay that still falls from the low probe to the
+  high one and holds the result inside the bracket.
+- The path sigma at the summer output is 43 mV at tt against the plan's 37 mV. The summer
+  contributes 36 mV and the slicer alone 22 mV, because every device draws the same 15 mV
+  whatever its size, so the summer's pair and its gain of about 1.8 dominate.
+- The trims' slvt units, gated at the input common mode, reached 180, 195 and 152 mV (data
+  slicers) and 152, 151 and 131 mV (error slicer) at tt, ss and ff, against four times the path
+  sigma (173, 154 and 181 mV), with the step near code 0 1.25 times the mean. The trim weight
+  fell by a fifth from ss to ff. lvt units at the common mode fell the same way, and unit gates
+  at vdd reversed the trend, so the unit gates now come from a vdd divider, with rvt units at
+  0.91 vdd in ``rx_slicer`` and lvt units at 0.845 vdd in ``rx_errslicer``. Two-fin lvt units at
+  the common mode shrank the top steps to 2 mV a code at ss, so the units stay one fin.
+- With the unit gates referred to vdd, the trim weight follows the summer's output common mode.
+  A 9 to 10 mV drop from the tap DAC change raised the trim 6 to 9% and took the ss step to
+  8.08 mV, and the dividers were retuned (0.925 to 0.91 vdd, and 0.86 to 0.845 vdd).
+- The slicer-step search gave up on the error slicer's trim -31 at ss with R and C 20% low, and
+  at ss with the new trims. Its probes bracketed the flip to 0.19 mV between rounds, but the
+  slicer's flip moves slightly with its previous decision, so no single pair did within the
+  three extra pairs a code may take, and the error slicer's other codes had used up the eight
+  rounds a search may add. A code may now take five extra pairs and a search add 14 rounds, at
+  no cost where the flips are found sooner, and the error slicer's first guess scales the even
+  slicer's by 1.0, since their trims now match.
+- Measuring each sample's trim gain (the flip at trim 0 and at one more code near where
+  calibration should land, in the same session) and scaling the sample's trim rows by it brought
+  the residual to 7.3 mV at tt and 6.8 mV at ff. At ss seed 1's odd slicer still missed by
+  13.1 mV: the probe code was -13 (gain 0.837) and calibration picked -18, where the real gain
+  is 0.935, because code -18 uses the 16-weight bit and -13 does not. One gain a slicer cannot
+  hold mismatch between the trim bits. Choosing the probe code from the measured trim-0 flip, or
+  probing two codes, is the next step.
+- Starting the transient with ``uic`` to save the operating point left the trim code without
+  effect (the gain-probe flips equalled the trim-0 flips) and moved trim-0 flips by up to 12 mV,
+  so it was removed.
+- The offset bench costs 12 to 19 CPU minutes a corner, over its 10-minute plan, because the
+  gain probe adds a transient round to every sample (about 9.6 CPU s a round).
 
 Lane bench after the first lane
 -------------------------------

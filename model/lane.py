@@ -5,36 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from model import link, measure, tables
+from model import link, measure, pulse, tables
 from model.acdata import AcDataError
-from model.link import BIT_VOLTS, EDGE, PRBS_STATES, SAMPLES_PER_UI, UNIT_INTERVAL, ModelError
+from model.link import PRBS_STATES, SAMPLES_PER_UI, UNIT_INTERVAL, ModelError, pwl, pwl_source
 
 AGGRESSOR_NODES = {"aggressor1": ("txa1p", "txa1n"), "aggressor2": ("txa2p", "txa2n")}
 
 
 # LANE STIMULUS
-
-def pwl(bits, start_volts=0.0, delay=0.0):
-    """Points of a differential PWL: zero until delay, each bit entered with an EDGE ramp from there."""
-    points = [(0.0, start_volts)]
-    level = start_volts
-    for index, bit in enumerate(bits):
-        target = BIT_VOLTS if bit else -BIT_VOLTS
-        if target != level:
-            points.append((delay + index * UNIT_INTERVAL, level))
-            points.append((delay + index * UNIT_INTERVAL + EDGE, target))
-            level = target
-    return points
-
-
-def pwl_source(name, plus, minus, points):
-    """Each side carries half the differential open-circuit voltage."""
-    lines = []
-    for node, sign in ((plus, 0.5), (minus, -0.5)):
-        pairs = " ".join(f"{time:.6e} {sign * volts:.6f}" for time, volts in points)
-        lines.append(f"V{name}_{node} {node} 0 pwl({pairs})")
-    return lines
-
 
 def clock_delay(instant, sample_delay):
     """Delay of the first rising edge of cki so that the even slicer samples at instant, modulo two UI."""
@@ -168,16 +146,22 @@ def lane_figures(path, bits, lead, compared, instant, vdd, words_path):
 
 # MODEL OF THE LANE'S OWN BITS
 
-def lane_model(folder, table_path, boost, tap, instant, bits):
-    """The lane's own patterns through the model: the victim's summer output at every bit with the tap on."""
+def lane_model(folder, table_path, boost, tap, instant, bits, large_signal=True):
+    """The lane's own patterns through the model.
+
+    Returns the victim's small-signal summer output at every bit, the tap's share of it and the
+    front end's limit from the pulse run at this code, or None for a limit when large_signal
+    is cleared.
+    """
     table = tables.read(table_path)
     if not 0 <= boost < link.CODES or not 0 <= tap < tables.TAP_CODES:
         raise ModelError(f"boost code {boost} or tap code {tap} is out of range")
+    limit = pulse.limit_at(folder, boost, instant) if large_signal else None
     pulses = link.load_pulses(folder, cal=False)
     index = link.instant_index(pulses, instant)
     patterns = link.lane_bits(bits)
-    victim = link.victim_samples(pulses.victim[boost], index, patterns["victim"], table["tap"][tap])
-    return pulses, index, patterns, victim
+    victim = link.victim_samples(pulses.victim[boost], index, patterns["victim"], 0.0)
+    return pulses, index, patterns, victim, link.tap_samples(patterns["victim"], table["tap"][tap]), limit
 
 
 def aggressor_shares(pulses, boost, index, patterns, delays):
@@ -188,24 +172,27 @@ def aggressor_shares(pulses, boost, index, patterns, delays):
 
 def worst_alignment(folder, table_path, boost, tap, instant, bits, lead, compared):
     """Aggressor delays within one UI of the victim's grid that close the lane's own eye most."""
-    pulses, index, patterns, victim = lane_model(folder, table_path, boost, tap, instant, bits)
+    pulses, index, patterns, victim, tap_share, limit = lane_model(folder, table_path, boost, tap, instant, bits)
     delays = link.candidate_delays()
     shares = aggressor_shares(pulses, boost, index, patterns, delays)
     indices = link.compared(lead, compared)
-    (first, second), worst = link.worst_delays(victim, shares, patterns["victim"], indices)
+    (first, second), worst = link.worst_delays(victim, shares, patterns["victim"], indices, tap_share, limit)
+
+    def eye(small_signal):
+        return 1e3 * link.eye_height(link.limited(small_signal, limit) - tap_share, patterns["victim"], indices)
+
     return {"aggressor1_delay_ps": 1e12 * delays[first], "aggressor2_delay_ps": 1e12 * delays[second],
-            "model_eye_worst_mv": 1e3 * worst,
-            "model_eye_on_grid_mv": 1e3 * link.eye_height(victim + shares[0, 0] + shares[1, 0],
-                                                          patterns["victim"], indices),
-            "model_eye_alone_mv": 1e3 * link.eye_height(victim, patterns["victim"], indices)}
+            "model_eye_worst_mv": 1e3 * worst, "model_eye_on_grid_mv": eye(victim + shares[0, 0] + shares[1, 0]),
+            "model_eye_alone_mv": eye(victim)}
 
 
-def model_eye(folder, table_path, boost, tap, instant, bits, lead, compared, delays):
-    pulses, index, patterns, victim = lane_model(folder, table_path, boost, tap, instant, bits)
+def model_eye(folder, table_path, boost, tap, instant, bits, lead, compared, delays, large_signal=True):
+    pulses, index, patterns, victim, tap_share, limit = lane_model(folder, table_path, boost, tap, instant, bits,
+                                                                   large_signal)
     for number, name in enumerate(link.AGGRESSORS):
         victim = victim + link.aggressor_samples(pulses.aggressors[number, boost], index, patterns[name],
                                                  delays[number])
-    return link.eye_height(victim, patterns["victim"], link.compared(lead, compared))
+    return link.eye_height(link.limited(victim, limit) - tap_share, patterns["victim"], link.compared(lead, compared))
 
 
 def model_error_pct(model_mv, lane_mv):
@@ -239,10 +226,10 @@ def search_verb(arguments):
 
 
 def tap_verb(arguments):
-    half, full = tables.read_tap_step(arguments.path)
-    print(f"tap_step_v = {full / (tables.TAP_CODES - 1):.6e}")
-    print(f"tap_full_scale_mv = {full * 1e3:.2f}")
-    print(f"tap_half_scale_mv = {half * 1e3:.2f}")
+    weights = tables.tap_weights(arguments.path)
+    print(f"tap_step_v = {weights[-1] / (tables.TAP_CODES - 1):.6e}")
+    print(f"tap_full_scale_mv = {weights[-1] * 1e3:.2f}")
+    print(f"tap_half_scale_mv = {weights[32] * 1e3:.2f}")
 
 
 def tap_loop_verb(arguments):
@@ -281,16 +268,17 @@ def aggressor_delay_verb(arguments):
 
 def model_eye_verb(arguments):
     delays = (arguments.aggressor1_delay * 1e-12, arguments.aggressor2_delay * 1e-12)
-    eye = 1e3 * model_eye(arguments.folder, arguments.table, arguments.boost, arguments.tap,
-                          arguments.instant * 1e-12, arguments.bits, arguments.lead, arguments.compared, delays)
-    figures = {"model_eye_mv": eye}
+    pattern = (arguments.folder, arguments.table, arguments.boost, arguments.tap, arguments.instant * 1e-12,
+               arguments.bits, arguments.lead, arguments.compared, delays)
+    eye = 1e3 * model_eye(*pattern)
+    figures = {"model_eye_mv": eye, "model_eye_small_signal_mv": 1e3 * model_eye(*pattern, large_signal=False)}
     if arguments.lane_eye is not None:
         figures["model_error_pct"] = model_error_pct(eye, arguments.lane_eye)
     print_figures(figures)
 
 
 def add_lane_model(verb):
-    verb.add_argument("folder", help="run folder holding the lane's AC runs")
+    verb.add_argument("folder", help="run folder holding the lane's AC runs and the pulse run's fit")
     verb.add_argument("--table", required=True, help="the model bench's harness table, for the tap weights")
     verb.add_argument("--boost", type=int, required=True)
     verb.add_argument("--tap", type=int, required=True)

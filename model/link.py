@@ -77,6 +77,30 @@ def shifted(pulse, index):
     return values
 
 
+# TRANSMITTER
+
+def pwl(bits, start_volts=0.0, delay=0.0):
+    """Points of a differential PWL: zero until delay, each bit entered with an EDGE ramp from there."""
+    points = [(0.0, start_volts)]
+    level = start_volts
+    for index, bit in enumerate(bits):
+        target = BIT_VOLTS if bit else -BIT_VOLTS
+        if target != level:
+            points.append((delay + index * UNIT_INTERVAL, level))
+            points.append((delay + index * UNIT_INTERVAL + EDGE, target))
+            level = target
+    return points
+
+
+def pwl_source(name, plus, minus, points):
+    """Each side carries half the differential open-circuit voltage."""
+    lines = []
+    for node, sign in ((plus, 0.5), (minus, -0.5)):
+        pairs = " ".join(f"{time:.6e} {sign * volts:.6f}" for time, volts in points)
+        lines.append(f"V{name}_{node} {node} 0 pwl({pairs})")
+    return lines
+
+
 # LANE AC RUNS
 
 @dataclass
@@ -206,6 +230,47 @@ def search(pulses, tap_table):
     return max(table, key=lambda row: row["half_eye"]), table
 
 
+# LARGE SIGNAL
+# The front end limits like a differential pair, v = V_L tanh(x / V_L), where x is the small-signal
+# summer output at t* of the victim and the aggressors together. The tap is summed after it.
+
+def limited(values, limit):
+    """The large-signal output for small-signal values; a limit of None leaves them as they are."""
+    values = np.asarray(values, dtype=float)
+    if limit is None:
+        return values
+    if not 0 < limit < np.inf:
+        raise ModelError(f"the front end's limit must be a positive voltage, not {limit}")
+    return limit * np.tanh(values / limit)
+
+
+def worst_ones(values, crosstalk, limit):
+    """The lowest one after a one and after a zero, before the tap: V(h0 + h1 - R) and V(h0 - h1 - R).
+
+    R is every cursor's magnitude but h0's and h1's, plus the crosstalk.
+    """
+    offsets = cursor_offsets()
+    main = values[offsets == 0][0]
+    first = values[offsets == 1][0]
+    rest = np.sum(np.abs(values[(offsets != 0) & (offsets != 1)])) + crosstalk
+    return float(limited(main + first - rest, limit)), float(limited(main - first - rest, limit))
+
+
+def limited_first(values, crosstalk, limit):
+    """h1 as the tap meets it at the summer: half the difference between the two worst ones."""
+    after_one, after_zero = worst_ones(values, crosstalk, limit)
+    return (after_one - after_zero) / 2
+
+
+def limited_half_eye(values, tap_volts, crosstalk, limit):
+    """Peak-distortion half eye with the limit: the lower of V(h0 + h1 - R) - w and V(h0 - h1 - R) + w.
+
+    With no limit this is half_eye.
+    """
+    after_one, after_zero = worst_ones(values, crosstalk, limit)
+    return min(after_one - tap_volts, after_zero + tap_volts)
+
+
 # MARGIN
 
 def budget(first_post_cursor):
@@ -230,8 +295,13 @@ def victim_samples(pulse, index, bits, tap_volts):
     count = symbols.size
     lag = np.arange(count)[:, None] - np.arange(count)[None, :]
     values = shifted(pulse, index + lag * SAMPLES_PER_UI) @ symbols
-    previous = np.concatenate(([0], symbols[:-1]))
-    return values - tap_volts * previous
+    return values - tap_samples(bits, tap_volts)
+
+
+def tap_samples(bits, tap_volts):
+    """The tap's share of the summer output at each bit: tap_volts times the bit before, as +1 or -1."""
+    symbols = 2 * np.asarray(bits) - 1
+    return tap_volts * np.concatenate(([0], symbols[:-1]))
 
 
 def aggressor_samples(pulse, index, bits, delay):
@@ -260,16 +330,18 @@ def eye_height(values, bits, indices):
     return measure.eye_height(values[indices], np.asarray(bits)[indices])
 
 
-def worst_delays(victim, aggressors, bits, indices):
+def worst_delays(victim, aggressors, bits, indices, tap, limit):
     """The pair of aggressor delays, one row of candidates each, that closes the eye most.
 
-    victim holds the summer output at every bit; aggressors[k] is a [delay, bit] array of
-    aggressor k's share at each candidate delay. Returns the delay indices and the eye there;
-    the lowest delays win a tie.
+    victim holds the victim's small-signal summer output at every bit and tap the tap's share;
+    aggressors[k] is a [delay, bit] array of aggressor k's share at each candidate delay. The
+    front end limits victim and aggressors together. Returns the delay indices and the eye
+    there; the lowest delays win a tie.
     """
     first, second = aggressors
     ones = np.asarray(bits)[indices] == 1
-    total = (victim[indices][None, None, :] + first[:, None, indices] + second[None, :, indices])
+    total = limited(victim[indices][None, None, :] + first[:, None, indices] + second[None, :, indices], limit)
+    total = total - np.asarray(tap)[indices]
     heights = total[:, :, ones].min(axis=2) - total[:, :, ~ones].max(axis=2)
     worst = np.unravel_index(int(np.argmin(heights)), heights.shape)
     return (int(worst[0]), int(worst[1])), float(heights[worst])
@@ -303,7 +375,7 @@ def settled_samples(pulse, index, tap_volts):
 def harness_table(folder, tap_path, steps_path, corner):
     """Search the codes, work out the margin and assemble the harness's table."""
     pulses = load_pulses(folder)
-    tap = tables.tap_table(*tables.read_tap_step(tap_path))
+    tap = tables.tap_weights(tap_path)
     level_points, trim_points = tables.read_slicer_steps(steps_path)
     level = tables.level_table(level_points)
     trims = {slicer: tables.trim_table(trim_points[slicer], slicer) for slicer in tables.SLICERS}
@@ -337,8 +409,8 @@ def harness_table(folder, tap_path, steps_path, corner):
                "search_trim_error": trim_error}
     figures |= {"main_cursor_mv": 1e3 * best["main"], "first_post_cursor_mv": 1e3 * best["first"],
                 "crosstalk_mv": 1e3 * best["crosstalk"], "ones_median_mv": 1e3 * ones_median,
-                "pd_eye_mv": 2e3 * best["half_eye"], "pd_budget_mv": 1e3 * budget(best["first"]),
-                "pd_margin_mv": 1e3 * margin(best["half_eye"], best["first"]), "cal_leak": cal_leak,
+                "ac_pd_eye_mv": 2e3 * best["half_eye"], "ac_pd_budget_mv": 1e3 * budget(best["first"]),
+                "ac_pd_margin_mv": 1e3 * margin(best["half_eye"], best["first"]), "cal_leak": cal_leak,
                 "tap_full_scale_mv": 1e3 * tap[-1]}
     return table, figures, rows
 

@@ -80,17 +80,29 @@ def threshold(record, vdd, linear):
     The StrongARM's regeneration difference y falls through zero at the flip. Early after the
     clock edge it still carries the edge's own transient, and late it saturates, so the flip is
     read at the latest delay whose two values lie within +-linear and agree in sign with the
-    decisions (y > 0 decides 0), on the line through them. With no such delay the middle of the
-    bracket stands. Returns the threshold and the bracket width, in volts.
+    decisions (y > 0 decides 0), on the line through them.
+
+    A probe that sits within a fraction of a millivolt of the flip regenerates so slowly that
+    its sign can disagree at every delay, although its latch decides in the end. The line
+    through the latest linear delay that still falls from the low probe to the high one then
+    crosses zero just outside the pair, and the crossing is held inside the bracket, which the
+    decisions prove. With no such delay the middle of the bracket stands. Returns the threshold
+    and the bracket width, in volts.
     """
     if not bracketed(record, vdd):
         raise SlicerError(f"{record['where']}: the probes decide {decisions(record, vdd)}, not 0 then 1")
     (x1, _), (x2, _) = record["probes"]
-    flip = (x1 + x2) / 2
+    agreeing, falling = None, None
     for _, y1, y2 in record["regeneration"]:
         if linear > y1 > 0 > y2 > -linear:
-            flip = x1 + y1 * (x2 - x1) / (y1 - y2)
-    return flip, x2 - x1
+            agreeing = x1 + y1 * (x2 - x1) / (y1 - y2)
+        elif abs(y1) < linear and abs(y2) < linear and y1 > y2:
+            falling = x1 + y1 * (x2 - x1) / (y1 - y2)
+    if agreeing is not None:
+        return agreeing, x2 - x1
+    if falling is not None:
+        return min(max(falling, x1), x2), x2 - x1
+    return (x1 + x2) / 2, x2 - x1
 
 
 def thresholds(records, vdd, linear, widest, expect=()):

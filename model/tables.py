@@ -35,35 +35,36 @@ def _integer(word, where):
 
 # BLOCK RUNS
 
-def read_tap_step(path):
-    """Tap weight at codes 32 and 63 from the summer's output with both feedback signs."""
+def tap_weights(path):
+    """Tap weight of every code from the summer's output with both feedback signs.
+
+    Each line is `tap CODE HIGH LOW`: the even summer's differential output with the feedback
+    high and low. The weight is half their difference, so the summer's own offset drops out.
+    The switched-resistor DAC compresses its top codes, so every code is measured.
+    """
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
-    values = {}
+    weights = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         words = line.split()
         if not words:
             continue
-        if len(words) != 2:
-            raise TableError(f"{path}:{number}: expected a name and a value, got {line.strip()!r}")
-        values[words[0]] = _number(words[1], f"{path}:{number}")
-    missing = {"full_high", "full_low", "half_high", "half_low"} - set(values)
-    if missing:
-        raise TableError(f"{path}: no {', '.join(sorted(missing))}")
-    full = (values["full_low"] - values["full_high"]) / 2
-    half = (values["half_low"] - values["half_high"]) / 2
-    if full <= 0 or half <= 0:
-        raise TableError(f"{path}: the tap adds to the eye instead of cancelling h1 "
-                         f"(weights {full:.4g} V, {half:.4g} V)")
-    return half, full
-
-
-def tap_table(half, full):
-    """Weight of every tap code, straight between code 0 (no current), 32 and 63."""
-    if not 0 < half < full:
-        raise TableError(f"tap weights {half:.4g} V at code 32 and {full:.4g} V at code 63 do not increase")
-    return np.interp(np.arange(TAP_CODES), [0, 32, TAP_CODES - 1], [0.0, half, full])
+        where = f"{path}:{number}"
+        if len(words) != 4 or words[0] != "tap":
+            raise TableError(f"{where}: expected `tap CODE HIGH LOW`, got {line.strip()!r}")
+        code = _integer(words[1], where)
+        if not 0 <= code < TAP_CODES or code in weights:
+            raise TableError(f"{where}: tap code {code} is out of range or repeated")
+        weights[code] = (_number(words[3], where) - _number(words[2], where)) / 2
+    if len(weights) != TAP_CODES:
+        raise TableError(f"{path}: {len(weights)} tap codes, expected {TAP_CODES}")
+    table = np.array([weights[code] for code in range(TAP_CODES)])
+    if np.any(np.diff(table) <= 0):
+        worst = int(np.argmin(np.diff(table)))
+        raise TableError(f"{path}: the tap weight falls from code {worst} to {worst + 1} "
+                         f"({table[worst]:.4g} V to {table[worst + 1]:.4g} V)")
+    return table
 
 
 def read_slicer_steps(path):

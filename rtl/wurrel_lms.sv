@@ -108,15 +108,15 @@ module wurrel_lms (
   // LOOPS
   // The tap and boost run from the start, because a block with no err on the far side of the
   // level gives them no sign. The loops freeze in the order boost, tap, level, and the boost
-  // counts no reversal before the tap has reached its own dither, because the tap moves the
-  // spread. In the level pass the tap and boost hold their codes and the level may freeze on
-  // its own.
+  // counts no reversal before the tap and the level have reached their own dither or an end,
+  // because the tap moves the spread and a level still on its way biases every sign. In the
+  // level pass the tap and boost hold their codes and the level may freeze on its own.
   logic level_frozen, tap_frozen, boost_frozen;
   logic level_settled, tap_settled, boost_settled;
   logic level_pressed, tap_pressed, boost_pressed;
   logic unused_flags;
 
-  assign unused_flags = level_settled | boost_settled | tap_pressed | boost_pressed;
+  assign unused_flags = boost_settled | tap_pressed | boost_pressed;
 
   wurrel_lms_loop #(
     .Width  (6),
@@ -185,7 +185,7 @@ module wurrel_lms (
     .ones_i      (ones),
     .err_ones_i  (err_ones),
     .length_i    (boost_length_i),
-    .allow_i     (tap_settled),
+    .allow_i     (tap_settled & level_settled),
     .pinned_i    (level_pressed),
     .reversals_i,
     .end_hold_i,

@@ -62,7 +62,10 @@ module wurrel_regs (
   localparam logic [19:0] LimitLmsReset  = 20'd40000;
   localparam logic [31:0] LimitWaitReset = {16'd1024, 16'd1024};
   // settle, end hold, reversals, boost, tap, level, window
-  localparam logic [31:0] LimitLoopReset = {4'd8, 8'd8, 4'd6, 4'd6, 4'd5, 4'd3, 4'd6};
+  // Every LMS block is 32 words or more. The error slicer takes every eighth bit, so a block of
+  // 128 captures visits each bit of the PRBS-7 period once, where a shorter one repeats a fixed
+  // part of the pattern from block to block and locks the loop on a wrong code.
+  localparam logic [31:0] LimitLoopReset = {4'd8, 8'd8, 4'd6, 4'd6, 4'd5, 4'd5, 4'd6};
 
   // WRITE
   logic        write, read;

@@ -96,9 +96,10 @@ double Lane::symbol(int source, uint64_t bit) {
         partner_idle_ = partner_events_.front().second;
         partner_events_.pop_front();
     }
-    if (partner_idle_)
-        return 0.0;
-    return victim_prbs_.next() ? 1.0 : -1.0;
+    // The partner's pattern generator runs on while its output is idle, so the victim keeps
+    // the alignment with the aggressors that the table's seeds give.
+    double sent = victim_prbs_.next() ? 1.0 : -1.0;
+    return partner_idle_ ? 0.0 : sent;
 }
 
 void Lane::advance() {

@@ -226,10 +226,10 @@ int main(int argc, char **argv) {
         for (size_t n = 0; n < 300; ++n)
             quiet = quiet && later[n] == (n % 2 == 0 ? 1 : 0);
         check(quiet, "the idle partner still sends, or resumed before 300 UI");
-        std::vector<int> resumed = prbs(0x7F, 100 + 340);
+        std::vector<int> resumed = prbs(0x7F, 1280);
         check(std::vector<int>(later.begin() + 300, later.end()) ==
-                  std::vector<int>(resumed.begin() + 100, resumed.end()),
-              "the partner did not resume its pattern after 300 UI");
+                  std::vector<int>(resumed.begin() + 940, resumed.end()),
+              "the partner did not resume its free-running pattern 300 UI after the release");
         codes = Codes();
     }
 

@@ -58,6 +58,7 @@ private:
     bool last_cal_ = false;
     int cal_passes_ = 0;
     int cal_boost_[2] = {-1, -1};     // boost code at the start of each calibration pass
+    int lms_level_ = -1;              // level code when the second pass starts
     uint64_t cal_bits_live_ = 0;      // decided under cal while the partner still sends
     int steps_while_idle_ = 0;        // LMS steps taken with the partner idle
     bool converged_seen_ = false;
@@ -130,6 +131,9 @@ void Harness::monitor(const Codes &now) {
     if (now.cal && !last_cal_) {
         if (cal_passes_ < 2)
             cal_boost_[cal_passes_] = now.boost;
+        // cal forces the level output to 0 on the same edge, so the LMS level is the one before
+        if (cal_passes_ == 1)
+            lms_level_ = last_codes_.level;
         ++cal_passes_;
     }
     // The level returns from 0 on the edge that releases cal, which is no LMS step.
@@ -305,6 +309,10 @@ void Harness::report(const wurrel_limits &limits, const wurrel_result &result) {
         std::printf("cal2_boost_miss = none\n");
     else
         std::printf("cal2_boost_miss = %d\n", cal_boost_[1] - (int)result.boost);
+    if (lms_level_ < 0)
+        std::printf("lms_level_code = none\n");
+    else
+        std::printf("lms_level_code = %d\n", lms_level_);
     std::printf("cal_at_converged = %d\n", cal_at_converged_);
     std::printf("cal_bits_live = %llu\n", (unsigned long long)cal_bits_live_);
     std::printf("steps_while_idle = %d\n", steps_while_idle_);

@@ -5,7 +5,9 @@ import numpy as np
 FREQUENCY = np.logspace(6, np.log10(30e9), 448)
 ROLL_OFF = 15e9  # a Gaussian roll-off, which rings far less than a cut at the top of the sweep
 
-TAP_STEP = "full_high -0.075\nfull_low 0.075\nhalf_low 0.04\nhalf_high -0.04\n"
+# The tap-step run's lines for a tap that rises straight to 40 mV at code 32 and 75 mV at 63.
+TAP_STEP = "".join(f"tap {code} {-weight:.6f} {weight:.6f}\n"
+                   for code, weight in enumerate(np.interp(np.arange(64), [0, 32, 63], [0.0, 0.04, 0.075])))
 
 SLICER_STEPS = """\
 level 0 0.0

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import lane, link, tables  # noqa: E402
+from model import lane, link, pulse, tables  # noqa: E402
 
 import synthetic  # noqa: E402
 from test_tables import sample_table  # noqa: E402
@@ -19,22 +19,22 @@ UI = lane.UNIT_INTERVAL
 # STIMULUS
 
 def test_pwl_holds_zero_through_the_operating_point():
-    points = lane.pwl([1, 0, 0, 1])
+    points = link.pwl([1, 0, 0, 1])
     assert points[0] == (0.0, 0.0)
     assert points[1] == (0.0, 0.0)
-    assert points[2] == pytest.approx((lane.EDGE, lane.BIT_VOLTS))
+    assert points[2] == pytest.approx((link.EDGE, link.BIT_VOLTS))
 
 
 def test_pwl_edges_sit_at_bit_boundaries_and_swing_both_ways():
-    points = lane.pwl([1, 0, 0, 1])
+    points = link.pwl([1, 0, 0, 1])
     times = [time for time, _ in points]
     levels = [level for _, level in points]
-    assert times == pytest.approx([0, 0, lane.EDGE, UI, UI + lane.EDGE, 3 * UI, 3 * UI + lane.EDGE])
+    assert times == pytest.approx([0, 0, link.EDGE, UI, UI + link.EDGE, 3 * UI, 3 * UI + link.EDGE])
     assert levels == pytest.approx([0, 0, 0.8, 0.8, -0.8, -0.8, 0.8])
 
 
 def test_pwl_source_splits_the_differential_between_sides():
-    plus, minus = lane.pwl_source("v", "a", "b", [(0.0, 0.0), (1e-12, 0.8)])
+    plus, minus = link.pwl_source("v", "a", "b", [(0.0, 0.0), (1e-12, 0.8)])
     assert plus.endswith("pwl(0.000000e+00 0.000000 1.000000e-12 0.400000)")
     assert minus.endswith("pwl(0.000000e+00 -0.000000 1.000000e-12 -0.400000)")
 
@@ -45,10 +45,10 @@ def test_clock_delay_wraps_to_two_ui():
 
 
 def test_pwl_with_a_delay_holds_zero_until_then():
-    points = lane.pwl([1, 0], delay=30e-12)
-    expected = [(0, 0), (30e-12, 0), (30e-12 + lane.EDGE, 0.8), (30e-12 + UI, 0.8), (30e-12 + UI + lane.EDGE, -0.8)]
+    points = link.pwl([1, 0], delay=30e-12)
+    expected = [(0, 0), (30e-12, 0), (30e-12 + link.EDGE, 0.8), (30e-12 + UI, 0.8), (30e-12 + UI + link.EDGE, -0.8)]
     assert np.ravel(points) == pytest.approx(np.ravel(expected))
-    assert lane.pwl([1, 0], delay=0.0) == lane.pwl([1, 0])
+    assert link.pwl([1, 0], delay=0.0) == link.pwl([1, 0])
 
 
 def source_lines(path):
@@ -61,12 +61,12 @@ def test_sources_default_to_the_victim_grid(tmp_path):
     plain, delayed = source_lines(tmp_path / "plain.sp"), source_lines(tmp_path / "delayed.sp")
     assert plain["Vvictim_txvp"] == delayed["Vvictim_txvp"]
     assert plain["Vcki"] == delayed["Vcki"]
-    first = lane.pwl(lane.measure.prbs7(8, 0x35), delay=20e-12)
-    second = lane.pwl(lane.measure.prbs7(8, 0x4B), delay=50e-12)
-    assert delayed["Vaggressor1_txa1p"] == lane.pwl_source("aggressor1", "txa1p", "txa1n", first)[0]
-    assert delayed["Vaggressor2_txa2n"] == lane.pwl_source("aggressor2", "txa2p", "txa2n", second)[1]
-    assert plain["Vaggressor1_txa1p"] == lane.pwl_source(
-        "aggressor1", "txa1p", "txa1n", lane.pwl(lane.measure.prbs7(8, 0x35)))[0]
+    first = link.pwl(lane.measure.prbs7(8, 0x35), delay=20e-12)
+    second = link.pwl(lane.measure.prbs7(8, 0x4B), delay=50e-12)
+    assert delayed["Vaggressor1_txa1p"] == link.pwl_source("aggressor1", "txa1p", "txa1n", first)[0]
+    assert delayed["Vaggressor2_txa2n"] == link.pwl_source("aggressor2", "txa2p", "txa2n", second)[1]
+    assert plain["Vaggressor1_txa1p"] == link.pwl_source(
+        "aggressor1", "txa1p", "txa1n", link.pwl(lane.measure.prbs7(8, 0x35)))[0]
 
 
 def test_sources_refuse_a_delay_past_one_ui(tmp_path):
@@ -95,7 +95,7 @@ LANE = ["--bits", 240, "--lead", 32, "--compared", 136]
 
 def lane_table(folder):
     table = sample_table()
-    table["tap"] = tables.tap_table(0.04, 0.075)
+    table["tap"] = np.interp(np.arange(64), [0, 32, 63], [0.0, 0.04, 0.075])
     return tables.write(Path(folder) / "table.txt", table)
 
 
@@ -103,13 +103,17 @@ def figures(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
 
 
+INSTANT = UI / 2 + 10e-12
+LINEAR = 1e3            # V, a limit far above any swing here
+
+
 def test_model_eye_of_a_flat_lane(tmp_path):
     # A flat front end puts 0.198 V on the summer at the peak of a bit, so the eye is 396 mV less
     # twice the tap (0.04 V at code 32) and twice each aggressor's 5 mV share.
     folder = synthetic.lane_folder(tmp_path)
+    pulse.write_fit(folder, 4, INSTANT, LINEAR)
     table = lane_table(tmp_path)
-    instant = 1e12 * (UI / 2 + 10e-12)
-    base = ["model-eye", folder, "--table", table, "--boost", 4, "--instant", instant, *LANE,
+    base = ["model-eye", folder, "--table", table, "--boost", 4, "--instant", 1e12 * INSTANT, *LANE,
             "--aggressor1-delay", 0, "--aggressor2-delay", 0]
     alone = run_lane(*base, "--tap", 0)
     assert alone.returncode == 0, alone.stderr
@@ -120,11 +124,42 @@ def test_model_eye_of_a_flat_lane(tmp_path):
     assert result["model_error_pct"] == pytest.approx(abs(result["model_eye_mv"] - 300) / 3, abs=1e-3)
 
 
+def test_model_eye_through_the_limit(tmp_path):
+    # Through a limit of 0.2 V the victim and the aggressors, 0.188 V at worst, come out as
+    # 0.2 tanh(0.94) = 0.147 V; the tap of 0.04 V is summed after the limit.
+    folder = synthetic.lane_folder(tmp_path)
+    pulse.write_fit(folder, 4, INSTANT, 0.2)
+    result = run_lane("model-eye", folder, "--table", lane_table(tmp_path), "--boost", 4, "--tap", 32,
+                      "--instant", 1e12 * INSTANT, *LANE, "--aggressor1-delay", 0, "--aggressor2-delay", 0)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["model_eye_mv"] == pytest.approx(2e3 * (0.2 * np.tanh(0.188 / 0.2) - 0.04), abs=4)
+    assert found["model_eye_mv"] == pytest.approx(214, abs=4)
+    assert found["model_eye_small_signal_mv"] == pytest.approx(396 - 80 - 20, abs=5)
+
+
+def test_model_eye_needs_the_pulse_run_of_its_code_and_instant(tmp_path):
+    folder = synthetic.lane_folder(tmp_path)
+    table = lane_table(tmp_path)
+    base = ["model-eye", folder, "--table", table, "--tap", 0, *LANE, "--aggressor1-delay", 0, "--aggressor2-delay", 0]
+    missing = run_lane(*base, "--boost", 4, "--instant", 1e12 * INSTANT)
+    assert missing.returncode != 0
+    assert "lane_pulse_fit.txt: no such file" in missing.stderr
+    pulse.write_fit(folder, 5, INSTANT, 0.2)
+    other_code = run_lane(*base, "--boost", 4, "--instant", 1e12 * INSTANT)
+    assert other_code.returncode != 0
+    assert "boost code 5, not 4" in other_code.stderr
+    other_instant = run_lane(*base, "--boost", 5, "--instant", 1e12 * INSTANT + 1.3)
+    assert other_instant.returncode != 0
+    assert "checked at" in other_instant.stderr
+
+
 def test_aggressor_delay_command(tmp_path):
     folder = synthetic.lane_folder(tmp_path, aggressor_pads=(0.0125, 0.025))
+    pulse.write_fit(folder, 4, INSTANT, LINEAR)
     table = lane_table(tmp_path)
     result = run_lane("aggressor-delay", folder, "--table", table, "--boost", 4, "--tap", 0,
-                      "--instant", 1e12 * (UI / 2 + 10e-12), *LANE)
+                      "--instant", 1e12 * INSTANT, *LANE)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert 0 <= found["aggressor1_delay_ps"] < 1e12 * UI
@@ -134,8 +169,21 @@ def test_aggressor_delay_command(tmp_path):
     assert found["model_eye_worst_mv"] <= found["model_eye_on_grid_mv"]
 
 
+def test_aggressor_delay_through_the_limit(tmp_path):
+    # Victim and aggressors together, 0.198 - 0.005 - 0.010 V at worst, through a limit of 0.2 V.
+    folder = synthetic.lane_folder(tmp_path, aggressor_pads=(0.0125, 0.025))
+    pulse.write_fit(folder, 4, INSTANT, 0.2)
+    result = run_lane("aggressor-delay", folder, "--table", lane_table(tmp_path), "--boost", 4, "--tap", 0,
+                      "--instant", 1e12 * INSTANT, *LANE)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["model_eye_alone_mv"] == pytest.approx(2e3 * 0.2 * np.tanh(0.198 / 0.2), abs=4)
+    assert found["model_eye_worst_mv"] == pytest.approx(2e3 * 0.2 * np.tanh(0.183 / 0.2), abs=4)
+
+
 def test_model_eye_refuses_missing_runs(tmp_path):
     folder = synthetic.lane_folder(tmp_path)
+    pulse.write_fit(folder, 4, 50e-12, LINEAR)
     (folder / "lane_ac_victim_9.txt").unlink()
     result = run_lane("model-eye", folder, "--table", lane_table(tmp_path), "--boost", 4, "--tap", 0,
                       "--instant", 50, *LANE, "--aggressor1-delay", 0, "--aggressor2-delay", 0)
@@ -183,10 +231,10 @@ def test_unequal_sweeps_fail(tmp_path):
 
 def test_tap_command(tmp_path):
     path = tmp_path / "tap.txt"
-    path.write_text("full_high -0.1512\nfull_low 0.1512\nhalf_low 0.0768\nhalf_high -0.0768\n")
+    path.write_text("".join(f"tap {code} {-0.0024 * code:.6f} {0.0024 * code:.6f}\n" for code in range(64)))
     result = run_lane("tap", path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["tap_step_v = 2.400000e-03", "tap_full_scale_mv = 151.20",
                                           "tap_half_scale_mv = 76.80"]
-    path.write_text("full_high -0.1512\n")
+    path.write_text("tap 0 -0.1512\n")
     assert run_lane("tap", path).returncode != 0

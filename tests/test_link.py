@@ -101,6 +101,43 @@ def test_half_eye_subtracts_residual_tap_and_other_cursors():
     assert best["half_eye"] == pytest.approx(0.2 - 0.02 - 0.01 - residual - 0.005)
 
 
+# LARGE SIGNAL
+
+def test_limit_known_answer_and_symmetry():
+    assert link.limited(0.1, 0.2) == pytest.approx(0.2 * np.tanh(0.5))
+    assert link.limited(0.1, 0.2) == pytest.approx(0.09242, abs=1e-5)
+    assert link.limited(-0.1, 0.2) == pytest.approx(-0.09242, abs=1e-5)
+    assert link.limited(0.001, 0.2) == pytest.approx(0.001, rel=1e-4)
+    assert link.limited([0.1, -0.3], None) == pytest.approx([0.1, -0.3])
+
+
+@pytest.mark.parametrize("limit", [0.0, -0.2, np.inf, np.nan])
+def test_limit_must_be_a_positive_voltage(limit):
+    with pytest.raises(link.ModelError, match="positive voltage"):
+        link.limited(0.1, limit)
+
+
+def test_limited_half_eye_without_a_limit_is_the_half_eye():
+    values = np.zeros(link.cursor_offsets().size)
+    offsets = link.cursor_offsets()
+    values[offsets == 0], values[offsets == 1], values[offsets == 2], values[offsets == -1] = 0.2, 0.05, 0.02, -0.01
+    for tap in (0.0, 0.04, 0.05, 0.07):
+        assert link.limited_half_eye(values, tap, 0.005, None) == pytest.approx(link.half_eye(values, tap, 0.005))
+    assert link.limited_first(values, 0.005, None) == pytest.approx(0.05)
+
+
+def test_limited_half_eye_known_answer():
+    # R = 0.03 V. After a one 0.25 tanh(0.22 / 0.25) = 0.1766 V, after a zero 0.25 tanh(0.12 / 0.25)
+    # = 0.1116 V, so h1 meets the tap as 0.0325 V; a tap of 0.04 V leaves 0.1366 V.
+    values = np.zeros(link.cursor_offsets().size)
+    offsets = link.cursor_offsets()
+    values[offsets == 0], values[offsets == 1], values[offsets == 2], values[offsets == -1] = 0.2, 0.05, 0.02, -0.01
+    assert link.worst_ones(values, 0.0, 0.25) == pytest.approx((0.17660, 0.11156), abs=1e-5)
+    assert link.limited_first(values, 0.0, 0.25) == pytest.approx(0.03252, abs=1e-5)
+    assert link.limited_half_eye(values, 0.04, 0.0, 0.25) == pytest.approx(0.13660, abs=1e-5)
+    assert link.limited_half_eye(values, 0.02, 0.0, 0.25) == pytest.approx(0.13156, abs=1e-5)
+
+
 # MARGIN
 
 def test_margin_known_answer():
@@ -166,9 +203,28 @@ def test_worst_delays_pick_the_lowest_eye_in_either_order(first_worst, second_wo
     first[first_worst] = -0.03 * symbols
     first[first_worst + 1] = -0.02 * symbols
     second[second_worst] = -0.01 * symbols
-    (one, two), eye = link.worst_delays(victim, (first, second), bits, indices)
+    (one, two), eye = link.worst_delays(victim, (first, second), bits, indices, np.zeros(bits.size), None)
     assert (one, two) == (first_worst, second_worst)
     assert eye == pytest.approx(2 * (0.2 - 0.03 - 0.01))
+    # Through a limit of 0.3 V the worst one is 0.3 tanh(0.16 / 0.3).
+    (one, two), eye = link.worst_delays(victim, (first, second), bits, indices, np.zeros(bits.size), 0.3)
+    assert (one, two) == (first_worst, second_worst)
+    assert eye == pytest.approx(2 * 0.3 * np.tanh(0.16 / 0.3))
+
+
+def test_worst_delays_sum_the_tap_after_the_limit():
+    # h0 of 0.2 V and h1 of 0.05 V, which the tap cancels before the limit but not after it: the
+    # worst one is 0.3 tanh(0.25 / 0.3) - 0.05 = 0.1547 V after a one, 0.1886 V after a zero.
+    bits = measure.prbs7(100)
+    indices = np.arange(10, 90)
+    victim = link.victim_samples(pulse_from_cursors({0: 0.2, 1: 0.05}), 10 * SAMPLES, bits, 0.0)
+    tap = link.tap_samples(bits, 0.05)
+    quiet = np.zeros((64, bits.size))
+    _, eye = link.worst_delays(victim, (quiet, quiet), bits, indices, tap, 0.3)
+    assert eye == pytest.approx(2 * (0.3 * np.tanh(0.25 / 0.3) - 0.05), abs=1e-6)
+    assert eye == pytest.approx(0.3094, abs=1e-4)
+    _, linear = link.worst_delays(victim, (quiet, quiet), bits, indices, tap, None)
+    assert linear == pytest.approx(0.4)
 
 
 def test_compared_bits_match_the_lane_measure():
@@ -214,9 +270,10 @@ def test_table_command_on_a_flat_lane(tmp_path):
     assert found["main_cursor_mv"] == pytest.approx(237.7, abs=1.0)
     assert found["crosstalk_mv"] == pytest.approx(2 * 6.0, abs=0.3)
     assert found["cal_leak"] == pytest.approx(0.08, abs=0.002)
-    half = (found["pd_eye_mv"]) / 2
-    assert found["pd_budget_mv"] == pytest.approx(10 + 5 + 0.2 * found["first_post_cursor_mv"] + 10.5, abs=0.01)
-    assert found["pd_margin_mv"] == pytest.approx(half - found["pd_budget_mv"], abs=0.01)
+    half = (found["ac_pd_eye_mv"]) / 2
+    assert found["ac_pd_budget_mv"] == pytest.approx(10 + 5 + 0.2 * found["first_post_cursor_mv"] + 10.5, abs=0.01)
+    assert found["ac_pd_margin_mv"] == pytest.approx(half - found["ac_pd_budget_mv"], abs=0.01)
+    assert "pd_margin_mv" not in found
     assert found["instant_ps"] == pytest.approx(52.08, abs=1.4)
     table = tables.read(tmp_path / "table.txt")
     assert table["victim"][7][4] == pytest.approx(found["main_cursor_mv"] / 1e3, abs=1e-5)

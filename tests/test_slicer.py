@@ -53,8 +53,19 @@ def test_threshold_skips_a_delay_whose_signs_disagree_with_the_decisions():
 
 
 def test_threshold_falls_back_to_the_middle_of_the_bracket():
-    flat = record(regeneration=[(8e-12, -0.001, -0.002)])
-    assert slicer.threshold(flat, VDD, LINEAR)[0] == pytest.approx(0.105)
+    rising = record(regeneration=[(8e-12, -0.002, -0.001), (14e-12, 0.500, 0.400)])
+    assert slicer.threshold(rising, VDD, LINEAR)[0] == pytest.approx(0.105)
+
+
+def test_threshold_of_a_probe_next_to_the_flip():
+    # The high probe hardly regenerates and leans toward 0 until its latch decides 1.
+    slow = record(regeneration=[(8e-12, 0.012, 0.001), (14e-12, 0.120, 0.006), (20e-12, 0.500, -0.002)])
+    assert slicer.threshold(slow, VDD, LINEAR)[0] == pytest.approx(0.110)
+    early = record(regeneration=[(8e-12, 0.012, 0.002), (14e-12, 0.200, 0.100), (20e-12, 0.500, 0.200)])
+    assert slicer.threshold(early, VDD, LINEAR)[0] == pytest.approx(0.110)
+    # The low probe's twin: it leans toward 1 and decides 0.
+    low = record(regeneration=[(8e-12, -0.001, -0.011), (14e-12, -0.004, -0.124)])
+    assert slicer.threshold(low, VDD, LINEAR)[0] == pytest.approx(0.100)
 
 
 def test_threshold_refuses_a_pair_that_decides_alike():

@@ -43,7 +43,7 @@ def sample_table():
             "victim": 1e-3 * (codes + 1) * np.cos(cursor),
             "aggressor1": 1e-4 * (codes + 2) * np.sin(cursor),
             "aggressor2": -1e-4 * (codes + 3) * np.sin(cursor + 1),
-            "tap": tables.tap_table(0.08, 0.15), "level": tables.level_table(level_points),
+            "tap": np.interp(np.arange(64), [0, 32, 63], [0.0, 0.08, 0.15]), "level": tables.level_table(level_points),
             "trim": {slicer: tables.trim_table(trim_points[slicer], slicer) for slicer in tables.SLICERS},
             "offset": {"even": np.zeros(16), "odd": np.linspace(-1e-3, 1e-3, 16), "error": np.zeros(16)},
             "noise_sigma": 1.5e-3, "cal_leak": 0.07}
@@ -51,35 +51,45 @@ def sample_table():
 
 # TAP STEP
 
-def test_tap_step_known_answer_and_sign(tmp_path):
+def tap_file(tmp_path, weight, codes=range(64)):
+    """The tap-step run's lines for a summer whose tap moves its output by +-weight(code)."""
     path = tmp_path / "tap.txt"
-    path.write_text("full_high -0.1512\nfull_low 0.1512\nhalf_low 0.0768\nhalf_high -0.0768\n")
-    assert tables.read_tap_step(path) == pytest.approx((0.0768, 0.1512))
-    path.write_text("full_high 0.1512\nfull_low -0.1512\nhalf_low -0.0768\nhalf_high 0.0768\n")
-    with pytest.raises(TableError, match="adds to the eye"):
-        tables.read_tap_step(path)
+    path.write_text("".join(f"tap {code} {0.003 - weight(code):.6f} {0.003 + weight(code):.6f}\n" for code in codes))
+    return path
 
 
-@pytest.mark.parametrize("text, message", [
-    ("full_high -0.1512\nfull_low 0.1512\n", "no half_high, half_low"),
-    ("full_high -0.1512 volts\n", "expected a name and a value"),
-    ("full_high minus\n", "not a number"),
+def test_tap_weights_known_answer_and_sign(tmp_path):
+    weights = tables.tap_weights(tap_file(tmp_path, lambda code: 0.15 * code / 63))
+    assert weights.shape == (64,)
+    assert weights[0] == pytest.approx(0.0, abs=1e-9)
+    assert weights[32] == pytest.approx(0.15 * 32 / 63, abs=1e-6)
+    assert weights[63] == pytest.approx(0.15)
+    with pytest.raises(TableError, match="the tap weight falls from code"):
+        tables.tap_weights(tap_file(tmp_path, lambda code: -0.15 * code / 63))
+
+
+def test_tap_weights_keep_a_compressed_top(tmp_path):
+    weights = tables.tap_weights(tap_file(tmp_path, lambda code: 0.2 * (1 - np.exp(-code / 40))))
+    assert weights[63] - weights[62] < 0.5 * (weights[1] - weights[0])
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("tap 0 0.0 0.0\n", "1 tap codes, expected 64"),
+    ("tap 0 0.0\n", "expected `tap CODE HIGH LOW`"),
+    ("tap 0 0.0 zero\n", "not a number"),
+    ("tap 64 0.0 0.1\n", "out of range or repeated"),
+    ("tap 0 0.0 0.1\ntap 0 0.0 0.1\n", "out of range or repeated"),
 ])
-def test_tap_step_refuses_bad_files(tmp_path, text, message):
+def test_tap_weights_refuse_bad_files(tmp_path, lines, message):
     path = tmp_path / "tap.txt"
-    path.write_text(text)
+    path.write_text(lines)
     with pytest.raises(TableError, match=message):
-        tables.read_tap_step(path)
+        tables.tap_weights(path)
 
 
-def test_tap_table_passes_through_the_measured_codes():
-    table = tables.tap_table(0.08, 0.15)
-    assert table[0] == 0.0
-    assert table[16] == pytest.approx(0.04)
-    assert table[32] == pytest.approx(0.08)
-    assert table[63] == pytest.approx(0.15)
-    with pytest.raises(TableError, match="do not increase"):
-        tables.tap_table(0.15, 0.08)
+def test_tap_weights_refuse_a_missing_file(tmp_path):
+    with pytest.raises(TableError, match="no such file"):
+        tables.tap_weights(tmp_path / "none.txt")
 
 
 # SLICER STEPS

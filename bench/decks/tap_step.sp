@@ -1,4 +1,4 @@
-Wurrel tap weight at the summer output, both signs, codes 63 and 32
+Wurrel tap weight at the summer output, both signs, every tap code
 .include @HEADER@
 .include @NETLIST@
 .param wire=@WIRE@ mismatch=0
@@ -18,39 +18,17 @@ xctle padp padn ctp ctn b0 b1 b2 b3 vdd 0 rx_ctle
 * EVEN SUMMER, FEEDBACK FROM THE BENCH
 Vfbp fbp 0 {vdd}
 Vfbn fbn 0 0
-Vt0 t0 0 {vdd}
-Vt1 t1 0 {vdd}
-Vt2 t2 0 {vdd}
-Vt3 t3 0 {vdd}
-Vt4 t4 0 {vdd}
-Vt5 t5 0 {vdd}
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 0
 xsum_e ctp ctn sep sen fbp fbn t0 t1 t2 t3 t4 t5 cal vdd 0 rx_summer
 xsum_o ctp ctn sop son fbn fbp t0 t1 t2 t3 t4 t5 cal vdd 0 rx_summer
 
 .control
-op
-let rail = v(vdd)
-set supply = "$&rail"
-let full_high = v(sep) - v(sen)
-alter vfbp dc = 0
-alter vfbn dc = $supply
-op
-let full_low = v(sep) - v(sen)
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = 0
-op
-let half_low = v(sep) - v(sen)
-alter vfbp dc = $supply
-alter vfbn dc = 0
-op
-let half_high = v(sep) - v(sen)
-echo "full_high $&op1.full_high" > tap_step.txt
-echo "full_low $&op2.full_low" >> tap_step.txt
-echo "half_low $&op3.half_low" >> tap_step.txt
-echo "half_high $&op4.half_high" >> tap_step.txt
+@CONTROL@
 quit
 .endc
 .end

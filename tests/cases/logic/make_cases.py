@@ -1,5 +1,6 @@
 import argparse
 import functools
+import math
 import sys
 from pathlib import Path
 
@@ -17,6 +18,14 @@ WAIT_CYCLES = 1024          # the firmware's default waits, clk_word cycles
 UI_PER_WORD = 32            # bits in one clk_word cycle
 US_LIMIT = 100.0
 TOP_START = 15              # calibration and LMS start at the top boost code
+CORNERS = ("tt", "ss", "ff")
+CORNER_SEEDS = {"tt": 100, "ss": 200, "ff": 300}
+
+# The reset value of LIMIT_LOOP, which no case overrides: tap and boost blocks of 32 and 64 words
+# with two bits decided 1 under an err sample in each word, and an end hold of 8.
+BLOCK_ONES = {"tap": 64, "boost": 128}
+END_HOLD = 8
+BAND = 1 / 8                # outside 1/8..7/8 of err ones only the minority signs a block
 
 # A path offset of each slicer at the top code, for tables that carry none (mV); it grows with
 # the DC gain at lower codes.
@@ -217,13 +226,61 @@ def summer(table, boost, tap_code, cache=None):
     return victim, totals[boost] - table.tap[tap_code] * np.roll(victim, 1)
 
 
-def loop_gradients(table, boost, tap, level, cache=None):
+def crosstalk(table, boost):
+    """Aggressor crosstalk at the summer output over one period, before the calibration short."""
+    total = np.zeros(PERIOD)
+    for which in (1, 2):
+        aggressor = prbs7(PERIOD, int(table.aggressor_seed[which], 0))
+        total += periodic_convolve(table.aggressor[which][boost], aggressor, table.before)
+    return total
+
+
+def cal_share(table, slicer, boost, trim):
+    """Expected share of ones of a slicer with cal closed and the far end idle. The error slicer
+    is held at level code 0."""
+    target = table.level[0] if slicer == "error" else 0.0
+    leak = float(table.scalars["cal_leak"]) * crosstalk(table, boost)
+    z = leak + table.offset[slicer][boost] + table.trim[slicer][trim + 31] - target
+    return float(ndtr(z / max(table.sigma, 1e-6)).mean())
+
+
+def calibrate(table, boost, start):
+    """Trims that the reversal rule reaches from the trims `start`, on expected counts: each trim
+    steps toward the minority and keeps whichever of the two codes at the first reversal has its
+    share of ones nearer half."""
+    trims = {}
+    for slicer in SLICERS:
+        trim = start[slicer]
+        share = cal_share(table, slicer, boost, trim)
+        up = share > 0.5
+        for _ in range(TRIM_STEPS):
+            if share == 0.5:
+                break
+            if trim == (31 if up else -31):
+                raise CaseError(f"the reference calibration of the {slicer} slicer at boost {boost} "
+                                "ends one-sided at the end of its trim")
+            following = trim + (1 if up else -1)
+            next_share = cal_share(table, slicer, boost, following)
+            if (next_share > 0.5) != up or next_share == 0.5:
+                if abs(next_share - 0.5) <= abs(share - 0.5):
+                    trim = following
+                break
+            trim, share = following, next_share
+        trims[slicer] = trim
+    return trims
+
+
+def error_offset(table, boost, trims):
+    """What the error slicer adds to the summer output at a boost code under the given trims."""
+    return table.offset["error"][boost] + table.trim["error"][trims["error"] + 31]
+
+
+def loop_gradients(table, boost, tap, level, offset, cache=None):
     """Mean sign-sign updates of level, tap and boost over the bits decided 1, with the noise
-    averaged. The error slicer keeps the offset left by calibration at the top code."""
+    averaged, and the err share. `offset` is what the error slicer adds at this boost."""
     victim, y = summer(table, boost, tap, cache)
-    shift = table.offset["error"][boost] - table.offset["error"][TOP_START]
     ones = victim > 0
-    margin = y[ones] + shift - table.level[level]
+    margin = y[ones] + offset - table.level[level]
     sigma = max(table.sigma, 1e-6)
     chance = ndtr(margin / sigma)
     sign = 2 * chance - 1
@@ -231,23 +288,65 @@ def loop_gradients(table, boost, tap, level, cache=None):
             np.mean(sign * np.roll(victim, 2)[ones]), chance.mean())
 
 
+def resolved(loop, share):
+    """Whether a tap or boost block gets a sign. Outside the band only the minority of err
+    samples sign a block, and a loop that more likely than not sees END_HOLD blocks without one
+    cannot follow its gradient."""
+    minority = min(share, 1.0 - share)
+    if minority >= BAND:
+        return True
+    return END_HOLD * BLOCK_ONES[loop] * minority >= math.log(2)
+
+
 def lms_reference(table, steps=600, settle=400):
-    """All three loops stepped together by the sign of their mean update from the start codes.
-    Returns the codes each loop visits once settled and the err share there."""
-    boost, tap, level = TOP_START, 0, 0
-    visits = {"boost": set(), "tap": set(), "level": set()}
-    shares = []
+    """The training on expected counts. Calibration at the top code, then all three loops
+    stepped together by the sign of their mean update. A tap or boost loop with no resolved sign
+    holds, and freezes if the level is held against an end code meanwhile. Then calibration at
+    each settled boost code and the level alone at the new error slicer trim.
+
+    Returns the codes each loop visits once settled (lms_level is the level before the second
+    calibration, level the level after it) and the mean err share in the level pass."""
     cache = untapped(table)
+    first = calibrate(table, TOP_START, dict.fromkeys(SLICERS, 0))
+
+    # the loops dither over a few codes, so most states come back
+    @functools.lru_cache(maxsize=None)
+    def gradients(boost, tap, level, offset):
+        return loop_gradients(table, boost, tap, level, offset, cache)
+
+    # LMS
+    boost, tap, level = TOP_START, 0, 0
+    frozen = set()
+    visits = {"boost": set(), "tap": set(), "lms_level": set()}
     for step in range(steps):
-        up_level, up_tap, up_boost, share = loop_gradients(table, boost, tap, level, cache)
+        up_level, up_tap, up_boost, share = gradients(boost, tap, level, error_offset(table, boost, first))
         if step >= settle:
             visits["boost"].add(boost)
             visits["tap"].add(tap)
-            visits["level"].add(level)
-            shares.append(share)
+            visits["lms_level"].add(level)
+        pinned = (level == 0 and up_level < 0) or (level == CODES6 - 1 and up_level > 0)
+        for loop in ("tap", "boost"):
+            if pinned and not resolved(loop, share):
+                frozen.add(loop)
         level = int(np.clip(level + np.sign(up_level), 0, CODES6 - 1))
-        tap = int(np.clip(tap + np.sign(up_tap), 0, CODES6 - 1))
-        boost = int(np.clip(boost + np.sign(up_boost), 0, CODES - 1))
+        if "tap" not in frozen and resolved("tap", share):
+            tap = int(np.clip(tap + np.sign(up_tap), 0, CODES6 - 1))
+        if "boost" not in frozen and resolved("boost", share):
+            boost = int(np.clip(boost + np.sign(up_boost), 0, CODES - 1))
+
+    # LEVEL PASS
+    visits["level"] = set()
+    shares = []
+    for boost in sorted(visits["boost"]):
+        offset = error_offset(table, boost, calibrate(table, boost, first))
+        for tap in sorted(visits["tap"]):
+            code = level
+            for step in range(steps):
+                up_level, _, _, share = gradients(boost, tap, code, offset)
+                if step >= settle:
+                    visits["level"].add(code)
+                    shares.append(share)
+                code = int(np.clip(code + np.sign(up_level), 0, CODES6 - 1))
     return {name: (min(codes), max(codes)) for name, codes in visits.items()}, float(np.mean(shares))
 
 
@@ -291,8 +390,8 @@ def trim_checks():
 def code_checks(reference, margin=2):
     names = {"boost": ("boost_code", CODES - 1), "tap": ("tap_code", CODES6 - 1), "level": ("level_code", CODES6 - 1)}
     lines = []
-    for loop, (low, high) in reference.items():
-        figure, top = names[loop]
+    for loop, (figure, top) in names.items():
+        low, high = reference[loop]
         lines.append(expect(figure, max(low - margin, 0), min(high + margin, top)))
     return lines
 
@@ -393,8 +492,8 @@ def make_cases(table, seed):
     _, lines = lms_case(made)
     cases.append(("level_top", f"level steps scaled so that code 63 sits at 0.6 of the median of the ones "
                   f"({median * 1e3:.1f} mV)",
-                  made, [], converged_checks() + [expect("level_code", 63, 63)] + _without(lines, "level_code")
-                  + trim_checks()))
+                  made, [], converged_checks() + [expect("lms_level_code", 63, 63), expect("level_code", 63, 63)]
+                  + _without(lines, "level_code") + trim_checks()))
 
     made, best = h2_slope(mismatched, -3.0)
     room = trim_range(table, "error") - abs(made.offset["error"][TOP_START])
@@ -408,9 +507,10 @@ def make_cases(table, seed):
     cases.append(("level_bottom", f"cursors of code {best} scaled by {scale:.3f} with h2 crossing zero at code -3, "
                   f"and the error slicer's path offset {0.6 * room * 1e3:.1f} mV higher at the top code only. "
                   "Calibration at the top code trims it away, so once the boost runs down from the top code the "
-                  "error slicer sits above most ones and the level's best code is 0",
-                  made, [], converged_checks() + [expect("level_code", 0, 0)]
-                  + _without(_without(lines, "level_code"), "err_share") + trim_checks()))
+                  "error slicer sits above most ones and the level is held at code 0 through the LMS pass. "
+                  "The second calibration trims the error slicer at the trained boost, and the level pass "
+                  "then brings the level up to the ones",
+                  made, [], converged_checks() + [expect("lms_level_code", 0, 0)] + lines + trim_checks()))
 
     # link partner slow both ways
     delay = int(0.9 * WAIT_CYCLES * UI_PER_WORD)
@@ -443,37 +543,66 @@ def _without(lines, figure):
     return [line for line in lines if not line.startswith(f"expect {figure} ")]
 
 
+def source_tables(out, given, notes):
+    """The model table of every corner: a given one is copied into `out` as model_CORNER.table
+    with its note as the first comment, and any other corner keeps the copy already there."""
+    for corner in given:
+        if corner not in CORNERS:
+            raise CaseError(f"--table {corner}=...: unknown corner, expected one of {', '.join(CORNERS)}")
+        if corner not in notes:
+            raise CaseError(f"no --note {corner}=... naming the run that made {given[corner]}")
+    for corner in notes:
+        if corner not in given:
+            raise CaseError(f"--note {corner}=... given without a --table for {corner}")
+    sources = {}
+    for corner in CORNERS:
+        target = Path(out, f"model_{corner}.table")
+        path = Path(given.get(corner, target))
+        table = read_table(path)
+        if table.corner != corner:
+            raise CaseError(f"{path}: holds corner {table.corner}, not {corner}")
+        if corner in given and target.exists() and path.resolve() == target.resolve():
+            raise CaseError(f"{path} is already the {corner} table; leave out --table to make the cases from it")
+        if not table.comments and corner not in notes:
+            raise CaseError(f"{path}: no comment names the run that made it")
+        sources[corner] = (path, target, table)
+    tables = {}
+    for corner, (path, target, table) in sources.items():
+        if corner in given:
+            target.write_text(f"# {notes[corner]}\n" + path.read_text())
+            table = read_table(target)
+        tables[corner] = (target, table)
+    return tables
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Writes the logic bench's cases from a model table of each corner.")
-    parser.add_argument("--table", action="append", required=True, metavar="CORNER=PATH")
+    parser = argparse.ArgumentParser(description="Writes the logic bench's cases from the model table of each corner, "
+                                     "model_CORNER.table in --out unless a new one is given.")
+    parser.add_argument("--table", action="append", default=[], metavar="CORNER=PATH",
+                        help="a new model table for the corner, copied to model_CORNER.table first")
     parser.add_argument("--note", action="append", default=[], metavar="CORNER=TEXT",
-                        help="the run that made the corner's table")
+                        help="the run that made the new table of the corner")
     parser.add_argument("--out", default=str(HERE))
     args = parser.parse_args(argv)
 
-    notes = {}
-    for item in args.note:
-        corner, _, text = item.partition("=")
-        notes[corner] = text
     try:
+        given, notes = {}, {}
+        for option, items, target in (("--table", args.table, given), ("--note", args.note, notes)):
+            for item in items:
+                corner, _, value = item.partition("=")
+                if not value:
+                    raise CaseError(f"{option} {item}: expected CORNER=...")
+                target[corner] = value
         written = 0
-        for seed, item in enumerate(args.table):
-            corner, _, path = item.partition("=")
-            if not path:
-                raise CaseError(f"--table {item}: expected CORNER=PATH")
-            table = read_table(path)
-            if table.corner != corner:
-                raise CaseError(f"{path}: holds corner {table.corner}, not {corner}")
-            if corner not in notes:
-                raise CaseError(f"no --note {corner}=... naming the run that made {path}")
-            for name, text, made, extra, checks in make_cases(table, 100 * (seed + 1)):
+        for corner, (path, table) in source_tables(args.out, given, notes).items():
+            for name, text, made, extra, checks in make_cases(table, CORNER_SEEDS[corner]):
                 header = [f"Made by {GENERATOR}; change the generator, not this file.",
-                          f"Source table: {Path(path).name}, {notes[corner]}"]
+                          f"Source table: {path.name}"]
                 header += [f"Source note: {comment}" for comment in table.comments]
                 header += [f"Case {name}: {text}."]
                 write_case(Path(args.out, f"{name}.case"), header, made, extra + checks)
                 written += 1
-    except CaseError as error:
+    except (CaseError, OSError) as error:
         print(f"make_cases: {error}", file=sys.stderr)
         return 2
     print(f"make_cases: wrote {written} cases to {args.out}", file=sys.stderr)

@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import make_cases  # noqa: E402
 
 
-def table_text(h1=0.05, crossing=9.0, main=0.15):
-    """Every code alike but h2, which falls through zero at `crossing`."""
+def table_text(h1=0.05, crossing=9.0, main=0.15, offsets=(0.0, 0.0, 0.0)):
+    """Every code alike but h2, which falls through zero at `crossing`. `offsets` are the path
+    offsets of the even, odd and error slicers at every code."""
     lines = ["corner tt", "ui 8.3333e-11", "cursors_before 4", "cursors_after 40"]
     for code in range(16):
         cursors = [0.0] * 45
@@ -22,7 +23,7 @@ def table_text(h1=0.05, crossing=9.0, main=0.15):
               "tap " + " ".join(str(0.0025 * t) for t in range(64)),
               "level " + " ".join(str(0.004 * t) for t in range(64))]
     lines += [f"trim {slicer} " + " ".join(str(-0.005 * s) for s in range(-31, 32)) for slicer in make_cases.SLICERS]
-    lines += [f"offset {slicer} " + " ".join(["0"] * 16) for slicer in make_cases.SLICERS]
+    lines += [f"offset {slicer} " + " ".join([str(offset)] * 16) for slicer, offset in zip(make_cases.SLICERS, offsets)]
     lines += ["noise_sigma 1.5e-3", "cal_leak 0.1"]
     return "\n".join(lines) + "\n"
 
@@ -50,13 +51,51 @@ def test_reference_follows_h1_and_the_crossing(tmp_path):
     assert reference["boost"][0] <= 4 <= reference["boost"][1]
 
 
+def test_calibration_keeps_the_nearer_code_from_either_side(tmp_path):
+    # trims of -5 mV a step: +12 mV is cancelled best at 2, -24 mV at -5, +3 mV at 1
+    table = make_cases.read_table(write(tmp_path, table_text(offsets=(0.012, -0.024, 0.003))))
+    wanted = {"even": 2, "odd": -5, "error": 1}
+    assert make_cases.calibrate(table, 15, {"even": 0, "odd": 0, "error": 0}) == wanted
+    assert make_cases.calibrate(table, 15, {"even": 9, "odd": -12, "error": 8}) == wanted
+    assert make_cases.calibrate(table, 15, {"even": -9, "odd": 12, "error": -8}) == wanted
+
+
+def test_calibration_past_the_trim_range_fails(tmp_path):
+    table = make_cases.read_table(write(tmp_path, table_text(offsets=(0.0, -0.2, 0.0))))
+    with pytest.raises(make_cases.CaseError, match="odd slicer .* one-sided"):
+        make_cases.calibrate(table, 15, {"even": 0, "odd": 0, "error": 0})
+
+
+def test_a_loop_needs_a_minority_sample_within_the_end_hold():
+    # 8 blocks of 64 ones at a share of 1e-3 hold 0.5 minority samples, of 128 ones 1.0
+    for share in (0.001, 0.999):
+        assert not make_cases.resolved("tap", share)
+        assert make_cases.resolved("boost", share)
+    for share in (0.0, 1.0):
+        assert not make_cases.resolved("boost", share)
+    for share in (0.13, 0.5, 0.87):
+        assert make_cases.resolved("tap", share)
+
+
+def test_level_pass_follows_the_second_calibration(tmp_path):
+    # 20 mV more at the top code only is trimmed away there, so the LMS pass sees the ones 20 mV
+    # low at the trained boost, five level steps of 4 mV, until the second calibration
+    table = make_cases.read_table(write(tmp_path, table_text()))
+    table.offset["error"][15] += 0.020
+    reference, share = make_cases.lms_reference(table)
+    assert make_cases.calibrate(table, 15, dict.fromkeys(make_cases.SLICERS, 0))["error"] == 4
+    assert 4 <= reference["level"][0] - reference["lms_level"][1] <= 6
+    assert reference["level"][0] <= 38 <= reference["level"][1]
+    assert 0.3 < share < 0.7
+
+
 def test_cases_pin_each_loop_at_its_end(tmp_path):
     table = make_cases.read_table(write(tmp_path, table_text()))
     cases = {name: (made, checks) for name, _, made, _, checks in make_cases.make_cases(table, 7)}
     assert len(cases) == 10
     wanted = {"tt_boost_top": "expect boost_code 15 15", "tt_boost_bottom": "expect boost_code 0 0",
               "tt_tap_top": "expect tap_code 63 63", "tt_tap_bottom": "expect tap_code 0 0",
-              "tt_level_top": "expect level_code 63 63", "tt_level_bottom": "expect level_code 0 0"}
+              "tt_level_top": "expect level_code 63 63", "tt_level_bottom": "expect lms_level_code 0 0"}
     for name, line in wanted.items():
         made, checks = cases[name]
         assert line in checks
@@ -66,6 +105,12 @@ def test_cases_pin_each_loop_at_its_end(tmp_path):
                             ("tt_tap_top", "tap", 63), ("tt_tap_bottom", "tap", 0), ("tt_level_top", "level", 63)]:
         reference, _ = make_cases.lms_reference(cases[name][0])
         assert reference[loop] == (end, end), name
+    # the level is held at 0 through the LMS pass only; the level pass after the second
+    # calibration brings it back up to the ones
+    made, checks = cases["tt_level_bottom"]
+    reference, _ = make_cases.lms_reference(made)
+    assert reference["lms_level"] == (0, 0) and reference["level"][0] > 2
+    assert not any(line.startswith("expect level_code 0 ") for line in checks)
 
 
 def test_offset_beyond_trim_lies_past_the_range(tmp_path):
@@ -103,3 +148,43 @@ def test_missing_table_fails(tmp_path):
         make_cases.read_table(tmp_path / "none.table")
     assert make_cases.main(["--table", f"tt={tmp_path / 'none.table'}", "--note", "tt=x",
                             "--out", str(tmp_path)]) == 2
+
+
+def test_one_command_takes_new_tables_and_reruns_the_same(tmp_path):
+    out = tmp_path / "cases"
+    out.mkdir()
+    arguments = []
+    for corner in make_cases.CORNERS:
+        source = write(tmp_path, table_text().replace("corner tt", f"corner {corner}"), f"{corner}_run.table")
+        arguments += ["--table", f"{corner}={source}", "--note", f"{corner}=test run at {corner}"]
+    assert make_cases.main(arguments + ["--out", str(out)]) == 0
+    assert (out / "model_ss.table").read_text().startswith("# test run at ss\n")
+    cases = sorted(out.glob("*.case"))
+    assert len(cases) == 30
+    first = {path.name: path.read_text() for path in cases}
+    assert "# Source note: test run at ff" in first["ff_normal.case"]
+    assert "seed 300" in first["ff_normal.case"].splitlines()
+
+    assert make_cases.main(["--out", str(out)]) == 0
+    assert {path.name: path.read_text() for path in sorted(out.glob("*.case"))} == first
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--table", "xx=a.table", "--note", "xx=run"], "unknown corner"),
+    (["--table", "tt=a.table"], "no --note tt"),
+    (["--note", "tt=run"], "without a --table"),
+    (["--table", "tt"], "expected CORNER"),
+])
+def test_bad_arguments_fail(tmp_path, capsys, arguments, message):
+    assert make_cases.main(arguments + ["--out", str(tmp_path)]) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_table_of_another_corner_fails(tmp_path, capsys):
+    source = write(tmp_path, table_text())
+    arguments = []
+    for corner in make_cases.CORNERS:
+        arguments += ["--table", f"{corner}={source}", "--note", f"{corner}=run"]
+    assert make_cases.main(arguments + ["--out", str(tmp_path)]) == 2
+    assert "holds corner tt, not ss" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.case"))
