@@ -50,14 +50,17 @@ Blocks and ports
    * - rx_ctle
      - ``inp inn outp outn b0..b3 vdd vss``
      - two degenerated NMOS stages with resistive loads; each code bit shorts one R-C unit in
-       each stage, so Rs rises and Cs falls together and every unit keeps R*C = 400 ps
+       each stage, so Rs rises and Cs falls together and every unit keeps R*C = 200 ps (zero at
+       0.8 GHz at tt)
    * - rx_summer
      - ``inp inn outp outn fbp fbn t0..t5 cal vdd vss``
-     - input pair and tap pair on 1.5 kohm loads; 6-bit binary tap DAC; ``cal`` turns the tap off
+     - input pair and tap pair on 1.5 kohm loads; 6-bit binary tap DAC of switched resistors,
+       whose top steps are about half its mean step; ``cal`` turns the tap off
    * - rx_slicer
      - ``inp inn ck q qb r0..r5 vdd vss``
      - StrongARM with buffered SR latch and a charge-cancelling dummy on each input; ``r5`` is
-       the trim sign (high lowers the threshold), ``r0..r4`` the magnitude
+       the trim sign (high lowers the threshold), ``r0..r4`` the magnitude of a trim whose unit
+       gates sit on a divider from vdd
    * - rx_errslicer
      - ``inp inn ck q qb l0..l5 r0..r5 vdd vss``
      - the same StrongARM whose threshold is raised by the 6-bit level, with the same trim

@@ -276,6 +276,19 @@ Training logic
   to 9) and ff_level_top's boost (13 twice against 7 to 11). In both the level is pinned, so tap
   and boost move only on rare ``err`` samples, and where they freeze depends on the noise and on
   which of two neighbouring trim codes calibration keeps. The committed seeds pass.
+- With the cases made from the new design's tables, ff_tap_top froze the tap at 41 against
+  63. At ff the trained boost leaves h1 at 2.5 mV, and a tap scaled to 0.6 of that pulls at most
+  0.07 per bit decided 1, so noisy block signs gave six reversals mid-ramp. The generator had
+  hard-coded 63 and discarded its reference's own tap of 0 to 1. ``tap_top`` now takes the
+  cursors of the highest code whose tap pull at code 63 is at least 0.3, and the generator
+  rejects a tap_top case whose reference tap is not 63.
+- ss_slow_partner's tap (11) fell outside 5 to 10, because the reference stepped boost and tap
+  together while the logic freezes the boost first and the tap then settles at that boost. At
+  ss the best tap moves about 2 codes a boost code. The reference now holds each settled boost
+  code while tap and level go on, and takes the tap and level ranges from those runs, which
+  moved several windows (ss_slow_partner's tap to 5 to 11). The logic's tap 11 there sits at the
+  top edge of its window, and over seeds 1 to 12 outside CI the boost froze at 12 five times,
+  where a tap of 9 lies outside the reference at boost 11, so that case depends on its seed.
 
 Model and its bench
 -------------------
@@ -371,3 +384,16 @@ Lane bench after the first lane
   the slicers' own kickback notch off t*. The search now takes the middle of its last bracket.
 - Fixed source steps, ``rshunt`` of 1e10 or 1e12, KLU (4% faster) and a 2 ps largest step (30%
   faster, but summer samples moved by up to 0.4 mV) were tried on the lane and not kept.
+
+Lane on a mismatch sample
+-------------------------
+
+- The first lane on mismatch seed 1 at tt gave a 144.8 mV eye against the model's 231.5 mV
+  (59.9%), because the eye pooled both half-rate summers' samples, and seed 1's odd path sits
+  about 88 mV from the even one at the summer output. Each slicer is trimmed against its own
+  path, so the eye is now each path's own eye, the smaller of the two, which gave 225.7 mV on
+  the same waveform (2.6% under the model). The eye plot draws each path about its own centre.
+- The model bench at ss with R and C 20% low stopped in its kickback run, because with about
+  5 dB less gain the summer output reached only 122 mV of the 150 mV at which the kickback is
+  stated. Where the summer cannot reach it, the kickback is now stated at the highest level it
+  reached, and ``kickback_level_mv`` gives that level.

@@ -218,9 +218,11 @@ def eye_peak_to_peak(values):
 
 
 def eye_scan(sets, offsets):
-    """Eye height of all sets together at each offset (seconds).
+    """Eye height at each offset (seconds): the smallest of the sets' own eyes.
 
-    Each set is (time, wave, instants, bits), sampled at instants + offset.
+    Each set is (time, wave, instants, bits), sampled at instants + offset. Each set is one
+    half-rate path, read by its own slicer and trimmed against its own offset, so one path's
+    offset never closes another's eye.
     """
     if len(sets) == 0:
         raise MeasurementError("no waveform sets to scan")
@@ -230,10 +232,9 @@ def eye_scan(sets, offsets):
 
     heights = []
     for offset in np.asarray(offsets, dtype=float):
-        values = [sample_at(time, wave, np.asarray(instants, dtype=float) + offset)
-                  for time, wave, instants, _ in sets]
-        bits = [np.asarray(set_bits) for _, _, _, set_bits in sets]
-        heights.append(eye_height(np.concatenate(values), np.concatenate(bits)))
+        heights.append(min(eye_height(sample_at(time, wave, np.asarray(instants, dtype=float) + offset),
+                                      np.asarray(set_bits))
+                           for time, wave, instants, set_bits in sets))
     return np.array(heights)
 
 

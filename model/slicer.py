@@ -279,12 +279,17 @@ def dips(times, wave, edges, window):
 def kickback_figures(even, odd, stated):
     """The even output's dip at the stated level, interpolated between the levels run, the dip
     per volt of level of each output, fitted through the origin, and the largest dip and
-    overshoot of each."""
+    overshoot of each.
+
+    Where the summer cannot reach the stated level (a front end with little gain, at a crossed
+    corner), the dip is taken at the highest level it reached, which kickback_level_mv gives.
+    """
     even = sorted(even)
     levels = [level for level, _, _ in even]
-    if not levels[0] <= stated <= levels[-1]:
+    if stated < levels[0]:
         raise SlicerError(f"the levels run, {levels[0] * 1e3:.1f} to {levels[-1] * 1e3:.1f} mV, "
                           f"miss {stated * 1e3:.1f} mV")
+    stated = min(stated, levels[-1])
     at = None
     for (low, low_dip, _), (high, high_dip, _) in zip(even, even[1:]):
         if low <= stated <= high and high > low:

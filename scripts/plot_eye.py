@@ -35,21 +35,29 @@ def main():
     lead = record["lead"]
     last = lead + record["compared"] + measure.ALIGN_BITS
 
+    # Each half-rate path is drawn about its own eye centre at the sampling instant, because its
+    # slicer is trimmed against its own path offset, which differs between the paths under mismatch.
+    sent = measure.prbs7(record["bits"], lane.PRBS_STATES["victim"])
     figure, axis = plt.subplots(figsize=(6.0, 3.8))
+    centres = {}
     for parity, plus, minus, colour in ((0, "sep", "sen", "tab:blue"), (1, "sop", "son", "tab:orange")):
-        difference = 1e3 * (wave[plus] - wave[minus])
-        for bit in range(lead + parity, last, 2):
+        mine = np.arange(lead + parity, last, 2)
+        samples = measure.sample_at(time, wave[plus] - wave[minus], instant + mine * ui)
+        ones, zeros = samples[sent[mine] == 1], samples[sent[mine] == 0]
+        centres[parity] = 1e3 * (ones.min() + zeros.max()) / 2
+        difference = 1e3 * (wave[plus] - wave[minus]) - centres[parity]
+        for bit in mine:
             centre = instant + bit * ui
             window = (time >= centre - ui) & (time <= centre + ui)
             axis.plot(1e12 * (time[window] - centre), difference[window], color=colour, linewidth=0.4, alpha=0.5)
     figures = record["figures"]
     axis.axvline(0.0, color="black", linewidth=0.6)
     axis.set_xlabel("time from the sampling instant (ps)")
-    axis.set_ylabel("summer output, differential (mV)")
+    axis.set_ylabel("summer output about its eye centre (mV)")
     axis.set_title(arguments.title or f"eye height {figures['eye_height_mv']:.0f} mV, width {figures['eye_width_ui']:.2f} UI, "
                    f"{int(figures['bits_compared'])} bits, {int(figures['bit_errors'])} errors", fontsize=9)
-    axis.plot([], [], color="tab:blue", label="even summer, even bits")
-    axis.plot([], [], color="tab:orange", label="odd summer, odd bits")
+    axis.plot([], [], color="tab:blue", label=f"even summer, even bits, less {centres[0]:.1f} mV")
+    axis.plot([], [], color="tab:orange", label=f"odd summer, odd bits, less {centres[1]:.1f} mV")
     axis.legend(fontsize=8, loc="upper right")
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -294,6 +294,18 @@ def test_eye_scan_combines_sets():
     np.testing.assert_allclose(heights, [-1 / 6, 1 / 30, 0.2, 0.2, 2 / 15], atol=1e-9)
 
 
+@pytest.mark.parametrize("shifted", [0, 1])
+def test_eye_scan_judges_each_path_on_its_own(shifted):
+    # A 50 mV offset on one path leaves each path's eye at 0.2 V; pooled, they would give 0.1 V.
+    sets = _eye_sets()
+    time, wave, instants, bits = sets[shifted]
+    sets[shifted] = (time, wave + 0.05, instants, bits)
+    assert eye_scan(sets, [0.0])[0] == pytest.approx(0.2, abs=1e-9)
+    time, wave, instants, bits = sets[1 - shifted]
+    sets[1 - shifted] = (time, 0.5 * wave, instants, bits)
+    assert eye_scan(sets, [0.0])[0] == pytest.approx(0.1, abs=1e-9)
+
+
 def test_eye_scan_and_width_end_to_end():
     offsets = np.arange(-50, 51, 5) * PS
     heights = eye_scan(_eye_sets(), offsets)

@@ -27,6 +27,10 @@ BLOCK_ONES = {"tap": 64, "boost": 128}
 END_HOLD = 8
 BAND = 1 / 8                # outside 1/8..7/8 of err ones only the minority signs a block
 
+# A tap block of 64 ones under a mean update of 0.3 takes the wrong sign less than once in 100,
+# so the tap climbs to its top code before six reversals can freeze it on the way.
+TAP_PULL = 0.3
+
 # A path offset of each slicer at the top code, for tables that carry none (mV); it grows with
 # the DC gain at lower codes.
 MISMATCH_MV = {"even": 18.0, "odd": -27.0, "error": 9.0}
@@ -298,48 +302,82 @@ def resolved(loop, share):
     return END_HOLD * BLOCK_ONES[loop] * minority >= math.log(2)
 
 
-def lms_reference(table, steps=600, settle=400):
-    """The training on expected counts. Calibration at the top code, then all three loops
-    stepped together by the sign of their mean update. A tap or boost loop with no resolved sign
-    holds, and freezes if the level is held against an end code meanwhile. Then calibration at
-    each settled boost code and the level alone at the new error slicer trim.
-
-    Returns the codes each loop visits once settled (lms_level is the level before the second
-    calibration, level the level after it) and the mean err share in the level pass."""
-    cache = untapped(table)
-    first = calibrate(table, TOP_START, dict.fromkeys(SLICERS, 0))
-
-    # the loops dither over a few codes, so most states come back
-    @functools.lru_cache(maxsize=None)
-    def gradients(boost, tap, level, offset):
-        return loop_gradients(table, boost, tap, level, offset, cache)
-
-    # LMS
-    boost, tap, level = TOP_START, 0, 0
+def lms_pass(table, gradients, first, start, loops, steps, settle):
+    """Sign-sign steps of the named loops from the codes `start`, the others held. A tap or boost
+    loop with no resolved sign holds, and freezes if the level is held against an end code
+    meanwhile. Returns the codes visited once settled, the last codes and the mean tap update
+    over the settled steps."""
+    boost, tap, level = start
     frozen = set()
     visits = {"boost": set(), "tap": set(), "lms_level": set()}
+    pull = []
     for step in range(steps):
         up_level, up_tap, up_boost, share = gradients(boost, tap, level, error_offset(table, boost, first))
         if step >= settle:
             visits["boost"].add(boost)
             visits["tap"].add(tap)
             visits["lms_level"].add(level)
+            pull.append(up_tap)
         pinned = (level == 0 and up_level < 0) or (level == CODES6 - 1 and up_level > 0)
         for loop in ("tap", "boost"):
             if pinned and not resolved(loop, share):
                 frozen.add(loop)
         level = int(np.clip(level + np.sign(up_level), 0, CODES6 - 1))
-        if "tap" not in frozen and resolved("tap", share):
+        if "tap" in loops and "tap" not in frozen and resolved("tap", share):
             tap = int(np.clip(tap + np.sign(up_tap), 0, CODES6 - 1))
-        if "boost" not in frozen and resolved("boost", share):
+        if "boost" in loops and "boost" not in frozen and resolved("boost", share):
             boost = int(np.clip(boost + np.sign(up_boost), 0, CODES - 1))
+    return visits, (boost, tap, level), float(np.mean(pull))
+
+
+def reference_gradients(table):
+    cache = untapped(table)
+
+    # the loops dither over a few codes, so most states come back
+    @functools.lru_cache(maxsize=None)
+    def gradients(boost, tap, level, offset):
+        return loop_gradients(table, boost, tap, level, offset, cache)
+
+    return gradients
+
+
+def held_boost(table, boost, steps=600, settle=400):
+    """Tap and level at one boost code from codes 0, as after the boost has frozen.
+    Returns the tap codes visited once settled and the mean tap update over them."""
+    first = calibrate(table, TOP_START, dict.fromkeys(SLICERS, 0))
+    visits, _, pull = lms_pass(table, reference_gradients(table), first, (boost, 0, 0), ("tap",), steps, settle)
+    return visits["tap"], pull
+
+
+def lms_reference(table, steps=600, settle=400):
+    """The training on expected counts. Calibration at the top code, then all three loops
+    stepped together by the sign of their mean update. The logic freezes the boost first, at
+    one of the codes it dithers over, and the tap and level then settle at that code, so each
+    settled boost code is held in turn while the tap and level go on. Then calibration at each
+    settled boost code and the level alone at the new error slicer trim.
+
+    Returns the codes each loop visits once settled (lms_level is the level before the second
+    calibration, level the level after it) and the mean err share in the level pass."""
+    first = calibrate(table, TOP_START, dict.fromkeys(SLICERS, 0))
+    gradients = reference_gradients(table)
+
+    # LMS
+    joint, codes, _ = lms_pass(table, gradients, first, (TOP_START, 0, 0), ("tap", "boost"), steps, settle)
+    visits = {"boost": joint["boost"], "tap": set(), "lms_level": set()}
+    taps = {}
+    for boost in sorted(joint["boost"]):
+        held, last, _ = lms_pass(table, gradients, first, (boost,) + codes[1:], ("tap",), steps, settle)
+        taps[boost] = held["tap"]
+        visits["tap"] |= held["tap"]
+        visits["lms_level"] |= held["lms_level"]
+    level = last[2]
 
     # LEVEL PASS
     visits["level"] = set()
     shares = []
     for boost in sorted(visits["boost"]):
         offset = error_offset(table, boost, calibrate(table, boost, first))
-        for tap in sorted(visits["tap"]):
+        for tap in sorted(taps[boost]):
             code = level
             for step in range(steps):
                 up_level, _, _, share = gradients(boost, tap, code, offset)
@@ -416,11 +454,12 @@ def lms_case(table):
     return reference, lines
 
 
-def h2_slope(table, crossing):
-    """Every code gets the cursors of the source's LMS-best code, with h2 falling through zero
-    at the code `crossing`, so the boost loop's best code is set by hand."""
-    reference, _ = lms_reference(table)
-    best = (reference["boost"][0] + reference["boost"][1]) // 2
+def h2_slope(table, crossing, best=None):
+    """Every code gets the cursors of the source's LMS-best code (or of `best`), with h2 falling
+    through zero at the code `crossing`, so the boost loop's best code is set by hand."""
+    if best is None:
+        reference, _ = lms_reference(table)
+        best = (reference["boost"][0] + reference["boost"][1]) // 2
     made = table.copy()
     main = table.victim[best, table.cursor(0)]
     for code in range(CODES):
@@ -431,6 +470,21 @@ def h2_slope(table, crossing):
         for slicer in SLICERS:
             made.offset[slicer][code] = table.offset[slicer][best]
     return made, best
+
+
+def tap_top(table, boost):
+    """Cursors of one code at every code, so the boost cannot carry h1 away, and tap weights
+    that reach 0.6 of that h1 at code 63. Where the trained boost leaves h1 too small for the
+    sign-sign tap to pull hard at code 63, the cursors of a lower code are taken."""
+    for source in range(boost, -1, -1):
+        made, _ = h2_slope(table, float(source), best=source)
+        h1 = table.victim[source, table.cursor(1)]
+        made.tap = 0.6 * h1 * np.arange(CODES6) / (CODES6 - 1)
+        made.tap[0] = 0.0
+        taps, pull = held_boost(made, source)
+        if taps == {CODES6 - 1} and pull >= TAP_PULL:
+            return made, source, h1
+    raise CaseError(f"no boost code from {boost} down gives the tap a mean update of {TAP_PULL:g} at code 63")
 
 
 def make_cases(table, seed):
@@ -469,11 +523,15 @@ def make_cases(table, seed):
     boost = (normal["boost"][0] + normal["boost"][1]) // 2
     h1 = mismatched.victim[boost, mismatched.cursor(1)]
     steps = np.arange(CODES6)
-    made = mismatched.copy()
-    made.tap = 0.6 * h1 * steps / (CODES6 - 1)
-    made.tap[0] = 0.0
-    _, lines = lms_case(made)
-    cases.append(("tap_top", f"tap weights scaled so that code 63 cancels 0.6 of h1 ({h1 * 1e3:.1f} mV at boost {boost})",
+    made, source, source_h1 = tap_top(mismatched, boost)
+    reference, lines = lms_case(made)
+    if reference["tap"] != (CODES6 - 1, CODES6 - 1):
+        raise CaseError(f"the tap_top case at {corner} settles the reference tap at "
+                        f"{reference['tap'][0]}..{reference['tap'][1]}, not at code 63")
+    cases.append(("tap_top", f"every code carries the cursors of code {source} with h2 crossing zero there, and tap "
+                  f"weights scaled so that code 63 cancels 0.6 of its h1 ({source_h1 * 1e3:.1f} mV). Code {source} is "
+                  f"the highest from the trained boost {boost} down at which the tap's mean update at code 63 "
+                  f"is {TAP_PULL:g} or more",
                   made, [], converged_checks() + [expect("tap_code", 63, 63)] + _without(lines, "tap_code")
                   + trim_checks()))
     made = mismatched.copy()

@@ -9,13 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import make_cases  # noqa: E402
 
 
-def table_text(h1=0.05, crossing=9.0, main=0.15, offsets=(0.0, 0.0, 0.0)):
-    """Every code alike but h2, which falls through zero at `crossing`. `offsets` are the path
-    offsets of the even, odd and error slicers at every code."""
+def table_text(h1=0.05, crossing=9.0, main=0.15, offsets=(0.0, 0.0, 0.0), h1_slope=0.0):
+    """Every code alike but h2, which falls through zero at `crossing`, and h1, which grows by
+    `h1_slope` a code below it. `offsets` are the path offsets of the even, odd and error slicers
+    at every code."""
     lines = ["corner tt", "ui 8.3333e-11", "cursors_before 4", "cursors_after 40"]
     for code in range(16):
         cursors = [0.0] * 45
-        cursors[4], cursors[5], cursors[6] = main, h1, 0.004 * (crossing - code)
+        cursors[4], cursors[5], cursors[6] = main, h1 + h1_slope * (crossing - code), 0.004 * (crossing - code)
         lines.append(f"victim {code} " + " ".join(map(str, cursors)))
         for which in (1, 2):
             lines.append(f"aggressor{which} {code} " + " ".join(["0"] * 45))
@@ -49,6 +50,33 @@ def test_reference_follows_h1_and_the_crossing(tmp_path):
     reference, _ = make_cases.lms_reference(table)
     assert reference["tap"][0] <= 10 <= reference["tap"][1]
     assert reference["boost"][0] <= 4 <= reference["boost"][1]
+
+
+def test_tap_settles_at_each_boost_code_the_boost_may_freeze_on(tmp_path):
+    # h1 is 40 mV at code 9 and 35 mV at code 10, so the tap held there settles at 16 and 14
+    table = make_cases.read_table(write(tmp_path, table_text(h1=0.04, h1_slope=0.005)))
+    reference, _ = make_cases.lms_reference(table)
+    assert reference["boost"] == (9, 10)
+    assert 16 in make_cases.held_boost(table, 9)[0]
+    assert make_cases.held_boost(table, 10)[0] == {14}
+    assert reference["tap"] == (14, 17)
+
+
+def test_tap_top_takes_a_code_where_h1_pulls_the_tap(tmp_path):
+    # h1 falls through zero at the trained boost 9, so the cursors of code 8 (6 mV) are taken
+    table = make_cases.read_table(write(tmp_path, table_text(h1=0.0, h1_slope=0.006)))
+    made, source, h1 = make_cases.tap_top(table, 9)
+    assert source == 8 and h1 == pytest.approx(0.006)
+    assert made.tap[-1] == pytest.approx(0.6 * 0.006)
+    taps, pull = make_cases.held_boost(made, source)
+    assert taps == {63} and pull >= make_cases.TAP_PULL
+    assert make_cases.lms_reference(made)[0]["tap"] == (63, 63)
+
+
+def test_tap_top_fails_where_no_code_has_h1_to_cancel(tmp_path):
+    table = make_cases.read_table(write(tmp_path, table_text(h1=-0.01)))
+    with pytest.raises(make_cases.CaseError, match="no boost code from 9 down"):
+        make_cases.tap_top(table, 9)
 
 
 def test_calibration_keeps_the_nearer_code_from_either_side(tmp_path):

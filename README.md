@@ -31,6 +31,9 @@ steered straight from the opposite half-rate SR latch, with no speculation.
 | `make lane` | the whole transistor lane at the typical corner, through `signoff sim` |
 | `make test` | the logic, the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make lane-standins` | the lane bench on the behavioural stand-ins of `tests/standins/`, outside signoff |
+| `make logic-cases` | remakes the logic bench's cases from the committed model tables |
+| `make crossed` | outside CI: the `ac` and `model` benches at five crossed corners and the lane at the two worst, tables in `build/crossed/` and `doc/crossed.rst` |
+| `make wire2 [WIRE1=DIR]` | outside CI: the `ac`, `model` and `lane` benches at every corner with every wire load doubled, against wire 1 from `DIR` (a CI run's `build/signoff/wurrel`) or run again, tables in `build/wire2/` and `doc/wire2.rst` |
 
 The project needs the `signoff` command of the chip machine, with ngspice 45, Verilator 5,
 Icarus Verilog and the ASAP7 models under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
@@ -44,9 +47,10 @@ Icarus Verilog and the ASAP7 models under `$PDK_ROOT`. Only a last line of `SIGN
 | Bench | Corners | What it runs |
 |---|---|---|
 | `ac` | every corner | the channel's AC (a scikit-rf network, also written as `channel.s4p`) and the front end's AC over the sixteen boost codes |
-| `model` | every corner | the lane's AC on `wurrel_rx` over every code and both aggressors, the tap step, the slicers' level and trim steps, the model's table and peak-distortion margin, training under Verilator, and the slicers' kickback |
+| `model` | every corner | the lane's AC on `wurrel_rx` over every code and both aggressors, the tap step at every code, the slicers' level and trim steps, the model's table, training under Verilator, a transient pulse at the trained codes with the large-signal limit fitted on it, the peak-distortion margin there, and the slicers' kickback |
+| `offset` | every corner | 20 named mismatch seeds drawn through `wurrel_rx`: each sample's path offsets from front-end operating points at every boost code, each slicer's own threshold and trim gain, training on the model of the sample, and one bracket of each found trim on transistors; the tap DAC's monotonicity on the same draws |
 | `logic` | none | thirty self-checking cases of `wurrel_dig` under `wurrel_train` around the model's tables of every corner, and the Icarus reset test |
-| `lane` | every corner | the model bench's runs and training again, the tap loop, the clock-to-sample delay, the aggressors' worst delay for the lane's own pattern, 200 bits of PRBS-7 on transistors, the bits through `wurrel_dig`, the eye and the energy, and the model's eye on the same bits |
+| `lane` | every corner | the model bench's runs again, training on the model of mismatch seed 1, the tap loop, the clock-to-sample delay, the aggressors' worst delay for the lane's own pattern, 200 bits of PRBS-7 on transistors with seed 1's mismatch and the trims found for it, the bits through `wurrel_dig`, the eye and the energy, and the model's eye on the same bits |
 
 ## Layout of the tree
 
@@ -59,6 +63,7 @@ Icarus Verilog and the ASAP7 models under `$PDK_ROOT`. Only a last line of `SIGN
 | `bench/` | `wurrel.tcl` and its bench procedures, the channel and pad models, and the deck templates in `decks/` |
 | `model/` | the AC reader, the channel's network, the front end's figures, the link model and its tables, the training run, the lane's measurements |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `scripts/` | the plots, and `corners.tcl`, which runs the crossed corners and the doubled wire loads |
 | `tests/` | unit tests of the model and the measurements, the logic cases in `cases/logic/` with their generator, the stand-ins |
 | `doc/` | the review table, the design failures, the datasheet and the plots |
 
