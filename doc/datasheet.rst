@@ -233,8 +233,10 @@ longer, then the tap and the level, and a loop held against an end code freezes 
 Figures
 -------
 
-All figures here come from the run of ``.ci/run`` on commit ``957df35`` that the README
-names, at the three locked corners, without mismatch.
+Unless a table names another run, the figures here come from the run of ``.ci/run`` in a fresh
+clone of commit ``c82981c`` that the README names, at the three locked corners. The lane runs
+on mismatch seed 1, with the codes and trims that the logic found on the model of that sample.
+The ac and model benches run without mismatch, and the offset bench on 20 mismatch seeds.
 
 CTLE boost at 6 GHz over DC, by code (ac bench, CTLE ports, both summers as load):
 
@@ -253,36 +255,48 @@ CTLE boost at 6 GHz over DC, by code (ac bench, CTLE ports, both summers as load
      - 14
      - 15
    * - tt (dB)
-     - 0.87
-     - 3.83
-     - 6.31
-     - 8.44
-     - 10.28
-     - 11.92
-     - 13.42
-     - 14.11
-     - 14.76
-     - 15.38
+     - 0.24
+     - 3.24
+     - 5.75
+     - 7.90
+     - 9.72
+     - 11.36
+     - 12.90
+     - 13.59
+     - 14.23
+     - 14.85
    * - ss (dB)
-     - 1.40
-     - 3.97
-     - 6.15
-     - 8.03
-     - 9.68
-     - 11.16
-     - 12.50
-     - 13.12
-     - 13.71
-     - 14.28
+     - 0.75
+     - 3.38
+     - 5.63
+     - 7.58
+     - 9.27
+     - 10.80
+     - 12.22
+     - 12.87
+     - 13.48
+     - 14.08
+   * - ff (dB)
+     - 0.04
+     - 3.14
+     - 5.63
+     - 7.80
+     - 9.58
+     - 11.15
+     - 12.60
+     - 13.23
+     - 13.81
+     - 14.37
 
-At the top code the CTLE's gain is -15.7 dB at DC and -0.3 dB at 6 GHz at tt, -16.6 dB and
--2.3 dB at ss, and -17.2 dB and -4.2 dB at ss with resistors and capacitors 20% low, where the
-top-code boost is 13.02 dB. Return loss to 6 GHz with the pads is -14.06 dB at tt, -12.70 dB at
-ss and -13.62 dB at ff.
+At the top code the CTLE's gain is -15.7 dB at DC and -0.8 dB at 6 GHz at tt, -16.6 dB and
+-2.5 dB at ss, and -17.2 dB and -5.2 dB at ss with resistors and capacitors 20% low, where the
+top-code boost is 12.05 dB. Return loss to 6 GHz with the pads is -14.07 dB at tt, -12.69 dB at
+ss and -13.63 dB at ff.
 
 The lane (PRBS-7 at 12 Gb/s through the coupled channel with both aggressors on other seeds at
 their worst delay for the lane's own pattern, 200 bits simulated, 128 compared on the words
-that ``wurrel_dig`` assembled), on the codes that the logic trained on the model:
+that ``wurrel_dig`` assembled), on mismatch seed 1 with the codes and trims that the logic
+trained on the model of that sample:
 
 .. list-table::
    :header-rows: 1
@@ -295,41 +309,47 @@ that ``wurrel_dig`` assembled), on the codes that the logic trained on the model
      - 0
      - 0
      - 0
-   * - Eye height at the summer output
-     - 180 mV
-     - 102 mV
-     - 230 mV
+   * - Eye height at the summer output, each half-rate path
+     - 226 mV
+     - 151 mV
+     - 169 mV
    * - Eye width at the summer output
-     - 0.81 UI
-     - 0.73 UI
-     - 0.90 UI
+     - 0.91 UI
+     - 0.89 UI
+     - 0.88 UI
    * - Energy of all seven blocks
-     - 0.200 pJ/bit
-     - 0.148 pJ/bit
-     - 0.274 pJ/bit
+     - 0.201 pJ/bit
+     - 0.150 pJ/bit
+     - 0.275 pJ/bit
    * - Trained boost, tap and level codes
-     - 11, 24, 37
-     - 15, 20, 27
-     - 10, 14, 41
+     - 10, 8, 31
+     - 12, 9, 23
+     - 13, 1, 27
+   * - Trained trims, even, odd, error
+     - -3, -20, -2
+     - -3, -19, 0
+     - -3, -23, -2
    * - Model eye on the lane's bits, and its error
-     - 216 mV, 20.2%
-     - 134 mV, 31.3%
-     - 247 mV, 7.6%
+     - 232 mV, 2.6%
+     - 154 mV, 1.7%
+     - 191 mV, 13.0%
    * - Clock pin to sampling instant
-     - 24.5 ps
-     - 33.1 ps
-     - 19.0 ps
+     - 24.7 ps
+     - 33.2 ps
+     - 19.2 ps
    * - Direct tap loop to 90% settled
-     - 57.2 ps
-     - 73.7 ps
-     - 46.7 ps
+     - 61.2 ps
+     - 77.7 ps
+     - 53.7 ps
 
-The eye is read at the model's instant t* with the sent bits. The direct tap loop at ss takes
-73.7 ps of the 83.3 ps UI, because the kickback dummies load the summer outputs while the tap
-settles, and leaves less than the plan's 8 ps of setup.
+The eye is read at the model's instant t* with the sent bits, on each half-rate summer for its
+own bits, because each slicer is trimmed against its own path's offset (seed 1's odd path sits
+about 88 mV from its even path at tt, ``doc/eye_tt.png`` and ``doc/eye_ss.png``). The direct
+tap loop at ss takes 77.7 ps of the 83.3 ps UI. The switched-resistor tap DAC made it 3 ps
+slower than the current-source DAC, and it leaves less than the plan's 8 ps of setup.
 
 Slicers, from the slicer-step run of the model bench (threshold steps referred to the summer
-output, differential):
+output, differential), and the tap step at every code:
 
 .. list-table::
    :header-rows: 1
@@ -339,42 +359,284 @@ output, differential):
      - ss
      - ff
    * - Error slicer level, full scale (mean step)
-     - 254 mV (4.0 mV)
-     - 245 mV (3.9 mV)
-     - 229 mV (3.6 mV)
+     - 258 mV (4.1 mV)
+     - 250 mV (4.0 mV)
+     - 231 mV (3.7 mV)
    * - Data slicer trim range (largest step)
-     - 180 mV (7.2 mV)
-     - 193 mV (7.8 mV)
-     - 152 mV (6.3 mV)
+     - 191 mV (7.49 mV)
+     - 184 mV (7.33 mV)
+     - 186 mV (7.30 mV)
    * - Error slicer trim range (largest step)
-     - 152 mV (5.8 mV)
-     - 151 mV (6.0 mV)
-     - 131 mV (5.1 mV)
+     - 202 mV (7.55 mV)
+     - 190 mV (7.34 mV)
+     - 193 mV (7.17 mV)
+   * - Tap weight at code 63
+     - 147 mV
+     - 132 mV
+     - 156 mV
    * - Kickback into the summer output at 150 mV
-     - 8.8 mV
-     - 7.3 mV
-     - 1.7 mV
+     - 9.4 mV
+     - 8.9 mV
+     - 3.3 mV
    * - Share of the victim's signal past the ``cal`` short
      - 75%
      - 81%
      - 70%
 
-The ``cal`` switch shorts the input through about 130 ohm across the 100 ohm termination, so
-calibration relies on the far end going idle, which the sequencer requests and waits for.
+The trim range is the smaller of its two ends. The ``cal`` switch shorts the input through
+about 130 ohm across the 100 ohm termination, so calibration relies on the far end going idle,
+which the sequencer requests and waits for. The offset run measures the path offsets with the
+input at rest, as calibration sees them with the far end idle, so the leak does not enter them.
+The tap DAC's top steps are about half its mean step, and the model takes the tap's weight at
+every code from the tap-step run.
+
+Offsets before and after trim
+-----------------------------
+
+The offset bench draws 20 named seeds (1 to 20) with 15 mV of threshold sigma on every device,
+the tap DAC's binary groups at 15 mV/sqrt(m), under the lane's own names inside ``wurrel_rx``.
+For each sample it takes every slicer's whole-path offset at the summer output, with ``cal``
+closed, the tap off and the level at zero, from operating points of the front end at every
+boost code and a transient of the three slicers. It measures each slicer's own trim gain,
+trains ``wurrel_dig`` on the model of that sample, and brackets each trim it found on the
+transistors. Figures from the CI run of ``c82981c``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Path offset sigma before trim, start code 15
+     - 43.0 mV
+     - 38.0 mV
+     - 44.8 mV
+   * - Path offset sigma before trim, trained code
+     - 43.6 mV
+     - 38.2 mV
+     - 45.1 mV
+   * - Residual after trim, worst of 60 slicers (rms)
+     - 8.2 mV (3.0 mV)
+     - 7.0 mV (2.8 mV)
+     - 6.8 mV (2.3 mV)
+   * - Calibration time-outs
+     - 0
+     - 0
+     - 0
+   * - Trim gain of the samples against nominal
+     - 0.80 to 1.27
+     - 0.85 to 1.34
+     - 0.81 to 1.19
+   * - Weakest sample's trim reach, against four sigma
+     - 161 mV, 0.92
+     - 156 mV, 1.02
+     - 156 mV, 0.86
+   * - Largest trim step with a sample's own gain
+     - 9.6 mV
+     - 9.9 mV
+     - 8.7 mV
+   * - Tap DAC monotonic, samples of 20 (worst DNL)
+     - 20 (-0.55 LSB)
+     - 20 (-0.54 LSB)
+     - 20 (-0.58 LSB)
+
+The nominal slicers' trims reach four sigma at every corner in steps of at most 7.55 mV (the
+slicer table above). With a sample's own trim gain the weakest sample reaches 0.86 of four sigma
+at ff and the largest step grows to 9.9 mV at ss, which stands open in ``signoff/pending``. The
+summer contributes most of the path sigma (36 mV of 43 mV at tt in the first offset run, before
+the trim and tap DAC changes), because every device draws the same 15 mV whatever its size. The lane's mismatch sample, seed 1, has path offsets of -21.5,
+-125.1 and -7.6 mV at code 15 at tt on the even, odd and error slicers.
 
 Training on the model
 ---------------------
 
 The model bench trains ``wurrel_dig`` under Verilator with the firmware, on a table of the
 corner's cursors, crosstalk, tap, level and trim steps, with Gaussian noise of 1.5 mV sigma at
-each decision. Training converged in 17.6 us at tt, 18.8 us at ss and 16.9 us at ff
-(``doc/training_tt.png``). The peak-distortion margin with every aggressor at its worst
-alignment, less the half-eye budget of 10 mV offset, 5 mV sensitivity, 10% of 2*h1 and
-10.5 mV of noise, is 32.6 mV at tt, -14.3 mV at ss and 72.5 mV at ff. No error rate is
-estimated here.
+each decision. Training converged in 18.5 us at tt, 18.0 us at ss and 18.8 us at ff
+(``doc/training_tt.png``). A transient pulse of the whole receiver at the trained codes checks
+the AC-derived pulse and sets the front end's large-signal limit, v = V_L tanh(x / V_L), with
+V_L of 299 mV at tt, 204 mV at ss and 479 mV at ff. The peak-distortion margin at the trained
+codes with every aggressor at its worst alignment, through that limit, less the half-eye budget
+of 10 mV offset, 5 mV sensitivity, 10% of 2*h1 and 10.5 mV of noise, is 75.5 mV at tt, 35.2 mV
+at ss and 59.3 mV at ff (the small-signal search's margin is 80.8, 39.6 and 68.5 mV).
 
-Not characterised yet
----------------------
+``doc/bathtub_ss.png`` scans that margin across the UI at ss and gives an estimated error rate
+from the same cursors with Gaussian noise of 1.5 mV and Gaussian jitter of 1.0 ps rms. It is a
+model estimate and proves no rate on the transistors.
 
-The offsets before and after trim, the eye height and boost with every wire load doubled,
-and the crossed corners are not run yet. They stand in ``signoff/pending``.
+Crossed corners
+---------------
+
+The locked corners pair slow devices with a hot die and a low supply, and fast devices with a
+cold die and a high supply. ``make crossed`` ran each block's shortest bench, the ac bench for
+the termination, CTLE and summers and the model bench for the slicers, clock buffer and
+training, once at each crossing that the specification's ranges allow, and the lane at the two
+crossings with the lowest peak-distortion margin. The ac and model runs are on ``1461d9c``
+(ss with R and C 20% low on ``c82981c``, after its kickback run was mended), whose ac and model
+benches and blocks are those of ``c82981c``, and the lanes on ``c82981c``. The full tables are in
+``doc/crossed.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0 C
+     - ff, 105 C, 0.665 V
+     - ss, R and C 20% low
+     - ff, R and C 20% high
+     - tt, R and C 20% high
+   * - Boost, top and bottom code
+     - 14.76, 0.42 dB
+     - 13.06, 0.22 dB
+     - 12.05, 0.62 dB
+     - 16.66, -0.09 dB
+     - 15.61, 0.20 dB
+   * - Return loss
+     - -12.69 dB
+     - -13.63 dB
+     - -13.69 dB
+     - -12.64 dB
+     - -12.66 dB
+   * - Training time, converged
+     - 19.5 us
+     - 18.0 us
+     - 16.4 us
+     - 23.9 us
+     - 21.2 us
+   * - Trained boost, tap, level
+     - 11, 18, 37
+     - 15, 1, 12
+     - 15, 1, 8
+     - 10, 21, 63
+     - 10, 17, 53
+   * - Share of err ones at the level
+     - 0.52
+     - 0.68
+     - 0.38
+     - 0.91
+     - 0.49
+   * - Main cursor (model)
+     - 181 mV
+     - 80 mV
+     - 50 mV
+     - 323 mV
+     - 235 mV
+   * - Peak-distortion margin (model, stretch)
+     - 57.3 mV
+     - 22.2 mV
+     - 5.1 mV (missed)
+     - 98.1 mV
+     - 71.8 mV
+   * - Data and error trim steps, largest
+     - 6.53, 6.69 mV
+     - 6.99, 7.18 mV
+     - 6.33, 6.16 mV
+     - 8.67, 8.27 mV (over 8 mV)
+     - 7.89, 7.93 mV
+   * - Kickback at 150 mV
+     - 15.3 mV
+     - 7.4 mV
+     - 9.8 mV at 122 mV
+     - 5.4 mV
+     - 6.7 mV
+
+The lane ran at the two crossings with the lowest margin, on mismatch seed 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane figure
+     - ss, R and C 20% low
+     - ff, 105 C, 0.665 V
+   * - Bit errors, of 128 compared
+     - 0
+     - 0
+   * - Eye height, each half-rate path
+     - 68.6 mV
+     - 102.9 mV
+   * - Eye width
+     - 0.87 UI
+     - 0.87 UI
+   * - Model eye and its error
+     - 72.5 mV, 5.6%
+     - 110.1 mV, 6.9%
+   * - Energy
+     - 0.190 pJ/bit
+     - 0.220 pJ/bit
+   * - Trained boost, tap, level
+     - 15, 1, 7
+     - 15, 0, 14
+
+Every lane row holds at both, the eye at the weakest crossing included (68.6 mV against the
+50 mV that the specification sets at the slow corner). The lanes' records name ``c82981c-dirty``
+because the script had written its own table into ``doc/``; the digest of the changes outside
+``doc/`` was empty at the start and end of each run.
+
+Every binding row of the ac and model benches holds at every crossing. What fails there:
+
+- With R and C 20% low at ss the front end loses about 5 dB of gain, the main cursor falls to
+  50 mV and the peak-distortion margin to 5.1 mV, under the stretch row's 20 mV
+  (``crossed_ss_rc_low_margin`` in ``signoff/pending``).
+- With R and C 20% high at ff the main cursor reaches 323 mV, above the error slicer's level
+  range of 245 mV, so the level ends at its top code and ``err`` is 1 for 91% of the ones. The
+  LMS loops then take their signs from the minority side alone. Training still converged, and
+  the margin there is 98.1 mV, but the level loop is out of range
+  (``crossed_ff_rc_high_level``).
+- At the same crossing the largest trim step is 8.67 mV, over the 8 mV that the trims are
+  sized to. The trim reaches 230 mV there against 186 mV at the locked ff corner, and the cause
+  is not analysed yet (``crossed_ff_rc_high_trim_step``).
+- At ss and 0 C the slicers kick 15.3 mV back into the summer output at 150 mV, twice the
+  locked ss corner's, which the model does not carry.
+- The model bench stopped at ss with R and C 20% low in its kickback run, because the summer
+  output could not reach the 150 mV at which the kickback is stated. That measurement was mended
+  (``doc/failures.rst``) and the case rerun.
+
+Doubled wire loads
+------------------
+
+Nothing analog is drawn, so every local net's 0.15 fF estimate is doubled (``wire`` = 2) as the
+stand-in for layout. ``make wire2`` on ``c82981c`` ran the ac, model and lane benches at each
+locked corner with ``WURREL_WIRE=2`` (the ac and model runs on ``1461d9c``, whose ac and model
+benches and blocks are the same), against the CI run of ``c82981c`` at wire 1. The full tables
+are in ``doc/wire2.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, wire 1 to wire 2
+     - tt
+     - ss
+     - ff
+   * - Boost at codes 0, 5, 10 and 15
+     - unchanged (0.24, 6.86, 11.36, 14.85 dB)
+     - unchanged (0.75, 6.64, 10.80, 14.08 dB)
+     - unchanged (0.04, 6.75, 11.15, 14.37 dB)
+   * - Lane eye height
+     - 225.7 to 225.9 mV
+     - not measured (the bench stopped)
+     - 168.8 to 169.3 mV
+   * - Lane eye width
+     - 0.911 to 0.911 UI
+     - not measured
+     - 0.876 to 0.876 UI
+   * - Direct tap loop
+     - 61.2 to 65.7 ps
+     - not measured
+     - 53.7 to 57.7 ps
+   * - Bit errors, model agreement
+     - 0, 2.6%
+     - not measured
+     - 0, 12.7%
+   * - Peak-distortion margin (model)
+     - 75.5 to 75.7 mV
+     - not measured
+     - 59.3 to 59.1 mV
+
+The boost moves by less than 0.01 dB at every code, because the wire estimate is small against
+the devices' own capacitance, and the eye moves by less than 1 mV. The tap loop slows by about
+4 ps at tt and ff. At ss, where it was not measured, the same increase would take the 77.7 ps
+loop to about 82 ps of the 83.3 ps UI, which is an estimate. At ss both the
+model and the lane bench stopped in the slicer-step run, on the error slicer's trim -31, whose
+flip moves by about 3 mV with the slicer's previous decision (``doc/failures.rst``), so no
+binding row was measured there. That miss stands in ``signoff/pending`` as ``wire2_ss``.

@@ -67,7 +67,8 @@ with a part that is not built yet, the row says so and the case stands in ``sign
      - The SR latch drives only the two tap pairs and one demux buffer. The budget at ss is
        34 ps for the StrongARM, 25 ps for the latch, 15 ps of tap settling and 8 ps of setup.
      - The lane bench prints ``tap_loop_delay_ps`` from a block run at each corner, from the
-       bench clock edge to 90% of the tap step (60.2 ps at ss in the run the README names).
+       bench clock edge to 90% of the tap step (77.7 ps at ss in the run the README names, which
+       leaves less than the 8 ps of setup in the budget).
    * - DR-7
      - The vertical budget took each term off the whole eye and left out the unsettled tap.
      - misreports the stretch row
@@ -214,7 +215,7 @@ These rows were found in the plan before the logic and the model bench were buil
      - wastes design time
      - The level stays six bits. The model bench prints the share of ``err`` ones at the trained
        level, which must lie between 0.2 and 0.8.
-     - The model bench prints ``err_share_at_level`` at every corner (0.46, 0.59 and 0.46 at tt,
+     - The model bench prints ``err_share_at_level`` at every corner (0.57, 0.41 and 0.50 at tt,
        ss and ff in the CI run the README names).
 
 Review of the first lane
@@ -272,3 +273,55 @@ These rows were found by reading the first lane's decks and the figures of its C
        of the channel's AC run, also written as ``channel.s4p`` in the run folder.
      - ``tests/test_acdata.py`` and ``tests/test_channel.py``; the ac bench's channel figures
        are unchanged (16.24 dB and 24.75 dB).
+
+Findings of the mismatch and corner runs
+----------------------------------------
+
+These rows were found by the offset bench, the lane on a mismatch sample and the crossed-corner
+runs. The fixes stay inside the blocks and benches of the plan, whose blocks, ports and budgets
+are unchanged, so no new review of the plan was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M-1
+     - A slicer's trim gain spreads from 0.70 to 1.37 of nominal with its own draws, so trims
+       found on a model with the nominal trim steps left up to 24 mV of residual.
+     - misses a row
+     - The offset bench measures each sample's trim gain with its own threshold, in one session,
+       and trains each sample on its own trim rows. The lane does the same for its sample.
+     - ``offset_residual_mv`` and ``trim_gain_min``/``trim_gain_max`` of the offset bench. The
+       miss left at ss stands in ``signoff/pending``.
+   * - M-2
+     - The trims reached 131 to 152 mV against four times the path sigma (154 to 181 mV), with
+       steps as uneven as 1.25 times the mean, because their weight fell by a fifth from ss to ff.
+     - misses a requirement of the plan
+     - The trim units' gates sit on a divider from vdd, which evens the weight over the corners.
+     - The model bench's slicer-step figures (``trim_*_top_mv``, ``trim_*_step_max_mv``) and the
+       offset bench's ``trim_cover_ratio``.
+   * - M-3
+     - The tap DAC's units in weak inversion made it non-monotonic on 12 to 13 of 20 seeds.
+     - wrong sign of the tap step
+     - Switched resistors set each bit's current. The DAC now compresses its top codes, so the
+       tap step is measured at every code.
+     - ``tap_monotonic_samples`` and ``tap_dnl_min_lsb`` of the offset bench, and the model
+       bench's tap table of 64 codes.
+   * - M-4
+     - Under mismatch the lane's eye pooled both half-rate paths, whose offsets differ, although
+       each slicer is trimmed against its own path.
+     - misses a row dishonestly
+     - The eye is each path's own eye, the smaller of the two.
+     - ``tests/test_measure.py::test_eye_scan_judges_each_path_on_its_own`` and the lane bench's
+       ``eye_height_mv`` against ``model_eye_mv``.
+   * - M-5
+     - The front end's boost lay below 1 GHz, over the channel's own low-frequency droop, and
+       left a long negative tail that closed the ss eye to 41 mV.
+     - closes the ss margin
+     - The degeneration zero moves from 0.4 to 0.8 GHz in both stages.
+     - The model bench's ``pd_margin_mv`` at ss and the ``ac`` bench's boost rows.

@@ -397,3 +397,13 @@ Lane on a mismatch sample
   5 dB less gain the summer output reached only 122 mV of the 150 mV at which the kickback is
   stated. Where the summer cannot reach it, the kickback is now stated at the highest level it
   reached, and ``kickback_level_mv`` gives that level.
+
+Doubled wire loads and crossed corners
+--------------------------------------
+
+- With every wire load doubled at ss, the model and lane benches stopped in the slicer-step run
+  on the error slicer's trim -31. There the flip moves by about 3 mV with the slicer's previous
+  decision (-0.1943 V decided 1 in one round and -0.1935 V decided 0 in another), so no single
+  probe pair brackets it within the search's rounds. The bench stops rather than guess a flip,
+  and the case is listed in ``signoff/pending``.
+

@@ -69,76 +69,98 @@ Icarus Verilog and the ASAP7 models under `$PDK_ROOT`. Only a last line of `SIGN
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit `957df35`
-(signoff 1.6c), on the schematic netlists with 0.15 fF on every local net and without
-mismatch. The verdict was `SIGNOFF OPEN`: 15 of 27 items passed, and every miss stands in
-`signoff/pending`. Each figure says where it comes from: the schematic (ngspice on the
-blocks), the model (the link model on the same run's block simulations) or the RTL (the logic
-under Verilator or Icarus). The lane simulated 200 bits at each corner and compared 128 of them
-on the words that `wurrel_dig` assembled, which proves no error rate.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit `c82981c`
+(signoff 1.6c), on the schematic netlists with 0.15 fF on every local net. Its verdict was
+`SIGNOFF FAIL` for one reason: the pending row of the offset residual, which the run met at
+every corner, was stale. The next commit removes that row and changes only the pending list,
+the documents and the plots. Of the other 27 items, 19 passed, and the eight that failed are
+the flow's rows, which are not built and stand in `signoff/pending`. Each figure says where it
+comes from: the schematic (ngspice on the blocks), the model (the link model on the same run's
+block simulations) or the RTL (the logic under Verilator or Icarus). The lane ran on mismatch
+seed 1, trained on the model of that sample, simulated 200 bits at each corner and compared 128
+of them on the words that `wurrel_dig` assembled, which proves no error rate.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| PRBS-7 bit errors with both aggressors (lane) | schematic, RTL words | 0 | 0 | 0 | 0 |
+| PRBS-7 bit errors with both aggressors, mismatch seed 1 (lane) | schematic, RTL words | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | schematic | at least 127 | 128 | 128 | 128 |
-| Eye height at the summer output (lane) | schematic | at least 50 mV at ss | 180 mV | 102 mV | 230 mV |
-| Eye width at the summer output (lane, stretch) | schematic | at least 0.35 UI at ss | 0.81 UI | 0.73 UI | 0.90 UI |
-| Energy of all seven blocks (lane) | schematic | at most 1.2 pJ/bit at tt | 0.200 pJ/bit | 0.148 pJ/bit | 0.274 pJ/bit |
-| Model eye against the lane's (lane) | model against schematic | at most 20% | 20.2% (missed) | 31.3% (missed) | 7.6% |
-| Training time to converged (model) | model, RTL | at most 100 us | 17.6 us | 18.8 us | 16.9 us |
-| Peak-distortion margin, worst crosstalk (model, stretch) | model | at least 20 mV | 32.6 mV | -14.3 mV (missed) | 72.5 mV |
-| CTLE boost, top code (ac) | schematic | at least 11 dB at ss | 15.38 dB | 14.28 dB | 15.69 dB |
-| CTLE boost, top code, ss with R and C 20% low (ac) | schematic | at least 11 dB | | 13.02 dB | |
-| CTLE boost, bottom code (ac) | schematic | at most 4 dB at ss | 0.87 dB | 1.40 dB | 0.48 dB |
-| Return loss to 6 GHz, pads included (ac) | schematic | at most -10 dB | -14.06 dB | -12.70 dB | -13.62 dB |
+| Eye height at the summer output, each half-rate path (lane) | schematic | at least 50 mV at ss | 226 mV | 151 mV | 169 mV |
+| Eye width at the summer output (lane, stretch) | schematic | at least 0.35 UI at ss | 0.91 UI | 0.89 UI | 0.88 UI |
+| Energy of all seven blocks (lane) | schematic | at most 1.2 pJ/bit at tt | 0.201 pJ/bit | 0.150 pJ/bit | 0.275 pJ/bit |
+| Model eye against the lane's (lane) | model against schematic | at most 20% | 2.6% | 1.7% | 13.0% |
+| Residual offset after trim, worst of 20 seeds and 3 slicers (offset) | schematic, model trims | at most 10 mV | 8.2 mV | 7.0 mV | 6.8 mV |
+| Mismatch samples (offset) | schematic | at least 20 | 20 | 20 | 20 |
+| Path offset sigma before trim, larger of the start and trained codes (offset, printed) | schematic | none | 43.6 mV | 38.2 mV | 45.1 mV |
+| Training time to converged (model) | model, RTL | at most 100 us | 18.5 us | 18.0 us | 18.8 us |
+| Peak-distortion margin at the trained codes, worst crosstalk (model, stretch) | model | at least 20 mV | 75.5 mV | 35.2 mV | 59.3 mV |
+| CTLE boost, top code (ac) | schematic | at least 11 dB at ss | 14.85 dB | 14.08 dB | 14.37 dB |
+| CTLE boost, top code, ss with R and C 20% low (ac) | schematic | at least 11 dB | | 12.05 dB | |
+| CTLE boost, bottom code (ac) | schematic | at most 4 dB at ss | 0.24 dB | 0.75 dB | 0.04 dB |
+| Return loss to 6 GHz, pads included (ac) | schematic | at most -10 dB | -14.07 dB | -12.69 dB | -13.63 dB |
 | Channel loss at 6 GHz (ac) | channel model | 16 to 16.5 dB | 16.24 dB | | |
 | Far-end crosstalk under the through path (ac) | channel model | 24.5 to 25 dB | 24.75 dB each | | |
-| Failed checks of the logic bench (logic) | RTL | 0 | 9 of 627 (missed) | | |
+| Failed checks of the logic bench (logic) | RTL | 0 | 0 of 636 | | |
 | Logic cases, and those flagged beyond the trim range (logic) | RTL | at least 4, at least 1 | 30, 3 | | |
 | Output bits unknown after reset (logic, Icarus) | RTL | 0 | 0 | | |
 
-The lane ran on the codes that the logic and its firmware found on the model of that corner.
-The model's own peak-distortion search is printed beside them as a check of where the loops
-should land.
+The lane ran on the codes and trims that the logic and its firmware found on the model of its
+mismatch sample. The model bench's own training, without mismatch, and the model's peak-distortion
+search are printed beside them as a check of where the loops should land.
 
 | Lane setting | Source | tt | ss | ff |
 |---|---|---|---|---|
-| Trained boost, tap, level | model, RTL | 11, 24, 37 | 15, 20, 27 | 10, 14, 41 |
-| Trained trims, even, odd, error | model, RTL | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| Share of err ones at the trained level | model, RTL | 0.46 | 0.59 | 0.46 |
-| Search's boost, tap, level | model | 12, 21, 37 | 15, 20, 29 | 7, 21, 43 |
-| Main cursor at the summer output, t* | model | 176 mV | 140 mV | 175 mV |
-| Aggressor delays, worst for the lane's pattern | model | 39.1, 39.1 ps | 43.0, 44.3 ps | 43.0, 43.0 ps |
-| Model eye on the lane's own bits | model | 216 mV | 134 mV | 247 mV |
-| Clock pin to the slicer's sampling instant | schematic | 24.5 ps | 33.1 ps | 19.0 ps |
-| Direct tap loop, clock edge to 90% of the tap step | schematic | 57.2 ps | 73.7 ps | 46.7 ps |
-| Slicer kickback at 150 mV of input | schematic | 8.8 mV | 7.3 mV | 1.7 mV |
+| Trained boost, tap, level, seed 1 (lane) | model, RTL | 10, 8, 31 | 12, 9, 23 | 13, 1, 27 |
+| Trained trims, even, odd, error, seed 1 (lane) | model, RTL | -3, -20, -2 | -3, -19, 0 | -3, -23, -2 |
+| Seed 1's path offsets at code 15, even, odd, error (lane) | schematic | -21.5, -125.1, -7.6 mV | -18.2, -106.3, -2.1 mV | -20.0, -129.7, -11.7 mV |
+| Trained boost, tap, level, no mismatch (model) | model, RTL | 10, 8, 31 | 12, 9, 24 | 12, 1, 28 |
+| Search's boost, tap, level (model) | model | 7, 14, 33 | 12, 9, 23 | 10, 5, 31 |
+| Share of err ones at the trained level (model) | model, RTL | 0.57 | 0.41 | 0.50 |
+| Main cursor at the summer output, t* (model) | model | 166 mV | 123 mV | 135 mV |
+| Front end's large-signal limit V_L (model, pulse run) | schematic | 299 mV | 204 mV | 479 mV |
+| Aggressor delays, worst for the lane's pattern (lane) | model | 44.3, 44.3 ps | 40.4, 41.7 ps | 39.1, 40.4 ps |
+| Model eye on the lane's own bits (lane) | model | 232 mV | 154 mV | 191 mV |
+| Clock pin to the slicer's sampling instant (lane) | schematic | 24.7 ps | 33.2 ps | 19.2 ps |
+| Direct tap loop, clock edge to 90% of the tap step (lane) | schematic | 61.2 ps | 77.7 ps | 53.7 ps |
+| Slicer kickback at 150 mV of input (model) | schematic | 9.4 mV | 8.9 mV | 3.3 mV |
 
-The model's eye exceeds the transistors' at tt and ss. At ss the lane's mean of ones at t* is
-118 mV against the model's main cursor of 140 mV, so the front end compresses at full swing,
-which the model's small-signal pulses do not see. `doc/eye_tt.png` is the tt lane's eye from
-the run above (`scripts/plot_eye.py`), `doc/training_tt.png` the training at tt from the same
-run's model bench (`scripts/plot_training.py`), and `doc/channel.png` the channel's loss
-(`scripts/plot_channel.py`, from `bench/decks/channel_ac.sp`). The datasheet is
-`doc/datasheet.rst`.
+`doc/eye_ss.png` and `doc/eye_tt.png` are the lane's eyes at ss and tt from the run above,
+each half-rate path drawn about its own eye centre (`scripts/plot_eye.py`),
+`doc/bathtub_ss.png` the model's margin scan and estimated bathtub at ss from the same run's
+model bench, with 1.5 mV of noise and 1.0 ps rms of jitter (`scripts/plot_bathtub.py`),
+`doc/training_tt.png` the training at tt from the same run (`scripts/plot_training.py`) and
+`doc/channel.png` the channel's loss (`scripts/plot_channel.py`, from
+`bench/decks/channel_ac.sp`). The datasheet is `doc/datasheet.rst`; its crossed corners and
+doubled wire loads come from `make crossed` and `make wire2`, whose full tables are
+`doc/crossed.rst` and `doc/wire2.rst`.
 
 ## CPU ledger
 
 CI must finish within 30 minutes on 8 cores and within 180 CPU minutes, so that a 2-core
 machine still finishes inside CI's 120 minutes. Every bench prints `cpu_minutes`, its own and
-its children's user and system time. The figures below come from a run of `.ci/run` in a fresh
-clone of commit `350bbd1`, which gave every figure of the results above unchanged. The whole
-run took 26.1 minutes and 90.4 CPU minutes (`/usr/bin/time`), the build and unit tests
-included, against 28.1 and 94.7 for the run of `957df35`.
+its children's user and system time. The figures below come from the run of `.ci/run` on
+`c82981c` that the results above name. That run took 157.8 CPU minutes in all (`/usr/bin/time`,
+the build and unit tests included) and 34.7 minutes of wall time, while the lane runs of
+`make crossed` and `make wire2` (four to five more ngspice processes) shared the 8 cores with
+it, so its wall time overstates CI's. The run of `350bbd1`, alone on the machine, took 26.1
+minutes and 90.4 CPU minutes before the offset bench, the pulse check and the mismatch lane
+were added.
 
 | Bench | tt | ss | ss, R and C 20% low | ff |
 |---|---|---|---|---|
-| ac | 0.14 | 0.13 | 0.14 | 0.11 |
-| model | 6.74 | 3.63 | | 6.71 |
-| logic (no corners) | 0.08 | | | |
-| lane | 23.84 | 21.70 | | 23.85 |
+| ac | 0.17 | 0.14 | 0.15 | 0.19 |
+| model | 7.41 | 6.46 | | 8.11 |
+| offset | 18.54 | 17.67 | | 17.68 |
+| logic (no corners) | 0.10 | | | |
+| lane | 25.45 | 24.75 | | 25.94 |
 | planted faults | none built yet | | | |
 
-The lane repeats the model bench's block runs and training (3.6 to 6.7 CPU minutes) before its
-own tap loop, clock-to-sample search and 200-bit transient. The benches add up to 87.1 CPU
-minutes; the build of the logic, the Python environment and the unit tests take the rest.
+The lane repeats the model bench's block runs, the pulse check and the training, adds the
+mismatch sample's path offsets and trim gains, and runs its tap loop and clock-to-sample search
+at once before its 200-bit transient. The offset bench spends most of its time on one transient
+round a sample for each slicer's own threshold and trim gain, and one for the residual. The
+benches add up to 152.8 CPU minutes; the build of the logic, the Python environment and the unit
+tests take the rest.
+
+Outside CI, the 12 runs of `make crossed` took 74.3 CPU minutes and the 9 runs of `make wire2`
+74.8 (the sums of their own records, with the ac and model runs that the datasheet names), the
+longest single run being a lane of 25.7 and 32.8 minutes.
