@@ -473,8 +473,9 @@ cold die and a high supply. ``make crossed`` ran each block's shortest bench, th
 the termination, CTLE and summers and the model bench for the slicers, clock buffer and
 training, once at each crossing that the specification's ranges allow, and the lane at the two
 crossings with the lowest peak-distortion margin. The ac and model runs are on ``1461d9c``
-(ss with R and C 20% low on ``c82981c``, after its kickback run was mended), whose ac and model
-benches and blocks are those of ``c82981c``, and the lanes on ``c82981c``. The full tables are in
+(ss with R and C 20% low on ``c82981c``, after its kickback run was mended). The blocks and the
+ac and model benches of ``1461d9c`` differ from those of ``c82981c`` only in that mend, which
+acts only where the summer cannot reach 150 mV. The lanes ran on ``c82981c``. The full tables are in
 ``doc/crossed.rst``.
 
 .. list-table::
@@ -597,8 +598,8 @@ Doubled wire loads
 
 Nothing analog is drawn, so every local net's 0.15 fF estimate is doubled (``wire`` = 2) as the
 stand-in for layout. ``make wire2`` on ``c82981c`` ran the ac, model and lane benches at each
-locked corner with ``WURREL_WIRE=2`` (the ac and model runs on ``1461d9c``, whose ac and model
-benches and blocks are the same), against the CI run of ``c82981c`` at wire 1. The full tables
+locked corner with ``WURREL_WIRE=2`` (the ac and model runs on ``1461d9c``, the same but for the
+kickback mend above, which did not act there), against the CI run of ``c82981c`` at wire 1. The full tables
 are in ``doc/wire2.rst``.
 
 .. list-table::
