@@ -137,30 +137,31 @@ doubled wire loads come from `make crossed` and `make wire2`, whose full tables 
 
 CI must finish within 30 minutes on 8 cores and within 180 CPU minutes, so that a 2-core
 machine still finishes inside CI's 120 minutes. Every bench prints `cpu_minutes`, its own and
-its children's user and system time. The figures below come from the run of `.ci/run` on
-`c82981c` that the results above name. That run took 157.8 CPU minutes in all (`/usr/bin/time`,
-the build and unit tests included) and 34.7 minutes of wall time, while the lane runs of
-`make crossed` and `make wire2` (four to five more ngspice processes) shared the 8 cores with
-it, so its wall time overstates CI's. The run of `350bbd1`, alone on the machine, took 26.1
-minutes and 90.4 CPU minutes before the offset bench, the pulse check and the mismatch lane
-were added.
+its children's user and system time. The figures below come from a run of `.ci/run` in a fresh
+clone of commit `efdf3a3`, alone on the machine, which ended `SIGNOFF OPEN` (19 of 27 items
+passed, the other eight being the flow's) and gave every figure of the results above unchanged
+(the same `values.csv`). It took 21.6 minutes of wall time and 117.0 CPU minutes in all
+(`/usr/bin/time`, the build and unit tests included). The run of `c82981c` took 157.8 CPU
+minutes and 34.7 minutes while the lanes of `make crossed` and `make wire2` shared the cores
+with it, which slows every process.
 
 | Bench | tt | ss | ss, R and C 20% low | ff |
 |---|---|---|---|---|
-| ac | 0.17 | 0.14 | 0.15 | 0.19 |
-| model | 7.41 | 6.46 | | 8.11 |
-| offset | 18.54 | 17.67 | | 17.68 |
-| logic (no corners) | 0.10 | | | |
-| lane | 25.45 | 24.75 | | 25.94 |
+| ac | 0.09 | 0.09 | 0.09 | 0.10 |
+| model | 4.95 | 4.14 | | 5.46 |
+| offset | 13.29 | 12.69 | | 12.75 |
+| logic (no corners) | 0.06 | | | |
+| lane | 19.57 | 19.17 | | 20.00 |
 | planted faults | none built yet | | | |
 
 The lane repeats the model bench's block runs, the pulse check and the training, adds the
 mismatch sample's path offsets and trim gains, and runs its tap loop and clock-to-sample search
 at once before its 200-bit transient. The offset bench spends most of its time on one transient
 round a sample for each slicer's own threshold and trim gain, and one for the residual. The
-benches add up to 152.8 CPU minutes; the build of the logic, the Python environment and the unit
+benches add up to 112.5 CPU minutes; the build of the logic, the Python environment and the unit
 tests take the rest.
 
 Outside CI, the 12 runs of `make crossed` took 74.3 CPU minutes and the 9 runs of `make wire2`
 74.8 (the sums of their own records, with the ac and model runs that the datasheet names), the
-longest single run being a lane of 25.7 and 32.8 minutes.
+longest single run being a lane of 25.7 and 32.8 minutes. They shared the cores with the CI run
+of `c82981c`, so these figures overstate their cost alone.
