@@ -8,11 +8,6 @@ namespace eval wurrel {
 # gives the share of the signal that leaks past the short. The aggressors run once: what they
 # put on the victim's pads does not depend on the code, and the model carries it through each
 # code's own front end.
-proc wurrel::lane_ac_runs {} {
-    spice_wait [lane_ac_start]
-    lane_ac_check
-}
-
 proc wurrel::lane_ac_start {} {
     set vdd [given SIGNOFF_VDD]
     set sweep "ac dec 100 1e6 30e9"
@@ -102,24 +97,28 @@ proc wurrel::pulse_run {trained tap_step} {
 
 # MODEL BENCH
 
-# The block runs at the corner, the model's search, the harness's table, the training on it and
-# the pulse check with the margin at the trained codes. Every figure is printed and returned.
-# Given a mismatch seed, the training runs on the table with that sample's path offsets.
-proc wurrel::trained {{seed {}}} {
-    variable train_seed
+# The corner's table from its block runs, the lane AC session beside the tap and slicer steps.
+# Returns the table, the tap-step file and the search's figures.
+proc wurrel::corner_table {} {
     set corner [corner]
-    set binary [logic_binary wurrel_train]
     slicer_script
-
-    # The lane AC session runs beside the tap and slicer steps.
     set ac [lane_ac_start]
     set tap [tap_run]
     set steps [slicer_run]
     spice_wait $ac
     lane_ac_check
-
     set table [file join [run_folder] wurrel_table.txt]
     set found [python -m model.link table [run_folder] --tap $tap --steps $steps --corner $corner --out $table]
+    return [list $table $tap $found]
+}
+
+# The block runs at the corner, the model's search, the harness's table, the training on it and
+# the pulse check with the margin at the trained codes. Every figure is printed and returned.
+# Given a mismatch seed, the training runs on the table with that sample's path offsets.
+proc wurrel::trained {{seed {}}} {
+    variable train_seed
+    set binary [logic_binary wurrel_train]
+    lassign [corner_table] table tap found
     figures $found
     if {$seed ne ""} {
         set offsets [sample_offsets $seed $table]

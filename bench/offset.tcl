@@ -347,15 +347,8 @@ proc wurrel::sample_table {table offsets name} {
 # The corner's model table, built as the model bench builds it, with no offsets.
 proc wurrel::offset_table {} {
     variable offset_spent
-    set folder [run_folder]
-    slicer_script
-    lane_ac_runs
-    dict set offset_spent lane_ac [cpu_minutes]
-    set tap [tap_run]
-    set steps [slicer_run]
-    dict set offset_spent steps [cpu_minutes]
-    set table [file join $folder wurrel_table.txt]
-    python -m model.link table $folder --tap $tap --steps $steps --corner [corner] --out $table
+    set table [lindex [corner_table] 0]
+    dict set offset_spent table [cpu_minutes]
     return $table
 }
 
@@ -412,12 +405,12 @@ proc wurrel::offset {} {
     # CPU SPLIT
     set spent [dict merge $offset_spent [dict create end [cpu_minutes]]]
     set previous 0
-    foreach {step name} {lane_ac lane_ac steps slicer_steps frontend frontend own own_thresholds residual training_residual} {
+    foreach {step name} {table table frontend frontend own own_thresholds residual training_residual} {
         puts [format "cpu_%s_minutes = %.2f" $name [expr {[dict get $spent $step] - $previous}]]
         set previous [dict get $spent $step]
     }
     puts [format "cpu_per_sample_minutes = %.3f" \
-              [expr {([dict get $spent end] - [dict get $spent steps]) / [llength $offset_seeds]}]]
+              [expr {([dict get $spent end] - [dict get $spent table]) / [llength $offset_seeds]}]]
     puts "cpu_minutes = [cpu_minutes]"
     if {$mismatches != 0} {
         fail "$mismatches devices hold other draws in the offset decks than in the lane deck"
