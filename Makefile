@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv logic logic-cases lane test unit lane-standins crossed wire2 clean
+.PHONY: all venv logic logic-cases logic-sweep demux-delays flow lane test unit lane-standins crossed wire2 clean
 
 all: venv
 
@@ -20,6 +20,20 @@ logic:
 # The logic bench's cases, remade from the committed model tables (identical files).
 logic-cases: venv
 	$(PYTHON) tests/cases/logic/make_cases.py
+
+# Outside CI: every logic case at seeds 1 to 70, two runs at a time. The table goes to
+# build/logic_sweep and the summary to doc/logic_sweep.rst.
+logic-sweep: venv logic
+	$(PYTHON) scripts/logic_sweep.py
+
+# The logic through the stock OpenROAD flow outside signoff, and the layout picture.
+flow:
+	tclsh flow/run.tcl build/flow/run
+	$(PYTHON_EXE) scripts/plot_layout.py build/flow/run --output doc/layout.png
+
+# The demux's clock-to-data delays at tt, ss and ff, written as the input delays of the logic's flow.
+demux-delays:
+	tclsh scripts/demux_delays.tcl run
 
 unit: venv logic
 	$(PYTHON) -m pytest -q tests

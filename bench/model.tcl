@@ -114,7 +114,8 @@ proc wurrel::corner_table {} {
 
 # The block runs at the corner, the model's search, the harness's table, the training on it and
 # the pulse check with the margin at the trained codes. Every figure is printed and returned.
-# Given a mismatch seed, the training runs on the table with that sample's path offsets.
+# Given a mismatch seed, the training runs on the table with that sample's path offsets, and
+# without one on the front end's own offsets, so that a one-sided slip in it reaches training.
 proc wurrel::trained {{seed {}}} {
     variable train_seed
     set binary [logic_binary wurrel_train]
@@ -127,6 +128,13 @@ proc wurrel::trained {{seed {}}} {
             puts [format "sample_offset_%s_top_mv = %.2f" $slicer [expr {1e3 * [lindex [dict get $offsets $slicer] 15]}]]
         }
         set table [sample_table $table $offsets wurrel_table_seed$seed]
+    } else {
+        set offsets [systematic_offsets $table]
+        foreach slicer {even odd error} {
+            set row [dict get $offsets $slicer]
+            puts [format "systematic_offset_%s_mv = %.2f" $slicer [expr {1e3 * max(abs([tcl::mathfunc::min {*}$row]), abs([tcl::mathfunc::max {*}$row]))}]]
+        }
+        set table [sample_table $table $offsets wurrel_table_nominal]
     }
     set trace [file join [run_folder] training_trace.csv]
     set outcome [python -m model.train $table --binary $binary --seed $train_seed --trace $trace]

@@ -306,6 +306,20 @@ proc wurrel::sample_offsets {seed table} {
     set frontend [offset_frontend $alters 0]
     set found [python -m model.offsets sample --nominal $table --frontend $frontend \
                    --zero {*}[offset_own $alters $table $frontend] {*}[offset_measure]]
+    return [offset_rows $found sample]
+}
+
+# The front end's own offsets without mismatch, from its operating points at every boost code,
+# in the same form as sample_offsets with trim gains of 1.
+proc wurrel::systematic_offsets {table} {
+    set empty [file join [run_folder] nominal_alters.txt]
+    close [open $empty w]
+    set frontend [offset_frontend [dict create 0 [dict create frontend $empty]] 0]
+    set found [python -m model.offsets systematic --nominal $table --frontend $frontend]
+    return [offset_rows $found systematic]
+}
+
+proc wurrel::offset_rows {found verb} {
     set offsets {}
     foreach line [split $found \n] {
         if {[regexp {^offset\s+(even|odd|error)\s+(.*)$} $line -> slicer values]} {
@@ -316,10 +330,10 @@ proc wurrel::sample_offsets {seed table} {
     }
     foreach slicer {even odd error} {
         if {![dict exists $offsets $slicer] || [llength [dict get $offsets $slicer]] != 16} {
-            fail "model.offsets sample gave no sixteen offsets for the $slicer slicer"
+            fail "model.offsets $verb gave no sixteen offsets for the $slicer slicer"
         }
         if {![dict exists $offsets gain $slicer] || ![string is double -strict [dict get $offsets gain $slicer]]} {
-            fail "model.offsets sample gave no trim gain for the $slicer slicer"
+            fail "model.offsets $verb gave no trim gain for the $slicer slicer"
         }
     }
     return $offsets

@@ -40,8 +40,10 @@ with a part that is not built yet, the row says so and the case stands in ``sign
        termination with ``cal`` closed, the tap off and the level at zero, the trims found by
        ``wurrel_train`` on the model of each sample, and the residual on transistors with those
        trims (``offset_residual_mv``). Every ``*_normal`` case of the logic bench checks the
-       three trims against its table's offsets. Not built: a logic case whose offset is mostly
-       the CTLE's.
+       three trims against its table's offsets. The ``*_ctle_offset`` cases at tt, ss and ff give
+       every path one CTLE input offset scaled by the DC gain of each code, so that trims found at
+       code 15 miss at the trained boost by 5 to 7 codes, and check the trims after the second
+       calibration.
    * - DR-4
      - Mismatch drawn per instance path differs between a block bench and the lane, so trims
        found on the model cancel offsets that the lane does not have.
@@ -132,7 +134,11 @@ with a part that is not built yet, the row says so and the case stands in ``sign
        captures on the rising edge. The clock-to-data delay at each corner sets the flow's
        input delays.
      - The lane bench captures ``d[7:0]`` on the rising edge of ``clk_1g5`` at each corner and
-       fails on any sample between the rails. Not built yet: the flow's input delays.
+       fails on any sample between the rails. The ``demux`` bench measures every output's delay
+       from the falling edge of ``clk_1g5`` at each corner, and the rows
+       ``demux_sdc_min_margin`` and ``demux_sdc_max_margin`` of ``signoff/wurrel.toml`` hold the
+       flow's input delays (``flow/wurrel_dig/demux_delays.sdc``, written by
+       ``make demux-delays``) around them. The ``flow`` bench times them at slow and fast.
    * - R2-4
      - ``converged`` could be set, and training time stop, before the final calibration, so the
        firmware could read stale trims with the input still shorted.
@@ -200,7 +206,11 @@ These rows were found in the plan before the logic and the model bench were buil
      - A training that ends without converged or with a time-out prints a ``training_time_us`` no
        lower than its time-out, past 100 us, and the bench exits 0.
      - ``model/train.py`` refuses a failed training reported inside the limit, and
-       ``tests/test_train.py`` holds it. The planted circuit fault on the model is not built yet.
+       ``tests/test_train.py`` holds it. The model bench trains on the front end's own offsets
+       without mismatch (``systematic_offset_*_mv``), so a one-sided slip in the front end
+       reaches calibration. The planted fault ``summer_pair_flavour`` (one input device of the
+       summer of another threshold flavour) ends calibration in a time-out and fails
+       ``training_time`` at tt, ss and ff.
    * - RB-4
      - A miss at a crossing or at doubled wire loads cannot stay as a pending row that is met at
        the locked corners.
@@ -325,3 +335,38 @@ are unchanged, so no new review of the plan was held.
      - closes the ss margin
      - The degeneration zero moves from 0.4 to 0.8 GHz in both stages.
      - The model bench's ``pd_margin_mv`` at ss and the ``ac`` bench's boost rows.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the project
+(``[[fault]]`` in ``signoff/wurrel.toml``). It must turn a met row into a failing one there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Fault
+     - Slip
+     - Row that catches it
+     - Run
+   * - ``ctle_cap_decimal_point``
+     - The CTLE's first-stage eight-step capacitor is 32.5 fF where 325 fF is meant, which moves
+       that unit's zero from 0.8 to about 8 GHz.
+     - ``boost_top_ss_low_rc`` (ac)
+     - the ``faults`` check of every CI run
+   * - ``summer_pair_flavour``
+     - One device of the summer's input pair is of the regular threshold flavour, its partner
+       super-low, so each summer output sits 180 to 230 mV off at rest.
+     - ``training_time`` (model), calibration ending in a time-out
+     - the ``faults`` check of every CI run
+   * - ``trim_end_not_failed``
+     - The trim search that reaches an end code still one-sided reports done without its fail
+       flag.
+     - ``cal_timeout`` (logic)
+     - the ``faults`` check of every CI run
+   * - ``flow_derate_swapped``
+     - The SDC's early and late derates are swapped, so the timer speeds up late paths and slows
+       early ones by 5%, and every slack row still passes.
+     - ``flow_derate`` (flow), from the derate that the bench measures on the timer
+     - the ``faults`` check of every CI run

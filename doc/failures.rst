@@ -289,6 +289,29 @@ Training logic
   moved several windows (ss_slow_partner's tap to 5 to 11). The logic's tap 11 there sits at the
   top edge of its window, and over seeds 1 to 12 outside CI the boost froze at 12 five times,
   where a tap of 9 lies outside the reference at boost 11, so that case depends on its seed.
+- ``make logic-sweep`` on the new design's tables failed 34 of 2100 runs (seeds 1 to 70 over 30
+  cases). ff_tap_bottom ended at tap 1 or 2 against 0 on 18 seeds: its tap weights were set from
+  h1 at boost 13 (2.5 mV), but at boost 12, which the case accepts, h1 is 7.0 mV, so code 0 did
+  not over-cancel it and the tap rightly dithered between 0 and 1. ``tap_bottom`` now carries one
+  code's cursors at every code, as ``tap_top`` does, with the tap weights at 1.5 times that
+  code's h1, and the generator refuses the case unless its reference tap is 0.
+- ff_level_bottom's boost ended at 9 to 11 against 12 to 15 on 14 seeds. The error slicer's extra
+  offset at code 15 lay halfway between trims 18 and 19, so the first calibration kept either one
+  with the noise, and with 18 the rare ``err`` samples walked the boost down. The offset now sits
+  on a value that one trim code cancels exactly (112.1 mV at ff).
+- After both, the sweep fails 2 of 2310 runs over 33 cases: ss_normal's and ss_slow_partner's tap
+  ends at 12 against 5 to 11 on seed 52, where the boost froze at 11. The reference itself
+  pushes the boost up at 11 and down at 12, and at boost 11 it predicts a tap of 11 or 12, so the
+  case's tap window, taken from boosts 12 and 13, is too narrow where its boost window accepts
+  11. This stays open in ``signoff/pending``. A reference that steps the boost every second step,
+  as the RTL's longer boost block does, gave 0 of 2310, but it was found after seeing these
+  results and moves the windows of about 15 cases, so it was not adopted. Seeds 71 to 140, run
+  once from a scratch copy of the sweep after the fixes, failed 0 of 2310.
+- The new ``*_ctle_offset`` cases give each path one CTLE input offset scaled by the DC gain of
+  every code. A scratch copy of the RTL whose second calibration ends on its first cycle keeps
+  the trims of code 15, and the bench then failed 30 checks, the ctle_offset cases missing by 5
+  to 7 trim codes while the ``*_normal`` cases still passed. The logic bench now checks 711
+  values over 33 cases.
 
 Model and its bench
 -------------------
@@ -406,4 +429,67 @@ Doubled wire loads and crossed corners
   decision (-0.1943 V decided 1 in one round and -0.1935 V decided 0 in another), so no single
   probe pair brackets it within the search's rounds. The bench stops rather than guess a flip,
   and the case is listed in ``signoff/pending``.
+- The same search stopped at ss on a copy of the design with a front-end slip planted (see the
+  planted faults below): across six rounds the error slicer's flip at trim -31 wandered between
+  -0.155 and -0.150 V, each probe deciding as the one before it. The slicer keeps about 5 mV of
+  memory of its last decision at its largest trim at ss. The clean design's runs at ss bracket
+  it, but a small change of the summer's output common mode can lose it.
 
+Logic through the stock flow
+----------------------------
+
+- The output buffer that placement put on ``clk_word_o`` sat on the word clock's root net, so the
+  tree builder took that net as built and skipped it, which left 917 sinks on one buffer and
+  -186 ps of setup. Only the inputs are buffered now (``BUFFER_PORTS_ARGS = -inputs``).
+- Timed as a single-cycle path, ``hold_q`` into the word registers drew 1,069 hold buffers and
+  still missed by 162 ps. The SDC now gives those paths the multicycle that the RTL builds: the
+  register loads two 1.5 GHz cycles ahead of the word clock's sampling edge and holds two after.
+- The word domain's reset release missed removal by 361 ps with 350 buffers added. Its
+  synchroniser takes any release time, so the release has a one-period bound and no removal
+  check.
+- The repair after global routing chased estimates about 140 ps slower than the extracted
+  routing for 20 CPU minutes and still missed. It is skipped (``SKIP_INCREMENTAL_REPAIR``), and
+  the routed design meets timing on its extracted parasitics.
+- The flow copies the SDC into its results folder before reading it, so the demux delays beside
+  it were not found. ``flow/run.tcl`` passes their path. A period given through a Tcl variable
+  left the flow's period extraction empty and synthesis without a target, so the SDC gives
+  666.667 ps literally. With 666.7 ps the word clock would be 2666.8 ps, over its row.
+- OpenSTA crashed in filtered path searches at the fast corner, so the bench's timing uses
+  unfiltered searches and matches endpoints itself. With a minimum input delay of 0 on the APB
+  ports, hold buffers were added there, because ``clk_word_o`` leaves the tree's root about
+  200 ps ahead of the sinks; the budget now states a 10% minimum.
+- The flow bench takes about 40 CPU minutes (14.5 minutes on four threads), against 5 in the
+  plan, and the detailed router alone 29 of them for 9,105 cells. Lower density made no
+  difference and area-mode synthesis gave more cells. The ORFS log of the platform's aes design
+  (read, not run) shows a similar router cost per cell. With its planted fault the flow runs
+  twice in CI.
+
+Planted faults
+--------------
+
+- The model bench trained on a table with no offsets, so no slip in the front end could reach
+  calibration, and training stayed converged under every change that a circuit slip could make
+  to the table's cursors, tap, level and trims. An offset past the trims would have failed it,
+  but the slicer-step search finds a flip only to about 79 mV from its guess. The model bench
+  now takes the front end's own offsets at rest from operating points at all 16 codes (0.01 mV
+  on the clean design) into its table.
+- Four slips were then tried on the model bench. A CTLE tail resistor of 18.5 ohm for 185 gave
+  97 mV of offset, which calibration trimmed away, so training converged. A summer load of
+  150 ohm for 1500 failed ``training_time`` at tt and ff but stopped the bench at ss in the
+  slicer-step search above, because it moved the summer's common mode. A CTLE load of 2830 ohm
+  for 283 stopped the bench at tt in its kickback run, whose levels all lay above 150 mV with the
+  offset, and at ss in the slicer-step search. The kickback is now read at the lowest level run
+  in that case, as it already was at the highest. One input device of the summer of the regular
+  threshold flavour, where its partner is super-low, gave 180 to 230 mV of offset, ended
+  calibration in a time-out at tt, ss and ff with every figure printed, and became the planted
+  fault ``summer_pair_flavour``.
+- A CTLE capacitor of 32.5 fF for 325 fF in the first stage's eight-step unit fails
+  ``boost_top_ss_low_rc`` (9.32 dB against 11) while ``boost_top_ss`` still passes at 12.00 dB.
+  The ac rows judge only codes 0 and 15, so boost bits wired to the wrong weights pass them.
+- A trim search that stops at its end code without its fail flag ends the three
+  ``offset_beyond_trim`` cases converged, which fails ``cal_timeout`` and 15 checks of the logic
+  bench. Keeping the code farther from half at a reversal is caught by only two checks, because
+  the trim checks accept one code either way.
+- Swapping the early and late derates in the SDC leaves every slack row met, and the slow
+  corner's setup even looks better (0.149 against 0.049 ns), so only the measured derate
+  (``derate_pct`` of -5) catches it. That is the planted fault ``flow_derate_swapped``.

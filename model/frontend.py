@@ -122,6 +122,7 @@ def figures(data):
             ("boost_top_db", boost[TOP_CODE]),
             ("boost_bottom_db", boost[BOTTOM_CODE])]
     rows += [(f"boost_code{code}_db", boost[code]) for code in CODES]
+    rows += [("boost_step_min_db", min(boost[code + 1] - boost[code] for code in CODES[:-1]))]
     top_frequency, top_vectors = data[TOP_CODE]
     bottom_frequency, bottom_vectors = data[BOTTOM_CODE]
     rows += [("ctle_dc_gain_top_db", dc_gain_db(ctle_transfer(top_vectors))),

@@ -532,6 +532,22 @@ def sample_verb(arguments):
         print(f"gain {name} {gains[seed][name]:.6f}")
 
 
+def systematic_verb(arguments):
+    """The front end's own offsets without mismatch: each summer's output at rest, per boost code,
+    added at the slicers' inputs. The slicers' own flips stay in the table's trim and level rows."""
+    nominal = tables.read(arguments.nominal)
+    frontend = read_frontend(arguments.frontend)
+    if len(frontend) != 1:
+        raise OffsetError(f"{arguments.frontend}: one sample is needed, got {len(frontend)}")
+    summers = summer_offsets(frontend, next(iter(frontend)))
+    own = {"even": 0.0, "odd": 0.0, "error": float(nominal["level"][0])}
+    rows = table_offsets(path_offsets(summers, own), nominal["level"])
+    for name in SLICERS:
+        print(f"offset {name} " + " ".join(f"{value:.6e}" for value in rows[name]))
+    for name in SLICERS:
+        print(f"gain {name} 1.000000")
+
+
 def probes_verb(arguments):
     """Each sample's gain probe a slicer: the trim code and the nominal move of the flip there."""
     nominal = tables.read(arguments.nominal)
@@ -613,6 +629,10 @@ def main(argv=None):
     sample.add_argument("--zero", nargs=1, required=True, help="SEED:PATH, probe pairs at trim 0 and the gain probe")
     measured(sample)
 
+    systematic = verbs.add_parser("systematic", help="offset rows of the front end without mismatch")
+    systematic.add_argument("--nominal", required=True)
+    systematic.add_argument("--frontend", required=True, help="offset_frontend.txt of one sample without draws")
+
     probe = verbs.add_parser("probes", help="each sample's gain probe codes from its guessed own thresholds")
     probe.add_argument("--nominal", required=True)
     probe.add_argument("--frontend", required=True)
@@ -630,7 +650,7 @@ def main(argv=None):
                 write_alters(listing)
         else:
             {"check": check_verb, "train": train_verb, "figures": figures_verb, "sample": sample_verb,
-             "probes": probes_verb, "table": table_verb}[arguments.verb](arguments)
+             "systematic": systematic_verb, "probes": probes_verb, "table": table_verb}[arguments.verb](arguments)
     except (OffsetError, tables.TableError, train.TrainingError, OSError) as error:
         print(f"model.offsets: {error}", file=sys.stderr)
         return 1

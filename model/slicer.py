@@ -282,14 +282,12 @@ def kickback_figures(even, odd, stated):
     overshoot of each.
 
     Where the summer cannot reach the stated level (a front end with little gain, at a crossed
-    corner), the dip is taken at the highest level it reached, which kickback_level_mv gives.
+    corner), the dip is taken at the highest level it reached, and where its own offset lifts
+    every level past the stated one, at the lowest. kickback_level_mv gives the level used.
     """
     even = sorted(even)
     levels = [level for level, _, _ in even]
-    if stated < levels[0]:
-        raise SlicerError(f"the levels run, {levels[0] * 1e3:.1f} to {levels[-1] * 1e3:.1f} mV, "
-                          f"miss {stated * 1e3:.1f} mV")
-    stated = min(stated, levels[-1])
+    stated = min(max(stated, levels[0]), levels[-1])
     at = None
     for (low, low_dip, _), (high, high_dip, _) in zip(even, even[1:]):
         if low <= stated <= high and high > low:

@@ -33,7 +33,17 @@ module wurrel_capture (
     end
   end
 
+  // WORD CLOCK
+  // The flow defines clk_word on this buffer's output, because the tree builder fails on a
+  // generated clock at a register's own output.
+`ifdef WURREL_ASAP7
+  BUFx4_ASAP7_75t_R u_clk_word_buffer (
+    .A (phase_q[1]),
+    .Y (clk_word_o)
+  );
+`else
   assign clk_word_o = phase_q[1];
+`endif
 
   // WORD
   logic [31:0] word_q;

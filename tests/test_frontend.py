@@ -96,7 +96,7 @@ def test_each_code_keeps_its_own_boost(tmp_path):
 def test_figure_names_in_order(tmp_path):
     names = [name for name, _ in frontend.figures(frontend.load(write_folder(tmp_path)))]
     assert names == (["return_loss_db", "boost_top_db", "boost_bottom_db"]
-                     + [f"boost_code{code}_db" for code in range(16)]
+                     + [f"boost_code{code}_db" for code in range(16)] + ["boost_step_min_db"]
                      + ["ctle_dc_gain_top_db", "ctle_dc_gain_bottom_db", "ctle_gain_6ghz_top_db",
                         "ctle_gain_6ghz_bottom_db", "summer_dc_gain_top_db", "summer_gain_6ghz_top_db"])
 
@@ -194,7 +194,7 @@ def test_command_prints_figures(tmp_path):
     result = run_command("figures", write_folder(tmp_path))
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 25
+    assert len(lines) == 26
     assert lines[1] == "boost_top_db = 14.35"
 
 
@@ -220,3 +220,15 @@ def test_operating_point_garbled(tmp_path):
     result = run_command("operating", tmp_path)
     assert result.returncode != 0
     assert "not a 'name value' line" in result.stderr
+
+
+def test_boost_step_min_finds_a_code_that_boosts_less_than_the_one_below(tmp_path):
+    s = 1j * FREQUENCY
+    rising = {code: (1 + s / (ZERO * (1 + 0.2 * (15 - code)))) / (1 + s / POLE) for code in frontend.CODES}
+    figures = figure_map(write_folder(tmp_path, transfer=rising))
+    assert figures["boost_step_min_db"] > 0
+    rising[7], rising[8] = rising[8], rising[7]
+    swapped = tmp_path / "swapped"
+    swapped.mkdir()
+    figures = figure_map(write_folder(swapped, transfer=rising))
+    assert figures["boost_step_min_db"] < 0

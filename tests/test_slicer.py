@@ -227,10 +227,11 @@ def test_kickback_overshoot_away_from_zero():
     assert [value for _, dip, over in negative for value in (dip, over)] == pytest.approx([0.0, 0.02] * 2)
 
 
-def test_kickback_refuses_a_level_below_the_run():
+def test_kickback_below_the_run_is_taken_at_its_bottom():
     found = [(0.05, 0.01, 0.0), (0.10, 0.02, 0.0)]
-    with pytest.raises(slicer.SlicerError, match="miss 30.0 mV"):
-        slicer.kickback_figures(found, found, 0.03)
+    values = slicer.kickback_figures(found, found, 0.03)
+    assert values["kickback_level_mv"] == pytest.approx(50.0)
+    assert values["kickback_mv"] == pytest.approx(10.0)
 
 
 def test_kickback_above_the_run_is_taken_at_its_top():

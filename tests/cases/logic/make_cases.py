@@ -35,6 +35,13 @@ TAP_PULL = 0.3
 # the DC gain at lower codes.
 MISMATCH_MV = {"even": 18.0, "odd": -27.0, "error": 9.0}
 
+# A CTLE input offset as it reaches every slicer at the top code (mV), which the CTLE's DC gain
+# carries up at lower codes, and each path's own offset after the CTLE. The h2 crossing puts the
+# trained boost where the DC gain is about twice that of the top code.
+CTLE_OFFSET_MV = {"tt": 40.0, "ss": -40.0, "ff": 40.0}
+OWN_OFFSET_MV = {"even": 4.0, "odd": -6.0, "error": 2.0}
+CTLE_CROSSING = 6.0
+
 
 class CaseError(ValueError):
     pass
@@ -487,6 +494,73 @@ def tap_top(table, boost):
     raise CaseError(f"no boost code from {boost} down gives the tap a mean update of {TAP_PULL:g} at code 63")
 
 
+def accepted_boost(reference, margin=2):
+    """The boost codes that the case's boost_code window accepts."""
+    low, high = reference["boost"]
+    return range(max(low - margin, 0), min(high + margin, CODES - 1) + 1)
+
+
+def tap_bottom(table, boost):
+    """Cursors of one code at every code, so the boost cannot carry h1 past the tap weights, and
+    tap weights raised by 1.5 times that h1, so code 0 over-cancels it. Where the trained boost
+    leaves h1 too small for the sign-sign tap to be pushed hard at code 0, the cursors of a lower
+    code are taken."""
+    for source in range(boost, -1, -1):
+        made, _ = h2_slope(table, float(source), best=source)
+        h1 = table.victim[source, table.cursor(1)]
+        made.tap = 1.5 * h1 + table.tap - table.tap[0]
+        taps, pull = held_boost(made, source)
+        if taps == {0} and pull <= -TAP_PULL:
+            return made, source, h1
+    raise CaseError(f"no boost code from {boost} down gives the tap a mean update of {-TAP_PULL:g} at code 0")
+
+
+def ctle_offset(table, crossing=CTLE_CROSSING):
+    """Cursors of the source's LMS-best code at every code with h2 crossing zero at `crossing`, so
+    the boost trains well below the top code, and path offsets that are mostly a CTLE input offset
+    carried by the source table's DC gain. Returns the table, the source code, the CTLE part at the
+    top code (V) and the trims of the first calibration."""
+    made, best = h2_slope(table, crossing)
+    gain = dc_gain(table) / dc_gain(table)[TOP_START]
+    ctle = CTLE_OFFSET_MV[table.corner] * 1e-3
+    for slicer in SLICERS:
+        made.offset[slicer] = ctle * gain + OWN_OFFSET_MV[slicer] * 1e-3
+    return made, best, ctle, calibrate(made, TOP_START, dict.fromkeys(SLICERS, 0))
+
+
+def centred_on_trim(table, slicer, offset):
+    """The path offset nearest `offset` that a trim code cancels exactly. Half-way between two codes
+    calibration keeps either on the noise, and a case whose loops hang on that trim then trains
+    differently from seed to seed."""
+    target = table.level[0] if slicer == "error" else 0.0
+    trim = int(np.argmin(np.abs(offset + table.trim[slicer] - target)))
+    return target - table.trim[slicer][trim]
+
+
+def nearest_trim(table, slicer, boost):
+    """The trim that best cancels the path offset at a boost code, as the harness reckons it."""
+    target = table.level[0] if slicer == "error" else 0.0
+    return int(np.argmin(np.abs(table.offset[slicer][boost] + table.trim[slicer] - target))) - 31
+
+
+def ctle_trim_checks(table, first, codes, residual=1):
+    """Windows on the final trims that cover the nearest trim at every accepted boost code,
+    widened by the residual that trim_checks allow. The trims of the first calibration must
+    lie outside each window, or the case could pass without the second calibration."""
+    lines = []
+    for slicer in SLICERS:
+        nearest = [nearest_trim(table, slicer, code) for code in codes]
+        low, high = min(nearest) - residual, max(nearest) + residual
+        if low <= first[slicer] <= high:
+            raise CaseError(f"the ctle_offset case at {table.corner} puts the {slicer} slicer's trim of the "
+                            f"first calibration ({first[slicer]}) inside its window {low}..{high}")
+        if max(abs(low), abs(high)) > 31 - 2 * residual:
+            raise CaseError(f"the ctle_offset case at {table.corner} takes the {slicer} slicer's trim to "
+                            f"{low}..{high}, too near the end of its range")
+        lines.append(expect(f"trim_{slicer}", low, high))
+    return lines
+
+
 def make_cases(table, seed):
     corner = table.corner
     cases = []
@@ -521,7 +595,6 @@ def make_cases(table, seed):
 
     # tap held at each end
     boost = (normal["boost"][0] + normal["boost"][1]) // 2
-    h1 = mismatched.victim[boost, mismatched.cursor(1)]
     steps = np.arange(CODES6)
     made, source, source_h1 = tap_top(mismatched, boost)
     reference, lines = lms_case(made)
@@ -534,11 +607,15 @@ def make_cases(table, seed):
                   f"is {TAP_PULL:g} or more",
                   made, [], converged_checks() + [expect("tap_code", 63, 63)] + _without(lines, "tap_code")
                   + trim_checks()))
-    made = mismatched.copy()
-    made.tap = 1.5 * h1 + mismatched.tap - mismatched.tap[0]
-    _, lines = lms_case(made)
-    cases.append(("tap_bottom", f"tap weights raised by 1.5 times h1 ({h1 * 1e3:.1f} mV at boost {boost}), "
-                  "so code 0 already over-cancels it",
+    made, source, source_h1 = tap_bottom(mismatched, boost)
+    reference, lines = lms_case(made)
+    if reference["tap"] != (0, 0):
+        raise CaseError(f"the tap_bottom case at {corner} settles the reference tap at "
+                        f"{reference['tap'][0]}..{reference['tap'][1]}, not at code 0")
+    cases.append(("tap_bottom", f"every code carries the cursors of code {source} with h2 crossing zero there, and tap "
+                  f"weights raised by 1.5 times its h1 ({source_h1 * 1e3:.1f} mV), so code 0 already over-cancels it "
+                  f"at every boost code. Code {source} is the highest from the trained boost {boost} down at which "
+                  f"the tap's mean update at code 0 is {-TAP_PULL:g} or less",
                   made, [], converged_checks() + [expect("tap_code", 0, 0)] + _without(lines, "tap_code")
                   + trim_checks()))
 
@@ -560,10 +637,13 @@ def make_cases(table, seed):
     made.victim *= scale
     made.aggressor[1] *= scale
     made.aggressor[2] *= scale
-    made.offset["error"][TOP_START] += 0.6 * room
+    top = made.offset["error"][TOP_START]
+    raised = centred_on_trim(made, "error", top + 0.6 * room) - top
+    made.offset["error"][TOP_START] += raised
     _, lines = lms_case(made)
     cases.append(("level_bottom", f"cursors of code {best} scaled by {scale:.3f} with h2 crossing zero at code -3, "
-                  f"and the error slicer's path offset {0.6 * room * 1e3:.1f} mV higher at the top code only. "
+                  f"and the error slicer's path offset {raised * 1e3:.1f} mV higher at the top code only, where a "
+                  "trim code cancels it. "
                   "Calibration at the top code trims it away, so once the boost runs down from the top code the "
                   "error slicer sits above most ones and the level is held at code 0 through the LMS pass. "
                   "The second calibration trims the error slicer at the trained boost, and the level pass "
@@ -592,6 +672,27 @@ def make_cases(table, seed):
                   "2 and 3 (error), with noise of 0.8 of the smallest of those trim steps, so each slicer sees "
                   "its count of ones near half at two codes",
                   made, [], converged_checks() + lines + trim_checks()))
+
+    # path offset mostly the CTLE's
+    made, best, ctle, first = ctle_offset(table)
+    reference, lines = lms_case(made)
+    codes = accepted_boost(reference)
+    if TOP_START in codes:
+        raise CaseError(f"the ctle_offset case at {corner} accepts the top boost code, where the first "
+                        "calibration's trims already fit")
+    trims = ctle_trim_checks(made, first, codes)
+    gain = dc_gain(table) / dc_gain(table)[TOP_START]
+    own = ", ".join(f"{slicer} {OWN_OFFSET_MV[slicer]:+g} mV" for slicer in SLICERS)
+    trimmed = ", ".join(f"{slicer} {first[slicer]:+d}" for slicer in SLICERS)
+    cases.append(("ctle_offset", f"every code carries the cursors of code {best} with h2 crossing zero at code "
+                  f"{CTLE_CROSSING:g}, and the case accepts a boost of {codes[0]} to {codes[-1]}. Each path offset "
+                  f"is the same CTLE input offset, {ctle * 1e3:+g} mV at the top code, carried by the source table's "
+                  f"DC gain ({ctle * gain[codes[-1]] * 1e3:+.1f} to {ctle * gain[codes[0]] * 1e3:+.1f} mV over those "
+                  "codes), "
+                  f"plus each path's own ({own}). The first calibration trims {trimmed} at the top code, which "
+                  "miss the nearest trims at every accepted boost code by more than the residual checked, so only "
+                  "the second calibration can land them",
+                  made, [], converged_checks() + lines + trim_checks() + trims))
 
     return [(f"{corner}_{name}", text, made, extra + [f"seed {seed + index}"], sound_checks() + checks)
             for index, (name, text, made, extra, checks) in enumerate(cases)]

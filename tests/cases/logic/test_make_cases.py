@@ -9,14 +9,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import make_cases  # noqa: E402
 
 
-def table_text(h1=0.05, crossing=9.0, main=0.15, offsets=(0.0, 0.0, 0.0), h1_slope=0.0):
+def table_text(h1=0.05, crossing=9.0, main=0.15, offsets=(0.0, 0.0, 0.0), h1_slope=0.0, gain_slope=0.0):
     """Every code alike but h2, which falls through zero at `crossing`, and h1, which grows by
-    `h1_slope` a code below it. `offsets` are the path offsets of the even, odd and error slicers
-    at every code."""
+    `h1_slope` a code below it. Each code's cursors are then scaled by 1 + `gain_slope` for each
+    code below the top, as a CTLE's DC gain grows. `offsets` are the path offsets of the even, odd
+    and error slicers at every code."""
     lines = ["corner tt", "ui 8.3333e-11", "cursors_before 4", "cursors_after 40"]
     for code in range(16):
         cursors = [0.0] * 45
         cursors[4], cursors[5], cursors[6] = main, h1 + h1_slope * (crossing - code), 0.004 * (crossing - code)
+        cursors = [value * (1 + gain_slope * (15 - code)) for value in cursors]
         lines.append(f"victim {code} " + " ".join(map(str, cursors)))
         for which in (1, 2):
             lines.append(f"aggressor{which} {code} " + " ".join(["0"] * 45))
@@ -118,9 +120,9 @@ def test_level_pass_follows_the_second_calibration(tmp_path):
 
 
 def test_cases_pin_each_loop_at_its_end(tmp_path):
-    table = make_cases.read_table(write(tmp_path, table_text()))
+    table = make_cases.read_table(write(tmp_path, table_text(gain_slope=0.1)))
     cases = {name: (made, checks) for name, _, made, _, checks in make_cases.make_cases(table, 7)}
-    assert len(cases) == 10
+    assert len(cases) == 11
     wanted = {"tt_boost_top": "expect boost_code 15 15", "tt_boost_bottom": "expect boost_code 0 0",
               "tt_tap_top": "expect tap_code 63 63", "tt_tap_bottom": "expect tap_code 0 0",
               "tt_level_top": "expect level_code 63 63", "tt_level_bottom": "expect lms_level_code 0 0"}
@@ -141,8 +143,60 @@ def test_cases_pin_each_loop_at_its_end(tmp_path):
     assert not any(line.startswith("expect level_code 0 ") for line in checks)
 
 
-def test_offset_beyond_trim_lies_past_the_range(tmp_path):
+def test_tap_bottom_over_cancels_h1_wherever_the_boost_freezes(tmp_path):
+    # h1 grows 5 mV a code below code 9, so one code's h1 would leave the tap short at lower codes
+    table = make_cases.read_table(write(tmp_path, table_text(h1=0.02, h1_slope=0.005)))
+    made, source, h1 = make_cases.tap_bottom(table, 9)
+    assert source == 9 and h1 == pytest.approx(0.02)
+    assert np.all(made.victim[:, table.cursor(1)] == pytest.approx(h1))
+    assert made.tap[0] == pytest.approx(1.5 * h1)
+    assert make_cases.lms_reference(made)[0]["tap"] == (0, 0)
+
+
+def test_level_bottom_offset_sits_on_a_trim_code(tmp_path):
+    # trims of -5 mV a step: 112 mV is nearest to what trim 22 cancels, 110 mV
     table = make_cases.read_table(write(tmp_path, table_text()))
+    offset = make_cases.centred_on_trim(table, "error", 0.112)
+    assert offset == pytest.approx(0.110)
+    table.offset["error"][15] = offset
+    assert make_cases.cal_share(table, "error", 15, 22) == pytest.approx(0.5, abs=0.02)
+    assert make_cases.calibrate(table, 15, dict.fromkeys(make_cases.SLICERS, 0))["error"] == 22
+
+
+def test_ctle_offset_needs_the_second_calibration(tmp_path):
+    table = make_cases.read_table(write(tmp_path, table_text(gain_slope=0.1)))
+    cases = {name: (text, made, checks) for name, text, made, _, checks in make_cases.make_cases(table, 7)}
+    text, made, checks = cases["tt_ctle_offset"]
+    assert "expect cal_passes 2 2" in checks and "expect cal1_boost 15 15" in checks
+    assert "expect cal2_boost_miss 0 0" in checks and "expect trim_even_miss -1 1" in checks
+
+    # the CTLE part follows the DC gain, each path's own part does not
+    gain = make_cases.dc_gain(table) / make_cases.dc_gain(table)[15]
+    ctle = make_cases.CTLE_OFFSET_MV["tt"] * 1e-3
+    for slicer in make_cases.SLICERS:
+        assert made.offset[slicer] == pytest.approx(ctle * gain + make_cases.OWN_OFFSET_MV[slicer] * 1e-3)
+
+    # every trim window covers the nearest trims and leaves out the first calibration's
+    reference, _ = make_cases.lms_reference(made)
+    codes = make_cases.accepted_boost(reference)
+    assert 15 not in codes
+    first = make_cases.calibrate(made, 15, dict.fromkeys(make_cases.SLICERS, 0))
+    for slicer in make_cases.SLICERS:
+        line = next(line for line in checks if line.startswith(f"expect trim_{slicer} "))
+        low, high = (int(word) for word in line.split()[2:])
+        assert not low <= first[slicer] <= high
+        for code in codes:
+            assert low < make_cases.nearest_trim(made, slicer, code) < high
+
+
+def test_ctle_offset_fails_where_the_dc_gain_is_flat(tmp_path):
+    table = make_cases.read_table(write(tmp_path, table_text()))
+    with pytest.raises(make_cases.CaseError, match="first calibration .* inside its window"):
+        make_cases.make_cases(table, 7)
+
+
+def test_offset_beyond_trim_lies_past_the_range(tmp_path):
+    table = make_cases.read_table(write(tmp_path, table_text(gain_slope=0.1)))
     cases = {name: made for name, _, made, _, _ in make_cases.make_cases(table, 7)}
     offset = cases["tt_offset_beyond_trim"].offset["even"]
     assert np.all(offset > 0.155)
@@ -183,12 +237,13 @@ def test_one_command_takes_new_tables_and_reruns_the_same(tmp_path):
     out.mkdir()
     arguments = []
     for corner in make_cases.CORNERS:
-        source = write(tmp_path, table_text().replace("corner tt", f"corner {corner}"), f"{corner}_run.table")
+        source = write(tmp_path, table_text(gain_slope=0.1).replace("corner tt", f"corner {corner}"),
+                       f"{corner}_run.table")
         arguments += ["--table", f"{corner}={source}", "--note", f"{corner}=test run at {corner}"]
     assert make_cases.main(arguments + ["--out", str(out)]) == 0
     assert (out / "model_ss.table").read_text().startswith("# test run at ss\n")
     cases = sorted(out.glob("*.case"))
-    assert len(cases) == 30
+    assert len(cases) == 33
     first = {path.name: path.read_text() for path in cases}
     assert "# Source note: test run at ff" in first["ff_normal.case"]
     assert "seed 300" in first["ff_normal.case"].splitlines()

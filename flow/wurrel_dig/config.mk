@@ -1,0 +1,32 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = wurrel_dig
+
+WURREL_ROOT = $(abspath $(dir $(DESIGN_CONFIG))../..)
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(WURREL_ROOT)/rtl/*.sv))
+export VERILOG_DEFINES    = -D WURREL_ASAP7
+export SDC_FILE           = $(dir $(DESIGN_CONFIG))constraint.sdc
+
+# CORNERS
+# Synthesis maps at the slow corner, and every repair step sees both.
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# FLOORPLAN
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
+
+# Inputs only: a buffer on clk_word_o would sit on the word clock's root net, and the tree
+# builder then takes that net as built already and skips it (CTS-0105).
+export BUFFER_PORTS_ARGS = -inputs
+
+# REPAIR
+export SETUP_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN  = 20
+
+# No repair after global routing: its estimates ran about 140 ps slower than the extracted
+# routing at the slow corner, and chasing them cost 20 CPU minutes.
+export SKIP_INCREMENTAL_REPAIR = 1

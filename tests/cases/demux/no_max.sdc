@@ -1,0 +1,1 @@
+set demux_clk_to_data_min_ps 7.2

@@ -32,6 +32,8 @@ steered straight from the opposite half-rate SR latch, with no speculation.
 | `make test` | the logic, the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make lane-standins` | the lane bench on the behavioural stand-ins of `tests/standins/`, outside signoff |
 | `make logic-cases` | remakes the logic bench's cases from the committed model tables |
+| `make logic-sweep` | outside CI: every logic case at seeds 1 to 70, table in `build/logic_sweep/` and `doc/logic_sweep.rst` |
+| `make demux-delays` | the `demux` bench at tt, ss and ff, written as the flow's input delays in `flow/wurrel_dig/demux_delays.sdc` |
 | `make crossed` | outside CI: the `ac` and `model` benches at five crossed corners and the lane at the two worst, tables in `build/crossed/` and `doc/crossed.rst` |
 | `make wire2 [WIRE1=DIR]` | outside CI: the `ac`, `model` and `lane` benches at every corner with every wire load doubled, against wire 1 from `DIR` (a CI run's `build/signoff/wurrel`) or run again, tables in `build/wire2/` and `doc/wire2.rst` |
 
@@ -47,9 +49,11 @@ Icarus Verilog and the ASAP7 models under `$PDK_ROOT`. Only a last line of `SIGN
 | Bench | Corners | What it runs |
 |---|---|---|
 | `ac` | every corner | the channel's AC (a scikit-rf network, also written as `channel.s4p`) and the front end's AC over the sixteen boost codes |
-| `model` | every corner | the lane's AC on `wurrel_rx` over every code and both aggressors, the tap step at every code, the slicers' level and trim steps, the model's table, training under Verilator, a transient pulse at the trained codes with the large-signal limit fitted on it, the peak-distortion margin there, and the slicers' kickback |
+| `model` | every corner | the lane's AC on `wurrel_rx` over every code and both aggressors, the tap step at every code, the slicers' level and trim steps, the model's table with the front end's own offsets at rest, training under Verilator, a transient pulse at the trained codes with the large-signal limit fitted on it, the peak-distortion margin there, and the slicers' kickback |
 | `offset` | every corner | 20 named mismatch seeds drawn through `wurrel_rx`: each sample's path offsets from front-end operating points at every boost code, each slicer's own threshold and trim gain, training on the model of the sample, and one bracket of each found trim on transistors; the tap DAC's monotonicity on the same draws |
-| `logic` | none | thirty self-checking cases of `wurrel_dig` under `wurrel_train` around the model's tables of every corner, and the Icarus reset test |
+| `logic` | none | thirty-three self-checking cases of `wurrel_dig` under `wurrel_train` around the model's tables of every corner, and the Icarus reset test |
+| `demux` | every corner | `rx_demux` behind `rx_clkbuf`: the delay of every output from the falling edge of `clk_1g5`, against the flow's input delays |
+| `flow` | none | `wurrel_dig` through the stock OpenROAD flow (`flow/run.tcl`, `flow/wurrel_dig/`), then its own timing of the routed design at the slow and the fast corner with a 5% derate |
 | `lane` | every corner | the model bench's runs again, training on the model of mismatch seed 1, the tap loop, the clock-to-sample delay, the aggressors' worst delay for the lane's own pattern, 200 bits of PRBS-7 on transistors with seed 1's mismatch and the trims found for it, the bits through `wurrel_dig`, the eye and the energy, and the model's eye on the same bits |
 
 ## Layout of the tree
