@@ -2,10 +2,10 @@ Wurrel receiver datasheet
 =========================
 
 Wurrel receives 12 Gb/s NRZ on the ASAP7 predictive FinFET kit at 0.7 V and hands eight bits
-at 1.5 GHz to the logic. It is a schematic design: nothing analog is drawn, every figure below
-comes from ngspice on the blocks' SPICE netlists with 0.15 fF on every local net, and the
-channel is the project's own coupled RLGC model. No standard's channel or compliance is
-claimed.
+at 1.5 GHz to the logic. It is a schematic design: nothing analog is drawn, every analog figure
+below comes from ngspice on the blocks' SPICE netlists with 0.15 fF on every local net, and the
+channel is the project's own coupled RLGC model. Only the logic is laid out, by the kit's stock
+OpenROAD flow. No standard's channel or compliance is claimed.
 
 Operating conditions
 --------------------
@@ -234,7 +234,7 @@ Figures
 -------
 
 Unless a table names another run, the figures here come from the run of ``.ci/run`` in a fresh
-clone of commit ``c82981c`` that the README names, at the three locked corners. The lane runs
+clone of commit ``451a6bd`` that the README names, at the three locked corners. The lane runs
 on mismatch seed 1, with the codes and trims that the logic found on the model of that sample.
 The ac and model benches run without mismatch, and the offset bench on 20 mismatch seeds.
 
@@ -287,6 +287,9 @@ CTLE boost at 6 GHz over DC, by code (ac bench, CTLE ports, both summers as load
      - 13.23
      - 13.81
      - 14.37
+
+Every code boosts more than the one below it, by at least 0.62 dB at tt, 0.59 dB at ss and
+0.56 dB at ff, and by at least 0.51 dB at ss with resistors and capacitors 20% low.
 
 At the top code the CTLE's gain is -15.7 dB at DC and -0.8 dB at 6 GHz at tt, -16.6 dB and
 -2.5 dB at ss, and -17.2 dB and -5.2 dB at ss with resistors and capacitors 20% low, where the
@@ -362,14 +365,14 @@ output, differential), and the tap step at every code:
      - 258 mV (4.1 mV)
      - 250 mV (4.0 mV)
      - 231 mV (3.7 mV)
-   * - Data slicer trim range (largest step)
+   * - Data slicers' trim range (largest step)
      - 191 mV (7.49 mV)
-     - 184 mV (7.33 mV)
+     - 183 mV (7.34 mV)
      - 186 mV (7.30 mV)
    * - Error slicer trim range (largest step)
-     - 202 mV (7.55 mV)
-     - 190 mV (7.34 mV)
-     - 193 mV (7.17 mV)
+     - 201 mV (7.55 mV)
+     - 185 mV (7.34 mV)
+     - 192 mV (7.17 mV)
    * - Tap weight at code 63
      - 147 mV
      - 132 mV
@@ -383,12 +386,12 @@ output, differential), and the tap step at every code:
      - 81%
      - 70%
 
-The trim range is the smaller of its two ends. The ``cal`` switch shorts the input through
-about 130 ohm across the 100 ohm termination, so calibration relies on the far end going idle,
-which the sequencer requests and waits for. The offset run measures the path offsets with the
-input at rest, as calibration sees them with the far end idle, so the leak does not enter them.
-The tap DAC's top steps are about half its mean step, and the model takes the tap's weight at
-every code from the tap-step run.
+The trim range is the smaller of its two ends, over both data slicers for the data row. The
+``cal`` switch shorts the input through about 130 ohm across the 100 ohm termination, so
+calibration relies on the far end going idle, which the sequencer requests and waits for. The
+offset run measures the path offsets with the input at rest, as calibration sees them with the
+far end idle, so the leak does not enter them. The tap DAC's top steps are about half its mean
+step, and the model takes the tap's weight at every code from the tap-step run.
 
 Offsets before and after trim
 -----------------------------
@@ -399,7 +402,7 @@ For each sample it takes every slicer's whole-path offset at the summer output, 
 closed, the tap off and the level at zero, from operating points of the front end at every
 boost code and a transient of the three slicers. It measures each slicer's own trim gain,
 trains ``wurrel_dig`` on the model of that sample, and brackets each trim it found on the
-transistors. Figures from the CI run of ``c82981c``:
+transistors. Figures from the CI run of ``451a6bd``:
 
 .. list-table::
    :header-rows: 1
@@ -448,12 +451,16 @@ summer contributes most of the path sigma (36 mV of 43 mV at tt in the first off
 the trim and tap DAC changes), because every device draws the same 15 mV whatever its size. The lane's mismatch sample, seed 1, has path offsets of -21.5,
 -125.1 and -7.6 mV at code 15 at tt on the even, odd and error slicers.
 
+Without mismatch the front end still has offsets of its own at rest, which the model bench takes
+from the same operating points and puts in the model's table. The largest over the sixteen boost
+codes is 0.01 mV at tt, 0.11 mV at ss and 0.00 mV at ff (model bench, even, odd and error paths).
+
 Training on the model
 ---------------------
 
 The model bench trains ``wurrel_dig`` under Verilator with the firmware, on a table of the
 corner's cursors, crosstalk, tap, level and trim steps, with Gaussian noise of 1.5 mV sigma at
-each decision. Training converged in 18.5 us at tt, 18.0 us at ss and 18.8 us at ff
+each decision. Training converged in 18.5 us at tt, 18.1 us at ss and 18.8 us at ff
 (``doc/training_tt.png``). A transient pulse of the whole receiver at the trained codes checks
 the AC-derived pulse and sets the front end's large-signal limit, v = V_L tanh(x / V_L), with
 V_L of 299 mV at tt, 204 mV at ss and 479 mV at ff. The peak-distortion margin at the trained
@@ -464,6 +471,83 @@ at ss and 59.3 mV at ff (the small-signal search's margin is 80.8, 39.6 and 68.5
 ``doc/bathtub_ss.png`` scans that margin across the UI at ss and gives an estimated error rate
 from the same cursors with Gaussian noise of 1.5 mV and Gaussian jitter of 1.0 ps rms. It is a
 model estimate and proves no rate on the transistors.
+
+Logic after layout
+------------------
+
+``wurrel_dig`` goes through the kit's stock OpenROAD flow on its asap7 platform, run by
+``flow/run.tcl`` on the design folder ``flow/wurrel_dig/``. Synthesis maps the RTL at the slow
+corner, and every repair step sees both the slow and the fast corner. The flow bench then times
+the routed design with its extracted parasitics and propagated clocks in OpenROAD's timer, one
+corner a session, and fails on any endpoint without a check or any net without parasitics (none
+in the run below). Synthesis gave 8,225 cells. The routed design holds 9,553 cells besides the
+fillers, 993 of them flip-flops, with 1,141 um^2 of cell area in a core of 2,349 um^2 (49%
+utilization), from the flow's reports in the CI run of ``451a6bd``.
+
+``clk_1g5`` is timed at 666.667 ps on ``clk_1g5_i``. ``clk_word`` is generated from it, divided by
+four, at the buffer behind the divider register. The word crossing from ``hold_q`` is a multicycle
+path of two ``clk_1g5`` cycles for setup, because ``hold_q`` holds for four cycles and is sampled
+two cycles after it loads. A derate of 5% is applied early and late at both corners
+(``set_timing_derate`` 0.95 and 1.05).
+
+The demux changes ``d_i`` and ``err_i`` after the falling edge of ``clk_1g5``, so the flow takes
+them as input delays from that edge. ``flow/wurrel_dig/demux_delays.sdc`` holds the least minimum
+and the greatest maximum of the demux bench at the three corners, rounded outward to 0.1 ps, and
+the demux bench checks every run against them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Demux clock-to-data delay
+     - tt
+     - ss
+     - ff
+     - Flow's input delay
+   * - Least
+     - 10.31 ps
+     - 15.53 ps
+     - 7.19 ps
+     - 7.1 ps (min)
+   * - Greatest
+     - 14.00 ps
+     - 19.00 ps
+     - 10.68 ps
+     - 19.0 ps (max)
+
+The flow bench's figures, each held by a row of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Routed design
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Derate, early and late
+     - at least 5%
+     - 5%
+   * - Period timed for ``clk_1g5``
+     - at most 0.6667 ns
+     - 0.666667 ns
+   * - Period timed for ``clk_word``
+     - at most 2.6667 ns
+     - 2.666668 ns
+   * - Worst setup slack, slow corner
+     - at least 0 ns
+     - 0.0487 ns
+   * - Worst hold slack, slow corner
+     - at least 0 ns
+     - 0.0593 ns
+   * - Worst setup slack, fast corner
+     - at least 0 ns
+     - 0.3265 ns
+   * - Worst hold slack, fast corner
+     - at least 0 ns
+     - 0.0261 ns
+
+``doc/layout.png`` shows the routed logic from the same run, metal 1 to metal 7.
 
 Crossed corners
 ---------------

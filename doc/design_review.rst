@@ -189,7 +189,9 @@ These rows were found in the plan before the logic and the model bench were buil
        names. The offset bench takes the path offsets from operating points of the front end with
        each sample's draws and checks each found trim with one bracket, the three slicers in one
        session, and prints its CPU split. The lane's independent runs go at once, one ngspice
-       process each.
+       process each. The flow bench alone takes about 44 CPU minutes, so its planted fault, which
+       reruns it, runs under ``signoff run --release`` and not in CI (``fault_flow_release_only``
+       in ``signoff/pending``).
    * - RB-2
      - On the victim's own bit grid the aggressors' far-end crosstalk passes through zero near
        t*, so the lane never meets the alignment that the model's worst case assumes.
@@ -369,4 +371,5 @@ Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a cop
      - The SDC's early and late derates are swapped, so the timer speeds up late paths and slows
        early ones by 5%, and every slack row still passes.
      - ``flow_derate`` (flow), from the derate that the bench measures on the timer
-     - the ``faults`` check of every CI run
+     - ``signoff run --release`` only, because it reruns the whole flow (caught in the CI run of
+       ``b4dd9af``, which ran all four faults)

@@ -493,3 +493,9 @@ Planted faults
 - Swapping the early and late derates in the SDC leaves every slack row met, and the slow
   corner's setup even looks better (0.149 against 0.049 ns), so only the measured derate
   (``derate_pct`` of -5) catches it. That is the planted fault ``flow_derate_swapped``.
+- With all four faults in CI, the fresh-clone run of ``b4dd9af`` caught every one and ended
+  ``SIGNOFF PASS``, but took 37.2 minutes and 206.6 CPU minutes against 30 and 180, because the
+  layout fault reruns the whole flow (40.0 CPU minutes and 13.7 minutes after the specification's
+  checks). On a 2-core machine that would come to about 115 minutes against CI's cut-off of 120.
+  The layout fault now runs under ``signoff run --release`` only, and the run of ``451a6bd``
+  took 30.7 minutes and 172.2 CPU minutes, still 0.7 minutes over the wall budget.
