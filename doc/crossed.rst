@@ -1,4 +1,4 @@
-.. scripts/corners.tcl wrote this file from the run folders in build/crossed/runs at commit 1461d9c (ss_cold_ac, ss_cold_model, ff_hot_low_ac, ff_hot_low_model, ss_rc_low_ac, ff_rc_high_ac, ff_rc_high_model, tt_rc_high_ac, tt_rc_high_model); c82981c-dirty (ff_hot_low_lane, ss_rc_low_lane); c82981c (ss_rc_low_model).
+.. scripts/corners.tcl wrote this file from the run folders in build/crossed/runs at commit 451a6bd (ss_cold_ac, ss_cold_model, ff_hot_low_ac, ff_hot_low_model, ff_hot_low_lane, ss_rc_low_ac, ss_rc_low_model, ss_rc_low_lane, ff_rc_high_ac, ff_rc_high_model, tt_rc_high_ac, tt_rc_high_model).
 
 Crossed corners
 ===============
@@ -29,8 +29,6 @@ The locked corners pair slow devices with a hot die and a low supply, and fast d
 
 Rows and limits are copied from the table that signoff wrote for each run, and figures are the values that the bench printed. A row that names a condition of its own (for example the boost row with resistors and capacitors 20% low) runs at it unless the crossing sets the same name, so some runs hold two points.
 
-The tree had uncommitted changes when these runs started, in ``doc/crossed.rst``.
-
 Runs
 ----
 
@@ -50,96 +48,96 @@ Runs
      - ss temp=0.0; ss cscale=0.8 rscale=0.8 temp=0.0
      - 1
      - done
-     - 0.31
-     - 0.27
+     - 0.56
+     - 0.22
      - ``build/crossed/runs/ss_cold_ac.log``
    * - ``ss_cold_model``
      - model
      - ss temp=0.0
      - 1
      - done
-     - 8.55
-     - 7.03
+     - 9.30
+     - 6.26
      - ``build/crossed/runs/ss_cold_model.log``
    * - ``ff_hot_low_ac``
      - ac
      - ff temp=105.0 vdd=0.665; ff cscale=0.8 rscale=0.8 temp=105.0 vdd=0.665
      - 1
      - done
-     - 0.39
-     - 0.27
+     - 0.61
+     - 0.23
      - ``build/crossed/runs/ff_hot_low_ac.log``
    * - ``ff_hot_low_model``
      - model
      - ff temp=105.0 vdd=0.665
      - 1
      - done
-     - 4.48
-     - 4.27
+     - 5.22
+     - 3.61
      - ``build/crossed/runs/ff_hot_low_model.log``
    * - ``ff_hot_low_lane``
      - lane
      - ff temp=105.0 vdd=0.665
      - 1
      - done
-     - 24.95
-     - 22.02
+     - 17.98
+     - 15.14
      - ``build/crossed/runs/ff_hot_low_lane.log``
    * - ``ss_rc_low_ac``
      - ac
      - ss cscale=0.8 rscale=0.8
      - 1
      - done
-     - 0.26
-     - 0.12
+     - 0.14
+     - 0.08
      - ``build/crossed/runs/ss_rc_low_ac.log``
    * - ``ss_rc_low_model``
      - model
      - ss cscale=0.8 rscale=0.8
      - 1
      - done
-     - 5.48
-     - 5.03
+     - 5.32
+     - 3.57
      - ``build/crossed/runs/ss_rc_low_model.log``
    * - ``ss_rc_low_lane``
      - lane
      - ss cscale=0.8 rscale=0.8
      - 1
      - done
-     - 25.71
-     - 23.50
+     - 18.97
+     - 16.06
      - ``build/crossed/runs/ss_rc_low_lane.log``
    * - ``ff_rc_high_ac``
      - ac
      - ff cscale=1.2 rscale=1.2
      - 1
      - done
-     - 0.18
-     - 0.12
+     - 0.15
+     - 0.10
      - ``build/crossed/runs/ff_rc_high_ac.log``
    * - ``ff_rc_high_model``
      - model
      - ff cscale=1.2 rscale=1.2
      - 1
      - done
-     - 6.66
-     - 5.86
+     - 6.48
+     - 5.94
      - ``build/crossed/runs/ff_rc_high_model.log``
    * - ``tt_rc_high_ac``
      - ac
      - tt cscale=1.2 rscale=1.2
      - 1
      - done
-     - 0.24
-     - 0.12
+     - 0.16
+     - 0.10
      - ``build/crossed/runs/tt_rc_high_ac.log``
    * - ``tt_rc_high_model``
      - model
      - tt cscale=1.2 rscale=1.2
      - 1
      - done
-     - 5.48
-     - 5.66
+     - 5.78
+     - 5.45
      - ``build/crossed/runs/tt_rc_high_model.log``
 
 Bench ac
@@ -211,6 +209,15 @@ Bench ac
      - 24.75 met
      - 24.75 met
      - 24.75 met
+   * - least step of boost at 6 GHz from one code to the next (schematic)
+     - at least 0 dB
+     - 0.61 met
+     -
+     - 0.53 met
+     -
+     - 0.51 met
+     - 0.7 met
+     - 0.66 met
 
 .. list-table::
    :header-rows: 1
@@ -440,13 +447,13 @@ Bench ac
      - 24.75, 24.75
      - 24.75, 24.75
    * - ``cpu_minutes``
+     - 0.10
+     - 0.10
      - 0.11
-     - 0.12
-     - 0.14
-     - 0.10
-     - 0.10
-     - 0.10
-     - 0.10
+     - 0.11
+     - 0.06
+     - 0.08
+     - 0.08
 
 Bench model
 -----------
@@ -464,14 +471,14 @@ Bench model
    * - training converged, offset calibration through SS-LMS, on the model of each corner (model)
      - at most 100 us
      - 19.52 met
-     - 18.048 met
-     - 16.405 met
+     - 18.133 met
+     - 16.469 met
      - 23.936 met
      - 21.184 met
    * - peak-distortion vertical margin at worst crosstalk alignment (model)
      - at least 20 mV
      - 57.31 met (stretch)
-     - 22.19 met (stretch)
+     - 22.15 met (stretch)
      - 5.12 missed (stretch)
      - 98.07 met (stretch)
      - 71.8 met (stretch)
@@ -487,13 +494,13 @@ Bench model
      - tt_rc_high
    * - ``pd_margin_mv``
      - 57.31
-     - 22.19
+     - 22.15
      - 5.12
      - 98.07
      - 71.80
    * - ``pd_eye_mv``
      - 184.02
-     - 95.85
+     - 95.75
      - 62.94
      - 274.42
      - 215.79
@@ -559,8 +566,8 @@ Bench model
      - 0
    * - ``training_time_us``
      - 19.520
-     - 18.048
-     - 16.405
+     - 18.133
+     - 16.469
      - 23.936
      - 21.184
    * - ``boost_code``
@@ -571,13 +578,13 @@ Bench model
      - 10
    * - ``tap_code``
      - 18
-     - 1
+     - 0
      - 1
      - 21
      - 17
    * - ``level_code``
      - 37
-     - 12
+     - 13
      - 8
      - 63
      - 53
@@ -601,13 +608,13 @@ Bench model
      - 0
    * - ``err_share_at_level``
      - 0.5246
-     - 0.6831
-     - 0.3848
-     - 0.9135
-     - 0.4943
+     - 0.4028
+     - 0.3790
+     - 0.9134
+     - 0.4941
    * - ``trained_pd_eye_mv``
      - 202.71
-     - 90.60
+     - 96.67
      - 64.71
      - 301.41
      - 235.30
@@ -678,11 +685,11 @@ Bench model
      - 5.365
      - 6.678
    * - ``cpu_minutes``
-     - 6.98
-     - 4.24
-     - 4.99
-     - 5.83
-     - 5.63
+     - 6.22
+     - 3.58
+     - 3.55
+     - 5.90
+     - 5.42
 
 Bench lane
 ----------
@@ -774,6 +781,6 @@ The lane ran at ff_hot_low and ss_rc_low (the 2 worst by the rule). Rule for the
      - 22.15
      - 5.12
    * - ``cpu_minutes``
-     - 21.95
-     - 23.43
+     - 15.10
+     - 16.02
 

@@ -556,11 +556,8 @@ The locked corners pair slow devices with a hot die and a low supply, and fast d
 cold die and a high supply. ``make crossed`` ran each block's shortest bench, the ac bench for
 the termination, CTLE and summers and the model bench for the slicers, clock buffer and
 training, once at each crossing that the specification's ranges allow, and the lane at the two
-crossings with the lowest peak-distortion margin. The ac and model runs are on ``1461d9c``
-(ss with R and C 20% low on ``c82981c``, after its kickback run was mended). The blocks and the
-ac and model benches of ``1461d9c`` differ from those of ``c82981c`` only in that mend, which
-acts only where the summer cannot reach 150 mV. The lanes ran on ``c82981c``. The full tables are in
-``doc/crossed.rst``.
+crossings with the lowest peak-distortion margin. Every run is on ``451a6bd``, in a clean clone
+of it. The full tables are in ``doc/crossed.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -583,10 +580,16 @@ acts only where the summer cannot reach 150 mV. The lanes ran on ``c82981c``. Th
      - -13.69 dB
      - -12.64 dB
      - -12.66 dB
+   * - Least boost step from one code to the next
+     - 0.61 dB
+     - 0.53 dB
+     - 0.51 dB
+     - 0.70 dB
+     - 0.66 dB
    * - Training time, converged
      - 19.5 us
-     - 18.0 us
-     - 16.4 us
+     - 18.1 us
+     - 16.5 us
      - 23.9 us
      - 21.2 us
    * - Trained boost, tap, level
@@ -654,9 +657,7 @@ The lane ran at the two crossings with the lowest margin, on mismatch seed 1:
      - 15, 0, 14
 
 Every lane row holds at both, the eye at the weakest crossing included (68.6 mV against the
-50 mV that the specification sets at the slow corner). The lanes' records name ``c82981c-dirty``
-because the script had written its own table into ``doc/``; the digest of the changes outside
-``doc/`` was empty at the start and end of each run.
+50 mV that the specification sets at the slow corner).
 
 Every binding row of the ac and model benches holds at every crossing. What fails there:
 
@@ -673,18 +674,16 @@ Every binding row of the ac and model benches holds at every crossing. What fail
   is not analysed yet (``crossed_ff_rc_high_trim_step``).
 - At ss and 0 C the slicers kick 15.3 mV back into the summer output at 150 mV, twice the
   locked ss corner's, which the model does not carry.
-- The model bench stopped at ss with R and C 20% low in its kickback run, because the summer
-  output could not reach the 150 mV at which the kickback is stated. That measurement was mended
-  (``doc/failures.rst``) and the case rerun.
+- With R and C 20% low at ss the summer output reaches only 122 mV of the 150 mV at which the
+  kickback is stated, so the kickback there is stated at 122 mV.
 
 Doubled wire loads
 ------------------
 
 Nothing analog is drawn, so every local net's 0.15 fF estimate is doubled (``wire`` = 2) as the
-stand-in for layout. ``make wire2`` on ``c82981c`` ran the ac, model and lane benches at each
-locked corner with ``WURREL_WIRE=2`` (the ac and model runs on ``1461d9c``, the same but for the
-kickback mend above, which did not act there), against the CI run of ``c82981c`` at wire 1. The full tables
-are in ``doc/wire2.rst``.
+stand-in for layout. ``make wire2`` on ``451a6bd``, in a clean clone of it, ran the ac, model and
+lane benches at each locked corner with ``WURREL_WIRE=2``, against the CI run of ``451a6bd`` at
+wire 1. The full tables are in ``doc/wire2.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -716,11 +715,11 @@ are in ``doc/wire2.rst``.
    * - Peak-distortion margin (model)
      - 75.5 to 75.7 mV
      - not measured
-     - 59.3 to 59.1 mV
+     - 59.3 to 57.3 mV
 
 The boost moves by less than 0.01 dB at every code, because the wire estimate is small against
-the devices' own capacitance, and the eye moves by less than 1 mV. The tap loop slows by about
-4 ps at tt and ff. At ss, where it was not measured, the same increase would take the 77.7 ps
+the devices' own capacitance, and the eye moves by less than 1 mV. The model's margin at ff
+falls by 2.0 mV. The tap loop slows by about 4 ps at tt and ff. At ss, where it was not measured, the same increase would take the 77.7 ps
 loop to about 82 ps of the 83.3 ps UI, which is an estimate. At ss both the
 model and the lane bench stopped in the slicer-step run, on the error slicer's trim -31, whose
 flip moves by about 3 mV with the slicer's previous decision (``doc/failures.rst``), so no

@@ -371,5 +371,5 @@ Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a cop
      - The SDC's early and late derates are swapped, so the timer speeds up late paths and slows
        early ones by 5%, and every slack row still passes.
      - ``flow_derate`` (flow), from the derate that the bench measures on the timer
-     - ``signoff run --release`` only, because it reruns the whole flow (caught in the CI run of
-       ``b4dd9af``, which ran all four faults)
+     - ``signoff run --release`` only, because it reruns the whole flow (caught there on
+       ``451a6bd``, and in the CI run of ``b4dd9af``, which ran all four faults)

@@ -1,4 +1,4 @@
-.. scripts/corners.tcl wrote this file from the run folders in build/wire2/runs at commit 1461d9c (tt_wire2_ac, tt_wire2_model, ss_wire2_ac, ss_wire2_model, ff_wire2_ac, ff_wire2_model); c82981c (tt_wire2_lane, ss_wire2_lane, ff_wire2_lane), with wire-1 figures from /tmp/ciB.3yqU/main/build/signoff/wurrel/spec/ac/tt, /tmp/ciB.3yqU/main/build/signoff/wurrel/spec/model/tt, /tmp/ciB.3yqU/main/build/signoff/wurrel/spec/lane/tt, /tmp/ciB.3yqU/main/build/signoff/wurrel/spec/ac/ss, /tmp/ciB.3yqU/main/build/signoff/wurrel/spec/model/ss, /tmp/ciB.3yqU/main/build/signoff/wurrel/spec/lane/ss, /tmp/ciB.3yqU/main/build/signoff/wurrel/spec/ac/ff, /tmp/ciB.3yqU/main/build/signoff/wurrel/spec/model/ff, /tmp/ciB.3yqU/main/build/signoff/wurrel/spec/lane/ff.
+.. scripts/corners.tcl wrote this file from the run folders in build/wire2/runs at commit 451a6bd (tt_wire2_ac, tt_wire2_model, tt_wire2_lane, ss_wire2_ac, ss_wire2_model, ss_wire2_lane, ff_wire2_ac, ff_wire2_model, ff_wire2_lane), with wire-1 figures from /tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/tt, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/tt, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/tt, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ss, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ss, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ss, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ff, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ff, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ff.
 
 Doubled wire loads
 ==================
@@ -253,6 +253,14 @@ Rows of the runs made here, from signoff's table of each run:
      -
      - 24.75 met
      -
+   * - least step of boost at 6 GHz from one code to the next (schematic)
+     - at least 0 dB
+     - 0.62 met
+     -
+     - 0.59 met
+     -
+     - 0.56 met
+     -
 
 Further figures:
 
@@ -370,15 +378,15 @@ Further figures:
      - 24.75, 24.75
      - 24.75, 24.75
    * - ``cpu_minutes``
-     - 0.17
-     - 0.12
-     - 0.13
-     - 0.14
-     - 0.11
-     - 0.11
-     - 0.19
+     - 0.10
      - 0.10
      - 0.09
+     - 0.10
+     - 0.08
+     - 0.06
+     - 0.09
+     - 0.05
+     - 0.06
 
 Bench model
 -----------
@@ -396,17 +404,17 @@ Bench model
    * - ``pd_eye_mv``
      - 213.33
      - 213.70
-     - 133.02
+     - 133.01
      - failed
      - 172.26
-     - 172.04
+     - 166.54
    * - ``pd_margin_mv``
      - 75.54
      - 75.68
      - 35.16
      - failed
      - 59.27
-     - 59.13
+     - 57.27
    * - ``main_cursor_mv``
      - 166.31
      - 166.10
@@ -427,28 +435,28 @@ Bench model
      - 12
      - failed
      - 12
-     - 12
+     - 13
    * - ``tap_code``
      - 8
      - 8
      - 9
      - failed
      - 1
-     - 2
+     - 1
    * - ``level_code``
      - 31
      - 31
-     - 24
+     - 23
      - failed
      - 28
      - 27
    * - ``training_time_us``
      - 18.517
      - 18.880
-     - 17.963
+     - 18.133
      - failed
      - 18.752
-     - 18.773
+     - 18.240
 
 Rows of the runs made here, from signoff's table of each run:
 
@@ -464,12 +472,12 @@ Rows of the runs made here, from signoff's table of each run:
      - at most 100 us
      - 18.88 met
      - not measured
-     - 18.773 met
+     - 18.24 met
    * - peak-distortion vertical margin at worst crosstalk alignment (model)
      - at least 20 mV
      - 75.68 met (stretch)
      - not measured (stretch)
-     - 59.13 met (stretch)
+     - 57.27 met (stretch)
 
 Further figures:
 
@@ -486,10 +494,10 @@ Further figures:
    * - ``pd_budget_mv``
      - 31.12
      - 31.17
-     - 31.35
+     - 31.34
      - failed
      - 26.86
-     - 26.89
+     - 26.00
    * - ``crosstalk_mv``
      - 16.32
      - 16.29
@@ -561,19 +569,19 @@ Further figures:
      - 0
      - 0
    * - ``err_share_at_level``
-     - 0.5731
-     - 0.5117
-     - 0.4113
+     - 0.5729
+     - 0.5114
+     - 0.5188
      - failed
      - 0.5010
-     - 0.6169
+     - 0.4540
    * - ``trained_pd_eye_mv``
      - 225.34
      - 224.71
      - 143.50
      - failed
      - 173.85
-     - 173.01
+     - 168.40
    * - ``level_full_scale_mv``
      - 258.237
      - 260.684
@@ -652,12 +660,12 @@ Further figures:
      - 3.294
      - 3.389
    * - ``cpu_minutes``
-     - 7.41
-     - 5.61
-     - 6.46
+     - 4.72
+     - 4.89
+     - 4.00
      - failed
-     - 8.11
-     - 6.36
+     - 4.90
+     - 4.58
 
 Bench lane
 ----------
@@ -830,12 +838,12 @@ Further figures:
      - 57.34
      - 57.27
    * - ``cpu_minutes``
-     - 25.45
-     - 26.06
-     - 24.75
+     - 18.32
+     - 19.08
+     - 18.39
      - failed
-     - 25.94
-     - 27.16
+     - 18.65
+     - 17.02
 
 Runs
 ----
@@ -851,148 +859,148 @@ Runs
      - Wall (min)
      - CPU (min)
      - Log
-   * - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/ac/tt``
+   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/tt``
      - ac
      - tt
      - 1
      - done
      -
-     - 0.17
-     - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/ac/tt/command.log``
-   * - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/model/tt``
+     - 0.1
+     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/tt/command.log``
+   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/tt``
      - model
      - tt
      - 1
      - done
      -
-     - 7.41
-     - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/model/tt/command.log``
-   * - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/lane/tt``
+     - 4.72
+     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/tt/command.log``
+   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/tt``
      - lane
      - tt
      - 1
      - done
      -
-     - 25.45
-     - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/lane/tt/command.log``
+     - 18.32
+     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/tt/command.log``
    * - ``tt_wire2_ac``
      - ac
      - tt; tt cscale=0.8 rscale=0.8
      - 2
      - done
-     - 0.31
-     - 0.28
+     - 0.60
+     - 0.22
      - ``build/wire2/runs/tt_wire2_ac.log``
    * - ``tt_wire2_model``
      - model
      - tt
      - 2
      - done
-     - 5.55
-     - 5.64
+     - 6.86
+     - 4.92
      - ``build/wire2/runs/tt_wire2_model.log``
    * - ``tt_wire2_lane``
      - lane
      - tt
      - 2
      - done
-     - 31.39
-     - 26.14
+     - 29.22
+     - 19.14
      - ``build/wire2/runs/tt_wire2_lane.log``
-   * - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/ac/ss``
+   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ss``
      - ac
      - ss
      - 1
      - done
      -
-     - 0.14
-     - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/ac/ss/command.log``
-   * - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/model/ss``
+     - 0.1
+     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ss/command.log``
+   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ss``
      - model
      - ss
      - 1
      - done
      -
-     - 6.46
-     - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/model/ss/command.log``
-   * - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/lane/ss``
+     - 4.0
+     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ss/command.log``
+   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ss``
      - lane
      - ss
      - 1
      - done
      -
-     - 24.75
-     - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/lane/ss/command.log``
+     - 18.39
+     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ss/command.log``
    * - ``ss_wire2_ac``
      - ac
      - ss; ss cscale=0.8 rscale=0.8
      - 2
      - done
-     - 0.59
      - 0.24
+     - 0.16
      - ``build/wire2/runs/ss_wire2_ac.log``
    * - ``ss_wire2_model``
      - model
      - ss
      - 2
-     - failed: ss: slicer: no probe pair brackets the flip of trim error -31 / wurrel: python -m model.slicer steps /tmp/sweepA.hwwf/main/build/wire2/runs/ss_wire2_model/spec/model/ss/slicer_steps_probes.txt --vdd 0.665 --linear 0.3 --b...
-     - 5.46
-     - 3.72
+     - failed: ss: slicer: no probe pair brackets the flip of trim error -31 / wurrel: python -m model.slicer steps /tmp/cor/main/build/wire2/runs/ss_wire2_model/spec/model/ss/slicer_steps_probes.txt --vdd 0.665 --linear 0.3 --bracket 1...
+     - 5.14
+     - 3.37
      - ``build/wire2/runs/ss_wire2_model/spec/model/ss/command.log``
    * - ``ss_wire2_lane``
      - lane
      - ss
      - 2
-     - failed: ss: slicer: no probe pair brackets the flip of trim error -31 / wurrel: python -m model.slicer steps /tmp/sweepB.CeVF/main/build/wire2/runs/ss_wire2_lane/spec/lane/ss/slicer_steps_probes.txt --vdd 0.665 --linear 0.3 --bra...
-     - 4.96
-     - 4.89
+     - failed: ss: slicer: no probe pair brackets the flip of trim error -31 / wurrel: python -m model.slicer steps /tmp/cor/main/build/wire2/runs/ss_wire2_lane/spec/lane/ss/slicer_steps_probes.txt --vdd 0.665 --linear 0.3 --bracket 10e...
+     - 4.25
+     - 3.24
      - ``build/wire2/runs/ss_wire2_lane/spec/lane/ss/command.log``
-   * - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/ac/ff``
+   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ff``
      - ac
      - ff
      - 1
      - done
      -
-     - 0.19
-     - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/ac/ff/command.log``
-   * - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/model/ff``
+     - 0.09
+     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ff/command.log``
+   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ff``
      - model
      - ff
      - 1
      - done
      -
-     - 8.11
-     - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/model/ff/command.log``
-   * - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/lane/ff``
+     - 4.9
+     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ff/command.log``
+   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ff``
      - lane
      - ff
      - 1
      - done
      -
-     - 25.94
-     - ``/tmp/ciB.3yqU/main/build/signoff/wurrel/spec/lane/ff/command.log``
+     - 18.65
+     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ff/command.log``
    * - ``ff_wire2_ac``
      - ac
      - ff; ff cscale=0.8 rscale=0.8
      - 2
      - done
-     - 0.28
-     - 0.21
+     - 0.18
+     - 0.13
      - ``build/wire2/runs/ff_wire2_ac.log``
    * - ``ff_wire2_model``
      - model
      - ff
      - 2
      - done
-     - 6.10
-     - 6.40
+     - 5.58
+     - 4.61
      - ``build/wire2/runs/ff_wire2_model.log``
    * - ``ff_wire2_lane``
      - lane
      - ff
      - 2
      - done
-     - 32.80
-     - 27.25
+     - 17.30
+     - 17.06
      - ``build/wire2/runs/ff_wire2_lane.log``
 

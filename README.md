@@ -166,6 +166,17 @@ model bench, with 1.5 mV of noise and 1.0 ps rms of jitter (`scripts/plot_bathtu
 is `doc/datasheet.rst`. Its crossed corners and doubled wire loads come from `make crossed` and
 `make wire2`, whose full tables are `doc/crossed.rst` and `doc/wire2.rst`.
 
+### Release run
+
+`signoff run signoff/wurrel.toml --release` ran once, in a clean clone of `451a6bd`, while
+`make crossed` and `make wire2` shared the cores. It ended
+`SIGNOFF PASS wurrel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`:
+all 30 specification items, the 2 lock items and all 4 planted faults passed, the layout fault
+`flow_derate_swapped`, which CI leaves to this run, included. Nothing was open. It took 45.4
+minutes of wall time and 205.7 CPU minutes. The rows of `signoff/pending` are the project's own
+keys with no colon (misses at crossings, at doubled wire loads and of the plan's own targets),
+which no signoff item covers.
+
 ## CPU ledger
 
 CI must finish within 30 minutes on 8 cores and within 180 CPU minutes, so that a 2-core
@@ -231,7 +242,8 @@ mismatch sample's path offsets and trim gains, and runs its tap loop and clock-t
 at once before its 200-bit transient. The offset bench spends most of its time on one transient
 round a sample for each slicer's own threshold and trim gain, and one for the residual.
 
-Outside CI, the 12 runs of `make crossed` took 74.3 CPU minutes and the 9 runs of `make wire2`
-74.8 (the sums of their own records, with the ac and model runs that the datasheet names), the
-longest single run being a lane of 25.7 and 32.8 minutes. They shared the cores with the CI run
-of `c82981c`, so these figures overstate their cost alone.
+Outside CI, `make crossed` and `make wire2` ran on `451a6bd` in a clean clone of it. Their 12
+and 9 runs took 56.8 and 52.9 CPU minutes (the sums of their own records), the longest single
+run being a lane of 19.0 and 29.2 minutes. They shared the cores with each other and with
+`signoff run --release`, so these figures overstate their cost alone. The two runs of `make
+wire2` at ss stopped in the slicer-step search, as listed in `signoff/pending`.
