@@ -51,9 +51,9 @@ proc wurrel::logic {} {
             puts stderr "logic: $name: pass"
         }
 
-        # An offset past the trim range must end flagged, never converged.
-        if {[logic_beyond_trim $path] && [dict exists $figures cal_timeout] && [dict exists $figures converged]
-            && [dict get $figures cal_timeout] == 1 && [dict get $figures converged] == 0} {
+        # An offset past the trim range must end flagged, never converged, and the time-out must
+        # name a slicer. A time-out for a far end that never fell idle names none.
+        if {[logic_beyond_trim $path] && [logic_slicer_flagged $figures]} {
             incr flagged
         }
     }
@@ -67,6 +67,17 @@ proc wurrel::logic {} {
     puts "cal_timeouts_flagged = $flagged"
     puts "reset_unknown_bits = $unknown"
     puts "cpu_minutes = [cpu_minutes]"
+}
+
+proc wurrel::logic_slicer_flagged {figures} {
+    foreach key {cal_timeout converged cal_timeout_even cal_timeout_odd cal_timeout_error} {
+        if {![dict exists $figures $key]} {
+            return 0
+        }
+    }
+    set named [expr {[dict get $figures cal_timeout_even] + [dict get $figures cal_timeout_odd]
+                     + [dict get $figures cal_timeout_error]}]
+    return [expr {[dict get $figures cal_timeout] == 1 && [dict get $figures converged] == 0 && $named > 0}]
 }
 
 # The logic bench has no corner; signoff still gives it a run folder.

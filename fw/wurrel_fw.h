@@ -30,6 +30,8 @@ struct wurrel_result {
     int cal_timeout;
     int lms_timeout;
     int poll_timeout;
+    int stuck;                    /* a loop frozen pinned or starved */
+    int no_idle;                  /* the far end never went idle for calibration */
     unsigned cal_slicers;         /* bit 0 even, 1 odd, 2 error */
     unsigned boost;
     unsigned tap;

@@ -35,6 +35,8 @@ extern "C" {
 #define WURREL_STATUS_CONVERGED    (1u << 10)
 #define WURREL_STATUS_SLICER_SHIFT 11   /* bit 11 even, 12 odd, 13 error */
 #define WURREL_STATUS_SLICER_MASK  0x7u
+#define WURREL_STATUS_STUCK        (1u << 14)   /* level pinned at an end, or tap or boost starved */
+#define WURREL_STATUS_NO_IDLE      (1u << 15)   /* calibration timed out before the far end was idle */
 
 /* CODES0 and CODES1 */
 #define WURREL_BOOST_SHIFT  0
@@ -45,7 +47,8 @@ extern "C" {
 #define WURREL_TRIM_ODD_SHIFT    8
 #define WURREL_TRIM_ERROR_SHIFT  16
 #define WURREL_CODE6_MASK   0x3Fu
-#define WURREL_TRIM_SIGN    0x20u
+#define WURREL_TRIM_MASK    0x7Fu   /* sign-magnitude, -63 to +63 */
+#define WURREL_TRIM_SIGN    0x40u
 
 /* LIMITS */
 #define WURREL_LIMIT_MASK         0xFFFFFu

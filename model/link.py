@@ -399,7 +399,7 @@ def harness_table(folder, tap_path, steps_path, corner):
              "victim": np.array([cursors(pulses.victim[other], index)[1] for other in range(CODES)]),
              "tap": tap, "level": level, "trim": trims,
              "offset": {slicer: np.zeros(CODES) for slicer in tables.SLICERS},
-             "noise_sigma": NOISE_SIGMA, "cal_leak": cal_leak}
+             "cal_leak": cal_leak, **tables.PLACEHOLDERS}
     for number, name in enumerate(AGGRESSORS):
         table[name] = np.array([aggressor_cursors(pulses.aggressors[number, other]) for other in range(CODES)])
 

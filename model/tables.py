@@ -6,10 +6,31 @@ import numpy as np
 CODES = 16
 TAP_CODES = 64
 LEVEL_CODES = 64
-TRIM_RANGE = 31
+TRIM_RANGE = 63
 SLICERS = ("even", "odd", "error")
 AGGRESSOR_SEEDS = {1: 0x35, 2: 0x4B}
 VICTIM_SEED = 0x7F
+
+# SCALAR FIELDS
+# Every one is required, in the table and in the harness's reader. The bench that must write
+# each, and its unit:
+#   noise_mv             rms noise at the summer output, mV, from the front end's own .noise run
+#   cal_leak             share of the signal that the calibration short passes, from the model bench
+#   tap_settled          share of the tap-1 step settled at t*, from the lane's tap-loop run
+#   decision_latency_ui  UI from the sampling instant of the newest bit of a capture to the
+#                        rising edge of clk_1g5 that takes it into the logic, from the demux bench
+#   code_latency_ui      UI from the rising edge of clk_word to a new code acting at the slicers
+#                        and summers, from the slicer bench's trim and level steps
+SCALARS = ("noise_mv", "cal_leak", "tap_settled", "decision_latency_ui", "code_latency_ui")
+
+# Until those runs write them, a table takes these values and says so in its comments.
+# The decision latency is read off rx_demux: the retime flop on the falling edge of the late
+# clock, shift stage 0 on the next rising edge, the word register on the falling edge after,
+# and the logic's capture half a clk_1g5 period (4 UI) later, 6.4 UI in all at tt for the
+# newest (odd) bit and 13.4 UI for the oldest. Every step is a clock edge, so the figure holds
+# at each corner to a fraction of a UI. No run measures the code path yet, so one clk_word
+# period stands in for it.
+PLACEHOLDERS = {"noise_mv": 1.5, "tap_settled": 0.9, "decision_latency_ui": 6.4, "code_latency_ui": 32.0}
 
 
 class TableError(ValueError):
@@ -142,14 +163,23 @@ def check(table):
     for slicer in SLICERS:
         trim = np.asarray(table["trim"][slicer], float)
         if trim.shape != (2 * TRIM_RANGE + 1,) or np.any(np.diff(trim) >= 0):
-            raise TableError(f"trim {slicer}: 63 values falling as s rises are needed")
+            raise TableError(f"trim {slicer}: {2 * TRIM_RANGE + 1} values falling as s rises are needed")
         if np.shape(table["offset"][slicer]) != (CODES,):
             raise TableError(f"offset {slicer}: {CODES} values are needed")
-    if not 0 < table["noise_sigma"] < 0.1:
-        raise TableError(f"noise sigma {table['noise_sigma']} V is out of range")
+    missing = [name for name in SCALARS if name not in table]
+    if missing:
+        raise TableError(f"no {', '.join(missing)} in the table")
+    if not 0 < table["noise_mv"] < 100:
+        raise TableError(f"noise {table['noise_mv']} mV is out of range")
     if not 0 <= table["cal_leak"] <= 1:
         raise TableError(f"cal leak {table['cal_leak']} is not a share between 0 and 1")
-    numbers = [np.ravel(np.asarray(table[name], float)) for name in ("victim", "aggressor1", "aggressor2", "tap", "level")]
+    if not 0 < table["tap_settled"] <= 1:
+        raise TableError(f"tap settled share {table['tap_settled']} is not above 0 and at most 1")
+    for name in ("decision_latency_ui", "code_latency_ui"):
+        if not 0 <= table[name] <= 256:
+            raise TableError(f"{name} {table[name]} is out of range")
+    numbers = [np.ravel(np.asarray(table[name], float)) for name in ("victim", "aggressor1", "aggressor2", "tap", "level",
+                                                                     *SCALARS)]
     numbers += [np.asarray(table[group][slicer], float) for group in ("trim", "offset") for slicer in SLICERS]
     if not all(np.all(np.isfinite(values)) for values in numbers):
         raise TableError("a value of the table is not finite")
@@ -162,6 +192,8 @@ def write(path, table, comments=()):
         return " ".join(f"{value:.6e}" for value in values)
 
     lines = [f"# {line}" for line in comments]
+    lines += [f"# {name} {value:g} is a placeholder until its run writes it, not a measurement"
+              for name, value in PLACEHOLDERS.items() if table[name] == value]
     lines += [f"corner {table['corner']}", f"ui {table['ui']:.6e}",
               f"cursors_before {table['cursors_before']}", f"cursors_after {table['cursors_after']}"]
     for name in ("victim", "aggressor1", "aggressor2"):
@@ -170,7 +202,7 @@ def write(path, table, comments=()):
     lines += [f"victim_seed {VICTIM_SEED:#04x}", f"tap {row(table['tap'])}", f"level {row(table['level'])}"]
     lines += [f"trim {slicer} {row(table['trim'][slicer])}" for slicer in SLICERS]
     lines += [f"offset {slicer} {row(table['offset'][slicer])}" for slicer in SLICERS]
-    lines += [f"noise_sigma {table['noise_sigma']:.6e}", f"cal_leak {table['cal_leak']:.6e}"]
+    lines += [f"{name} {table[name]:.6e}" for name in SCALARS]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 
@@ -192,7 +224,7 @@ def read(path):
             raise TableError(f"{where}: {key} has no value")
         if key == "corner":
             table[key] = rest[0]
-        elif key in ("ui", "noise_sigma", "cal_leak"):
+        elif key == "ui" or key in SCALARS:
             table[key] = _number(rest[0], where)
         elif key in ("cursors_before", "cursors_after", "victim_seed"):
             table[key] = _integer(rest[0], where)
@@ -211,7 +243,7 @@ def read(path):
             table[key][rest[0]] = [_number(word, where) for word in rest[1:]]
         else:
             raise TableError(f"{where}: unknown key {key!r}")
-    for key in ("corner", "ui", "cursors_before", "cursors_after", "tap", "level", "noise_sigma", "cal_leak"):
+    for key in ("corner", "ui", "cursors_before", "cursors_after", "tap", "level", *SCALARS):
         if key not in table:
             raise TableError(f"{path}: no {key} line")
     for name, by_code in rows.items():

@@ -8,9 +8,9 @@ module wurrel_cal (
   input  logic [3:0]  word_err_i,
   input  logic [3:0]  window_i,       // log2 of the window, words
   input  logic [3:0]  settle_i,       // words after a step before counting
-  output logic [5:0]  trim_even_o,    // two's complement
-  output logic [5:0]  trim_odd_o,
-  output logic [5:0]  trim_error_o,
+  output logic [6:0]  trim_even_o,    // two's complement
+  output logic [6:0]  trim_odd_o,
+  output logic [6:0]  trim_error_o,
   output logic [2:0]  done_o,         // even, odd, error
   output logic [2:0]  fail_o
 );
@@ -19,11 +19,14 @@ module wurrel_cal (
   logic        settling_q, settling_d;
   logic [15:0] count_q, count_d;
   logic [15:0] window_last;
-  logic        counting, last;
+  logic        counting, last, overrun;
 
+  // A window ends at its last word or beyond, so a limit written during calibration can
+  // never leave the count to run on until it wraps.
   assign window_last = (16'd1 << window_i) - 16'd1;
   assign counting    = run_i & ~settling_q;
-  assign last        = counting & (count_q == window_last);
+  assign last        = counting & (count_q >= window_last);
+  assign overrun     = count_q != window_last;
 
   always_comb begin
     settling_d = settling_q;
@@ -79,13 +82,14 @@ module wurrel_cal (
     .rst_ni,
     .clear_i,
     .run_i,
-    .count_i (counting),
-    .last_i  (last),
-    .ones_i  (ones_even),
-    .half_i  (half_data),
-    .trim_o  (trim_even_o),
-    .done_o  (done_o[0]),
-    .fail_o  (fail_o[0])
+    .count_i   (counting),
+    .last_i    (last),
+    .overrun_i (overrun),
+    .ones_i    (ones_even),
+    .half_i    (half_data),
+    .trim_o    (trim_even_o),
+    .done_o    (done_o[0]),
+    .fail_o    (fail_o[0])
   );
 
   wurrel_trim u_trim_odd (
@@ -93,13 +97,14 @@ module wurrel_cal (
     .rst_ni,
     .clear_i,
     .run_i,
-    .count_i (counting),
-    .last_i  (last),
-    .ones_i  (ones_odd),
-    .half_i  (half_data),
-    .trim_o  (trim_odd_o),
-    .done_o  (done_o[1]),
-    .fail_o  (fail_o[1])
+    .count_i   (counting),
+    .last_i    (last),
+    .overrun_i (overrun),
+    .ones_i    (ones_odd),
+    .half_i    (half_data),
+    .trim_o    (trim_odd_o),
+    .done_o    (done_o[1]),
+    .fail_o    (fail_o[1])
   );
 
   wurrel_trim u_trim_error (
@@ -107,13 +112,14 @@ module wurrel_cal (
     .rst_ni,
     .clear_i,
     .run_i,
-    .count_i (counting),
-    .last_i  (last),
-    .ones_i  (ones_error),
-    .half_i  (half_error),
-    .trim_o  (trim_error_o),
-    .done_o  (done_o[2]),
-    .fail_o  (fail_o[2])
+    .count_i   (counting),
+    .last_i    (last),
+    .overrun_i (overrun),
+    .ones_i    (ones_error),
+    .half_i    (half_error),
+    .trim_o    (trim_error_o),
+    .done_o    (done_o[2]),
+    .fail_o    (fail_o[2])
   );
 
 endmodule

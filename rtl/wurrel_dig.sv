@@ -19,9 +19,9 @@ module wurrel_dig (
   output logic [3:0]  b_o,
   output logic [5:0]  t_o,
   output logic [5:0]  l_o,
-  output logic [5:0]  re_o,
-  output logic [5:0]  ro_o,
-  output logic [5:0]  rx_o,
+  output logic [6:0]  re_o,         // sign-magnitude, sign in bit 6
+  output logic [6:0]  ro_o,
+  output logic [6:0]  rx_o,
   output logic        cal_o,
   output logic        idle_req_o
 );
@@ -65,7 +65,8 @@ module wurrel_dig (
   // REGISTERS
   logic        start, soft_reset, override, manual_idle, manual_cal;
   logic [3:0]  manual_boost;
-  logic [5:0]  manual_tap, manual_level, manual_even, manual_odd, manual_error;
+  logic [5:0]  manual_tap, manual_level;
+  logic [6:0]  manual_even, manual_odd, manual_error;
   logic [19:0] limit_cal, limit_lms;
   logic [15:0] wait_idle, wait_resume;
   logic [3:0]  window, level_length, tap_length, boost_length, reversals, settle;
@@ -73,7 +74,8 @@ module wurrel_dig (
   logic [31:0] status, timer;
 
   logic [3:0]  b_q;
-  logic [5:0]  t_q, l_q, re_q, ro_q, rx_q;
+  logic [5:0]  t_q, l_q;
+  logic [6:0]  re_q, ro_q, rx_q;
   logic        cal_q, idle_req_q;
 
   wurrel_regs u_regs (
@@ -120,7 +122,8 @@ module wurrel_dig (
   assign pready_o = 1'b1;
 
   // SEQUENCER
-  logic       clear, cal_run, lms_run, level_run, seq_idle, lms_converged, level_done;
+  logic       clear, trim_clear, cal_run, lms_run, level_run, check_run, seq_idle;
+  logic       lms_converged, level_done, lms_starved, level_pinned, idle_quiet, idle_live;
   logic [2:0] cal_done, cal_fail;
 
   wurrel_seq u_seq (
@@ -136,22 +139,40 @@ module wurrel_dig (
     .cal_fail_i      (cal_fail),
     .lms_converged_i (lms_converged),
     .level_done_i    (level_done),
+    .lms_starved_i   (lms_starved),
+    .level_pinned_i  (level_pinned),
+    .idle_quiet_i    (idle_quiet),
+    .idle_live_i     (idle_live),
     .clear_o         (clear),
+    .trim_clear_o    (trim_clear),
     .cal_run_o       (cal_run),
     .lms_run_o       (lms_run),
     .level_run_o     (level_run),
+    .check_run_o     (check_run),
     .idle_req_o      (seq_idle),
     .status_o        (status),
     .timer_o         (timer)
   );
 
+  // FAR-END IDLE CHECK
+  wurrel_idle u_idle (
+    .clk_i      (clk_word),
+    .rst_ni     (rst_word_n),
+    .run_i      (check_run),
+    .word_err_i (word_err),
+    .window_i   (window),
+    .settle_i   (settle),
+    .quiet_o    (idle_quiet),
+    .live_o     (idle_live)
+  );
+
   // CALIBRATION
-  logic [5:0] trim_even, trim_odd, trim_error;
+  logic [6:0] trim_even, trim_odd, trim_error;
 
   wurrel_cal u_cal (
     .clk_i        (clk_word),
     .rst_ni       (rst_word_n),
-    .clear_i      (clear),
+    .clear_i      (clear | trim_clear),
     .run_i        (cal_run),
     .word_i       (word),
     .word_err_i   (word_err),
@@ -186,16 +207,33 @@ module wurrel_dig (
     .tap_o          (tap),
     .level_o        (level),
     .converged_o    (lms_converged),
-    .level_done_o   (level_done)
+    .level_done_o   (level_done),
+    .starved_o      (lms_starved),
+    .level_pinned_o (level_pinned)
   );
 
   // OUTPUT REGISTERS
-  // The analog codes come straight from flops so that they never glitch.
-  function automatic logic [5:0] sign_magnitude(logic [5:0] value);
-    logic [4:0] magnitude;
-    magnitude = value[5] ? 5'd0 - value[4:0] : value[4:0];
-    return {value[5], magnitude};
+  // The analog codes come straight from flops so that they never glitch. The idle check
+  // holds the error slicer a quarter of the level's range above its calibrated zero, where
+  // the ones of a live far end reach at every corner even at the top boost code.
+  localparam logic [5:0] CheckLevel = 6'd16;
+
+  function automatic logic [6:0] sign_magnitude(logic [6:0] value);
+    logic [5:0] magnitude;
+    magnitude = value[6] ? 6'd0 - value[5:0] : value[5:0];
+    return {value[6], magnitude};
   endfunction
+
+  logic [5:0] level_out;
+
+  always_comb begin
+    level_out = level;
+    if (cal_run) begin
+      level_out = '0;
+    end else if (check_run) begin
+      level_out = CheckLevel;
+    end
+  end
 
   always_ff @(posedge clk_word or negedge rst_word_n) begin
     if (!rst_word_n) begin
@@ -218,7 +256,7 @@ module wurrel_dig (
       end else begin
         b_q  <= boost;
         t_q  <= tap;
-        l_q  <= cal_run ? 6'd0 : level;
+        l_q  <= level_out;
         re_q <= sign_magnitude(trim_even);
         ro_q <= sign_magnitude(trim_odd);
         rx_q <= sign_magnitude(trim_error);

@@ -17,7 +17,9 @@ module wurrel_lms (
   output logic [5:0]  tap_o,
   output logic [5:0]  level_o,
   output logic        converged_o,
-  output logic        level_done_o
+  output logic        level_done_o,
+  output logic        starved_o,      // tap or boost frozen for want of a sign
+  output logic        level_pinned_o  // level frozen against an end code
 );
 
   // HISTORY
@@ -114,9 +116,13 @@ module wurrel_lms (
   logic level_frozen, tap_frozen, boost_frozen;
   logic level_settled, tap_settled, boost_settled;
   logic level_pressed, tap_pressed, boost_pressed;
+  logic level_end_frozen, tap_end_frozen, boost_end_frozen;
+  logic level_starved, tap_starved, boost_starved;
   logic unused_flags;
 
-  assign unused_flags = boost_settled | tap_pressed | boost_pressed;
+  // A tap or boost frozen against an end code is a trained code, so only the level's end counts.
+  assign unused_flags = boost_settled | tap_pressed | boost_pressed | tap_end_frozen | boost_end_frozen |
+                        level_starved;
 
   wurrel_lms_loop #(
     .Width  (6),
@@ -126,22 +132,24 @@ module wurrel_lms (
     .clk_i,
     .rst_ni,
     .clear_i,
-    .run_i       (running),
-    .sample_i    (sample_level),
-    .sum_i       (level_sum),
-    .err_sum_i   (4'sd0),
-    .ones_i      (ones),
-    .err_ones_i  (err_ones),
-    .length_i    (level_length_i),
-    .allow_i     (level_run_i | tap_frozen),
-    .pinned_i    (1'b0),
+    .run_i        (running),
+    .sample_i     (sample_level),
+    .sum_i        (level_sum),
+    .err_sum_i    (4'sd0),
+    .ones_i       (ones),
+    .err_ones_i   (err_ones),
+    .length_i     (level_length_i),
+    .allow_i      (level_run_i | tap_frozen),
+    .pinned_i     (1'b0),
     .reversals_i,
     .end_hold_i,
-    .code_o      (level_o),
-    .frozen_o    (level_frozen),
-    .settled_o   (level_settled),
-    .pressed_o   (level_pressed),
-    .step_o      (level_step)
+    .code_o       (level_o),
+    .frozen_o     (level_frozen),
+    .settled_o    (level_settled),
+    .pressed_o    (level_pressed),
+    .end_frozen_o (level_end_frozen),
+    .starved_o    (level_starved),
+    .step_o       (level_step)
   );
 
   wurrel_lms_loop #(
@@ -153,21 +161,23 @@ module wurrel_lms (
     .rst_ni,
     .clear_i,
     .run_i,
-    .sample_i    (sample),
-    .sum_i       (tap_sum),
-    .err_sum_i   (tap_err_sum),
-    .ones_i      (ones),
-    .err_ones_i  (err_ones),
-    .length_i    (tap_length_i),
-    .allow_i     (boost_frozen),
-    .pinned_i    (level_pressed),
+    .sample_i     (sample),
+    .sum_i        (tap_sum),
+    .err_sum_i    (tap_err_sum),
+    .ones_i       (ones),
+    .err_ones_i   (err_ones),
+    .length_i     (tap_length_i),
+    .allow_i      (boost_frozen),
+    .pinned_i     (level_pressed),
     .reversals_i,
     .end_hold_i,
-    .code_o      (tap_o),
-    .frozen_o    (tap_frozen),
-    .settled_o   (tap_settled),
-    .pressed_o   (tap_pressed),
-    .step_o      (tap_step)
+    .code_o       (tap_o),
+    .frozen_o     (tap_frozen),
+    .settled_o    (tap_settled),
+    .pressed_o    (tap_pressed),
+    .end_frozen_o (tap_end_frozen),
+    .starved_o    (tap_starved),
+    .step_o       (tap_step)
   );
 
   wurrel_lms_loop #(
@@ -179,25 +189,29 @@ module wurrel_lms (
     .rst_ni,
     .clear_i,
     .run_i,
-    .sample_i    (sample),
-    .sum_i       (boost_sum),
-    .err_sum_i   (boost_err_sum),
-    .ones_i      (ones),
-    .err_ones_i  (err_ones),
-    .length_i    (boost_length_i),
-    .allow_i     (tap_settled & level_settled),
-    .pinned_i    (level_pressed),
+    .sample_i     (sample),
+    .sum_i        (boost_sum),
+    .err_sum_i    (boost_err_sum),
+    .ones_i       (ones),
+    .err_ones_i   (err_ones),
+    .length_i     (boost_length_i),
+    .allow_i      (tap_settled & level_settled),
+    .pinned_i     (level_pressed),
     .reversals_i,
     .end_hold_i,
-    .code_o      (boost_o),
-    .frozen_o    (boost_frozen),
-    .settled_o   (boost_settled),
-    .pressed_o   (boost_pressed),
-    .step_o      (boost_step)
+    .code_o       (boost_o),
+    .frozen_o     (boost_frozen),
+    .settled_o    (boost_settled),
+    .pressed_o    (boost_pressed),
+    .end_frozen_o (boost_end_frozen),
+    .starved_o    (boost_starved),
+    .step_o       (boost_step)
   );
 
   // The tap and boost loops are stopped in the level pass, which clears their frozen flags.
-  assign level_done_o = level_frozen;
-  assign converged_o  = level_frozen & tap_frozen & boost_frozen;
+  assign level_done_o   = level_frozen;
+  assign converged_o    = level_frozen & tap_frozen & boost_frozen;
+  assign starved_o      = tap_starved | boost_starved;
+  assign level_pinned_o = level_end_frozen;
 
 endmodule

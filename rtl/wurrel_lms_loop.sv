@@ -22,6 +22,8 @@ module wurrel_lms_loop #(
   output logic              frozen_o,
   output logic              settled_o,    // has reversed, pressed against an end or starved
   output logic              pressed_o,    // last request was against an end code
+  output logic              end_frozen_o, // frozen against an end code
+  output logic              starved_o,    // frozen for want of a sign
   output logic              step_o
 );
 
@@ -44,6 +46,8 @@ module wurrel_lms_loop #(
   logic               frozen_q, frozen_d;
   logic               settled_q, settled_d;
   logic               pressed_q, pressed_d;
+  logic               end_frozen_q, end_frozen_d;
+  logic               starved_q, starved_d;
 
   // BLOCK SIGN
   // With err nearly always 0 or 1 the full sum is mostly the imbalance of the data itself, and
@@ -77,8 +81,10 @@ module wurrel_lms_loop #(
   logic [Width-1:0] code_next;
   logic             decide, request, up, at_end, reversal, last_reversal, last_hold, starved;
 
+  // A block ends at its last word or beyond, so a limit written while the loop runs can
+  // never leave the count to run on until it wraps.
   assign block_last    = (16'd1 << length_i) - 16'd1;
-  assign decide        = run_i & ~frozen_q & sample_i & (words_q == block_last);
+  assign decide        = run_i & ~frozen_q & sample_i & (words_q >= block_last);
   assign request       = decide & (sign_sum != '0);
   assign up            = ~sign_sum[18];
   assign code_next     = up ? code_q + 1'b1 : code_q - 1'b1;
@@ -112,6 +118,8 @@ module wurrel_lms_loop #(
     frozen_d     = frozen_q;
     settled_d    = settled_q;
     pressed_d    = pressed_q;
+    end_frozen_d = end_frozen_q;
+    starved_d    = starved_q;
 
     if (!run_i) begin
       acc_d        = '0;
@@ -129,6 +137,8 @@ module wurrel_lms_loop #(
       frozen_d     = 1'b0;
       settled_d    = 1'b0;
       pressed_d    = 1'b0;
+      end_frozen_d = 1'b0;
+      starved_d    = 1'b0;
     end else if (!frozen_q) begin
       // occupancy, counted only once the loops ahead are frozen
       if (!allow_i) begin
@@ -157,13 +167,15 @@ module wurrel_lms_loop #(
       if (starved) begin
         settled_d = 1'b1;
         if (allow_i) begin
-          frozen_d = 1'b1;
+          frozen_d  = 1'b1;
+          starved_d = 1'b1;
         end
       end else if (request && at_end) begin
         settled_d = 1'b1;
         pressed_d = 1'b1;
         if (last_hold) begin
-          frozen_d = 1'b1;
+          frozen_d     = 1'b1;
+          end_frozen_d = 1'b1;
         end else if (allow_i) begin
           holds_d = holds_q + 8'd1;
         end
@@ -224,6 +236,8 @@ module wurrel_lms_loop #(
       frozen_q     <= 1'b0;
       settled_q    <= 1'b0;
       pressed_q    <= 1'b0;
+      end_frozen_q <= 1'b0;
+      starved_q    <= 1'b0;
     end else begin
       code_q       <= code_d;
       acc_q        <= acc_d;
@@ -242,13 +256,17 @@ module wurrel_lms_loop #(
       frozen_q     <= frozen_d;
       settled_q    <= settled_d;
       pressed_q    <= pressed_d;
+      end_frozen_q <= end_frozen_d;
+      starved_q    <= starved_d;
     end
   end
 
-  assign code_o    = code_q;
-  assign frozen_o  = frozen_q;
-  assign settled_o = settled_q;
-  assign pressed_o = pressed_q;
-  assign step_o    = request & ~at_end;
+  assign code_o       = code_q;
+  assign frozen_o     = frozen_q;
+  assign settled_o    = settled_q;
+  assign pressed_o    = pressed_q;
+  assign end_frozen_o = end_frozen_q;
+  assign starved_o    = starved_q;
+  assign step_o       = request & ~at_end;
 
 endmodule

@@ -17,14 +17,15 @@ make_flags="OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2"
 gcc -O2 -Wall -Werror -std=c11 -c fw/wurrel_fw.c -o "$out/wurrel_fw.o"
 
 # HARNESSES
-verilator --cc --exe --build -j "$jobs" -O2 --top-module wurrel_dig -Wno-fatal \
+# The training harness reads the loops' sample enables and held codes inside the logic.
+verilator --cc --exe --build -j "$jobs" -O2 --top-module wurrel_dig -Wno-fatal --public-flat-rw \
   -CFLAGS "-std=c++17 -I$root/tb -I$root/fw" \
   -MAKEFLAGS "$make_flags" -Mdir "$out/train" -o "$out/wurrel_train" \
-  $sources tb/wurrel_train.cpp tb/lane.cpp tb/model_table.cpp "$out/wurrel_fw.o"
+  $sources tb/wurrel_train.cpp tb/dig.cpp tb/lane.cpp tb/model_table.cpp "$out/wurrel_fw.o"
 verilator --cc --exe --build -j "$jobs" -O2 --top-module wurrel_dig -Wno-fatal \
-  -CFLAGS "-std=c++17" \
+  -CFLAGS "-std=c++17 -I$root/tb" \
   -MAKEFLAGS "$make_flags" -Mdir "$out/replay" -o "$out/wurrel_replay" \
-  $sources tb/wurrel_replay.cpp
+  $sources tb/wurrel_replay.cpp tb/dig.cpp
 
 # CHECKS
 g++ -O2 -Wall -Wextra -Werror -std=c++17 -Itb tb/lane_test.cpp tb/lane.cpp tb/model_table.cpp -o "$out/lane_test"

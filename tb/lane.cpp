@@ -25,8 +25,8 @@ bool Codes::operator==(const Codes &other) const {
 }
 
 int trim_from_code(unsigned code) {
-    int magnitude = (int)(code & 0x1F);
-    return (code & 0x20) ? -magnitude : magnitude;
+    int magnitude = (int)(code & 0x3F);
+    return (code & 0x40) ? -magnitude : magnitude;
 }
 
 // PRBS-7, x^7 + x^6 + 1, as model/measure.py generates it
@@ -129,9 +129,16 @@ double Lane::summer(int code, bool cal) {
 }
 
 Capture Lane::capture(const Codes &codes) {
+    Codes each[kCaptureBits];
+    for (Codes &bit : each)
+        bit = codes;
+    return capture(each, codes.idle_request);
+}
+
+Capture Lane::capture(const Codes (&codes)[kCaptureBits], bool idle_request) {
     // LINK PARTNER
-    if (codes.idle_request != request_) {
-        request_ = codes.idle_request;
+    if (idle_request != request_) {
+        request_ = idle_request;
         uint64_t when = bit_ + (request_ ? table_.partner_idle_delay : table_.partner_resume_delay);
         if (!partner_events_.empty() && when < partner_events_.back().first)
             when = partner_events_.back().first;
@@ -139,24 +146,33 @@ Capture Lane::capture(const Codes &codes) {
     }
 
     // EIGHT BITS
+    // The tap is the opposite latch's, which still moves from d(n-3) toward d(n-1) at t*.
     Capture result;
-    const double tap = codes.cal ? 0.0 : table_.tap[codes.tap];
-    for (int position = 0; position < 8; ++position) {
+    const double sigma = table_.noise_mv * 1e-3;
+    const double settled = table_.tap_settled;
+    for (int position = 0; position < kCaptureBits; ++position) {
+        const Codes &now = codes[position];
         int slicer = position & 1;   // even slicer on d[0], d[2], ...
-        double y = summer(codes.boost, codes.cal) - tap * last_decision_;
-        double z = y + table_.offset[slicer][codes.boost] + table_.trim[slicer][codes.trim[slicer] + 31] +
-                   table_.noise_sigma * noise_.next();
+        double tap = now.cal ? 0.0 : table_.tap[now.tap];
+        double feedback = settled * decisions_[0] + (1.0 - settled) * decisions_[2];
+        double y = summer(now.boost, now.cal) - tap * feedback;
+        double z = y + table_.offset[slicer][now.boost] + table_.trim[slicer][now.trim[slicer] + kTrimRange] +
+                   sigma * noise_.next();
         int decided = z > 0.0 ? 1 : 0;
         result.d |= (uint8_t)(decided << position);
+        if (now.cal && symbols_[0][start_ + table_.after] != 0.0)
+            ++result.live_cal_bits;
 
         // The error slicer sits on the even summer and samples the bit on d[0].
         if (position == 0) {
-            double e = y + table_.offset[2][codes.boost] + table_.trim[2][codes.trim[2] + 31] +
-                       table_.noise_sigma * noise_.next();
-            result.err = e > table_.level[codes.level] ? 1 : 0;
+            double e = y + table_.offset[2][now.boost] + table_.trim[2][now.trim[2] + kTrimRange] +
+                       sigma * noise_.next();
+            result.err = e > table_.level[now.level] ? 1 : 0;
         }
 
-        last_decision_ = decided ? 1 : -1;
+        decisions_[2] = decisions_[1];
+        decisions_[1] = decisions_[0];
+        decisions_[0] = decided ? 1 : -1;
         advance();
         ++bit_;
     }

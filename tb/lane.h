@@ -45,7 +45,10 @@ private:
 struct Capture {
     uint8_t d = 0;     // d[0] oldest
     uint8_t err = 0;
+    int live_cal_bits = 0;   // decided under cal while the partner sent
 };
+
+constexpr int kCaptureBits = 8;
 
 // The analog side of the lane, one bit at a time: transmitters, channel cursors, tap, trims,
 // offsets, noise, the calibration short and the link partner.
@@ -53,6 +56,8 @@ class Lane {
 public:
     Lane(const ModelTable &table, uint64_t seed);
 
+    // Eight bits, each decided under its own codes; the partner follows idle_request.
+    Capture capture(const Codes (&codes)[kCaptureBits], bool idle_request);
     Capture capture(const Codes &codes);
 
     uint64_t bits() const { return bit_; }
@@ -69,7 +74,7 @@ private:
     Prbs7 aggressor_prbs_[2];
     Gaussian noise_;
     uint64_t bit_ = 0;                                 // next bit to decide
-    int last_decision_ = -1;
+    int decisions_[3] = {-1, -1, -1};                  // d(n-1), d(n-2), d(n-3)
 
     bool request_ = false;
     bool partner_idle_ = false;

@@ -27,8 +27,9 @@ struct Spec {
     double level_step = 0.003;
     double trim_step = 0.005;
     double offset[3] = {0.0, 0.0, 0.0};
-    double sigma = 0.0;
+    double sigma = 0.0;   // V
     double leak = 0.0;
+    double settled = 1.0;
     std::string extra;
 };
 
@@ -52,11 +53,12 @@ std::string table_text(const Spec &spec) {
     text << "tap" << row(64, [&](int t) { return spec.tap_step * t; }) << "\n";
     text << "level" << row(64, [&](int l) { return spec.level_step * l; }) << "\n";
     for (const char *slicer : {"even", "odd", "error"})
-        text << "trim " << slicer << row(63, [&](int i) { return -spec.trim_step * (i - 31); }) << "\n";
+        text << "trim " << slicer << row(127, [&](int i) { return -spec.trim_step * (i - 63); }) << "\n";
     const char *names[3] = {"even", "odd", "error"};
     for (int slicer = 0; slicer < 3; ++slicer)
         text << "offset " << names[slicer] << row(16, [&](int) { return spec.offset[slicer]; }) << "\n";
-    text << "noise_sigma " << spec.sigma << "\ncal_leak " << spec.leak << "\n" << spec.extra;
+    text << "noise_mv " << spec.sigma * 1e3 << "\ncal_leak " << spec.leak << "\ntap_settled " << spec.settled
+         << "\ndecision_latency_ui 6.4\ncode_latency_ui 32\n" << spec.extra;
     return text.str();
 }
 
@@ -257,7 +259,7 @@ int main(int argc, char **argv) {
         check(rejects(good + "gain 3\n", "unknown"), "an unknown key is accepted");
         check(rejects(good + "seed 12x\n", "garbled"), "a garbled number is accepted");
         std::string text = good;
-        text.replace(text.find("noise_sigma 0"), 13, "noise_sigma abc");
+        text.replace(text.find("noise_mv 0"), 10, "noise_mv abc");
         check(rejects(text, "word"), "a word in place of a number is accepted");
         text = good;
         size_t end = text.find('\n', text.find("\ntap ") + 1);
@@ -268,7 +270,14 @@ int main(int argc, char **argv) {
         size_t victim = text.find("victim 7 ");
         text.erase(victim, text.find('\n', victim) - victim + 1);
         check(rejects(text, "missing"), "a missing victim code is accepted");
-        check(rejects(good + "noise_sigma 0.001\n", "twice"), "a key given twice is accepted");
+        check(rejects(good + "noise_mv 1\n", "twice"), "a key given twice is accepted");
+        for (const char *field : {"noise_mv", "cal_leak", "tap_settled", "decision_latency_ui", "code_latency_ui"}) {
+            text = good;
+            size_t at = text.find(std::string("\n") + field + " ");
+            text.erase(at + 1, text.find('\n', at + 1) - at);
+            check(rejects(text, std::string("without_") + field), std::string("a table without ") + field + " is accepted");
+        }
+        check(rejects(good + "poke 10 0x02 1\n", "poke"), "a poke at an address off the word grid is accepted");
         check(rejects(good + "expect converged 1\n", "expect"), "an expect line with one bound is accepted");
         check(rejects(good + "limits loops 3\n", "limits"), "an unknown limit is accepted");
         try {

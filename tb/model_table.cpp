@@ -174,23 +174,35 @@ ModelTable read_table(const std::string &path) {
             for (int index = 0; index < kTrimSteps; ++index) {
                 table.trim[slicer][index] = line.number_at(2 + index);
                 if (index > 0 && table.trim[slicer][index] >= table.trim[slicer][index - 1])
-                    line.fail("'trim' must decrease with the signed trim (s = " + std::to_string(index - 31) + ")");
+                    line.fail("'trim' must decrease with the signed trim (s = " + std::to_string(index - kTrimRange) +
+                              ")");
             }
         } else if (key == "offset") {
             line.count(2 + kBoostCodes);
             int slicer = line.slicer_at(1);
             for (int code = 0; code < kBoostCodes; ++code)
                 table.offset[slicer][code] = line.number_at(2 + code);
-        } else if (key == "noise_sigma") {
+        } else if (key == "noise_mv") {
             line.count(2);
-            table.noise_sigma = line.number_at(1);
-            if (table.noise_sigma < 0.0 || table.noise_sigma > 0.1)
-                line.fail("noise_sigma must lie within 0..0.1 V");
+            table.noise_mv = line.number_at(1);
+            if (table.noise_mv < 0.0 || table.noise_mv > 100.0)
+                line.fail("noise_mv must lie within 0..100 mV");
         } else if (key == "cal_leak") {
             line.count(2);
             table.cal_leak = line.number_at(1);
             if (table.cal_leak < 0.0 || table.cal_leak > 1.0)
                 line.fail("cal_leak must lie within 0..1");
+        } else if (key == "tap_settled") {
+            line.count(2);
+            table.tap_settled = line.number_at(1);
+            if (table.tap_settled <= 0.0 || table.tap_settled > 1.0)
+                line.fail("tap_settled must lie above 0 and at most 1");
+        } else if (key == "decision_latency_ui" || key == "code_latency_ui") {
+            line.count(2);
+            double value = line.number_at(1);
+            if (value < 0.0 || value > 256.0)
+                line.fail(key + " must lie within 0..256 UI");
+            (key == "decision_latency_ui" ? table.decision_latency_ui : table.code_latency_ui) = value;
 
         // CASE
         } else if (key == "seed") {
@@ -211,6 +223,14 @@ ModelTable read_table(const std::string &path) {
             if (!known)
                 line.fail("unknown limit '" + line.words[1] + "' (cal, lms, wait_idle, wait_resume, loop, polls)");
             table.limits[line.words[1]] = (uint32_t)line.integer_at(2, 0, UINT32_MAX);
+        } else if (key == "poke") {
+            line.count(4);
+            table.has_poke = true;
+            table.poke_poll = line.integer_at(1, 1, 100000000);
+            table.poke_address = (uint32_t)line.integer_at(2, 0, 0xFC);
+            if (table.poke_address % 4 != 0)
+                line.fail("the poke address must be a register's, a multiple of 4");
+            table.poke_value = (uint32_t)line.integer_at(3, 0, UINT32_MAX);
         } else if (key == "expect") {
             line.count(4);
             if (!is_name(line.words[1]))
@@ -232,7 +252,7 @@ ModelTable read_table(const std::string &path) {
             throw TableError(path + ": no '" + what + "' line");
     };
     for (const char *key : {"corner", "ui", "cursors_before", "cursors_after", "victim_seed", "tap", "level",
-                            "noise_sigma", "cal_leak"})
+                            "noise_mv", "cal_leak", "tap_settled", "decision_latency_ui", "code_latency_ui"})
         need(key);
     need("aggressor_seed 1");
     need("aggressor_seed 2");

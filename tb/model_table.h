@@ -9,7 +9,8 @@
 
 constexpr int kBoostCodes = 16;
 constexpr int kCodes6 = 64;
-constexpr int kTrimSteps = 63;   // signed trim -31..+31
+constexpr int kTrimRange = 63;
+constexpr int kTrimSteps = 2 * kTrimRange + 1;   // signed trim -63..+63
 constexpr int kSlicers = 3;      // even, odd, error
 
 struct TableError : std::runtime_error {
@@ -33,10 +34,13 @@ struct ModelTable {
     unsigned victim_seed = 0;
     double tap[kCodes6];
     double level[kCodes6];
-    double trim[kSlicers][kTrimSteps];              // index s + 31
+    double trim[kSlicers][kTrimSteps];              // index s + kTrimRange
     double offset[kSlicers][kBoostCodes];
-    double noise_sigma = -1.0;
+    double noise_mv = -1.0;                         // rms at the summer output
     double cal_leak = -1.0;
+    double tap_settled = -1.0;                      // share of the tap-1 step settled at t*
+    double decision_latency_ui = -1.0;              // newest bit of a capture, sample to logic
+    double code_latency_ui = -1.0;                  // clk_word edge to the code at the blocks
 
     // case keys
     bool has_seed = false;
@@ -44,6 +48,10 @@ struct ModelTable {
     uint64_t partner_idle_delay = 1200;             // UI
     uint64_t partner_resume_delay = 1200;
     std::map<std::string, uint32_t> limits;
+    bool has_poke = false;                          // one bus write before a status poll
+    uint64_t poke_poll = 0;
+    uint32_t poke_address = 0;
+    uint32_t poke_value = 0;
     std::vector<Expect> expects;
 };
 

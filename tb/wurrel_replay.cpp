@@ -1,13 +1,11 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
-#include <memory>
 #include <sstream>
 #include <string>
 #include <vector>
 
-#include "Vwurrel_dig.h"
-#include "verilated.h"
+#include "dig.h"
 
 namespace {
 
@@ -84,62 +82,36 @@ int main(int argc, char **argv) {
     if (!out)
         fail("cannot write " + words_path);
 
-    auto context = std::make_unique<VerilatedContext>();
-    auto top = std::make_unique<Vwurrel_dig>(context.get(), "wurrel_dig");
-    top->clk_1g5_i = 0;
-    top->rst_ni = 0;
-    top->d_i = 0;
-    top->err_i = 0;
-    top->psel_i = 0;
-    top->penable_i = 0;
-    top->pwrite_i = 0;
-    top->paddr_i = 0;
-    top->pwdata_i = 0;
-    top->eval();
-
     // Words are taken just before each clk_word edge, from the first edge after the first
     // capture. The first word can hold up to three captures from before the replay.
+    Dig dig;
     bool recording = false;
     long words = 0;
     auto period = [&](const Capture &capture) {
-        top->d_i = capture.d;
-        top->err_i = capture.err;
-        for (int level = 1; level >= 0; --level) {
-            uint32_t word = top->word_o;
-            uint32_t errors = top->word_err_o & 0xF;
-            bool before = top->clk_word_o;
-            top->clk_1g5_i = level;
-            context->timeInc(1);
-            top->eval();
-            if (recording && !before && top->clk_word_o) {
-                for (int bit = 31; bit >= 0; --bit)
-                    std::fputc('0' + ((word >> bit) & 1), out);
-                std::fputc(' ', out);
-                for (int bit = 3; bit >= 0; --bit)
-                    std::fputc('0' + ((errors >> bit) & 1), out);
-                std::fputc('\n', out);
-                ++words;
-            }
-        }
+        if (!dig.period(capture.d, capture.err) || !recording)
+            return;
+        const WordEdge &edge = dig.edge();
+        for (int bit = 31; bit >= 0; --bit)
+            std::fputc('0' + ((edge.word >> bit) & 1), out);
+        std::fputc(' ', out);
+        for (int bit = 3; bit >= 0; --bit)
+            std::fputc('0' + ((edge.word_err >> bit) & 1), out);
+        std::fputc('\n', out);
+        ++words;
     };
 
     // RESET
-    Capture quiet{0, 0};
-    for (int count = 0; count < kResetCycles; ++count)
-        period(quiet);
-    top->rst_ni = 1;
-    for (int count = 0; count < kResetCycles; ++count)
-        period(quiet);
+    dig.reset(kResetCycles, kResetCycles);
 
     // REPLAY
     for (size_t index = 0; index < captures.size(); ++index) {
         period(captures[index]);
         recording = true;
     }
+    Capture quiet{0, 0};
     for (int count = 0; count < kFlushCycles; ++count)
         period(quiet);
 
-    top->final();
     if (std::fclose(out) != 0)
         fail("writing " + words_path + " failed");
     std::fprintf(stderr, "wurrel_replay: %zu captures, %ld words\n", captures.size(), words);

@@ -1,6 +1,7 @@
 import argparse
 import functools
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,8 +12,12 @@ HERE = Path(__file__).resolve().parent
 GENERATOR = "tests/cases/logic/make_cases.py"
 CODES = 16
 CODES6 = 64
-TRIM_STEPS = 63
+TRIM_RANGE = 63
+TRIM_STEPS = 2 * TRIM_RANGE + 1
+MEASURED_TRIM_RANGE = 31     # the 5-bit trims that the committed tables' trim rows were measured on
 SLICERS = ("even", "odd", "error")
+SCALARS = ("corner", "ui", "cursors_before", "cursors_after", "victim_seed", "noise_mv", "cal_leak", "tap_settled",
+           "decision_latency_ui", "code_latency_ui")
 PERIOD = 127
 WAIT_CYCLES = 1024          # the firmware's default waits, clk_word cycles
 UI_PER_WORD = 32            # bits in one clk_word cycle
@@ -21,7 +26,31 @@ TOP_START = 15              # calibration and LMS start at the top boost code
 CORNERS = ("tt", "ss", "ff")
 CORNER_SEEDS = {"tt": 100, "ss": 200, "ff": 300}
 
-# The reset value of LIMIT_LOOP, which no case overrides: tap and boost blocks of 32 and 64 words
+# Registers and steps that the cases write or expect, as in fw/wurrel_regs.h and rtl/wurrel_seq.sv.
+ADDRESS_CTRL = 0x00
+ADDRESS_LIMIT_LOOP = 0x1C
+LOOP_RESET = 0x80866556
+STEP_CAL1 = 2
+STEP_LMS = 4
+
+# Status polls at which the limit write lands mid-window in the first calibration, and the
+# restart in the LMS step, at each corner. The harness prints the step it found.
+LIMIT_WRITE_POLL = {"tt": 560, "ss": 560, "ff": 560}
+RESTART_POLL = {"tt": 2500, "ss": 2500, "ff": 2500}
+
+# A partner that falls idle only after the calibration time-out of 40000 clk_word cycles.
+ABSENT_PARTNER_UI = 1_400_000
+
+# One word below the settle count that keeps every integrated word clean under the table's
+# latencies, found with the harness (3 words; 2 are enough with the lane's latency left out).
+SHORT_SETTLE = 3
+
+# Sound checks that a case leaves out: a late partner leaves live bits under cal, and a short
+# settle count stale words.
+LIVE_CAL = ("cal_bits_live",)
+STALE = ("stale_words",)
+
+# The reset value of LIMIT_LOOP, which other cases do not override: tap and boost blocks of 32 and 64 words
 # with two bits decided 1 under an err sample in each word, and an end hold of 8.
 BLOCK_ONES = {"tap": 64, "boost": 128}
 END_HOLD = 8
@@ -84,7 +113,11 @@ class Table:
 
     @property
     def sigma(self):
-        return float(self.scalars["noise_sigma"])
+        return float(self.scalars["noise_mv"]) * 1e-3
+
+    @property
+    def settled(self):
+        return float(self.scalars["tap_settled"])
 
     def cursor(self, k):
         """Column of cursor h[k] over the codes."""
@@ -110,6 +143,23 @@ def _integer(word, where):
         raise CaseError(f"{where}: {word!r} is not a whole number") from None
 
 
+def widened_trim(values):
+    """A trim row measured on the 5-bit trims, on the 7-bit codes: the same voltage reach in half
+    steps, so new code s takes the measured value at s/2, interpolated, and the two end codes
+    take half a step more than the measured ends."""
+    measured = np.arange(-MEASURED_TRIM_RANGE, MEASURED_TRIM_RANGE + 1)
+    half = np.arange(-TRIM_RANGE, TRIM_RANGE + 1) / 2
+    row = np.interp(half, measured, values)
+    row[0] = values[0] + (values[0] - values[1]) / 2
+    row[-1] = values[-1] + (values[-1] - values[-2]) / 2
+    return row
+
+
+def without_paths(comment):
+    """A comment with no path of the machine that wrote the table."""
+    return re.sub(r"(?:\s+in)?\s+/\S+", "", comment)
+
+
 def read_table(path):
     path = Path(path)
     if not path.is_file():
@@ -125,7 +175,7 @@ def read_table(path):
                 table.comments.append(comment.strip())
             continue
         key, values = words[0], words[1:]
-        if key in ("corner", "ui", "cursors_before", "cursors_after", "victim_seed", "noise_sigma", "cal_leak"):
+        if key in SCALARS:
             if len(values) != 1:
                 raise CaseError(f"{where}: '{key}' takes one value")
             table.scalars[key] = values[0]
@@ -142,9 +192,13 @@ def read_table(path):
         elif key in ("trim", "offset"):
             if not values or values[0] not in SLICERS:
                 raise CaseError(f"{where}: '{key}' needs a slicer ({', '.join(SLICERS)})")
-            target = table.trim if key == "trim" else table.offset
-            target[values[0]] = _numbers(values[1:], where, TRIM_STEPS if key == "trim" else CODES)
-        elif key in ("seed", "partner_idle_delay", "partner_resume_delay", "expect", "limits"):
+            if key == "offset":
+                table.offset[values[0]] = _numbers(values[1:], where, CODES)
+            elif len(values) - 1 == 2 * MEASURED_TRIM_RANGE + 1:
+                table.trim[values[0]] = widened_trim(_numbers(values[1:], where))
+            else:
+                table.trim[values[0]] = _numbers(values[1:], where, TRIM_STEPS)
+        elif key in ("seed", "partner_idle_delay", "partner_resume_delay", "expect", "limits", "poke"):
             raise CaseError(f"{where}: '{key}' belongs in a case, not in a source table")
         else:
             raise CaseError(f"{where}: unknown key '{key}'")
@@ -157,10 +211,10 @@ def read_table(path):
             raise CaseError(f"{path}: '{name}' lines need {width} cursors")
     table.victim = np.array([victim[c] for c in range(CODES)])
     table.aggressor = {k: np.array([aggressor[k][c] for c in range(CODES)]) for k in (1, 2)}
-    for key in ("corner", "ui", "cursors_before", "cursors_after", "victim_seed", "noise_sigma", "cal_leak"):
+    for key in SCALARS:
         if key not in table.scalars:
             raise CaseError(f"{path}: no '{key}' line")
-    for key in ("ui", "noise_sigma", "cal_leak"):
+    for key in ("ui", "noise_mv", "cal_leak", "tap_settled", "decision_latency_ui", "code_latency_ui"):
         _numbers([table.scalars[key]], f"{path}: {key}")
     for key in ("cursors_before", "cursors_after", "victim_seed"):
         _integer(table.scalars[key], f"{path}: {key}")
@@ -188,7 +242,7 @@ def write_case(path, header, table, case_lines):
     lines += [f"victim_seed {table.scalars['victim_seed']}", f"tap {_row(table.tap)}", f"level {_row(table.level)}"]
     lines += [f"trim {slicer} {_row(table.trim[slicer])}" for slicer in SLICERS]
     lines += [f"offset {slicer} {_row(table.offset[slicer])}" for slicer in SLICERS]
-    lines += [f"noise_sigma {table.scalars['noise_sigma']}", f"cal_leak {table.scalars['cal_leak']}"]
+    lines += [f"{key} {table.scalars[key]}" for key in SCALARS[5:]]
     lines += case_lines
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -232,9 +286,11 @@ def untapped(table):
 
 
 def summer(table, boost, tap_code, cache=None):
-    """Summer output of every bit of one period, tap on, decisions taken as correct."""
+    """Summer output of every bit of one period, tap on, decisions taken as correct. The tap is
+    the settled share of its step from d(n-3) to d(n-1)."""
     victim, totals = cache or untapped(table)
-    return victim, totals[boost] - table.tap[tap_code] * np.roll(victim, 1)
+    feedback = table.settled * np.roll(victim, 1) + (1 - table.settled) * np.roll(victim, 3)
+    return victim, totals[boost] - table.tap[tap_code] * feedback
 
 
 def crosstalk(table, boost):
@@ -251,7 +307,7 @@ def cal_share(table, slicer, boost, trim):
     is held at level code 0."""
     target = table.level[0] if slicer == "error" else 0.0
     leak = float(table.scalars["cal_leak"]) * crosstalk(table, boost)
-    z = leak + table.offset[slicer][boost] + table.trim[slicer][trim + 31] - target
+    z = leak + table.offset[slicer][boost] + table.trim[slicer][trim + TRIM_RANGE] - target
     return float(ndtr(z / max(table.sigma, 1e-6)).mean())
 
 
@@ -267,7 +323,7 @@ def calibrate(table, boost, start):
         for _ in range(TRIM_STEPS):
             if share == 0.5:
                 break
-            if trim == (31 if up else -31):
+            if trim == (TRIM_RANGE if up else -TRIM_RANGE):
                 raise CaseError(f"the reference calibration of the {slicer} slicer at boost {boost} "
                                 "ends one-sided at the end of its trim")
             following = trim + (1 if up else -1)
@@ -283,7 +339,7 @@ def calibrate(table, boost, start):
 
 def error_offset(table, boost, trims):
     """What the error slicer adds to the summer output at a boost code under the given trims."""
-    return table.offset["error"][boost] + table.trim["error"][trims["error"] + 31]
+    return table.offset["error"][boost] + table.trim["error"][trims["error"] + TRIM_RANGE]
 
 
 def loop_gradients(table, boost, tap, level, offset, cache=None):
@@ -416,18 +472,30 @@ def expect(name, low, high):
 
 def sound_checks():
     return [expect("readback_mismatches", 0, 0), expect("cycle_cap_hit", 0, 0), expect("poll_timeout", 0, 0),
-            expect("cal_bits_live", 0, 0), expect("steps_while_idle", 0, 0)]
+            expect("cal_bits_live", 0, 0), expect("steps_while_idle", 0, 0), expect("word_mismatches", 0, 0),
+            expect("stale_words", 0, 0)]
 
 
 def converged_checks():
-    return [expect("converged", 1, 1), expect("cal_timeout", 0, 0), expect("lms_timeout", 0, 0),
+    return [expect("converged", 1, 1), expect("stuck", 0, 0), expect("cal_timeout", 0, 0), expect("no_idle", 0, 0),
+            expect("lms_timeout", 0, 0),
             expect("training_time_us", 0, US_LIMIT), expect("cal_passes", 2, 2), expect("cal1_boost", 15, 15),
             expect("cal2_boost_miss", 0, 0),
             expect("cal_at_converged", 0, 0), expect("idle_at_converged", 0, 0)]
 
 
+def stuck_checks():
+    return [expect("converged", 0, 0), expect("stuck", 1, 1), expect("cal_timeout", 0, 0), expect("no_idle", 0, 0),
+            expect("lms_timeout", 0, 0), expect("training_time_us", US_LIMIT, 1e9), expect("cal_passes", 1, 1),
+            expect("cal1_boost", 15, 15)]
+
+
+# Two trim codes either side of the nearest, the voltage of one code of the 5-bit trims.
+TRIM_MISS = 2
+
+
 def trim_checks():
-    return [expect(f"trim_{slicer}_miss", -1, 1) for slicer in SLICERS]
+    return [expect(f"trim_{slicer}_miss", -TRIM_MISS, TRIM_MISS) for slicer in SLICERS]
 
 
 # Sign-sign loops freeze on one of the codes they dither over, and a seed moves that by up to two
@@ -540,10 +608,10 @@ def centred_on_trim(table, slicer, offset):
 def nearest_trim(table, slicer, boost):
     """The trim that best cancels the path offset at a boost code, as the harness reckons it."""
     target = table.level[0] if slicer == "error" else 0.0
-    return int(np.argmin(np.abs(table.offset[slicer][boost] + table.trim[slicer] - target))) - 31
+    return int(np.argmin(np.abs(table.offset[slicer][boost] + table.trim[slicer] - target))) - TRIM_RANGE
 
 
-def ctle_trim_checks(table, first, codes, residual=1):
+def ctle_trim_checks(table, first, codes, residual=TRIM_MISS):
     """Windows on the final trims that cover the nearest trim at every accepted boost code,
     widened by the residual that trim_checks allow. The trims of the first calibration must
     lie outside each window, or the case could pass without the second calibration."""
@@ -554,7 +622,7 @@ def ctle_trim_checks(table, first, codes, residual=1):
         if low <= first[slicer] <= high:
             raise CaseError(f"the ctle_offset case at {table.corner} puts the {slicer} slicer's trim of the "
                             f"first calibration ({first[slicer]}) inside its window {low}..{high}")
-        if max(abs(low), abs(high)) > 31 - 2 * residual:
+        if max(abs(low), abs(high)) > TRIM_RANGE - 2 * residual:
             raise CaseError(f"the ctle_offset case at {table.corner} takes the {slicer} slicer's trim to "
                             f"{low}..{high}, too near the end of its range")
         lines.append(expect(f"trim_{slicer}", low, high))
@@ -567,9 +635,9 @@ def make_cases(table, seed):
     mismatched, mismatch_text = with_mismatch(table)
 
     # normal training
-    normal, lines = lms_case(mismatched)
+    normal, normal_lines = lms_case(mismatched)
     cases.append(("normal", f"training on the corner's table with {mismatch_text}",
-                  mismatched, [], converged_checks() + lines + trim_checks()))
+                  mismatched, [], converged_checks() + normal_lines + trim_checks()))
 
     # an offset past the trim range
     beyond = mismatched.copy()
@@ -579,7 +647,7 @@ def make_cases(table, seed):
                   f"the {slicer} slicer's path offset is 1.4 times its trim range at every code, "
                   "so calibration must end flagged and never converged",
                   beyond, [], [expect("converged", 0, 0), expect("cal_timeout", 1, 1),
-                               expect(f"cal_timeout_{slicer}", 1, 1), expect(f"trim_{slicer}", 31 * sign, 31 * sign),
+                               expect(f"cal_timeout_{slicer}", 1, 1), expect(f"trim_{slicer}", TRIM_RANGE * sign, TRIM_RANGE * sign),
                                expect("cal_passes", 1, 1), expect("cal1_boost", 15, 15),
                                expect("training_time_us", US_LIMIT, 1e9)]))
 
@@ -626,9 +694,9 @@ def make_cases(table, seed):
     made.level = 0.6 * median * steps / (CODES6 - 1)
     _, lines = lms_case(made)
     cases.append(("level_top", f"level steps scaled so that code 63 sits at 0.6 of the median of the ones "
-                  f"({median * 1e3:.1f} mV)",
-                  made, [], converged_checks() + [expect("lms_level_code", 63, 63), expect("level_code", 63, 63)]
-                  + _without(lines, "level_code") + trim_checks()))
+                  f"({median * 1e3:.1f} mV). The level is held at code 63 with every err 1, the tap and boost get "
+                  "no sign and freeze starved, so the training must end stuck and never converged",
+                  made, [], stuck_checks() + [expect("level_code", 63, 63)] + trim_checks()))
 
     made, best = h2_slope(mismatched, -3.0)
     room = trim_range(table, "error") - abs(made.offset["error"][TOP_START])
@@ -646,9 +714,9 @@ def make_cases(table, seed):
                   "trim code cancels it. "
                   "Calibration at the top code trims it away, so once the boost runs down from the top code the "
                   "error slicer sits above most ones and the level is held at code 0 through the LMS pass. "
-                  "The second calibration trims the error slicer at the trained boost, and the level pass "
-                  "then brings the level up to the ones",
-                  made, [], converged_checks() + [expect("lms_level_code", 0, 0)] + lines + trim_checks()))
+                  "There the tap and boost get no sign and freeze starved, so the training must end stuck and "
+                  "never converged",
+                  made, [], stuck_checks() + [expect("level_code", 0, 0)]))
 
     # link partner slow both ways
     delay = int(0.9 * WAIT_CYCLES * UI_PER_WORD)
@@ -661,15 +729,15 @@ def make_cases(table, seed):
     # calibration where the trim would dither
     made = table.copy()
     steps_mv = []
-    for slicer, code in zip(SLICERS, (3, -6, 2)):
+    for slicer, code in zip(SLICERS, (6, -12, 4)):
         trim = table.trim[slicer]
         reference_level = table.level[0] if slicer == "error" else 0.0
-        made.offset[slicer] = np.full(CODES, reference_level - (trim[code + 31] + trim[code + 32]) / 2)
-        steps_mv.append(abs(trim[code + 31] - trim[code + 32]) * 1e3)
-    made.scalars["noise_sigma"] = f"{0.8 * min(steps_mv) * 1e-3:.4g}"
+        made.offset[slicer] = np.full(CODES, reference_level - (trim[code + TRIM_RANGE] + trim[code + TRIM_RANGE + 1]) / 2)
+        steps_mv.append(abs(trim[code + TRIM_RANGE] - trim[code + TRIM_RANGE + 1]) * 1e3)
+    made.scalars["noise_mv"] = f"{0.8 * min(steps_mv):.4g}"
     _, lines = lms_case(made)
-    cases.append(("cal_dither", "every path offset halfway between trim codes 3 and 4 (even), -6 and -5 (odd) and "
-                  "2 and 3 (error), with noise of 0.8 of the smallest of those trim steps, so each slicer sees "
+    cases.append(("cal_dither", "every path offset halfway between trim codes 6 and 7 (even), -12 and -11 (odd) and "
+                  "4 and 5 (error), with noise of 0.8 of the smallest of those trim steps, so each slicer sees "
                   "its count of ones near half at two codes",
                   made, [], converged_checks() + lines + trim_checks()))
 
@@ -694,8 +762,52 @@ def make_cases(table, seed):
                   "the second calibration can land them",
                   made, [], converged_checks() + lines + trim_checks() + trims))
 
-    return [(f"{corner}_{name}", text, made, extra + [f"seed {seed + index}"], sound_checks() + checks)
-            for index, (name, text, made, extra, checks) in enumerate(cases)]
+    # loop limits written during calibration
+    poll = LIMIT_WRITE_POLL[corner]
+    window = 3
+    loop = LOOP_RESET & ~0xF | window
+    cases.append(("limit_write", f"at status poll {poll}, during the first calibration, the firmware's bus writes "
+                  f"LIMIT_LOOP with a window of {1 << window} words in place of 64, below the count of the window "
+                  "then running",
+                  mismatched, [f"poke {poll} 0x{ADDRESS_LIMIT_LOOP:02X} 0x{loop:08X}"],
+                  converged_checks() + [expect("poke_step", STEP_CAL1, STEP_CAL1)] + normal_lines + trim_checks()))
+
+    # far end idle after the wait, and never within the time-out
+    delay = int(1.1 * WAIT_CYCLES * UI_PER_WORD)
+    cases.append(("partner_past_wait", f"the link partner takes {delay} UI to fall idle, 1.1 of the firmware's wait "
+                  f"of {WAIT_CYCLES} clk_word cycles, so the first calibration runs on a live line and the idle "
+                  "check must send it back until the line is quiet",
+                  mismatched, [f"partner_idle_delay {delay}"], converged_checks() + normal_lines + trim_checks()))
+    delay = ABSENT_PARTNER_UI
+    cases.append(("late_partner", f"the link partner takes {delay} UI to fall idle, past the calibration time-out, "
+                  "so the training must end in a flagged calibration time-out with no_idle set",
+                  mismatched, [f"partner_idle_delay {delay}"],
+                  [expect("converged", 0, 0), expect("cal_timeout", 1, 1), expect("no_idle", 1, 1),
+                   expect("cal_timeout_even", 0, 0), expect("cal_timeout_odd", 0, 0), expect("cal_timeout_error", 0, 0),
+                   expect("cal_passes", 1, 1), expect("training_time_us", US_LIMIT, 1e9)], LIVE_CAL))
+
+    # settle count below the loop latency
+    cases.append(("settle_short", f"a settle count of {SHORT_SETTLE} words, one below the {SHORT_SETTLE + 1} words "
+                  "that a code step takes through the output flops, the lane's code path and decision path and "
+                  "the capture, so the loops must integrate words decided under the codes before a step. The case "
+                  "expects that outcome (stale_words 1 or more)",
+                  mismatched, [f"limits loop 0x{LOOP_RESET & 0x0FFFFFFF | SHORT_SETTLE << 28:08X}"],
+                  [expect("stale_words", 1, 1e9)], STALE))
+
+    # restart mid-training
+    poll = RESTART_POLL[corner]
+    cases.append(("restart", f"at status poll {poll}, in the LMS step, the firmware's bus writes CTRL with START and "
+                  "SOFT_RESET together, and the training must start again from the top",
+                  mismatched, [f"poke {poll} 0x{ADDRESS_CTRL:02X} 0x3"],
+                  converged_checks() + [expect("restarts", 1, 1), expect("poke_step", STEP_LMS, STEP_LMS)]
+                  + normal_lines + trim_checks()))
+
+    made_cases = []
+    for index, (name, text, made, extra, checks, *left_out) in enumerate(cases):
+        skipped = tuple(f"expect {figure} " for figure in (left_out[0] if left_out else ()))
+        sound = [line for line in sound_checks() if not line.startswith(skipped)] if skipped else sound_checks()
+        made_cases.append((f"{corner}_{name}", text, made, extra + [f"seed {seed + index}"], sound + checks))
+    return made_cases
 
 
 def _without(lines, figure):
@@ -728,7 +840,9 @@ def source_tables(out, given, notes):
     tables = {}
     for corner, (path, target, table) in sources.items():
         if corner in given:
-            target.write_text(f"# {notes[corner]}\n" + path.read_text())
+            text = "".join(f"# {without_paths(line[1:].strip())}\n" if line.startswith("#") else line + "\n"
+                           for line in path.read_text().splitlines())
+            target.write_text(f"# {notes[corner]}\n" + text)
             table = read_table(target)
         tables[corner] = (target, table)
     return tables
@@ -757,7 +871,7 @@ def main(argv=None):
             for name, text, made, extra, checks in make_cases(table, CORNER_SEEDS[corner]):
                 header = [f"Made by {GENERATOR}; change the generator, not this file.",
                           f"Source table: {path.name}"]
-                header += [f"Source note: {comment}" for comment in table.comments]
+                header += [f"Source note: {without_paths(comment)}" for comment in table.comments]
                 header += [f"Case {name}: {text}."]
                 write_case(Path(args.out, f"{name}.case"), header, made, extra + checks)
                 written += 1
