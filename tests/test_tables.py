@@ -14,16 +14,16 @@ STEPS = """\
 level 0 0.004
 level 32 0.100
 level 63 0.180
-trim even -31 0.150
+trim even -63 0.150
 trim even 0 0.000
-trim even 31 -0.150
-trim odd -31 0.140
+trim even 63 -0.150
+trim odd -63 0.140
 trim odd 0 0.002
 trim odd 16 -0.070
-trim odd 31 -0.138
-trim error -31 0.160
+trim odd 63 -0.138
+trim error -63 0.160
 trim error 0 0.004
-trim error 31 -0.152
+trim error 63 -0.152
 """
 
 
@@ -46,7 +46,8 @@ def sample_table():
             "tap": np.interp(np.arange(64), [0, 32, 63], [0.0, 0.08, 0.15]), "level": tables.level_table(level_points),
             "trim": {slicer: tables.trim_table(trim_points[slicer], slicer) for slicer in tables.SLICERS},
             "offset": {"even": np.zeros(16), "odd": np.linspace(-1e-3, 1e-3, 16), "error": np.zeros(16)},
-            "noise_sigma": 1.5e-3, "cal_leak": 0.07}
+            "noise_mv": 1.2, "cal_leak": 0.07, "tap_settled": 0.85, "decision_latency_ui": 7.0,
+            "code_latency_ui": 20.0}
 
 
 # TAP STEP
@@ -100,15 +101,16 @@ def test_slicer_steps_interpolate_to_every_code(tmp_path):
     assert level.shape == (64,)
     assert level[16] == pytest.approx(0.052)
     odd = tables.trim_table(trims["odd"], "odd")
-    assert odd.shape == (63,)
-    assert odd[31] == pytest.approx(0.002)      # s = 0
-    assert odd[31 + 8] == pytest.approx(-0.034)  # halfway from s = 0 to s = 16
-    assert odd[0] == pytest.approx(0.140)        # s = -31
+    assert odd.shape == (127,)
+    assert odd[63] == pytest.approx(0.002)       # s = 0
+    assert odd[63 + 8] == pytest.approx(-0.034)  # halfway from s = 0 to s = 16
+    assert odd[0] == pytest.approx(0.140)        # s = -63
+    assert odd[-1] == pytest.approx(-0.138)      # s = +63
 
 
 def test_trim_with_its_sign_swapped_is_refused(tmp_path):
-    swapped = STEPS.replace("trim even -31 0.150", "trim even -31 -0.150").replace(
-        "trim even 31 -0.150", "trim even 31 0.150")
+    swapped = STEPS.replace("trim even -63 0.150", "trim even -63 -0.150").replace(
+        "trim even 63 -0.150", "trim even 63 0.150")
     _, trims = tables.read_slicer_steps(steps_file(tmp_path, swapped))
     with pytest.raises(TableError, match="does not fall as s rises"):
         tables.trim_table(trims["even"], "even")
@@ -126,7 +128,8 @@ def test_level_that_falls_is_refused(tmp_path):
     (("level 32 0.100", "level 32 0.1oo"), "not a number"),
     (("level 32 0.100", "level 64 0.100"), "out of range or repeated"),
     (("level 32 0.100", "level 0 0.100"), "out of range or repeated"),
-    (("trim error 0 0.004", "trim error 32 0.004"), "out of range or repeated"),
+    (("trim error 0 0.004", "trim error 64 0.004"), "out of range or repeated"),
+    (("trim error 0 0.004", "trim error 63 0.004"), "out of range or repeated"),
     (("trim error 0 0.004", "trim errors 0 0.004"), "unknown slicer"),
     (("trim error 0 0.004", "trim error 0"), "expected `level CODE VOLTS`"),
     (("level 32 0.100", "lvl 32 0.100"), "expected `level CODE VOLTS`"),
@@ -160,6 +163,10 @@ def test_round_trip(tmp_path):
     assert back["aggressor_seed"] == {1: 0x35, 2: 0x4B}
     assert back["victim_seed"] == 0x7F
     assert back["cal_leak"] == pytest.approx(0.07)
+    assert back["noise_mv"] == pytest.approx(1.2)
+    assert back["tap_settled"] == pytest.approx(0.85)
+    assert back["decision_latency_ui"] == pytest.approx(7.0)
+    assert back["code_latency_ui"] == pytest.approx(20.0)
 
 
 def test_written_lines_follow_the_contract(tmp_path):
@@ -171,8 +178,18 @@ def test_written_lines_follow_the_contract(tmp_path):
     assert [int(words[1]) for words in victim] == list(range(16))
     assert all(len(words) == 2 + 45 for words in victim)
     assert len([line for line in lines if line.startswith("tap ")][0].split()) == 65
-    assert len([line for line in lines if line.startswith("trim even")][0].split()) == 2 + 63
-    assert "noise_sigma 1.500000e-03" in lines
+    assert len([line for line in lines if line.startswith("trim even")][0].split()) == 2 + 127
+    assert "noise_mv 1.200000e+00" in lines
+    assert "tap_settled 8.500000e-01" in lines
+    assert not any("placeholder" in line for line in lines)
+
+
+def test_placeholders_are_said_in_the_comments(tmp_path):
+    table = sample_table() | tables.PLACEHOLDERS
+    lines = tables.write(tmp_path / "table.txt", table).read_text().splitlines()
+    assert "# noise_mv 1.5 is a placeholder until its run writes it, not a measurement" in lines
+    assert sum("placeholder" in line for line in lines) == 4
+    assert tables.read(tmp_path / "table.txt")["code_latency_ui"] == 32.0
 
 
 @pytest.mark.parametrize("spoil, message", [
@@ -181,6 +198,10 @@ def test_written_lines_follow_the_contract(tmp_path):
     (lambda table: table.__setitem__("tap", -table["tap"]), "tap"),
     (lambda table: table.__setitem__("victim", table["victim"][:15]), "victim"),
     (lambda table: table.__setitem__("cal_leak", 1.5), "cal leak"),
+    (lambda table: table.__setitem__("tap_settled", 0.0), "tap settled"),
+    (lambda table: table.__setitem__("noise_mv", -1.0), "noise"),
+    (lambda table: table.__setitem__("decision_latency_ui", 300.0), "decision_latency_ui"),
+    (lambda table: table.pop("code_latency_ui"), "no code_latency_ui"),
     (lambda table: table["aggressor2"].__setitem__((3, 3), np.nan), "not finite"),
 ])
 def test_writer_refuses_a_table_against_the_contract(tmp_path, spoil, message):
@@ -193,7 +214,12 @@ def test_writer_refuses_a_table_against_the_contract(tmp_path, spoil, message):
 
 @pytest.mark.parametrize("change, message", [
     (lambda lines: lines + ["speed 12"], "unknown key 'speed'"),
-    (lambda lines: lines + ["noise_sigma"], "noise_sigma has no value"),
+    (lambda lines: lines + ["noise_mv"], "noise_mv has no value"),
+    (lambda lines: lines + ["noise_sigma 1.5e-3"], "unknown key 'noise_sigma'"),
+    (lambda lines: [line for line in lines if not line.startswith("tap_settled")], "no tap_settled line"),
+    (lambda lines: [line for line in lines if not line.startswith("noise_mv")], "no noise_mv line"),
+    (lambda lines: [line for line in lines if not line.startswith("decision_latency_ui")],
+     "no decision_latency_ui line"),
     (lambda lines: [line.replace("cal_leak 7", "cal_leak x7") for line in lines], "is not a number"),
     (lambda lines: [line for line in lines if not line.startswith("victim 9 ")], "victim lines for codes"),
     (lambda lines: [line for line in lines if not line.startswith("level")], "no level line"),

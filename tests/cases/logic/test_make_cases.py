@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import make_cases  # noqa: E402
 
 
-def table_text(h1=0.05, crossing=9.0, main=0.15, offsets=(0.0, 0.0, 0.0), h1_slope=0.0, gain_slope=0.0):
+def table_text(h1=0.05, crossing=9.0, main=0.15, offsets=(0.0, 0.0, 0.0), h1_slope=0.0, gain_slope=0.0, settled=1.0):
     """Every code alike but h2, which falls through zero at `crossing`, and h1, which grows by
     `h1_slope` a code below it. Each code's cursors are then scaled by 1 + `gain_slope` for each
     code below the top, as a CTLE's DC gain grows. `offsets` are the path offsets of the even, odd
@@ -25,9 +25,9 @@ def table_text(h1=0.05, crossing=9.0, main=0.15, offsets=(0.0, 0.0, 0.0), h1_slo
     lines += ["aggressor_seed 1 0x35", "aggressor_seed 2 0x4B", "victim_seed 0x7F",
               "tap " + " ".join(str(0.0025 * t) for t in range(64)),
               "level " + " ".join(str(0.004 * t) for t in range(64))]
-    lines += [f"trim {slicer} " + " ".join(str(-0.005 * s) for s in range(-31, 32)) for slicer in make_cases.SLICERS]
+    lines += [f"trim {slicer} " + " ".join(str(-0.0025 * s) for s in range(-63, 64)) for slicer in make_cases.SLICERS]
     lines += [f"offset {slicer} " + " ".join([str(offset)] * 16) for slicer, offset in zip(make_cases.SLICERS, offsets)]
-    lines += ["noise_sigma 1.5e-3", "cal_leak 0.1"]
+    lines += ["noise_mv 1.5", "cal_leak 0.1", f"tap_settled {settled}", "decision_latency_ui 6.4", "code_latency_ui 32"]
     return "\n".join(lines) + "\n"
 
 
@@ -82,9 +82,9 @@ def test_tap_top_fails_where_no_code_has_h1_to_cancel(tmp_path):
 
 
 def test_calibration_keeps_the_nearer_code_from_either_side(tmp_path):
-    # trims of -5 mV a step: +12 mV is cancelled best at 2, -24 mV at -5, +3 mV at 1
+    # trims of -2.5 mV a step: +12 mV is cancelled best at 5, -24 mV at -10, +3 mV at 1
     table = make_cases.read_table(write(tmp_path, table_text(offsets=(0.012, -0.024, 0.003))))
-    wanted = {"even": 2, "odd": -5, "error": 1}
+    wanted = {"even": 5, "odd": -10, "error": 1}
     assert make_cases.calibrate(table, 15, {"even": 0, "odd": 0, "error": 0}) == wanted
     assert make_cases.calibrate(table, 15, {"even": 9, "odd": -12, "error": 8}) == wanted
     assert make_cases.calibrate(table, 15, {"even": -9, "odd": 12, "error": -8}) == wanted
@@ -113,7 +113,7 @@ def test_level_pass_follows_the_second_calibration(tmp_path):
     table = make_cases.read_table(write(tmp_path, table_text()))
     table.offset["error"][15] += 0.020
     reference, share = make_cases.lms_reference(table)
-    assert make_cases.calibrate(table, 15, dict.fromkeys(make_cases.SLICERS, 0))["error"] == 4
+    assert make_cases.calibrate(table, 15, dict.fromkeys(make_cases.SLICERS, 0))["error"] == 8
     assert 4 <= reference["level"][0] - reference["lms_level"][1] <= 6
     assert reference["level"][0] <= 38 <= reference["level"][1]
     assert 0.3 < share < 0.7
@@ -122,25 +122,28 @@ def test_level_pass_follows_the_second_calibration(tmp_path):
 def test_cases_pin_each_loop_at_its_end(tmp_path):
     table = make_cases.read_table(write(tmp_path, table_text(gain_slope=0.1)))
     cases = {name: (made, checks) for name, _, made, _, checks in make_cases.make_cases(table, 7)}
-    assert len(cases) == 11
+    assert len(cases) == 16
     wanted = {"tt_boost_top": "expect boost_code 15 15", "tt_boost_bottom": "expect boost_code 0 0",
               "tt_tap_top": "expect tap_code 63 63", "tt_tap_bottom": "expect tap_code 0 0",
-              "tt_level_top": "expect level_code 63 63", "tt_level_bottom": "expect lms_level_code 0 0"}
+              "tt_level_top": "expect level_code 63 63", "tt_level_bottom": "expect level_code 0 0"}
     for name, line in wanted.items():
         made, checks = cases[name]
         assert line in checks
-        assert "expect converged 1 1" in checks and "expect lms_timeout 0 0" in checks
+        assert "expect lms_timeout 0 0" in checks
+        if name.startswith("tt_level"):
+            # the level held at an end starves the tap and boost, which must withhold converged
+            assert "expect converged 0 0" in checks and "expect stuck 1 1" in checks
+        else:
+            assert "expect converged 1 1" in checks and "expect stuck 0 0" in checks
     # each pinned table must really put the loop's best code past its end
     for name, loop, end in [("tt_boost_top", "boost", 15), ("tt_boost_bottom", "boost", 0),
                             ("tt_tap_top", "tap", 63), ("tt_tap_bottom", "tap", 0), ("tt_level_top", "level", 63)]:
         reference, _ = make_cases.lms_reference(cases[name][0])
         assert reference[loop] == (end, end), name
-    # the level is held at 0 through the LMS pass only; the level pass after the second
-    # calibration brings it back up to the ones
+    # the level is held at 0 through the LMS pass
     made, checks = cases["tt_level_bottom"]
     reference, _ = make_cases.lms_reference(made)
-    assert reference["lms_level"] == (0, 0) and reference["level"][0] > 2
-    assert not any(line.startswith("expect level_code 0 ") for line in checks)
+    assert reference["lms_level"] == (0, 0)
 
 
 def test_tap_bottom_over_cancels_h1_wherever_the_boost_freezes(tmp_path):
@@ -154,13 +157,13 @@ def test_tap_bottom_over_cancels_h1_wherever_the_boost_freezes(tmp_path):
 
 
 def test_level_bottom_offset_sits_on_a_trim_code(tmp_path):
-    # trims of -5 mV a step: 112 mV is nearest to what trim 22 cancels, 110 mV
+    # trims of -2.5 mV a step: 111 mV is nearest to what trim 44 cancels, 110 mV
     table = make_cases.read_table(write(tmp_path, table_text()))
-    offset = make_cases.centred_on_trim(table, "error", 0.112)
+    offset = make_cases.centred_on_trim(table, "error", 0.111)
     assert offset == pytest.approx(0.110)
     table.offset["error"][15] = offset
-    assert make_cases.cal_share(table, "error", 15, 22) == pytest.approx(0.5, abs=0.02)
-    assert make_cases.calibrate(table, 15, dict.fromkeys(make_cases.SLICERS, 0))["error"] == 22
+    assert make_cases.cal_share(table, "error", 15, 44) == pytest.approx(0.5, abs=0.02)
+    assert make_cases.calibrate(table, 15, dict.fromkeys(make_cases.SLICERS, 0))["error"] == 44
 
 
 def test_ctle_offset_needs_the_second_calibration(tmp_path):
@@ -168,7 +171,7 @@ def test_ctle_offset_needs_the_second_calibration(tmp_path):
     cases = {name: (text, made, checks) for name, text, made, _, checks in make_cases.make_cases(table, 7)}
     text, made, checks = cases["tt_ctle_offset"]
     assert "expect cal_passes 2 2" in checks and "expect cal1_boost 15 15" in checks
-    assert "expect cal2_boost_miss 0 0" in checks and "expect trim_even_miss -1 1" in checks
+    assert "expect cal2_boost_miss 0 0" in checks and "expect trim_even_miss -2 2" in checks
 
     # the CTLE part follows the DC gain, each path's own part does not
     gain = make_cases.dc_gain(table) / make_cases.dc_gain(table)[15]
@@ -199,8 +202,46 @@ def test_offset_beyond_trim_lies_past_the_range(tmp_path):
     table = make_cases.read_table(write(tmp_path, table_text(gain_slope=0.1)))
     cases = {name: made for name, _, made, _, _ in make_cases.make_cases(table, 7)}
     offset = cases["tt_offset_beyond_trim"].offset["even"]
-    assert np.all(offset > 0.155)
-    assert np.all(cases["tt_normal"].offset["even"] < 0.155)
+    assert np.all(offset > 0.158)
+    assert np.all(cases["tt_normal"].offset["even"] < 0.158)
+
+
+def test_measured_trims_widen_to_half_steps():
+    # a row of 5 mV steps on s = -31..31 becomes 2.5 mV steps on s = -63..63
+    measured = -0.005 * np.arange(-31, 32)
+    row = make_cases.widened_trim(measured)
+    assert row.shape == (127,)
+    assert row[63] == pytest.approx(0.0)
+    assert row[63 + 2] == pytest.approx(measured[31 + 1])
+    assert row[63 + 3] == pytest.approx(-0.0075)
+    assert row[63 - 62] == pytest.approx(measured[0])
+    assert row[0] == pytest.approx(0.1575) and row[-1] == pytest.approx(-0.1575)
+    assert np.all(np.diff(row) < 0)
+
+
+def test_a_source_row_of_63_trims_is_widened(tmp_path):
+    text = table_text()
+    for slicer in make_cases.SLICERS:
+        start = text.index(f"trim {slicer} ")
+        end = text.index("\n", start)
+        text = text[:start] + f"trim {slicer} " + " ".join(str(-0.005 * s) for s in range(-31, 32)) + text[end:]
+    table = make_cases.read_table(write(tmp_path, text))
+    assert table.trim["odd"].shape == (127,)
+    assert table.trim["odd"][63 + 10] == pytest.approx(-0.025)
+
+
+def test_comments_lose_the_paths_of_the_machine():
+    line = "Written by model/link.py from the lane AC runs in /work/main/build/model/tt"
+    assert make_cases.without_paths(line) == "Written by model/link.py from the lane AC runs"
+
+
+def test_settled_share_scales_the_tap(tmp_path):
+    # h1 of 50 mV with 90% of the tap settled takes 50 / 0.9 mV of tap, code 22 in steps of 2.5 mV
+    table = make_cases.read_table(write(tmp_path, table_text(h1=0.05, settled=0.9)))
+    assert table.settled == pytest.approx(0.9)
+    reference, _ = make_cases.lms_reference(table)
+    assert reference["tap"][0] <= 22 <= reference["tap"][1]
+    assert reference["tap"][0] > 20
 
 
 def test_written_case_reads_back(tmp_path):
@@ -214,7 +255,11 @@ def test_written_case_reads_back(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("noise_sigma 1.5e-3", "noise_sigma x"), "not a number"),
+    (lambda text: text.replace("noise_mv 1.5", "noise_mv x"), "not a number"),
+    (lambda text: text.replace("tap_settled 1.0\n", ""), "no 'tap_settled' line"),
+    (lambda text: text.replace("code_latency_ui 32\n", ""), "no 'code_latency_ui' line"),
+    (lambda text: text + "noise_sigma 1.5e-3\n", "unknown key 'noise_sigma'"),
+    (lambda text: text + "poke 5 0x1C 0\n", "belongs in a case"),
     (lambda text: text + "gain 3\n", "unknown key"),
     (lambda text: text.replace("victim 7 ", "victim 77 "), "codes"),
     (lambda text: text.replace("level 0.0 ", "level "), "values"),
@@ -243,7 +288,7 @@ def test_one_command_takes_new_tables_and_reruns_the_same(tmp_path):
     assert make_cases.main(arguments + ["--out", str(out)]) == 0
     assert (out / "model_ss.table").read_text().startswith("# test run at ss\n")
     cases = sorted(out.glob("*.case"))
-    assert len(cases) == 33
+    assert len(cases) == 48
     first = {path.name: path.read_text() for path in cases}
     assert "# Source note: test run at ff" in first["ff_normal.case"]
     assert "seed 300" in first["ff_normal.case"].splitlines()
