@@ -499,3 +499,60 @@ Planted faults
   checks). On a 2-core machine that would come to about 115 minutes against CI's cut-off of 120.
   The layout fault now runs under ``signoff run --release`` only, and the run of ``451a6bd``
   took 30.7 minutes and 172.2 CPU minutes, still 0.7 minutes over the wall budget.
+
+Logic after the review of the landed receiver
+---------------------------------------------
+
+The figures below come from ``signoff sim signoff/wurrel.toml logic --corner tt`` on the branch
+that carries these fixes, with every case generated again by ``make logic-cases``.
+
+- A table whose level range lay below the ones (``level_top``) pinned the level at 63 with
+  every err 1. The tap and boost then got no sign, froze starved at their reset codes (boost 15,
+  tap 0), and STATUS reported converged. Each loop now records whether it froze starved or
+  against an end code. A tap or boost frozen starved in the LMS step, or a level frozen at an end
+  in the level pass, sets STATUS bit 14 (stuck) and ends the training without converged. A tap or
+  boost at an end code is still a trained code. The ``level_top`` and ``level_bottom`` cases
+  expected converged and now expect stuck. In ``level_bottom`` the level sits at 0 through the
+  LMS step, the tap and boost starve there, and the level pass that used to recover it is never
+  reached, which is the right outcome for codes that were never trained.
+- The calibration window and the LMS blocks ended on an exact count. A write of LIMIT_LOOP that
+  shortened the window below the running count let the count run on to its 16-bit wrap. Every
+  count now ends at its limit or beyond, and a calibration window that overran is dropped
+  without a step, because its ones were counted over more words than its half assumes. The
+  ``limit_write`` cases write a window of 8 words at status poll 560, in the first calibration,
+  and with the old compare all three end in a calibration time-out (109.4 us).
+- The far end's idle was an open-loop wait. A first idle check at a fixed level before any trim
+  was tried on paper and dropped, because an untrimmed error slicer with an offset above the
+  check level reads as a live line (the ``offset_beyond_trim`` case at ff has 1.4 times the
+  trim range there), and mid-scale lies above every one at ff at the top boost code. Each
+  calibration is now followed by an idle check with the error slicer trimmed, a quarter of the
+  level range above its zero (code 16), for one window. A quiet check leads to one more
+  calibration from the trims found, then a second check, so the trims kept come from a
+  calibration that began after a clean check. The first version went back to calibrate from the
+  trims it had after a live check, and on a live line at ff the error trim crept up by a few
+  codes each time until the check no longer saw the line (trim_error_miss of 20 after 25
+  calibrations). A live check now clears the trims. A calibration time-out before the far end
+  was confirmed idle sets STATUS bit 15 (no_idle) and names no slicer. The bench counts a
+  beyond-trim case as flagged only when its time-out names a slicer, because the planted fault
+  ``trim_end_not_failed`` otherwise left the ff case flagged by the idle check instead.
+- START was dropped while the sequencer was busy, and START with SOFT_RESET in one write only
+  stopped it. START now restarts from the top in any step. The ``restart`` cases write both at
+  status poll 2500, in the LMS step, and with the old rule none converges.
+- The harness returned each capture on the next clk_1g5 edge and applied codes at once, and a
+  settle count of 3 words then integrated no stale word. It now holds each capture for the
+  lane's decision latency and each code for the code path's latency, and scales tap 1 by its
+  settled share, with the rest of the tap still on d(n-3). A new figure, ``stale_words``, counts
+  the words that a loop or the calibration integrated while one of their bits was decided under
+  other codes. At settle 3 it is 399 with the table's latencies and 0 without them, and 0 from
+  settle 4 up. The ``settle_short`` cases run at settle 3 and expect stale words.
+- The trims widened to 7 bits, sign and magnitude, -63 to +63. The committed model tables'
+  trim rows were measured on the 5-bit trims, so ``make_cases.py`` maps them onto the new codes
+  as the same voltage reach in half steps: code s takes the measured value at s/2, interpolated,
+  and codes -63 and +63 take half a step past the measured ends. The trim checks accept two
+  codes either side of the nearest, the voltage of one code of the 5-bit trims. The
+  ``cal_dither`` offsets moved to codes 6, -12 and 4 to keep their voltages.
+- The model tables now carry ``noise_mv``, ``tap_settled``, ``decision_latency_ui`` and
+  ``code_latency_ui``, and a table without any of them is refused. Until their runs write them,
+  the committed tables hold 1.5 mV, 0.9, 6.4 UI and 32 UI, which are placeholders, not
+  measurements. The decision latency is read off ``rx_demux`` and no run measures the code path
+  yet.
