@@ -167,6 +167,29 @@ int main(int argc, char **argv) {
         for (int capture = 1; capture < 512; ++capture)
             wrong += errors[capture] != (bits[8 * capture] & bits[8 * capture - 1]);
         check(wrong == 0, "with the tap off, err does not follow h1 of d(n-1) (" + std::to_string(wrong) + " differ)");
+
+        // Three quarters settled, the tap of 60 mV leaves 15 mV on d(n-1) and puts 15 mV on d(n-3),
+        // so a one lies at 70, 100 or 130 mV. Against levels of 99, 120 and 150 mV that pins the
+        // split between 10 and 25 mV, which a swap of d(n-1) and d(n-3) (45 mV) misses.
+        spec.settled = 0.75;
+        ModelTable settling_table = load(table_text(spec), "settling");
+        codes.tap = 10;
+        for (int level : {33, 40, 50}) {
+            codes.level = level;
+            Lane settling(settling_table, 1);
+            errors.clear();
+            decisions(settling, codes, 512, &errors);
+            wrong = 0;
+            for (int capture = 1; capture < 512; ++capture) {
+                int n = 8 * capture;
+                bool low = bits[n - 1] == 0 && bits[n - 3] == 1;
+                bool high = bits[n - 1] == 1 && bits[n - 3] == 0;
+                int expected = bits[n] && (level == 33 ? !low : level == 40 ? high : false);
+                wrong += errors[capture] != expected;
+            }
+            check(wrong == 0, "a tap settled to 0.75 does not split between d(n-1) and d(n-3) at level " +
+                                  std::to_string(level) + " (" + std::to_string(wrong) + " differ)");
+        }
         codes = Codes();
     }
 

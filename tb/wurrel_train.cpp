@@ -22,7 +22,6 @@ constexpr int kResetCycles = 16;
 constexpr int kMaxWaitStates = 16;
 constexpr uint64_t kShareCycles = 32768;       // clk_1g5 cycles at the final codes for err_share
 constexpr int kWordCaptures = 4;
-constexpr int kCheckLevel = 16;                // the idle check's level code
 
 // A word that the loops integrate at a rising edge of clk_word holds the captures presented at
 // the 10th to 7th rising edges of clk_1g5 before it: four into the capture register, the hold
