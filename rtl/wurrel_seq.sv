@@ -138,10 +138,7 @@ module wurrel_seq (
             done_d        = 1'b1;
             cal_timeout_d = 1'b1;
             no_idle_d     = ~confirmed_q & ~cal_end;
-            slicers_d     = cal_fail_i | ~cal_done_i;
-            if (!confirmed_q && !cal_end) begin
-              slicers_d = '0;
-            end
+            slicers_d     = (confirmed_q || cal_end) ? cal_fail_i | ~cal_done_i : '0;
           end
         end
 

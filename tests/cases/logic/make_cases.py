@@ -36,7 +36,7 @@ STEP_LMS = 4
 # Status polls at which the limit write lands mid-window in the first calibration, and the
 # restart in the LMS step, at each corner. The harness prints the step it found.
 LIMIT_WRITE_POLL = {"tt": 560, "ss": 560, "ff": 560}
-RESTART_POLL = {"tt": 2500, "ss": 2500, "ff": 2500}
+RESTART_POLL = {"tt": 2000, "ss": 2000, "ff": 2000}
 
 # A partner that falls idle only after the calibration time-out of 40000 clk_word cycles.
 ABSENT_PARTNER_UI = 1_400_000
