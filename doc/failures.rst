@@ -556,3 +556,11 @@ that carries these fixes, with every case generated again by ``make logic-cases`
   the committed tables hold 1.5 mV, 0.9, 6.4 UI and 32 UI, which are placeholders, not
   measurements. The decision latency is read off ``rx_demux`` and no run measures the code path
   yet.
+- The seed sweep (``make logic-sweep`` on ``e1b3a06``, every case at seeds 1 to 70, outside CI)
+  missed 7 of 3360 runs. In ``ss_level_top`` the odd trim lands three codes from the nearest on
+  6 seeds. The harness reckons the nearest trim without the crosstalk that the calibration
+  short passes, and at the top boost code, where these trims are kept, that crosstalk is the
+  largest. ``ff_cal_dither`` misses its level window by one code on one seed. Both stay listed
+  in the sweep. A first sweep on ``32c538f`` also found the restart at status poll 2500 landing
+  after the LMS step on 2 seeds at ss, so the restart cases now write at poll 2000, which is in
+  the LMS step at every seed and corner.

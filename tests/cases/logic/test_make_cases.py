@@ -231,7 +231,7 @@ def test_a_source_row_of_63_trims_is_widened(tmp_path):
 
 
 def test_comments_lose_the_paths_of_the_machine():
-    line = "Written by model/link.py from the lane AC runs in /work/main/build/model/tt"
+    line = "Written by model/link.py from the lane AC runs in /data/runs/model/tt"
     assert make_cases.without_paths(line) == "Written by model/link.py from the lane AC runs"
 
 
