@@ -96,6 +96,7 @@ proc wurrel::lane {} {
     set search [sample_delay_start $boost]
     spice_wait $loop
     figures [tap_loop_result]
+    figures [python -m model.timing tap-settled [data tap_loop.txt 100] --after [tap_loop_flip]]
     spice_wait $search
     set delay [sample_delay_result]
     puts [format "sample_delay_ps = %.2f" [expr {$delay * 1e12}]]

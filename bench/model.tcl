@@ -79,9 +79,33 @@ proc wurrel::slicer_run {} {
     return $path
 }
 
+# NOISE AND TAP SETTLING
+
+# The summer output's noise hardly moves with the boost code, since the summer's own loads and
+# pair dominate it, so the ends of the code range run and the larger counts. The band runs from
+# 1 MHz, below which flicker noise is a slow drift that calibration and the residual offset
+# cover, to 30 GHz, past the slicers' input bandwidth.
+proc wurrel::noise_start {} {
+    return [spice_start [deck noise_frontend noise_frontend [list LOW 1e6 HIGH 30e9 CODES {0 15}]]]
+}
+
+proc wurrel::noise_result {} {
+    return [python -m model.frontend noise [data noise_frontend.txt 2]]
+}
+
+# The tap loop at the top boost and tap codes, the largest step, gives the share of the step
+# settled when the even slicer next samples.
+proc wurrel::tap_settled_start {} {
+    return [tap_loop_start 15 63]
+}
+
+proc wurrel::tap_settled_result {} {
+    return [python -m model.timing tap-settled [data tap_loop.txt 100] --after [tap_loop_flip]]
+}
+
 # One transient run at the trained codes checks the AC-derived pulse at full swing. Its fit is
 # left in the run folder, where every later eye of the model reads it.
-proc wurrel::pulse_run {trained tap_step} {
+proc wurrel::pulse_run {trained tap_step budget} {
     set folder [run_folder]
     set boost [need $trained boost_code]
     set instant [need $trained instant_ps]
@@ -92,7 +116,7 @@ proc wurrel::pulse_run {trained tap_step} {
     set stop [need [parse [python -m model.pulse sources $sources --instant $instant]] stop_s]
     spice [deck lane_pulse lane_pulse [list SOURCES $sources STOP $stop CODES $codes]]
     return [python -m model.pulse check $folder [data lane_pulse.txt 1000] --boost $boost --instant $instant \
-                --tap $tap_step]
+                --tap $tap_step {*}$budget]
 }
 
 # MODEL BENCH
@@ -103,13 +127,21 @@ proc wurrel::corner_table {} {
     set corner [corner]
     slicer_script
     set ac [lane_ac_start]
+    set noise [noise_start]
     set tap [tap_run]
+    set loop [tap_settled_start]
     set steps [slicer_run]
+    spice_wait $noise
+    set noise_mv [need [parse [noise_result]] noise_mv]
+    spice_wait $loop
+    set settled [need [parse [tap_settled_result]] tap_settled_fraction]
     spice_wait $ac
     lane_ac_check
+    set budget [list --noise-mv $noise_mv --tap-settled $settled]
     set table [file join [run_folder] wurrel_table.txt]
-    set found [python -m model.link table [run_folder] --tap $tap --steps $steps --corner $corner --out $table]
-    return [list $table $tap $found]
+    set found [python -m model.link table [run_folder] --tap $tap --steps $steps --corner $corner --out $table \
+                   {*}$budget]
+    return [list $table $tap $found $budget]
 }
 
 # The block runs at the corner, the model's search, the harness's table, the training on it and
@@ -119,7 +151,7 @@ proc wurrel::corner_table {} {
 proc wurrel::trained {{seed {}}} {
     variable train_seed
     set binary [logic_binary wurrel_train]
-    lassign [corner_table] table tap found
+    lassign [corner_table] table tap found budget
     figures $found
     if {$seed ne ""} {
         set offsets [sample_offsets $seed $table]
@@ -141,7 +173,7 @@ proc wurrel::trained {{seed {}}} {
     figures $outcome
     set trained [dict merge [parse $found] [parse $outcome]]
 
-    set checked [pulse_run $trained $tap]
+    set checked [pulse_run $trained $tap $budget]
     figures $checked
     return [dict merge $trained [parse $checked]]
 }

@@ -70,6 +70,30 @@ def read_operating(folder):
     return values
 
 
+def read_noise(path):
+    """Integrated output noise per boost code from 'noise CODE VOLTS' lines, volts rms."""
+    path = Path(path)
+    if not path.is_file():
+        raise FrontEndDataError(f"{path}: no such data file")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != 3 or words[0] != "noise":
+                raise ValueError
+            code, volts = int(words[1]), float(words[2])
+        except ValueError:
+            raise FrontEndDataError(f"{path}:{number}: not a 'noise CODE VOLTS' line") from None
+        if code not in CODES or code in values or not 0 < volts < 0.1:
+            raise FrontEndDataError(f"{path}:{number}: code {code} or noise {volts} V is out of range or repeated")
+        values[code] = volts
+    if not values:
+        raise FrontEndDataError(f"{path}: no noise lines")
+    return values
+
+
 # MEASUREMENTS
 
 def db(value):
@@ -141,12 +165,18 @@ def operating(values):
             ("ctle_output_cm_v", values["output_cm"])]
 
 
+def noise(values):
+    """The largest rms noise of the codes that ran."""
+    return [("noise_mv", 1e3 * max(values.values()))]
+
+
 # COMMAND LINE
 
 def main(argv):
-    commands = {"figures": (load, figures, 2), "operating": (read_operating, operating, 3)}
+    commands = {"figures": (load, figures, 2), "operating": (read_operating, operating, 3),
+                "noise": (read_noise, noise, 3)}
     if len(argv) != 2 or argv[0] not in commands:
-        print("usage: python -m model.frontend figures|operating DATA_FOLDER", file=sys.stderr)
+        print("usage: python -m model.frontend figures|operating DATA_FOLDER, or noise NOISE_FILE", file=sys.stderr)
         return 2
     reader, measure, places = commands[argv[0]]
     try:

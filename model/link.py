@@ -22,10 +22,10 @@ AGGRESSORS = ("aggressor1", "aggressor2")
 
 # HALF-EYE BUDGET, VOLTS
 # Every term comes off half the eye at t*.
+# The noise sigma comes from the front end's .noise run and the tap's settled share from the
+# tap-loop run, both at the corner.
 RESIDUAL_OFFSET = 10e-3
 SLICER_SENSITIVITY = 5e-3
-UNSETTLED_TAP = 0.1      # share of the tap's swing of 2 h1 still moving at the next sample
-NOISE_SIGMA = 1.5e-3
 NOISE_SIGMAS = 7
 
 
@@ -273,15 +273,27 @@ def limited_half_eye(values, tap_volts, crosstalk, limit):
 
 # MARGIN
 
-def budget(first_post_cursor):
-    """The half-eye budget at t*: offset, sensitivity, unsettled tap and noise."""
-    return (RESIDUAL_OFFSET + SLICER_SENSITIVITY + UNSETTLED_TAP * 2 * abs(first_post_cursor)
-            + NOISE_SIGMAS * NOISE_SIGMA)
+def check_budget_inputs(noise_sigma, tap_settled):
+    if not 0 < noise_sigma < 0.1:
+        raise ModelError(f"a noise sigma of {noise_sigma} V is not a front end's noise")
+    if not 0 < tap_settled < 2:
+        raise ModelError(f"a settled share of {tap_settled} is not a tap step's")
 
 
-def margin(half, first_post_cursor):
+def budget(first_post_cursor, noise_sigma, tap_settled):
+    """The half-eye budget at t*: offset, sensitivity, unsettled tap and noise.
+
+    The tap's swing is 2 h1, and whatever share of it is not settled at t*, short or over, is
+    taken off.
+    """
+    check_budget_inputs(noise_sigma, tap_settled)
+    return (RESIDUAL_OFFSET + SLICER_SENSITIVITY + abs(1 - tap_settled) * 2 * abs(first_post_cursor)
+            + NOISE_SIGMAS * noise_sigma)
+
+
+def margin(half, first_post_cursor, noise_sigma, tap_settled):
     """Vertical margin: what is left of half the eye once every budget term is taken off it."""
-    return half - budget(first_post_cursor)
+    return half - budget(first_post_cursor, noise_sigma, tap_settled)
 
 
 # THE LANE'S OWN BITS
@@ -372,8 +384,9 @@ def settled_samples(pulse, index, tap_volts):
     return values[127:], bits[127:]
 
 
-def harness_table(folder, tap_path, steps_path, corner):
+def harness_table(folder, tap_path, steps_path, corner, noise_sigma, tap_settled):
     """Search the codes, work out the margin and assemble the harness's table."""
+    check_budget_inputs(noise_sigma, tap_settled)
     pulses = load_pulses(folder)
     tap = tables.tap_weights(tap_path)
     level_points, trim_points = tables.read_slicer_steps(steps_path)
@@ -399,7 +412,7 @@ def harness_table(folder, tap_path, steps_path, corner):
              "victim": np.array([cursors(pulses.victim[other], index)[1] for other in range(CODES)]),
              "tap": tap, "level": level, "trim": trims,
              "offset": {slicer: np.zeros(CODES) for slicer in tables.SLICERS},
-             "noise_sigma": NOISE_SIGMA, "cal_leak": cal_leak}
+             "noise_sigma": noise_sigma, "cal_leak": cal_leak}
     for number, name in enumerate(AGGRESSORS):
         table[name] = np.array([aggressor_cursors(pulses.aggressors[number, other]) for other in range(CODES)])
 
@@ -409,8 +422,10 @@ def harness_table(folder, tap_path, steps_path, corner):
                "search_trim_error": trim_error}
     figures |= {"main_cursor_mv": 1e3 * best["main"], "first_post_cursor_mv": 1e3 * best["first"],
                 "crosstalk_mv": 1e3 * best["crosstalk"], "ones_median_mv": 1e3 * ones_median,
-                "ac_pd_eye_mv": 2e3 * best["half_eye"], "ac_pd_budget_mv": 1e3 * budget(best["first"]),
-                "ac_pd_margin_mv": 1e3 * margin(best["half_eye"], best["first"]), "cal_leak": cal_leak,
+                "ac_pd_eye_mv": 2e3 * best["half_eye"],
+                "ac_pd_budget_mv": 1e3 * budget(best["first"], noise_sigma, tap_settled),
+                "ac_pd_margin_mv": 1e3 * margin(best["half_eye"], best["first"], noise_sigma, tap_settled),
+                "noise_mv": 1e3 * noise_sigma, "budget_tap_settled": tap_settled, "cal_leak": cal_leak,
                 "tap_full_scale_mv": 1e3 * tap[-1]}
     return table, figures, rows
 
@@ -432,9 +447,12 @@ def main(argv=None):
     table.add_argument("--steps", required=True, help="slicer_steps.txt of the slicer runs")
     table.add_argument("--corner", required=True)
     table.add_argument("--out", required=True, help="table to write")
+    table.add_argument("--noise-mv", type=float, required=True, help="rms noise at the summer output, mV")
+    table.add_argument("--tap-settled", type=float, required=True, help="share of the tap step settled at t*")
     arguments = parser.parse_args(argv)
     try:
-        harness, figures, rows = harness_table(arguments.folder, arguments.tap, arguments.steps, arguments.corner)
+        harness, figures, rows = harness_table(arguments.folder, arguments.tap, arguments.steps, arguments.corner,
+                                               arguments.noise_mv * 1e-3, arguments.tap_settled)
         tables.write(arguments.out, harness, comments=[
             f"Written by model/link.py from the lane AC, tap-step and slicer-step runs in {arguments.folder}",
             f"at corner {arguments.corner}; victim cursors at t* = {figures['instant_ps']:.2f} ps, "

@@ -25,6 +25,9 @@ SEARCH_STEPS = 200
 # refuses it rather than carry it into the eye.
 MAX_FIT_ERROR = 0.5
 INSTANT_TOLERANCE = 0.01e-12
+# V_L at tt, against which every corner's limit is printed as a ratio. Set from the model bench at
+# tt on the front end with the halved tail resistors.
+LIMIT_TT = 0.300
 
 
 # STIMULUS
@@ -124,7 +127,7 @@ def check(predicted, transient, bits):
 
 # MARGIN AT THE TRAINED CODE
 
-def trained_margin(pulses, boost, index, tap_table, limit):
+def trained_margin(pulses, boost, index, tap_table, limit, noise_sigma, tap_settled):
     """Peak-distortion margin at t* through the limit, the tap at the code nearest h1 as it meets the summer."""
     offsets, values = link.cursors(pulses.victim[boost], index)
     crosstalk = sum(link.worst_crosstalk(pulses.aggressors[number, boost]) for number in range(len(link.AGGRESSORS)))
@@ -132,7 +135,8 @@ def trained_margin(pulses, boost, index, tap_table, limit):
     tap = link.nearest_code(tap_table, first)
     half = link.limited_half_eye(values, tap_table[tap], crosstalk, limit)
     return {"pd_tap_code": tap, "pd_first_post_cursor_mv": 1e3 * first, "pd_eye_mv": 2e3 * half,
-            "pd_budget_mv": 1e3 * link.budget(first), "pd_margin_mv": 1e3 * link.margin(half, first)}
+            "pd_budget_mv": 1e3 * link.budget(first, noise_sigma, tap_settled),
+            "pd_margin_mv": 1e3 * link.margin(half, first, noise_sigma, tap_settled)}
 
 
 # THE FIT FILE
@@ -208,7 +212,9 @@ def check_verb(arguments):
                "pulse_isolated_one_ratio": found.isolated_one_ratio,
                "pulse_isolated_zero_ratio": found.isolated_zero_ratio,
                "pulse_limit_mv": 1e3 * found.limit, "pulse_fit_error_pct": 100 * found.fit_error}
-    figures |= trained_margin(pulses, arguments.boost, index, tap_table, found.limit)
+    figures["pulse_limit_ratio"] = found.limit / LIMIT_TT
+    figures |= trained_margin(pulses, arguments.boost, index, tap_table, found.limit, arguments.noise_mv * 1e-3,
+                              arguments.tap_settled)
     write_fit(arguments.folder, arguments.boost, instant, found.limit)
     for number, (bit, x, y) in enumerate(zip(bits, predicted, transient)):
         print(f"bit {number} ({bit}): AC {1e3 * x:8.2f} mV, through the limit {1e3 * link.limited(x, found.limit):8.2f} mV, "
@@ -229,6 +235,8 @@ def main(argv=None):
     checked.add_argument("--boost", type=int, required=True, help="the code the pulse run used")
     checked.add_argument("--instant", type=float, required=True, help="t*, ps")
     checked.add_argument("--tap", required=True, help="tap_step.txt of the tap-step run")
+    checked.add_argument("--noise-mv", type=float, required=True, help="rms noise at the summer output, mV")
+    checked.add_argument("--tap-settled", type=float, required=True, help="share of the tap step settled at t*")
     checked.set_defaults(run=check_verb)
     arguments = parser.parse_args(argv)
     try:

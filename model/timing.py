@@ -3,9 +3,13 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 
-from model import channel, link
+from model import channel, link, measure
 from model.acdata import AcDataError, read_ac
+from model.link import UNIT_INTERVAL
+
+MIN_TAP_STEP = 1e-3  # V
 
 
 class TimingError(ValueError):
@@ -89,6 +93,32 @@ def settle_at_summer(path):
     return channel.settle_ui(time, pulse)
 
 
+# DIRECT TAP LOOP
+
+def tap_settled(path, after, vdd_fraction=0.5, span_ui=1.8):
+    """Share of the even summer's tap step reached one UI after the odd clock edge that launched it.
+
+    The even slicer samples no earlier than its own clock edge one UI later, so this is the least
+    share present at t*. The final value is read span_ui after the edge, as for the loop delay.
+    """
+    time, (summer, latch, clock) = measure.read_wrdata(path, 3)
+    edges = measure.rising_crossings(time, clock, vdd_fraction * np.max(clock))
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise TimingError(f"{path}: no rising edge of the odd clock after {after * 1e12:.1f} ps")
+    edge = edges[0]
+    if edge + span_ui * UNIT_INTERVAL > time[-1]:
+        raise TimingError(f"{path}: the run ends before the tap step has settled")
+    before, sample, final = measure.sample_at(time, summer, edge + np.array([0.0, 1.0, span_ui]) * UNIT_INTERVAL)
+    latch_before, latch_after = measure.sample_at(time, latch, edge + np.array([0.0, span_ui]) * UNIT_INTERVAL)
+    if np.sign(latch_before) == np.sign(latch_after):
+        raise TimingError(f"{path}: the odd slicer did not flip at the edge at {edge * 1e12:.1f} ps")
+    step = final - before
+    if abs(step) < MIN_TAP_STEP:
+        raise TimingError(f"{path}: a tap step of {step * 1e3:.2f} mV is too small to give a share")
+    return float((sample - before) / step)
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -101,6 +131,9 @@ def main(argv=None):
     delay.add_argument("--vdd", type=float, required=True)
     settle = verbs.add_parser("settle", help="settling of the victim pulse at the summer output")
     settle.add_argument("path", help="a lane_ac_victim file")
+    settled = verbs.add_parser("tap-settled", help="share of the tap step settled one UI after its clock edge")
+    settled.add_argument("path", help="tap_loop.txt of the tap-loop run")
+    settled.add_argument("--after", type=float, required=True, help="time after which the odd decision flips, s")
     arguments = parser.parse_args(argv)
     try:
         if arguments.verb == "sample-delay":
@@ -108,9 +141,11 @@ def main(argv=None):
                                              arguments.bisections, arguments.vdd)
             print(f"sample_delay_ps = {value * 1e12:.2f}")
             print(f"sample_resolution_ps = {resolution * 1e12:.2f}")
+        elif arguments.verb == "tap-settled":
+            print(f"tap_settled_fraction = {tap_settled(arguments.path, arguments.after):.4f}")
         else:
             print(f"pulse_settle_ui = {settle_at_summer(arguments.path):.1f}")
-    except (TimingError, AcDataError, OSError) as error:
+    except (TimingError, AcDataError, measure.MeasurementError, OSError) as error:
         print(f"model.timing: {error}", file=sys.stderr)
         return 1
     return 0

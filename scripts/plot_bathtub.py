@@ -28,7 +28,7 @@ TARGET_RATE = 1e-12
 RATE_FLOOR = 1e-20          # bottom of the plot's rate axis
 SAMPLE = link.UNIT_INTERVAL / link.SAMPLES_PER_UI
 SPAN = link.SAMPLES_PER_UI // 2
-WANTED = ("converged", "boost_code", "tap_code", "instant_ps")
+WANTED = ("converged", "boost_code", "tap_code", "instant_ps", "noise_mv", "budget_tap_settled")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
 
@@ -72,6 +72,8 @@ class Run:
     index: int              # t* as a pulse sample
     tap_volts: float
     limit: float | None     # the front end's limit, None for small-signal pulses
+    noise_sigma: float      # V, from the bench's .noise run
+    tap_settled: float      # share of the tap step settled at t*, from the tap-loop run
     victim: np.ndarray      # small-signal pulse at the trained code
     aggressors: list
 
@@ -107,13 +109,16 @@ def read_run(folder, small_signal=False):
     pulses = link.load_pulses(folder, cal=False)
     index = link.instant_index(pulses, instant)
     limit = None if small_signal else pulse.limit_at(folder, boost, instant)
-    return Run(corner, boost, tap, index, float(tap_table[tap]), limit, pulses.victim[boost],
+    noise_sigma = figures["noise_mv"] * 1e-3
+    tap_settled = figures["budget_tap_settled"]
+    link.check_budget_inputs(noise_sigma, tap_settled)
+    return Run(corner, boost, tap, index, float(tap_table[tap]), limit, noise_sigma, tap_settled, pulses.victim[boost],
                [pulses.aggressors[number, boost] for number in range(len(link.AGGRESSORS))])
 
 
 # MARGIN SCAN
 
-def margin_scan(victim, aggressors, start, tap_volts, limit, span=SPAN):
+def margin_scan(victim, aggressors, start, tap_volts, limit, noise_sigma, tap_settled, span=SPAN):
     """Peak-distortion margin at each sample from start - span to start + span, the tap held at its code."""
     crosstalk = sum(link.worst_crosstalk(aggressor) for aggressor in aggressors)
     offsets = np.arange(-span, span + 1)
@@ -121,7 +126,7 @@ def margin_scan(victim, aggressors, start, tap_volts, limit, span=SPAN):
     for offset in offsets:
         values = link.cursors(victim, start + offset)[1]
         half = link.limited_half_eye(values, tap_volts, crosstalk, limit)
-        margins.append(link.margin(half, link.limited_first(values, crosstalk, limit)))
+        margins.append(link.margin(half, link.limited_first(values, crosstalk, limit), noise_sigma, tap_settled))
     return offsets, np.array(margins)
 
 
@@ -222,7 +227,7 @@ def plot(run, margins, rates, output, source):
     bottom.set_ylim(RATE_FLOOR, 1.0)
     bottom.set_ylabel("bit error rate, model estimate", fontsize=8)
     pulses = "small-signal pulses" if run.limit is None else f"front end limit {run.limit * 1e3:.0f} mV"
-    bottom.set_title(f"Estimate from the model: Gaussian noise {link.NOISE_SIGMA * 1e3:.1f} mV rms, "
+    bottom.set_title(f"Estimate from the model: Gaussian noise {run.noise_sigma * 1e3:.2f} mV rms from the .noise run, "
                      f"random jitter {JITTER_SIGMA * 1e12:.1f} ps rms,\naggressors at worst alignment, {pulses}",
                      fontsize=8)
     bottom.set_xlabel("sampling phase from t* (ps)", fontsize=8)
@@ -252,8 +257,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         run = read_run(arguments.folder, arguments.small_signal)
-        margins = margin_scan(run.victim, run.aggressors, run.index, run.tap_volts, run.limit)
-        rates = bathtub(run.victim, run.aggressors, run.index, run.tap_volts, run.limit, link.NOISE_SIGMA,
+        margins = margin_scan(run.victim, run.aggressors, run.index, run.tap_volts, run.limit, run.noise_sigma,
+                              run.tap_settled)
+        rates = bathtub(run.victim, run.aggressors, run.index, run.tap_volts, run.limit, run.noise_sigma,
                         JITTER_SIGMA)
         plot(run, margins, rates, arguments.output, arguments.source or str(Path(arguments.folder).resolve()))
     except (RunError, link.ModelError, AcDataError, tables.TableError, measure.MeasurementError, OSError) as error:
@@ -267,6 +273,7 @@ def main(argv=None):
     print(f"bathtub_rate_at_instant = {rate:.3e}" if rate >= RATE_FLOOR else
           f"bathtub_rate_at_instant = below {RATE_FLOOR:.0e}")
     print(f"bathtub_width_ui = {rate_width_ui(*rates):.3f}")
+    print(f"noise_mv = {run.noise_sigma * 1e3:.3f}")
     print(f"jitter_sigma_ps = {JITTER_SIGMA * 1e12:.2f}")
     if run.limit is not None:
         print(f"limit_mv = {run.limit * 1e3:.2f}")

@@ -232,3 +232,27 @@ def test_boost_step_min_finds_a_code_that_boosts_less_than_the_one_below(tmp_pat
     swapped.mkdir()
     figures = figure_map(write_folder(swapped, transfer=rising))
     assert figures["boost_step_min_db"] < 0
+
+
+# NOISE
+
+def test_noise_takes_the_largest_code(tmp_path):
+    path = tmp_path / "noise_frontend.txt"
+    path.write_text("\nnoise 0 0.00176\nnoise 15 0.00183\n")
+    assert frontend.noise(frontend.read_noise(path)) == [("noise_mv", pytest.approx(1.83))]
+    path.write_text("noise 15 0.00183\nnoise 0 0.00176\n")
+    assert frontend.noise(frontend.read_noise(path)) == [("noise_mv", pytest.approx(1.83))]
+
+
+@pytest.mark.parametrize("text", ["", "noise 0\n", "noise 0 abc\n", "noise 16 0.001\n", "noise 0 0.001\nnoise 0 0.002\n",
+                                  "noise 3 0\n", "noise 3 nan\n", "hum 3 0.001\n"])
+def test_bad_noise_file_fails(tmp_path, text):
+    path = tmp_path / "noise_frontend.txt"
+    path.write_text(text)
+    with pytest.raises(frontend.FrontEndDataError):
+        frontend.read_noise(path)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    with pytest.raises(frontend.FrontEndDataError):
+        frontend.read_noise(tmp_path / "noise_frontend.txt")

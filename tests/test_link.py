@@ -140,23 +140,36 @@ def test_limited_half_eye_known_answer():
 
 # MARGIN
 
+NOISE = 1.5e-3
+SETTLED = 0.9
+
 def test_margin_known_answer():
     # An eye of 103 mV with h1 of 30 mV leaves 20 mV: 51.5 less 10 + 5 + 6 + 10.5.
-    assert link.budget(0.030) == pytest.approx(0.0315)
-    assert link.margin(0.103 / 2, 0.030) == pytest.approx(0.020, abs=1e-9)
+    assert link.budget(0.030, NOISE, SETTLED) == pytest.approx(0.0315)
+    assert link.margin(0.103 / 2, 0.030, NOISE, SETTLED) == pytest.approx(0.020, abs=1e-9)
+
+
+def test_margin_takes_noise_and_settling_from_their_runs():
+    # 2 mV of noise costs 7 x 0.5 mV more than 1.5 mV; a tap step 5% over is as bad as 5% short.
+    assert link.budget(0.030, 2e-3, SETTLED) == pytest.approx(0.0315 + 0.0035)
+    assert link.budget(0.030, NOISE, 1.05) == pytest.approx(link.budget(0.030, NOISE, 0.95))
+    assert link.budget(0.030, NOISE, 0.95) == pytest.approx(0.0315 - 0.003)
+    for noise, settled in ((0.0, 0.9), (-1e-3, 0.9), (1e-3, 0.0), (1e-3, float("nan")), (float("nan"), 0.9)):
+        with pytest.raises(link.ModelError):
+            link.budget(0.030, noise, settled)
 
 
 def test_margin_takes_every_term_off_half_the_eye():
     # Taken off the whole eye the same case would give 71.5 mV, and a tap term of 10% of h1
     # rather than of 2 h1 would give 23 mV.
-    assert link.margin(0.103 / 2, 0.030) != pytest.approx(0.0715, abs=1e-3)
-    assert link.margin(0.103 / 2, 0.030) != pytest.approx(0.023, abs=1e-3)
+    assert link.margin(0.103 / 2, 0.030, NOISE, SETTLED) != pytest.approx(0.0715, abs=1e-3)
+    assert link.margin(0.103 / 2, 0.030, NOISE, SETTLED) != pytest.approx(0.023, abs=1e-3)
 
 
 def test_margin_falls_with_every_term():
-    assert link.margin(0.06, 0.040) < link.margin(0.06, 0.030)
-    assert link.margin(0.06, -0.040) == pytest.approx(link.margin(0.06, 0.040))
-    assert link.margin(0.05, 0.030) == pytest.approx(link.margin(0.06, 0.030) - 0.01)
+    assert link.margin(0.06, 0.040, NOISE, SETTLED) < link.margin(0.06, 0.030, NOISE, SETTLED)
+    assert link.margin(0.06, -0.040, NOISE, SETTLED) == pytest.approx(link.margin(0.06, 0.040, NOISE, SETTLED))
+    assert link.margin(0.05, 0.030, NOISE, SETTLED) == pytest.approx(link.margin(0.06, 0.030, NOISE, SETTLED) - 0.01)
 
 
 # THE LANE'S OWN BITS
@@ -245,7 +258,7 @@ def test_instant_outside_the_window_fails():
 def run_table(folder, out):
     return subprocess.run([sys.executable, "-m", "model.link", "table", str(folder), "--tap",
                            str(folder / "tap_step.txt"), "--steps", str(folder / "slicer_steps.txt"),
-                           "--corner", "tt", "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
+                           "--corner", "tt", "--out", str(out), "--noise-mv", "1.5", "--tap-settled", "0.9"], cwd=ROOT, capture_output=True, text=True,
                           timeout=120)
 
 

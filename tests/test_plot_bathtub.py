@@ -63,7 +63,7 @@ def test_margin_scan_known_answer_and_tap_sign():
     # h0 200 mV, h1 50 mV, tap 40 mV: 200 - 10 - (10 + 5 + 0.2 x 50 + 10.5) = 164.5 mV at t*.
     # A tap added to h1 would leave 74.5 mV. Away from t* only the budget and the tap remain.
     victim = pulse_from_cursors({0: 0.2, 1: 0.05})
-    offsets, margins = plot_bathtub.margin_scan(victim, [], START, 0.04, None)
+    offsets, margins = plot_bathtub.margin_scan(victim, [], START, 0.04, None, NOISE, SETTLED)
     assert offsets[0] == -plot_bathtub.SPAN and offsets[-1] == plot_bathtub.SPAN
     assert margins[offsets == 0][0] == pytest.approx(0.1545, abs=1e-9)
     assert margins[offsets == 5][0] == pytest.approx(-0.04 - 0.0255, abs=1e-9)
@@ -71,10 +71,10 @@ def test_margin_scan_known_answer_and_tap_sign():
 
 def test_margin_scan_takes_both_aggressors_off():
     victim = pulse_from_cursors({0: 0.2})
-    quiet = plot_bathtub.margin_scan(victim, [], START, 0.0, None)[1]
+    quiet = plot_bathtub.margin_scan(victim, [], START, 0.0, None, NOISE, SETTLED)[1]
     for first, second in ((0.01, 0.02), (0.02, 0.01)):
         aggressors = [pulse_from_cursors({0: first}), pulse_from_cursors({3: -second})]
-        loud = plot_bathtub.margin_scan(victim, aggressors, START, 0.0, None)[1]
+        loud = plot_bathtub.margin_scan(victim, aggressors, START, 0.0, None, NOISE, SETTLED)[1]
         assert loud - quiet == pytest.approx(np.full(quiet.size, -0.03), abs=1e-12)
 
 
@@ -85,8 +85,8 @@ def test_margin_scan_through_the_limit():
     after_zero = 0.3 * math.tanh(0.15 / 0.3)
     first = (after_one - after_zero) / 2
     half = min(after_one - 0.04, after_zero + 0.04)
-    offsets, margins = plot_bathtub.margin_scan(victim, [], START, 0.04, 0.3)
-    assert margins[offsets == 0][0] == pytest.approx(half - link.budget(first), abs=1e-9)
+    offsets, margins = plot_bathtub.margin_scan(victim, [], START, 0.04, 0.3, NOISE, SETTLED)
+    assert margins[offsets == 0][0] == pytest.approx(half - link.budget(first, NOISE, SETTLED), abs=1e-9)
 
 
 # ERROR RATE
@@ -152,11 +152,16 @@ def test_bad_noise_or_jitter_fails():
 
 # RUN FOLDER
 
+NOISE = 1.5e-3
+SETTLED = 0.9
+
 def test_figures_are_read_by_name(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("code 3: pd eye 69.61 mV at 367.19 ps\ninstant_ps = 358.07\nboost_code = 12\n"
-                   "tap_code = 14\nconverged = 1\nboost_code = 12\nsearch_boost_code = 9\n")
-    assert plot_bathtub.read_figures(log) == {"instant_ps": 358.07, "boost_code": 12, "tap_code": 14, "converged": 1}
+                   "tap_code = 14\nconverged = 1\nboost_code = 12\nsearch_boost_code = 9\nnoise_mv = 1.76\n"
+                   "budget_tap_settled = 0.97\n")
+    assert plot_bathtub.read_figures(log) == {"instant_ps": 358.07, "boost_code": 12, "tap_code": 14, "converged": 1,
+                                              "noise_mv": 1.76, "budget_tap_settled": 0.97}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -176,7 +181,8 @@ def test_bad_figures_fail(tmp_path, text, message):
 def flat_lane(tmp_path_factory):
     """A flat lane with the table that the model bench writes, built once and copied by each test."""
     folder = synthetic.lane_folder(tmp_path_factory.mktemp("flat"), gains={7: 0.3})
-    table, found, _ = link.harness_table(folder, folder / "tap_step.txt", folder / "slicer_steps.txt", "ss")
+    table, found, _ = link.harness_table(folder, folder / "tap_step.txt", folder / "slicer_steps.txt", "ss",
+                                        NOISE, SETTLED)
     tables.write(folder / "wurrel_table.txt", table)
     return folder, found
 
@@ -186,7 +192,8 @@ def model_run(flat_lane, folder, limit=None, converged=1):
     base, found = flat_lane
     shutil.copytree(base, folder)
     lines = [f"instant_ps = {found['instant_ps']:.2f}", f"boost_code = {found['search_boost_code']}",
-             f"tap_code = {found['search_tap_code']}", f"converged = {converged}"]
+             f"tap_code = {found['search_tap_code']}", f"converged = {converged}",
+             f"noise_mv = {found['noise_mv']:.3f}", f"budget_tap_settled = {found['budget_tap_settled']:.4f}"]
     (folder / "command.log").write_text("\n".join(lines) + "\n")
     if limit:
         pulse.write_fit(folder, found["search_boost_code"], found["instant_ps"] * 1e-12, limit)
@@ -215,6 +222,7 @@ def test_plot_of_a_flat_lane(tmp_path, flat_lane):
     assert figures["bathtub_rate_at_instant"] == "below 1e-20"
     assert 0.5 < float(figures["bathtub_width_ui"]) <= 1.0
     assert float(figures["jitter_sigma_ps"]) == pytest.approx(1e12 * plot_bathtub.JITTER_SIGMA)
+    assert float(figures["noise_mv"]) == pytest.approx(1e3 * NOISE)
     assert output.stat().st_size < 150e3
     with Image.open(output) as image:
         assert image.format == "PNG"

@@ -60,7 +60,7 @@ def write_wave(path, time, difference, swap=False):
 
 def check_run(folder, wave):
     return run_pulse("check", folder, wave, "--boost", BOOST, "--instant", 1e12 * INSTANT, "--tap",
-                     folder / "tap_step.txt")
+                     folder / "tap_step.txt", "--noise-mv", 1.5, "--tap-settled", 0.9)
 
 
 # STIMULUS

@@ -113,3 +113,51 @@ def test_settle_of_a_single_pole_is_its_decay_to_one_percent(tmp_path):
     path = tmp_path / "lane_ac_victim_15.txt"
     path.write_text("\n".join(rows) + "\n")
     assert timing.settle_at_summer(path) == pytest.approx(9.2, abs=0.4)
+
+
+# TAP SETTLING
+
+UI = link.UNIT_INTERVAL
+EDGE = 700e-12
+
+
+def tap_loop_file(path, tau, step=0.06, flip=True, rows=2000):
+    """The three vectors of tap_loop.sp: a first-order tap step from EDGE, the odd latch and the odd clock."""
+    time = np.linspace(0.0, 950e-12, rows)
+    summer = np.where(time > EDGE, step * (1 - np.exp(-(time - EDGE) / tau)), 0.0)
+    latch = np.where(time > EDGE + 20e-12, -VDD if flip else VDD, VDD)
+    clock = np.where((time > EDGE) & (time < EDGE + UI), VDD, 0.0)
+    columns = np.column_stack([time, summer, time, latch, time, clock])
+    np.savetxt(path, columns)
+    return path
+
+
+def test_tap_settled_known_answer(tmp_path):
+    # One UI is 2.5 time constants: 1 - exp(-2.5) = 0.918; at 1.25 it is 0.713.
+    assert timing.tap_settled(tap_loop_file(tmp_path / "a.txt", UI / 2.5), 650e-12) == pytest.approx(0.918, abs=0.01)
+    slow = timing.tap_settled(tap_loop_file(tmp_path / "b.txt", UI / 1.25), 650e-12)
+    assert slow == pytest.approx(0.713 / (1 - np.exp(-1.8 * 1.25)), abs=0.01)
+
+
+def test_tap_settled_keeps_the_sign_of_a_falling_step(tmp_path):
+    rising = timing.tap_settled(tap_loop_file(tmp_path / "a.txt", UI / 2.5), 650e-12)
+    falling = timing.tap_settled(tap_loop_file(tmp_path / "b.txt", UI / 2.5, step=-0.06), 650e-12)
+    assert falling == pytest.approx(rising)
+
+
+@pytest.mark.parametrize("kind", ["no flip", "no step", "short", "garbled", "missing"])
+def test_tap_settled_bad_runs_fail(tmp_path, kind):
+    path = tmp_path / "loop.txt"
+    if kind == "no flip":
+        tap_loop_file(path, UI / 2.5, flip=False)
+    elif kind == "no step":
+        tap_loop_file(path, UI / 2.5, step=1e-4)
+    elif kind == "short":
+        tap_loop_file(path, UI / 2.5)
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:1600]) + "\n")
+    elif kind == "garbled":
+        tap_loop_file(path, UI / 2.5)
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises((timing.TimingError, timing.measure.MeasurementError)):
+        timing.tap_settled(path, 650e-12)
