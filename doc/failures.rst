@@ -499,3 +499,20 @@ Planted faults
   checks). On a 2-core machine that would come to about 115 minutes against CI's cut-off of 120.
   The layout fault now runs under ``signoff run --release`` only, and the run of ``451a6bd``
   took 30.7 minutes and 172.2 CPU minutes, still 0.7 minutes over the wall budget.
+
+Front end headroom, calibration short and tap loop
+--------------------------------------------------
+
+- The CTLE's first-stage tails took 90 mV on their resistors, so at ss the falling side's tail
+  ran near triode and the front end's fitted limit V_L fell to 204 mV against 299 mV at tt.
+  Halving the resistors and doubling the tail fins at the same current raised it to 239 mV at ss
+  (model bench at ss in ``build/sim_model_ss``, before the summer's noise and settling inputs were
+  added), and the top boost at ss rose from 14.08 to 15.17 dB (ac bench at ss).
+- A calibration short of 64 fins passed 70 to 81% of the signal. Sized for 10% it needs about
+  5 ohm at ss, where the terminations are 60 ohm, and its off capacitance then costs 2.4 dB of
+  return loss: 2304 fins gave a leak of 0.105 on the model bench at ss with -10.31 dB, and 2560
+  fins give about 0.09 on an AC estimate with -10.08 dB (ac bench at ss). No size meets both rows
+  with margin, because the PMOS's on resistance times its off capacitance is fixed by the kit.
+- The direct tap loop at ss took 77.7 ps, of which the SR latch's own 90% point takes 62 ps.
+  A load of 1 kohm cut it to 72.7 ps and one of 600 ohm at 2.5 times the currents with an slvt
+  tap pair of the same eight fins to 67.7 ps (tap-loop deck alone at ss, boost 12, tap 9).
