@@ -5,8 +5,8 @@ Rload_p vdd outp {600*rscale} $ 2.5 times the current of a 1.5 kohm load, so the
 Rload_n vdd outn {600*rscale} $ same as Rload_p
 
 * INPUT PAIR
-Nin_p outn inp tail vss nmos_slvt l=20n nfin=32 asej={32*729e-18} adej={32*729e-18} psej={2*(32*27n+27n)} pdej={2*(32*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 14 uA per fin keeps the gain near 1.8 with the lower load
-Nin_n outp inn tail vss nmos_slvt l=20n nfin=32 asej={32*729e-18} adej={32*729e-18} psej={2*(32*27n+27n)} pdej={2*(32*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Nin_p
+Nin_p outn inp tail vss nmos_slvt l=20n nfin=40 asej={40*729e-18} adej={40*729e-18} psej={2*(40*27n+27n)} pdej={2*(40*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 7 uA per fin as at 1.5 kohm, so the gain stays 1.8 and the tail keeps 0.15 V
+Nin_n outp inn tail vss nmos_slvt l=20n nfin=40 asej={40*729e-18} adej={40*729e-18} psej={2*(40*27n+27n)} pdej={2*(40*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Nin_p
 Ntail tail bias vss vss nmos_lvt l=20n nfin=4 m=25 asej={4*729e-18} adej={4*729e-18} psej={2*(4*27n+27n)} pdej={2*(4*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 25 reference units, about 550 uA at tt
 
 * TAIL BIAS
