@@ -93,6 +93,13 @@ proc wurrel::noise_result {} {
     return [python -m model.frontend noise [data noise_frontend.txt 2]]
 }
 
+# The summer alone, swept about the CTLE's output common mode, against the main cursor and four
+# sigma of path offset.
+proc wurrel::summer_range {main_mv} {
+    spice [deck summer_dc summer_dc]
+    return [python -m model.frontend summer [data summer_dc.txt 100] --main-mv $main_mv]
+}
+
 # The tap loop at the top boost and tap codes, the largest step, gives the share of the step
 # settled when the even slicer next samples.
 proc wurrel::tap_settled_start {} {
@@ -153,6 +160,7 @@ proc wurrel::trained {{seed {}}} {
     set binary [logic_binary wurrel_train]
     lassign [corner_table] table tap found budget
     figures $found
+    figures [summer_range [need [parse $found] main_cursor_mv]]
     if {$seed ne ""} {
         set offsets [sample_offsets $seed $table]
         puts "mismatch_seed = $seed"

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from model import measure
 from model.acdata import AcDataError, read_ac
 
 CODES = range(16)
@@ -170,9 +171,80 @@ def noise(values):
     return [("noise_mv", 1e3 * max(values.values()))]
 
 
+# SUMMER LINEAR RANGE
+# The output must carry the main cursor and four sigma of path offset, the largest path sigma
+# at the summer output in the offset run (45.1 mV at ff in the CI run of 451a6bd).
+
+PATH_SIGMA = 45.1e-3
+OFFSET_SIGMAS = 4
+COMPRESSION_DB = 1.0
+MIN_SWEEP = 0.3  # V each way
+
+
+def read_summer_dc(path):
+    """Differential input and output of the summer's DC sweep, rising input."""
+    try:
+        sweep, (output,) = measure.read_wrdata(path, 1)
+    except measure.MeasurementError as error:
+        raise FrontEndDataError(str(error)) from None
+    if sweep[0] > -MIN_SWEEP or sweep[-1] < MIN_SWEEP or np.any(np.diff(sweep) <= 0):
+        raise FrontEndDataError(f"{path}: the sweep must rise through -{MIN_SWEEP} to {MIN_SWEEP} V")
+    return sweep, output
+
+
+def linear_range(sweep, output, compression_db=COMPRESSION_DB):
+    """Small-signal gain and the output swing, the lesser of the two sides, at which the large-signal
+    gain has fallen by compression_db."""
+    centre = int(np.argmin(np.abs(sweep)))
+    if centre == 0 or centre == sweep.size - 1:
+        raise FrontEndDataError("the sweep does not straddle zero")
+    gain = (output[centre + 1] - output[centre - 1]) / (sweep[centre + 1] - sweep[centre - 1])
+    if gain <= 0:
+        raise FrontEndDataError(f"the summer's gain is {gain:.3g}, not positive; check the probe's polarity")
+    rest = output[centre]
+    limit = 10 ** (-compression_db / 20)
+    swings = []
+    for side in (slice(centre + 1, None), slice(centre - 1, None, -1)):
+        x, y = sweep[side], output[side] - rest
+        below = np.nonzero(y / (gain * x) < limit)[0]
+        if below.size == 0:
+            raise FrontEndDataError(f"the summer never compresses by {compression_db} dB within the sweep")
+        swings.append(abs(y[below[0]]))
+    return float(gain), float(min(swings))
+
+
+def summer(path, main_cursor):
+    gain, swing = linear_range(*read_summer_dc(path))
+    need = main_cursor + OFFSET_SIGMAS * PATH_SIGMA
+    return [("summer_gain", gain), ("summer_linear_mv", 1e3 * swing), ("summer_demand_mv", 1e3 * need),
+            ("summer_headroom_mv", 1e3 * (swing - need))]
+
+
 # COMMAND LINE
 
+def summer_main(argv):
+    if len(argv) != 3 or argv[1] != "--main-mv":
+        print("usage: python -m model.frontend summer SUMMER_DC_FILE --main-mv MAIN_CURSOR", file=sys.stderr)
+        return 2
+    try:
+        main_cursor = float(argv[2]) * 1e-3
+        if not 0 < main_cursor < 1:
+            raise ValueError
+        rows = summer(argv[0], main_cursor)
+    except ValueError:
+        print(f"error: main cursor {argv[2]!r} is not a voltage in mV", file=sys.stderr)
+        return 1
+    except FrontEndDataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in rows:
+        print(f"{name} = {value:.3f}" if name == "summer_gain" else f"{name} = {value:.2f}")
+    return 0
+
+
 def main(argv):
+    if argv and argv[0] == "summer":
+        return summer_main(argv[1:])
     commands = {"figures": (load, figures, 2), "operating": (read_operating, operating, 3),
                 "noise": (read_noise, noise, 3)}
     if len(argv) != 2 or argv[0] not in commands:

@@ -25,9 +25,10 @@ SEARCH_STEPS = 200
 # refuses it rather than carry it into the eye.
 MAX_FIT_ERROR = 0.5
 INSTANT_TOLERANCE = 0.01e-12
-# V_L at tt, against which every corner's limit is printed as a ratio. Set from the model bench at
-# tt on the front end with the halved tail resistors.
-LIMIT_TT = 0.300
+# V_L at tt, against which every corner's limit is printed as a ratio: the model bench at tt on the
+# front end with the halved CTLE tail resistors and the 600 ohm summer. It must be set again when
+# the front end changes.
+LIMIT_TT = 0.362
 
 
 # STIMULUS

@@ -256,3 +256,63 @@ def test_bad_noise_file_fails(tmp_path, text):
 def test_missing_noise_file_fails(tmp_path):
     with pytest.raises(frontend.FrontEndDataError):
         frontend.read_noise(tmp_path / "noise_frontend.txt")
+
+
+# SUMMER LINEAR RANGE
+
+def write_sweep(path, sweep, output):
+    path.write_text("".join(f"{x:.6e} {y:.6e}\n" for x, y in zip(sweep, output)))
+    return path
+
+
+def test_linear_range_of_a_tanh(tmp_path):
+    # 0.2 tanh(2 x / 0.2): the large-signal gain tanh(u) / u falls by 1 dB at u = 0.6125, where
+    # the output is 0.2 x 0.5459 = 109.2 mV.
+    sweep = np.linspace(-0.6, 0.6, 2401)
+    gain, swing = frontend.linear_range(*frontend.read_summer_dc(write_sweep(tmp_path / "a.txt", sweep,
+                                                                            0.2 * np.tanh(2 * sweep / 0.2))))
+    assert gain == pytest.approx(2.0, rel=1e-3)
+    assert swing == pytest.approx(0.1092, abs=0.001)
+
+
+def test_linear_range_takes_the_lesser_side_in_both_orders(tmp_path):
+    sweep = np.linspace(-0.6, 0.6, 2401)
+    low = np.where(sweep > 0, 0.3 * np.tanh(sweep / 0.3), 0.15 * np.tanh(sweep / 0.15))
+    high = -low[::-1]
+    for output in (low, high):
+        _, swing = frontend.linear_range(sweep, output)
+        assert swing == pytest.approx(0.15 * 0.5459, abs=0.001)
+
+
+def test_summer_headroom_figures(tmp_path):
+    sweep = np.linspace(-0.6, 0.6, 2401)
+    path = write_sweep(tmp_path / "a.txt", sweep, 0.5 * np.tanh(2 * sweep / 0.5))
+    rows = dict(frontend.summer(path, 0.1))
+    assert rows["summer_demand_mv"] == pytest.approx(100 + 4 * 45.1)
+    assert rows["summer_headroom_mv"] == pytest.approx(rows["summer_linear_mv"] - rows["summer_demand_mv"])
+    assert rows["summer_linear_mv"] == pytest.approx(272.8, abs=1.0)
+
+
+@pytest.mark.parametrize("kind", ["inverted", "linear", "short", "garbled", "missing"])
+def test_bad_summer_sweep_fails(tmp_path, kind):
+    sweep = np.linspace(-0.6, 0.6, 241)
+    path = tmp_path / "summer_dc.txt"
+    if kind == "inverted":
+        write_sweep(path, sweep, -0.2 * np.tanh(sweep / 0.2))
+    elif kind == "linear":
+        write_sweep(path, sweep, 1.5 * sweep)
+    elif kind == "short":
+        write_sweep(path, sweep[100:], 0.2 * np.tanh(sweep[100:] / 0.2))
+    elif kind == "garbled":
+        write_sweep(path, sweep, 0.2 * np.tanh(sweep / 0.2))
+        path.write_text(path.read_text().replace("e-0", "x-0", 1))
+    with pytest.raises(frontend.FrontEndDataError):
+        frontend.linear_range(*frontend.read_summer_dc(path))
+
+
+def test_summer_command_rejects_a_bad_main_cursor(tmp_path):
+    sweep = np.linspace(-0.6, 0.6, 241)
+    path = write_sweep(tmp_path / "a.txt", sweep, 0.2 * np.tanh(sweep / 0.2))
+    for value in ("abc", "-5", "0"):
+        assert frontend.main(["summer", str(path), "--main-mv", value]) == 1
+    assert frontend.main(["summer", str(path)]) == 2

@@ -120,6 +120,20 @@ def test_check_margin_known_answer(tmp_path):
     assert found["pd_eye_mv"] == pytest.approx(254, abs=2)
     assert found["pd_budget_mv"] == pytest.approx(25.5, abs=0.2)
     assert found["pd_margin_mv"] == pytest.approx(found["pd_eye_mv"] / 2 - found["pd_budget_mv"], abs=0.01)
+    assert found["pulse_limit_ratio"] == pytest.approx(150 / (1e3 * pulse.LIMIT_TT), rel=0.02)
+
+
+def test_check_budget_takes_the_noise_and_settling_given(tmp_path):
+    # 2 mV of noise adds 7 x 0.5 mV to 25.5 mV, and a bad noise figure stops the check.
+    folder = delayed_folder(tmp_path)
+    time, wave, _ = pattern_wave(folder, 0.15)
+    path = write_wave(tmp_path / "lane_pulse.txt", time, wave)
+    found = figures(run_pulse("check", folder, path, "--boost", BOOST, "--instant", 1e12 * INSTANT, "--tap",
+                              folder / "tap_step.txt", "--noise-mv", 2.0, "--tap-settled", 0.9).stdout)
+    assert found["pd_budget_mv"] == pytest.approx(29.0, abs=0.2)
+    result = run_pulse("check", folder, path, "--boost", BOOST, "--instant", 1e12 * INSTANT, "--tap",
+                       folder / "tap_step.txt", "--noise-mv", 0, "--tap-settled", 0.9)
+    assert result.returncode != 0
 
 
 @pytest.mark.parametrize("one, zero", [(0.7, 0.9), (0.9, 0.7)])
