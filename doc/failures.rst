@@ -503,16 +503,28 @@ Planted faults
 Front end headroom, calibration short and tap loop
 --------------------------------------------------
 
-- The CTLE's first-stage tails took 90 mV on their resistors, so at ss the falling side's tail
-  ran near triode and the front end's fitted limit V_L fell to 204 mV against 299 mV at tt.
-  Halving the resistors and doubling the tail fins at the same current raised it to 239 mV at ss
-  (model bench at ss in ``build/sim_model_ss``, before the summer's noise and settling inputs were
-  added), and the top boost at ss rose from 14.08 to 15.17 dB (ac bench at ss).
+- The CTLE's tails took 90 mV on their resistors, so at ss the falling side's tail ran near
+  triode and the front end's fitted limit V_L fell to 204 mV against 299 mV at tt. Halving the
+  resistors and doubling the tail fins at the same current raised it to 250 mV at ss, but tt rose
+  to 362 mV, so the ratio only moved from 0.68 to 0.69 (model bench, ``build/sim_model_ss`` and
+  ``build/sim_model_tt``). In the pulse run both corners still lose about a quarter of the falling
+  side's tail current, and the summer alone compresses by 1 dB at 155 mV of input at ss against
+  150 mV at tt. The CTLE's own output, fitted the same way, limits at 247 mV at ss against 414 mV
+  at tt (pulse runs of the front end alone), so the rest of the gap lies in the CTLE at ss.
+  Not mended.
 - A calibration short of 64 fins passed 70 to 81% of the signal. Sized for 10% it needs about
-  5 ohm at ss, where the terminations are 60 ohm, and its off capacitance then costs 2.4 dB of
-  return loss: 2304 fins gave a leak of 0.105 on the model bench at ss with -10.31 dB, and 2560
-  fins give about 0.09 on an AC estimate with -10.08 dB (ac bench at ss). No size meets both rows
-  with margin, because the PMOS's on resistance times its off capacitance is fixed by the kit.
+  5 ohm at ss, where the terminations are 60 ohm, and its off capacitance then costs 2.6 dB of
+  return loss. 2304 fins gave a leak of 0.105 at ss with -10.31 dB, and 2560 fins give 0.095
+  with -10.08 dB (model and ac benches at ss). No size meets both rows with more margin, because
+  the PMOS's on resistance times its off capacitance is fixed by the kit.
 - The direct tap loop at ss took 77.7 ps, of which the SR latch's own 90% point takes 62 ps.
-  A load of 1 kohm cut it to 72.7 ps and one of 600 ohm at 2.5 times the currents with an slvt
-  tap pair of the same eight fins to 67.7 ps (tap-loop deck alone at ss, boost 12, tap 9).
+  A load of 1 kohm cut it to 72.7 ps, and one of 600 ohm at 2.5 times the currents with an slvt
+  tap pair of the same eight fins to 67.7 ps (tap-loop deck alone at ss, boost 12, tap 9). A load
+  of 500 ohm gave 67.2 ps and a tap pair of six fins no gain, because the latch dominates.
+- With the input pair at 32 fins the summer's gain fell from 1.5 to 1.3 at ss and the main
+  cursor at tt from 166 to 142 mV, which took 9 mV off the ss margin. 40 fins, the same current
+  density as before, restored it.
+- The summer's 1 dB output swing is 209 mV at ss and 239 mV at tt, against 319 and 344 mV for the
+  main cursor and four sigma of path offset. PMOS bleeders with 1.4 times the tail current, and
+  a degenerated pair with two tails, reached only 220 to 258 mV, because the tails run out of
+  headroom below an input common mode of 0.475 V at ss. Not mended.
