@@ -83,8 +83,8 @@ proc wurrel::slicer_run {} {
 
 # The summer output's noise hardly moves with the boost code, since the summer's own loads and
 # pair dominate it, so the ends of the code range run and the larger counts. The band runs from
-# 1 MHz, below which flicker noise is a slow drift that calibration and the residual offset
-# cover, to 30 GHz, past the slicers' input bandwidth.
+# 1 MHz, below which flicker noise is a slow drift of offset that the budget's residual-offset
+# term carries, to 30 GHz, about the noise bandwidth of a StrongARM that integrates for 15 ps.
 proc wurrel::noise_start {} {
     return [spice_start [deck noise_frontend noise_frontend [list LOW 1e6 HIGH 30e9 CODES {0 15}]]]
 }
