@@ -511,7 +511,11 @@ Front end headroom, calibration short and tap loop
   side's tail current, and the summer alone compresses by 1 dB at 155 mV of input at ss against
   150 mV at tt. The CTLE's own output, fitted the same way, limits at 247 mV at ss against 414 mV
   at tt (pulse runs of the front end alone), so the rest of the gap lies in the CTLE at ss.
-  Not mended.
+  Its second stage can swing at most twice its tail current times its load, 0.12 V of drop
+  behind the divider. Loads of 400 ohm with no pull-down and the degeneration 1.58 times larger
+  (capacitors 1.58 times smaller) keep the output common mode and raise that swing by 58%, but
+  also raise the gain by 2 dB, and the pulse runs gave 292 mV at ss against 391 mV at tt, a ratio
+  of 0.75. It was not taken, and the limit ratio stays unmet.
 - A calibration short of 64 fins passed 70 to 81% of the signal. Sized for 10% it needs about
   5 ohm at ss, where the terminations are 60 ohm, and its off capacitance then costs 2.6 dB of
   return loss. 2304 fins gave a leak of 0.105 at ss with -10.31 dB, and 2560 fins give 0.095
@@ -520,7 +524,8 @@ Front end headroom, calibration short and tap loop
 - The direct tap loop at ss took 77.7 ps, of which the SR latch's own 90% point takes 62 ps.
   A load of 1 kohm cut it to 72.7 ps, and one of 600 ohm at 2.5 times the currents with an slvt
   tap pair of the same eight fins to 67.7 ps (tap-loop deck alone at ss, boost 12, tap 9). A load
-  of 500 ohm gave 67.2 ps and a tap pair of six fins no gain, because the latch dominates.
+  of 500 ohm gave 67.2 ps and a tap pair of six fins no gain, because the latch dominates. With
+  the 40-fin pair the lane at ss measured 68.17 ps at its trained codes (``build/sim_lane_ss``).
 - With the input pair at 32 fins the summer's gain fell from 1.5 to 1.3 at ss and the main
   cursor at tt from 166 to 142 mV, which took 9 mV off the ss margin. 40 fins, the same current
   density as before, restored it.
