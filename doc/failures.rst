@@ -516,6 +516,9 @@ Front end headroom, calibration short and tap loop
   (capacitors 1.58 times smaller) keep the output common mode and raise that swing by 58%, but
   also raise the gain by 2 dB, and the pulse runs gave 292 mV at ss against 391 mV at tt, a ratio
   of 0.75. It was not taken, and the limit ratio stays unmet.
+- Each tail draws its mismatch once for its whole instance, so halving its resistor raised the
+  path offset sigma at ss from 38.2 to 43.0 mV and the worst residual after trim from 7.0 to
+  8.9 mV (offset bench at ss, ``build/sim_offset_ss``).
 - A calibration short of 64 fins passed 70 to 81% of the signal. Sized for 10% it needs about
   5 ohm at ss, where the terminations are 60 ohm, and its off capacitance then costs 2.6 dB of
   return loss. 2304 fins gave a leak of 0.105 at ss with -10.31 dB, and 2560 fins give 0.095
