@@ -564,3 +564,39 @@ that carries these fixes, with every case generated again by ``make logic-cases`
   in the sweep. A first sweep on ``32c538f`` also found the restart at status poll 2500 landing
   after the LMS step on 2 seeds at ss, so the restart cases now write at poll 2000, which is in
   the LMS step at every seed and corner.
+Front end headroom, calibration short and tap loop
+--------------------------------------------------
+
+- The CTLE's tails took 90 mV on their resistors, so at ss the falling side's tail ran near
+  triode and the front end's fitted limit V_L fell to 204 mV against 299 mV at tt. Halving the
+  resistors and doubling the tail fins at the same current raised it to 250 mV at ss, but tt rose
+  to 362 mV, so the ratio only moved from 0.68 to 0.69 (model bench, ``build/sim_model_ss`` and
+  ``build/sim_model_tt``). In the pulse run both corners still lose about a quarter of the falling
+  side's tail current, and the summer alone compresses by 1 dB at 155 mV of input at ss against
+  150 mV at tt. The CTLE's own output, fitted the same way, limits at 247 mV at ss against 414 mV
+  at tt (pulse runs of the front end alone), so the rest of the gap lies in the CTLE at ss.
+  Its second stage can swing at most twice its tail current times its load, 0.12 V of drop
+  behind the divider. Loads of 400 ohm with no pull-down and the degeneration 1.58 times larger
+  (capacitors 1.58 times smaller) keep the output common mode and raise that swing by 58%, but
+  also raise the gain by 2 dB, and the pulse runs gave 292 mV at ss against 391 mV at tt, a ratio
+  of 0.75. It was not taken, and the limit ratio stays unmet.
+- Each tail draws its mismatch once for its whole instance, so halving its resistor raised the
+  path offset sigma at ss from 38.2 to 43.0 mV and the worst residual after trim from 7.0 to
+  8.9 mV (offset bench at ss, ``build/sim_offset_ss``).
+- A calibration short of 64 fins passed 70 to 81% of the signal. Sized for 10% it needs about
+  5 ohm at ss, where the terminations are 60 ohm, and its off capacitance then costs 2.6 dB of
+  return loss. 2304 fins gave a leak of 0.105 at ss with -10.31 dB, and 2560 fins give 0.095
+  with -10.08 dB (model and ac benches at ss). No size meets both rows with more margin, because
+  the PMOS's on resistance times its off capacitance is fixed by the kit.
+- The direct tap loop at ss took 77.7 ps, of which the SR latch's own 90% point takes 62 ps.
+  A load of 1 kohm cut it to 72.7 ps, and one of 600 ohm at 2.5 times the currents with an slvt
+  tap pair of the same eight fins to 67.7 ps (tap-loop deck alone at ss, boost 12, tap 9). A load
+  of 500 ohm gave 67.2 ps and a tap pair of six fins no gain, because the latch dominates. With
+  the 40-fin pair the lane at ss measured 68.17 ps at its trained codes (``build/sim_lane_ss``).
+- With the input pair at 32 fins the summer's gain fell from 1.5 to 1.3 at ss and the main
+  cursor at tt from 166 to 142 mV, which took 9 mV off the ss margin. 40 fins, the same current
+  density as before, restored it.
+- The summer's 1 dB output swing is 209 mV at ss and 239 mV at tt, against 319 and 344 mV for the
+  main cursor and four sigma of path offset. PMOS bleeders with 1.4 times the tail current, and
+  a degenerated pair with two tails, reached only 220 to 258 mV, because the tails run out of
+  headroom below an input common mode of 0.475 V at ss. Not mended.
