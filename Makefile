@@ -38,7 +38,7 @@ demux-delays:
 unit: venv logic
 	$(PYTHON) -m pytest -q tests
 
-lane: venv
+lane: venv logic
 	signoff sim signoff/wurrel.toml lane --corner tt
 
 # The lane on behavioural stand-ins, for debugging the bench outside signoff.
