@@ -16,9 +16,11 @@ PULSE_FILE = "channel_pulse.txt"
 UNIT_INTERVAL = 1 / 12e9
 NYQUIST = 6e9
 
-# node voltages written by channel_ac.sp, one group per driven pair
-DRIVES = ("thru", "fext1", "fext2")
-NODES = ("src_p", "src_n", "near_p", "near_n", "far_p", "far_n")
+# Node voltages written by channel_ac.sp, one group for each port driven. The drives and the
+# port nodes are both in port order.
+DRIVES = ("thru", "back", "fext1", "fext2")
+PORT_NODES = ("near", "far", "a1", "a2")
+NODES = tuple(f"{node}_{side}" for node in ("src",) + PORT_NODES for side in "pn")
 PORTS = ("victim near end", "victim far end", "aggressor 1 near end", "aggressor 2 near end")
 REFERENCE = 100.0  # differential, ohm: 50 ohm from each side to ground at every end
 
@@ -69,30 +71,24 @@ def load_pulse(folder):
 def network(frequency, voltages):
     """The channel as a four-port of differential ports in a 100 ohm reference.
 
-    Ports are the victim's near and far ends and the aggressors' near ends. Each drive of the
-    deck is a source of Vs differential behind 50 ohm a side, so it sends the power wave
-    a = Vs / (2 sqrt(Z)) into its port. Every other end is matched, so its outgoing wave is
-    b = V / sqrt(Z), and the driven end's is (2 V - Vs) / (2 sqrt(Z)). The three drives give the
-    columns of ports 1, 3 and 4 at ports 1 and 2, and reciprocity gives rows 1 and 2 of those
-    columns. The run never drives the far end or looks at an aggressor, so S22, S33, S34, S43
-    and S44 are not measured and are written as zero.
+    Ports are the victim's near and far ends and the aggressors' near ends, and the deck drives
+    each in turn. A drive is a source of Vs differential behind 50 ohm a side, so it sends the
+    power wave a = Vs / (2 sqrt(Z)) into its port. Every other port is matched, so its outgoing
+    wave is b = V / sqrt(Z), and the driven port's is (2 V - Vs) / (2 sqrt(Z)). Each drive gives
+    one column, so every term is measured. The aggressors' far ends are matched and carry their
+    pads, outside the network.
     """
     def differential(drive, node):
         return voltages[f"{drive}_{node}_p"] - voltages[f"{drive}_{node}_n"]
 
     s = np.zeros((len(frequency), 4, 4), complex)
-    for port, drive in ((0, "thru"), (2, "fext1"), (3, "fext2")):
+    for column, drive in enumerate(DRIVES):
         source = differential(drive, "src")
-        near = 2 * differential(drive, "near") / source
-        s[:, 1, port] = 2 * differential(drive, "far") / source
-        s[:, 0, port] = near - 1 if port == 0 else near
-    for port in (2, 3):
-        s[:, port, 0] = s[:, 0, port]
-        s[:, port, 1] = s[:, 1, port]
-    s[:, 0, 1] = s[:, 1, 0]
+        for row, node in enumerate(PORT_NODES):
+            s[:, row, column] = 2 * differential(drive, node) / source - (row == column)
     comments = ("Wurrel channel from channel_ac.sp, differential ports in 100 ohm: " + ", ".join(
         f"{number} {name}" for number, name in enumerate(PORTS, start=1))
-        + "\nS22, S33, S34, S43 and S44 are not measured by that run and are written as zero")
+        + "\nEach port driven in turn, with the aggressors' far ends matched and padded")
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=REFERENCE,
                         name="channel", comments=comments)
 

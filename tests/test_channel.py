@@ -32,6 +32,14 @@ def test_ac_run_is_complete(runs):
     assert data.frequency[-1] == pytest.approx(20e9, rel=1e-3)
 
 
+def test_simulated_network_is_reciprocal(runs):
+    # Each term comes from its own drive, so a passive channel must give S equal to its transpose.
+    s = channel.load_ac(runs[0]).network.s
+    scale = np.abs(s).max()
+    assert np.abs(s - s.transpose(0, 2, 1)).max() < 1e-6 * scale
+    assert np.abs(s[:, 1, 1]).max() > 1e-3
+
+
 def test_figures_inside_windows(runs):
     loss, fext1, fext2 = (value for _, value in channel.figures(channel.load_ac(runs[0])))
     assert 16.0 < loss < 16.5
@@ -57,24 +65,40 @@ def test_transient_pulse_matches_fft_pulse(runs):
 
 # S-PARAMETER ARITHMETIC
 
-def through_voltages(attenuation_db, near=0.25):
-    """Node voltages of a differential pad driven by 1 V differential behind 50 ohm per side.
+def known_network(frequency, attenuation_db, fext1_db, fext2_db):
+    """A four-port with every term its own value, so a swapped row, column or drive shows.
 
-    A matched near end sits at half the source; the far end is attenuated from there.
+    The through has the given loss and 250 ps of delay, each aggressor reaches the far end the
+    given dB under the through, and the reflections and near-end terms are small and unequal.
     """
-    ratio = 10 ** (-attenuation_db / 20)
-    return {"src_p": 0.5, "src_n": -0.5, "near_p": near, "near_n": -near,
-            "far_p": 0.25 * ratio, "far_n": -0.25 * ratio}
+    delay = np.exp(-2j * np.pi * frequency * 250e-12)
+    through = 10 ** (-attenuation_db / 20) * delay
+    fext = [10 ** (-(attenuation_db + extra) / 20) * delay for extra in (fext1_db, fext2_db)]
+    s = np.zeros((len(frequency), 4, 4), complex)
+    for row, column, value in ((0, 0, 0.05), (1, 1, -0.10), (2, 2, 0.02), (3, 3, 0.03),
+                               (0, 2, 0.011), (0, 3, 0.012), (2, 3, 0.004)):
+        s[:, row, column] = s[:, column, row] = value
+    s[:, 1, 0] = s[:, 0, 1] = through
+    s[:, 1, 2] = s[:, 2, 1] = fext[0]
+    s[:, 1, 3] = s[:, 3, 1] = fext[1]
+    return s
 
 
 def write_ac_file(folder, attenuation_db, fext1_db, fext2_db):
+    """Node voltages of the deck for a known network, each port driven by 1 V differential.
+
+    A matched port sees V = S * Vs / 2, and the driven port (1 + S) * Vs / 2.
+    """
     frequency = np.logspace(6, np.log10(20e9), 50)
-    delay = np.exp(-2j * np.pi * frequency * 250e-12)
+    s = known_network(frequency, attenuation_db, fext1_db, fext2_db)
     columns = {}
-    for drive, extra_db in (("thru", 0.0), ("fext1", fext1_db), ("fext2", fext2_db)):
-        near = 0.25 if drive == "thru" else 0.0
-        for node, value in through_voltages(attenuation_db + extra_db, near).items():
-            columns[f"{drive}_{node}"] = value * (delay if node.startswith("far") else 1) * np.ones_like(frequency)
+    for column, drive in enumerate(channel.DRIVES):
+        voltages = {"src": np.ones_like(frequency, dtype=complex)}
+        for row, node in enumerate(channel.PORT_NODES):
+            voltages[node] = (s[:, row, column] + (row == column)) / 2
+        for node, value in voltages.items():
+            columns[f"{drive}_{node}_p"] = value / 2
+            columns[f"{drive}_{node}_n"] = -value / 2
     names = ["frequency"] + [name for name in columns for _ in (0, 1)]
     rows = [[f] + [part for value in columns.values() for part in (value[k].real, value[k].imag)]
             for k, f in enumerate(frequency)]
@@ -84,19 +108,19 @@ def write_ac_file(folder, attenuation_db, fext1_db, fext2_db):
 
 
 def test_network_of_a_known_channel(tmp_path):
-    # 6 dB and 250 ps of through, the near end matched, aggressors 24 and 25 dB under the through.
     write_ac_file(tmp_path, 6.0, 24.0, 25.0)
     data = channel.load_ac(tmp_path)
     network = data.network
     assert network.nports == 4
     assert network.z0 == pytest.approx(np.full((len(data.frequency), 4), 100.0))
+    known = known_network(data.frequency, 6.0, 24.0, 25.0)
+    for row in range(4):
+        for column in range(4):
+            assert network.s[:, row, column] == pytest.approx(known[:, row, column], abs=1e-9), (row, column)
     delay = np.exp(-2j * np.pi * data.frequency * 250e-12)
-    assert network.s[:, 1, 0] == pytest.approx(10 ** (-6 / 20) * delay)
-    assert network.s[:, 0, 1] == pytest.approx(network.s[:, 1, 0])
-    assert network.s[:, 0, 0] == pytest.approx(np.zeros(len(data.frequency)), abs=1e-12)
-    assert network.s[:, 1, 2] == pytest.approx(10 ** (-30 / 20) * delay)
-    assert network.s[:, 1, 3] == pytest.approx(10 ** (-31 / 20) * delay)
-    assert network.s[:, 2, 1] == pytest.approx(network.s[:, 1, 2])
+    assert channel.through(data) == pytest.approx(10 ** (-6 / 20) * delay)
+    assert channel.crosstalk(data, 1) == pytest.approx(10 ** (-30 / 20) * delay)
+    assert channel.crosstalk(data, 2) == pytest.approx(10 ** (-31 / 20) * delay)
 
 
 def test_inverted_far_end_keeps_its_magnitude_and_flips_its_sign(tmp_path):
@@ -121,8 +145,8 @@ def test_touchstone_is_written_and_reads_back(tmp_path):
     data = channel.load_ac(tmp_path)
     assert written.f == pytest.approx(data.frequency)
     assert written.s[:, 1, 0] == pytest.approx(data.network.s[:, 1, 0], rel=1e-6)
-    assert written.s[:, 1, 3] == pytest.approx(data.network.s[:, 1, 3], rel=1e-6)
-    assert "not measured" in (tmp_path / "channel.s4p").read_text()
+    assert written.s == pytest.approx(data.network.s, rel=1e-6)
+    assert "driven in turn" in (tmp_path / "channel.s4p").read_text()
 
 
 def test_figures_from_file(tmp_path, capsys):
