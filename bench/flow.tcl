@@ -1,6 +1,6 @@
 proc wurrel::flow {} {
     variable root
-    set folder [flow_folder]
+    set folder [bench_folder flow]
     set work [file join $folder orfs]
 
     # FLOW
@@ -59,17 +59,6 @@ proc wurrel::flow {} {
     if {$unannotated > 0} {
         fail "$unannotated driven nets have no parasitics from the routed design"
     }
-}
-
-# The flow bench has no corner; outside signoff it runs under build/flow.
-proc wurrel::flow_folder {} {
-    variable root
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        return [run_folder]
-    }
-    set folder [file join $root build flow run]
-    file mkdir $folder
-    return $folder
 }
 
 # ROUTE

@@ -33,6 +33,18 @@ proc wurrel::run_folder {} {
     return $folder
 }
 
+# The logic and flow benches have no corner. signoff still gives them a run folder, and outside
+# signoff they run in build/BENCH/run.
+proc wurrel::bench_folder {bench} {
+    variable root
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        return [run_folder]
+    }
+    set folder [file join $root build $bench run]
+    file mkdir $folder
+    return $folder
+}
+
 proc wurrel::corner {} {
     set name [given SIGNOFF_CORNER]
     foreach key {VDD TEMP PROCESS RSCALE CSCALE} {

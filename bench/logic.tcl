@@ -5,7 +5,7 @@ proc wurrel::logic {} {
     if {![llength $cases]} {
         fail "no cases in tests/cases/logic"
     }
-    set folder [logic_folder]
+    set folder [bench_folder logic]
 
     # CASES
     set checks 0
@@ -67,17 +67,6 @@ proc wurrel::logic {} {
     puts "cal_timeouts_flagged = $flagged"
     puts "reset_unknown_bits = $unknown"
     puts "cpu_minutes = [cpu_minutes]"
-}
-
-# The logic bench has no corner; signoff still gives it a run folder.
-proc wurrel::logic_folder {} {
-    variable root
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        return [run_folder]
-    }
-    set folder [file join $root build logic run]
-    file mkdir $folder
-    return $folder
 }
 
 # expect NAME LOW HIGH, as a flat list
