@@ -1,7 +1,6 @@
 namespace eval wurrel {
     variable lead_bits 16      ;# victim pulse at the summer output stays within 1% of its peak 12.0 UI after it (ss, code 15)
     variable compared_bits 128 ;# four 32-bit words
-    variable align_bits 32     ;# the window that finds the latency
     variable tail_bits 24      ;# t* (4.4 UI) and the 16-UI capture offset (demux latency 14.7 UI), within a word of phase
     variable bisections 8      ;# 120 ps bracket down to 0.47 ps
     variable first_edge 200    ;# ps, the first even clock edge of the clock-to-sample search
@@ -75,7 +74,6 @@ proc wurrel::tap_loop_result {} {
 proc wurrel::lane {} {
     variable lead_bits
     variable compared_bits
-    variable align_bits
     variable tail_bits
     variable lane_seed
     corner
@@ -101,7 +99,7 @@ proc wurrel::lane {} {
     puts [format "sample_delay_ps = %.2f" [expr {$delay * 1e12}]]
 
     # AGGRESSORS AT THEIR WORST DELAY FOR THE LANE'S OWN PATTERN
-    set bits [expr {$lead_bits + $align_bits + $compared_bits + $tail_bits}]
+    set bits [expr {$lead_bits + $compared_bits + $tail_bits}]
     set pattern [list --table $table --boost $boost --tap $tap --instant $instant --bits $bits \
                      --lead $lead_bits --compared $compared_bits]
     set worst [parse [python -m model.lane aggressor-delay $folder {*}$pattern]]

@@ -119,8 +119,7 @@ def lane_figures(path, bits, lead, compared, instant, vdd, words_path):
     figures = {"ctle_input_t0_mv": 1e3 * (wave["padp"][0] - wave["padn"][0])}
 
     # Bits are counted on the 32-bit words that the logic assembled from the lane's captures.
-    # The first ALIGN_BITS of them find the latency; the ones after them are compared.
-    wanted = compared + measure.ALIGN_BITS
+    wanted = compared
     received = read_words(words_path)[REPLAY_FILLER_BITS:REPLAY_FILLER_BITS + wanted]
     if received.size < wanted:
         raise ModelError(f"{words_path}: only {received.size} bits after the reset words, {wanted} wanted")
@@ -128,7 +127,7 @@ def lane_figures(path, bits, lead, compared, instant, vdd, words_path):
     figures |= {"bits_compared": count, "bit_errors": errors, "latency_bits": lag}
 
     # Eye at the summer outputs, each half-rate summer on its own bits.
-    index = np.arange(lead, lead + compared + measure.ALIGN_BITS)
+    index = np.arange(lead, lead + compared)
     sets = []
     for parity, plus, minus in ((0, "sep", "sen"), (1, "sop", "son")):
         mine = index[index % 2 == parity]

@@ -323,7 +323,7 @@ def lane_bits(count):
 
 def compared(lead, count):
     """Bit indices the lane bench compares and reads its eye on."""
-    return np.arange(lead, lead + count + measure.ALIGN_BITS)
+    return np.arange(lead, lead + count)
 
 
 def eye_height(values, bits, indices):

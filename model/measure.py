@@ -5,7 +5,7 @@ import numpy as np
 
 WORD_BITS = 8
 MIN_ROWS = 4
-ALIGN_BITS = 32
+ALIGN_MIN_BITS = 32
 ALIGN_MAX_ERROR_RATE = 0.25
 RAIL_BAND = 0.2
 
@@ -156,32 +156,30 @@ def compare_bits(sent, received, max_lag):
     """Align received with sent and count the errors.
 
     The convention is received[k] == sent[k + lag], so lag is the number of
-    sent bits that precede the first received bit. The lag is found on the
-    first 32 received bits alone, and errors are counted on the bits after
-    them. Returns (lag, bits_compared, bit_errors).
+    sent bits that precede the first received bit. The lag that leaves the
+    fewest errors over every received bit is taken, and those errors are
+    counted. Any other lag leaves about half the bits wrong, so a lag whose
+    errors reach a quarter of the bits fails. Returns (lag, bits_compared,
+    bit_errors).
     """
     sent = _bits(sent, "sent")
     received = _bits(received, "received")
     if max_lag < 0:
         raise MeasurementError(f"max_lag must not be negative, got {max_lag}")
-    if received.size < ALIGN_BITS:
-        raise MeasurementError(f"{received.size} bits received, need at least {ALIGN_BITS} to align")
+    if received.size < ALIGN_MIN_BITS:
+        raise MeasurementError(f"{received.size} bits received, need at least {ALIGN_MIN_BITS} to align")
     if sent.size < received.size + max_lag:
         raise MeasurementError(
             f"{sent.size} bits sent, need {received.size + max_lag} to cover every lag up to {max_lag}")
 
-    window = received[:ALIGN_BITS]
-    window_errors = np.array([
-        np.count_nonzero(window != sent[lag:lag + ALIGN_BITS]) for lag in range(max_lag + 1)])
-    lag = int(np.argmin(window_errors))
-    if window_errors[lag] >= ALIGN_MAX_ERROR_RATE * ALIGN_BITS:
+    errors = np.array([
+        np.count_nonzero(received != sent[lag:lag + received.size]) for lag in range(max_lag + 1)])
+    lag = int(np.argmin(errors))
+    if errors[lag] >= ALIGN_MAX_ERROR_RATE * received.size:
         raise MeasurementError(
-            f"no lag in 0..{max_lag} aligns the first {ALIGN_BITS} bits received, "
-            f"the best (lag {lag}) has {window_errors[lag]} errors")
-
-    tail = received[ALIGN_BITS:]
-    expected = sent[lag + ALIGN_BITS:lag + received.size]
-    return lag, int(tail.size), int(np.count_nonzero(tail != expected))
+            f"no lag in 0..{max_lag} aligns the {received.size} bits received, "
+            f"the best (lag {lag}) has {errors[lag]} errors")
+    return lag, int(received.size), int(errors[lag])
 
 
 # EYE

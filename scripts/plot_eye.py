@@ -33,7 +33,7 @@ def main():
     instant = record["instant"] * 1e-12
     ui = lane.UNIT_INTERVAL
     lead = record["lead"]
-    last = lead + record["compared"] + measure.ALIGN_BITS
+    last = lead + record["compared"]
 
     # Each half-rate path is drawn about its own eye centre at the sampling instant, because its
     # slicer is trimmed against its own path offset, which differs between the paths under mismatch.

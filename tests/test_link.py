@@ -230,7 +230,7 @@ def test_worst_delays_sum_the_tap_after_the_limit():
 def test_compared_bits_match_the_lane_measure():
     indices = link.compared(32, 136)
     assert indices[0] == 32
-    assert indices.size == 136 + measure.ALIGN_BITS
+    assert indices.size == 136
 
 
 def test_instant_outside_the_window_fails():

@@ -162,12 +162,22 @@ def test_serialize_refuses(words):
 
 
 @pytest.mark.parametrize("lag", [0, 5, 20])
-def test_compare_bits_finds_lag_and_counts_after_window(lag):
+def test_compare_bits_finds_lag_and_counts_every_bit(lag):
     sent = prbs7(300)
     received = sent[lag:lag + 200].copy()
-    received[[3, 10]] ^= 1
+    received[[0, 3, 10]] ^= 1
     received[[40, 41, 199]] ^= 1
-    assert compare_bits(sent, received, 20) == (lag, 168, 3)
+    assert compare_bits(sent, received, 20) == (lag, 200, 6)
+
+
+def test_compare_bits_counts_errors_up_to_a_quarter():
+    sent = prbs7(300)
+    received = sent[9:137].copy()
+    received[::5] ^= 1
+    assert compare_bits(sent, received, 40) == (9, 128, 26)
+    received[1::5] ^= 1
+    with pytest.raises(MeasurementError, match="no lag"):
+        compare_bits(sent, received, 40)
 
 
 def test_compare_bits_refuses_inverted_stream():
@@ -189,7 +199,7 @@ def test_compare_bits_refuses_lag_beyond_range():
 
 
 def test_compare_bits_noise_raises_or_fails():
-    # 32 random bits can match some lag by chance, so noise may align, but never with few errors
+    # Random bits never align over 200 bits
     sent = prbs7(400)
     aligned = 0
     for seed in range(10):
@@ -199,8 +209,7 @@ def test_compare_bits_noise_raises_or_fails():
         except MeasurementError:
             continue
         aligned += 1
-        assert errors > 0.3 * compared
-    assert aligned < 3
+    assert aligned == 0
 
 
 def test_compare_bits_refuses_short_streams():
