@@ -30,3 +30,9 @@ export HOLD_SLACK_MARGIN  = 20
 # No repair after global routing: its estimates ran about 140 ps slower than the extracted
 # routing at the slow corner, and chasing them cost 20 CPU minutes.
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# ROUTE
+# Global routing runs pin access and stores the access points, and the detailed router would
+# run it again (about 4 CPU minutes on one thread), so it takes the stored points. The rest is
+# the flow's own setting for asap7.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
