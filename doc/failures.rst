@@ -499,3 +499,18 @@ Planted faults
   checks). On a 2-core machine that would come to about 115 minutes against CI's cut-off of 120.
   The layout fault now runs under ``signoff run --release`` only, and the run of ``451a6bd``
   took 30.7 minutes and 172.2 CPU minutes, still 0.7 minutes over the wall budget.
+- The channel's Touchstone file carried S22, S33, S34, S43 and S44 as zero, because its AC run
+  drove only the victim's near end and the two aggressors and never probed an aggressor's near
+  end. The deck now drives each of the four ports in turn and probes all four, so every term is
+  measured, and the simulated network is reciprocal to 1e-6 of its largest term.
+- ``make lane`` in a fresh clone stopped after 38 s because the lane needs ``wurrel_replay`` and
+  the target built only the Python environment. It now builds the logic first.
+- The lane bench cost 18.3 to 18.7 CPU minutes a corner. Its transient ran at a 1 ps ceiling on
+  the step with the default solver, and 32 of its 200 bits only found the latency. With KLU and
+  a 2 ps ceiling the summer outputs moved by at most 2.0 mV over the first 3 ns at tt, and the
+  latency is now found on the 128 compared bits themselves, which leaves 168 bits.
+- Global routing runs pin access, and the detailed router ran it again, about 4 CPU minutes each
+  on one thread. The router now takes the stored access points and gives the same violations.
+  Its first iteration alone still costs 15 CPU minutes on one thread and leaves 1,936
+  violations at 45% utilisation and 0.60 density (1,925 at 35% and 0.50), most of them
+  end-of-line keep-out and recheck on M2, where the power rails' followpins also run.

@@ -50,7 +50,8 @@ xrx padp padn cki ckbi cal b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5
 .save v(xrx.sep) v(xrx.sen) v(xrx.sop) v(xrx.son) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .save v(clk_1g5) v(err) i(vrx) v(padp) v(padn) v(xrx.qe) v(xrx.qo)
 * KLU with a 2 ps ceiling on the step took 90 CPU s for the first 3 ns at tt, where KLU at 1 ps
-* took 149 s, and moved the summer outputs by at most 2.0 mV. A 3 ps ceiling was no faster.
+* took 149 s on the same loaded machine, and moved the summer outputs by at most 2.0 mV. A 3 ps
+* ceiling was no faster.
 .option klu
 .tran 2p @STOP@ 0 2p
 .control
