@@ -5,7 +5,7 @@ proc wurrel::logic {} {
     if {![llength $cases]} {
         fail "no cases in tests/cases/logic"
     }
-    set folder [logic_folder]
+    set folder [bench_folder logic]
 
     # CASES
     set checks 0
@@ -78,17 +78,6 @@ proc wurrel::logic_slicer_flagged {figures} {
     set named [expr {[dict get $figures cal_timeout_even] + [dict get $figures cal_timeout_odd]
                      + [dict get $figures cal_timeout_error]}]
     return [expr {[dict get $figures cal_timeout] == 1 && [dict get $figures converged] == 0 && $named > 0}]
-}
-
-# The logic bench has no corner; signoff still gives it a run folder.
-proc wurrel::logic_folder {} {
-    variable root
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        return [run_folder]
-    }
-    set folder [file join $root build logic run]
-    file mkdir $folder
-    return $folder
 }
 
 # expect NAME LOW HIGH, as a flat list
