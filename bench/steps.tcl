@@ -110,6 +110,9 @@ proc wurrel::steps_clocks {timing vdd} {
 # CONTROL SCRIPT
 
 proc wurrel::steps_bits {code count} {
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $count)} {
+        fail "steps: code $code does not fit $count bits"
+    }
     set bits {}
     for {set bit 0} {$bit < $count} {incr bit} {
         lappend bits [expr {($code >> $bit) & 1}]

@@ -338,6 +338,186 @@ are unchanged, so no new review of the plan was held.
      - The degeneration zero moves from 0.4 to 0.8 GHz in both stages.
      - The model bench's ``pd_margin_mv`` at ss and the ``ac`` bench's boost rows.
 
+Review of the landed receiver
+-----------------------------
+
+Once every row of the specification was met, the landed blocks, benches, logic, firmware, harness
+and flow were read again as a receiver designer and a logic verification engineer would read
+them, with a few small runs of the error slicer alone and of the logic under Icarus and
+Verilator. The rows RL-1 to RL-10 are those findings, and RC-5 comes from the review of the plan
+for the second tap and the clock recovery. Where the repair did not land, the row says so and the
+case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RL-1
+     - The error slicer at ss with wire 2 and trim -31 moves its threshold by about 3 mV with its
+       previous decision, which stops the slicer-step search of ``make wire2`` at ss.
+     - misses a row at wire 2, biases LMS
+     - Not landed. Equalisers across the drains and the regeneration nodes, with a stiffer trim
+       gate bias, were tried and still left 1.62 mV at ss with wire 2 (error slicer at level 63),
+       at twice the cost of every threshold deck.
+     - ``slicer_memory`` in ``signoff/pending``, with the attempt in ``doc/failures.rst``.
+   * - RL-2
+     - Trim gates behind two one-fin pass gates settle over several ns, while the threshold
+       decks read two or three decisions after the operating point.
+     - passes dishonestly
+     - Not landed, with RL-1. The attempt still drifted 1.07 mV over 30 decisions at ss with
+       wire 2 and trim -63.
+     - ``trim_settling`` in ``signoff/pending``.
+   * - RL-3
+     - The CTLE's first stage at ss runs its tail near triode, so the large-signal limit falls
+       to 204 mV against 299 mV at tt, and the summer output swings off-centre under the path
+       offset.
+     - shrinks the ss margin
+     - The CTLE's tail resistors are halved with twice the tail fins. The limit at ss rose to
+       250 mV, but tt rose with it, so the ratio moved only from 0.68 to 0.69. The summer's
+       linear range does not yet carry the eye plus four sigma of path offset.
+     - Row ``limit_ratio`` (model bench, ``pulse_limit_ratio``) and the model bench's summer
+       range figures; both misses stand in ``signoff/pending``.
+   * - RL-4
+     - The calibration short passes 70 to 81% of the signal, so calibration relies on the far
+       end being idle and a neighbour's crosstalk reaches the slicers.
+     - biases calibration in a real link
+     - A short of 2560 fins, which passes at most 9.5% at every corner while the return loss
+       stays within -10 dB with the pads.
+     - Rows ``cal_leak`` (model) and ``return_loss`` (ac).
+   * - RL-5
+     - The tap-1 loop at ss takes 77.7 ps of the 83.3 ps UI.
+     - the tap is unsettled at t* at ss
+     - The summer runs at 600 ohm with 2.5 times the current, a 40-fin input pair and an slvt tap
+       pair. The lane prints the settled share at t*, and the model's unsettled-tap term and the
+       harness take it from the tap-loop run.
+     - Row ``tap1_loop_ss`` (lane) and the model bench's ``budget_tap_settled``.
+   * - RL-6
+     - A level pinned at its top starves the tap and boost loops, and STATUS still reports
+       converged with the reset codes.
+     - passes dishonestly
+     - STATUS bit 14 (stuck) for a tap or boost frozen starved, or a level frozen at an end, and
+       converged withheld while it is set. A tap or boost at an end code is still a trained code.
+     - The ``*_level_top`` and ``*_level_bottom`` cases of the logic bench, which expect stuck.
+   * - RL-7
+     - A write of the loop limits during calibration lets a count run on to its 16-bit wrap.
+     - false time-out
+     - Every window and block count ends at its limit or beyond.
+     - The ``*_limit_write`` cases of the logic bench.
+   * - RL-8
+     - A partner that goes idle late leaves calibration on live data with converged and no flag.
+     - misses offset_residual in a real link
+     - An idle check after each calibration with the error slicer trimmed, at level code 16. A
+       live check clears the trims, and a calibration time-out before a clean check sets STATUS
+       bit 15 (no_idle).
+     - The ``*_slow_partner`` and late-partner cases of the logic bench.
+   * - RL-9
+     - The harness returns decisions on the next edge and applies the whole tap at once, so a
+       settle count below the lane's latency still converges.
+     - hides a latency bug
+     - The harness holds each capture for the decision latency and each code for the code
+       latency, and scales tap 1 by its settled share. The decision latency is read off
+       ``rx_demux``, and the code latency is a placeholder that no run measures yet.
+     - The ``*_settle_short`` cases of the logic bench, which expect ``stale_words`` above zero;
+       the code latency stands in ``signoff/pending``.
+   * - RL-10
+     - START while busy is dropped, and START with SOFT_RESET only stops the sequencer.
+     - restart refused
+     - START restarts from the top in any step.
+     - The ``*_restart`` cases of the logic bench.
+   * - RC-5
+     - CI with three planted faults already took 30.7 minutes and 172 CPU minutes, and the lane
+       will grow by about half.
+     - breaks CI time
+     - The lane runs on KLU with a 2 ps ceiling on the step and finds its latency on the compared
+       bits, so it simulates 168 bits rather than 200. The detailed router takes the pin access
+       that global routing stored. The flow's first routing iteration still costs 15 CPU
+       minutes, so the layout fault still runs under ``--release`` only.
+     - Rows ``lane_cpu`` and ``flow_cpu`` and the README's CPU ledger; the misses stand in
+       ``signoff/pending``.
+
+Review of the repairs
+---------------------
+
+Before the repairs were built, the plan for them was read by a review that had no part in it,
+given the specification, the architecture and the planned change. It worked by reading and hand
+calculation, with figures taken from the landed decks, and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The memory at the trim's end sits on the unit gates, which recover through the 8.2 kohm
+       divider (about 1.3 ns at a 6-bit code), whatever the pass gates.
+     - misses the memory row
+     - Buffer the reference. The attempt used a divider of about 1.5 kohm and 8-fin rail gates,
+       which was not enough (RL-1).
+     - ``slicer_memory`` in ``signoff/pending``.
+   * - RV-2
+     - A 6-bit trim magnitude cannot show every step within 7 mV at a gain of 1.38 while the
+       weakest sample reaches four sigma, and one gain per sample hides the carry steps.
+     - misses the trim resolution
+     - Not landed with the 6-bit trims. The attempt reached 121 mV on its weakest sample against
+       about 153 mV.
+     - ``trim_spread_samples`` in ``signoff/pending``.
+   * - RV-3
+     - The slicer-step writer carries five magnitude bits, so a wider trim would be written
+       silently short.
+     - wrong trims, no flag
+     - The trims stay at a 5-bit magnitude, and the step writer refuses codes past its range.
+     - ``tests/test_slicer.py``.
+   * - RV-4
+     - With the summer's gain and common mode kept, its linear range cannot carry the main cursor
+       plus four sigma of path offset.
+     - compressed eyes
+     - Not mended: 209 mV of 1 dB swing at ss against 319 mV needed. An offset trim ahead of the
+       summer is the remaining cure.
+     - ``summer_range`` in ``signoff/pending``.
+   * - RV-5
+     - A short that passes 10% needs about 38 times less resistance, whose capacitance leaves
+       the return loss with no margin.
+     - binding row with no margin
+     - Taken as found: 2560 fins give a leak of 0.095 and -10.08 dB at ss.
+     - Rows ``cal_leak`` and ``return_loss``.
+   * - RV-6
+     - Half the load resistance doubles the tap current that the latch must steer.
+     - misses 70 ps
+     - The tap pair is slvt of the same eight fins, and the loop measured 68.2 ps at ss.
+     - Row ``tap1_loop_ss``.
+   * - RV-7
+     - ngspice refuses ``.noise`` under KLU, and the noise run leaves out the slicers.
+     - run fails, budget optimistic
+     - The noise deck uses the default solver. The slicers' own noise is not added yet.
+     - The model bench's ``noise_mv`` at every corner.
+   * - RV-8
+     - Withholding converged for a loop pressed against an end code fails every end-code case
+       and training at ss with R and C 20% low.
+     - fails the logic bench
+     - Stuck is set only for a loop frozen starved or a level at an end. A tap or boost at an end
+       code still converges.
+     - The ``*_boost_top``, ``*_boost_bottom`` and ``*_tap_bottom`` cases of the logic bench.
+   * - RV-9
+     - An idle check before the error slicer is trimmed flags good parts with large offsets and
+       lets live data pass at a low main cursor.
+     - false flags, missed live data
+     - The check follows each calibration, with the error slicer trimmed, at level code 16.
+     - The ``*_offset_beyond_trim`` and late-partner cases of the logic bench.
+   * - RV-10
+     - CI's last run failed on wall time, not CPU, and the checks run in series.
+     - breaks CI time
+     - Both are kept in the ledger from each CI run.
+     - ``ci_wall_budget`` in ``signoff/pending`` while it is missed.
+
 Planted faults
 --------------
 

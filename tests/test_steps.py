@@ -1,0 +1,43 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def code_lines(tag, kind, code, vdd=0.7):
+    if shutil.which("tclsh") is None:
+        pytest.fail("tclsh is not on PATH")
+    script = (f"source bench/lib.tcl\nsource bench/steps.tcl\n"
+              f"puts [join [wurrel::steps_code_lines {tag} {kind} {code} {vdd}] \\n]\n")
+    return subprocess.run(["tclsh"], input=script, cwd=ROOT, env=dict(os.environ),
+                          capture_output=True, text=True, timeout=60)
+
+
+def sources(text):
+    return {words[1]: float(words[-1]) for words in (line.split() for line in text.splitlines())}
+
+
+def test_a_negative_trim_sets_its_magnitude_and_the_sign_bit():
+    run = code_lines("e", "trim", -19)
+    assert run.returncode == 0, run.stderr
+    values = sources(run.stdout)
+    assert [values[f"vre{bit}"] for bit in range(6)] == [0.7, 0.7, 0, 0, 0.7, 0.7]
+
+
+def test_the_level_goes_to_the_error_slicer_alone():
+    run = code_lines("x", "level", 40)
+    assert run.returncode == 0, run.stderr
+    values = sources(run.stdout)
+    assert [values[f"vl{bit}"] for bit in range(6)] == [0, 0, 0, 0.7, 0, 0.7]
+    assert all(values[f"vrx{bit}"] == 0 for bit in range(6))
+
+
+@pytest.mark.parametrize("kind, code", [("trim", 32), ("trim", -32), ("level", 64), ("level", -1)])
+def test_a_code_past_its_bits_fails(kind, code):
+    run = code_lines("x", kind, code)
+    assert run.returncode != 0
+    assert "does not fit" in run.stderr
