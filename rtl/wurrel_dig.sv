@@ -19,9 +19,9 @@ module wurrel_dig (
   output logic [3:0]  b_o,
   output logic [5:0]  t_o,
   output logic [5:0]  l_o,
-  output logic [6:0]  re_o,         // sign-magnitude, sign in bit 6
-  output logic [6:0]  ro_o,
-  output logic [6:0]  rx_o,
+  output logic [5:0]  re_o,
+  output logic [5:0]  ro_o,
+  output logic [5:0]  rx_o,
   output logic        cal_o,
   output logic        idle_req_o
 );
@@ -65,8 +65,7 @@ module wurrel_dig (
   // REGISTERS
   logic        start, soft_reset, override, manual_idle, manual_cal;
   logic [3:0]  manual_boost;
-  logic [5:0]  manual_tap, manual_level;
-  logic [6:0]  manual_even, manual_odd, manual_error;
+  logic [5:0]  manual_tap, manual_level, manual_even, manual_odd, manual_error;
   logic [19:0] limit_cal, limit_lms;
   logic [15:0] wait_idle, wait_resume;
   logic [3:0]  window, level_length, tap_length, boost_length, reversals, settle;
@@ -74,8 +73,7 @@ module wurrel_dig (
   logic [31:0] status, timer;
 
   logic [3:0]  b_q;
-  logic [5:0]  t_q, l_q;
-  logic [6:0]  re_q, ro_q, rx_q;
+  logic [5:0]  t_q, l_q, re_q, ro_q, rx_q;
   logic        cal_q, idle_req_q;
 
   wurrel_regs u_regs (
@@ -167,7 +165,7 @@ module wurrel_dig (
   );
 
   // CALIBRATION
-  logic [6:0] trim_even, trim_odd, trim_error;
+  logic [5:0] trim_even, trim_odd, trim_error;
 
   wurrel_cal u_cal (
     .clk_i        (clk_word),
@@ -218,10 +216,10 @@ module wurrel_dig (
   // the ones of a live far end reach at every corner even at the top boost code.
   localparam logic [5:0] CheckLevel = 6'd16;
 
-  function automatic logic [6:0] sign_magnitude(logic [6:0] value);
-    logic [5:0] magnitude;
-    magnitude = value[6] ? 6'd0 - value[5:0] : value[5:0];
-    return {value[6], magnitude};
+  function automatic logic [5:0] sign_magnitude(logic [5:0] value);
+    logic [4:0] magnitude;
+    magnitude = value[5] ? 5'd0 - value[4:0] : value[4:0];
+    return {value[5], magnitude};
   endfunction
 
   logic [5:0] level_out;

@@ -53,7 +53,7 @@ std::string table_text(const Spec &spec) {
     text << "tap" << row(64, [&](int t) { return spec.tap_step * t; }) << "\n";
     text << "level" << row(64, [&](int l) { return spec.level_step * l; }) << "\n";
     for (const char *slicer : {"even", "odd", "error"})
-        text << "trim " << slicer << row(127, [&](int i) { return -spec.trim_step * (i - 63); }) << "\n";
+        text << "trim " << slicer << row(kTrimSteps, [&](int i) { return -spec.trim_step * (i - kTrimRange); }) << "\n";
     const char *names[3] = {"even", "odd", "error"};
     for (int slicer = 0; slicer < 3; ++slicer)
         text << "offset " << names[slicer] << row(16, [&](int) { return spec.offset[slicer]; }) << "\n";

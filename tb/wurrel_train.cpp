@@ -152,14 +152,14 @@ Codes Harness::codes() const {
 // edge later. The trims inside are two's complement.
 Codes Harness::current() const {
     const auto *root = top_.rootp;
-    auto signed7 = [](unsigned value) { return (value & 0x40) ? (int)(value & 0x7F) - 128 : (int)(value & 0x7F); };
+    auto signed6 = [](unsigned value) { return (value & 0x20) ? (int)(value & 0x3F) - 64 : (int)(value & 0x3F); };
     Codes now;
     now.boost = root->wurrel_dig__DOT__boost & 0xF;
     now.tap = root->wurrel_dig__DOT__tap & 0x3F;
     now.level = root->wurrel_dig__DOT__level_out & 0x3F;
-    now.trim[0] = signed7(root->wurrel_dig__DOT__trim_even);
-    now.trim[1] = signed7(root->wurrel_dig__DOT__trim_odd);
-    now.trim[2] = signed7(root->wurrel_dig__DOT__trim_error);
+    now.trim[0] = signed6(root->wurrel_dig__DOT__trim_even);
+    now.trim[1] = signed6(root->wurrel_dig__DOT__trim_odd);
+    now.trim[2] = signed6(root->wurrel_dig__DOT__trim_error);
     now.cal = root->wurrel_dig__DOT__cal_run;
     return now;
 }
