@@ -12,9 +12,8 @@ HERE = Path(__file__).resolve().parent
 GENERATOR = "tests/cases/logic/make_cases.py"
 CODES = 16
 CODES6 = 64
-TRIM_RANGE = 63
+TRIM_RANGE = 31
 TRIM_STEPS = 2 * TRIM_RANGE + 1
-MEASURED_TRIM_RANGE = 31     # the 5-bit trims that the committed tables' trim rows were measured on
 SLICERS = ("even", "odd", "error")
 SCALARS = ("corner", "ui", "cursors_before", "cursors_after", "victim_seed", "noise_mv", "cal_leak", "tap_settled",
            "decision_latency_ui", "code_latency_ui")
@@ -143,18 +142,6 @@ def _integer(word, where):
         raise CaseError(f"{where}: {word!r} is not a whole number") from None
 
 
-def widened_trim(values):
-    """A trim row measured on the 5-bit trims, on the 7-bit codes: the same voltage reach in half
-    steps, so new code s takes the measured value at s/2, interpolated, and the two end codes
-    take half a step more than the measured ends."""
-    measured = np.arange(-MEASURED_TRIM_RANGE, MEASURED_TRIM_RANGE + 1)
-    half = np.arange(-TRIM_RANGE, TRIM_RANGE + 1) / 2
-    row = np.interp(half, measured, values)
-    row[0] = values[0] + (values[0] - values[1]) / 2
-    row[-1] = values[-1] + (values[-1] - values[-2]) / 2
-    return row
-
-
 def without_paths(comment):
     """A comment with no path of the machine that wrote the table."""
     return re.sub(r"(?:\s+in)?\s+/\S+", "", comment)
@@ -192,12 +179,8 @@ def read_table(path):
         elif key in ("trim", "offset"):
             if not values or values[0] not in SLICERS:
                 raise CaseError(f"{where}: '{key}' needs a slicer ({', '.join(SLICERS)})")
-            if key == "offset":
-                table.offset[values[0]] = _numbers(values[1:], where, CODES)
-            elif len(values) - 1 == 2 * MEASURED_TRIM_RANGE + 1:
-                table.trim[values[0]] = widened_trim(_numbers(values[1:], where))
-            else:
-                table.trim[values[0]] = _numbers(values[1:], where, TRIM_STEPS)
+            target = table.trim if key == "trim" else table.offset
+            target[values[0]] = _numbers(values[1:], where, TRIM_STEPS if key == "trim" else CODES)
         elif key in ("seed", "partner_idle_delay", "partner_resume_delay", "expect", "limits", "poke"):
             raise CaseError(f"{where}: '{key}' belongs in a case, not in a source table")
         else:
@@ -490,8 +473,8 @@ def stuck_checks():
             expect("cal1_boost", 15, 15)]
 
 
-# Two trim codes either side of the nearest, the voltage of one code of the 5-bit trims.
-TRIM_MISS = 2
+# One trim code either side of the nearest.
+TRIM_MISS = 1
 
 
 def trim_checks():
@@ -729,15 +712,15 @@ def make_cases(table, seed):
     # calibration where the trim would dither
     made = table.copy()
     steps_mv = []
-    for slicer, code in zip(SLICERS, (6, -12, 4)):
+    for slicer, code in zip(SLICERS, (3, -6, 2)):
         trim = table.trim[slicer]
         reference_level = table.level[0] if slicer == "error" else 0.0
         made.offset[slicer] = np.full(CODES, reference_level - (trim[code + TRIM_RANGE] + trim[code + TRIM_RANGE + 1]) / 2)
         steps_mv.append(abs(trim[code + TRIM_RANGE] - trim[code + TRIM_RANGE + 1]) * 1e3)
     made.scalars["noise_mv"] = f"{0.8 * min(steps_mv):.4g}"
     _, lines = lms_case(made)
-    cases.append(("cal_dither", "every path offset halfway between trim codes 6 and 7 (even), -12 and -11 (odd) and "
-                  "4 and 5 (error), with noise of 0.8 of the smallest of those trim steps, so each slicer sees "
+    cases.append(("cal_dither", "every path offset halfway between trim codes 3 and 4 (even), -6 and -5 (odd) and "
+                  "2 and 3 (error), with noise of 0.8 of the smallest of those trim steps, so each slicer sees "
                   "its count of ones near half at two codes",
                   made, [], converged_checks() + lines + trim_checks()))
 
