@@ -545,12 +545,21 @@ that carries these fixes, with every case generated again by ``make logic-cases`
   the words that a loop or the calibration integrated while one of their bits was decided under
   other codes. At settle 3 it is 399 with the table's latencies and 0 without them, and 0 from
   settle 4 up. The ``settle_short`` cases run at settle 3 and expect stale words.
-- The trims widened to 7 bits, sign and magnitude, -63 to +63. The committed model tables'
-  trim rows were measured on the 5-bit trims, so ``make_cases.py`` maps them onto the new codes
-  as the same voltage reach in half steps: code s takes the measured value at s/2, interpolated,
-  and codes -63 and +63 take half a step past the measured ends. The trim checks accept two
-  codes either side of the nearest, the voltage of one code of the 5-bit trims. The
-  ``cal_dither`` offsets moved to codes 6, -12 and 4 to keep their voltages.
+- The logic's trims were widened to 7 bits, sign and magnitude, -63 to +63, with the model
+  tables' measured trim rows mapped onto the new codes in half steps. The slicer circuits for
+  that width never landed, and ``rx_slicer`` and ``rx_errslicer`` still take ``r0..r4`` with
+  ``r5`` as the sign, so the widening was taken out again. The logic, firmware, harness, model
+  tables and cases are back on 6-bit trims (-31 to +31) with the register fields as before, the
+  trim rows are the measured ones, and the trim checks accept one code either side of the
+  nearest. The logic repairs above were kept.
+- On the 6-bit trims ``ff_late_partner`` misses one check (``cal_passes`` 2 against 1, logic
+  bench at tt, ``build/sim_logic``). The far end stays live through the first pass, and each
+  calibration on the live line moves the error trim up by up to 9 codes, about 67 mV at the
+  6-bit step, twice the voltage of the same creep on the 7-bit codes. At 43 us a check at code 16
+  reads quiet with the error trim at 5, the confirming calibration takes it to 9, the second
+  check reads quiet too, and the LMS starts on a live line. The second pass then times out with
+  ``no_idle`` set, so the outcome is still flagged, but after two passes. The case stays in as a
+  miss and no fix has been tried yet.
 - The model tables now carry ``noise_mv``, ``tap_settled``, ``decision_latency_ui`` and
   ``code_latency_ui``, and a table without any of them is refused. Until their runs write them,
   the committed tables hold 1.5 mV, 0.9, 6.4 UI and 32 UI, which are placeholders, not
@@ -564,6 +573,7 @@ that carries these fixes, with every case generated again by ``make logic-cases`
   in the sweep. A first sweep on ``32c538f`` also found the restart at status poll 2500 landing
   after the LMS step on 2 seeds at ss, so the restart cases now write at poll 2000, which is in
   the LMS step at every seed and corner.
+  Both sweeps ran with the 7-bit trims and were not repeated on the 6-bit trims.
 Front end headroom, calibration short and tap loop
 --------------------------------------------------
 
