@@ -12,24 +12,24 @@ Ncodep3 b3b b3 vdd vdd pmos_rvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} p
 Ncoden3 b3b b3 vss vss nmos_rvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ as Ncodep0
 
 * BIAS
-Rref vdd tail_gate {54k*rscale} $ 6 uA at tt, so the tail current scales as 1/rscale like the loads
+Rref vdd tail_gate {20k*rscale} $ 12 uA at tt, so the tail current scales as 1/rscale like the loads
 Nref tail_gate tail_gate ref_foot vss nmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one tail unit
-Rref_foot ref_foot vss {7.4k*rscale} $ 80 times Rtail1_p
+Rref_foot ref_foot vss {7.4k*rscale} $ 40 times Rtail1_p
 
 * STAGE 1
 * This stage takes the full 0.4 V input, and its sources follow the rising input. The pair is lvt so
 * that the sources sit about 60 mV lower than with slvt, which leaves 80 mV across the rising side at ss.
-* With 90 mV on the tail resistors the falling side's tail went near triode at ss and lost a quarter
-* of its current, so the resistors take 45 mV and the tails run twice the fins at half the density.
+* The tail of the falling side then loses about a quarter of its current, which cancels part of the
+* compression.
 Rload1_p vdd mid_p {190*rscale} $ drains near 0.61 V, 6 GHz gain about -3 dB
 Rload1_n vdd mid_n {190*rscale}
 Nin1_p mid_n inp source1_p vss nmos_lvt l=20n nfin=640 asej={640*729e-18} adej={640*729e-18} psej={2*(640*27n+27n)} pdej={2*(640*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 0.73 uA per fin, gm/Id about 29
 Nin1_n mid_p inn source1_n vss nmos_lvt l=20n nfin=640 asej={640*729e-18} adej={640*729e-18} psej={2*(640*27n+27n)} pdej={2*(640*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ as Nin1_p
-* Twice the fins make up for half the resistor in the tails' current mismatch.
-Ntail1_p source1_p tail_gate tail1_foot_p vss nmos_slvt l=20n nfin=1 m=80 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 80 reference units, 0.47 mA
-Ntail1_n source1_n tail_gate tail1_foot_n vss nmos_slvt l=20n nfin=1 m=80 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ as Ntail1_p
-Rtail1_p tail1_foot_p vss {92.5*rscale} $ 45 mV at tt
-Rtail1_n tail1_foot_n vss {92.5*rscale}
+* The tails run at 12 uA per fin over 90 mV of resistor, which keeps their current mismatch low.
+Ntail1_p source1_p tail_gate tail1_foot_p vss nmos_slvt l=20n nfin=1 m=40 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 40 reference units, 0.47 mA
+Ntail1_n source1_n tail_gate tail1_foot_n vss nmos_slvt l=20n nfin=1 m=40 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ as Ntail1_p
+Rtail1_p tail1_foot_p vss {185*rscale} $ 90 mV at tt
+Rtail1_n tail1_foot_n vss {185*rscale}
 
 * STAGE 1 DEGENERATION
 * Every unit has R*C = 200 ps (zero at 0.8 GHz), so Rs grows with the code while the zero holds.
@@ -62,10 +62,10 @@ Rdown2_p outp vss {2.41k*rscale} $ with Rload2_p, 0.63 V behind 253 ohm
 Rdown2_n outn vss {2.41k*rscale}
 Nin2_p outn mid_p source2_p vss nmos_rvt l=20n nfin=320 asej={320*729e-18} adej={320*729e-18} psej={2*(320*27n+27n)} pdej={2*(320*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 1.45 uA per fin, gm/Id about 23
 Nin2_n outp mid_n source2_n vss nmos_rvt l=20n nfin=320 asej={320*729e-18} adej={320*729e-18} psej={2*(320*27n+27n)} pdej={2*(320*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ as Nin2_p
-Ntail2_p source2_p tail_gate tail2_foot_p vss nmos_slvt l=20n nfin=1 m=80 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ as Ntail1_p
-Ntail2_n source2_n tail_gate tail2_foot_n vss nmos_slvt l=20n nfin=1 m=80 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ as Ntail1_p
-Rtail2_p tail2_foot_p vss {92.5*rscale}
-Rtail2_n tail2_foot_n vss {92.5*rscale}
+Ntail2_p source2_p tail_gate tail2_foot_p vss nmos_slvt l=20n nfin=1 m=40 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ as Ntail1_p
+Ntail2_n source2_n tail_gate tail2_foot_n vss nmos_slvt l=20n nfin=1 m=40 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ as Ntail1_p
+Rtail2_p tail2_foot_p vss {185*rscale}
+Rtail2_n tail2_foot_n vss {185*rscale}
 
 * STAGE 2 DEGENERATION
 * The units are 0.46 of the stage 1 units, and Rs runs from about 200 ohm to 690 ohm.

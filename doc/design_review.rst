@@ -377,11 +377,12 @@ case stands in ``signoff/pending``.
        to 204 mV against 299 mV at tt, and the summer output swings off-centre under the path
        offset.
      - shrinks the ss margin
-     - The CTLE's tail resistors are halved with twice the tail fins. The limit at ss rose to
-       250 mV, but tt rose with it, so the ratio moved only from 0.68 to 0.69. The summer's
-       linear range does not yet carry the eye plus four sigma of path offset.
-     - Row ``limit_ratio`` (model bench, ``pulse_limit_ratio``) and the model bench's summer
-       range figures; both misses stand in ``signoff/pending``.
+     - Not landed. Halving the CTLE's tail resistors with twice the tail fins raised the limit at
+       ss to 250 mV, but tt rose with it (ratio 0.69 against 0.68), and the path offset grew until
+       the worst residual after trim reached 15.4 mV at tt, so the CTLE stays as landed. The
+       summer's linear range does not yet carry the eye plus four sigma of path offset.
+     - ``limit_ratio`` and ``summer_range`` in ``signoff/pending``, with the attempts in
+       ``doc/failures.rst``; the model bench prints ``pulse_limit_mv`` at every corner.
    * - RL-4
      - The calibration short passes 70 to 81% of the signal, so calibration relies on the far
        end being idle and a neighbour's crosstalk reaches the slicers.

@@ -25,10 +25,6 @@ SEARCH_STEPS = 200
 # refuses it rather than carry it into the eye.
 MAX_FIT_ERROR = 0.5
 INSTANT_TOLERANCE = 0.01e-12
-# V_L at tt, against which every corner's limit is printed as a ratio: the model bench at tt on the
-# front end with the halved CTLE tail resistors and the 600 ohm summer. It must be set again when
-# the front end changes.
-LIMIT_TT = 0.362
 
 
 # STIMULUS
@@ -213,7 +209,6 @@ def check_verb(arguments):
                "pulse_isolated_one_ratio": found.isolated_one_ratio,
                "pulse_isolated_zero_ratio": found.isolated_zero_ratio,
                "pulse_limit_mv": 1e3 * found.limit, "pulse_fit_error_pct": 100 * found.fit_error}
-    figures["pulse_limit_ratio"] = found.limit / LIMIT_TT
     figures |= trained_margin(pulses, arguments.boost, index, tap_table, found.limit, arguments.noise_mv * 1e-3,
                               arguments.tap_settled)
     write_fit(arguments.folder, arguments.boost, instant, found.limit)

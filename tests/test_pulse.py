@@ -120,7 +120,6 @@ def test_check_margin_known_answer(tmp_path):
     assert found["pd_eye_mv"] == pytest.approx(254, abs=2)
     assert found["pd_budget_mv"] == pytest.approx(25.5, abs=0.2)
     assert found["pd_margin_mv"] == pytest.approx(found["pd_eye_mv"] / 2 - found["pd_budget_mv"], abs=0.01)
-    assert found["pulse_limit_ratio"] == pytest.approx(150 / (1e3 * pulse.LIMIT_TT), rel=0.02)
 
 
 def test_check_budget_takes_the_noise_and_settling_given(tmp_path):
