@@ -89,8 +89,11 @@ proc wurrel::lane {} {
     set instant [need $trained instant_ps]
     set table [file join $folder wurrel_table.txt]
 
-    # The tap loop and the clock-to-sample search run at once.
-    set loop [tap_loop_start $boost $tap]
+    # The tap loop and the clock-to-sample search run at once. A trained tap of 0 steers no
+    # current and gives no step to time, so the loop is then timed at full scale.
+    set loop_tap [expr {$tap > 0 ? $tap : 63}]
+    puts "tap_loop_code = $loop_tap"
+    set loop [tap_loop_start $boost $loop_tap]
     set search [sample_delay_start $boost]
     spice_wait $loop
     figures [tap_loop_result]

@@ -2,7 +2,7 @@ Wurrel receiver datasheet
 =========================
 
 Wurrel receives 12 Gb/s NRZ on the ASAP7 predictive FinFET kit at 0.7 V and hands eight bits
-at 1.5 GHz to the logic. It is a schematic design: nothing analog is drawn, every analog figure
+at 1.5 GHz to the logic. It is a schematic design. Nothing analog is drawn, every analog figure
 below comes from ngspice on the blocks' SPICE netlists with 0.15 fF on every local net, and the
 channel is the project's own coupled RLGC model. Only the logic is laid out, by the kit's stock
 OpenROAD flow. No standard's channel or compliance is claimed.
@@ -45,34 +45,35 @@ Blocks and ports
      - Function
    * - rx_term
      - ``inp inn cal vcm vdd vss``
-     - 50 ohm from each pad to vcm, vcm from a divider with 2 pF of decoupling; ``cal`` shorts the
-       pads through a PMOS switch
+     - 50 ohm from each pad to vcm, which a divider with 2 pF of decoupling sets. ``cal`` shorts
+       the pads through a PMOS of 2560 fins, sized to pass at most a tenth of the signal
    * - rx_ctle
      - ``inp inn outp outn b0..b3 vdd vss``
-     - two degenerated NMOS stages with resistive loads; each code bit shorts one R-C unit in
+     - two degenerated NMOS stages with resistive loads. Each code bit shorts one R-C unit in
        each stage, so Rs rises and Cs falls together and every unit keeps R*C = 200 ps (zero at
        0.8 GHz at tt)
    * - rx_summer
      - ``inp inn outp outn fbp fbn t0..t5 cal vdd vss``
-     - input pair and tap pair on 1.5 kohm loads; 6-bit binary tap DAC of switched resistors,
-       whose top steps are about half its mean step; ``cal`` turns the tap off
+     - 40-fin input pair and 8-fin slvt tap pair on 600 ohm loads. The 6-bit binary tap DAC of
+       switched resistors has top steps of about half its mean step, and ``cal`` turns the tap
+       off
    * - rx_slicer
      - ``inp inn ck q qb r0..r5 vdd vss``
-     - StrongARM with buffered SR latch and a charge-cancelling dummy on each input; ``r5`` is
-       the trim sign (high lowers the threshold), ``r0..r4`` the magnitude of a trim whose unit
-       gates sit on a divider from vdd
+     - StrongARM with buffered SR latch and a charge-cancelling dummy on each input. ``r5`` is
+       the trim sign (high lowers the threshold) and ``r0..r4`` the magnitude of a trim whose
+       unit gates sit on a divider from vdd
    * - rx_errslicer
      - ``inp inn ck q qb l0..l5 r0..r5 vdd vss``
      - the same StrongARM whose threshold is raised by the 6-bit level, with the same trim
    * - rx_demux
      - ``de deb do dob e eb ck ckb d0..d7 err clk_1g5 vdd vss``
-     - static master-slave flops: each half-rate stream retimed and shifted 1:4, the clock
-       divided by 2 and 4; ``d0`` is the oldest bit, even bits land on ``d0 d2 d4 d6``,
-       ``err`` belongs to the bit on ``d0``, and every output changes on the falling edge of
+     - static master-slave flops that retime each half-rate stream, shift it 1:4 and divide the
+       clock by 2 and 4. ``d0`` is the oldest bit, even bits land on ``d0 d2 d4 d6``, ``err``
+       belongs to the bit on ``d0``, and every output changes on the falling edge of
        ``clk_1g5``
    * - rx_clkbuf
      - ``cki ckbi ck_e ck_o ck_x ck_d ckb_d vdd vss``
-     - one inverter chain a clock from the two bench clocks
+     - an inverter chain for each clock, driven from the two bench clocks
 
 Code inputs are CMOS levels, static during a lane run, and every bus is written LSB first.
 
@@ -164,20 +165,24 @@ Registers, 32 bits at byte addresses on ``clk_word``:
    * - 0x00
      - CTRL
      - [0] start, [1] soft reset (both self-clearing), [2] manual override of the codes,
-       [3] manual idle request, [4] manual cal
+       [3] manual idle request, [4] manual cal. Start restarts training from the top in any
+       step, also when soft reset is set in the same write
    * - 0x04
      - STATUS
      - [0] busy, [1] done, [7:4] step, [8] calibration time-out, [9] LMS time-out,
-       [10] converged, [13:11] slicers that timed out in calibration (even, odd, error)
+       [10] converged, [13:11] slicers that timed out in calibration (even, odd, error),
+       [14] stuck, [15] no_idle
    * - 0x08
      - CODES0
-     - [3:0] boost, [13:8] tap, [21:16] level; reads the outputs, writes take effect under override
+     - [3:0] boost, [13:8] tap, [21:16] level. A read returns the outputs, and a write takes
+       effect under override
    * - 0x0C
      - CODES1
      - [5:0] even trim, [13:8] odd trim, [21:16] error trim
    * - 0x10
      - LIMIT_CAL
-     - [19:0] time-out of each calibration pass, ``clk_word`` cycles (reset 40,000, 106.7 us)
+     - [19:0] time-out of each calibration pass, its calibrations and idle checks together,
+       ``clk_word`` cycles (reset 40,000, 106.7 us)
    * - 0x14
      - LIMIT_LMS
      - [19:0] time-out of the LMS passes together (reset 40,000)
@@ -186,10 +191,16 @@ Registers, 32 bits at byte addresses on ``clk_word``:
      - [15:0] wait after asserting the idle request, [31:16] after releasing it (reset 1,024 each)
    * - 0x1C
      - LIMIT_LOOP
-     - [3:0] calibration window, 2^n words (6); [7:4], [11:8], [15:12] LMS blocks of the level,
-       tap and boost, 2^n words (5, 5, 6); [19:16] reversals before a freeze (6); [27:20] step
-       requests at an end code before a freeze, and blocks without a sign before a tap or boost
-       freeze while the level is pinned (8); [31:28] words skipped after a step (8)
+     - [3:0] window of calibration and of the idle check, 2^n words (6)
+
+       [7:4], [11:8], [15:12] LMS blocks of the level, tap and boost, 2^n words (5, 5, 6)
+
+       [19:16] reversals before a freeze (6)
+
+       [27:20] step requests at an end code before a freeze, and blocks without a sign before
+       a tap or boost freeze while the level is pinned (8)
+
+       [31:28] words skipped after a step or before a check (8)
    * - 0x20
      - TIMER
      - ``clk_word`` cycles since start, held once done is set
@@ -207,36 +218,68 @@ The sequencer steps through these values of STATUS step:
      - idle requested, waiting
    * - 2
      - first calibration, boost 15, level 0, ``cal`` closed
+   * - 9
+     - idle check after the first calibration, ``cal`` open, level 16
    * - 3
-     - ``cal`` and idle released, waiting
+     - idle released, waiting
    * - 4
      - sign-sign LMS of level, tap and boost
    * - 5
      - idle requested, waiting
    * - 6
      - second calibration at the trained boost
+   * - 10
+     - idle check after the second calibration
    * - 7
      - released, waiting
    * - 8
-     - level-only pass with tap and boost held; converged and done at its end
+     - level-only pass with tap and boost held, then done
 
 Each trim steps toward the minority sign while the majority holds, stops at the first
 reversal and keeps the code whose count of ones lies nearer half. A trim that reaches its end
-still one-sided, or a timer that expires, ends training with the calibration time-out set and
-converged clear. In LMS, ``err`` is used only for bits decided 1: the level follows ``err``, the
-tap ``err`` times d(n-1) and the boost ``err`` times d(n-2), each summed over a block before it
-steps. A block whose share of ``err`` ones lies outside 1/8 to 7/8 takes its sign from the
-minority side alone. The boost counts reversals only once the tap and the level have reached
-their dither or an end code, and freezes after the set count of reversals at the code it held
-longer, then the tap and the level, and a loop held against an end code freezes there.
+still one-sided ends training with the calibration time-out set, the slicer named in bits 13:11
+and converged clear.
+
+After each calibration the far end stays asked to be idle, ``cal`` opens, and the error slicer
+is held at level code 16, a quarter of its range above its calibrated zero, for one window. A
+window without an ``err`` one leads to one more calibration from the trims found and a second
+check, and the step moves on once that second check is quiet as well, so the trims kept come
+from a calibration that began after a clean check. A window with any ``err`` one clears the
+trims and calibrates again from zero, because trims found on a live line carry the error slicer
+up the data. LIMIT_CAL bounds the whole pass. If it expires in a calibration that followed a
+quiet check, the calibration time-out names the slicers that had not finished. If it expires
+anywhere else in the pass, no_idle is set with the time-out and no slicer is named.
+
+In LMS, ``err`` is used only for bits decided 1. The level follows ``err``, the tap ``err``
+times d(n-1) and the boost ``err`` times d(n-2), each summed over a block before it steps. A
+block whose share of ``err`` ones lies outside 1/8 to 7/8 takes its sign from the minority side
+alone. The boost counts reversals only once the tap and the level have reached their dither or
+an end code, and freezes after the set count of reversals at the code it held longer, then the
+tap and the level, and a loop held against an end code freezes there. A tap or boost at an end
+code is a trained code. A tap or boost that froze for want of a sign in step 4, or a level that
+froze at an end code in step 8, ends training with stuck set and converged clear, and the
+firmware reports a failure. Converged is set only at the end of step 8 without stuck. Every
+window and block ends at its limit or beyond, so a LIMIT_LOOP write during training never leaves
+a count to run to its wrap, and a calibration window that overran is dropped without a step.
 
 Figures
 -------
 
-Unless a table names another run, the figures here come from the run of ``.ci/run`` in a fresh
-clone of commit ``451a6bd`` that the README names, at the three locked corners. The lane runs
-on mismatch seed 1, with the codes and trims that the logic found on the model of that sample.
-The ac and model benches run without mismatch, and the offset bench on 20 mismatch seeds.
+Unless a section names another run, every figure here comes from one run of ``.ci/run`` in a
+fresh clone of commit ``3eab211``, at the three locked corners. That commit holds the code, and
+the documents follow in a later commit. The ac and model benches run without mismatch, the lane
+on mismatch seed 1 and the offset bench on 20 mismatch seeds. In this run 27 of the 34 rows of
+the specification passed. The lane bench stopped at ff (mended since, below), which left ``prbs_errors``,
+``prbs_bits`` and ``model_agreement`` without an ff value, and ``setup_slack_slow``,
+``logic_bench``, ``lane_cpu`` and ``flow_cpu`` were missed. CI caught its three planted faults,
+and the whole run took 53.4 minutes of wall time and 267 CPU minutes. The plots in ``doc/``
+(eyes, training, bathtub, channel and layout) are still those of the CI run of ``451a6bd``,
+before the repairs to the calibration short, the summer, the model and the logic, and were not
+drawn again.
+
+The channel's Touchstone file, which the ac bench writes, holds every term of the four-port,
+because its AC run drives each port in turn with the others matched. At 6 GHz the channel loses
+16.24 dB, and the far-end crosstalk of each aggressor lies 24.75 dB below the through.
 
 CTLE boost at 6 GHz over DC, by code (ac bench, CTLE ports, both summers as load):
 
@@ -255,51 +298,54 @@ CTLE boost at 6 GHz over DC, by code (ac bench, CTLE ports, both summers as load
      - 14
      - 15
    * - tt (dB)
-     - 0.24
-     - 3.24
-     - 5.75
-     - 7.90
-     - 9.72
-     - 11.36
-     - 12.90
-     - 13.59
-     - 14.23
-     - 14.85
+     - 0.20
+     - 3.20
+     - 5.70
+     - 7.86
+     - 9.68
+     - 11.32
+     - 12.86
+     - 13.54
+     - 14.18
+     - 14.80
    * - ss (dB)
-     - 0.75
-     - 3.38
-     - 5.63
-     - 7.58
-     - 9.27
-     - 10.80
-     - 12.22
-     - 12.87
-     - 13.48
-     - 14.08
+     - 0.71
+     - 3.34
+     - 5.58
+     - 7.53
+     - 9.22
+     - 10.75
+     - 12.17
+     - 12.82
+     - 13.43
+     - 14.03
    * - ff (dB)
-     - 0.04
-     - 3.14
-     - 5.63
-     - 7.80
-     - 9.58
-     - 11.15
-     - 12.60
-     - 13.23
-     - 13.81
-     - 14.37
+     - 0.01
+     - 3.11
+     - 5.60
+     - 7.76
+     - 9.54
+     - 11.11
+     - 12.57
+     - 13.19
+     - 13.78
+     - 14.33
 
 Every code boosts more than the one below it, by at least 0.62 dB at tt, 0.59 dB at ss and
 0.56 dB at ff, and by at least 0.51 dB at ss with resistors and capacitors 20% low.
 
-At the top code the CTLE's gain is -15.7 dB at DC and -0.8 dB at 6 GHz at tt, -16.6 dB and
+At the top code the CTLE's gain is -15.7 dB at DC and -0.9 dB at 6 GHz at tt, -16.6 dB and
 -2.5 dB at ss, and -17.2 dB and -5.2 dB at ss with resistors and capacitors 20% low, where the
-top-code boost is 12.05 dB. Return loss to 6 GHz with the pads is -14.07 dB at tt, -12.69 dB at
-ss and -13.63 dB at ff.
+top-code boost is 12.03 dB. Return loss to 6 GHz with the pads is -11.05 dB at tt, -10.08 dB at
+ss and -11.22 dB at ff, and -11.33 dB at ss with resistors and capacitors 20% low. The
+calibration short is as large as the return loss allows, which at ss lies 0.08 dB inside the
+-10 dB row.
 
-The lane (PRBS-7 at 12 Gb/s through the coupled channel with both aggressors on other seeds at
-their worst delay for the lane's own pattern, 200 bits simulated, 128 compared on the words
-that ``wurrel_dig`` assembled), on mismatch seed 1 with the codes and trims that the logic
-trained on the model of that sample:
+The lane runs PRBS-7 at 12 Gb/s through the coupled channel, with both aggressors on other seeds
+at their worst delay for the lane's own pattern. The transient runs under KLU with a 2 ps ceiling
+on the step and simulates 168 bits, of which 128 are compared on the words that ``wurrel_dig``
+assembled. Those 128 bits also find the latency. It runs on mismatch seed 1 with the codes and
+trims that the logic trained on the model of that sample:
 
 .. list-table::
    :header-rows: 1
@@ -308,51 +354,66 @@ trained on the model of that sample:
      - tt
      - ss
      - ff
-   * - Bit errors
+   * - Bit errors, of 128 compared
      - 0
      - 0
      - 0
    * - Eye height at the summer output, each half-rate path
-     - 226 mV
-     - 151 mV
-     - 169 mV
+     - 227 mV
+     - 145 mV
+     - 177 mV
    * - Eye width at the summer output
-     - 0.91 UI
-     - 0.89 UI
-     - 0.88 UI
+     - 0.95 UI
+     - 0.93 UI
+     - 0.90 UI
    * - Energy of all seven blocks
-     - 0.201 pJ/bit
-     - 0.150 pJ/bit
-     - 0.275 pJ/bit
+     - 0.237 pJ/bit
+     - 0.178 pJ/bit
+     - 0.322 pJ/bit
    * - Trained boost, tap and level codes
-     - 10, 8, 31
-     - 12, 9, 23
-     - 13, 1, 27
+     - 11, 8, 30
+     - 12, 11, 22
+     - 14, 0, 26
    * - Trained trims, even, odd, error
-     - -3, -20, -2
-     - -3, -19, 0
-     - -3, -23, -2
+     - -3, -22, -2
+     - -3, -21, 0
+     - -3, -25, -2
    * - Model eye on the lane's bits, and its error
-     - 232 mV, 2.6%
-     - 154 mV, 1.7%
-     - 191 mV, 13.0%
+     - 225 mV, 1.3%
+     - 153 mV, 5.4%
+     - 191 mV, 8.0%
    * - Clock pin to sampling instant
-     - 24.7 ps
-     - 33.2 ps
-     - 19.2 ps
+     - 25.4 ps
+     - 34.4 ps
+     - 20.0 ps
    * - Direct tap loop to 90% settled
-     - 61.2 ps
-     - 77.7 ps
-     - 53.7 ps
+     - 52.2 ps
+     - 68.2 ps
+     - 42.2 ps at tap 63
+   * - Tap 1 settled at t*
+     - 1.016
+     - 1.017
+     - 1.000 at tap 63
+   * - CPU time of the bench
+     - 23.0 min
+     - 21.4 min
+     - 23.0 min
 
 The eye is read at the model's instant t* with the sent bits, on each half-rate summer for its
-own bits, because each slicer is trimmed against its own path's offset (seed 1's odd path sits
-about 88 mV from its even path at tt, ``doc/eye_tt.png`` and ``doc/eye_ss.png``). The direct
-tap loop at ss takes 77.7 ps of the 83.3 ps UI. The switched-resistor tap DAC made it 3 ps
-slower than the current-source DAC, and it leaves less than the plan's 8 ps of setup.
+own bits, because each slicer is trimmed against its own path's offset. Seed 1's odd path sits
+about 104 mV from its even path at tt. The direct tap loop at ss takes 68.2 ps of the 83.3 ps
+UI, within the 70 ps row (77.7 ps on ``451a6bd`` with 1.5 kohm summer loads). The bench costs
+21.4 and 23.0 CPU minutes at ss and tt against the 14 of ``lane_cpu``, which stands open in
+``signoff/pending``.
 
-Slicers, from the slicer-step run of the model bench (threshold steps referred to the summer
-output, differential), and the tap step at every code:
+At ff the logic trained tap code 0, so in the CI run the tap-loop run saw a step of 0.09 mV, the
+tap-settled figure refused it, and the bench stopped before its transient. The bench now times
+the loop at full scale (code 63) when the trained tap is 0. The ff column comes from
+``signoff sim signoff/wurrel.toml lane --corner ff`` on the final commit, run after that CI run
+with the same codes and trims.
+
+Slicers and front end, from the model bench (threshold steps referred to the summer output,
+differential):
 
 .. list-table::
    :header-rows: 1
@@ -366,32 +427,53 @@ output, differential), and the tap step at every code:
      - 250 mV (4.0 mV)
      - 231 mV (3.7 mV)
    * - Data slicers' trim range (largest step)
-     - 191 mV (7.49 mV)
-     - 183 mV (7.34 mV)
-     - 186 mV (7.30 mV)
+     - 182 mV (7.16 mV)
+     - 176 mV (7.00 mV)
+     - 176 mV (6.98 mV)
    * - Error slicer trim range (largest step)
-     - 201 mV (7.55 mV)
-     - 185 mV (7.34 mV)
-     - 192 mV (7.17 mV)
+     - 193 mV (7.24 mV)
+     - 176 mV (6.98 mV)
+     - 183 mV (6.86 mV)
    * - Tap weight at code 63
-     - 147 mV
-     - 132 mV
-     - 156 mV
+     - 111 mV
+     - 97 mV
+     - 118 mV
    * - Kickback into the summer output at 150 mV
-     - 9.4 mV
-     - 8.9 mV
-     - 3.3 mV
-   * - Share of the victim's signal past the ``cal`` short
-     - 75%
-     - 81%
-     - 70%
+     - 9.5 mV
+     - 8.5 mV
+     - 7.1 mV
+   * - Share of the signal past the closed ``cal`` short, top code
+     - 6.8%
+     - 9.5%
+     - 5.5%
+   * - Summer gain
+     - 1.80
+     - 1.51
+     - 1.92
+   * - Summer output swing at 1 dB compression
+     - 232 mV
+     - 208 mV
+     - 254 mV
+   * - Main cursor and four sigma of path offset
+     - 339 mV
+     - 303 mV
+     - 310 mV
+   * - Front end noise at the summer output (rms)
+     - 1.84 mV
+     - 1.84 mV
+     - 1.78 mV
 
 The trim range is the smaller of its two ends, over both data slicers for the data row. The
-``cal`` switch shorts the input through about 130 ohm across the 100 ohm termination, so
-calibration relies on the far end going idle, which the sequencer requests and waits for. The
-offset run measures the path offsets with the input at rest, as calibration sees them with the
-far end idle, so the leak does not enter them. The tap DAC's top steps are about half its mean
-step, and the model takes the tap's weight at every code from the tap-step run.
+``cal`` short passes at most 9.5% of the signal against the 10% row (70 to 81% with the 64-fin
+short of ``451a6bd``), and the sequencer still asks the far end to go idle and checks that it
+did. The summer's linear range falls 56 to 108 mV short of the main cursor plus four sigma of
+path offset, which stands open as ``summer_range`` in ``signoff/pending``. That demand still
+takes the path sigma as a fixed 45.1 mV, from the offset run of ``451a6bd``.
+
+The noise comes from a ``.noise`` run of the termination, CTLE and summer with the slicers as
+load, from 1 MHz to 30 GHz at boost codes 0 and 15, the larger of the two kept. The tap DAC's
+top steps are about half its mean step, and the model takes the tap's weight at every code from
+the tap-step run.
 
 Offsets before and after trim
 -----------------------------
@@ -402,7 +484,7 @@ For each sample it takes every slicer's whole-path offset at the summer output, 
 closed, the tap off and the level at zero, from operating points of the front end at every
 boost code and a transient of the three slicers. It measures each slicer's own trim gain,
 trains ``wurrel_dig`` on the model of that sample, and brackets each trim it found on the
-transistors. Figures from the CI run of ``451a6bd``:
+transistors.
 
 .. list-table::
    :header-rows: 1
@@ -412,65 +494,120 @@ transistors. Figures from the CI run of ``451a6bd``:
      - ss
      - ff
    * - Path offset sigma before trim, start code 15
-     - 43.0 mV
-     - 38.0 mV
-     - 44.8 mV
+     - 43.4 mV
+     - 38.4 mV
+     - 45.4 mV
    * - Path offset sigma before trim, trained code
-     - 43.6 mV
-     - 38.2 mV
-     - 45.1 mV
+     - 43.8 mV
+     - 38.6 mV
+     - 45.5 mV
    * - Residual after trim, worst of 60 slicers (rms)
-     - 8.2 mV (3.0 mV)
-     - 7.0 mV (2.8 mV)
-     - 6.8 mV (2.3 mV)
+     - 7.4 mV (2.9 mV)
+     - 9.0 mV (3.2 mV)
+     - 6.3 mV (2.2 mV)
    * - Calibration time-outs
      - 0
      - 0
      - 0
    * - Trim gain of the samples against nominal
-     - 0.80 to 1.27
-     - 0.85 to 1.34
+     - 0.80 to 1.24
+     - 0.85 to 1.37
      - 0.81 to 1.19
    * - Weakest sample's trim reach, against four sigma
-     - 161 mV, 0.92
-     - 156 mV, 1.02
-     - 156 mV, 0.86
+     - 154 mV, 0.88
+     - 148 mV, 0.96
+     - 148 mV, 0.81
    * - Largest trim step with a sample's own gain
-     - 9.6 mV
-     - 9.9 mV
-     - 8.7 mV
+     - 9.0 mV
+     - 9.5 mV
+     - 8.3 mV
    * - Tap DAC monotonic, samples of 20 (worst DNL)
-     - 20 (-0.55 LSB)
-     - 20 (-0.54 LSB)
-     - 20 (-0.58 LSB)
+     - 20 (-0.62 LSB)
+     - 20 (-0.63 LSB)
+     - 20 (-0.63 LSB)
 
-The nominal slicers' trims reach four sigma at every corner in steps of at most 7.55 mV (the
-slicer table above). With a sample's own trim gain the weakest sample reaches 0.86 of four sigma
-at ff and the largest step grows to 9.9 mV at ss, which stands open in ``signoff/pending``. The
-summer contributes most of the path sigma (36 mV of 43 mV at tt in the first offset run, before
-the trim and tap DAC changes), because every device draws the same 15 mV whatever its size. The lane's mismatch sample, seed 1, has path offsets of -21.5,
--125.1 and -7.6 mV at code 15 at tt on the even, odd and error slicers.
+The rms is taken over the 60 slicers of the bench's sample table (``offset_samples.csv``).
+Every residual meets the 10 mV row, the largest being 9.0 mV at ss. The nominal slicers' trims
+reach 176 mV or more in steps of at most 7.24 mV (the slicer table above), which is four sigma
+at tt and ss and 0.97 of it at ff. With a sample's own trim gain the weakest sample reaches only
+0.81 of four sigma at ff, and the largest step grows to 9.5 mV at ss, which stands open as
+``trim_spread_samples`` in ``signoff/pending``. The lane's mismatch sample, seed 1, has path
+offsets of -21.5, -125.8 and -7.9 mV at code 15 at tt on the even, odd and error slicers (lane
+bench).
 
 Without mismatch the front end still has offsets of its own at rest, which the model bench takes
 from the same operating points and puts in the model's table. The largest over the sixteen boost
-codes is 0.01 mV at tt, 0.11 mV at ss and 0.00 mV at ff (model bench, even, odd and error paths).
+codes is 0.00 mV at tt, 0.04 mV at ss and 0.00 mV at ff (model bench, even, odd and error paths).
 
 Training on the model
 ---------------------
 
 The model bench trains ``wurrel_dig`` under Verilator with the firmware, on a table of the
-corner's cursors, crosstalk, tap, level and trim steps, with Gaussian noise of 1.5 mV sigma at
-each decision. Training converged in 18.5 us at tt, 18.1 us at ss and 18.8 us at ff
-(``doc/training_tt.png``). A transient pulse of the whole receiver at the trained codes checks
-the AC-derived pulse and sets the front end's large-signal limit, v = V_L tanh(x / V_L), with
-V_L of 299 mV at tt, 204 mV at ss and 479 mV at ff. The peak-distortion margin at the trained
-codes with every aggressor at its worst alignment, through that limit, less the half-eye budget
-of 10 mV offset, 5 mV sensitivity, 10% of 2*h1 and 10.5 mV of noise, is 75.5 mV at tt, 35.2 mV
-at ss and 59.3 mV at ff (the small-signal search's margin is 80.8, 39.6 and 68.5 mV).
+corner's cursors, crosstalk, tap, level and trim steps. The harness adds Gaussian noise at each
+decision with the sigma of the front end's noise run, holds each capture for the decision
+latency and each code for the code latency, and applies tap 1 in its settled share at t*, with
+the rest on d(n-3). The decision latency of 6.4 UI is read off ``rx_demux``, and the code latency
+of 32 UI is a placeholder that no run measures yet (``code_latency_unmeasured`` in
+``signoff/pending``). The settled share comes from a tap-loop run at the top boost and tap codes.
 
-``doc/bathtub_ss.png`` scans that margin across the UI at ss and gives an estimated error rate
-from the same cursors with Gaussian noise of 1.5 mV and Gaussian jitter of 1.0 ps rms. It is a
-model estimate and proves no rate on the transistors.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Training time, converged
+     - 20.2 us
+     - 19.4 us
+     - 20.3 us
+   * - Trained boost, tap and level codes
+     - 11, 7, 31
+     - 13, 10, 23
+     - 14, 0, 26
+   * - Tap 1 settled at t*
+     - 0.998
+     - 0.977
+     - 1.000
+   * - Large-signal limit V_L
+     - 306 mV
+     - 202 mV
+     - 546 mV
+   * - Half-eye budget
+     - 28.0 mV
+     - 29.2 mV
+     - 27.4 mV
+   * - Peak-distortion margin at the trained codes
+     - 75.0 mV
+     - 35.1 mV
+     - 56.7 mV
+   * - Small-signal search's margin
+     - 86.7 mV
+     - 42.8 mV
+     - 71.0 mV
+
+A transient pulse of the whole receiver at the trained codes checks the AC-derived pulse and
+sets the front end's large-signal limit, v = V_L tanh(x / V_L). The peak-distortion margin
+takes every aggressor at its worst alignment, through that limit, less the half-eye budget of
+10 mV offset, 5 mV sensitivity, the unsettled share of 2*h1 and seven sigma of noise. The limit
+at ss is 0.66 of tt's. ``limit_ratio`` in ``signoff/pending`` aims for 0.85 and is not built.
+
+``doc/training_tt.png`` and ``doc/bathtub_ss.png`` come from the run of ``451a6bd``, whose model
+took a fixed 1.5 mV of noise and 10% of 2*h1 for the unsettled tap, and were not drawn again.
+The bathtub is a model estimate with Gaussian noise and 1.0 ps rms of Gaussian jitter, and
+proves no rate on the transistors.
+
+Logic bench
+-----------
+
+The logic bench runs ``wurrel_dig`` with the firmware under Verilator in 48 cases, and a reset
+test under Icarus. The cases use committed model tables of every corner, which still hold
+1.5 mV of noise and a tap settled share of 0.9 as placeholders. Of the 1,101 checks, 1,100 pass,
+so the ``logic_bench`` row fails. The miss is ``ff_late_partner`` (``cal_passes`` 2 against 1).
+There the far end stays live through the first pass, the error trim creeps up until the idle
+check reads quiet, and LMS runs once on live data before the second pass ends flagged with
+no_idle. Three beyond-trim cases end in a calibration time-out that names a slicer, and no output
+bit is unknown after reset.
 
 Logic after layout
 ------------------
@@ -480,9 +617,9 @@ Logic after layout
 corner, and every repair step sees both the slow and the fast corner. The flow bench then times
 the routed design with its extracted parasitics and propagated clocks in OpenROAD's timer, one
 corner a session, and fails on any endpoint without a check or any net without parasitics (none
-in the run below). Synthesis gave 8,225 cells. The routed design holds 9,553 cells besides the
-fillers, 993 of them flip-flops, with 1,141 um^2 of cell area in a core of 2,349 um^2 (49%
-utilization), from the flow's reports in the CI run of ``451a6bd``.
+in this run). Synthesis gave 8,172 cells. The routed design holds 9,553 cells besides the
+fillers, 1,035 of them sequential, with 1,137 um^2 of cell area in a core of 2,341 um^2 (49%
+utilization), from the flow's reports in this run.
 
 ``clk_1g5`` is timed at 666.667 ps on ``clk_1g5_i``. ``clk_word`` is generated from it, divided by
 four, at the buffer behind the divider register. The word crossing from ``hold_q`` is a multicycle
@@ -536,28 +673,37 @@ The flow bench's figures, each held by a row of the specification:
      - 2.666668 ns
    * - Worst setup slack, slow corner
      - at least 0 ns
-     - 0.0487 ns
+     - -0.0596 ns (missed)
    * - Worst hold slack, slow corner
      - at least 0 ns
-     - 0.0593 ns
+     - 0.0575 ns
    * - Worst setup slack, fast corner
      - at least 0 ns
-     - 0.3265 ns
+     - 0.3274 ns
    * - Worst hold slack, fast corner
      - at least 0 ns
-     - 0.0261 ns
+     - 0.0252 ns
+   * - CPU time of the bench
+     - at most 15 min
+     - 72.2 min (missed)
 
-``doc/layout.png`` shows the routed logic from the same run, metal 1 to metal 7.
+The slow corner misses setup by 59.6 ps on ``clk_word`` paths from the captured word into the
+calibration, the worst from ``u_capture.word_o[2]`` to ``u_cal.u_trim_even.trim_o[0]``. The flow
+bench's CPU time stands open as ``flow_cpu`` in ``signoff/pending``. ``doc/layout.png`` shows the
+routed logic of ``451a6bd``, metal 1 to metal 7, and was not drawn again.
 
 Crossed corners
 ---------------
+
+This section comes from ``make crossed`` on ``451a6bd``, before the repairs to the calibration
+short, the summer, the model and the logic, and was not rerun on this design.
 
 The locked corners pair slow devices with a hot die and a low supply, and fast devices with a
 cold die and a high supply. ``make crossed`` ran each block's shortest bench, the ac bench for
 the termination, CTLE and summers and the model bench for the slicers, clock buffer and
 training, once at each crossing that the specification's ranges allow, and the lane at the two
-crossings with the lowest peak-distortion margin. Every run is on ``451a6bd``, in a clean clone
-of it. The full tables are in ``doc/crossed.rst``.
+crossings with the lowest peak-distortion margin, in a clean clone of ``451a6bd``. The full
+tables are in ``doc/crossed.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -672,18 +818,21 @@ Every binding row of the ac and model benches holds at every crossing. What fail
 - At the same crossing the largest trim step is 8.67 mV, over the 8 mV that the trims are
   sized to. The trim reaches 230 mV there against 186 mV at the locked ff corner, and the cause
   is not analysed yet (``crossed_ff_rc_high_trim_step``).
-- At ss and 0 C the slicers kick 15.3 mV back into the summer output at 150 mV, twice the
-  locked ss corner's, which the model does not carry.
+- At ss and 0 C the slicers kick 15.3 mV back into the summer output at 150 mV, about twice
+  the locked ss corner's on ``451a6bd``, which the model does not carry.
 - With R and C 20% low at ss the summer output reaches only 122 mV of the 150 mV at which the
   kickback is stated, so the kickback there is stated at 122 mV.
 
 Doubled wire loads
 ------------------
 
+This section comes from ``make wire2`` on ``451a6bd``, before the repairs to the calibration
+short, the summer, the model and the logic, and was not rerun on this design.
+
 Nothing analog is drawn, so every local net's 0.15 fF estimate is doubled (``wire`` = 2) as the
-stand-in for layout. ``make wire2`` on ``451a6bd``, in a clean clone of it, ran the ac, model and
-lane benches at each locked corner with ``WURREL_WIRE=2``, against the CI run of ``451a6bd`` at
-wire 1. The full tables are in ``doc/wire2.rst``.
+stand-in for layout. ``make wire2``, in a clean clone of ``451a6bd``, ran the ac, model and lane
+benches at each locked corner with ``WURREL_WIRE=2``, against the CI run of ``451a6bd`` at wire 1.
+The full tables are in ``doc/wire2.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -719,8 +868,9 @@ wire 1. The full tables are in ``doc/wire2.rst``.
 
 The boost moves by less than 0.01 dB at every code, because the wire estimate is small against
 the devices' own capacitance, and the eye moves by less than 1 mV. The model's margin at ff
-falls by 2.0 mV. The tap loop slows by about 4 ps at tt and ff. At ss, where it was not measured, the same increase would take the 77.7 ps
-loop to about 82 ps of the 83.3 ps UI, which is an estimate. At ss both the
-model and the lane bench stopped in the slicer-step run, on the error slicer's trim -31, whose
-flip moves by about 3 mV with the slicer's previous decision (``doc/failures.rst``), so no
-binding row was measured there. That miss stands in ``signoff/pending`` as ``wire2_ss``.
+falls by 2.0 mV. The tap loop slows by about 4 ps at tt and ff. At ss, where it was not
+measured, the same increase would have taken that design's 77.7 ps loop to about 82 ps of the
+83.3 ps UI, which is an estimate. At ss both the model and the lane bench stopped in the
+slicer-step run, on the error slicer's trim -31, whose flip moves by about 3 mV with the
+slicer's previous decision (``doc/failures.rst``), so no binding row was measured there. That
+miss stands in ``signoff/pending`` as ``wire2_ss``.

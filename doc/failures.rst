@@ -637,3 +637,25 @@ CTLE tails taken back
   halved tails had moved the limit ratio only from 0.68 to 0.69, so the CTLE went back to its
   landed tails, and the ratio figure, which was held against a tt limit copied from one run of
   that front end, went with it.
+
+Flow CPU row at every corner
+----------------------------
+
+- The first fresh-clone CI run of the repairs started the flow bench at tt, ss and ff, three
+  whole flows side by side, because the new row ``flow_cpu`` named no corner and signoff runs a
+  bench at every corner that one of its rows asks for. That run was stopped after 25 minutes.
+  The row now names the flow's own corner, as every other flow row does.
+
+Lane at ff with a trained tap of 0
+----------------------------------
+
+- In the fresh-clone CI run of ``3eab211`` the logic trained tap code 0 at ff (boost 14, where
+  the first post-cursor is 0.4 mV), and the lane's tap-loop run, which uses the trained codes,
+  saw a step of 0.09 mV. The settled-share figure refuses a step that small, so the lane bench
+  stopped before its transient at ff. A tap of 0 steers no current and has nothing to settle, so
+  the bench now times the loop at full scale when the trained tap is 0 and prints the code it
+  used. ``signoff sim signoff/wurrel.toml lane --corner ff`` on the mended bench gave 0 errors in
+  128 bits, an eye of 177 mV and a model error of 8.0%.
+- The same run's flow missed setup at the slow corner by 59.6 ps on clk_word paths from the
+  captured word into the even trim, through the ones count, the overrun drop and the trim step
+  that the logic repairs lengthened. It is not mended yet and stands in ``signoff/pending``.
