@@ -47,16 +47,22 @@ def load(folder):
     return {code: read_code(code_file(folder, code)) for code in CODES}
 
 
+def data_lines(path):
+    """Line number and words of every line of a data file that has any."""
+    path = Path(path)
+    if not path.is_file():
+        raise FrontEndDataError(f"{path}: no such data file")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if words:
+            yield number, words
+
+
 def read_operating(folder):
     """Read the operating-point file, one 'name value' pair a line."""
     path = operating_file(folder)
-    if not path.is_file():
-        raise FrontEndDataError(f"{path}: no such data file")
     values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
+    for number, words in data_lines(path):
         try:
             if len(words) != 2:
                 raise ValueError
@@ -73,14 +79,8 @@ def read_operating(folder):
 
 def read_noise(path):
     """Integrated output noise per boost code from 'noise CODE VOLTS' lines, volts rms."""
-    path = Path(path)
-    if not path.is_file():
-        raise FrontEndDataError(f"{path}: no such data file")
     values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
+    for number, words in data_lines(path):
         try:
             if len(words) != 3 or words[0] != "noise":
                 raise ValueError
