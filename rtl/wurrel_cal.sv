@@ -20,6 +20,7 @@ module wurrel_cal (
   logic [15:0] count_q, count_d;
   logic [15:0] window_last;
   logic        counting, last, overrun;
+  logic        counting_q, last_q, overrun_q;
 
   // A window ends at its last word or beyond, so a limit written during calibration can
   // never leave the count to run on until it wraps.
@@ -28,6 +29,8 @@ module wurrel_cal (
   assign last        = counting & (count_q >= window_last);
   assign overrun     = count_q != window_last;
 
+  // The trims step one word after the window's last word, on last_q, so the settle count
+  // restarts there and still counts from the step.
   always_comb begin
     settling_d = settling_q;
     count_d    = count_q + 16'd1;
@@ -35,7 +38,9 @@ module wurrel_cal (
       settling_d = 1'b1;
       count_d    = '0;
     end else if (settling_q) begin
-      if (count_q + 16'd1 >= {12'd0, settle_i}) begin
+      if (last_q) begin
+        count_d = '0;
+      end else if (count_q + 16'd1 >= {12'd0, settle_i}) begin
         settling_d = 1'b0;
         count_d    = '0;
       end
@@ -56,25 +61,49 @@ module wurrel_cal (
   end
 
   // COUNT
-  // Even-slicer bits are d0 d2 d4 d6 of each capture, odd-slicer bits d1 d3 d5 d7.
-  logic [4:0]  ones_even, ones_odd, ones_error;
+  // Even-slicer bits are d0 d2 d4 d6 of each capture, odd-slicer bits d1 d3 d5 d7. The counts
+  // and the window flags are registered before the trims to keep the popcount out of the
+  // trim step's path.
+  logic [4:0]  ones_even_d, ones_odd_d, ones_error_d;
+  logic [4:0]  ones_even_q, ones_odd_q, ones_error_q;
+  logic [3:0]  window_q;       // the window that the registered counts belong to
   logic [19:0] half_data, half_error;
 
   always_comb begin
-    ones_even  = '0;
-    ones_odd   = '0;
-    ones_error = '0;
+    ones_even_d  = '0;
+    ones_odd_d   = '0;
+    ones_error_d = '0;
     for (int i = 0; i < 16; i++) begin
-      ones_even = ones_even + {4'd0, word_i[2*i]};
-      ones_odd  = ones_odd + {4'd0, word_i[2*i+1]};
+      ones_even_d = ones_even_d + {4'd0, word_i[2*i]};
+      ones_odd_d  = ones_odd_d + {4'd0, word_i[2*i+1]};
     end
     for (int k = 0; k < 4; k++) begin
-      ones_error = ones_error + {4'd0, word_err_i[k]};
+      ones_error_d = ones_error_d + {4'd0, word_err_i[k]};
     end
   end
 
-  assign half_data  = 20'd8 << window_i;
-  assign half_error = 20'd2 << window_i;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ones_even_q  <= '0;
+      ones_odd_q   <= '0;
+      ones_error_q <= '0;
+      counting_q   <= 1'b0;
+      last_q       <= 1'b0;
+      overrun_q    <= 1'b0;
+      window_q     <= '0;
+    end else begin
+      ones_even_q  <= ones_even_d;
+      ones_odd_q   <= ones_odd_d;
+      ones_error_q <= ones_error_d;
+      counting_q   <= counting;
+      last_q       <= last;
+      overrun_q    <= last & overrun;
+      window_q     <= window_i;
+    end
+  end
+
+  assign half_data  = 20'd8 << window_q;
+  assign half_error = 20'd2 << window_q;
 
   // SLICERS
   wurrel_trim u_trim_even (
@@ -82,10 +111,10 @@ module wurrel_cal (
     .rst_ni,
     .clear_i,
     .run_i,
-    .count_i   (counting),
-    .last_i    (last),
-    .overrun_i (overrun),
-    .ones_i    (ones_even),
+    .count_i   (counting_q),
+    .last_i    (last_q),
+    .overrun_i (overrun_q),
+    .ones_i    (ones_even_q),
     .half_i    (half_data),
     .trim_o    (trim_even_o),
     .done_o    (done_o[0]),
@@ -97,10 +126,10 @@ module wurrel_cal (
     .rst_ni,
     .clear_i,
     .run_i,
-    .count_i   (counting),
-    .last_i    (last),
-    .overrun_i (overrun),
-    .ones_i    (ones_odd),
+    .count_i   (counting_q),
+    .last_i    (last_q),
+    .overrun_i (overrun_q),
+    .ones_i    (ones_odd_q),
     .half_i    (half_data),
     .trim_o    (trim_odd_o),
     .done_o    (done_o[1]),
@@ -112,10 +141,10 @@ module wurrel_cal (
     .rst_ni,
     .clear_i,
     .run_i,
-    .count_i   (counting),
-    .last_i    (last),
-    .overrun_i (overrun),
-    .ones_i    (ones_error),
+    .count_i   (counting_q),
+    .last_i    (last_q),
+    .overrun_i (overrun_q),
+    .ones_i    (ones_error_q),
     .half_i    (half_error),
     .trim_o    (trim_error_o),
     .done_o    (done_o[2]),

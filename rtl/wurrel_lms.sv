@@ -70,17 +70,24 @@ module wurrel_lms (
     end
   end
 
+  // The sums are registered before the loops to keep the products out of the step's path.
+  logic signed [3:0] level_sum_q, tap_sum_q, boost_sum_q, tap_err_sum_q, boost_err_sum_q;
+  logic        [2:0] ones_q, err_ones_q;
+  logic              sample_q, sample_level_q;
+
   // SETTLE
   // Words are skipped for a while after a code step, so that no loop integrates bits decided
   // under the old codes still in the pipeline. A level step only moves the error threshold,
   // which leaves the sign of the tap and boost products, so it holds back the level alone.
+  // The loops step one word after a word is taken, so the word taken on the edge of a step is
+  // dropped too, and the settle count starts at the step.
   logic [3:0] quiet_q, quiet_d, quiet_level_q, quiet_level_d;
   logic       running, sample, sample_level;
   logic       level_step, tap_step, boost_step;
 
   assign running      = run_i | level_run_i;
-  assign sample       = running & (quiet_q == '0);
-  assign sample_level = sample & (quiet_level_q == '0);
+  assign sample       = running & (quiet_q == '0) & ~tap_step & ~boost_step;
+  assign sample_level = sample & (quiet_level_q == '0) & ~level_step;
 
   always_comb begin
     quiet_d       = quiet_q;
@@ -99,11 +106,29 @@ module wurrel_lms (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      quiet_q       <= '0;
-      quiet_level_q <= '0;
+      quiet_q         <= '0;
+      quiet_level_q   <= '0;
+      sample_q        <= 1'b0;
+      sample_level_q  <= 1'b0;
+      level_sum_q     <= '0;
+      tap_sum_q       <= '0;
+      boost_sum_q     <= '0;
+      tap_err_sum_q   <= '0;
+      boost_err_sum_q <= '0;
+      ones_q          <= '0;
+      err_ones_q      <= '0;
     end else begin
-      quiet_q       <= quiet_d;
-      quiet_level_q <= quiet_level_d;
+      quiet_q         <= quiet_d;
+      quiet_level_q   <= quiet_level_d;
+      sample_q        <= sample;
+      sample_level_q  <= sample_level;
+      level_sum_q     <= level_sum;
+      tap_sum_q       <= tap_sum;
+      boost_sum_q     <= boost_sum;
+      tap_err_sum_q   <= tap_err_sum;
+      boost_err_sum_q <= boost_err_sum;
+      ones_q          <= ones;
+      err_ones_q      <= err_ones;
     end
   end
 
@@ -133,11 +158,11 @@ module wurrel_lms (
     .rst_ni,
     .clear_i,
     .run_i        (running),
-    .sample_i     (sample_level),
-    .sum_i        (level_sum),
+    .sample_i     (sample_level_q),
+    .sum_i        (level_sum_q),
     .err_sum_i    (4'sd0),
-    .ones_i       (ones),
-    .err_ones_i   (err_ones),
+    .ones_i       (ones_q),
+    .err_ones_i   (err_ones_q),
     .length_i     (level_length_i),
     .allow_i      (level_run_i | tap_frozen),
     .pinned_i     (1'b0),
@@ -161,11 +186,11 @@ module wurrel_lms (
     .rst_ni,
     .clear_i,
     .run_i,
-    .sample_i     (sample),
-    .sum_i        (tap_sum),
-    .err_sum_i    (tap_err_sum),
-    .ones_i       (ones),
-    .err_ones_i   (err_ones),
+    .sample_i     (sample_q),
+    .sum_i        (tap_sum_q),
+    .err_sum_i    (tap_err_sum_q),
+    .ones_i       (ones_q),
+    .err_ones_i   (err_ones_q),
     .length_i     (tap_length_i),
     .allow_i      (boost_frozen),
     .pinned_i     (level_pressed),
@@ -189,11 +214,11 @@ module wurrel_lms (
     .rst_ni,
     .clear_i,
     .run_i,
-    .sample_i     (sample),
-    .sum_i        (boost_sum),
-    .err_sum_i    (boost_err_sum),
-    .ones_i       (ones),
-    .err_ones_i   (err_ones),
+    .sample_i     (sample_q),
+    .sum_i        (boost_sum_q),
+    .err_sum_i    (boost_err_sum_q),
+    .ones_i       (ones_q),
+    .err_ones_i   (err_ones_q),
     .length_i     (boost_length_i),
     .allow_i      (tap_settled & level_settled),
     .pinned_i     (level_pressed),
