@@ -121,7 +121,7 @@ module wurrel_dig (
 
   // SEQUENCER
   logic       clear, trim_clear, cal_run, lms_run, level_run, check_run, seq_idle;
-  logic       lms_converged, level_done, lms_starved, level_pinned, idle_quiet, idle_live;
+  logic       lms_converged, level_done, lms_starved, level_pinned, idle_quiet, idle_live, idle_low;
   logic [2:0] cal_done, cal_fail;
 
   wurrel_seq u_seq (
@@ -160,6 +160,7 @@ module wurrel_dig (
     .word_err_i (word_err),
     .window_i   (window),
     .settle_i   (settle),
+    .low_o      (idle_low),
     .quiet_o    (idle_quiet),
     .live_o     (idle_live)
   );
@@ -213,8 +214,13 @@ module wurrel_dig (
   // OUTPUT REGISTERS
   // The analog codes come straight from flops so that they never glitch. The idle check
   // holds the error slicer a quarter of the level's range above its calibrated zero, where
-  // the ones of a live far end reach at every corner even at the top boost code.
-  localparam logic [5:0] CheckLevel = 6'd16;
+  // the ones of a live far end reach at every corner even at the top boost code, and then
+  // CheckDrop trim codes below it, about as far as the level was above. The tap is at code 0
+  // through the check, because on an idle line its feedback alone swings the summer output by
+  // the tap weight either side of zero.
+  localparam logic [5:0]        CheckLevel = 6'd16;
+  localparam logic signed [5:0] CheckDrop  = 6'sd12;
+  localparam logic signed [5:0] TrimMin    = -6'sd31;
 
   function automatic logic [5:0] sign_magnitude(logic [5:0] value);
     logic [4:0] magnitude;
@@ -222,12 +228,22 @@ module wurrel_dig (
     return {value[5], magnitude};
   endfunction
 
-  logic [5:0] level_out;
+  logic [5:0] tap_out, level_out, trim_error_out;
 
   always_comb begin
-    level_out = level;
+    tap_out        = tap;
+    level_out      = level;
+    trim_error_out = trim_error;
+    if (check_run) begin
+      tap_out = '0;
+    end
     if (cal_run) begin
       level_out = '0;
+    end else if (check_run && idle_low) begin
+      level_out = '0;
+      // at the trim's end the window below zero is as deep as the range allows
+      trim_error_out = ($signed(trim_error) < TrimMin + CheckDrop) ? TrimMin :
+                       $signed(trim_error) - CheckDrop;
     end else if (check_run) begin
       level_out = CheckLevel;
     end
@@ -253,11 +269,11 @@ module wurrel_dig (
         rx_q <= manual_error;
       end else begin
         b_q  <= boost;
-        t_q  <= tap;
+        t_q  <= tap_out;
         l_q  <= level_out;
         re_q <= sign_magnitude(trim_even);
         ro_q <= sign_magnitude(trim_odd);
-        rx_q <= sign_magnitude(trim_error);
+        rx_q <= sign_magnitude(trim_error_out);
       end
       cal_q      <= cal_run | manual_cal;
       idle_req_q <= seq_idle | manual_idle;
