@@ -23,9 +23,11 @@ constexpr int kMaxWaitStates = 16;
 constexpr uint64_t kShareCycles = 32768;       // clk_1g5 cycles at the final codes for err_share
 constexpr int kWordCaptures = 4;
 
-// A word that the loops integrate at a rising edge of clk_word holds the captures presented at
-// the 10th to 7th rising edges of clk_1g5 before it: four into the capture register, the hold
-// register on the last of them, the word register two edges later, integrated one word after.
+// A word that the loops or the calibration take at a rising edge of clk_word holds the captures
+// presented at the 10th to 7th rising edges of clk_1g5 before it: four into the capture
+// register, the hold register on the last of them, the word register two edges later, taken one
+// word after. Its counts are integrated one word later still, and the logic takes no word on
+// the edge of a code step, so the codes held at the taking edge are the ones it is judged by.
 constexpr int kWordAge = 10;
 constexpr int kHistory = 16;
 

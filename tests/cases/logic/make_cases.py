@@ -69,6 +69,12 @@ MISMATCH_MV = {"even": 18.0, "odd": -27.0, "error": 9.0}
 CTLE_OFFSET_MV = {"tt": 40.0, "ss": -40.0, "ff": 40.0}
 OWN_OFFSET_MV = {"even": 4.0, "odd": -6.0, "error": 2.0}
 CTLE_CROSSING = 6.0
+# Path offsets of the trim_choice case: a fraction of the way from each code to the next code up,
+# and noise as a share of the smallest of those steps, so that both codes of a reversal lie
+# well on either side of half and one is clearly nearer it.
+CHOICE_CODES = (3, -6, 2)
+CHOICE_FRACTIONS = (0.3, 0.3, 0.7)
+CHOICE_NOISE = 0.5
 
 
 class CaseError(ValueError):
@@ -318,6 +324,22 @@ def calibrate(table, boost, start):
             trim, share = following, next_share
         trims[slicer] = trim
     return trims
+
+
+def first_reversal(table, slicer, boost):
+    """The two codes of a trim's first reversal from zero, the one before and the one after, on
+    expected counts as in calibrate()."""
+    trim = 0
+    share = cal_share(table, slicer, boost, trim)
+    up = share > 0.5
+    for _ in range(TRIM_STEPS):
+        following = trim + (1 if up else -1)
+        if abs(following) > TRIM_RANGE:
+            break
+        if (cal_share(table, slicer, boost, following) > 0.5) != up:
+            return trim, following
+        trim = following
+    raise CaseError(f"the {slicer} slicer's trim at boost {boost} reaches no reversal")
 
 
 def error_offset(table, boost, trims):
@@ -784,6 +806,39 @@ def make_cases(table, seed):
                   mismatched, [f"poke {poll} 0x{ADDRESS_CTRL:02X} 0x3"],
                   converged_checks() + [expect("restarts", 1, 1), expect("poke_step", STEP_LMS, STEP_LMS)]
                   + normal_lines + trim_checks()))
+
+    # calibration's choice at the first reversal
+    made = table.copy()
+    steps_mv = []
+    for slicer, code, fraction in zip(SLICERS, CHOICE_CODES, CHOICE_FRACTIONS):
+        trim = table.trim[slicer]
+        reference_level = table.level[0] if slicer == "error" else 0.0
+        low, high = trim[code + TRIM_RANGE], trim[code + TRIM_RANGE + 1]
+        made.offset[slicer] = np.full(CODES, reference_level - (low + fraction * (high - low)))
+        steps_mv.append(abs(high - low) * 1e3)
+    made.scalars["noise_mv"] = f"{CHOICE_NOISE * min(steps_mv):.4g}"
+    kept = calibrate(made, TOP_START, dict.fromkeys(SLICERS, 0))
+    choices = []
+    for slicer in SLICERS:
+        before, after = first_reversal(made, slicer, TOP_START)
+        if kept[slicer] not in (before, after):
+            raise CaseError(f"the trim_choice case at {corner} keeps the {slicer} trim at {kept[slicer]}, "
+                            f"neither code of its reversal {before}, {after}")
+        choices.append(kept[slicer] == before)
+    if all(choices) or not any(choices):
+        raise CaseError(f"the trim_choice case at {corner} takes the same choice at every slicer's reversal")
+    said = ", ".join(f"{slicer} {kept[slicer]:+d} {'stepped back' if back else 'kept'}"
+                     for slicer, back in zip(SLICERS, choices))
+    _, lines = lms_case(made)
+    cases.append(("trim_choice", f"every path offset {', '.join(f'{f:g}' for f in CHOICE_FRACTIONS)} of the way from "
+                  f"trim codes {', '.join(f'{c:+d}' for c in CHOICE_CODES)} to the next code up (even, odd, error), with "
+                  f"noise of {CHOICE_NOISE:g} of the smallest of those trim steps, so that at each first reversal one "
+                  "code is clearly nearer half. From zero trims calibration must step back to the code before the "
+                  f"reversal at some slicers and keep the code after it at others ({said}), and each later "
+                  "calibration starts from those codes and steps back at every slicer",
+                  made, [], converged_checks() + lines
+                  + [expect(f"trim_{slicer}", kept[slicer], kept[slicer]) for slicer in SLICERS]
+                  + [expect(f"trim_{slicer}_miss", 0, 0) for slicer in SLICERS]))
 
     made_cases = []
     for index, (name, text, made, extra, checks, *left_out) in enumerate(cases):

@@ -90,6 +90,20 @@ def test_calibration_keeps_the_nearer_code_from_either_side(tmp_path):
     assert make_cases.calibrate(table, 15, {"even": -9, "odd": 12, "error": -8}) == wanted
 
 
+def test_first_reversal_names_the_codes_on_either_side_of_zero(tmp_path):
+    # trims of -5 mV a step: +12 mV reverses between 2 and 3, -24 mV between -4 and -5 from above
+    table = make_cases.read_table(write(tmp_path, table_text(offsets=(0.012, -0.024, 0.003))))
+    assert make_cases.first_reversal(table, "even", 15) == (2, 3)
+    assert make_cases.first_reversal(table, "odd", 15) == (-4, -5)
+    assert make_cases.first_reversal(table, "error", 15) == (0, 1)
+
+
+def test_first_reversal_past_the_trim_range_fails(tmp_path):
+    table = make_cases.read_table(write(tmp_path, table_text(offsets=(0.0, -0.2, 0.0))))
+    with pytest.raises(make_cases.CaseError, match="odd slicer's trim .* no reversal"):
+        make_cases.first_reversal(table, "odd", 15)
+
+
 def test_calibration_past_the_trim_range_fails(tmp_path):
     table = make_cases.read_table(write(tmp_path, table_text(offsets=(0.0, -0.2, 0.0))))
     with pytest.raises(make_cases.CaseError, match="odd slicer .* one-sided"):
@@ -122,7 +136,7 @@ def test_level_pass_follows_the_second_calibration(tmp_path):
 def test_cases_pin_each_loop_at_its_end(tmp_path):
     table = make_cases.read_table(write(tmp_path, table_text(gain_slope=0.1)))
     cases = {name: (made, checks) for name, _, made, _, checks in make_cases.make_cases(table, 7)}
-    assert len(cases) == 16
+    assert len(cases) == 17
     wanted = {"tt_boost_top": "expect boost_code 15 15", "tt_boost_bottom": "expect boost_code 0 0",
               "tt_tap_top": "expect tap_code 63 63", "tt_tap_bottom": "expect tap_code 0 0",
               "tt_level_top": "expect level_code 63 63", "tt_level_bottom": "expect level_code 0 0"}
@@ -144,6 +158,12 @@ def test_cases_pin_each_loop_at_its_end(tmp_path):
     made, checks = cases["tt_level_bottom"]
     reference, _ = make_cases.lms_reference(made)
     assert reference["lms_level"] == (0, 0)
+    # the trim choice case accepts exactly one code at every slicer
+    made, checks = cases["tt_trim_choice"]
+    kept = make_cases.calibrate(made, 15, dict.fromkeys(make_cases.SLICERS, 0))
+    for slicer in make_cases.SLICERS:
+        assert f"expect trim_{slicer} {kept[slicer]} {kept[slicer]}" in checks
+        assert f"expect trim_{slicer}_miss 0 0" in checks
 
 
 def test_tap_bottom_over_cancels_h1_wherever_the_boost_freezes(tmp_path):
@@ -264,7 +284,7 @@ def test_one_command_takes_new_tables_and_reruns_the_same(tmp_path):
     assert make_cases.main(arguments + ["--out", str(out)]) == 0
     assert (out / "model_ss.table").read_text().startswith("# test run at ss\n")
     cases = sorted(out.glob("*.case"))
-    assert len(cases) == 48
+    assert len(cases) == 51
     first = {path.name: path.read_text() for path in cases}
     assert "# Source note: test run at ff" in first["ff_normal.case"]
     assert "seed 300" in first["ff_normal.case"].splitlines()
