@@ -412,10 +412,13 @@ case stands in ``signoff/pending``.
    * - RL-8
      - A partner that goes idle late leaves calibration on live data with converged and no flag.
      - misses offset_residual in a real link
-     - An idle check after each calibration with the error slicer trimmed, at level code 16. A
-       live check clears the trims, and a calibration time-out before a clean check sets STATUS
-       bit 15 (no_idle).
-     - The ``*_slow_partner`` and late-partner cases of the logic bench.
+     - An idle check after each calibration with the error slicer trimmed and the tap at code 0,
+       one window at level code 16 that must see no err one and one window 12 trim codes below
+       zero that must see no err zero. A live check clears the trims, and a calibration time-out
+       before a clean check sets STATUS bit 15 (no_idle). A check above zero alone was read
+       quiet by a live line once a calibration on it had carried the error trim up by 9 codes.
+     - The ``*_slow_partner``, ``*_partner_past_wait`` and ``*_late_partner`` cases of the logic
+       bench.
    * - RL-9
      - The harness returns decisions on the next edge and applies the whole tap at once, so a
        settle count below the lane's latency still converges.
@@ -511,7 +514,8 @@ calculation, with figures taken from the landed decks, and simulated nothing.
      - An idle check before the error slicer is trimmed flags good parts with large offsets and
        lets live data pass at a low main cursor.
      - false flags, missed live data
-     - The check follows each calibration, with the error slicer trimmed, at level code 16.
+     - The check follows each calibration, with the error slicer trimmed, at level code 16 and
+       then 12 trim codes below zero.
      - The ``*_offset_beyond_trim`` and late-partner cases of the logic bench.
    * - RV-10
      - CI's last run failed on wall time, not CPU, and the checks run in series.

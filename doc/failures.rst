@@ -659,3 +659,46 @@ Lane at ff with a trained tap of 0
 - The same run's flow missed setup at the slow corner by 59.6 ps on clk_word paths from the
   captured word into the even trim, through the ones count, the overrun drop and the trim step
   that the logic repairs lengthened. It is not mended yet and stands in ``signoff/pending``.
+
+Setup at the slow corner and the late partner
+---------------------------------------------
+
+- The flow's setup miss at the slow corner (-59.6 ps, fresh-clone CI of ``3eab211``) ran from
+  the captured word through the 16-bit ones count, the window's overrun drop and the trim step.
+  The three ones counts, the window flags and the window length are now registered before the
+  trims, which step one word later. The calibration window restarts its settle count on the
+  trim's step, so the first word counted after a step is as far from it as before. With a settle
+  count of 4 words no stale word is integrated at tt, ss or ff, and with 3 the ``settle_short``
+  cases still integrate some (491 against 497 before), so the boundary has not moved.
+- With only the calibration registered, a timing run of the flow's floorplan (slow corner,
+  ideal clocks) left 33 ps on the tap loop of the LMS, from the captured word through the error
+  products, the block sums and the sign into the held-time counters. The LMS sums are now
+  registered as well, and a word taken on the edge of a code step is dropped, so the settle
+  count again starts at the step. The same floorplan run then gave 528 ps on every clk_word
+  path.
+- The calibration registers alone changed ``ff_late_partner`` from a flagged second pass to
+  converged on live data (33.7 us, logic bench at tt on the working tree of wip-logic). The idle check at level
+  code 16 above the error slicer's zero was read quiet whenever a calibration on the live line
+  had carried the error trim up by enough codes (9 codes, about 63 mV at ff, against a largest
+  one at the top boost code of about 132 mV), so the outcome depended on a random walk.
+- The check now has a second window below zero, with the error trim lowered, in which every
+  err must be 1. No single threshold lies above every one of a live line and below every zero,
+  so a live line fails one of the two windows whatever trim it left. The first try lowered the
+  trim by 4 codes (about 28 mV) with the trained tap left on. In the second pass the tap's own
+  feedback swings an idle summer output by the tap weight either side of zero, and
+  ``tt_normal`` and ``ss_normal`` needed 11 and 12 calibrations instead of 4. The tap is now at
+  code 0 through the check. With 4 and then 8 codes, ``ss_tap_bottom``, whose table puts 58 mV
+  on tap code 0, still needed 31 calibrations and passed by chance. The trim is now lowered by
+  12 codes (about 85 mV at ss, against 94 mV for level code 16), every case is back at its 4
+  calibrations, and ``ff_late_partner`` ends in one pass at 109.4 us with ``no_idle`` set and no
+  slicer named (logic bench at tt on ``89fdffd``, 48 cases, no failure).
+- An error slicer whose trim lies within 12 codes of -31 gets a shallower window below zero. On
+  a tap whose code 0 carries no weight, two codes are enough to clear the residual and the noise,
+  so a good part ends with a false ``no_idle`` only at trim -30 or -31, which lies beyond 3.8
+  sigma of path offset because the trims reach four.
+- Every trim check accepted one code either side of the nearest, so no case pinned calibration's
+  choice at a reversal. The ``trim_choice`` cases put each path offset 0.3 or 0.7 of a step past
+  a trim code, with noise of half a step, so that one code of each reversal is clearly nearer
+  half, and expect that code exactly. A trim search patched to keep the code after every
+  reversal, and one patched to step back at every reversal, each ended one code off at the odd
+  and error slicers at tt, ss and ff (the training harness built from each patched copy).
