@@ -696,7 +696,11 @@ Setup at the slow corner and the late partner
   on tap code 0, still needed 31 calibrations and passed by chance. The trim is now lowered by
   12 codes (about 85 mV at ss, against 94 mV for level code 16), every case is back at its 4
   calibrations, and ``ff_late_partner`` ends in one pass at 109.4 us with ``no_idle`` set and no
-  slicer named (logic bench at tt on ``89fdffd``, 48 cases, no failure).
+  slicer named (logic bench at tt on ``89fdffd``, 48 cases, no failure). A run of
+  ``scripts/logic_sweep.py`` over the ``late_partner``, ``partner_past_wait``, ``slow_partner``,
+  ``tap_bottom``, ``normal`` and ``trim_choice`` cases of every corner at seeds 1 to 70 (1,260
+  runs on ``fef6815``) missed no check, and every case with an idle partner took its 4
+  calibrations at every seed.
 - An error slicer whose trim lies within 12 codes of -31 gets a shallower window below zero. On
   a tap whose code 0 carries no weight, two codes are enough to clear the residual and the noise,
   so a good part ends with a false ``no_idle`` only at trim -30 or -31, which lies beyond 3.8
