@@ -16,49 +16,22 @@ module wurrel_cal (
 );
 
   // WINDOW
-  logic        settling_q, settling_d;
-  logic [15:0] count_q, count_d;
-  logic [15:0] window_last;
-  logic        counting, last, overrun;
-  logic        counting_q, last_q, overrun_q;
+  // The trims step one word after the window's last word, on last_q, so the settle count is
+  // held at its start until then and still counts from the step.
+  logic counting, last, overrun;
+  logic counting_q, last_q, overrun_q;
 
-  // A window ends at its last word or beyond, so a limit written during calibration can
-  // never leave the count to run on until it wraps.
-  assign window_last = (16'd1 << window_i) - 16'd1;
-  assign counting    = run_i & ~settling_q;
-  assign last        = counting & (count_q >= window_last);
-  assign overrun     = count_q != window_last;
-
-  // The trims step one word after the window's last word, on last_q, so the settle count
-  // restarts there and still counts from the step.
-  always_comb begin
-    settling_d = settling_q;
-    count_d    = count_q + 16'd1;
-    if (!run_i) begin
-      settling_d = 1'b1;
-      count_d    = '0;
-    end else if (settling_q) begin
-      if (last_q) begin
-        count_d = '0;
-      end else if (count_q + 16'd1 >= {12'd0, settle_i}) begin
-        settling_d = 1'b0;
-        count_d    = '0;
-      end
-    end else if (last) begin
-      settling_d = 1'b1;
-      count_d    = '0;
-    end
-  end
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      settling_q <= 1'b1;
-      count_q    <= '0;
-    end else begin
-      settling_q <= settling_d;
-      count_q    <= count_d;
-    end
-  end
+  wurrel_window u_window (
+    .clk_i,
+    .rst_ni,
+    .run_i,
+    .window_i,
+    .settle_i,
+    .hold_i     (last_q),
+    .counting_o (counting),
+    .last_o     (last),
+    .overrun_o  (overrun)
+  );
 
   // COUNT
   // Even-slicer bits are d0 d2 d4 d6 of each capture, odd-slicer bits d1 d3 d5 d7. The counts

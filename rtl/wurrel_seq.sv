@@ -165,9 +165,12 @@ module wurrel_seq (
           end
         end
 
-        StResume1: begin
+        StResume1, StResume2: begin
           if (phase_q >= {4'd0, wait_resume_i}) begin
-            state_d = StLms;
+            state_d = StLevel;
+            if (state_q == StResume1) begin
+              state_d = StLms;
+            end
             phase_d = '0;
           end
         end
@@ -193,13 +196,6 @@ module wurrel_seq (
             busy_d        = 1'b0;
             done_d        = 1'b1;
             lms_timeout_d = 1'b1;
-          end
-        end
-
-        StResume2: begin
-          if (phase_q >= {4'd0, wait_resume_i}) begin
-            state_d = StLevel;
-            phase_d = '0;
           end
         end
 
