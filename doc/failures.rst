@@ -675,12 +675,12 @@ Setup at the slow corner and the late partner
   products, the block sums and the sign into the held-time counters. The LMS sums are now
   registered as well, and a word taken on the edge of a code step is dropped, so the settle
   count again starts at the step. The same floorplan run then gave 528 ps on every clk_word
-  path. The whole flow on ``89fdffd`` (``signoff sim signoff/wurrel.toml flow --corner tt`` with
-  ``NUM_CORES=2``) routed with no violation and gave setup slack of 0.2493 ns at the slow corner
-  and 0.3288 ns at the fast corner, and hold slack of 0.0580 and 0.0255 ns. The worst setup path
-  is now a clk_1g5 path from the divider into the hold register's enable, and the worst clk_word
-  path at the slow corner, from a registered LMS sum into the boost loop's held-time count, has
-  410 ps.
+  path. The whole flow on ``20f9cb1`` (``signoff sim signoff/wurrel.toml flow --corner tt`` with
+  ``NUM_CORES=2``, 25.4 CPU minutes) routed with no violation and gave setup slack of 0.2132 ns
+  at the slow corner and 0.3273 ns at the fast corner, and hold slack of 0.0558 and 0.0221 ns.
+  The worst setup path is now a clk_1g5 path from the divider into the hold register's enable,
+  and the worst clk_word path at the slow corner, into the error trim, has 329 ps. The same run
+  on ``89fdffd``, before the window counter was shared, gave 0.2493 ns at the slow corner.
 - The calibration registers alone changed ``ff_late_partner`` from a flagged second pass to
   converged on live data (33.7 us, logic bench at tt on the working tree of wip-logic). The idle check at level
   code 16 above the error slicer's zero was read quiet whenever a calibration on the live line
