@@ -240,14 +240,18 @@ reversal and keeps the code whose count of ones lies nearer half. A trim that re
 still one-sided ends training with the calibration time-out set, the slicer named in bits 13:11
 and converged clear.
 
-After each calibration the far end stays asked to be idle, ``cal`` opens, and the error slicer
-is held at level code 16, a quarter of its range above its calibrated zero, for one window. A
-window without an ``err`` one leads to one more calibration from the trims found and a second
-check, and the step moves on once that second check is quiet as well, so the trims kept come
-from a calibration that began after a clean check. A window with any ``err`` one clears the
-trims and calibrates again from zero, because trims found on a live line carry the error slicer
-up the data. LIMIT_CAL bounds the whole pass. If it expires in a calibration that followed a
-quiet check, the calibration time-out names the slicers that had not finished. If it expires
+After each calibration the far end stays asked to be idle, ``cal`` opens, the tap goes to code
+0, and the error slicer is checked in two windows on either side of its calibrated zero. In the
+first it is held at level code 16, a quarter of its range above zero, and must see no ``err``
+one. In the second its trim is moved 12 codes below the calibrated code, about as far below zero
+as the level was above, and it must see no ``err`` zero. A live line fails at least one of the
+two whatever trim a calibration on it found, because no one threshold lies above every one of
+the data and below every zero. A check with both windows clean leads to one more calibration
+from the trims found and a second check, and the step moves on once that second check is clean
+as well, so the trims kept come from a calibration that began after a clean check. A window
+that sees the other side clears the trims and calibrates again from zero, because trims found
+on a live line carry the error slicer up the data. LIMIT_CAL bounds the whole pass. If it
+expires in a calibration that followed a clean check, the calibration time-out names the slicers that had not finished. If it expires
 anywhere else in the pass, no_idle is set with the time-out and no slicer is named.
 
 In LMS, ``err`` is used only for bits decided 1. The level follows ``err``, the tap ``err``
