@@ -604,13 +604,12 @@ proves no rate on the transistors.
 Logic bench
 -----------
 
-The logic bench runs ``wurrel_dig`` with the firmware under Verilator in 48 cases, and a reset
+The logic bench runs ``wurrel_dig`` with the firmware under Verilator in 51 cases, and a reset
 test under Icarus. The cases use committed model tables of every corner, which still hold
-1.5 mV of noise and a tap settled share of 0.9 as placeholders. Of the 1,101 checks, 1,100 pass,
-so the ``logic_bench`` row fails. The miss is ``ff_late_partner`` (``cal_passes`` 2 against 1).
-There the far end stays live through the first pass, the error trim creeps up until the idle
-check reads quiet, and LMS runs once on live data before the second pass ends flagged with
-no_idle. Three beyond-trim cases end in a calibration time-out that names a slicer, and no output
+1.5 mV of noise and a tap settled share of 0.9 as placeholders. All 1,188 checks pass
+(``signoff sim`` of the logic bench on 20f9cb1). In ``ff_late_partner`` the far end stays live
+through the first pass, and the idle check's window below zero sees it, so the pass ends once,
+flagged with no_idle and no slicer named. Three beyond-trim cases end in a calibration time-out that names a slicer, and no output
 bit is unknown after reset.
 
 Logic after layout
