@@ -609,8 +609,8 @@ test under Icarus. The cases use committed model tables of every corner, which s
 1.5 mV of noise and a tap settled share of 0.9 as placeholders. All 1,188 checks pass
 (``signoff sim`` of the logic bench on 20f9cb1). In ``ff_late_partner`` the far end stays live
 through the first pass, and the idle check's window below zero sees it, so the pass ends once,
-flagged with no_idle and no slicer named. Three beyond-trim cases end in a calibration time-out that names a slicer, and no output
-bit is unknown after reset.
+flagged with no_idle and no slicer named. Three beyond-trim cases end in a calibration
+time-out that names a slicer, and no output bit is unknown after reset.
 
 Logic after layout
 ------------------
