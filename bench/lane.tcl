@@ -5,6 +5,7 @@ namespace eval wurrel {
     variable bisections 8      ;# 120 ps bracket down to 0.47 ps
     variable first_edge 200    ;# ps, the first even clock edge of the clock-to-sample search
     variable lane_seed 1       ;# the lane's mismatch sample, the first of the offset run's seeds
+    variable tap_loop_first 200e-12 ;# first even clock edge of the tap-loop run
 }
 
 # One DC source a code pin; every bus LSB first. A trim is signed and goes out as sign and
@@ -52,13 +53,27 @@ proc wurrel::sample_delay_result {} {
 # even summer's tap. The delay runs from that clock edge at the bench source to 90% of the
 # step at the even summer output.
 proc wurrel::tap_loop_start {boost tap} {
-    set stop 950e-12
-    set tokens [list FLIP [tap_loop_flip] STOP $stop CODES [code_sources $boost $tap 0]]
+    variable tap_loop_first
+    set tokens [list FIRST $tap_loop_first FLIP [tap_loop_flip] STOP [tap_loop_stop] CODES [code_sources $boost $tap 0]]
     return [spice_start [deck tap_loop tap_loop $tokens]]
 }
 
+# The step comes after the first odd decision has settled, a flip at 650 ps gave the same delay
+# to within the 0.5 ps time step.
 proc wurrel::tap_loop_flip {} {
-    return 650e-12
+    return 400e-12
+}
+
+# Two UI past the odd clock edge that follows the flip, beyond the 1.8 UI at which the step is
+# read as settled.
+proc wurrel::tap_loop_stop {} {
+    variable tap_loop_first
+    set unit [expr {1 / 12e9}]
+    set edge [expr {$tap_loop_first + $unit}]
+    while {$edge <= [tap_loop_flip]} {
+        set edge [expr {$edge + 2 * $unit}]
+    }
+    return [format %.6e [expr {$edge + 2 * $unit}]]
 }
 
 proc wurrel::tap_loop_result {} {

@@ -7,7 +7,8 @@ import numpy as np
 
 from model import link, measure, pulse, tables
 from model.acdata import AcDataError
-from model.link import PRBS_STATES, SAMPLES_PER_UI, UNIT_INTERVAL, ModelError, pwl, pwl_source
+from model.link import (PRBS_STATES, SAMPLES_PER_UI, UNIT_INTERVAL, ModelError, clock_points, pwl,
+                        time_source, time_source_pair)
 
 AGGRESSOR_NODES = {"aggressor1": ("txa1p", "txa1n"), "aggressor2": ("txa2p", "txa2n")}
 
@@ -30,13 +31,14 @@ def write_sources(path, bits, instant, sample_delay, vdd, edge=15e-12, aggressor
     for late in aggressor_delays:
         if not 0 <= late < UNIT_INTERVAL:
             raise ModelError(f"aggressor delay {late * 1e12:.2f} ps lies outside one UI")
-    lines = pwl_source("victim", "txvp", "txvn", pwl(measure.prbs7(bits, PRBS_STATES["victim"])))
+    until = bits * UNIT_INTERVAL
+    lines = time_source_pair("victim", "txvp", "txvn", pwl(measure.prbs7(bits, PRBS_STATES["victim"])), until)
     for (lane, (plus, minus)), late in zip(AGGRESSOR_NODES.items(), aggressor_delays):
         pattern = measure.prbs7(bits, PRBS_STATES[lane])
-        lines += pwl_source(lane, plus, minus, pwl(pattern, delay=late))
-    lines.append(f"Vcki ckis 0 pulse(0 {vdd} {delay:.6e} {edge:.3e} {edge:.3e} {width:.6e} {period:.6e})")
+        lines += time_source_pair(lane, plus, minus, pwl(pattern, delay=late), until)
+    lines.append(time_source("cki", "ckis", clock_points(vdd, delay, edge, width, period, until), until))
     # ckbi starts low and rises as cki first falls, so no StrongARM evaluates through the operating point.
-    lines.append(f"Vckbi ckbis 0 pulse(0 {vdd} {delay + period / 2:.6e} {edge:.3e} {edge:.3e} {width:.6e} {period:.6e})")
+    lines.append(time_source("ckbi", "ckbis", clock_points(vdd, delay + period / 2, edge, width, period, until), until))
     Path(path).write_text("\n".join(lines) + "\n")
     return delay
 

@@ -101,6 +101,48 @@ def pwl_source(name, plus, minus, points):
     return lines
 
 
+def held_points(points, until):
+    """Points with one value at each time, the later one kept, held flat from the last point to until."""
+    held = []
+    for time, volts in points:
+        if held and time <= held[-1][0]:
+            if time < held[-1][0]:
+                raise ModelError(f"PWL time {time:.6e} s comes after {held[-1][0]:.6e} s")
+            held[-1] = (time, volts)
+            continue
+        held.append((time, volts))
+    if not held:
+        raise ModelError("a PWL needs at least one point")
+    held.append((max(until, held[-1][0]) + UNIT_INTERVAL, held[-1][1]))
+    return held
+
+
+def time_source(name, node, points, until, scale=1.0):
+    """A B source that follows the points as a function of time, held flat to until and beyond.
+
+    ngspice sets no breakpoint for it, where a PWL or pulse source cuts the time step to a small
+    share of the interval at every corner. ngspice extends a B source's pwl with its last slope,
+    so the last segment is made flat.
+    """
+    pairs = ", ".join(f"{time:.6e}, {scale * volts:.6f}" for time, volts in held_points(points, until))
+    return f"B{name} {node} 0 V = pwl(time, {pairs})"
+
+
+def time_source_pair(name, plus, minus, points, until):
+    """Each side carries half the differential open-circuit voltage, as pwl_source."""
+    return [time_source(f"{name}_{node}", node, points, until, sign) for node, sign in ((plus, 0.5), (minus, -0.5))]
+
+
+def clock_points(high, delay, edge, width, period, until):
+    """Corners of a pulse train from 0 to high, first rising at delay, through until."""
+    points = [(0.0, 0.0)]
+    start = delay
+    while start <= until:
+        points += [(start, 0.0), (start + edge, high), (start + edge + width, high), (start + 2 * edge + width, 0.0)]
+        start += period
+    return points
+
+
 # LANE AC RUNS
 
 @dataclass

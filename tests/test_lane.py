@@ -55,18 +55,66 @@ def source_lines(path):
     return {line.split()[0]: line for line in path.read_text().splitlines()}
 
 
+def source_points(line):
+    """Times and values of a B source's pwl of time."""
+    assert " V = pwl(time, " in line and line.endswith(")")
+    numbers = [float(word) for word in line[line.index("pwl(time, ") + 10:-1].split(",")]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
 def test_sources_default_to_the_victim_grid(tmp_path):
     lane.write_sources(tmp_path / "plain.sp", 8, 500e-12, 30e-12, 0.7)
     lane.write_sources(tmp_path / "delayed.sp", 8, 500e-12, 30e-12, 0.7, aggressor_delays=(20e-12, 50e-12))
     plain, delayed = source_lines(tmp_path / "plain.sp"), source_lines(tmp_path / "delayed.sp")
-    assert plain["Vvictim_txvp"] == delayed["Vvictim_txvp"]
-    assert plain["Vcki"] == delayed["Vcki"]
+    assert plain["Bvictim_txvp"] == delayed["Bvictim_txvp"]
+    assert plain["Bcki"] == delayed["Bcki"]
+    until = 8 * UI
     first = link.pwl(lane.measure.prbs7(8, 0x35), delay=20e-12)
     second = link.pwl(lane.measure.prbs7(8, 0x4B), delay=50e-12)
-    assert delayed["Vaggressor1_txa1p"] == link.pwl_source("aggressor1", "txa1p", "txa1n", first)[0]
-    assert delayed["Vaggressor2_txa2n"] == link.pwl_source("aggressor2", "txa2p", "txa2n", second)[1]
-    assert plain["Vaggressor1_txa1p"] == link.pwl_source(
-        "aggressor1", "txa1p", "txa1n", link.pwl(lane.measure.prbs7(8, 0x35)))[0]
+    assert delayed["Baggressor1_txa1p"] == link.time_source_pair("aggressor1", "txa1p", "txa1n", first, until)[0]
+    assert delayed["Baggressor2_txa2n"] == link.time_source_pair("aggressor2", "txa2p", "txa2n", second, until)[1]
+    assert plain["Baggressor1_txa1p"] == link.time_source_pair(
+        "aggressor1", "txa1p", "txa1n", link.pwl(lane.measure.prbs7(8, 0x35)), until)[0]
+
+
+def test_sources_follow_the_bits_and_hold_to_the_end(tmp_path):
+    lane.write_sources(tmp_path / "s.sp", 8, 500e-12, 30e-12, 0.7)
+    lines = source_lines(tmp_path / "s.sp")
+    bits = lane.measure.prbs7(8, 0x7F)
+    times, plus = source_points(lines["Bvictim_txvp"])
+    _, minus = source_points(lines["Bvictim_txvn"])
+    assert np.all(np.diff(times) > 0)
+    middles = (np.arange(8) + 0.5) * UI
+    expected = np.where(bits == 1, 0.4, -0.4)
+    assert np.interp(middles, times, plus) == pytest.approx(expected)
+    assert np.interp(middles, times, minus) == pytest.approx(-expected)
+    # ngspice extends the last segment, so it must be flat and reach past the run.
+    assert times[-1] > 8 * UI
+    assert plus[-1] == plus[-2]
+
+
+def test_sources_clock_matches_the_pulse_it_replaces(tmp_path):
+    delay = lane.write_sources(tmp_path / "s.sp", 8, 500e-12, 30e-12, 0.7)
+    lines = source_lines(tmp_path / "s.sp")
+    times, cki = source_points(lines["Bcki"])
+    inverse_times, ckbi = source_points(lines["Bckbi"])
+    period, edge = 2 * UI, 15e-12
+    assert np.interp(delay + edge + 1e-12, times, cki) == pytest.approx(0.7)
+    assert np.interp(delay - 1e-12, times, cki) == pytest.approx(0.0)
+    assert np.interp(delay + period / 2 + edge + 1e-12, times, cki) == pytest.approx(0.0)
+    assert np.interp(delay + period / 2 + edge + 1e-12, inverse_times, ckbi) == pytest.approx(0.7)
+    assert np.interp(delay + period + edge / 2, times, cki) == pytest.approx(0.35, abs=1e-3)
+    assert times[-1] > 8 * UI
+
+
+def test_held_points_keep_the_later_value_and_refuse_going_back():
+    held = link.held_points([(0.0, 0.0), (0.0, 0.4), (1e-12, 0.8)], 5e-12)
+    assert held[:2] == [(0.0, 0.4), (1e-12, 0.8)]
+    assert held[-1] == (5e-12 + UI, 0.8)
+    with pytest.raises(link.ModelError, match="comes after"):
+        link.held_points([(0.0, 0.0), (2e-12, 0.4), (1e-12, 0.8)], 5e-12)
+    with pytest.raises(link.ModelError, match="at least one"):
+        link.held_points([], 5e-12)
 
 
 def test_sources_refuse_a_delay_past_one_ui(tmp_path):
@@ -84,8 +132,8 @@ def test_sources_command_takes_delays(tmp_path):
     result = run_lane("sources", path, "--bits", 8, "--instant", 500, "--sample-delay", 30, "--vdd", 0.7,
                       "--aggressor2-delay", 41.5)
     assert result.returncode == 0, result.stderr
-    assert " 4.150000e-11 0.000000" in source_lines(path)["Vaggressor2_txa2p"]
-    assert "4.150000e-11" not in source_lines(path)["Vaggressor1_txa1p"]
+    assert " 4.150000e-11, 0.000000" in source_lines(path)["Baggressor2_txa2p"]
+    assert "4.150000e-11" not in source_lines(path)["Baggressor1_txa1p"]
 
 
 # MODEL OF THE LANE'S OWN BITS

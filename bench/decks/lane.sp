@@ -49,11 +49,14 @@ xrx padp padn cki ckbi cal b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5
 * Only what is measured is kept, to bound the memory and time of the whole lane.
 .save v(xrx.sep) v(xrx.sen) v(xrx.sop) v(xrx.son) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .save v(clk_1g5) v(err) i(vrx) v(padp) v(padn) v(xrx.qe) v(xrx.qo)
-* KLU with a 2 ps ceiling on the step took 90 CPU s for the first 3 ns at tt, where KLU at 1 ps
-* took 149 s on the same loaded machine, and moved the summer outputs by at most 2.0 mV. A 3 ps
-* ceiling was no faster.
+* KLU with a 2 ps ceiling moved the summer outputs by at most 2.0 mV against 1 ps. The
+* transmitters and clocks are B sources of time, which set no breakpoints: as PWL and pulse
+* sources they put about ten corners in every UI, and ngspice cut its step after each one, so
+* the first 3 ns at tt took 3271 time points and 58 CPU s. With B sources and a 3 ps ceiling
+* they took 1010 points and 21 CPU s, and the summer outputs moved by at most 1.0 mV at the
+* sampling instants (2.8 mV on the edges). The samples stay on a 2 ps grid.
 .option klu
-.tran 2p @STOP@ 0 2p
+.tran 2p @STOP@ 0 3p
 .control
 run
 linearize

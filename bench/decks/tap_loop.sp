@@ -5,7 +5,7 @@ Wurrel direct tap loop, odd slicer decision to the even summer output
 * With the demux's static latches the operating point fails without a path from every node
 * to ground, so each node carries 100 Mohm, at most 7 nA.
 .option rshunt=1e8
-.param period={2/12e9} edge=15p first=200p flip=@FLIP@ level=0.5 swing=20m
+.param period={2/12e9} edge=15p first=@FIRST@ flip=@FLIP@ level=0.5 swing=20m
 
 * IDLE FRONT END AT THE CHOSEN BOOST, TAP AT THE CHOSEN CODE
 Rsp padp 0 1meg
