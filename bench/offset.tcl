@@ -170,7 +170,10 @@ proc wurrel::offset_slicers {plans} {
 proc wurrel::offset_thresholds {name alters plans guesses {widest {}}} {
     set vdd [given SIGNOFF_VDD]
     set timing [steps_timing]
-    set lines {}
+    # Every round's operating point goes straight to source stepping. Both gmin stepping methods
+    # failed on 6 of the 22 residual rounds at tt before source stepping converged, which took a
+    # third of the session, and the records came out within 0.07 mV of those runs.
+    set lines [list "option gminsteps=0"]
     set records {}
     dict for {seed files} $alters {
         set file ${name}_$seed.txt

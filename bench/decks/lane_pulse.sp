@@ -9,6 +9,10 @@ Wurrel lane pulse, a short victim pattern through the channel and the receiver w
 * With the demux's static latches the whole receiver's operating point fails without a path
 * from every node to ground, so each node carries 100 Mohm, at most 7 nA.
 .option rshunt=1e8
+* Newton and both gmin stepping methods fail here before source stepping converges, which cost
+* 14 of the run's 33 CPU s at tt, so the operating point goes straight to source stepping. The
+* .ic below fixes the latches, and the waveform came out the same to 1e-5 mV.
+.option noopiter gminsteps=0 itl2=200
 .option indverbosity=1
 
 * VICTIM BEHIND 50 OHM, AC-COUPLED WITH A 1 US TIME CONSTANT
