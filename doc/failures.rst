@@ -659,3 +659,199 @@ Lane at ff with a trained tap of 0
 - The same run's flow missed setup at the slow corner by 59.6 ps on clk_word paths from the
   captured word into the even trim, through the ones count, the overrun drop and the trim step
   that the logic repairs lengthened. It is not mended yet and stands in ``signoff/pending``.
+
+CPU of the lane, offset and model benches
+-----------------------------------------
+
+We measured where each bench spends its CPU before cutting anything. On ``0554bef``, with the
+machine at a load of about 5, ``signoff sim signoff/wurrel.toml lane --corner tt`` took 11.83 CPU
+minutes, against 23.0 in the fresh-clone CI of ``3eab211`` on fully loaded cores. Its decks, each
+run again alone from that run's folder, took about 330 CPU s for the 168-bit transient, 85 s for
+the lane AC, 82 s for the slicer steps, 47 s and 45 s for the two tap-loop runs, 23 s for the
+noise run, 20 to 33 s for the pulse run, 26 s for the clock-to-sample search, 20 s for seed 1's
+own thresholds and 9 s for the tap steps. The offset bench at tt took 8.61 CPU minutes (2.94 for
+the corner's table, 3.59 for the own thresholds in 58 transient rounds, 1.69 for training and the
+residual in 22 rounds) and the model bench 3.78.
+
+- The lane transient spent 89% of its time loading the BSIM-CMG devices, and its first 3 ns at
+  tt took 3271 time points under a 2 ps ceiling. The transmitters' PWL sources and the clocks'
+  pulse sources set about ten breakpoints a UI, and ngspice cuts its step to a small share of the
+  interval at each one. The sources are now B sources of time, which set no breakpoint: 1508
+  points and 32.6 CPU s against 58.3 s, with the summer outputs within 0.5 mV. The 3 ps ceiling
+  that was no faster with the breakpoints then gave 1010 points and 20.9 CPU s, with the summer
+  outputs within 2.8 mV on the edges and 1.0 mV at the sampling instants, and the supply current
+  within 0.03%. Both were taken. ngspice extends a B source's pwl along its last segment, so the
+  last segment is held flat.
+- The tap loop flipped the odd decision at 650 ps and ran to 950 ps at a 0.5 ps step. Flips at
+  650, 480 and 400 ps gave 52.17, 52.33 and 52.00 ps on the lane's tt codes, with the same step and
+  settled share, so the spread is the time step and not settling. The flip is now at 400 ps and the
+  run ends two UI after the odd edge that follows it (617 ps): 22.6 CPU s against 29.3 s, run side
+  by side.
+- The pulse run's operating point failed Newton and both gmin stepping methods before source
+  stepping converged. Going straight to source stepping, as the lane AC does, took the run from
+  32.9 to 19.0 CPU s at the model bench's tt codes, and the waveform came out the same to 1e-5 mV,
+  because .ic holds the latches.
+- The offset bench's threshold rounds failed gmin stepping on 6 of 22 rounds of the residual
+  session at tt. With ``option gminsteps=0`` ahead of the rounds the session took 62.1 CPU s
+  against 95.7 s run beside it, with the same rounds, and every record within 0.07 mV.
+- Not taken: the noise run at 20 points a decade took 13.1 against 23.2 CPU s but lowered
+  ``noise_mv`` by 0.7%. KLU with a 2 ps ceiling on the pulse run took 17.1 against 24.3 CPU s,
+  within 0.19 mV at the bit instants, but after the source-stepping change it would save about
+  5 s, and an operating point can fail under KLU. The lane AC's 448 points a sweep stay, since the
+  phase of the channel's delay is unwrapped between them. The 24 tail bits stay: the captures
+  start 16 UI after the lead-in and 128 compared bits need 16 whole captures, so only the lead-in
+  could shrink, from 16 to 12 bits where the victim pulse has settled within 1%, which is 2% of the
+  transient.
+- Not changed here: the corner's slicer-step run, which every model, offset and lane run repeats
+  (82 CPU s at tt), fails gmin stepping six times and drives its clocks from PWL sources. It
+  belongs to the slicers' part.
+
+The lane's figures moved by at most 0.8 mV of eye height, 0.001 UI of eye width, 0.4 points of
+model error and 0.2 ps of tap loop. The old tt column comes from ``signoff sim`` on ``0554bef``
+(load about 5), the old ss and ff columns from the fresh-clone CI of ``3eab211`` (ff from the lane
+alone on the final commit of that work), whose CPU was read on fully loaded cores. The new columns
+come from ``signoff sim`` on the working tree of ``wip-cost`` at ``8623f4d``, one bench at a time
+while the other parts ran theirs, at loads of 4 to 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane figure
+     - tt old
+     - tt new
+     - ss old
+     - ss new
+     - ff old
+     - ff new
+   * - Bit errors in 128 compared bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Eye height (mV)
+     - 227.4
+     - 226.6
+     - 145
+     - 145.2
+     - 177
+     - 177.7
+   * - Eye width (UI)
+     - 0.950
+     - 0.951
+     - 0.93
+     - 0.931
+     - 0.90
+     - 0.900
+   * - Energy (pJ/bit)
+     - 0.237
+     - 0.237
+     - 0.178
+     - 0.178
+     - 0.322
+     - 0.322
+   * - Model error (%)
+     - 1.3
+     - 0.9
+     - 5.4
+     - 5.3
+     - 8.0
+     - 7.7
+   * - Tap-1 loop (ps)
+     - 52.2
+     - 52.0
+     - 68.2
+     - 68.0
+     - 42.2
+     - 42.0
+   * - Lane bench CPU (min)
+     - 11.83
+     - 6.07
+     - 21.4
+     - 5.44
+     - 23.0
+     - 6.46
+
+The offset and model rows held as well. Old figures are from the fresh-clone CI of ``3eab211``,
+new ones from the same runs of ``8623f4d`` (offset at tt at a load of about 6, model at tt at a
+load of about 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt old
+     - tt new
+     - ss old
+     - ss new
+     - ff old
+     - ff new
+   * - Worst residual after trim (mV)
+     - 7.4
+     - 7.36
+     - 9.0
+     - 9.01
+     - 6.3
+     - 6.32
+   * - Path offset sigma (mV)
+     - 43.8
+     - 43.84
+     - 38.6
+     - 38.59
+     - 45.5
+     - 45.47
+   * - Largest trim step (mV)
+     - 8.96
+     - 8.96
+     - 9.54
+     - 9.54
+     - 8.33
+     - 8.33
+   * - Calibration time-outs
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Offset bench CPU (min)
+     - 24.88
+     - 7.13
+     - 21.91
+     - 6.39
+     - 23.45
+     - 8.09
+   * - Training time (us)
+     - 20.2
+     - 20.19
+     - 19.4
+     - 19.38
+     - 20.3
+     - 20.27
+   * - Peak-distortion margin (mV)
+     - 75.0
+     - 74.98
+     - 35.1
+     - 35.12
+     - 56.7
+     - 56.69
+   * - Calibration short's leak
+     - 0.068
+     - 0.068
+     - 0.095
+     - 0.095
+     - 0.055
+     - 0.055
+   * - Model bench CPU (min)
+     - 10.41
+     - 3.13
+     - 7.48
+     - 2.40
+     - 10.72
+     - 3.21
+
+The CPU columns are not alike: CI read the same benches two to three times higher on fully loaded
+cores. Run one after the other at a load of about 4, the model bench at tt took 3.54 CPU minutes
+on ``0554bef`` and 3.13 on ``8623f4d``. The offset bench at tt took 8.61 on ``0554bef`` and 7.13
+on ``8623f4d``, and the lane 11.83 and 6.07, at loads of 5 to 7.
