@@ -665,11 +665,11 @@ CPU of the lane, offset and model benches
 
 We measured where each bench spends its CPU before cutting anything. On ``0554bef``, with the
 machine at a load of about 5, ``signoff sim signoff/wurrel.toml lane --corner tt`` took 11.83 CPU
-minutes, against 23.0 in the fresh-clone CI of ``3eab211`` on fully loaded cores. Its decks, each
-run again alone from that run's folder, took about 330 CPU s for the 168-bit transient, 85 s for
-the lane AC, 82 s for the slicer steps, 47 s and 45 s for the two tap-loop runs, 23 s for the
-noise run, 20 to 33 s for the pulse run, 26 s for the clock-to-sample search, 20 s for seed 1's
-own thresholds and 9 s for the tap steps. The offset bench at tt took 8.61 CPU minutes (2.94 for
+minutes, against 23.0 in the fresh-clone CI of ``3eab211`` on fully loaded cores. Read from the
+process table while it ran, or from a run of the same deck again, its decks took about 330 CPU s
+for the 168-bit transient, 85 s for the lane AC, 82 s for the slicer steps, 45 to 50 s for each of
+the two tap-loop runs, 23 s for the noise run, 20 to 33 s for the pulse run, 26 s for the
+clock-to-sample search, 20 s for seed 1's own thresholds and 9 s for the tap steps. The offset bench at tt took 8.61 CPU minutes (2.94 for
 the corner's table, 3.59 for the own thresholds in 58 transient rounds, 1.69 for training and the
 residual in 22 rounds) and the model bench 3.78.
 
