@@ -703,8 +703,10 @@ residual in 22 rounds) and the model bench 3.78.
   could shrink, from 16 to 12 bits where the victim pulse has settled within 1%, which is 2% of the
   transient.
 - Not changed here: the corner's slicer-step run, which every model, offset and lane run repeats
-  (82 CPU s at tt), fails gmin stepping six times and drives its clocks from PWL sources. It
-  belongs to the slicers' part.
+  (82 CPU s at tt), fails gmin stepping six times and drives its clocks from PWL sources. With
+  ``option gminsteps=0`` ahead of its rounds, a copy of the model bench's tt deck took 43.9 against
+  58.6 CPU s run beside it, with the same 14 rounds and every record within 0.21 mV. It belongs to
+  the slicers' part and is left to it.
 
 The lane's figures moved by at most 0.8 mV of eye height, 0.001 UI of eye width, 0.4 points of
 model error and 0.2 ps of tap loop. The old tt column comes from ``signoff sim`` on ``0554bef``
