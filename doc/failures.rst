@@ -659,3 +659,40 @@ Lane at ff with a trained tap of 0
 - The same run's flow missed setup at the slow corner by 59.6 ps on clk_word paths from the
   captured word into the even trim, through the ones count, the overrun drop and the trim step
   that the logic repairs lengthened. It is not mended yet and stands in ``signoff/pending``.
+
+Flow CPU
+--------
+
+The figures below come from ``signoff sim signoff/wurrel.toml flow --corner tt`` with
+``NUM_CORES=2`` on the working tree of wip-flow, on a machine shared with other runs, and from
+single steps of the stock flow rerun on copies of that run on one thread.
+
+- As landed (``0554bef``) the bench cost 31.6 CPU minutes. Detailed routing took 20.5 of them,
+  in four passes of 8.3, 8.0, 3.1 and 0.6 CPU minutes that left 1,851, 143, 71 and 0 violations.
+  Global routing took 3.4 (its pin access 2.3), the clock tree 2.8, placement 2.0, fill and the
+  final report 1.1, synthesis and the floorplan 0.6 each, and the bench's own timing 0.5.
+- The steps ahead of detailed routing cost far more CPU on two threads than on one and ran no
+  faster. The clock tree took 165 against 65 CPU seconds (81 against 65 s of wall time) and
+  global placement 58 against 29. The detailed router ran almost twice as fast on two threads
+  for about 4% more CPU (its first pass 5.7 against 5.4 CPU minutes). ``flow/run.tcl`` now runs
+  only detailed routing on ``NUM_CORES`` threads and the rest on one, and the flow no longer
+  writes its own timing and power reports after each step, which the bench does not read.
+  Synthesis to global routing came down from 9.4 to 4.7 CPU minutes, and fill and the final
+  report from 1.1 to 0.5.
+- Global routing now leaves 0.7 of M2 to pin access instead of the platform's 0.25. The detailed
+  router's passes then left 1,526, 116, 39 and 0 violations, and its first pass took 5.4 CPU
+  minutes on one thread against 6.7 as landed. The whole detailed route took 14.0 CPU minutes on
+  one thread and 14.5 on two.
+- Three other changes did not pay and were not taken. Padding every cell by one site in global
+  and detailed placement (density 0.70) left 1,642 violations after the first pass, which took
+  6.3 CPU minutes against 6.7. ``MAX_ROUTING_LAYER = M5`` made the first pass no faster (667
+  violations and 3.5 CPU minutes at 60% of it, against 678 and 3.4). One tie cell for all 1,035 asynchronous set pins
+  (``SKIP_REPAIR_TIE_FANOUT``) took 1,061 cells out, but the resizer left that net unbuffered
+  across the whole die, where a glitch would set flops, so it was stopped before routing ended.
+- With the first two changes the bench cost 20.55 CPU minutes against the 15 of ``flow_cpu``
+  (detailed routing 14.9, global routing 2.4, the clock tree 0.8, placement 0.7, synthesis 0.45,
+  fill and the final report 0.5, the bench's timing 0.5, the floorplan 0.3), with 0 violations
+  and the same slacks within 2.3 ps. The router's first two passes took 12.0 CPU minutes of
+  it, and the second costs about as much as the first while its violations lie all over the
+  die, so the row cannot be met unless the first pass leaves few violations. None of the
+  settings above came near that.

@@ -30,20 +30,33 @@ if {![string is integer -strict $cores] || $cores < 1} {
     stop "NUM_CORES must be a positive integer, not '$cores'"
 }
 
+# THREADS
+# Only detailed routing runs on NUM_CORES threads. On two threads placement and the clock tree
+# took up to 2.5 times the CPU and ran no faster, while the detailed router ran almost twice as
+# fast for about 4% more CPU.
+if {$target eq "finish"} {
+    set steps [list grt 1 route $cores finish 1]
+} else {
+    set steps [list $target $cores]
+}
+
 # RUN
 file mkdir $out
 set ::env(WURREL_DEMUX_DELAYS) [file join $design demux_delays.sdc]
 set log [file join $out flow.log]
+close [open $log w]
 cd $out
-set status [catch {
-    exec make -f [file join $::env(FLOW_HOME) Makefile] \
-        DESIGN_CONFIG=[file join $design config.mk] WORK_HOME=$out NUM_CORES=$cores \
-        $target >$log 2>@1
-} message]
-if {$status} {
-    set handle [open $log]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    stop "the flow failed at '$target' ($message), log $log ends:\n[join [lrange $lines end-9 end] \n]"
+foreach {step threads} $steps {
+    set status [catch {
+        exec make -f [file join $::env(FLOW_HOME) Makefile] \
+            DESIGN_CONFIG=[file join $design config.mk] WORK_HOME=$out NUM_CORES=$threads \
+            $step >>$log 2>@1
+    } message]
+    if {$status} {
+        set handle [open $log]
+        set lines [split [string trim [read $handle]] \n]
+        close $handle
+        stop "the flow failed at '$step' ($message), log $log ends:\n[join [lrange $lines end-9 end] \n]"
+    }
 }
 puts "flow: $target done in $out"

@@ -31,7 +31,14 @@ export HOLD_SLACK_MARGIN  = 20
 # routing at the slow corner, and chasing them cost 20 CPU minutes.
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# REPORTS
+# The bench times the routed design at each corner itself, so the flow's own timing and power
+# reports after each step are not written.
+export SKIP_REPORT_METRICS = 1
+
 # ROUTE
+export FASTROUTE_TCL = $(dir $(DESIGN_CONFIG))fastroute.tcl
+
 # Global routing runs pin access and stores the access points, and the detailed router would
 # run it again (about 4 CPU minutes on one thread), so it takes the stored points. The rest is
 # the flow's own setting for asap7.
