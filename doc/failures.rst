@@ -696,3 +696,6 @@ single steps of the stock flow rerun on copies of that run on one thread.
   it, and the second costs about as much as the first while its violations lie all over the
   die, so the row cannot be met unless the first pass leaves few violations. None of the
   settings above came near that.
+- The planted fault ``flow_derate_swapped``, applied to a copy of the same tree, still fails
+  ``flow_derate`` with a measured derate of -5%, while every slack row is met (setup at the
+  slow corner 0.1271 ns). That run cost 21.29 CPU minutes.
