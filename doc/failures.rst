@@ -593,6 +593,42 @@ Front end headroom, calibration short and tap loop
 - Each tail draws its mismatch once for its whole instance, so halving its resistor raised the
   path offset sigma at ss from 38.2 to 43.0 mV and the worst residual after trim from 7.0 to
   8.9 mV (offset bench at ss, ``build/sim_offset_ss``).
+- A third attempt first looked for the gap in pulse runs of the termination, CTLE and both
+  summers alone behind the bench channel, at each corner's trained codes, with a run at a tenth
+  of the swing as the linear reference and the limit fitted at the same 13 bit instants as the
+  model bench. On the landed CTLE these give 217 mV at ss against 313 mV at tt (0.69,
+  where the model bench on ``69f441e`` gives 202.21 against 298.78 mV, 0.68). Ideal current
+  sources in place of the first stage's tails reached only 0.73, and in place of every tail also
+  0.73. With the CTLE replaced by a linear copy of itself (its small-signal output scaled up) the
+  summers alone limit at 370 mV at ss against 428 mV at tt, 0.86. The row can therefore be met
+  in the CTLE only if it stays as linear at ss as it is at tt, and every change below that made
+  it more linear at ss made it more linear at tt too.
+- An slvt first-stage pair sits about 60 mV higher on its sources and gives the tails that much
+  more V_DS. The ac bench at ss met every row (boost 14.58 dB at the top code, 12.63 dB with R
+  and C 20% low, return loss -10.09 dB), but the model bench gave 223.99 mV at ss against
+  333.76 mV at tt, 0.67, and the margin at ss fell from 37.85 to 31.49 mV (working tree of
+  wip-frontend). Not taken.
+- With every resistor of the first stage's degeneration doubled, its capacitors halved and its
+  loads raised from 190 to 304 ohm to hold the gain, the first stage is nearly linear at both
+  corners. The ac bench at ss met every row (boost 13.17 dB at the top code, 11.53 dB with R
+  and C 20% low, return loss -10.12 dB, 6 GHz gain at the top code -2.81 dB against -2.53 dB).
+  The model bench gave 252.98 mV at ss against 396.34 mV at tt, a ratio of 0.64, and raised the
+  margin from 37.85 to 47.48 mV at ss and from 77.33 to 90.56 mV at tt (working tree of
+  wip-frontend). The second stage then compresses at ss and hardly at all at tt. It was not
+  taken, because the ratio moved away from its row, and the offset bench was not run on it.
+- In the same front-end runs, first-stage degeneration 1.5 times larger with 1.26 times the
+  loads gave 0.71, an lvt second-stage pair 0.69 at lower limits on both corners (its rising side
+  runs out of V_DS), an sram second-stage pair 0.70 with the output common mode 12 mV higher,
+  and 1.11 or 1.25 times the tail current at ss raised the gain as much as the limit. The
+  doubled first-stage degeneration with 400 ohm second-stage loads, no pull-down and 1.58 times
+  the second stage's degeneration gave 0.75 at 2.3 dB more gain, and with first-stage loads of
+  247 ohm, which take most of that gain back, 0.67.
+- Behind the bench channel the input common mode is 0.447 V at ss and 0.481 V at tt, not the
+  0.508 and 0.535 V of the termination's divider, because the channel's laminate leakage (1 Mohm
+  a conductor in each of 28 sections, about 36 kohm a side) loads the divider's 2 kohm. In a
+  copy of the channel without that leakage the front-end runs gave 234 mV at ss against 343 mV
+  at tt, 0.68, so a higher common mode does not close the gap either. This third attempt leaves
+  the limit ratio unmet at 0.68 with the landed CTLE.
 - A calibration short of 64 fins passed 70 to 81% of the signal. Sized for 10% it needs about
   5 ohm at ss, where the terminations are 60 ohm, and its off capacitance then costs 2.6 dB of
   return loss. 2304 fins gave a leak of 0.105 at ss with -10.31 dB, and 2560 fins give 0.095
