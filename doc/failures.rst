@@ -616,6 +616,11 @@ Front end headroom, calibration short and tap loop
   margin from 37.85 to 47.48 mV at ss and from 77.33 to 90.56 mV at tt (working tree of
   wip-frontend). The second stage then compresses at ss and hardly at all at tt. It was not
   taken, because the ratio moved away from its row, and the offset bench was not run on it.
+  In front-end runs of this design at ss, ideal tails in the second stage, twice its
+  degeneration, an sram pair, 1.15 times the bias current and a 17 mV higher output common
+  mode each left the CTLE's own limit within 30 mV of 287 mV, while the ss devices at a 0.70 V
+  supply gave 353 mV and a front-end ratio of 0.79. The rest of the gap is therefore supply
+  headroom at ss, not the tails.
 - In the same front-end runs, first-stage degeneration 1.5 times larger with 1.26 times the
   loads gave 0.71, an lvt second-stage pair 0.69 at lower limits on both corners (its rising side
   runs out of V_DS), an sram second-stage pair 0.70 with the output common mode 12 mV higher,
