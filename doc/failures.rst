@@ -618,9 +618,9 @@ Front end headroom, calibration short and tap loop
   taken, because the ratio moved away from its row, and the offset bench was not run on it.
   In front-end runs of this design at ss, ideal tails in the second stage, twice its
   degeneration, an sram pair, 1.15 times the bias current and a 17 mV higher output common
-  mode each left the CTLE's own limit within 30 mV of 287 mV, while the ss devices at a 0.70 V
-  supply gave 353 mV and a front-end ratio of 0.79. The rest of the gap is therefore supply
-  headroom at ss, not the tails.
+  mode left the CTLE's own limit between 250 and 302 mV (287 mV as it stands), while the ss
+  devices at a 0.70 V supply gave 353 mV at the CTLE and 322 mV at the summers, 0.79 of the
+  407 mV at tt. The rest of the gap points to supply headroom at ss rather than the tails.
 - In the same front-end runs, first-stage degeneration 1.5 times larger with 1.26 times the
   loads gave 0.71, an lvt second-stage pair 0.69 at lower limits on both corners (its rising side
   runs out of V_DS), an sram second-stage pair 0.70 with the output common mode 12 mV higher,
