@@ -9,7 +9,7 @@ Lskin1 n1 n2 341p $ 1.2 GHz corner with Rskin1
 Rskin2 n2 out 1.37 $ rest of the rise, added above 9 GHz
 Lskin2 n2 out 24.2p $ 9 GHz corner with Rskin2
 Cg out ref 158f $ with the pair coupling, 50 ohm odd mode at 6 GHz
-Rg out ref 1Meg $ laminate leakage, negligible beside the 50 ohm loads
+Rg out ref 1Meg $ laminate leakage, 36 kohm a conductor over the 28 sections, which loads the termination's common-mode divider
 Rdiel1 out d1 1.31k $ dielectric loss growing up to 1.5 GHz
 Cdiel1 d1 ref 81f $ 1.5 GHz corner with Rdiel1
 Rdiel2 out d2 317 $ dielectric loss growing on up to 12 GHz
