@@ -8,6 +8,11 @@ namespace eval wurrel {
         x error {trim 0 trim 8 level 16 level 40 level 63 trim -8 trim 31 trim -31} {}
     }
     variable steps_tap 21            ;# near the trained tap at every corner of the first lane
+    # A slicer leaves its operating point over its first few decisions. At ss its flip at
+    # trim +31 read 2.7 mV off two decisions after the operating point, 0.9 mV off after
+    # four and within 0.2 mV after six, so every probe follows four warm-up decisions. The
+    # slicer bench's trim_settling holds reads from there against reads 30 decisions later.
+    variable steps_warm 4
     variable steps_retries 14        ;# rounds the deck may add for pairs that miss
     variable steps_tries 5           ;# extra pairs one code may take
     variable steps_trim_slope 8e-3   ;# first guesses, volts per code at the summer output
@@ -77,15 +82,22 @@ proc wurrel::steps_common_mode {} {
     return $cm
 }
 
-# Bench clock edges (50% points, seconds). The first pulse is short, and each probe follows a
-# full half period of precharge at the lane's 6 GHz. Each latch is read as its clock falls,
-# the end of the time the lane gives a decision.
+# Bench clock edges (50% points, seconds). Each probe follows steps_warm decisions of 0, the
+# last of them on a short pulse, and a full half period of precharge at the lane's 6 GHz. Each
+# latch is read as its clock falls, the end of the time the lane gives a decision.
 proc wurrel::steps_timing {} {
+    variable steps_warm
     set half [expr {1 / 12e9}]
     set warm 15e-12
-    set first [expr {$warm + 40e-12 + $half}]
+    set pulses {}
+    for {set k 1} {$k < $steps_warm} {incr k} {
+        lappend pulses [expr {$warm + 2 * ($k - 1) * $half}] [expr {$warm + (2 * $k - 1) * $half}]
+    }
+    set last [expr {$warm + 2 * ($steps_warm - 1) * $half}]
+    lappend pulses $last [expr {$last + 40e-12}]
+    set first [expr {$last + 40e-12 + $half}]
     set second [expr {$first + 2 * $half}]
-    return [dict create half $half warm $warm warm_end [expr {$warm + 40e-12}] first $first \
+    return [dict create half $half warm $warm warm_end [expr {$last + 40e-12}] warm_pulses $pulses first $first \
                 second $second step [expr {$first + $half + 5e-12}] read [expr {$half - 3e-12}] \
                 stop [expr {$second + $half}]]
 }
@@ -94,7 +106,7 @@ proc wurrel::steps_clocks {timing vdd} {
     set edge 15e-12
     set half [dict get $timing half]
     set points [list 0 0]
-    foreach {rise fall} [list [dict get $timing warm] [dict get $timing warm_end] \
+    foreach {rise fall} [list {*}[dict get $timing warm_pulses] \
                              [dict get $timing first] [expr {[dict get $timing first] + $half}] \
                              [dict get $timing second] [expr {[dict get $timing second] + $half}]] {
         lappend points [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $vdd \

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] lib.tcl]
 
-set benches {ac model offset lane logic demux flow}
+set benches {ac model offset lane logic demux flow slicer}
 set bench [lindex $argv 0]
 if {[llength $argv] != 1 || $bench ni $benches} {
     wurrel::fail "usage: tclsh bench/wurrel.tcl BENCH, where BENCH is one of: $benches"

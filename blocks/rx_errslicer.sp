@@ -23,14 +23,22 @@ Npcross_p setb resetb vdd vdd pmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729
 Npcross_n resetb setb vdd vdd pmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={2*(3*27n+27n)} pdej={2*(3*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ half the NMOS, restores the winning side
 
 * PRECHARGE
-Npre_drain_p drain_p ck vdd vdd pmos_lvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={2*(6*27n+27n)} pdej={2*(6*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ recharges the drains fully in half a cycle at ss
-Npre_drain_n drain_n ck vdd vdd pmos_lvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={2*(6*27n+27n)} pdej={2*(6*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ recharges the drains fully in half a cycle at ss
-Npre_setb setb ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ output nodes carry little charge
-Npre_resetb resetb ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ output nodes carry little charge
+* At ss the clock's low half is short. With lvt precharge devices and doubled wire loads the
+* drains reached only 0.45 to 0.5 V before the next edge and the regeneration nodes stayed up
+* to 90 mV apart, according to the last decision, which moved the next threshold by several
+* mV. slvt devices finish the precharge, and a clocked equaliser evens out the regeneration
+* nodes whatever the last decision.
+Npre_drain_p drain_p ck vdd vdd pmos_slvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ slvt, recharges the drains, the tail and the level dummy within the low half at ss
+Npre_drain_n drain_n ck vdd vdd pmos_slvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Npre_drain_p
+Npre_setb setb ck vdd vdd pmos_slvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={2*(4*27n+27n)} pdej={2*(4*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ four fins, since the error slicer has no tap loop to slow
+Npre_resetb resetb ck vdd vdd pmos_slvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={2*(4*27n+27n)} pdej={2*(4*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Npre_setb
+Neq_drain drain_p ck drain_n vdd pmos_slvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={2*(4*27n+27n)} pdej={2*(4*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ evens out the drains, which carry the 63 level fins and their dummy
+Neq_regen setb ck resetb vdd pmos_slvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={2*(4*27n+27n)} pdej={2*(4*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ evens out the regeneration nodes whatever the last decision
 
 * SR LATCH
-* The StrongARM outputs see only an inverter and a pull-up gate, never the latch state,
-* so the previous decision cannot load one side and bias the next one.
+* The StrongARM outputs see an inverter and a pull-up gate, never the latch state directly.
+* A pull-up's gate charge still depends on the bit its drain holds, which moves the next
+* threshold by about 0.2 mV here, against 0.8 mV in rx_slicer, which neutralises it.
 Nset_n set setb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
 Nset_p set setb vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
 Nreset_n reset resetb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
@@ -47,23 +55,26 @@ Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} 
 * UNIT BIAS
 * Level unit gates sit at the input common mode, sensed here. Trim unit gates are driven
 * from a fixed share of vdd instead. With gates at the common mode the trim reached 151 mV at
-* ss but only 131 mV at ff, and with gates nearer vdd it was larger at ff. At 0.845 vdd
-* with lvt units the two trends cancel. A unit is switched at its gate, which leaves no
-* floating node to remember the previous decision.
+* ss but only 131 mV at ff. On a stiff share of vdd the reach rises from ss to ff instead, and
+* 0.790 vdd with lvt units keeps it above four sigma of path offset at ss with the largest
+* step under 8 mV at ff. A unit is switched at its gate, which leaves no floating node to
+* remember the previous decision.
+* Every tail edge kicks the unit gates. The divider is stiff and the pass gates are wide, so
+* the gates settle within the first three decisions, as in rx_slicer.
 Rcm_p inp cm {100k*rscale} $ 200k differential load on the summer, negligible
 Rcm_n inn cm {100k*rscale}
 Ccm cm vss {20f*cscale}
-Rref_top vdd trim_ref {15.5k*rscale} $ with Rref_bottom puts the trim unit gates at 0.845 vdd
-Rref_bottom trim_ref vss {84.5k*rscale} $ 7 uA, so the reference settles long before the first decision
-Cref trim_ref vss {20f*cscale} $ holds the reference while a unit gate charges
+Rref_top vdd trim_ref {1.05k*rscale} $ with Rref_bottom puts the trim unit gates at 0.790 vdd
+Rref_bottom trim_ref vss {3.95k*rscale} $ 140 uA at tt, so a tail edge's kick on the gates dies within the cycle
+Cref trim_ref vss {100f*cscale} $ holds the reference while the unit gates recharge
 
 * sign select
 Nsign_n r5b r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
 Nsign_p r5b r5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
-Nrail_p_n rail_p r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nrail_p_p rail_p r5b trim_ref vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nrail_n_n rail_n r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nrail_n_p rail_n r5 trim_ref vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nrail_p_n rail_p r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, holds the unused rail at ground
+Nrail_p_p rail_p r5b trim_ref vdd pmos_lvt l=20n nfin=16 asej={16*729e-18} adej={16*729e-18} psej={2*(16*27n+27n)} pdej={2*(16*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 16 fins pass the recharge of all five bit nodes within a cycle
+Nrail_n_n rail_n r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, holds the unused rail at ground
+Nrail_n_p rail_n r5 trim_ref vdd pmos_lvt l=20n nfin=16 asej={16*729e-18} adej={16*729e-18} psej={2*(16*27n+27n)} pdej={2*(16*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 16 fins pass the recharge of all five bit nodes within a cycle
 Crail_p rail_p vss {10f*cscale}
 Crail_n rail_n vss {10f*cscale}
 
@@ -81,35 +92,35 @@ Ncode4_p r4b r4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} 
 
 * unit gate drivers
 Nbias_p0_n bias_p0 r0b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nbias_p0_p bias_p0 r0b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Cbias_p0 bias_p0 vss {2f*cscale} $ 2 fF per unit fin holds the gates through the tail edge
+Nbias_p0_p bias_p0 r0b rail_p vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ eight fins recharge the gates within a cycle
+Cbias_p0 bias_p0 vss {1f*cscale} $ 1 fF per unit fin holds the gates through the tail edge
 Nbias_p1_n bias_p1 r1b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nbias_p1_p bias_p1 r1b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Cbias_p1 bias_p1 vss {4f*cscale}
+Nbias_p1_p bias_p1 r1b rail_p vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Cbias_p1 bias_p1 vss {2f*cscale}
 Nbias_p2_n bias_p2 r2b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nbias_p2_p bias_p2 r2b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Cbias_p2 bias_p2 vss {8f*cscale}
+Nbias_p2_p bias_p2 r2b rail_p vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Cbias_p2 bias_p2 vss {4f*cscale}
 Nbias_p3_n bias_p3 r3b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nbias_p3_p bias_p3 r3b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Cbias_p3 bias_p3 vss {16f*cscale}
+Nbias_p3_p bias_p3 r3b rail_p vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Cbias_p3 bias_p3 vss {8f*cscale}
 Nbias_p4_n bias_p4 r4b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nbias_p4_p bias_p4 r4b rail_p vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Cbias_p4 bias_p4 vss {32f*cscale}
+Nbias_p4_p bias_p4 r4b rail_p vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Cbias_p4 bias_p4 vss {16f*cscale}
 Nbias_n0_n bias_n0 r0b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nbias_n0_p bias_n0 r0b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Cbias_n0 bias_n0 vss {2f*cscale}
+Nbias_n0_p bias_n0 r0b rail_n vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Cbias_n0 bias_n0 vss {1f*cscale}
 Nbias_n1_n bias_n1 r1b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nbias_n1_p bias_n1 r1b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Cbias_n1 bias_n1 vss {4f*cscale}
+Nbias_n1_p bias_n1 r1b rail_n vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Cbias_n1 bias_n1 vss {2f*cscale}
 Nbias_n2_n bias_n2 r2b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nbias_n2_p bias_n2 r2b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Cbias_n2 bias_n2 vss {8f*cscale}
+Nbias_n2_p bias_n2 r2b rail_n vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Cbias_n2 bias_n2 vss {4f*cscale}
 Nbias_n3_n bias_n3 r3b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nbias_n3_p bias_n3 r3b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Cbias_n3 bias_n3 vss {16f*cscale}
+Nbias_n3_p bias_n3 r3b rail_n vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Cbias_n3 bias_n3 vss {8f*cscale}
 Nbias_n4_n bias_n4 r4b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Nbias_n4_p bias_n4 r4b rail_n vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
-Cbias_n4 bias_n4 vss {32f*cscale}
+Nbias_n4_p bias_n4 r4b rail_n vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Cbias_n4 bias_n4 vss {16f*cscale}
 
 * TRIM UNITS
 * A positive trim (r5 low) raises the threshold through the units on drain_n, a negative one

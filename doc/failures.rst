@@ -659,3 +659,77 @@ Lane at ff with a trained tap of 0
 - The same run's flow missed setup at the slow corner by 59.6 ps on clk_word paths from the
   captured word into the even trim, through the ones count, the overrun drop and the trim step
   that the logic repairs lengthened. It is not mended yet and stands in ``signoff/pending``.
+
+Slicer memory and trim settling
+-------------------------------
+
+The slicer bench reads the flip of the data and the error slicer at trim -31 and +31 after a
+forced 1 and after a forced 0, from four decisions after the operating point and again 30
+decisions later. Figures below come from that bench on the working tree of wip-slicer, at wire
+1 unless stated.
+
+- On the landed slicers at ss the reads after a 1 and after a 0 differed by up to 3.8 mV while
+  the trim gates still moved, and by 1.4 to 2.2 mV in the error slicer 30 decisions later. The
+  threshold moved 3.9 to 4.2 mV between the two reads. At ss with wire 2 the bench could not
+  finish, because a decision forced with 40 mV went the other way.
+- The review of the repairs put the memory on the unit gates. A first run at ss with wire 2
+  probed every node at the next clock edge. The unit gates differed by less than 0.3 mV after a
+  1 and after a 0. The drains had recharged only to 0.45 to 0.5 V and setb and resetb stood at
+  0.59 and 0.68 V in the order of the last decision, because the slicer clock's low half lasts
+  about 60 ps there and the drains also recharge the tail through the input pair and the trim
+  units. The unit gates were what drifted, 3.8 mV over 40 decisions, recovering through the
+  100 kohm divider and two one-fin pass gates.
+- A divider 20 times stiffer, 16-fin rail and 8-fin driver pass gates, 100 fF on the reference
+  and half the bit capacitors took the drift to 0.4 mV but left 2 to 7 mV of memory (ss, wire
+  2). lvt equalisers across the drains and across setb and resetb with 8-fin drain and 4-fin
+  output precharge left 0.2 to 0.6 mV, but the tap-loop deck at ss (boost 12, tap 9) then took
+  72.7 ps against 68.2 ps, over the 70 ps row. The error slicer drives no tap, so it keeps that
+  precharge and both equalisers, in slvt, and is left with 0.11 to 0.19 mV.
+- In the data slicer slvt precharge devices with a two-fin equaliser across setb and resetb
+  still left 0.7 to 0.8 mV at ss, at wire 1 and at wire 2. At the next edge every StrongARM
+  node agreed within 0.1 mV after a 1 and after a 0, and only the latch differed. Driving the
+  latch pull-ups from an ideal copy of setb and resetb, in a scratch copy only, left 0.02 mV,
+  so the pull-up's gate charge, which depends on the bit its drain holds, was the cause.
+- A PMOS capacitor from each StrongARM output to the opposite latch node cancels it. One lvt fin
+  left -0.06 mV at ss but -0.70 mV at ff, one rvt fin 0.49 mV at ss, and two rvt fins 0.23 mV
+  at ss and -0.02 mV at ff, which is what the data slicer has.
+- Two-fin set and reset inverters, four-fin pull-ups and three-fin pull-downs in the data slicer
+  win back the delay, and the tap-loop deck at ss gives 68.17 ps, as before.
+- On the stiff reference the data trims reached 195, 213 and 234 mV at ss, tt and ff with the
+  gates at 0.895 vdd, so the largest step would pass 8 mV at ff. The gates now sit at 0.865 vdd
+  in rx_slicer and 0.790 vdd in rx_errslicer, which gives 163, 176 and 195 mV (data) and 176,
+  187 and 200 mV (error) at ss, tt and ff, read at the trim ends by the slicer bench.
+- Read with no warm-up, the first flips after the operating point at trim +31 at ss were 2.7 mV
+  off the settled ones, 0.9 mV off two decisions later and within 0.2 mV from the fourth
+  decision. The slicer-step deck, which the model and offset benches use, read its probes at
+  the second and third decision, so its probes now follow four warm-up decisions, which makes
+  each of its rounds about twice as long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slicer bench, working tree of wip-slicer
+     - tt
+     - ss
+     - ff
+     - ss, wire 2
+   * - ``slicer_memory_mv`` landed
+     - not run
+     - 3.77
+     - not run
+     - did not finish
+   * - ``slicer_memory_mv`` now
+     - 0.164
+     - 0.232
+     - 0.115
+     - 0.221
+   * - ``trim_settling_mv`` landed
+     - not run
+     - 4.19
+     - not run
+     - did not finish
+   * - ``trim_settling_mv`` now
+     - 0.005
+     - 0.015
+     - 0.002
+     - 0.018

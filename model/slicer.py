@@ -302,6 +302,233 @@ def kickback_figures(even, odd, stated):
     return values
 
 
+# MEMORY AND SETTLING
+
+def read_columns(path, names):
+    """A wrdata file with its vector names on the first line, as columns by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SlicerError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise SlicerError(f"{path}: empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise SlicerError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(header):
+            raise SlicerError(f"{path}:{number}: {len(words)} columns, expected {len(header)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise SlicerError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise SlicerError(f"{path}:{number}: a value is not finite")
+        rows.append(row)
+    if len(rows) < 100:
+        raise SlicerError(f"{path}: {len(rows)} samples, too few")
+    columns = dict(zip(header, zip(*rows)))
+    times = columns[header[0]]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SlicerError(f"{path}: time does not rise")
+    return times, columns
+
+
+def read_plan(path):
+    """One line a decision: force BIT, ladder STEP, or probe BLOCK HISTORY SIDE."""
+    path = Path(path)
+    if not path.is_file():
+        raise SlicerError(f"{path}: no such file")
+    plan = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path.name}:{number}"
+        if words[0] == "force" and len(words) == 2 and words[1] in ("0", "1"):
+            plan.append(("force", int(words[1])))
+        elif words[0] == "ladder" and len(words) == 2 and words[1].isdigit():
+            plan.append(("ladder", int(words[1])))
+        elif (words[0] == "probe" and len(words) == 4 and words[2] in ("0", "1")
+              and words[3] in ("low", "high")):
+            plan.append(("probe", words[1], int(words[2]), words[3]))
+        else:
+            raise SlicerError(f"{where}: cannot read {line.strip()!r}")
+    if not plan:
+        raise SlicerError(f"{path}: no decisions")
+    return plan
+
+
+def decide(times, columns, tag, vdd, count, delays):
+    """Input, latch and regeneration differences of the first count decisions of one slicer.
+
+    Each decision starts where the slicer's own clock rises through vdd/2. The input is read
+    1 ps before, the regeneration difference at each delay after it, and the latch just before
+    the next edge, 3 ps short of one clock period.
+    """
+    edges = rising(times, columns[f"clock_{tag}"], vdd / 2)
+    if len(edges) < count + 1:
+        raise SlicerError(f"the {tag} clock rose {len(edges)} times, fewer than {count + 1}")
+    found = []
+    for edge, following in zip(edges[:count], edges[1:count + 1]):
+        x = sample(times, columns[f"x_{tag}"], edge - 1e-12)
+        latch = sample(times, columns[f"q_{tag}"], following - 3e-12)
+        if abs(latch) < 0.5 * vdd:
+            raise SlicerError(f"the {tag} latch reads {latch:.3f} V at {edge * 1e12:.1f} ps, no decision")
+        regeneration = [sample(times, columns[f"y_{tag}"], edge + delay) for delay in delays]
+        found.append((x, int(latch > 0), regeneration))
+    return found
+
+
+def pair_flip(low, high, linear):
+    """Input at which the regeneration difference crosses zero, on the line through two probes.
+
+    The difference falls as the input rises (y > 0 decides 0), so the flip is read at the
+    latest delay where both values are within +-linear and still fall from the low probe to the
+    high one. The probes need not bracket the flip, but the line must reach it within four
+    times their spacing.
+    """
+    (x1, _, ys1), (x2, _, ys2) = low, high
+    if not x2 > x1:
+        raise SlicerError(f"the probes sit at {x1 * 1e3:.2f} and {x2 * 1e3:.2f} mV, not rising")
+    flip = None
+    for y1, y2 in zip(ys1, ys2):
+        if abs(y1) < linear and abs(y2) < linear and y1 > y2:
+            flip = x1 + y1 * (x2 - x1) / (y1 - y2)
+    if flip is None:
+        raise SlicerError(f"no delay is linear and falling between {x1 * 1e3:.2f} and {x2 * 1e3:.2f} mV")
+    if abs(flip - (x1 + x2) / 2) > 4 * (x2 - x1):
+        raise SlicerError(f"the flip at {flip * 1e3:.2f} mV lies too far from the probes at "
+                          f"{x1 * 1e3:.2f} and {x2 * 1e3:.2f} mV")
+    return flip
+
+
+def ladder_flip(plan, found, linear):
+    """The flip of a slicer from a rising ladder of probes, between the first 0 and 1."""
+    ladder = [result for step, result in zip(plan, found) if step[0] == "ladder"]
+    if len(ladder) < 2:
+        raise SlicerError("the plan holds fewer than two ladder probes")
+    for low, high in zip(ladder, ladder[1:]):
+        if low[1] == 0 and high[1] == 1:
+            return pair_flip(low, high, linear)
+    raise SlicerError(f"the ladder from {ladder[0][0] * 1e3:.2f} to {ladder[-1][0] * 1e3:.2f} mV "
+                      f"decides {''.join(str(bit) for _, bit, _ in ladder)}, with no flip")
+
+
+def memory_flips(plan, found, linear):
+    """Flip per (block, history) from the probe pairs of the plan.
+
+    Every forced decision must decide as forced, and every probe must follow one, so that the
+    history of each pair is known.
+    """
+    pairs = {}
+    for index, (step, result) in enumerate(zip(plan, found)):
+        if step[0] == "force" and result[1] != step[1]:
+            raise SlicerError(f"decision {index} was forced to {step[1]} and decided {result[1]}")
+        if step[0] != "probe":
+            continue
+        _, block, history, side = step
+        if index == 0 or plan[index - 1] != ("force", history):
+            raise SlicerError(f"probe {index} does not follow a forced {history}")
+        key = (block, history)
+        if side in pairs.setdefault(key, {}):
+            raise SlicerError(f"block {block} has two {side} probes after a {history}")
+        pairs[key][side] = result
+    flips = {}
+    for key, pair in pairs.items():
+        if set(pair) != {"low", "high"}:
+            raise SlicerError(f"block {key[0]} after a {key[1]} lacks a probe pair")
+        flips[key] = pair_flip(pair["low"], pair["high"], linear)
+    return flips
+
+
+def memory_figures(flips, blocks, settle):
+    """The threshold after a 1 less after a 0, the largest of any block, and with settle the
+    move of the mean threshold from the first block to the last, in volts (else None)."""
+    for block in blocks:
+        for history in (0, 1):
+            if (block, history) not in flips:
+                raise SlicerError(f"no flip in block {block} after a {history}")
+    memory = largest([flips[(block, 1)] - flips[(block, 0)] for block in blocks])
+    if not settle:
+        return memory, None
+    if len(blocks) < 2:
+        raise SlicerError("settling needs two blocks of probes")
+    mean = [(flips[(block, 0)] + flips[(block, 1)]) / 2 for block in (blocks[0], blocks[-1])]
+    return memory, mean[1] - mean[0]
+
+
+def largest(values):
+    """The value of largest magnitude, keeping its sign."""
+    if not values:
+        raise SlicerError("nothing to take the largest of")
+    return max(values, key=abs)
+
+
+def named(text):
+    """NAME:TAG items, comma separated."""
+    items = []
+    for item in filter(None, text.split(",")):
+        parts = item.split(":")
+        if len(parts) != 2 or not all(part.isidentifier() for part in parts):
+            raise SlicerError(f"cannot read {item!r} as name:tag")
+        items.append(tuple(parts))
+    if not items:
+        raise SlicerError("no slicers named")
+    return items
+
+
+def slicer_run(args):
+    try:
+        delays = sorted(float(word) for word in args.delays.split(","))
+    except ValueError:
+        raise SlicerError(f"cannot read the delays {args.delays!r}") from None
+    slicers = named(args.slicers)
+    plan = read_plan(args.plan)
+    columns = [f"{kind}_{tag}" for _, tag in slicers for kind in ("clock", "x", "q", "y")]
+    times, waves = read_columns(args.waves, columns)
+    values = {}
+    if args.command == "ladder":
+        for name, tag in slicers:
+            found = decide(times, waves, tag, args.vdd, len(plan), delays)
+            try:
+                values[f"ladder_{name}"] = ladder_flip(plan, found, args.linear)
+            except SlicerError as error:
+                raise SlicerError(f"{name}: {error}") from None
+        return values
+    settle = [name for name in args.settle.split(",") if name]
+    unknown = [name for name in settle if name not in dict(slicers)]
+    if unknown:
+        raise SlicerError(f"no slicer named {', '.join(unknown)}")
+    blocks = sorted({step[1] for step in plan if step[0] == "probe"})
+    if not blocks:
+        raise SlicerError("the plan holds no probes")
+    memories, settlings = [], []
+    for name, tag in slicers:
+        found = decide(times, waves, tag, args.vdd, len(plan), delays)
+        try:
+            flips = memory_flips(plan, found, args.linear)
+        except SlicerError as error:
+            raise SlicerError(f"{name}: {error}") from None
+        memory, settling = memory_figures(flips, blocks, name in settle)
+        for (block, history), flip in sorted(flips.items()):
+            print(f"{name} block {block} after a {history}: flip at {flip * 1e3:.3f} mV", file=sys.stderr)
+        values[f"memory_{name}_mv"] = memory * 1e3
+        memories.append(memory)
+        if settling is not None:
+            values[f"settling_{name}_mv"] = settling * 1e3
+            settlings.append(settling)
+    values["slicer_memory_mv"] = abs(largest(memories)) * 1e3
+    if settle:
+        values["trim_settling_mv"] = abs(largest(settlings)) * 1e3
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Slicer steps and kickback from their block runs")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -317,9 +544,22 @@ def main(argv=None):
     kick_parser.add_argument("--vdd", type=float, required=True)
     kick_parser.add_argument("--level", type=float, default=0.15, help="summer output level of kickback_mv, V")
     kick_parser.add_argument("--window", type=float, default=45e-12, help="time after the edge searched for the dip, s")
+    for name, text in (("ladder", "each slicer's flip from a rising ladder of probes"),
+                       ("memory", "threshold after a 1 less after a 0, and its settling")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("waves", help="wrdata file of slicer_memory.sp")
+        sub.add_argument("--plan", required=True, help="one line a decision, as the deck ran them")
+        sub.add_argument("--slicers", required=True, help="NAME:TAG items, comma separated")
+        sub.add_argument("--vdd", type=float, required=True)
+        sub.add_argument("--linear", type=float, required=True, help="largest regeneration difference read as linear, V")
+        sub.add_argument("--delays", required=True, help="delays after the clock edge, s, comma separated")
+        if name == "memory":
+            sub.add_argument("--settle", default="", help="names whose settling is a figure, comma separated")
     args = parser.parse_args(argv)
     try:
-        if args.command == "steps":
+        if args.command in ("ladder", "memory"):
+            values = slicer_run(args)
+        elif args.command == "steps":
             records = []
             for path in args.records:
                 records += read_records(path)
@@ -343,7 +583,10 @@ def main(argv=None):
                           f"overshoots {over * 1e3:.2f} mV", file=sys.stderr)
             values = kickback_figures(even_dips, odd_dips, args.level)
         for name, value in values.items():
-            print(f"{name} = {value:.4g}" if "per_mv" in name else f"{name} = {value:.3f}")
+            if name.startswith("ladder_"):
+                print(f"{name} = {value:.6e}")
+            else:
+                print(f"{name} = {value:.4g}" if "per_mv" in name else f"{name} = {value:.3f}")
     except SlicerError as error:
         print(f"slicer: {error}", file=sys.stderr)
         return 1

@@ -263,3 +263,156 @@ def test_main_fails_on_a_missing_file(tmp_path, capsys):
                           "--bracket", "0.01", "--out", str(tmp_path / "out.txt")])
     assert status == 1
     assert "no such file" in capsys.readouterr().err
+
+
+# MEMORY AND SETTLING
+
+PERIOD = 1 / 6e9
+DELAYS = [8e-12, 14e-12]
+
+
+def decision(x, flip, slope=20.0):
+    """Input, decision and regeneration differences of a slicer whose flip is at flip."""
+    return (x, int(x > flip), [slope * (flip - x), 4 * slope * (flip - x)])
+
+
+def memory_plan(blocks=("a", "b")):
+    plan = []
+    for block in blocks:
+        for history in (1, 0):
+            for side in ("low", "high"):
+                plan += [("force", history), ("probe", block, history, side)]
+    return plan
+
+
+def run_plan(plan, flips, width=0.004, force=0.04):
+    """Decisions of a slicer whose flip is flips[(block, history)]."""
+    found = []
+    for step in plan:
+        if step[0] == "force":
+            found.append(decision(0.1 + (force if step[1] else -force), 0.1))
+        else:
+            _, block, history, side = step
+            flip = flips[(block, history)]
+            found.append(decision(0.1 + (width if side == "high" else -width), flip))
+    return found
+
+
+def test_pair_flip_known_answer():
+    low, high = decision(0.096, 0.1013), decision(0.104, 0.1013)
+    assert slicer.pair_flip(low, high, LINEAR) == pytest.approx(0.1013)
+
+
+def test_pair_flip_reads_the_latest_linear_delay():
+    low = (0.096, 0, [0.08, 0.5])
+    high = (0.104, 1, [-0.08, -0.5])
+    assert slicer.pair_flip(low, high, LINEAR) == pytest.approx(0.100)
+    skewed = (0.104, 1, [-0.02, -0.5])
+    assert slicer.pair_flip(low, skewed, LINEAR) == pytest.approx(0.096 + 0.08 / 0.10 * 0.008)
+
+
+@pytest.mark.parametrize("low, high", [
+    ((0.104, 1, [-0.01, -0.02]), (0.096, 0, [0.01, 0.02])),
+    ((0.096, 0, [0.5, 0.6]), (0.104, 1, [-0.5, -0.6])),
+    ((0.096, 0, [-0.01, -0.02]), (0.104, 1, [0.01, 0.02])),
+    ((0.096, 0, [0.20, 0.25]), (0.104, 1, [0.19, 0.24])),
+])
+def test_pair_flip_refuses_pairs_that_cannot_give_a_flip(low, high):
+    with pytest.raises(slicer.SlicerError):
+        slicer.pair_flip(low, high, LINEAR)
+
+
+def test_memory_and_settling_keep_their_signs_in_both_orders():
+    flips = {("a", 1): 0.1012, ("a", 0): 0.0990, ("b", 1): 0.1020, ("b", 0): 0.1000}
+    plan = memory_plan()
+    found = slicer.memory_flips(plan, run_plan(plan, flips), LINEAR)
+    memory, settling = slicer.memory_figures(found, ["a", "b"], True)
+    assert memory == pytest.approx(0.0022)
+    assert settling == pytest.approx(0.0009)
+    swapped = {("a", 1): 0.0990, ("a", 0): 0.1012, ("b", 1): 0.0990, ("b", 0): 0.1012}
+    found = slicer.memory_flips(plan, run_plan(plan, swapped), LINEAR)
+    memory, settling = slicer.memory_figures(found, ["a", "b"], True)
+    assert memory == pytest.approx(-0.0022)
+    assert settling == pytest.approx(0.0)
+    assert slicer.memory_figures(found, ["a", "b"], False) == (pytest.approx(-0.0022), None)
+    with pytest.raises(slicer.SlicerError, match="two blocks"):
+        slicer.memory_figures(found, ["a"], True)
+    assert slicer.largest([0.0005, -0.0022]) == pytest.approx(-0.0022)
+    assert slicer.largest([-0.0022, 0.0005]) == pytest.approx(-0.0022)
+
+
+def test_a_forced_decision_that_went_the_other_way_fails():
+    plan = memory_plan(("a",))
+    found = run_plan(plan, {("a", 1): 0.1, ("a", 0): 0.1})
+    found[0] = decision(0.06, 0.1)
+    with pytest.raises(slicer.SlicerError, match="forced"):
+        slicer.memory_flips(plan, found, LINEAR)
+
+
+def test_a_probe_without_its_history_fails():
+    plan = memory_plan(("a",))
+    plan[0] = ("force", 0)
+    with pytest.raises(slicer.SlicerError, match="does not follow"):
+        slicer.memory_flips(plan, run_plan(plan, {("a", 1): 0.1, ("a", 0): 0.1}), LINEAR)
+
+
+def test_ladder_finds_the_flip_between_its_first_0_and_1():
+    plan = [("force", 0)] + [("ladder", step) for step in range(5)]
+    found = [decision(0.0, 0.1)] + [decision(0.06 + 0.02 * step, 0.1037, slope=2.0) for step in range(5)]
+    assert slicer.ladder_flip(plan, found, LINEAR) == pytest.approx(0.1037)
+    short = [decision(0.0, 0.1)] + [decision(0.06 + 0.02 * step, 0.5, slope=2.0) for step in range(5)]
+    with pytest.raises(slicer.SlicerError, match="no flip"):
+        slicer.ladder_flip(plan, short, LINEAR)
+
+
+def test_memory_run_reads_the_waves(tmp_path):
+    """A written wave and plan give back the flips they were made with."""
+    flips = {("a", 1): 0.1015, ("a", 0): 0.0995}
+    plan = memory_plan(("a",))
+    found = run_plan(plan, flips)
+    vdd = 0.7
+    lines = ["time clock_t x_t q_t y_t"]
+    step = 1e-12
+    for index in range(int((len(plan) + 1.5) * PERIOD / step)):
+        time = index * step
+        cycle = int(time / PERIOD)
+        phase = time - cycle * PERIOD
+        clock = vdd if phase >= PERIOD / 2 else 0.0
+        k = min(cycle, len(plan) - 1)
+        x = found[k][0]
+        since = time - (cycle - 0.5) * PERIOD if phase < PERIOD / 2 else phase - PERIOD / 2
+        latest = cycle - 1 if phase < PERIOD / 2 else cycle
+        latest = min(latest, len(plan) - 1)
+        if latest < 0:
+            latch, y = -vdd, 0.0
+        else:
+            bit = found[latest][1] if since >= 40e-12 else (found[latest - 1][1] if latest > 0 else 0)
+            latch = vdd if bit else -vdd
+            ys = found[latest][2]
+            y = ys[0] if since < 11e-12 else ys[1]
+        lines.append(f"{time:.6e} {clock} {x} {latch} {y}")
+    waves = tmp_path / "waves.txt"
+    waves.write_text("\n".join(lines) + "\n")
+    plan_file = tmp_path / "plan.txt"
+    plan_file.write_text("\n".join(" ".join(map(str, step)) for step in plan) + "\n")
+    times, columns = slicer.read_columns(waves, ["clock_t", "x_t", "q_t", "y_t"])
+    read = slicer.decide(times, columns, "t", vdd, len(plan), DELAYS)
+    assert [bit for _, bit, _ in read] == [bit for _, bit, _ in found]
+    result = slicer.memory_flips(slicer.read_plan(plan_file), read, LINEAR)
+    assert result[("a", 1)] == pytest.approx(0.1015, abs=1e-6)
+    assert result[("a", 0)] == pytest.approx(0.0995, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["force 2", "probe a 1 middle", "ladder x", "warm 0", ""])
+def test_a_garbled_plan_fails(tmp_path, text):
+    path = tmp_path / "plan.txt"
+    path.write_text(text + "\n")
+    with pytest.raises(slicer.SlicerError):
+        slicer.read_plan(path)
+
+
+def test_waves_without_a_column_fail(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time clock_t x_t\n" + "".join(f"{i}e-12 0 0\n" for i in range(200)))
+    with pytest.raises(slicer.SlicerError, match="no column"):
+        slicer.read_columns(path, ["clock_t", "x_t", "q_t", "y_t"])

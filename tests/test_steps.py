@@ -41,3 +41,27 @@ def test_a_code_past_its_bits_fails(kind, code):
     run = code_lines("x", kind, code)
     assert run.returncode != 0
     assert "does not fit" in run.stderr
+
+
+def clock_edges(warm):
+    script = ("source bench/lib.tcl\nsource bench/steps.tcl\n"
+              f"set wurrel::steps_warm {warm}\n"
+              "set timing [wurrel::steps_timing]\n"
+              "puts [dict get [wurrel::steps_clocks $timing 0.7] CLOCK]\n"
+              "puts [dict get $timing first]\n")
+    run = subprocess.run(["tclsh"], input=script, cwd=ROOT, env=dict(os.environ),
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    clock, first = run.stdout.splitlines()
+    values = [float(word) for word in clock.split()]
+    points = list(zip(values[0::2], values[1::2]))
+    rises = [(low[0] + high[0]) / 2 for low, high in zip(points, points[1:]) if low[1] == 0 and high[1] == 0.7]
+    return rises, float(first)
+
+
+@pytest.mark.parametrize("warm", [1, 3])
+def test_every_probe_follows_the_warm_up_decisions(warm):
+    rises, first = clock_edges(warm)
+    assert len(rises) == warm + 2
+    assert rises[warm] == pytest.approx(first)
+    assert all(later - earlier > 1 / 12e9 for earlier, later in zip(rises, rises[1:]))
