@@ -434,6 +434,9 @@ proc wurrel::steps_pass {slicers timing vdd file {known {}} {widest {}}} {
         # An undecided pair is probed again twice as wide. With the flip bounded on both sides
         # the next pair closes in on the estimate inside the bounds, and a miss moves past the
         # probe on the flip's side, as far as the estimate asks and at least one half-width.
+        # A probe never lands on a bound, because a bound that barely decided lies on the flip
+        # and a probe there cannot decide again: bounds closer than about one pair are
+        # straddled by the next pair, and a wider pair keeps a quarter of its half-width inside.
         # Bounds that cross, because the first probe flips a little apart from the second,
         # give a pair just inside the widest bracket around their middle.
         lappend lines "      if not ($decided)" \
@@ -442,10 +445,11 @@ proc wurrel::steps_pass {slicers timing vdd file {known {}} {widest {}}} {
             "      else" \
             "        if (\$low_$tag gt -1) and (\$high_$tag lt 1) and (\$low_$tag lt \$high_$tag)" \
             "          let width = min([format %.6g [expr {0.45 * $steps_bracket}]], max($steps_width, (\$high_$tag - \$low_$tag) / 6))" \
-            "          if (\$high_$tag - \$low_$tag) lt 2 * width" \
+            "          if (\$high_$tag - \$low_$tag) lt 2.5 * width" \
             "            let guess = (\$low_$tag + \$high_$tag) / 2" \
+            "            let width = min([format %.6g [expr {0.45 * $steps_bracket}]], max([format %.6g [expr {0.5 * $steps_width}]], 0.6 * (\$high_$tag - \$low_$tag)))" \
             "          else" \
-            "            let guess = max(\$low_$tag + width, min(\$high_$tag - width, estimate))" \
+            "            let guess = max(\$low_$tag + 1.25 * width, min(\$high_$tag - 1.25 * width, estimate))" \
             "          end" \
             "        else" \
             "          let width = \$w_$tag" \

@@ -51,22 +51,22 @@ Ndown_qb qb set vss vss nmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} 
 Nneut_q qb setb qb vdd pmos_rvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ source and drain on qb, so setb sees the same gate charge whichever bit is stored
 Nneut_qb q resetb q vdd pmos_rvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Nneut_q
 Nkeep_q_n q qb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
-Nkeep_q_p q qb vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
+Nkeep_q_p q qb vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ two fins hold the stored bit firmly enough for the whole receiver's operating point to converge with Nneut_q
 Nkeep_qb_n qb q vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
-Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
+Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ two fins hold the stored bit firmly enough for the whole receiver's operating point to converge with Nneut_q
 
 * UNIT BIAS
 * Trim unit gates are driven from a fixed share of vdd, not from the input common mode.
 * With gates at the common mode the trim reached 195 mV at ss but only 152 mV at ff. On a
-* stiff share of vdd the reach rises from ss to ff instead, and 0.865 vdd keeps it above four
+* stiff share of vdd the reach rises from ss to ff instead, and 0.875 vdd keeps it above four
 * sigma of path offset at ss with the largest step under 8 mV at ff. A unit is switched at its
 * gate, which leaves no floating node to remember the previous decision.
 * Every tail edge kicks the unit gates. Behind a 100 kohm divider and one-fin pass gates they
 * took several ns to recover, so the threshold drifted by 4 mV over the first 30 decisions at
 * ss and followed the data. The divider is 20 times stiffer and the pass gates are wide, so
 * the gates settle within the first three decisions.
-Rref_top vdd trim_ref {675*rscale} $ with Rref_bottom puts the trim unit gates at 0.865 vdd
-Rref_bottom trim_ref vss {4.325k*rscale} $ 140 uA at tt, so a tail edge's kick on the gates dies within the cycle
+Rref_top vdd trim_ref {625*rscale} $ with Rref_bottom puts the trim unit gates at 0.875 vdd
+Rref_bottom trim_ref vss {4.375k*rscale} $ 140 uA at tt, so a tail edge's kick on the gates dies within the cycle
 Cref trim_ref vss {100f*cscale} $ holds the reference while the unit gates recharge
 
 * sign select

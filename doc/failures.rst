@@ -696,9 +696,22 @@ decisions later. Figures below come from that bench on the working tree of wip-s
 - Two-fin set and reset inverters, four-fin pull-ups and three-fin pull-downs in the data slicer
   win back the delay, and the tap-loop deck at ss gives 68.17 ps, as before.
 - On the stiff reference the data trims reached 195, 213 and 234 mV at ss, tt and ff with the
-  gates at 0.895 vdd, so the largest step would pass 8 mV at ff. The gates now sit at 0.865 vdd
-  in rx_slicer and 0.790 vdd in rx_errslicer, which gives 163, 176 and 195 mV (data) and 176,
-  187 and 200 mV (error) at ss, tt and ff, read at the trim ends by the slicer bench.
+  gates at 0.895 vdd, so the largest step would pass 8 mV at ff. At 0.865 vdd the model bench's
+  slicer-step run at ss read the data trims at 152.6 to 153.2 mV, just under four sigma of path
+  offset. The gates now sit at 0.875 vdd in rx_slicer and 0.790 vdd in rx_errslicer, which the
+  slicer bench reads at 174, 188 and 208 mV (data) and 176, 187 and 200 mV (error) at ss, tt and
+  ff. That bench reads about 6% more than the slicer-step run, whose input sits behind the
+  summer's old 1.5 kohm instead of its 600 ohm.
+- With the neutralising capacitors and the larger latch devices together, the operating point
+  of the whole receiver in the model bench's AC run failed source stepping and then the
+  transient operating point at five of the first six boost codes at ss, and the model bench
+  stopped. Either change alone converged. Two-fin NMOS keepers cured it but took the tap-loop
+  deck to 69.7 ps; two-fin PMOS keepers cure it at 68.7 ps, which the data slicer has.
+- The model bench's slicer-step search then gave up on the odd slicer's trim +31 at ss. Its flip
+  lay within 10 uV of a bound that had decided barely, and the next pair, centred between the
+  bounds with a 3 mV half-width, put a probe on that bound three times, where the latch could not
+  decide by its read. A probe no longer lands on a bound: bounds closer than about one pair are
+  straddled, and a wider pair keeps a quarter of its half-width inside them.
 - Read with no warm-up, the first flips after the operating point at trim +31 at ss were 2.7 mV
   off the settled ones, 0.9 mV off two decisions later and within 0.2 mV from the fourth
   decision. The slicer-step deck, which the model and offset benches use, read its probes at
@@ -719,17 +732,17 @@ decisions later. Figures below come from that bench on the working tree of wip-s
      - not run
      - did not finish
    * - ``slicer_memory_mv`` now
-     - 0.164
-     - 0.232
+     - 0.200
+     - 0.273
      - 0.115
-     - 0.221
+     - 0.256
    * - ``trim_settling_mv`` landed
      - not run
      - 4.19
      - not run
      - did not finish
    * - ``trim_settling_mv`` now
-     - 0.005
+     - 0.007
      - 0.015
-     - 0.002
+     - 0.003
      - 0.018
