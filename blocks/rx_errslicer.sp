@@ -38,19 +38,19 @@ Neq_regen setb ck resetb vdd pmos_slvt l=20n nfin=4 asej={4*729e-18} adej={4*729
 * SR LATCH
 * The StrongARM outputs see an inverter and a pull-up gate, never the latch state directly.
 * A pull-up's gate charge still depends on the bit its drain holds, which moves the next
-* threshold by about 0.2 mV here, against 0.8 mV in rx_slicer, which neutralises it.
-Nset_n set setb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
-Nset_p set setb vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
-Nreset_n reset resetb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
-Nreset_p reset resetb vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, drives one pull-down gate
-Nup_q q setb vdd vdd pmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={2*(3*27n+27n)} pdej={2*(3*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ drives the tap pair and demux load within 25 ps at ss
-Ndown_q q reset vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ matches the pull-up edge
-Nup_qb qb resetb vdd vdd pmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={2*(3*27n+27n)} pdej={2*(3*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ drives the tap pair and demux load within 25 ps at ss
-Ndown_qb qb set vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ matches the pull-up edge
+* threshold by 0.2 to 0.3 mV here, against 0.8 mV in rx_slicer, which neutralises it.
+Nset_n set setb vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ two fins, so a flip still reaches full swing within half a cycle at ss with wire 2
+Nset_p set setb vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ two fins, so a flip still reaches full swing within half a cycle at ss with wire 2
+Nreset_n reset resetb vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ two fins, so a flip still reaches full swing within half a cycle at ss with wire 2
+Nreset_p reset resetb vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ two fins, so a flip still reaches full swing within half a cycle at ss with wire 2
+Nup_q q setb vdd vdd pmos_lvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={2*(4*27n+27n)} pdej={2*(4*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ four fins carry the heavier precharge and equalisers within half a cycle at ss
+Ndown_q q reset vss vss nmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={2*(3*27n+27n)} pdej={2*(3*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ matches the pull-up edge
+Nup_qb qb resetb vdd vdd pmos_lvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={2*(4*27n+27n)} pdej={2*(4*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ same as Nup_q
+Ndown_qb qb set vss vss nmos_lvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={2*(3*27n+27n)} pdej={2*(3*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ matches the pull-up edge
 Nkeep_q_n q qb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
-Nkeep_q_p q qb vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
+Nkeep_q_p q qb vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ two fins, as in rx_slicer
 Nkeep_qb_n qb q vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
-Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ weak keeper, overdriven by the pull-ups and pull-downs
+Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*(2*27n+27n)} pdej={2*(2*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ two fins, as in rx_slicer
 
 * UNIT BIAS
 * Level unit gates sit at the input common mode, sensed here. Trim unit gates are driven

@@ -684,7 +684,8 @@ decisions later. Figures below come from that bench on the working tree of wip-s
   2). lvt equalisers across the drains and across setb and resetb with 8-fin drain and 4-fin
   output precharge left 0.2 to 0.6 mV, but the tap-loop deck at ss (boost 12, tap 9) then took
   72.7 ps against 68.2 ps, over the 70 ps row. The error slicer drives no tap, so it keeps that
-  precharge and both equalisers, in slvt, and is left with 0.11 to 0.19 mV.
+  precharge and both equalisers, in slvt, and is left with 0.11 to 0.19 mV (0.22 to 0.27 mV
+  once its latch was enlarged, below).
 - In the data slicer slvt precharge devices with a two-fin equaliser across setb and resetb
   still left 0.7 to 0.8 mV at ss, at wire 1 and at wire 2. At the next edge every StrongARM
   node agreed within 0.1 mV after a 1 and after a 0, and only the latch differed. Driving the
@@ -701,12 +702,23 @@ decisions later. Figures below come from that bench on the working tree of wip-s
   offset. The gates now sit at 0.875 vdd in rx_slicer and 0.790 vdd in rx_errslicer, which the
   slicer bench reads at 174, 188 and 208 mV (data) and 176, 187 and 200 mV (error) at ss, tt and
   ff. That bench reads about 6% more than the slicer-step run, whose input sits behind the
-  summer's old 1.5 kohm instead of its 600 ohm.
+  summer's old 1.5 kohm instead of its 600 ohm. The model bench at ss on ``75f9b9c`` reads
+  the data trims at 162.3 to 162.9 mV with a largest step of 6.15 mV (176 mV and 7.00 mV in the
+  datasheet's run), and the error trim at 163.1 to 166.0 mV (5.74 mV). The error slicer's level
+  grew from 231 to 315 mV of full scale with a largest step of 6.7 mV, which was not
+  analysed further. There the kickback is 8.7 mV at 150 mV, training
+  converges in 19.2 us and ``pd_margin_mv`` is 37.6 mV.
 - With the neutralising capacitors and the larger latch devices together, the operating point
   of the whole receiver in the model bench's AC run failed source stepping and then the
   transient operating point at five of the first six boost codes at ss, and the model bench
   stopped. Either change alone converged. Two-fin NMOS keepers cured it but took the tap-loop
   deck to 69.7 ps; two-fin PMOS keepers cure it at 68.7 ps, which the data slicer has.
+- With every wire load doubled at ss, the model bench's slicer-step search then gave up on the
+  error slicer's trim 0 and -31, because a probe 3 mV above the flip left the latch at only 0.13
+  to 0.45 V by the end of the half cycle that the lane gives a decision. The heavier precharge
+  and equalisers slow the error slicer's flip there, with lvt devices as well as slvt. Two-fin
+  set and reset inverters, four-fin pull-ups, three-fin pull-downs and two-fin PMOS keepers, as
+  in the data slicer, let that run finish.
 - The model bench's slicer-step search then gave up on the odd slicer's trim +31 at ss. Its flip
   lay within 10 uV of a bound that had decided barely, and the next pair, centred between the
   bounds with a 3 mV half-width, put a probe on that bound three times, where the latch could not
@@ -732,9 +744,9 @@ decisions later. Figures below come from that bench on the working tree of wip-s
      - not run
      - did not finish
    * - ``slicer_memory_mv`` now
-     - 0.200
+     - 0.264
      - 0.273
-     - 0.115
+     - 0.226
      - 0.256
    * - ``trim_settling_mv`` landed
      - not run
@@ -743,6 +755,6 @@ decisions later. Figures below come from that bench on the working tree of wip-s
      - did not finish
    * - ``trim_settling_mv`` now
      - 0.007
-     - 0.015
+     - 0.014
      - 0.003
-     - 0.018
+     - 0.017
