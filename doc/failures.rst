@@ -670,15 +670,16 @@ decisions later. Figures below come from that bench on the working tree of wip-s
 
 - On the landed slicers at ss the reads after a 1 and after a 0 differed by up to 3.8 mV while
   the trim gates still moved, and by 1.4 to 2.2 mV in the error slicer 30 decisions later. The
-  threshold moved 3.9 to 4.2 mV between the two reads. At ss with wire 2 the bench could not
-  finish, because a decision forced with 40 mV went the other way.
+  threshold moved 3.9 to 4.2 mV between the two reads, and 5.3 mV and 5.2 mV at tt. At ss with
+  wire 2 the bench could not finish, because a decision forced with 40 mV went the other way,
+  and at ff the error slicer at trim -31 decided 1 on every probe from -247 to -123 mV.
 - The review of the repairs put the memory on the unit gates. A first run at ss with wire 2
   probed every node at the next clock edge. The unit gates differed by less than 0.3 mV after a
   1 and after a 0. The drains had recharged only to 0.45 to 0.5 V and setb and resetb stood at
   0.59 and 0.68 V in the order of the last decision, because the slicer clock's low half lasts
   about 60 ps there and the drains also recharge the tail through the input pair and the trim
-  units. The unit gates were what drifted, 3.8 mV over 40 decisions, recovering through the
-  100 kohm divider and two one-fin pass gates.
+  units. The unit gates were what drifted, by 3.8 mV of gate voltage over 40 decisions,
+  recovering through the 100 kohm divider and two one-fin pass gates.
 - A divider 20 times stiffer, 16-fin rail and 8-fin driver pass gates, 100 fF on the reference
   and half the bit capacitors took the drift to 0.4 mV but left 2 to 7 mV of memory (ss, wire
   2). lvt equalisers across the drains and across setb and resetb with 8-fin drain and 4-fin
@@ -702,28 +703,30 @@ decisions later. Figures below come from that bench on the working tree of wip-s
   offset. The gates now sit at 0.875 vdd in rx_slicer and 0.790 vdd in rx_errslicer, which the
   slicer bench reads at 174, 188 and 208 mV (data) and 176, 187 and 200 mV (error) at ss, tt and
   ff. That bench reads about 6% more than the slicer-step run, whose input sits behind the
-  summer's old 1.5 kohm instead of its 600 ohm. The model bench at ss on ``75f9b9c`` reads
+  summer's old 1.5 kohm instead of its 600 ohm. The model bench at ss on ``3328b26`` reads
   the data trims at 162.3 to 162.9 mV with a largest step of 6.15 mV (176 mV and 7.00 mV in the
-  datasheet's run), and the error trim at 163.1 to 166.0 mV (5.74 mV). The error slicer's level
-  grew from 231 to 315 mV of full scale with a largest step of 6.7 mV, which was not
-  analysed further. There the kickback is 8.7 mV at 150 mV, training
-  converges in 19.2 us and ``pd_margin_mv`` is 37.6 mV.
+  datasheet's run), and the error trim at 163.4 to 166.4 mV (5.75 mV). The error slicer's level
+  grew from 231 to 318 mV of full scale with a largest step of 6.7 mV, which was not analysed
+  further. There the kickback is 8.7 mV at 150 mV, training converges in 19.1 us,
+  ``err_share_at_level`` is 0.47 and ``pd_margin_mv`` is 37.6 mV.
 - With the neutralising capacitors and the larger latch devices together, the operating point
   of the whole receiver in the model bench's AC run failed source stepping and then the
   transient operating point at five of the first six boost codes at ss, and the model bench
   stopped. Either change alone converged. Two-fin NMOS keepers cured it but took the tap-loop
   deck to 69.7 ps; two-fin PMOS keepers cure it at 68.7 ps, which the data slicer has.
-- With every wire load doubled at ss, the model bench's slicer-step search then gave up on the
-  error slicer's trim 0 and -31, because a probe 3 mV above the flip left the latch at only 0.13
-  to 0.45 V by the end of the half cycle that the lane gives a decision. The heavier precharge
-  and equalisers slow the error slicer's flip there, with lvt devices as well as slvt. Two-fin
-  set and reset inverters, four-fin pull-ups, three-fin pull-downs and two-fin PMOS keepers, as
-  in the data slicer, let that run finish.
 - The model bench's slicer-step search then gave up on the odd slicer's trim +31 at ss. Its flip
   lay within 10 uV of a bound that had decided barely, and the next pair, centred between the
   bounds with a 3 mV half-width, put a probe on that bound three times, where the latch could not
   decide by its read. A probe no longer lands on a bound: bounds closer than about one pair are
   straddled, and a wider pair keeps a quarter of its half-width inside them.
+- With every wire load doubled at ss, the model bench's slicer-step search then gave up on the
+  error slicer's trim 0 and -31, because a probe 3 mV above the flip left the latch at only 0.13
+  to 0.45 V by the end of the half cycle that the lane gives a decision. The heavier precharge
+  and equalisers slow the error slicer's flip there, with lvt devices as well as slvt. Two-fin
+  set and reset inverters, four-fin pull-ups, three-fin pull-downs and two-fin PMOS keepers, as
+  in the data slicer, let that run finish: on the blocks of ``3328b26`` the model bench at ss
+  with wire 2 trained to converged in 19.6 us with ``pd_margin_mv`` at 36.8 mV, trims of 164 mV
+  and largest steps of 6.2 mV (data) and 5.8 mV (error). The lane at ss with wire 2 was not run.
 - Read with no warm-up, the first flips after the operating point at trim +31 at ss were 2.7 mV
   off the settled ones, 0.9 mV off two decisions later and within 0.2 mV from the fourth
   decision. The slicer-step deck, which the model and offset benches use, read its probes at
@@ -733,15 +736,15 @@ decisions later. Figures below come from that bench on the working tree of wip-s
 .. list-table::
    :header-rows: 1
 
-   * - Slicer bench, working tree of wip-slicer
+   * - Slicer bench, blocks of ``0554bef`` (landed) and ``3328b26`` (now)
      - tt
      - ss
      - ff
      - ss, wire 2
    * - ``slicer_memory_mv`` landed
-     - not run
+     - 5.28
      - 3.77
-     - not run
+     - did not finish
      - did not finish
    * - ``slicer_memory_mv`` now
      - 0.264
@@ -749,9 +752,9 @@ decisions later. Figures below come from that bench on the working tree of wip-s
      - 0.226
      - 0.256
    * - ``trim_settling_mv`` landed
-     - not run
+     - 5.16
      - 4.19
-     - not run
+     - did not finish
      - did not finish
    * - ``trim_settling_mv`` now
      - 0.007
