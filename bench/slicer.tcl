@@ -9,6 +9,7 @@ namespace eval wurrel {
     variable slicer_guess 0.18      ;# flip at a trim end, volts at the summer output
     variable slicer_ladder 7        ;# rising probes that find each flip
     variable slicer_rung 20e-3      ;# between ladder probes
+    variable slicer_ladder_linear 0.1   ;# ladder flips from the early, linear regeneration only
     variable slicer_force 40e-3     ;# a forced decision's distance from the flip
     variable slicer_width 4e-3      ;# a probe's distance from the flip
     variable slicer_apart 30        ;# decisions between the two blocks
@@ -24,6 +25,7 @@ proc wurrel::slicer {} {
     variable slicer_list
     variable slicer_guess
     variable slicer_ladder
+    variable slicer_ladder_linear
     variable steps_delays
     variable steps_linear
     corner
@@ -41,9 +43,12 @@ proc wurrel::slicer {} {
         dict set bases $tag [expr {$end * $slicer_guess}]
     }
     set ladder [slicer_deck slicer_ladder $plan $bases $cm $vdd]
-    set found [parse [python -m model.slicer ladder $ladder --plan [file join [run_folder] slicer_ladder_plan.txt] {*}$common]]
+    set found [parse [python -m model.slicer ladder $ladder --plan [file join [run_folder] slicer_ladder_plan.txt] \
+                          {*}$common --linear $slicer_ladder_linear]]
+    # The slicer sees its input a few mV from the source's value, so each base moves by the
+    # flip's distance from the ladder's mean input as the slicer saw it.
     foreach {name tag end settle} $slicer_list {
-        dict set bases $tag [need $found ladder_$name]
+        dict set bases $tag [expr {[dict get $bases $tag] + [need $found ladder_$name] - [need $found ladder_mean_$name]}]
     }
 
     set memory [slicer_deck slicer_memory [slicer_plan] $bases $cm $vdd]

@@ -55,17 +55,17 @@ Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} 
 * UNIT BIAS
 * Level unit gates sit at the input common mode, sensed here. Trim unit gates are driven
 * from a fixed share of vdd instead. With gates at the common mode the trim reached 151 mV at
-* ss but only 131 mV at ff. On a stiff share of vdd the reach rises from ss to ff instead, and
-* 0.790 vdd with lvt units keeps it above four sigma of path offset at ss with the largest
-* step under 8 mV at ff. A unit is switched at its gate, which leaves no floating node to
-* remember the previous decision.
+* ss but only 131 mV at ff. On a stiff share of vdd, 0.825 vdd with lvt units keeps it at four
+* sigma of path offset at every corner with the largest step under 8 mV (slicer-step run). A
+* unit is switched at its gate, which leaves no floating node to remember the previous
+* decision.
 * Every tail edge kicks the unit gates. The divider is stiff and the pass gates are wide, so
 * the gates settle within the first three decisions, as in rx_slicer.
 Rcm_p inp cm {100k*rscale} $ 200k differential load on the summer, negligible
 Rcm_n inn cm {100k*rscale}
 Ccm cm vss {20f*cscale}
-Rref_top vdd trim_ref {1.05k*rscale} $ with Rref_bottom puts the trim unit gates at 0.790 vdd
-Rref_bottom trim_ref vss {3.95k*rscale} $ 140 uA at tt, so a tail edge's kick on the gates dies within the cycle
+Rref_top vdd trim_ref {875*rscale} $ with Rref_bottom puts the trim unit gates at 0.825 vdd
+Rref_bottom trim_ref vss {4.125k*rscale} $ 140 uA at tt, so a tail edge's kick on the gates dies within the cycle
 Cref trim_ref vss {100f*cscale} $ holds the reference while the unit gates recharge
 
 * sign select

@@ -58,15 +58,15 @@ Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} 
 * UNIT BIAS
 * Trim unit gates are driven from a fixed share of vdd, not from the input common mode.
 * With gates at the common mode the trim reached 195 mV at ss but only 152 mV at ff. On a
-* stiff share of vdd the reach rises from ss to ff instead, and 0.875 vdd keeps it above four
-* sigma of path offset at ss with the largest step under 8 mV at ff. A unit is switched at its
-* gate, which leaves no floating node to remember the previous decision.
+* stiff share of vdd, 0.905 vdd keeps it above four sigma of path offset at every corner with
+* the largest step under 8 mV (slicer-step run). A unit is switched at its gate, which leaves
+* no floating node to remember the previous decision.
 * Every tail edge kicks the unit gates. Behind a 100 kohm divider and one-fin pass gates they
 * took several ns to recover, so the threshold drifted by 4 mV over the first 30 decisions at
 * ss and followed the data. The divider is 20 times stiffer and the pass gates are wide, so
 * the gates settle within the first three decisions.
-Rref_top vdd trim_ref {625*rscale} $ with Rref_bottom puts the trim unit gates at 0.875 vdd
-Rref_bottom trim_ref vss {4.375k*rscale} $ 140 uA at tt, so a tail edge's kick on the gates dies within the cycle
+Rref_top vdd trim_ref {475*rscale} $ with Rref_bottom puts the trim unit gates at 0.905 vdd
+Rref_bottom trim_ref vss {4.525k*rscale} $ 140 uA at tt, so a tail edge's kick on the gates dies within the cycle
 Cref trim_ref vss {100f*cscale} $ holds the reference while the unit gates recharge
 
 * sign select

@@ -665,8 +665,10 @@ Slicer memory and trim settling
 
 The slicer bench reads the flip of the data and the error slicer at trim -31 and +31 after a
 forced 1 and after a forced 0, from four decisions after the operating point and again 30
-decisions later. Figures below come from that bench on the working tree of wip-slicer, at wire
-1 unless stated.
+decisions later, and reads every flip of a block at one delay after the clock edge. Figures
+below come from that bench on the working tree of wip-slicer, at wire 1 unless stated. Reading
+each pair at its own latest linear delay had given 0.1 mV less memory, but one pair read 11 mV
+outside its probes at tt gave -1.1 mV, so the delay is now common to a block.
 
 - On the landed slicers at ss the reads after a 1 and after a 0 differed by up to 3.8 mV while
   the trim gates still moved, and by 1.4 to 2.2 mV in the error slicer 30 decisions later. The
@@ -697,18 +699,21 @@ decisions later. Figures below come from that bench on the working tree of wip-s
   at ss and -0.02 mV at ff, which is what the data slicer has.
 - Two-fin set and reset inverters, four-fin pull-ups and three-fin pull-downs in the data slicer
   win back the delay, and the tap-loop deck at ss gives 68.17 ps, as before.
-- On the stiff reference the data trims reached 195, 213 and 234 mV at ss, tt and ff with the
-  gates at 0.895 vdd, so the largest step would pass 8 mV at ff. At 0.865 vdd the model bench's
-  slicer-step run at ss read the data trims at 152.6 to 153.2 mV, just under four sigma of path
-  offset. The gates now sit at 0.875 vdd in rx_slicer and 0.790 vdd in rx_errslicer, which the
-  slicer bench reads at 174, 188 and 208 mV (data) and 176, 187 and 200 mV (error) at ss, tt and
-  ff. That bench reads about 6% more than the slicer-step run, whose input sits behind the
-  summer's old 1.5 kohm instead of its 600 ohm. The model bench at ss on ``3328b26`` reads
-  the data trims at 162.3 to 162.9 mV with a largest step of 6.15 mV (176 mV and 7.00 mV in the
-  datasheet's run), and the error trim at 163.4 to 166.4 mV (5.75 mV). The error slicer's level
-  grew from 231 to 318 mV of full scale with a largest step of 6.7 mV, which was not analysed
-  further. There the kickback is 8.7 mV at 150 mV, training converges in 19.1 us,
-  ``err_share_at_level`` is 0.47 and ``pd_margin_mv`` is 37.6 mV.
+- On the stiff reference the slicer bench read the data trims at 195, 213 and 234 mV at ss, tt
+  and ff with the gates at 0.895 vdd, and the gates went down to 0.875 vdd to keep the step at
+  ff under 8 mV. The model bench's slicer-step run then read 162, 160 and 152 mV for the data
+  and 163 to 166, 160 and 147 mV for the error slicer at ss, tt and ff, under four sigma of
+  path offset at tt and ff (173 and 181 mV). The two benches disagree on the trend over the
+  corners: the slicer-step deck still drives its slicers through the summer's old 1.5 kohm
+  where the slicer bench uses its 600 ohm, and that was not resolved. The gates now sit at
+  0.905 vdd in rx_slicer and 0.825 vdd in rx_errslicer, which the slicer-step run reads as
+  193, 194 and 185 mV with largest steps of 7.30, 7.27 and 7.10 mV (data) and 195, 198 and
+  181 mV with 6.81, 6.89 and 6.42 mV (error) at tt, ss and ff, on the working tree of
+  wip-slicer after ``1b3360c``. The datasheet's run had 182, 176 and 176 mV (data) and 193, 176
+  and 183 mV (error). With these trims the model bench trained to converged at every corner
+  (19.2 to 20.2 us), with ``pd_margin_mv`` of 78.1, 37.6 and 56.7 mV and a kickback of 9.0, 8.7
+  and 7.5 mV at 150 mV. The error slicer's level reaches 292, 318 and 259 mV at tt, ss and
+  ff against 258, 250 and 231 mV in the datasheet's run, which was not analysed further.
 - With the neutralising capacitors and the larger latch devices together, the operating point
   of the whole receiver in the model bench's AC run failed source stepping and then the
   transient operating point at five of the first six boost codes at ss, and the model bench
@@ -736,7 +741,7 @@ decisions later. Figures below come from that bench on the working tree of wip-s
 .. list-table::
    :header-rows: 1
 
-   * - Slicer bench, blocks of ``0554bef`` (landed) and ``3328b26`` (now)
+   * - Slicer bench, blocks of ``0554bef`` (landed) and the working tree after ``1b3360c`` (now)
      - tt
      - ss
      - ff
@@ -747,17 +752,57 @@ decisions later. Figures below come from that bench on the working tree of wip-s
      - did not finish
      - did not finish
    * - ``slicer_memory_mv`` now
-     - 0.264
-     - 0.273
-     - 0.226
-     - 0.256
+     - 0.415
+     - 0.368
+     - 0.274
+     - 0.304
    * - ``trim_settling_mv`` landed
      - 5.16
      - 4.19
      - did not finish
      - did not finish
    * - ``trim_settling_mv`` now
-     - 0.007
-     - 0.014
-     - 0.003
-     - 0.017
+     - 0.026
+     - 0.034
+     - 0.009
+     - 0.038
+
+Trim resolution
+---------------
+
+Twenty mismatch samples that the offset bench never drew gave trim gains from 0.73 to 1.38 and
+a largest step of 10.1 mV at ss. For every step to stay at or under 7 mV on every sample while
+the weakest still reaches four sigma of path offset (about 153 mV at ss), the nominal trim must
+reach 210 mV at ss with no nominal step above 5.1 mV. The 5-bit magnitude does neither: the
+slicer-step run of the model bench at ss on the working tree of wip-slicer after ``1b3360c``
+reads 194 mV with a largest step of 7.27 mV, which give 142 mV and 10.0 mV at the two ends of
+the gain spread.
+
+We measured one unit set in a scratch copy of ``rx_slicer`` with nominal devices and its
+reference at 0.81 vdd, reading the flip at codes 0 to 63 with the slicer bench's probe method
+(600 ohm source), before the data gates went to 0.905 vdd:
+
+- A 6-bit binary magnitude, bits of 1 to 32 one-fin rvt units on each side (63 against 31) and
+  the sign on a seventh pin. At ss it reached 215 mV with a largest step of 4.56 mV (code 0 to
+  1), a mean of 3.4 mV and 4.59 mV at the 31 to 32 carry. At ff it reached 253 mV with a largest
+  step of 5.62 mV. Over the gain spread that is 157 mV and 6.3 mV at ss, which meets both, and
+  185 mV and 7.8 mV at ff, where the reach meets four sigma (181 mV) but the largest step misses
+  7 mV by 0.8 mV.
+- The same set at 0.78 vdd reached 177 mV at ss with a largest step of 3.71 mV, which leaves
+  the weakest sample at 129 mV.
+
+These are nominal figures, and the slicer bench reads the trim's corner trend differently from
+the slicer-step run (see above), so the ff figure needs the slicer-step run before it is
+trusted. Each one-fin unit draws its own 15 mV threshold, about 12% of its current by hand
+estimate, so a binary carry from 31 to 32 units moves by one unit with a sigma of about one
+unit, and over twenty samples such a carry can step by about three units. The top bits would
+have to be thermometer-coded segments. Neither that nor a reference that holds the trim flat
+over the corners was built, and the 32 more unit fins on each drain were not checked against
+the memory, the clock-to-q or the tap loop. A half-unit bit of two stacked fins under the
+present 31 units was not measured.
+
+The 6-bit magnitude needs one more trim pin on each slicer: ``rx_slicer`` would take ``r0`` to
+``r5`` as the magnitude and ``r6`` as the sign, and ``rx_errslicer`` the same after its level
+pins. ``wurrel_rx`` gains ``re6``, ``ro6`` and ``rx6``, and the logic's trims, the firmware's
+register fields, the harness, the model tables and the slicer-step writer move from -31..+31 to
+-63..+63.

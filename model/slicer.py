@@ -385,20 +385,20 @@ def decide(times, columns, tag, vdd, count, delays):
     return found
 
 
-def pair_flip(low, high, linear):
+def pair_flip(low, high, linear, index=None):
     """Input at which the regeneration difference crosses zero, on the line through two probes.
 
     The difference falls as the input rises (y > 0 decides 0), so the flip is read at the
     latest delay where both values are within +-linear and still fall from the low probe to the
-    high one. The probes need not bracket the flip, but the line must reach it within four
-    times their spacing.
+    high one, or at the delay index given. The probes need not bracket the flip, but the line
+    must reach it within four times their spacing.
     """
     (x1, _, ys1), (x2, _, ys2) = low, high
     if not x2 > x1:
         raise SlicerError(f"the probes sit at {x1 * 1e3:.2f} and {x2 * 1e3:.2f} mV, not rising")
     flip = None
-    for y1, y2 in zip(ys1, ys2):
-        if abs(y1) < linear and abs(y2) < linear and y1 > y2:
+    for k, (y1, y2) in enumerate(zip(ys1, ys2)):
+        if (index is None or k == index) and abs(y1) < linear and abs(y2) < linear and y1 > y2:
             flip = x1 + y1 * (x2 - x1) / (y1 - y2)
     if flip is None:
         raise SlicerError(f"no delay is linear and falling between {x1 * 1e3:.2f} and {x2 * 1e3:.2f} mV")
@@ -406,6 +406,17 @@ def pair_flip(low, high, linear):
         raise SlicerError(f"the flip at {flip * 1e3:.2f} mV lies too far from the probes at "
                           f"{x1 * 1e3:.2f} and {x2 * 1e3:.2f} mV")
     return flip
+
+
+def common_delay(pairs, linear):
+    """The latest delay index at which every pair is linear and falling, so that the flips
+    compared within a block come from one delay."""
+    count = min(len(result[2]) for pair in pairs for result in pair)
+    for k in range(count - 1, -1, -1):
+        if all(abs(low[2][k]) < linear and abs(high[2][k]) < linear and low[2][k] > high[2][k]
+               for low, high in pairs):
+            return k
+    raise SlicerError("no delay is linear and falling for every probe pair of a block")
 
 
 def ladder_flip(plan, found, linear):
@@ -418,6 +429,14 @@ def ladder_flip(plan, found, linear):
             return pair_flip(low, high, linear)
     raise SlicerError(f"the ladder from {ladder[0][0] * 1e3:.2f} to {ladder[-1][0] * 1e3:.2f} mV "
                       f"decides {''.join(str(bit) for _, bit, _ in ladder)}, with no flip")
+
+
+def ladder_mean(plan, found):
+    """Mean input of the ladder probes as the slicer saw it, volts."""
+    inputs = [result[0] for step, result in zip(plan, found) if step[0] == "ladder"]
+    if not inputs:
+        raise SlicerError("the plan holds no ladder probes")
+    return sum(inputs) / len(inputs)
 
 
 def memory_flips(plan, found, linear):
@@ -443,7 +462,11 @@ def memory_flips(plan, found, linear):
     for key, pair in pairs.items():
         if set(pair) != {"low", "high"}:
             raise SlicerError(f"block {key[0]} after a {key[1]} lacks a probe pair")
-        flips[key] = pair_flip(pair["low"], pair["high"], linear)
+    for block in sorted({block for block, _ in pairs}):
+        keys = [key for key in pairs if key[0] == block]
+        index = common_delay([(pairs[key]["low"], pairs[key]["high"]) for key in keys], linear)
+        for key in keys:
+            flips[key] = pair_flip(pairs[key]["low"], pairs[key]["high"], linear, index)
     return flips
 
 
@@ -500,6 +523,7 @@ def slicer_run(args):
                 values[f"ladder_{name}"] = ladder_flip(plan, found, args.linear)
             except SlicerError as error:
                 raise SlicerError(f"{name}: {error}") from None
+            values[f"ladder_mean_{name}"] = ladder_mean(plan, found)
         return values
     settle = [name for name in args.settle.split(",") if name]
     unknown = [name for name in settle if name not in dict(slicers)]

@@ -341,6 +341,15 @@ def test_memory_and_settling_keep_their_signs_in_both_orders():
     assert slicer.largest([-0.0022, 0.0005]) == pytest.approx(-0.0022)
 
 
+def test_flips_of_one_block_come_from_one_delay():
+    after_one = ((0.096, 0, [0.05, 0.2]), (0.104, 1, [-0.03, -0.12]))
+    after_zero = ((0.096, 0, [0.05, 0.4]), (0.104, 1, [-0.03, -0.2]))
+    assert slicer.common_delay([after_one, after_zero], LINEAR) == 0
+    assert slicer.common_delay([after_one], LINEAR) == 1
+    with pytest.raises(slicer.SlicerError, match="every probe pair"):
+        slicer.common_delay([((0.096, 0, [0.5, 0.6]), (0.104, 1, [-0.5, -0.6]))], LINEAR)
+
+
 def test_a_forced_decision_that_went_the_other_way_fails():
     plan = memory_plan(("a",))
     found = run_plan(plan, {("a", 1): 0.1, ("a", 0): 0.1})
@@ -363,6 +372,9 @@ def test_ladder_finds_the_flip_between_its_first_0_and_1():
     short = [decision(0.0, 0.1)] + [decision(0.06 + 0.02 * step, 0.5, slope=2.0) for step in range(5)]
     with pytest.raises(slicer.SlicerError, match="no flip"):
         slicer.ladder_flip(plan, short, LINEAR)
+    assert slicer.ladder_mean(plan, found) == pytest.approx(0.10)
+    with pytest.raises(slicer.SlicerError, match="no ladder"):
+        slicer.ladder_mean([("force", 0)], found[:1])
 
 
 def test_memory_run_reads_the_waves(tmp_path):
