@@ -729,9 +729,9 @@ outside its probes at tt gave -1.1 mV, so the delay is now common to a block.
   to 0.45 V by the end of the half cycle that the lane gives a decision. The heavier precharge
   and equalisers slow the error slicer's flip there, with lvt devices as well as slvt. Two-fin
   set and reset inverters, four-fin pull-ups, three-fin pull-downs and two-fin PMOS keepers, as
-  in the data slicer, let that run finish: on the blocks of ``3328b26`` the model bench at ss
-  with wire 2 trained to converged in 19.6 us with ``pd_margin_mv`` at 36.8 mV, trims of 164 mV
-  and largest steps of 6.2 mV (data) and 5.8 mV (error). The lane at ss with wire 2 was not run.
+  in the data slicer, let that run finish. On ``84ab3e2`` the model bench at ss with wire 2
+  trains to converged in 19.1 us with ``pd_margin_mv`` at 36.8 mV, trims of 195 mV (data) and
+  203 mV (error) and largest steps of 7.31 and 6.90 mV. The lane at ss with wire 2 was not run.
 - Read with no warm-up, the first flips after the operating point at trim +31 at ss were 2.7 mV
   off the settled ones, 0.9 mV off two decisions later and within 0.2 mV from the fourth
   decision. The slicer-step deck, which the model and offset benches use, read its probes at
