@@ -807,6 +807,83 @@ model error and 0.2 ps of tap loop. The old tt column comes from ``signoff sim``
 alone on the final commit of that work), whose CPU was read on fully loaded cores. The new columns
 come from ``signoff sim`` on the working tree of ``wip-cost`` at ``8623f4d``, one bench at a time
 while the other parts ran theirs, at loads of 4 to 7.
+Slicer memory and trim settling
+-------------------------------
+
+The slicer bench reads the flip of the data and the error slicer at trim -31 and +31 after a
+forced 1 and after a forced 0, from four decisions after the operating point and again 30
+decisions later, and reads every flip of a block at one delay after the clock edge. Figures
+below come from that bench on the working tree of wip-slicer, at wire 1 unless stated. Reading
+each pair at its own latest linear delay had given 0.1 mV less memory, but one pair read 11 mV
+outside its probes at tt gave -1.1 mV, so the delay is now common to a block.
+
+- On the landed slicers at ss the reads after a 1 and after a 0 differed by up to 3.8 mV while
+  the trim gates still moved, and by 1.4 to 2.2 mV in the error slicer 30 decisions later. The
+  threshold moved 3.9 to 4.2 mV between the two reads, and 5.3 mV and 5.2 mV at tt. At ss with
+  wire 2 the bench could not finish, because a decision forced with 40 mV went the other way,
+  and at ff the error slicer at trim -31 decided 1 on every probe from -247 to -123 mV.
+- The review of the repairs put the memory on the unit gates. A first run at ss with wire 2
+  probed every node at the next clock edge. The unit gates differed by less than 0.3 mV after a
+  1 and after a 0. The drains had recharged only to 0.45 to 0.5 V and setb and resetb stood at
+  0.59 and 0.68 V in the order of the last decision, because the slicer clock's low half lasts
+  about 60 ps there and the drains also recharge the tail through the input pair and the trim
+  units. The unit gates were what drifted, by 3.8 mV of gate voltage over 40 decisions,
+  recovering through the 100 kohm divider and two one-fin pass gates.
+- A divider 20 times stiffer, 16-fin rail and 8-fin driver pass gates, 100 fF on the reference
+  and half the bit capacitors took the drift to 0.4 mV but left 2 to 7 mV of memory (ss, wire
+  2). lvt equalisers across the drains and across setb and resetb with 8-fin drain and 4-fin
+  output precharge left 0.2 to 0.6 mV, but the tap-loop deck at ss (boost 12, tap 9) then took
+  72.7 ps against 68.2 ps, over the 70 ps row. The error slicer drives no tap, so it keeps that
+  precharge and both equalisers, in slvt, and is left with 0.11 to 0.19 mV (0.22 to 0.27 mV
+  once its latch was enlarged, below).
+- In the data slicer slvt precharge devices with a two-fin equaliser across setb and resetb
+  still left 0.7 to 0.8 mV at ss, at wire 1 and at wire 2. At the next edge every StrongARM
+  node agreed within 0.1 mV after a 1 and after a 0, and only the latch differed. Driving the
+  latch pull-ups from an ideal copy of setb and resetb, in a scratch copy only, left 0.02 mV,
+  so the pull-up's gate charge, which depends on the bit its drain holds, was the cause.
+- A PMOS capacitor from each StrongARM output to the opposite latch node cancels it. One lvt fin
+  left -0.06 mV at ss but -0.70 mV at ff, one rvt fin 0.49 mV at ss, and two rvt fins 0.23 mV
+  at ss and -0.02 mV at ff, which is what the data slicer has.
+- Two-fin set and reset inverters, four-fin pull-ups and three-fin pull-downs in the data slicer
+  win back the delay, and the tap-loop deck at ss gives 68.17 ps, as before.
+- On the stiff reference the slicer bench read the data trims at 195, 213 and 234 mV at ss, tt
+  and ff with the gates at 0.895 vdd, and the gates went down to 0.875 vdd to keep the step at
+  ff under 8 mV. The model bench's slicer-step run then read 162, 160 and 152 mV for the data
+  and 163 to 166, 160 and 147 mV for the error slicer at ss, tt and ff, under four sigma of
+  path offset at tt and ff (173 and 181 mV). The two benches disagree on the trend over the
+  corners: the slicer-step deck still drives its slicers through the summer's old 1.5 kohm
+  where the slicer bench uses its 600 ohm, and that was not resolved. The gates now sit at
+  0.905 vdd in rx_slicer and 0.825 vdd in rx_errslicer, which the slicer-step run reads as
+  193, 194 and 185 mV with largest steps of 7.30, 7.27 and 7.10 mV (data) and 195, 198 and
+  181 mV with 6.81, 6.89 and 6.42 mV (error) at tt, ss and ff, on the working tree of
+  wip-slicer after ``1b3360c``. The datasheet's run had 182, 176 and 176 mV (data) and 193, 176
+  and 183 mV (error). With these trims the model bench trained to converged at every corner
+  (19.2 to 20.2 us), with ``pd_margin_mv`` of 78.1, 37.6 and 56.7 mV and a kickback of 9.0, 8.7
+  and 7.5 mV at 150 mV. The error slicer's level reaches 292, 318 and 259 mV at tt, ss and
+  ff against 258, 250 and 231 mV in the datasheet's run, which was not analysed further.
+- With the neutralising capacitors and the larger latch devices together, the operating point
+  of the whole receiver in the model bench's AC run failed source stepping and then the
+  transient operating point at five of the first six boost codes at ss, and the model bench
+  stopped. Either change alone converged. Two-fin NMOS keepers cured it but took the tap-loop
+  deck to 69.7 ps; two-fin PMOS keepers cure it at 68.7 ps, which the data slicer has.
+- The model bench's slicer-step search then gave up on the odd slicer's trim +31 at ss. Its flip
+  lay within 10 uV of a bound that had decided barely, and the next pair, centred between the
+  bounds with a 3 mV half-width, put a probe on that bound three times, where the latch could not
+  decide by its read. A probe no longer lands on a bound: bounds closer than about one pair are
+  straddled, and a wider pair keeps a quarter of its half-width inside them.
+- With every wire load doubled at ss, the model bench's slicer-step search then gave up on the
+  error slicer's trim 0 and -31, because a probe 3 mV above the flip left the latch at only 0.13
+  to 0.45 V by the end of the half cycle that the lane gives a decision. The heavier precharge
+  and equalisers slow the error slicer's flip there, with lvt devices as well as slvt. Two-fin
+  set and reset inverters, four-fin pull-ups, three-fin pull-downs and two-fin PMOS keepers, as
+  in the data slicer, let that run finish. On ``84ab3e2`` the model bench at ss with wire 2
+  trains to converged in 19.1 us with ``pd_margin_mv`` at 36.8 mV, trims of 195 mV (data) and
+  203 mV (error) and largest steps of 7.31 and 6.90 mV. The lane at ss with wire 2 was not run.
+- Read with no warm-up, the first flips after the operating point at trim +31 at ss were 2.7 mV
+  off the settled ones, 0.9 mV off two decisions later and within 0.2 mV from the fourth
+  decision. The slicer-step deck, which the model and offset benches use, read its probes at
+  the second and third decision, so its probes now follow four warm-up decisions, which makes
+  each of its rounds about twice as long.
 
 .. list-table::
    :header-rows: 1
@@ -989,3 +1066,68 @@ single steps of the stock flow rerun on copies of that run on one thread.
 - The planted fault ``flow_derate_swapped``, applied to a copy of the same tree, still fails
   ``flow_derate`` with a measured derate of -5%, while every slack row is met (setup at the
   slow corner 0.1271 ns). That run cost 21.29 CPU minutes.
+   * - Slicer bench, blocks of ``0554bef`` (landed) and the working tree after ``1b3360c`` (now)
+     - tt
+     - ss
+     - ff
+     - ss, wire 2
+   * - ``slicer_memory_mv`` landed
+     - 5.28
+     - 3.77
+     - did not finish
+     - did not finish
+   * - ``slicer_memory_mv`` now
+     - 0.415
+     - 0.368
+     - 0.274
+     - 0.304
+   * - ``trim_settling_mv`` landed
+     - 5.16
+     - 4.19
+     - did not finish
+     - did not finish
+   * - ``trim_settling_mv`` now
+     - 0.026
+     - 0.034
+     - 0.009
+     - 0.038
+
+Trim resolution
+---------------
+
+Twenty mismatch samples that the offset bench never drew gave trim gains from 0.73 to 1.38 and
+a largest step of 10.1 mV at ss. For every step to stay at or under 7 mV on every sample while
+the weakest still reaches four sigma of path offset (about 153 mV at ss), the nominal trim must
+reach 210 mV at ss with no nominal step above 5.1 mV. The 5-bit magnitude does neither: the
+slicer-step run of the model bench at ss on the working tree of wip-slicer after ``1b3360c``
+reads 194 mV with a largest step of 7.27 mV, which give 142 mV and 10.0 mV at the two ends of
+the gain spread.
+
+We measured one unit set in a scratch copy of ``rx_slicer`` with nominal devices and its
+reference at 0.81 vdd, reading the flip at codes 0 to 63 with the slicer bench's probe method
+(600 ohm source), before the data gates went to 0.905 vdd:
+
+- A 6-bit binary magnitude, bits of 1 to 32 one-fin rvt units on each side (63 against 31) and
+  the sign on a seventh pin. At ss it reached 215 mV with a largest step of 4.56 mV (code 0 to
+  1), a mean of 3.4 mV and 4.59 mV at the 31 to 32 carry. At ff it reached 253 mV with a largest
+  step of 5.62 mV. Over the gain spread that is 157 mV and 6.3 mV at ss, which meets both, and
+  185 mV and 7.8 mV at ff, where the reach meets four sigma (181 mV) but the largest step misses
+  7 mV by 0.8 mV.
+- The same set at 0.78 vdd reached 177 mV at ss with a largest step of 3.71 mV, which leaves
+  the weakest sample at 129 mV.
+
+These are nominal figures, and the slicer bench reads the trim's corner trend differently from
+the slicer-step run (see above), so the ff figure needs the slicer-step run before it is
+trusted. Each one-fin unit draws its own 15 mV threshold, about 12% of its current by hand
+estimate, so a binary carry from 31 to 32 units moves by one unit with a sigma of about one
+unit, and over twenty samples such a carry can step by about three units. The top bits would
+have to be thermometer-coded segments. Neither that nor a reference that holds the trim flat
+over the corners was built, and the 32 more unit fins on each drain were not checked against
+the memory, the clock-to-q or the tap loop. A half-unit bit of two stacked fins under the
+present 31 units was not measured.
+
+The 6-bit magnitude needs one more trim pin on each slicer: ``rx_slicer`` would take ``r0`` to
+``r5`` as the magnitude and ``r6`` as the sign, and ``rx_errslicer`` the same after its level
+pins. ``wurrel_rx`` gains ``re6``, ``ro6`` and ``rx6``, and the logic's trims, the firmware's
+register fields, the harness, the model tables and the slicer-step writer move from -31..+31 to
+-63..+63.

@@ -556,14 +556,14 @@ def draw_check(folder, lane_seed, offset_seed):
 def test_one_seed_draws_the_same_slicer_in_the_offset_decks_and_in_the_lane(tmp_path):
     assert draw_check(tmp_path, 3, 3) == 0
     lane = offsets.read_draws(tmp_path / "offset_check_lane.txt")
-    assert len(offsets.block_draws(lane, ["xslice_e"])) == 123
+    assert len(offsets.block_draws(lane, ["xslice_e"])) == 126
     header = (tmp_path / "offset_check_lane.sp").read_text()
     assert f".include {tmp_path / 'header_seed3.spice'}" in header and "mismatch=1" in header
     assert ".option seed=3" in (tmp_path / "header_seed3.spice").read_text()
 
 
 def test_draw_check_tells_two_seeds_apart(tmp_path):
-    assert draw_check(tmp_path, 3, 4) == 123
+    assert draw_check(tmp_path, 3, 4) == 126
 
 
 @pytest.mark.parametrize("header, seed, message", [

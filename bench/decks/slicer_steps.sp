@@ -25,12 +25,12 @@ Bop op 0 v = cm + (v(low_o) + (v(high_o) - v(low_o)) * v(step) - margin * v(warm
 Bon on 0 v = cm - (v(low_o) + (v(high_o) - v(low_o)) * v(step) - margin * v(warm)) / 2
 Bxp xp 0 v = cm + (v(low_x) + (v(high_x) - v(low_x)) * v(step) - margin * v(warm)) / 2
 Bxn xn 0 v = cm - (v(low_x) + (v(high_x) - v(low_x)) * v(step) - margin * v(warm)) / 2
-Rep ep sep 1.5k
-Ren en sen 1.5k
-Rop op sop 1.5k
-Ron on son 1.5k
-Rxp xp sxp 1.5k
-Rxn xn sxn 1.5k
+Rep ep sep {600*rscale}
+Ren en sen {600*rscale}
+Rop op sop {600*rscale}
+Ron on son {600*rscale}
+Rxp xp sxp {600*rscale}
+Rxn xn sxn {600*rscale}
 
 * CLOCKS THROUGH 50 OHM
 * Both bench clocks carry the same edges. The slicers' inputs are apart and the supply is
