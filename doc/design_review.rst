@@ -361,17 +361,22 @@ case stands in ``signoff/pending``.
      - The error slicer at ss with wire 2 and trim -31 moves its threshold by about 3 mV with its
        previous decision, which stops the slicer-step search of ``make wire2`` at ss.
      - misses a row at wire 2, biases LMS
-     - Not landed. Equalisers across the drains and the regeneration nodes, with a stiffer trim
-       gate bias, were tried and still left 1.62 mV at ss with wire 2 (error slicer at level 63),
-       at twice the cost of every threshold deck.
-     - ``slicer_memory`` in ``signoff/pending``, with the attempt in ``doc/failures.rst``.
+     - The drains and regeneration nodes did not recover between decisions, and the data
+       slicer's latch pull-ups kept a gate charge that depended on the stored bit. Both slicers
+       have slvt precharge and clocked equalisers across the regeneration nodes (the error slicer
+       also across its drains), the data slicer a two-fin rvt capacitor from each output to the
+       opposite latch node, and both a larger latch to keep the tap loop within 70 ps. The memory
+       is 0.42, 0.37 and 0.27 mV at tt, ss and ff, and 0.30 mV at ss with wire 2 (slicer bench on
+       the slicer branch, 84ab3e2).
+     - Row ``slicer_memory`` (slicer bench, every corner), and ``make wire2`` at ss.
    * - RL-2
      - Trim gates behind two one-fin pass gates settle over several ns, while the threshold
        decks read two or three decisions after the operating point.
      - passes dishonestly
-     - Not landed, with RL-1. The attempt still drifted 1.07 mV over 30 decisions at ss with
-       wire 2 and trim -63.
-     - ``trim_settling`` in ``signoff/pending``.
+     - A divider 20 times stiffer with wide pass gates and 100 fF on the reference, and every
+       threshold deck reads its probes after four warm-up decisions. Two reads 30 decisions apart
+       at trim -31 move by at most 0.04 mV at any corner (slicer bench, 84ab3e2).
+     - Row ``trim_settling`` (slicer bench, every corner).
    * - RL-3
      - The CTLE's first stage at ss runs its tail near triode, so the large-signal limit falls
        to 204 mV against 299 mV at tt, and the summer output swings off-centre under the path
@@ -464,9 +469,10 @@ calculation, with figures taken from the landed decks, and simulated nothing.
      - The memory at the trim's end sits on the unit gates, which recover through the 8.2 kohm
        divider (about 1.3 ns at a 6-bit code), whatever the pass gates.
      - misses the memory row
-     - Buffer the reference. The attempt used a divider of about 1.5 kohm and 8-fin rail gates,
-       which was not enough (RL-1).
-     - ``slicer_memory`` in ``signoff/pending``.
+     - Partly right. Probing every node at ss with wire 2 showed the unit gates within 0.3 mV
+       after a 1 and after a 0, so the gates only drifted (RL-2). The memory sat on the drains,
+       the regeneration nodes and the data slicer's latch pull-ups (RL-1).
+     - Rows ``slicer_memory`` and ``trim_settling``.
    * - RV-2
      - A 6-bit trim magnitude cannot show every step within 7 mV at a gain of 1.38 while the
        weakest sample reaches four sigma, and one gain per sample hides the carry steps.
