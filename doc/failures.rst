@@ -1097,8 +1097,9 @@ Slicer-step deck behind the old summer load
 
 - The slicer-step deck still drove each slicer through 1.5 kohm, the summer's load before the
   tap-loop repair, while the summer and the slicer bench have 600 ohm. Behind the higher
-  resistance the slicer's kickback moved its input further while it decided, and the steps read
-  a trim reach that fell from tt to ff where the slicer bench read it rising. The deck now takes
+  resistance the slicer's kickback moves its input further while it decides, which is the likely
+  reason why the steps read the trim's trend over the corners differently from the slicer bench
+  (not run again to confirm). The deck now takes
   the summer's own 600 ohm, scaled with the resistors. On the merged tree (``50c77d5``) the model
   bench at tt then read a data trim reach of 217.6 mV with a largest step of 8.18 mV, and the
   offset bench at ss a worst residual of 6.68 mV, trim gains from 0.86 to 1.15 and a largest step
