@@ -59,12 +59,15 @@ Blocks and ports
        off
    * - rx_slicer
      - ``inp inn ck q qb r0..r5 vdd vss``
-     - StrongARM with buffered SR latch and a charge-cancelling dummy on each input. ``r5`` is
-       the trim sign (high lowers the threshold) and ``r0..r4`` the magnitude of a trim whose
-       unit gates sit on a divider from vdd
+     - StrongARM with buffered SR latch and a charge-cancelling dummy on each input. slvt
+       precharge and a clocked equaliser across the regeneration nodes, with a capacitor from
+       each output to the opposite latch node that cancels the latch's own memory, clear the
+       last decision each cycle. ``r5`` is the trim sign (high lowers the threshold) and
+       ``r0..r4`` the magnitude of a trim whose unit gates sit on a stiff divider from vdd
    * - rx_errslicer
      - ``inp inn ck q qb l0..l5 r0..r5 vdd vss``
-     - the same StrongARM whose threshold is raised by the 6-bit level, with the same trim
+     - the same StrongARM whose threshold is raised by the 6-bit level, with the same trim and
+       clocked equalisers across both its drains and its regeneration nodes
    * - rx_demux
      - ``de deb do dob e eb ck ckb d0..d7 err clk_1g5 vdd vss``
      - static master-slave flops that retime each half-rate stream, shift it 1:4 and divide the
