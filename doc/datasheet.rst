@@ -599,9 +599,9 @@ takes every aggressor at its worst alignment, through that limit, less the half-
 10 mV offset, 5 mV sensitivity, the unsettled share of 2*h1 and seven sigma of noise. The limit
 at ss is 0.66 of tt's. ``limit_ratio`` in ``signoff/pending`` aims for 0.85 and is not built.
 
-``doc/training_tt.png`` and ``doc/bathtub_ss.png`` come from the run of ``451a6bd``, whose model
-took a fixed 1.5 mV of noise and 10% of 2*h1 for the unsettled tap, and were not drawn again.
-The bathtub is a model estimate with Gaussian noise and 1.0 ps rms of Gaussian jitter, and
+``doc/training_tt.png`` and ``doc/bathtub_ss.png`` come from the fresh-clone CI run of
+``0944f7d``, whose model takes the front end's own noise and the measured settled share of the
+tap. The bathtub is a model estimate with Gaussian noise and 1.0 ps rms of Gaussian jitter, and
 proves no rate on the transistors.
 
 Logic bench

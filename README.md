@@ -78,15 +78,13 @@ unmet figures and of parts not built yet.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit `3eab211`, alone on
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit `0944f7d`, alone on
 the machine, on the schematic netlists with 0.15 fF on every local net, unless its row names
-another run. Its `signoff run` ended with `SIGNOFF FAIL wurrel (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. 27 of 34 specification items passed, the lock's 2 items passed and all 3 planted faults that CI runs were caught. Of the 7 items that failed, `logic_bench`, `flow_cpu` and `lane_cpu` stand in `signoff/pending`. The lane at ff failed (below, mended since), and `setup_slack_slow` fell to -0.0596 ns on clk_word paths that the logic repairs lengthened. That row now stands in `signoff/pending`, so the next CI run is expected to end `SIGNOFF OPEN`, not `SIGNOFF PASS`.
-
-The lane at ff failed in that run: training on the model found tap code 0 at ff, and the tap-loop
-run then had no step to time, so the bench stopped before its transient. The bench now times the
-loop at full scale when the trained tap is 0, and the ff column of the lane rows comes from
-`signoff sim signoff/wurrel.toml lane --corner ff` on the final commit, run alone with the tail of
-that CI run (23.01 CPU minutes).
+another run. Its `signoff run` ended with `SIGNOFF OPEN wurrel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`,
+and the run exited 0. 35 of 36 specification items passed, the lock's 2 items passed and all 4
+planted faults were caught. The one open item is the project row `flow_cpu` (23.29 against 15
+CPU minutes), which stands in `signoff/pending`. The whole run took 25.1 minutes and 129.2 CPU
+minutes (see the CPU ledger below).
 
 Each figure says where it comes from: the schematic (ngspice on the blocks), the model (the link
 model on the same run's block simulations), the RTL (the logic under Verilator or Icarus) or the
@@ -100,21 +98,23 @@ words that `wurrel_dig` assembled, which proves no error rate.
 |---|---|---|---|---|---|
 | PRBS-7 bit errors with both aggressors, mismatch seed 1 (lane) | schematic, RTL words | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | schematic | at least 127 | 128 | 128 | 128 |
-| Eye height at the summer output, each half-rate path (lane) | schematic | at least 50 mV at ss | 227 mV | 145 mV | 177 mV |
-| Eye width at the summer output (lane, stretch) | schematic | at least 0.35 UI at ss | 0.95 UI | 0.93 UI | 0.90 UI |
-| Energy of all seven blocks (lane) | schematic | at most 1.2 pJ/bit at tt | 0.237 pJ/bit | 0.178 pJ/bit | 0.322 pJ/bit |
-| Model eye against the lane's (lane) | model against schematic | at most 20% | 1.3% | 5.4% | 8.0% |
-| Tap-1 loop, clock edge to 90% of the tap step (lane, project row) | schematic | at most 70 ps at ss | 52.2 ps | 68.2 ps | 42.2 ps (at tap 63) |
-| Lane bench CPU (lane, project row) | bench's own record | at most 14 min | 23.0 | 21.4 | 23.0 |
-| Residual offset after trim, worst of 20 seeds and 3 slicers (offset) | schematic, model trims | at most 10 mV | 7.4 mV | 9.0 mV | 6.3 mV |
+| Eye height at the summer output, each half-rate path (lane) | schematic | at least 50 mV at ss | 229 mV | 139 mV | 187 mV |
+| Eye width at the summer output (lane, stretch) | schematic | at least 0.35 UI at ss | 0.95 UI | 0.94 UI | 0.90 UI |
+| Energy of all seven blocks (lane) | schematic | at most 1.2 pJ/bit at tt | 0.261 pJ/bit | 0.198 pJ/bit | 0.357 pJ/bit |
+| Model eye against the lane's (lane) | model against schematic | at most 20% | 2.3% | 6.7% | 4.4% |
+| Tap-1 loop, clock edge to 90% of the tap step (lane, project row) | schematic | at most 70 ps at ss | 52.0 ps | 68.5 ps | 44.0 ps |
+| Slicer memory, threshold after a 1 less after a 0, worst of both slicers at both trim ends (slicer, project row) | schematic | at most 0.5 mV | 0.415 mV | 0.368 mV | 0.274 mV |
+| Threshold move between two reads 30 decisions apart at trim -31 (slicer, project row) | schematic | at most 0.3 mV | 0.026 mV | 0.034 mV | 0.009 mV |
+| Lane bench CPU (lane, project row) | bench's own record | at most 14 min | 6.63 | 5.96 | 7.27 |
+| Residual offset after trim, worst of 20 seeds and 3 slicers (offset) | schematic, model trims | at most 10 mV | 9.6 mV | 6.7 mV | 8.1 mV |
 | Mismatch samples (offset) | schematic | at least 20 | 20 | 20 | 20 |
-| Path offset sigma before trim (offset, printed) | schematic | none | 43.8 mV | 38.6 mV | 45.5 mV |
-| Largest trim step over the samples (offset, printed) | schematic | none | 8.96 mV | 9.54 mV | 8.33 mV |
-| Training time to converged (model) | model, RTL | at most 100 us | 20.2 us | 19.4 us | 20.3 us |
-| Peak-distortion margin at the trained codes, worst crosstalk (model, stretch) | model | at least 20 mV | 75.0 mV | 35.1 mV | 56.7 mV |
+| Path offset sigma before trim (offset, printed) | schematic | none | 43.6 mV | 37.8 mV | 45.7 mV |
+| Largest trim step over the samples (offset, printed) | schematic | none | 9.44 mV | 8.68 mV | 10.17 mV |
+| Training time to converged (model) | model, RTL | at most 100 us | 21.3 us | 19.8 us | 21.0 us |
+| Peak-distortion margin at the trained codes, worst crosstalk (model, stretch) | model | at least 20 mV | 78.1 mV | 32.4 mV | 56.7 mV |
 | Calibration short's leak at the summer output (model, project row) | schematic | at most 0.10 | 0.068 | 0.095 | 0.055 |
 | Noise at the summer output, rms (model, printed) | schematic, `.noise` | none | 1.84 mV | 1.84 mV | 1.78 mV |
-| Front end's large-signal limit V_L (model, pulse run) | schematic | none | 306 mV | 202 mV | 546 mV |
+| Front end's large-signal limit V_L (model, pulse run) | schematic | none | 293 mV | 204 mV | 545 mV |
 | CTLE boost, top code (ac) | schematic | at least 11 dB at ss | 14.80 dB | 14.03 dB | 14.33 dB |
 | CTLE boost, top code, ss with R and C 20% low (ac) | schematic | at least 11 dB | | 12.03 dB | |
 | CTLE boost, bottom code (ac) | schematic | at most 4 dB at ss | 0.20 dB | 0.71 dB | 0.01 dB |
@@ -124,20 +124,20 @@ words that `wurrel_dig` assembled, which proves no error rate.
 | Far-end crosstalk under the through path (ac) | channel model | 24.5 to 25 dB | 24.75 dB each | | |
 | Least delay less the flow's minimum input delay of 7.1 ps (demux) | schematic | at least 0 ps | 3.21 ps | 8.43 ps | 0.09 ps |
 | Flow's maximum input delay of 19.0 ps less the greatest delay (demux) | schematic | at least 0 ps | 5.00 ps | 0.00 ps | 8.32 ps |
-| Logic cases (logic) | RTL | at least 4 | 48 | | |
-| Checks made in those cases (logic, printed) | RTL | none | 1101 | | |
-| Failed checks (logic) | RTL | 0 | 1 (`ff_late_partner`, listed) | | |
+| Logic cases (logic) | RTL | at least 4 | 51 | | |
+| Checks made in those cases (logic, printed) | RTL | none | 1188 | | |
+| Failed checks (logic) | RTL | 0 | 0 | | |
 | Cases beyond the trim range that end in a flagged time-out (logic) | RTL | at least 1 | 3 | | |
 | Output bits unknown after reset (logic, Icarus) | RTL | 0 | 0 | | |
 | Detailed-route violations (flow) | layout | 0 | 0 | | |
 | Derate, early and late (flow) | layout | at least 5% | 5% | | |
 | Period timed for `clk_1g5` (flow) | layout | at most 0.6667 ns | 0.666667 ns | | |
 | Period timed for `clk_word` (flow) | layout | at most 2.6667 ns | 2.666668 ns | | |
-| Worst setup slack, slow corner (flow) | layout | at least 0 ns | -0.0596 ns (listed) | | |
-| Worst hold slack, slow corner (flow) | layout | at least 0 ns | 0.0575 ns | | |
-| Worst setup slack, fast corner (flow) | layout | at least 0 ns | 0.3274 ns | | |
-| Worst hold slack, fast corner (flow) | layout | at least 0 ns | 0.0252 ns | | |
-| Flow bench CPU (flow, project row) | bench's own record | at most 15 min | 72.2 (listed) | | |
+| Worst setup slack, slow corner (flow) | layout | at least 0 ns | 0.219 ns | | |
+| Worst hold slack, slow corner (flow) | layout | at least 0 ns | 0.0547 ns | | |
+| Worst setup slack, fast corner (flow) | layout | at least 0 ns | 0.327 ns | | |
+| Worst hold slack, fast corner (flow) | layout | at least 0 ns | 0.0211 ns | | |
+| Flow bench CPU (flow, project row) | bench's own record | at most 15 min | 23.29 (listed) | | |
 
 The lane ran on the codes and trims that the logic and its firmware found on the model of its
 mismatch sample. The model bench's own training, without mismatch, and the model's peak-distortion
@@ -145,70 +145,75 @@ search are printed beside them as a check of where the loops should land.
 
 | Lane setting | Source | tt | ss | ff |
 |---|---|---|---|---|
-| Trained boost, tap, level, seed 1 (lane) | model, RTL | 11, 8, 30 | 12, 11, 22 | 14, 0, 26 |
-| Trained trims, even, odd, error, seed 1 (lane) | model, RTL | -3, -22, -2 | -3, -21, 0 | -3, -25, -2 |
-| Trained boost, tap, level, no mismatch (model) | model, RTL | 11, 7, 31 | 13, 10, 23 | 14, 0, 26 |
-| Search's boost, tap (model) | model | 9, 12 | 12, 11 | 11, 4 |
-| Share of err ones at the trained level (model) | model, RTL | 0.43 | 0.47 | 0.51 |
-| Main cursor at the summer output, t* (model) | model | 159 mV | 123 mV | 130 mV |
-| Tap-1 settled share at t* (lane) | schematic | 1.016 | 1.017 | 1.000 (at tap 63) |
-| Clock pin to the slicer's sampling instant (lane) | schematic | 25.4 ps | 34.4 ps | 20.0 ps |
-| Slicer kickback at 150 mV of input (model) | schematic | 9.5 mV | 8.5 mV | 7.1 mV |
+| Trained boost, tap, level, seed 1 (lane) | model, RTL | 11, 7, 24 | 12, 12, 18 | 13, 1, 17 |
+| Trained trims, even, odd, error, seed 1 (lane) | model, RTL | -3, -15, -6 | -3, -13, -5 | -3, -15, -5 |
+| Trained boost, tap, level, no mismatch (model) | model, RTL | 10, 9, 25 | 11, 14, 18 | 14, 0, 17 |
+| Search's boost, tap (model) | model | 7, 16 | 12, 11 | 11, 4 |
+| Share of err ones at the trained level (model) | model, RTL | 0.47 | 0.53 | 0.50 |
+| Main cursor at the summer output, t* (model) | model | 169 mV | 123 mV | 130 mV |
+| Tap-1 settled share at t* (lane) | schematic | 1.021 | 1.018 | 1.047 |
+| Clock pin to the slicer's sampling instant (lane) | schematic | 26.8 ps | 36.2 ps | 20.7 ps |
+| Slicer kickback at 150 mV of input (model) | schematic | 9.0 mV | 8.7 mV | 7.5 mV |
 
 At ff the model's search puts the best eye at boost 11 with tap 4, but training lands on boost 14
 with tap 0, where the first post-cursor is 0.4 mV and the tap has nothing to cancel.
 
 The model's budget takes 7 sigma of the front end's own noise (`noise_mv`) and the tap-1 share
 that the tap-loop run leaves unsettled at t*, in place of the fixed 1.5 mV and 10% of earlier
-runs. `doc/eye_ss.png`, `doc/eye_tt.png`, `doc/bathtub_ss.png` and `doc/training_tt.png` were not
-redrawn and still come from the run of `451a6bd`. `doc/layout.png` comes from the same run's flow
-bench, and `doc/channel.png` from `bench/decks/channel_ac.sp` (`scripts/plot_channel.py`),
+runs. `doc/eye_ss.png` and `doc/eye_tt.png` (`scripts/plot_eye.py` on the lane bench),
+`doc/bathtub_ss.png` (`scripts/plot_bathtub.py` on the model bench at ss),
+`doc/training_tt.png` (`scripts/plot_training.py` on the model bench's training trace at tt) and
+`doc/layout.png` (`scripts/plot_layout.py` on the flow bench) were drawn from the run folders of
+that CI run. `doc/channel.png` comes from `bench/decks/channel_ac.sp` (`scripts/plot_channel.py`),
 whose loss is unchanged. The datasheet is `doc/datasheet.rst`. Its crossed corners and doubled
-wire loads come from `make crossed` and `make wire2` on `451a6bd`, before these repairs, and were
-not run again on this design.
+wire loads come from `make crossed` and `make wire2` on `0944f7d`, in the clone of that CI run,
+with wire 1 taken from its run folders.
 
 ### Release run
 
-`signoff run signoff/wurrel.toml --release` was not run on this design. The last one ran on
-`451a6bd` and ended `SIGNOFF PASS` with all four planted faults caught.
+`signoff run signoff/wurrel.toml --release` was not run on this design. Since `0944f7d` every
+planted fault runs in CI, so a release run adds only the release bars, which allow nothing
+open, and `flow_cpu` is open. The last release run was of `451a6bd` and ended `SIGNOFF PASS`.
 
 ## CPU ledger
 
 CI must finish within 30 minutes on 8 cores and within 180 CPU minutes, so that a 2-core
 machine still finishes inside CI's 120 minutes. Every bench prints `cpu_minutes`, its own and
 its children's user and system time. The figures below come from the fresh-clone run of
-`3eab211` above, with three planted faults, the layout fault running under `--release` only.
-CPU time here rises with load: the same 3 ns lane deck took 90 CPU seconds on a quiet machine and
-137 on a loaded one, and every CI run loads all 8 cores.
+`0944f7d` above, with all four planted faults, alone on the machine. CPU time here rises with
+load: the same benches read two to three times higher on fully loaded cores than one at a time,
+and every CI run loads all 8 cores.
 
 | Bench | tt | ss | ss, R and C 20% low | ff |
 |---|---|---|---|---|
-| ac | 0.18 | 0.18 | 0.21 | 0.20 |
-| model | 10.41 | 7.48 | | 10.72 |
-| offset | 24.88 | 21.91 | | 23.45 |
-| demux | 1.32 | 1.31 | | 1.48 |
-| lane | 23.00 | 21.40 | | failed before its transient (23.01 alone on the final commit) |
-| logic (no corner) | 0.32 | | | |
-| flow (no corner) | 72.22 | | | |
-| fault `ctle_cap_decimal_point` (ac) | | | 0.20 | |
-| fault `summer_pair_flavour` (model) | 8.87 | 7.17 | | 8.21 |
-| fault `trim_end_not_failed` (logic, no corner) | 0.29 | | | |
-| fault `flow_derate_swapped` (flow, no corner) | not run | | | |
+| ac | 0.06 | 0.07 | 0.06 | 0.06 |
+| model | 3.96 | 3.31 | | 4.42 |
+| offset | 11.58 | 11.79 | | 12.56 |
+| slicer | 0.95 | 0.96 | | 0.99 |
+| demux | 0.45 | 0.44 | | 0.48 |
+| lane | 6.63 | 5.96 | | 7.27 |
+| logic (no corner) | 0.14 | | | |
+| flow (no corner) | 23.29 | | | |
+| fault `ctle_cap_decimal_point` (ac) | | | 0.08 | |
+| fault `summer_pair_flavour` (model) | 3.41 | 3.15 | | 3.64 |
+| fault `trim_end_not_failed` (logic, no corner) | 0.16 | | | |
+| fault `flow_derate_swapped` (flow, no corner) | 19.50 | | | |
 
-| Total | `3eab211` |
-|---|---|
-| Benches, CPU minutes (lane at ff not counted) | 220.7 |
-| Planted faults' reruns, CPU minutes | 24.7 |
-| Whole run, CPU minutes (`/usr/bin/time`, user and system) | 266.8 |
-| Whole run, wall minutes (`/usr/bin/time`) | 53.3 |
-| signoff's spec check, wall seconds | 2404 |
-| signoff's faults check, wall seconds | 554 |
-| Unit tests | 534 passed in 141 s |
+| Total | `0944f7d` | `3eab211` |
+|---|---|---|
+| Benches, CPU minutes | 95.4 | 220.7 |
+| Planted faults' reruns, CPU minutes | 29.9 (four faults) | 24.7 (three faults) |
+| Whole run, CPU minutes (`/usr/bin/time`, user and system) | 129.2 | 266.8 |
+| Whole run, wall minutes (`/usr/bin/time`) | 25.1 | 53.3 |
+| signoff's spec check, wall seconds | 874 | 2404 |
+| signoff's faults check, wall seconds | 536 | 554 |
+| Unit tests | 559 passed in 53 s | 534 passed in 141 s |
 
-The run misses both budgets, as `ci_wall_budget` in `signoff/pending` records. Against the run of
-`451a6bd` (153 CPU minutes of benches), the model bench doubled with its noise and tap-loop runs,
-the offset bench grew from 13 to 22 to 25 CPU minutes a corner with the larger summer, and the
-flow rose from 41.9 to 72.2 CPU minutes, the same flow on cores that every bench shared. The
-lane's own transient halved against the old deck run beside it, but the lane bench as a whole
-did not fall, because the model runs that it repeats grew. The spec check took 40 minutes.
-
+The run meets both budgets with all four planted faults. The lane's transmitters and clocks
+became functions of time with a 3 ps step ceiling, which halved the time points of its
+transient, the pulse run and the offset bench's threshold rounds go straight to source stepping,
+and the flow runs every step but detailed routing on one thread, leaves M2 to pin access and
+writes no per-step reports. The flow still misses its own row of 15 CPU minutes
+(`wurrel:spec:flow_cpu` in `signoff/pending`), because detailed routing alone takes about 15.
+An earlier fresh-clone run of `b2f20c4`, the same design with the layout fault under
+`--release` only, took 20.5 minutes and 109.4 CPU minutes, and printed the same figures apart from CPU minutes.
