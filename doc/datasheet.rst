@@ -273,16 +273,13 @@ Figures
 -------
 
 Unless a section names another run, every figure here comes from one run of ``.ci/run`` in a
-fresh clone of commit ``3eab211``, at the three locked corners. That commit holds the code, and
-the documents follow in a later commit. The ac and model benches run without mismatch, the lane
-on mismatch seed 1 and the offset bench on 20 mismatch seeds. In this run 27 of the 34 rows of
-the specification passed. The lane bench stopped at ff (mended since, below), which left ``prbs_errors``,
-``prbs_bits`` and ``model_agreement`` without an ff value, and ``setup_slack_slow``,
-``logic_bench``, ``lane_cpu`` and ``flow_cpu`` were missed. CI caught its three planted faults,
-and the whole run took 53.4 minutes of wall time and 267 CPU minutes. The plots in ``doc/``
-(eyes, training, bathtub, channel and layout) are still those of the CI run of ``451a6bd``,
-before the repairs to the calibration short, the summer, the model and the logic, and were not
-drawn again.
+fresh clone of commit ``0944f7d``, at the three locked corners. That commit holds the code, and
+the documents follow in later commits. The ac and model benches run without mismatch, the lane
+on mismatch seed 1 and the offset bench on 20 mismatch seeds. In this run 35 of the 36 rows of
+the specification passed, and the one open row is the flow's own CPU time (``flow_cpu``, listed
+in ``signoff/pending``). CI caught all four planted faults, and the whole run took 25.1 minutes
+of wall time and 129 CPU minutes. The plots in ``doc/`` (eyes, training, bathtub and layout) were
+drawn from the same run's folders, and the channel plot from the channel's own AC deck.
 
 The channel's Touchstone file, which the ac bench writes, holds every term of the four-port,
 because its AC run drives each port in turn with the others matched. At 6 GHz the channel loses
@@ -349,8 +346,8 @@ calibration short is as large as the return loss allows, which at ss lies 0.08 d
 -10 dB row.
 
 The lane runs PRBS-7 at 12 Gb/s through the coupled channel, with both aggressors on other seeds
-at their worst delay for the lane's own pattern. The transient runs under KLU with a 2 ps ceiling
-on the step and simulates 168 bits, of which 128 are compared on the words that ``wurrel_dig``
+at their worst delay for the lane's own pattern. The transient runs under KLU with a 3 ps ceiling
+on the step, its transmitters and clocks written as functions of time, and simulates 168 bits, of which 128 are compared on the words that ``wurrel_dig``
 assembled. Those 128 bits also find the latency. It runs on mismatch seed 1 with the codes and
 trims that the logic trained on the model of that sample:
 
@@ -366,58 +363,51 @@ trims that the logic trained on the model of that sample:
      - 0
      - 0
    * - Eye height at the summer output, each half-rate path
-     - 227 mV
-     - 145 mV
-     - 177 mV
+     - 229 mV
+     - 139 mV
+     - 187 mV
    * - Eye width at the summer output
      - 0.95 UI
-     - 0.93 UI
+     - 0.94 UI
      - 0.90 UI
    * - Energy of all seven blocks
-     - 0.237 pJ/bit
-     - 0.178 pJ/bit
-     - 0.322 pJ/bit
+     - 0.261 pJ/bit
+     - 0.198 pJ/bit
+     - 0.357 pJ/bit
    * - Trained boost, tap and level codes
-     - 11, 8, 30
-     - 12, 11, 22
-     - 14, 0, 26
+     - 11, 7, 24
+     - 12, 12, 18
+     - 13, 1, 17
    * - Trained trims, even, odd, error
-     - -3, -22, -2
-     - -3, -21, 0
-     - -3, -25, -2
+     - -3, -15, -6
+     - -3, -13, -5
+     - -3, -15, -5
    * - Model eye on the lane's bits, and its error
-     - 225 mV, 1.3%
-     - 153 mV, 5.4%
-     - 191 mV, 8.0%
+     - 224 mV, 2.3%
+     - 148 mV, 6.7%
+     - 195 mV, 4.4%
    * - Clock pin to sampling instant
-     - 25.4 ps
-     - 34.4 ps
-     - 20.0 ps
+     - 26.8 ps
+     - 36.2 ps
+     - 20.7 ps
    * - Direct tap loop to 90% settled
-     - 52.2 ps
-     - 68.2 ps
-     - 42.2 ps at tap 63
+     - 52.0 ps
+     - 68.5 ps
+     - 44.0 ps
    * - Tap 1 settled at t*
-     - 1.016
-     - 1.017
-     - 1.000 at tap 63
+     - 1.021
+     - 1.018
+     - 1.047
    * - CPU time of the bench
-     - 23.0 min
-     - 21.4 min
-     - 23.0 min
+     - 6.6 min
+     - 6.0 min
+     - 7.3 min
 
 The eye is read at the model's instant t* with the sent bits, on each half-rate summer for its
 own bits, because each slicer is trimmed against its own path's offset. Seed 1's odd path sits
-about 104 mV from its even path at tt. The direct tap loop at ss takes 68.2 ps of the 83.3 ps
-UI, within the 70 ps row (77.7 ps on ``451a6bd`` with 1.5 kohm summer loads). The bench costs
-21.4 and 23.0 CPU minutes at ss and tt against the 14 of ``lane_cpu``, which stands open in
-``signoff/pending``.
-
-At ff the logic trained tap code 0, so in the CI run the tap-loop run saw a step of 0.09 mV, the
-tap-settled figure refused it, and the bench stopped before its transient. The bench now times
-the loop at full scale (code 63) when the trained tap is 0. The ff column comes from
-``signoff sim signoff/wurrel.toml lane --corner ff`` on the final commit, run after that CI run
-with the same codes and trims.
+about 76 mV from its even path at tt. The direct tap loop at ss takes 68.5 ps of the 83.3 ps
+UI, within the 70 ps row (77.7 ps on ``451a6bd`` with 1.5 kohm summer loads). The energy rose
+by about a tenth against ``3eab211`` with the slicers' stiffer trim references and larger latches.
 
 Slicers and front end, from the model bench (threshold steps referred to the summer output,
 differential):
@@ -430,25 +420,25 @@ differential):
      - ss
      - ff
    * - Error slicer level, full scale (mean step)
-     - 258 mV (4.1 mV)
-     - 250 mV (4.0 mV)
-     - 231 mV (3.7 mV)
+     - 329 mV (5.2 mV)
+     - 333 mV (5.3 mV)
+     - 332 mV (5.3 mV)
    * - Data slicers' trim range (largest step)
-     - 182 mV (7.16 mV)
-     - 176 mV (7.00 mV)
-     - 176 mV (6.98 mV)
+     - 217 mV (8.20 mV)
+     - 201 mV (7.56 mV)
+     - 239 mV (8.98 mV)
    * - Error slicer trim range (largest step)
-     - 193 mV (7.24 mV)
-     - 176 mV (6.98 mV)
-     - 183 mV (6.86 mV)
+     - 220 mV (7.66 mV)
+     - 207 mV (7.22 mV)
+     - 234 mV (8.11 mV)
    * - Tap weight at code 63
      - 111 mV
      - 97 mV
      - 118 mV
    * - Kickback into the summer output at 150 mV
-     - 9.5 mV
-     - 8.5 mV
-     - 7.1 mV
+     - 9.0 mV
+     - 8.7 mV
+     - 7.5 mV
    * - Share of the signal past the closed ``cal`` short, top code
      - 6.8%
      - 9.5%
@@ -462,18 +452,26 @@ differential):
      - 208 mV
      - 254 mV
    * - Main cursor and four sigma of path offset
-     - 339 mV
+     - 349 mV
      - 303 mV
      - 310 mV
    * - Front end noise at the summer output (rms)
      - 1.84 mV
      - 1.84 mV
      - 1.78 mV
+   * - Slicer memory, worst of both slicers at both trim ends (slicer bench)
+     - 0.42 mV
+     - 0.37 mV
+     - 0.27 mV
+   * - Threshold move over 30 decisions at trim -31 (slicer bench)
+     - 0.03 mV
+     - 0.03 mV
+     - 0.01 mV
 
 The trim range is the smaller of its two ends, over both data slicers for the data row. The
 ``cal`` short passes at most 9.5% of the signal against the 10% row (70 to 81% with the 64-fin
 short of ``451a6bd``), and the sequencer still asks the far end to go idle and checks that it
-did. The summer's linear range falls 56 to 108 mV short of the main cursor plus four sigma of
+did. The summer's linear range falls 56 to 117 mV short of the main cursor plus four sigma of
 path offset, which stands open as ``summer_range`` in ``signoff/pending``. That demand still
 takes the path sigma as a fixed 45.1 mV, from the offset run of ``451a6bd``.
 
@@ -501,46 +499,47 @@ transistors.
      - ss
      - ff
    * - Path offset sigma before trim, start code 15
-     - 43.4 mV
-     - 38.4 mV
-     - 45.4 mV
-   * - Path offset sigma before trim, trained code
-     - 43.8 mV
-     - 38.6 mV
+     - 43.0 mV
+     - 37.6 mV
      - 45.5 mV
+   * - Path offset sigma before trim, trained code
+     - 43.6 mV
+     - 37.8 mV
+     - 45.7 mV
    * - Residual after trim, worst of 60 slicers (rms)
-     - 7.4 mV (2.9 mV)
-     - 9.0 mV (3.2 mV)
-     - 6.3 mV (2.2 mV)
+     - 9.6 mV (3.0 mV)
+     - 6.7 mV (2.5 mV)
+     - 8.1 mV (3.5 mV)
    * - Calibration time-outs
      - 0
      - 0
      - 0
    * - Trim gain of the samples against nominal
-     - 0.80 to 1.24
-     - 0.85 to 1.37
-     - 0.81 to 1.19
+     - 0.85 to 1.15
+     - 0.86 to 1.15
+     - 0.88 to 1.13
    * - Weakest sample's trim reach, against four sigma
-     - 154 mV, 0.88
-     - 148 mV, 0.96
-     - 148 mV, 0.81
+     - 186 mV, 1.07
+     - 172 mV, 1.14
+     - 205 mV, 1.12
    * - Largest trim step with a sample's own gain
-     - 9.0 mV
-     - 9.5 mV
-     - 8.3 mV
+     - 9.4 mV
+     - 8.7 mV
+     - 10.2 mV
    * - Tap DAC monotonic, samples of 20 (worst DNL)
      - 20 (-0.62 LSB)
      - 20 (-0.63 LSB)
      - 20 (-0.63 LSB)
 
 The rms is taken over the 60 slicers of the bench's sample table (``offset_samples.csv``).
-Every residual meets the 10 mV row, the largest being 9.0 mV at ss. The nominal slicers' trims
-reach 176 mV or more in steps of at most 7.24 mV (the slicer table above), which is four sigma
-at tt and ss and 0.97 of it at ff. With a sample's own trim gain the weakest sample reaches only
-0.81 of four sigma at ff, and the largest step grows to 9.5 mV at ss, which stands open as
-``trim_spread_samples`` in ``signoff/pending``. The lane's mismatch sample, seed 1, has path
-offsets of -21.5, -125.8 and -7.9 mV at code 15 at tt on the even, odd and error slicers (lane
-bench).
+Every residual meets the 10 mV row, the largest being 9.6 mV at tt on the odd slicer of seed 2
+(trim -7, trim gain 1.06), read from that table, because the bench does not print the sample
+and slicer of its worst residual yet. That residual is larger than the slicer's own step, so
+calibration kept a code one away from the nearest there. With the summer's 600 ohm behind the
+slicer-step run the trims reach four sigma on every sample, but a step with a sample's own gain
+grows to 10.2 mV at ff, which stands open as ``trim_spread_samples`` in ``signoff/pending``.
+The lane's mismatch sample, seed 1, has path offsets of -22.2, -98.1 and -38.1 mV at the top
+boost code at tt on the even, odd and error slicers (lane bench).
 
 Without mismatch the front end still has offsets of its own at rest, which the model bench takes
 from the same operating points and puts in the model's table. The largest over the sixteen boost
@@ -565,39 +564,40 @@ of 32 UI is a placeholder that no run measures yet (``code_latency_unmeasured`` 
      - ss
      - ff
    * - Training time, converged
-     - 20.2 us
-     - 19.4 us
-     - 20.3 us
+     - 21.3 us
+     - 19.8 us
+     - 21.0 us
    * - Trained boost, tap and level codes
-     - 11, 7, 31
-     - 13, 10, 23
-     - 14, 0, 26
+     - 10, 9, 25
+     - 11, 14, 18
+     - 14, 0, 17
    * - Tap 1 settled at t*
-     - 0.998
-     - 0.977
+     - 0.997
+     - 0.973
      - 1.000
    * - Large-signal limit V_L
-     - 306 mV
-     - 202 mV
-     - 546 mV
+     - 293 mV
+     - 204 mV
+     - 545 mV
    * - Half-eye budget
-     - 28.0 mV
-     - 29.2 mV
+     - 28.1 mV
+     - 29.9 mV
      - 27.4 mV
    * - Peak-distortion margin at the trained codes
-     - 75.0 mV
-     - 35.1 mV
+     - 78.1 mV
+     - 32.4 mV
      - 56.7 mV
    * - Small-signal search's margin
-     - 86.7 mV
-     - 42.8 mV
+     - 89.1 mV
+     - 42.5 mV
      - 71.0 mV
 
 A transient pulse of the whole receiver at the trained codes checks the AC-derived pulse and
 sets the front end's large-signal limit, v = V_L tanh(x / V_L). The peak-distortion margin
 takes every aggressor at its worst alignment, through that limit, less the half-eye budget of
 10 mV offset, 5 mV sensitivity, the unsettled share of 2*h1 and seven sigma of noise. The limit
-at ss is 0.66 of tt's. ``limit_ratio`` in ``signoff/pending`` aims for 0.85 and is not built.
+at ss is 0.70 of tt's. ``limit_ratio`` in ``signoff/pending`` aims for 0.85 and is not built,
+after three recorded attempts.
 
 ``doc/training_tt.png`` and ``doc/bathtub_ss.png`` come from the fresh-clone CI run of
 ``0944f7d``, whose model takes the front end's own noise and the measured settled share of the
@@ -623,9 +623,9 @@ Logic after layout
 corner, and every repair step sees both the slow and the fast corner. The flow bench then times
 the routed design with its extracted parasitics and propagated clocks in OpenROAD's timer, one
 corner a session, and fails on any endpoint without a check or any net without parasitics (none
-in this run). Synthesis gave 8,172 cells. The routed design holds 9,553 cells besides the
-fillers, 1,035 of them sequential, with 1,137 um^2 of cell area in a core of 2,341 um^2 (49%
-utilization), from the flow's reports in this run.
+in this run). Synthesis gave 8,354 cells on a die 51.3 um square (synthesis report and final
+DEF of this run). The flow now writes no per-step reports, so the routed cell count and
+utilization of this run are not given.
 
 ``clk_1g5`` is timed at 666.667 ps on ``clk_1g5_i``. ``clk_word`` is generated from it, divided by
 four, at the buffer behind the divider register. The word crossing from ``hold_q`` is a multicycle
@@ -679,24 +679,27 @@ The flow bench's figures, each held by a row of the specification:
      - 2.666668 ns
    * - Worst setup slack, slow corner
      - at least 0 ns
-     - -0.0596 ns (missed)
+     - 0.219 ns
    * - Worst hold slack, slow corner
      - at least 0 ns
-     - 0.0575 ns
+     - 0.0547 ns
    * - Worst setup slack, fast corner
      - at least 0 ns
-     - 0.3274 ns
+     - 0.327 ns
    * - Worst hold slack, fast corner
      - at least 0 ns
-     - 0.0252 ns
+     - 0.0211 ns
    * - CPU time of the bench
      - at most 15 min
-     - 72.2 min (missed)
+     - 23.3 min (missed)
 
-The slow corner misses setup by 59.6 ps on ``clk_word`` paths from the captured word into the
-calibration, the worst from ``u_capture.word_o[2]`` to ``u_cal.u_trim_even.trim_o[0]``. The flow
-bench's CPU time stands open as ``flow_cpu`` in ``signoff/pending``. ``doc/layout.png`` shows the
-routed logic of ``451a6bd``, metal 1 to metal 7, and was not drawn again.
+The calibration registers each word's ones counts and window flags before its trim steps, and
+the LMS its error-product sums before its loops, which took the slow corner's setup slack from
+-59.6 ps on ``3eab211`` to 219 ps. The worst setup path at the slow corner is now a ``clk_1g5``
+path from the word-clock divider. The flow runs every step but detailed routing on one thread,
+leaves M2 to pin access and writes no per-step reports, which took its CPU time from 72.2 to
+23.3 minutes in CI. Detailed routing still takes about 15 of them, so ``flow_cpu`` stands open
+in ``signoff/pending``. ``doc/layout.png`` shows the routed logic of this run, metal 1 to metal 7.
 
 Crossed corners
 ---------------
