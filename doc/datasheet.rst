@@ -533,8 +533,9 @@ transistors.
 
 The rms is taken over the 60 slicers of the bench's sample table (``offset_samples.csv``).
 Every residual meets the 10 mV row, the largest being 9.6 mV at tt on the odd slicer of seed 2
-(trim -7, trim gain 1.06), read from that table, because the bench does not print the sample
-and slicer of its worst residual yet. That residual is larger than the slicer's own step, so
+(trim -7, trim gain 1.06). The bench prints the worst residual of each slicer kind and the seed
+of the worst of all (``offset_residual_even_mv``, ``offset_residual_odd_mv``,
+``offset_residual_error_mv`` and ``offset_residual_seed``). That residual is larger than the slicer's own step, so
 calibration kept a code one away from the nearest there. With the summer's 600 ohm behind the
 slicer-step run the trims reach four sigma on every sample, but a step with a sample's own gain
 grows to 10.2 mV at ff, which stands open as ``trim_spread_samples`` in ``signoff/pending``.

@@ -379,6 +379,7 @@ def evaluate(nominal, frontend, own, gains, training, trimmed):
                           f"training {sorted(training)}, residual {sorted(trimmed)}")
     rows = []
     start, trained, residuals, dnl = [], [], [], []
+    worst = {name: (0.0, None) for name in SLICERS}  # largest residual of each slicer and its seed
     monotonic = 0
     for seed in seeds:
         summers = summer_offsets(frontend, seed)
@@ -391,6 +392,8 @@ def evaluate(nominal, frontend, own, gains, training, trimmed):
             start.append(paths[name][START_CODE])
             trained.append(paths[name][code])
             residuals.append(residual)
+            if worst[name][1] is None or abs(residual) > abs(worst[name][0]):
+                worst[name] = (residual, seed)
             rows.append({"seed": seed, "slicer": name, "own_threshold_mv": 1e3 * own[seed][name],
                          "summer_offset_start_mv": 1e3 * summer[START_CODE],
                          "path_offset_start_mv": 1e3 * paths[name][START_CODE], "trained_boost_code": code,
@@ -417,6 +420,8 @@ def evaluate(nominal, frontend, own, gains, training, trimmed):
     figures = {"offset_samples": len(seeds), "offset_sigma_mv": 1e3 * sigma,
                "offset_sigma_start_mv": 1e3 * sigma_start, "offset_sigma_trained_mv": 1e3 * sigma_trained,
                "offset_residual_mv": 1e3 * max(abs(value) for value in residuals),
+               **{f"offset_residual_{name}_mv": 1e3 * abs(worst[name][0]) for name in SLICERS},
+               "offset_residual_seed": max(worst.values(), key=lambda item: abs(item[0]))[1],
                "cal_timeouts": sum(training[seed]["cal_timeout"] for seed in seeds),
                "trim_reach_mv": 1e3 * reach, "trim_step_max_mv": 1e3 * step,
                "trim_gain_min": min(every_gain), "trim_gain_max": max(every_gain),

@@ -441,11 +441,15 @@ def test_figures_command_prints_every_figure_and_the_csv(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert set(printed) == {"offset_samples", "offset_sigma_mv", "offset_sigma_start_mv", "offset_sigma_trained_mv",
-                            "offset_residual_mv", "cal_timeouts", "trim_reach_mv", "trim_step_max_mv",
+                            "offset_residual_mv", "offset_residual_even_mv", "offset_residual_odd_mv",
+                            "offset_residual_error_mv", "offset_residual_seed", "cal_timeouts", "trim_reach_mv", "trim_step_max_mv",
                             "trim_gain_min", "trim_gain_max", "trim_cover_ratio", "tap_dnl_min_lsb",
                             "tap_monotonic_samples"}
     # Summer offsets at code 12: -13 mV even, +13 mV odd, so the residuals are 3, 5 and 0 mV.
     assert float(printed["offset_residual_mv"]) == pytest.approx(5.0, abs=1e-3)
+    assert float(printed["offset_residual_odd_mv"]) == pytest.approx(5.0, abs=1e-3)
+    assert float(printed["offset_residual_even_mv"]) == pytest.approx(3.0, abs=1e-3)
+    assert printed["offset_residual_seed"] == "5"
     assert len(csv.read_text().splitlines()) == 4
 
 
