@@ -442,12 +442,15 @@ case stands in ``signoff/pending``.
      - CI with three planted faults already took 30.7 minutes and 172 CPU minutes, and the lane
        will grow by about half.
      - breaks CI time
-     - The lane runs on KLU with a 2 ps ceiling on the step and finds its latency on the compared
-       bits, so it simulates 168 bits rather than 200. The detailed router takes the pin access
-       that global routing stored. The flow's first routing iteration still costs 15 CPU
-       minutes, so the layout fault still runs under ``--release`` only.
-     - Rows ``lane_cpu`` and ``flow_cpu`` and the README's CPU ledger; the misses stand in
-       ``signoff/pending``.
+     - The lane's transmitters and clocks are functions of time under KLU with a 3 ps ceiling,
+       and it finds its latency on the compared bits (168 bits rather than 200). The pulse run
+       and the offset bench's threshold rounds go straight to source stepping. The flow runs
+       every step but detailed routing on one thread, leaves M2 to pin access and writes no
+       per-step reports. CI with all four planted faults took 25.1 minutes and 129.2 CPU minutes
+       (fresh-clone run of ``0944f7d``). The flow still costs 23.3 CPU minutes against its own
+       row of 15.
+     - Rows ``lane_cpu`` and ``flow_cpu``, the layout fault in CI, and the README's CPU ledger;
+       ``flow_cpu`` stands in ``signoff/pending``.
 
 Review of the repairs
 ---------------------
