@@ -1105,6 +1105,13 @@ Slicer-step deck behind the old summer load
   offset bench at ss a worst residual of 6.68 mV, trim gains from 0.86 to 1.15 and a largest step
   over the samples of 8.68 mV (``signoff sim`` of each, run one beside the other).
 
+- In the fresh-clone CI of ``0944f7d`` the worst residual after trim was 9.63 mV at tt, on the
+  odd slicer of seed 2 (trim -7, trim gain 1.06), against 7.4 mV in that of ``3eab211``. With
+  that gain one step is about 8.7 mV, so the next code up would have left about 0.9 mV, and
+  calibration kept a code one away from the nearest. Not analysed yet. The row holds with 0.4 mV
+  of room, and the offset bench now prints each slicer kind's worst residual and the seed of the
+  worst of all, so the next run names the case.
+
 Trim resolution
 ---------------
 
