@@ -212,18 +212,15 @@ def figures(found, levels, trims):
 
 # KICKBACK
 
-def read_waves(path):
-    """kickback.txt: time, even and odd summer outputs, both bench clocks, one sample a line."""
-    path = Path(path)
-    if not path.is_file():
-        raise SlicerError(f"{path}: no such file")
+def wave_rows(path, numbered_lines, width):
+    """Rows of a waveform file as floats, each of width columns, with time rising in the first."""
     rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+    for number, line in numbered_lines:
         words = line.split()
-        if not words or number == 1 and not words[0][0].isdigit() and words[0][0] not in "+-.":
+        if not words:
             continue
-        if len(words) != 5:
-            raise SlicerError(f"{path}:{number}: {len(words)} columns, expected 5")
+        if len(words) != width:
+            raise SlicerError(f"{path}:{number}: {len(words)} columns, expected {width}")
         try:
             row = [float(word) for word in words]
         except ValueError:
@@ -233,10 +230,22 @@ def read_waves(path):
         rows.append(row)
     if len(rows) < 100:
         raise SlicerError(f"{path}: {len(rows)} samples, too few")
-    columns = list(zip(*rows))
-    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SlicerError(f"{path}: time does not rise")
-    return columns
+    return rows
+
+
+def read_waves(path):
+    """kickback.txt: time, even and odd summer outputs, both bench clocks, one sample a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise SlicerError(f"{path}: no such file")
+    lines = list(enumerate(path.read_text(errors="replace").splitlines(), start=1))
+    if lines and lines[0][1].split() and not lines[0][1].split()[0][0].isdigit() \
+            and lines[0][1].split()[0][0] not in "+-.":
+        lines = lines[1:]
+    return list(zip(*wave_rows(path, lines, 5)))
 
 
 def rising(times, clock, level):
@@ -316,27 +325,9 @@ def read_columns(path, names):
     missing = [name for name in names if name not in header]
     if missing:
         raise SlicerError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(header):
-            raise SlicerError(f"{path}:{number}: {len(words)} columns, expected {len(header)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise SlicerError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise SlicerError(f"{path}:{number}: a value is not finite")
-        rows.append(row)
-    if len(rows) < 100:
-        raise SlicerError(f"{path}: {len(rows)} samples, too few")
+    rows = wave_rows(path, enumerate(lines[1:], start=2), len(header))
     columns = dict(zip(header, zip(*rows)))
-    times = columns[header[0]]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise SlicerError(f"{path}: time does not rise")
-    return times, columns
+    return columns[header[0]], columns
 
 
 def read_plan(path):
