@@ -836,13 +836,10 @@ Every binding row of the ac and model benches holds at every crossing. What fail
 Doubled wire loads
 ------------------
 
-This section comes from ``make wire2`` on ``451a6bd``, before the repairs to the calibration
-short, the summer, the model and the logic, and was not rerun on this design.
-
 Nothing analog is drawn, so every local net's 0.15 fF estimate is doubled (``wire`` = 2) as the
-stand-in for layout. ``make wire2``, in a clean clone of ``451a6bd``, ran the ac, model and lane
-benches at each locked corner with ``WURREL_WIRE=2``, against the CI run of ``451a6bd`` at wire 1.
-The full tables are in ``doc/wire2.rst``.
+stand-in for layout. ``make wire2`` (``scripts/corners.tcl wire2 -jobs 4``), in the clone of the
+fresh-clone CI run of ``0944f7d``, ran the ac, model and lane benches at each locked corner with
+``WURREL_WIRE=2``, against that CI run at wire 1. The full tables are in ``doc/wire2.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -851,36 +848,33 @@ The full tables are in ``doc/wire2.rst``.
      - tt
      - ss
      - ff
-   * - Boost at codes 0, 5, 10 and 15
-     - unchanged (0.24, 6.86, 11.36, 14.85 dB)
-     - unchanged (0.75, 6.64, 10.80, 14.08 dB)
-     - unchanged (0.04, 6.75, 11.15, 14.37 dB)
+   * - Boost at the top code
+     - 14.80 to 14.80 dB
+     - 14.03 to 14.03 dB
+     - 14.33 to 14.34 dB
    * - Lane eye height
-     - 225.7 to 225.9 mV
-     - not measured (the bench stopped)
-     - 168.8 to 169.3 mV
+     - 229.2 to 229.0 mV
+     - 138.6 to 138.8 mV
+     - 186.9 to 180.9 mV
    * - Lane eye width
-     - 0.911 to 0.911 UI
-     - not measured
-     - 0.876 to 0.876 UI
+     - 0.950 to 0.936 UI
+     - 0.935 to 0.935 UI
+     - 0.899 to 0.894 UI
    * - Direct tap loop
-     - 61.2 to 65.7 ps
-     - not measured
-     - 53.7 to 57.7 ps
+     - 52.0 to 55.5 ps
+     - 68.5 to 73.5 ps
+     - 44.0 to 45.0 ps
    * - Bit errors, model agreement
-     - 0, 2.6%
-     - not measured
-     - 0, 12.7%
-   * - Peak-distortion margin (model)
-     - 75.5 to 75.7 mV
-     - not measured
-     - 59.3 to 57.3 mV
+     - 0, 0.0%
+     - 0, 6.7%
+     - 0, 5.8%
+   * - Peak-distortion margin (model bench)
+     - 78.1 to 73.9 mV
+     - 32.4 to 36.8 mV
+     - 56.7 to 56.6 mV
 
-The boost moves by less than 0.01 dB at every code, because the wire estimate is small against
-the devices' own capacitance, and the eye moves by less than 1 mV. The model's margin at ff
-falls by 2.0 mV. The tap loop slows by about 4 ps at tt and ff. At ss, where it was not
-measured, the same increase would have taken that design's 77.7 ps loop to about 82 ps of the
-83.3 ps UI, which is an estimate. At ss both the model and the lane bench stopped in the
-slicer-step run, on the error slicer's trim -31, whose flip moves by about 3 mV with the
-slicer's previous decision (``doc/failures.rst``), so no binding row was measured there. That
-miss stands in ``signoff/pending`` as ``wire2_ss``.
+Every bench completed at every corner, at ss too, where the slicer memory had stopped the
+slicer-step search on ``451a6bd``. The boost moves by at most 0.01 dB and the eye by at most
+6 mV. The direct tap loop at ss slows by 5 ps to 73.5 ps, over the 70 ps that the ``tap1_loop_ss``
+row holds at wire 1, so the loop keeps no room for the loads that the second tap and the edge
+slicers will add. That stands in ``signoff/pending`` as ``wire2_tap_loop_ss``.

@@ -1,9 +1,11 @@
-.. scripts/corners.tcl wrote this file from the run folders in build/wire2/runs at commit 451a6bd (tt_wire2_ac, tt_wire2_model, tt_wire2_lane, ss_wire2_ac, ss_wire2_model, ss_wire2_lane, ff_wire2_ac, ff_wire2_model, ff_wire2_lane), with wire-1 figures from /tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/tt, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/tt, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/tt, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ss, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ss, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ss, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ff, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ff, /tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ff.
+.. scripts/corners.tcl wrote this file from the signoff sim runs in /tmp/ci.9UGT/main/build/wire2 at commit 0944f7d.
 
 Doubled wire loads
 ==================
 
 Every local net of a block carries a wire load of 0.15 fF times the deck parameter wire. We ran the benches below with wire set to 2 through WURREL_WIRE, at each locked corner, and set their figures beside the same benches' figures at wire 1. The doubled load stands in for layout, because nothing analog is drawn.
+
+The wire-1 figures come from the earlier run in ``/tmp/ci.9UGT/main/build/signoff/wurrel``.
 
 Bench ac
 --------
@@ -12,355 +14,188 @@ Bench ac
    :header-rows: 1
 
    * - Figure
-     - tt, wire 1
-     - tt, wire 2
-     - tt, wire 2 at cscale=0.8 rscale=0.8
-     - ss, wire 1
-     - ss, wire 2
-     - ss, wire 2 at cscale=0.8 rscale=0.8
-     - ff, wire 1
-     - ff, wire 2
-     - ff, wire 2 at cscale=0.8 rscale=0.8
+     - tt, wire 1 (tt)
+     - tt, wire 2 (tt)
+     - ss, wire 1 (ss)
+     - ss, wire 2 (ss)
+     - ff, wire 1 (ff)
+     - ff, wire 2 (ff)
    * - ``return_loss_db``
-     - -14.07
-     - -14.07
-     - -13.66
-     - -12.69
-     - -12.69
-     - -13.69
-     - -13.63
-     - -13.63
-     - -13.63
-   * - ``boost_code0_db``
-     - 0.24
-     - 0.24
-     - 0.23
-     - 0.75
-     - 0.75
-     - 0.62
-     - 0.04
-     - 0.04
-     - 0.04
-   * - ``boost_code1_db``
-     - 1.82
-     - 1.82
-     - 1.66
-     - 2.13
-     - 2.13
-     - 1.78
-     - 1.67
-     - 1.67
-     - 1.67
-   * - ``boost_code2_db``
-     - 3.24
-     - 3.24
-     - 2.97
-     - 3.38
-     - 3.38
-     - 2.84
-     - 3.14
-     - 3.14
-     - 3.14
-   * - ``boost_code3_db``
-     - 4.55
-     - 4.55
-     - 4.16
-     - 4.55
-     - 4.54
-     - 3.83
-     - 4.47
-     - 4.47
-     - 4.47
-   * - ``boost_code4_db``
-     - 5.75
-     - 5.75
-     - 5.22
-     - 5.63
-     - 5.63
-     - 4.74
-     - 5.63
-     - 5.63
-     - 5.63
-   * - ``boost_code5_db``
-     - 6.86
-     - 6.86
-     - 6.23
-     - 6.64
-     - 6.64
-     - 5.61
-     - 6.75
-     - 6.75
-     - 6.75
-   * - ``boost_code6_db``
-     - 7.90
-     - 7.90
-     - 7.20
-     - 7.58
-     - 7.58
-     - 6.43
-     - 7.80
-     - 7.80
-     - 7.80
-   * - ``boost_code7_db``
-     - 8.87
-     - 8.87
-     - 8.07
-     - 8.47
-     - 8.46
-     - 7.20
-     - 8.75
-     - 8.75
-     - 8.75
-   * - ``boost_code8_db``
-     - 9.72
-     - 9.72
-     - 8.83
-     - 9.27
-     - 9.27
-     - 7.87
-     - 9.58
-     - 9.58
-     - 9.58
-   * - ``boost_code9_db``
-     - 10.58
-     - 10.58
-     - 9.61
-     - 10.06
-     - 10.06
-     - 8.56
-     - 10.41
-     - 10.41
-     - 10.41
-   * - ``boost_code10_db``
-     - 11.36
-     - 11.36
-     - 10.31
-     - 10.80
-     - 10.80
-     - 9.19
-     - 11.15
-     - 11.15
-     - 11.15
-   * - ``boost_code11_db``
-     - 12.13
-     - 12.13
-     - 10.99
-     - 11.52
-     - 11.51
-     - 9.81
-     - 11.88
-     - 11.88
-     - 11.88
-   * - ``boost_code12_db``
-     - 12.90
-     - 12.90
-     - 11.69
-     - 12.22
-     - 12.22
-     - 10.46
-     - 12.60
-     - 12.60
-     - 12.60
-   * - ``boost_code13_db``
-     - 13.59
-     - 13.59
-     - 12.30
-     - 12.87
-     - 12.87
-     - 11.02
-     - 13.23
-     - 13.24
-     - 13.24
-   * - ``boost_code14_db``
-     - 14.23
-     - 14.23
-     - 12.85
-     - 13.48
-     - 13.48
-     - 11.54
-     - 13.81
-     - 13.82
-     - 13.82
-   * - ``boost_code15_db``
-     - 14.85
-     - 14.85
-     - 13.39
-     - 14.08
-     - 14.08
-     - 12.05
-     - 14.37
-     - 14.37
-     - 14.37
-
-Rows of the runs made here, from signoff's table of each run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt, wire 2
-     - tt, wire 2 at cscale=0.8 rscale=0.8
-     - ss, wire 2
-     - ss, wire 2 at cscale=0.8 rscale=0.8
-     - ff, wire 2
-     - ff, wire 2 at cscale=0.8 rscale=0.8
-   * - CTLE boost at 6 GHz over DC, top code, slow corner (schematic)
-     - at least 11 dB
-     - 14.85 met
-     -
-     - 14.08 met
-     -
-     - 14.37 met
-     -
-   * - CTLE boost at 6 GHz over DC, top code, slow devices with resistors and capacitors 20% low (schematic)
-     - at least 11 dB
-     -
-     - 13.39 met
-     -
-     - 12.05 met
-     -
-     - 14.37 met
-   * - CTLE boost at 6 GHz over DC, bottom code, slow corner (schematic)
-     - at most 4 dB
-     - 0.24 met
-     -
-     - 0.75 met
-     -
-     - 0.04 met
-     -
-   * - differential input return loss, worst to 6 GHz, pads included (schematic)
-     - at most -10 dB
-     - -14.07 met
-     -
-     - -12.69 met
-     -
-     - -13.63 met
-     -
-   * - victim insertion loss at 6 GHz, pads included (channel model)
-     - at least 16, at most 16.5 dB
-     - 16.24 met
-     -
-     - 16.24 met
-     -
-     - 16.24 met
-     -
-   * - each aggressor's far-end crosstalk under the through path at 6 GHz (channel model)
-     - at least 24.5, at most 25 dB
-     - 24.75 met
-     -
-     - 24.75 met
-     -
-     - 24.75 met
-     -
-   * - least step of boost at 6 GHz from one code to the next (schematic)
-     - at least 0 dB
-     - 0.62 met
-     -
-     - 0.59 met
-     -
-     - 0.56 met
-     -
-
-Further figures:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt, wire 1
-     - tt, wire 2
-     - tt, wire 2 at cscale=0.8 rscale=0.8
-     - ss, wire 1
-     - ss, wire 2
-     - ss, wire 2 at cscale=0.8 rscale=0.8
-     - ff, wire 1
-     - ff, wire 2
-     - ff, wire 2 at cscale=0.8 rscale=0.8
+     - -11.05
+     - -11.05
+     - -10.08
+     - -10.08
+     - -11.22
+     - -11.22
    * - ``boost_top_db``
-     - 14.85
-     - 14.85
-     - 13.39
-     - 14.08
-     - 14.08
-     - 12.05
-     - 14.37
-     - 14.37
-     - 14.37
+     - 14.80
+     - 14.80
+     - 14.03
+     - 14.03
+     - 14.33
+     - 14.34
    * - ``boost_bottom_db``
-     - 0.24
-     - 0.24
-     - 0.23
-     - 0.75
-     - 0.75
-     - 0.62
-     - 0.04
-     - 0.04
-     - 0.04
+     - 0.20
+     - 0.20
+     - 0.71
+     - 0.70
+     - 0.01
+     - 0.01
+   * - ``boost_code0_db``
+     - 0.20
+     - 0.20
+     - 0.71
+     - 0.70
+     - 0.01
+     - 0.01
+   * - ``boost_code1_db``
+     - 1.77
+     - 1.77
+     - 2.08
+     - 2.08
+     - 1.64
+     - 1.64
+   * - ``boost_code2_db``
+     - 3.20
+     - 3.20
+     - 3.34
+     - 3.33
+     - 3.11
+     - 3.11
+   * - ``boost_code3_db``
+     - 4.51
+     - 4.51
+     - 4.50
+     - 4.50
+     - 4.44
+     - 4.44
+   * - ``boost_code4_db``
+     - 5.70
+     - 5.70
+     - 5.58
+     - 5.58
+     - 5.60
+     - 5.60
+   * - ``boost_code5_db``
+     - 6.82
+     - 6.81
+     - 6.59
+     - 6.59
+     - 6.71
+     - 6.71
+   * - ``boost_code6_db``
+     - 7.86
+     - 7.86
+     - 7.53
+     - 7.53
+     - 7.76
+     - 7.76
+   * - ``boost_code7_db``
+     - 8.83
+     - 8.83
+     - 8.42
+     - 8.42
+     - 8.71
+     - 8.71
+   * - ``boost_code8_db``
+     - 9.68
+     - 9.68
+     - 9.22
+     - 9.22
+     - 9.54
+     - 9.54
+   * - ``boost_code9_db``
+     - 10.54
+     - 10.54
+     - 10.01
+     - 10.01
+     - 10.37
+     - 10.37
+   * - ``boost_code10_db``
+     - 11.32
+     - 11.32
+     - 10.75
+     - 10.75
+     - 11.11
+     - 11.11
+   * - ``boost_code11_db``
+     - 12.08
+     - 12.08
+     - 11.47
+     - 11.47
+     - 11.84
+     - 11.84
+   * - ``boost_code12_db``
+     - 12.86
+     - 12.86
+     - 12.17
+     - 12.17
+     - 12.57
+     - 12.57
+   * - ``boost_code13_db``
+     - 13.54
+     - 13.54
+     - 12.82
+     - 12.82
+     - 13.19
+     - 13.20
+   * - ``boost_code14_db``
+     - 14.18
+     - 14.18
+     - 13.43
+     - 13.43
+     - 13.78
+     - 13.78
+   * - ``boost_code15_db``
+     - 14.80
+     - 14.80
+     - 14.03
+     - 14.03
+     - 14.33
+     - 14.34
    * - ``ctle_dc_gain_top_db``
      - -15.68
      - -15.68
-     - -15.83
      - -16.56
      - -16.56
-     - -17.20
-     - -15.46
      - -15.46
      - -15.46
    * - ``ctle_gain_6ghz_top_db``
-     - -0.83
-     - -0.83
-     - -2.44
-     - -2.48
-     - -2.48
-     - -5.14
-     - -1.09
-     - -1.08
-     - -1.08
+     - -0.87
+     - -0.87
+     - -2.53
+     - -2.53
+     - -1.13
+     - -1.12
    * - ``ctle_dc_gain_bottom_db``
      - -1.92
      - -1.92
-     - -3.03
      - -4.09
      - -4.09
-     - -6.44
-     - -1.17
      - -1.17
      - -1.17
    * - ``ctle_gain_6ghz_bottom_db``
-     - -1.68
-     - -1.68
-     - -2.80
-     - -3.33
-     - -3.34
-     - -5.81
-     - -1.12
-     - -1.12
-     - -1.12
+     - -1.72
+     - -1.72
+     - -3.38
+     - -3.38
+     - -1.16
+     - -1.16
    * - ``summer_dc_gain_top_db``
      - -10.59
      - -10.59
-     - -12.10
      - -12.97
      - -12.97
-     - -16.07
-     - -9.81
      - -9.81
      - -9.81
    * - ``summer_gain_6ghz_top_db``
-     - 4.18
-     - 4.18
-     - 1.25
-     - 0.98
-     - 0.97
-     - -4.08
-     - 4.47
-     - 4.48
-     - 4.48
+     - 4.03
+     - 4.03
+     - 0.85
+     - 0.84
+     - 4.31
+     - 4.30
    * - ``channel_loss_db``
-     - 16.24
-     - 16.24
-     - 16.24
      - 16.24
      - 16.24
      - 16.24
@@ -374,19 +209,13 @@ Further figures:
      - 24.75, 24.75
      - 24.75, 24.75
      - 24.75, 24.75
-     - 24.75, 24.75
-     - 24.75, 24.75
-     - 24.75, 24.75
    * - ``cpu_minutes``
-     - 0.10
-     - 0.10
-     - 0.09
-     - 0.10
-     - 0.08
      - 0.06
-     - 0.09
-     - 0.05
+     - 0.07
+     - 0.07
      - 0.06
+     - 0.06
+     - 0.07
 
 Bench model
 -----------
@@ -395,277 +224,243 @@ Bench model
    :header-rows: 1
 
    * - Figure
-     - tt, wire 1
-     - tt, wire 2
-     - ss, wire 1
-     - ss, wire 2
-     - ff, wire 1
-     - ff, wire 2
-   * - ``pd_eye_mv``
-     - 213.33
-     - 213.70
-     - 133.01
-     - failed
-     - 172.26
-     - 166.54
+     - tt, wire 1 (tt)
+     - tt, wire 2 (tt)
+     - ss, wire 1 (ss)
+     - ss, wire 2 (ss)
+     - ff, wire 1 (ff)
+     - ff, wire 2 (ff)
    * - ``pd_margin_mv``
-     - 75.54
-     - 75.68
-     - 35.16
-     - failed
-     - 59.27
-     - 57.27
-   * - ``main_cursor_mv``
-     - 166.31
-     - 166.10
-     - 123.16
-     - failed
-     - 134.64
-     - 134.52
-   * - ``first_post_cursor_mv``
-     - 51.17
-     - 51.46
-     - 33.18
-     - failed
-     - 21.87
-     - 22.06
-   * - ``boost_code``
-     - 10
-     - 10
-     - 12
-     - failed
-     - 12
-     - 13
-   * - ``tap_code``
-     - 8
-     - 8
-     - 9
-     - failed
-     - 1
-     - 1
-   * - ``level_code``
-     - 31
-     - 31
-     - 23
-     - failed
-     - 28
-     - 27
-   * - ``training_time_us``
-     - 18.517
-     - 18.880
-     - 18.133
-     - failed
-     - 18.752
-     - 18.240
-
-Rows of the runs made here, from signoff's table of each run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt, wire 2
-     - ss, wire 2
-     - ff, wire 2
-   * - training converged, offset calibration through SS-LMS, on the model of each corner (model)
-     - at most 100 us
-     - 18.88 met
-     - not measured
-     - 18.24 met
-   * - peak-distortion vertical margin at worst crosstalk alignment (model)
-     - at least 20 mV
-     - 75.68 met (stretch)
-     - not measured (stretch)
-     - 57.27 met (stretch)
-
-Further figures:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt, wire 1
-     - tt, wire 2
-     - ss, wire 1
-     - ss, wire 2
-     - ff, wire 1
-     - ff, wire 2
+     - 78.06
+     - 73.85
+     - 32.35
+     - 36.78
+     - 56.69
+     - 56.58
+   * - ``pd_eye_mv``
+     - 212.24
+     - 203.84
+     - 124.42
+     - 133.86
+     - 168.27
+     - 167.98
    * - ``pd_budget_mv``
-     - 31.12
-     - 31.17
-     - 31.34
-     - failed
-     - 26.86
-     - 26.00
+     - 28.06
+     - 28.07
+     - 29.87
+     - 30.15
+     - 27.44
+     - 27.41
+   * - ``main_cursor_mv``
+     - 168.71
+     - 168.65
+     - 123.02
+     - 122.93
+     - 130.03
+     - 129.90
+   * - ``first_post_cursor_mv``
+     - 50.98
+     - 51.12
+     - 35.21
+     - 35.39
+     - 17.33
+     - 17.39
    * - ``crosstalk_mv``
-     - 16.32
-     - 16.29
-     - 12.65
-     - failed
-     - 14.67
-     - 14.65
+     - 16.53
+     - 16.52
+     - 12.72
+     - 12.71
+     - 14.44
+     - 14.42
    * - ``instant_ps``
      - 358.07
      - 358.07
-     - 358.07
-     - failed
-     - 347.66
-     - 347.66
+     - 355.47
+     - 355.47
+     - 346.35
+     - 346.35
    * - ``search_boost_code``
      - 7
      - 7
      - 12
-     - failed
-     - 10
-     - 10
+     - 12
+     - 11
+     - 11
    * - ``search_tap_code``
-     - 14
-     - 14
-     - 9
-     - failed
-     - 5
-     - 5
+     - 16
+     - 16
+     - 11
+     - 11
+     - 4
+     - 4
    * - ``converged``
      - 1
      - 1
      - 1
-     - failed
+     - 1
      - 1
      - 1
    * - ``cal_timeout``
      - 0
      - 0
      - 0
-     - failed
+     - 0
      - 0
      - 0
    * - ``lms_timeout``
      - 0
      - 0
      - 0
-     - failed
      - 0
      - 0
+     - 0
+   * - ``training_time_us``
+     - 21.277
+     - 20.560
+     - 19.792
+     - 20.885
+     - 20.963
+     - 20.368
+   * - ``boost_code``
+     - 10
+     - 11
+     - 11
+     - 12
+     - 14
+     - 14
+   * - ``tap_code``
+     - 9
+     - 7
+     - 14
+     - 11
+     - 0
+     - 0
+   * - ``level_code``
+     - 25
+     - 24
+     - 18
+     - 18
+     - 17
+     - 17
    * - ``trim_even``
      - 0
      - 0
      - 0
-     - failed
+     - 0
      - 0
      - 0
    * - ``trim_odd``
      - 0
      - 0
      - 0
-     - failed
+     - 0
      - 0
      - 0
    * - ``trim_error``
      - 0
      - 0
      - 0
-     - failed
+     - 0
      - 0
      - 0
    * - ``err_share_at_level``
-     - 0.5729
-     - 0.5114
-     - 0.5188
-     - failed
-     - 0.5010
-     - 0.4540
+     - 0.4665
+     - 0.4881
+     - 0.5288
+     - 0.4691
+     - 0.5003
+     - 0.4676
    * - ``trained_pd_eye_mv``
-     - 225.34
-     - 224.71
-     - 143.50
-     - failed
-     - 173.85
-     - 168.40
+     - 224.80
+     - 214.36
+     - 132.73
+     - 144.69
+     - 169.63
+     - 169.32
    * - ``level_full_scale_mv``
-     - 258.237
-     - 260.684
-     - 249.775
-     - failed
-     - 230.965
-     - 234.950
+     - 329.487
+     - 331.757
+     - 332.913
+     - 332.754
+     - 332.018
+     - 335.108
    * - ``level_step_max_mv``
-     - 5.693
-     - 5.777
-     - 5.912
-     - failed
-     - 4.904
-     - 4.975
+     - 6.992
+     - 7.017
+     - 7.036
+     - 7.030
+     - 6.935
+     - 6.974
    * - ``trim_even_top_mv``
-     - -191.086
-     - -194.163
-     - -183.399
-     - failed
-     - -185.624
-     - -189.859
+     - -217.548
+     - -219.389
+     - -200.755
+     - -201.831
+     - -239.302
+     - -241.796
    * - ``trim_even_bottom_mv``
-     - 191.286
-     - 194.484
-     - 183.708
-     - failed
-     - 185.681
-     - 189.824
+     - 217.266
+     - 219.047
+     - 200.834
+     - 201.783
+     - 238.964
+     - 241.533
    * - ``trim_even_step_max_mv``
-     - 7.487
-     - 7.604
-     - 7.332
-     - failed
-     - 7.300
-     - 7.444
+     - 8.184
+     - 8.243
+     - 7.539
+     - 7.567
+     - 8.981
+     - 9.056
    * - ``trim_error_top_mv``
-     - -202.464
-     - -204.412
-     - -190.345
-     - failed
-     - -192.704
-     - -195.562
+     - -219.944
+     - -221.062
+     - -207.176
+     - -212.043
+     - -234.054
+     - -235.681
    * - ``trim_error_bottom_mv``
-     - 201.457
-     - 203.630
-     - 184.989
-     - failed
-     - 192.384
-     - 195.334
+     - 219.823
+     - 220.913
+     - 210.597
+     - 206.860
+     - 233.760
+     - 235.396
    * - ``trim_error_step_max_mv``
-     - 7.546
-     - 7.619
-     - 7.344
-     - failed
-     - 7.165
-     - 7.248
+     - 7.663
+     - 7.688
+     - 7.224
+     - 7.221
+     - 8.109
+     - 8.154
    * - ``tap_full_scale_mv``
-     - 146.67
-     - 146.67
-     - 131.57
-     - failed
-     - 156.23
-     - 156.23
+     - 110.63
+     - 110.63
+     - 97.45
+     - 97.45
+     - 118.34
+     - 118.34
    * - ``cal_leak``
-     - 0.7461
-     - 0.7462
-     - 0.8080
-     - failed
-     - 0.7004
-     - 0.7004
+     - 0.0685
+     - 0.0685
+     - 0.0952
+     - 0.0952
+     - 0.0553
+     - 0.0553
    * - ``kickback_mv``
-     - 9.388
-     - 9.344
-     - 8.854
-     - failed
-     - 3.294
-     - 3.389
+     - 8.973
+     - 8.731
+     - 8.728
+     - 8.560
+     - 7.483
+     - 7.277
    * - ``cpu_minutes``
-     - 4.72
-     - 4.89
-     - 4.00
-     - failed
-     - 4.90
-     - 4.58
+     - 3.96
+     - 3.52
+     - 3.31
+     - 3.35
+     - 4.42
+     - 3.84
 
 Bench lane
 ----------
@@ -674,333 +469,115 @@ Bench lane
    :header-rows: 1
 
    * - Figure
-     - tt, wire 1
-     - tt, wire 2
-     - ss, wire 1
-     - ss, wire 2
-     - ff, wire 1
-     - ff, wire 2
-   * - ``eye_height_mv``
-     - 225.6548
-     - 225.8951
-     - 151.1108
-     - failed
-     - 168.7604
-     - 169.2520
-   * - ``eye_width_ui``
-     - 0.9111
-     - 0.9106
-     - 0.8879
-     - failed
-     - 0.8764
-     - 0.8756
-   * - ``tap_loop_delay_ps``
-     - 61.17
-     - 65.67
-     - 77.67
-     - failed
-     - 53.67
-     - 57.67
-   * - ``sample_delay_ps``
-     - 24.74
-     - 25.79
-     - 33.24
-     - failed
-     - 19.23
-     - 19.80
-   * - ``bit_errors``
-     - 0
-     - 0
-     - 0
-     - failed
-     - 0
-     - 0
-   * - ``model_eye_mv``
-     - 231.5464
-     - 231.8120
-     - 153.7123
-     - failed
-     - 190.6491
-     - 190.7662
-   * - ``energy_pj_per_bit``
-     - 0.2013
-     - 0.2037
-     - 0.1496
-     - failed
-     - 0.2754
-     - 0.2781
-
-Rows of the runs made here, from signoff's table of each run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt, wire 2
-     - ss, wire 2
-     - ff, wire 2
-   * - PRBS-7 errors at 12 Gb/s with aggressors, typical corner alone (schematic)
-     - at most 0 bits
-     - 0.0 met
-     - not measured
-     - 0.0 met
-   * - PRBS-7 errors at 12 Gb/s with aggressors, every corner (schematic)
-     - at most 0 bits
-     - 0.0 met
-     - not measured
-     - 0.0 met
-   * - PRBS-7 bits simulated and compared with those sent (schematic)
-     - at least 127 bits
-     - 128.0 met
-     - not measured
-     - 128.0 met
-   * - eye height at the summer output, differential, slow corner (schematic)
-     - at least 50 mV
-     - 225.8951 met
-     - not measured
-     - 169.252 met
-   * - energy of the six blocks with their clock buffers, typical corner (schematic)
-     - at most 1.2 pJ/bit
-     - 0.2037 met
-     - not measured
-     - 0.2781 met
-   * - model eye height against the transistors' at the same corner (model against schematic)
-     - at most 20 %
-     - 2.6193 met
-     - not measured
-     - 12.7113 met
-   * - eye width at the summer output, slow corner (schematic)
-     - at least 0.35 UI
-     - 0.9106 met (stretch)
-     - not measured (stretch)
-     - 0.8756 met (stretch)
-
-Further figures:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt, wire 1
-     - tt, wire 2
-     - ss, wire 1
-     - ss, wire 2
-     - ff, wire 1
-     - ff, wire 2
+     - tt, wire 1 (tt)
+     - tt, wire 2 (tt)
+     - ss, wire 1 (ss)
+     - ss, wire 2 (ss)
+     - ff, wire 1 (ff)
+     - ff, wire 2 (ff)
    * - ``bits_compared``
      - 128
      - 128
      - 128
-     - failed
      - 128
      - 128
+     - 128
+   * - ``bit_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``eye_height_mv``
+     - 229.2475
+     - 229.0176
+     - 138.6440
+     - 138.8090
+     - 186.8794
+     - 180.9233
+   * - ``eye_width_ui``
+     - 0.9504
+     - 0.9364
+     - 0.9350
+     - 0.9351
+     - 0.8991
+     - 0.8940
+   * - ``energy_pj_per_bit``
+     - 0.2609
+     - 0.2645
+     - 0.1976
+     - 0.1997
+     - 0.3572
+     - 0.3587
+   * - ``model_eye_mv``
+     - 223.9275
+     - 229.1080
+     - 147.9197
+     - 148.0457
+     - 195.0446
+     - 191.3395
    * - ``model_error_pct``
-     - 2.6109
-     - 2.6193
-     - 1.7216
-     - failed
-     - 12.9703
-     - 12.7113
+     - 2.3206
+     - 0.0395
+     - 6.6903
+     - 6.6543
+     - 4.3692
+     - 5.7572
+   * - ``tap_loop_delay_ps``
+     - 52.00
+     - 55.50
+     - 68.50
+     - 73.50
+     - 44.00
+     - 45.00
+   * - ``sample_delay_ps``
+     - 26.77
+     - 27.79
+     - 36.19
+     - 37.74
+     - 20.68
+     - 21.86
    * - ``boost_code``
-     - 10
+     - 11
      - 10
      - 12
-     - failed
+     - 12
      - 13
-     - 13
+     - 14
    * - ``tap_code``
-     - 8
-     - 8
+     - 7
      - 9
-     - failed
+     - 12
+     - 12
      - 1
-     - 1
+     - 0
    * - ``level_code``
-     - 31
-     - 31
-     - 23
-     - failed
-     - 27
-     - 26
+     - 24
+     - 25
+     - 18
+     - 18
+     - 17
+     - 16
    * - ``training_time_us``
-     - 23.168
-     - 23.040
-     - 21.739
-     - failed
-     - 22.656
-     - 22.656
+     - 23.128
+     - 24.549
+     - 22.893
+     - 22.675
+     - 22.253
+     - 23.141
    * - ``pd_margin_mv``
-     - 75.54
-     - 75.68
-     - 35.16
-     - failed
-     - 57.34
-     - 57.27
+     - 73.77
+     - 77.87
+     - 37.59
+     - 36.78
+     - 57.89
+     - 56.58
    * - ``cpu_minutes``
-     - 18.32
-     - 19.08
-     - 18.39
-     - failed
-     - 18.65
-     - 17.02
-
-Runs
-----
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Bench
-     - Where
-     - Wire
-     - Status
-     - Wall (min)
-     - CPU (min)
-     - Log
-   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/tt``
-     - ac
-     - tt
-     - 1
-     - done
-     -
-     - 0.1
-     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/tt/command.log``
-   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/tt``
-     - model
-     - tt
-     - 1
-     - done
-     -
-     - 4.72
-     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/tt/command.log``
-   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/tt``
-     - lane
-     - tt
-     - 1
-     - done
-     -
-     - 18.32
-     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/tt/command.log``
-   * - ``tt_wire2_ac``
-     - ac
-     - tt; tt cscale=0.8 rscale=0.8
-     - 2
-     - done
-     - 0.60
-     - 0.22
-     - ``build/wire2/runs/tt_wire2_ac.log``
-   * - ``tt_wire2_model``
-     - model
-     - tt
-     - 2
-     - done
-     - 6.86
-     - 4.92
-     - ``build/wire2/runs/tt_wire2_model.log``
-   * - ``tt_wire2_lane``
-     - lane
-     - tt
-     - 2
-     - done
-     - 29.22
-     - 19.14
-     - ``build/wire2/runs/tt_wire2_lane.log``
-   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ss``
-     - ac
-     - ss
-     - 1
-     - done
-     -
-     - 0.1
-     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ss/command.log``
-   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ss``
-     - model
-     - ss
-     - 1
-     - done
-     -
-     - 4.0
-     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ss/command.log``
-   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ss``
-     - lane
-     - ss
-     - 1
-     - done
-     -
-     - 18.39
-     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ss/command.log``
-   * - ``ss_wire2_ac``
-     - ac
-     - ss; ss cscale=0.8 rscale=0.8
-     - 2
-     - done
-     - 0.24
-     - 0.16
-     - ``build/wire2/runs/ss_wire2_ac.log``
-   * - ``ss_wire2_model``
-     - model
-     - ss
-     - 2
-     - failed: ss: slicer: no probe pair brackets the flip of trim error -31 / wurrel: python -m model.slicer steps /tmp/cor/main/build/wire2/runs/ss_wire2_model/spec/model/ss/slicer_steps_probes.txt --vdd 0.665 --linear 0.3 --bracket 1...
-     - 5.14
-     - 3.37
-     - ``build/wire2/runs/ss_wire2_model/spec/model/ss/command.log``
-   * - ``ss_wire2_lane``
-     - lane
-     - ss
-     - 2
-     - failed: ss: slicer: no probe pair brackets the flip of trim error -31 / wurrel: python -m model.slicer steps /tmp/cor/main/build/wire2/runs/ss_wire2_lane/spec/lane/ss/slicer_steps_probes.txt --vdd 0.665 --linear 0.3 --bracket 10e...
-     - 4.25
-     - 3.24
-     - ``build/wire2/runs/ss_wire2_lane/spec/lane/ss/command.log``
-   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ff``
-     - ac
-     - ff
-     - 1
-     - done
-     -
-     - 0.09
-     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/ac/ff/command.log``
-   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ff``
-     - model
-     - ff
-     - 1
-     - done
-     -
-     - 4.9
-     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/model/ff/command.log``
-   * - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ff``
-     - lane
-     - ff
-     - 1
-     - done
-     -
-     - 18.65
-     - ``/tmp/ci.2aaK/main/build/signoff/wurrel/spec/lane/ff/command.log``
-   * - ``ff_wire2_ac``
-     - ac
-     - ff; ff cscale=0.8 rscale=0.8
-     - 2
-     - done
-     - 0.18
-     - 0.13
-     - ``build/wire2/runs/ff_wire2_ac.log``
-   * - ``ff_wire2_model``
-     - model
-     - ff
-     - 2
-     - done
-     - 5.58
-     - 4.61
-     - ``build/wire2/runs/ff_wire2_model.log``
-   * - ``ff_wire2_lane``
-     - lane
-     - ff
-     - 2
-     - done
-     - 17.30
-     - 17.06
-     - ``build/wire2/runs/ff_wire2_lane.log``
+     - 6.63
+     - 6.08
+     - 5.96
+     - 5.80
+     - 7.27
+     - 6.58
 
