@@ -1,9 +1,9 @@
-.. scripts/corners.tcl wrote this file from the run folders in build/crossed/runs at commit 451a6bd (ss_cold_ac, ss_cold_model, ff_hot_low_ac, ff_hot_low_model, ff_hot_low_lane, ss_rc_low_ac, ss_rc_low_model, ss_rc_low_lane, ff_rc_high_ac, ff_rc_high_model, tt_rc_high_ac, tt_rc_high_model).
+.. scripts/corners.tcl wrote this file from the signoff sim runs in /tmp/ci.9UGT/main/build/crossed at commit 0944f7d, with uncommitted changes.
 
 Crossed corners
 ===============
 
-The locked corners pair slow devices with a hot die and a low supply, and fast devices with a cold die and a high supply. We ran each block's shortest bench once at the crossings that the specification's ranges also allow (supply 0.665 to 0.735 V, 0 to 105 C, resistors and capacitors 20% either way), outside CI. Each crossing is a locked corner with some settings moved through ``signoff sim --at``. The locked corners are unchanged.
+The locked corners pair slow devices with a hot die and a low supply, and fast devices with a cold die and a high supply. We ran the ac and model benches once at the crossings that the specification's ranges also allow (supply 0.665 to 0.735 V, 0 to 105 C, resistors and capacitors 20% either way), outside CI, and the lane at the worst two. Each crossing is a locked corner with some settings moved through ``signoff sim --at``. The locked corners are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -27,118 +27,7 @@ The locked corners pair slow devices with a hot die and a low supply, and fast d
      - tt
      - rscale=1.2 cscale=1.2
 
-Rows and limits are copied from the table that signoff wrote for each run, and figures are the values that the bench printed. A row that names a condition of its own (for example the boost row with resistors and capacitors 20% low) runs at it unless the crossing sets the same name, so some runs hold two points.
-
-Runs
-----
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Bench
-     - Where
-     - Wire
-     - Status
-     - Wall (min)
-     - CPU (min)
-     - Log
-   * - ``ss_cold_ac``
-     - ac
-     - ss temp=0.0; ss cscale=0.8 rscale=0.8 temp=0.0
-     - 1
-     - done
-     - 0.56
-     - 0.22
-     - ``build/crossed/runs/ss_cold_ac.log``
-   * - ``ss_cold_model``
-     - model
-     - ss temp=0.0
-     - 1
-     - done
-     - 9.30
-     - 6.26
-     - ``build/crossed/runs/ss_cold_model.log``
-   * - ``ff_hot_low_ac``
-     - ac
-     - ff temp=105.0 vdd=0.665; ff cscale=0.8 rscale=0.8 temp=105.0 vdd=0.665
-     - 1
-     - done
-     - 0.61
-     - 0.23
-     - ``build/crossed/runs/ff_hot_low_ac.log``
-   * - ``ff_hot_low_model``
-     - model
-     - ff temp=105.0 vdd=0.665
-     - 1
-     - done
-     - 5.22
-     - 3.61
-     - ``build/crossed/runs/ff_hot_low_model.log``
-   * - ``ff_hot_low_lane``
-     - lane
-     - ff temp=105.0 vdd=0.665
-     - 1
-     - done
-     - 17.98
-     - 15.14
-     - ``build/crossed/runs/ff_hot_low_lane.log``
-   * - ``ss_rc_low_ac``
-     - ac
-     - ss cscale=0.8 rscale=0.8
-     - 1
-     - done
-     - 0.14
-     - 0.08
-     - ``build/crossed/runs/ss_rc_low_ac.log``
-   * - ``ss_rc_low_model``
-     - model
-     - ss cscale=0.8 rscale=0.8
-     - 1
-     - done
-     - 5.32
-     - 3.57
-     - ``build/crossed/runs/ss_rc_low_model.log``
-   * - ``ss_rc_low_lane``
-     - lane
-     - ss cscale=0.8 rscale=0.8
-     - 1
-     - done
-     - 18.97
-     - 16.06
-     - ``build/crossed/runs/ss_rc_low_lane.log``
-   * - ``ff_rc_high_ac``
-     - ac
-     - ff cscale=1.2 rscale=1.2
-     - 1
-     - done
-     - 0.15
-     - 0.10
-     - ``build/crossed/runs/ff_rc_high_ac.log``
-   * - ``ff_rc_high_model``
-     - model
-     - ff cscale=1.2 rscale=1.2
-     - 1
-     - done
-     - 6.48
-     - 5.94
-     - ``build/crossed/runs/ff_rc_high_model.log``
-   * - ``tt_rc_high_ac``
-     - ac
-     - tt cscale=1.2 rscale=1.2
-     - 1
-     - done
-     - 0.16
-     - 0.10
-     - ``build/crossed/runs/tt_rc_high_ac.log``
-   * - ``tt_rc_high_model``
-     - model
-     - tt cscale=1.2 rscale=1.2
-     - 1
-     - done
-     - 5.78
-     - 5.45
-     - ``build/crossed/runs/tt_rc_high_model.log``
+Rows, limits and statuses are copied from the table that signoff wrote for each run, and figures are the values that the bench printed. A row that names a condition of its own (for example the boost row with resistors and capacitors 20% low) runs at it unless the crossing sets the same name, so some columns hold two points.
 
 Bench ac
 --------
@@ -146,242 +35,166 @@ Bench ac
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - ss_cold
-     - ss_cold at cscale=0.8 rscale=0.8
-     - ff_hot_low
-     - ff_hot_low at cscale=0.8 rscale=0.8
-     - ss_rc_low
-     - ff_rc_high
-     - tt_rc_high
-   * - CTLE boost at 6 GHz over DC, top code, slow corner (schematic)
-     - at least 11 dB
-     - 14.76 met
-     -
-     - 13.06 met
-     -
-     - 12.05 met
-     - 16.66 met
-     - 15.61 met
-   * - CTLE boost at 6 GHz over DC, top code, slow devices with resistors and capacitors 20% low (schematic)
-     - at least 11 dB
-     -
-     - 12.59 met
-     -
-     - 13.06 met
-     - 12.05 met
-     - 16.66 met
-     - 15.61 met
-   * - CTLE boost at 6 GHz over DC, bottom code, slow corner (schematic)
-     - at most 4 dB
-     - 0.42 met
-     -
-     - 0.22 met
-     -
-     - 0.62 met
-     - -0.09 met
-     - 0.2 met
-   * - differential input return loss, worst to 6 GHz, pads included (schematic)
-     - at most -10 dB
-     - -12.69 met
-     -
-     - -13.63 met
-     -
-     - -13.69 met
-     - -12.64 met
-     - -12.66 met
-   * - victim insertion loss at 6 GHz, pads included (channel model)
-     - at least 16, at most 16.5 dB
-     - 16.24 met
-     -
-     - 16.24 met
-     -
-     - 16.24 met
-     - 16.24 met
-     - 16.24 met
-   * - each aggressor's far-end crosstalk under the through path at 6 GHz (channel model)
-     - at least 24.5, at most 25 dB
-     - 24.75 met
-     -
-     - 24.75 met
-     -
-     - 24.75 met
-     - 24.75 met
-     - 24.75 met
-   * - least step of boost at 6 GHz from one code to the next (schematic)
-     - at least 0 dB
-     - 0.61 met
-     -
-     - 0.53 met
-     -
-     - 0.51 met
-     - 0.7 met
-     - 0.66 met
-
-.. list-table::
-   :header-rows: 1
-
    * - Figure
-     - ss_cold
-     - ss_cold at cscale=0.8 rscale=0.8
-     - ff_hot_low
-     - ff_hot_low at cscale=0.8 rscale=0.8
-     - ss_rc_low
-     - ff_rc_high
-     - tt_rc_high
+     - ss_cold (ss temp=0.0)
+     - ss_cold (ss cscale=0.8 rscale=0.8 temp=0.0)
+     - ff_hot_low (ff temp=105.0 vdd=0.665)
+     - ff_hot_low (ff cscale=0.8 rscale=0.8 temp=105.0 vdd=0.665)
+     - ss_rc_low (ss cscale=0.8 rscale=0.8)
+     - ff_rc_high (ff cscale=1.2 rscale=1.2)
+     - tt_rc_high (tt cscale=1.2 rscale=1.2)
    * - ``return_loss_db``
-     - -12.69
-     - -13.68
-     - -13.63
-     - -13.63
-     - -13.69
-     - -12.64
-     - -12.66
+     - -10.07
+     - -11.33
+     - -11.22
+     - -11.22
+     - -11.33
+     - -9.96
+     - -10.02
    * - ``boost_top_db``
-     - 14.76
-     - 12.59
-     - 13.06
-     - 13.06
-     - 12.05
-     - 16.66
-     - 15.61
+     - 14.71
+     - 12.56
+     - 13.03
+     - 13.03
+     - 12.03
+     - 16.57
+     - 15.55
    * - ``boost_bottom_db``
-     - 0.42
-     - 0.38
-     - 0.22
-     - 0.22
-     - 0.62
-     - -0.09
-     - 0.20
+     - 0.37
+     - 0.36
+     - 0.19
+     - 0.19
+     - 0.60
+     - -0.17
+     - 0.14
    * - ``boost_code0_db``
-     - 0.42
-     - 0.38
-     - 0.22
-     - 0.22
-     - 0.62
-     - -0.09
-     - 0.20
+     - 0.37
+     - 0.36
+     - 0.19
+     - 0.19
+     - 0.60
+     - -0.17
+     - 0.14
    * - ``boost_code1_db``
-     - 1.96
-     - 1.68
-     - 1.60
-     - 1.60
-     - 1.78
-     - 1.78
-     - 1.88
+     - 1.91
+     - 1.66
+     - 1.57
+     - 1.57
+     - 1.75
+     - 1.70
+     - 1.82
    * - ``boost_code2_db``
-     - 3.36
-     - 2.87
-     - 2.85
-     - 2.85
+     - 3.30
      - 2.84
-     - 3.46
-     - 3.39
+     - 2.82
+     - 2.82
+     - 2.82
+     - 3.37
+     - 3.32
    * - ``boost_code3_db``
-     - 4.64
-     - 3.96
-     - 4.01
-     - 4.01
-     - 3.83
-     - 4.98
-     - 4.77
+     - 4.58
+     - 3.94
+     - 3.97
+     - 3.97
+     - 3.81
+     - 4.89
+     - 4.70
    * - ``boost_code4_db``
-     - 5.82
-     - 4.94
-     - 5.03
-     - 5.03
-     - 4.74
-     - 6.36
-     - 6.04
+     - 5.77
+     - 4.92
+     - 5.00
+     - 5.00
+     - 4.72
+     - 6.28
+     - 5.97
    * - ``boost_code5_db``
-     - 6.91
-     - 5.88
-     - 6.02
-     - 6.02
-     - 5.61
-     - 7.64
-     - 7.21
+     - 6.86
+     - 5.86
+     - 5.99
+     - 5.99
+     - 5.59
+     - 7.55
+     - 7.14
    * - ``boost_code6_db``
-     - 7.92
-     - 6.77
-     - 6.96
-     - 6.96
-     - 6.43
-     - 8.83
-     - 8.30
-   * - ``boost_code7_db``
-     - 8.87
-     - 7.58
-     - 7.81
-     - 7.81
-     - 7.20
-     - 9.92
-     - 9.32
-   * - ``boost_code8_db``
-     - 9.72
-     - 8.29
-     - 8.56
-     - 8.56
      - 7.87
-     - 10.91
-     - 10.23
-   * - ``boost_code9_db``
-     - 10.56
-     - 9.02
-     - 9.32
-     - 9.32
-     - 8.56
-     - 11.87
-     - 11.13
-   * - ``boost_code10_db``
-     - 11.34
+     - 6.75
+     - 6.92
+     - 6.92
+     - 6.41
+     - 8.74
+     - 8.24
+   * - ``boost_code7_db``
+     - 8.82
+     - 7.56
+     - 7.78
+     - 7.78
+     - 7.18
+     - 9.84
+     - 9.25
+   * - ``boost_code8_db``
      - 9.67
-     - 10.01
-     - 10.01
-     - 9.19
-     - 12.76
-     - 11.96
+     - 8.27
+     - 8.53
+     - 8.53
+     - 7.85
+     - 10.82
+     - 10.16
+   * - ``boost_code9_db``
+     - 10.51
+     - 9.00
+     - 9.29
+     - 9.29
+     - 8.54
+     - 11.79
+     - 11.06
+   * - ``boost_code10_db``
+     - 11.29
+     - 9.65
+     - 9.98
+     - 9.98
+     - 9.17
+     - 12.68
+     - 11.89
    * - ``boost_code11_db``
-     - 12.09
-     - 10.32
-     - 10.68
-     - 10.68
-     - 9.81
-     - 13.62
-     - 12.76
+     - 12.04
+     - 10.29
+     - 10.65
+     - 10.65
+     - 9.79
+     - 13.54
+     - 12.69
    * - ``boost_code12_db``
-     - 12.84
-     - 10.98
-     - 11.37
-     - 11.37
-     - 10.45
-     - 14.47
-     - 13.55
+     - 12.78
+     - 10.95
+     - 11.34
+     - 11.34
+     - 10.43
+     - 14.39
+     - 13.49
    * - ``boost_code13_db``
-     - 13.51
-     - 11.55
-     - 11.97
-     - 11.97
-     - 11.02
-     - 15.24
-     - 14.28
+     - 13.46
+     - 11.53
+     - 11.94
+     - 11.94
+     - 11.00
+     - 15.16
+     - 14.21
    * - ``boost_code14_db``
-     - 14.15
-     - 12.08
-     - 12.52
-     - 12.52
-     - 11.54
-     - 15.96
-     - 14.96
-   * - ``boost_code15_db``
-     - 14.76
-     - 12.59
-     - 13.06
-     - 13.06
+     - 14.09
      - 12.05
-     - 16.66
-     - 15.61
+     - 12.49
+     - 12.49
+     - 11.52
+     - 15.88
+     - 14.89
+   * - ``boost_code15_db``
+     - 14.71
+     - 12.56
+     - 13.03
+     - 13.03
+     - 12.03
+     - 16.57
+     - 15.55
    * - ``ctle_dc_gain_top_db``
      - -15.34
      - -15.79
@@ -391,13 +204,13 @@ Bench ac
      - -15.46
      - -15.62
    * - ``ctle_gain_6ghz_top_db``
-     - -0.58
-     - -3.20
-     - -3.47
-     - -3.47
-     - -5.15
-     - 1.20
-     - -0.01
+     - -0.63
+     - -3.22
+     - -3.50
+     - -3.50
+     - -5.17
+     - 1.11
+     - -0.07
    * - ``ctle_dc_gain_bottom_db``
      - -1.90
      - -4.07
@@ -407,13 +220,13 @@ Bench ac
      - 0.43
      - -1.12
    * - ``ctle_gain_6ghz_bottom_db``
-     - -1.48
-     - -3.70
-     - -3.83
-     - -3.83
-     - -5.81
-     - 0.33
-     - -0.92
+     - -1.54
+     - -3.72
+     - -3.86
+     - -3.86
+     - -5.83
+     - 0.25
+     - -0.98
    * - ``summer_dc_gain_top_db``
      - -10.34
      - -13.28
@@ -423,13 +236,13 @@ Bench ac
      - -7.53
      - -9.49
    * - ``summer_gain_6ghz_top_db``
-     - 4.39
-     - -0.71
-     - -0.04
-     - -0.04
-     - -4.08
-     - 8.93
-     - 6.02
+     - 4.30
+     - -0.74
+     - -0.12
+     - -0.12
+     - -4.15
+     - 8.67
+     - 5.81
    * - ``channel_loss_db``
      - 16.24
      - 16.24
@@ -447,13 +260,13 @@ Bench ac
      - 24.75, 24.75
      - 24.75, 24.75
    * - ``cpu_minutes``
-     - 0.10
-     - 0.10
-     - 0.11
-     - 0.11
+     - 0.07
      - 0.06
-     - 0.08
-     - 0.08
+     - 0.05
+     - 0.05
+     - 0.05
+     - 0.05
+     - 0.06
 
 Bench model
 -----------
@@ -461,79 +274,54 @@ Bench model
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - ss_cold
-     - ff_hot_low
-     - ss_rc_low
-     - ff_rc_high
-     - tt_rc_high
-   * - training converged, offset calibration through SS-LMS, on the model of each corner (model)
-     - at most 100 us
-     - 19.52 met
-     - 18.133 met
-     - 16.469 met
-     - 23.936 met
-     - 21.184 met
-   * - peak-distortion vertical margin at worst crosstalk alignment (model)
-     - at least 20 mV
-     - 57.31 met (stretch)
-     - 22.15 met (stretch)
-     - 5.12 missed (stretch)
-     - 98.07 met (stretch)
-     - 71.8 met (stretch)
-
-.. list-table::
-   :header-rows: 1
-
    * - Figure
-     - ss_cold
-     - ff_hot_low
-     - ss_rc_low
-     - ff_rc_high
-     - tt_rc_high
+     - ss_cold (ss temp=0.0)
+     - ff_hot_low (ff temp=105.0 vdd=0.665)
+     - ss_rc_low (ss cscale=0.8 rscale=0.8)
+     - ff_rc_high (ff cscale=1.2 rscale=1.2)
+     - tt_rc_high (tt cscale=1.2 rscale=1.2)
    * - ``pd_margin_mv``
-     - 57.31
-     - 22.15
-     - 5.12
-     - 98.07
-     - 71.80
+     - 65.76
+     - 22.32
+     - 7.03
+     - 101.34
+     - 75.26
    * - ``pd_eye_mv``
-     - 184.02
-     - 95.75
-     - 62.94
-     - 274.42
-     - 215.79
+     - 191.13
+     - 97.29
+     - 62.60
+     - 269.68
+     - 212.01
    * - ``pd_budget_mv``
-     - 34.70
-     - 25.73
-     - 26.35
-     - 39.13
-     - 36.09
+     - 29.81
+     - 26.32
+     - 24.27
+     - 33.50
+     - 30.75
    * - ``main_cursor_mv``
-     - 180.57
-     - 79.95
-     - 49.80
-     - 322.71
-     - 234.68
+     - 179.41
+     - 80.06
+     - 50.71
+     - 326.51
+     - 238.39
    * - ``first_post_cursor_mv``
-     - 46.69
-     - 13.03
-     - 12.15
-     - 121.13
-     - 86.55
+     - 49.52
+     - 15.31
+     - 11.42
+     - 122.76
+     - 87.83
    * - ``crosstalk_mv``
-     - 18.69
-     - 8.56
+     - 18.70
+     - 8.62
      - 5.43
-     - 31.23
-     - 22.53
+     - 31.49
+     - 22.97
    * - ``instant_ps``
-     - 356.77
-     - 351.56
-     - 343.75
+     - 354.17
+     - 347.66
+     - 346.35
      - 360.68
-     - 361.98
+     - 360.68
    * - ``search_boost_code``
      - 12
      - 11
@@ -541,16 +329,16 @@ Bench model
      - 7
      - 7
    * - ``search_tap_code``
-     - 14
+     - 17
+     - 4
      - 3
-     - 3
-     - 37
-     - 26
+     - 50
+     - 34
    * - ``converged``
      - 1
      - 1
      - 1
-     - 1
+     - 0
      - 1
    * - ``cal_timeout``
      - 0
@@ -565,29 +353,29 @@ Bench model
      - 0
      - 0
    * - ``training_time_us``
-     - 19.520
-     - 18.133
-     - 16.469
-     - 23.936
-     - 21.184
+     - 21.312
+     - 18.917
+     - 18.600
+     - 330.923
+     - 22.067
    * - ``boost_code``
+     - 12
+     - 15
+     - 15
+     - 10
      - 11
-     - 15
-     - 15
-     - 10
-     - 10
    * - ``tap_code``
      - 18
      - 0
      - 1
-     - 21
+     - 27
      - 17
    * - ``level_code``
-     - 37
-     - 13
-     - 8
+     - 29
+     - 10
+     - 7
      - 63
-     - 53
+     - 37
    * - ``trim_even``
      - 0
      - 0
@@ -607,137 +395,185 @@ Bench model
      - 0
      - 0
    * - ``err_share_at_level``
-     - 0.5246
-     - 0.4028
-     - 0.3790
-     - 0.9134
-     - 0.4941
+     - 0.5539
+     - 0.4017
+     - 0.0742
+     - 0.5283
+     - 0.5400
    * - ``trained_pd_eye_mv``
-     - 202.71
-     - 96.67
-     - 64.71
-     - 301.41
-     - 235.30
+     - 207.98
+     - 97.28
+     - 64.25
+     - 301.81
+     - 227.53
    * - ``level_full_scale_mv``
-     - 247.359
-     - 254.164
-     - 256.081
-     - 245.331
-     - 257.068
+     - 308.686
+     - 345.137
+     - 349.614
+     - 309.264
+     - 319.437
    * - ``level_step_max_mv``
-     - 5.850
-     - 5.552
-     - 6.025
-     - 5.104
-     - 5.640
+     - 6.655
+     - 7.255
+     - 7.378
+     - 6.319
+     - 6.755
    * - ``trim_even_top_mv``
-     - -165.953
-     - -178.099
-     - -157.391
-     - -229.704
-     - -203.052
+     - -176.159
+     - -212.663
+     - -170.836
+     - -264.193
+     - -227.975
    * - ``trim_even_bottom_mv``
-     - 166.264
-     - 178.396
-     - 156.750
-     - 229.789
-     - 203.355
+     - 176.494
+     - 212.886
+     - 171.323
+     - 264.194
+     - 227.900
    * - ``trim_even_step_max_mv``
-     - 6.530
-     - 6.991
-     - 6.325
-     - 8.674
-     - 7.887
-   * - ``trim_error_top_mv``
-     - -175.171
-     - -191.414
-     - -160.468
-     - -232.094
-     - -214.213
-   * - ``trim_error_bottom_mv``
-     - 176.019
-     - 190.889
-     - 154.675
-     - 231.547
-     - 213.245
-   * - ``trim_error_step_max_mv``
-     - 6.689
-     - 7.183
-     - 6.163
-     - 8.267
-     - 7.934
-   * - ``tap_full_scale_mv``
-     - 136.79
-     - 130.77
-     - 115.04
-     - 165.58
-     - 152.32
-   * - ``cal_leak``
-     - 0.7797
-     - 0.7516
-     - 0.8299
-     - 0.6669
-     - 0.7347
-   * - ``kickback_mv``
-     - 15.270
-     - 7.361
-     - 9.792
-     - 5.365
      - 6.678
+     - 8.034
+     - 6.571
+     - 9.462
+     - 8.465
+   * - ``trim_error_top_mv``
+     - -184.596
+     - -220.516
+     - -181.249
+     - -252.226
+     - -228.600
+   * - ``trim_error_bottom_mv``
+     - 184.231
+     - 220.926
+     - 181.120
+     - 251.887
+     - 228.507
+   * - ``trim_error_step_max_mv``
+     - 6.448
+     - 7.699
+     - 6.411
+     - 8.423
+     - 7.879
+   * - ``tap_full_scale_mv``
+     - 103.54
+     - 97.31
+     - 77.83
+     - 136.95
+     - 119.61
+   * - ``cal_leak``
+     - 0.0813
+     - 0.0704
+     - 0.1087
+     - 0.0477
+     - 0.0648
+   * - ``kickback_mv``
+     - 11.551
+     - 7.821
+     - 7.266
+     - 2.922
+     - 8.095
    * - ``cpu_minutes``
-     - 6.22
-     - 3.58
-     - 3.55
-     - 5.90
-     - 5.42
+     - 4.40
+     - 3.17
+     - 2.89
+     - 3.85
+     - 3.47
 
-Bench lane
-----------
-
-The lane ran at ff_hot_low and ss_rc_low (the 2 worst by the rule). Rule for the worst crossings: a training that did not converge ranks worst, then the lowest model pd_margin_mv, in the order of the plan for a tie, and a crossing whose model run failed is left out.
+Rows of the ac and model runs
+-----------------------------
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
+     - ss_cold
      - ff_hot_low
      - ss_rc_low
-   * - PRBS-7 errors at 12 Gb/s with aggressors, typical corner alone (schematic)
-     - at most 0 bits
-     - 0.0 met
-     - 0.0 met
-   * - PRBS-7 errors at 12 Gb/s with aggressors, every corner (schematic)
-     - at most 0 bits
-     - 0.0 met
-     - 0.0 met
-   * - PRBS-7 bits simulated and compared with those sent (schematic)
-     - at least 127 bits
-     - 128.0 met
-     - 128.0 met
-   * - eye height at the summer output, differential, slow corner (schematic)
-     - at least 50 mV
-     - 102.9337 met
-     - 68.6415 met
-   * - energy of the six blocks with their clock buffers, typical corner (schematic)
-     - at most 1.2 pJ/bit
-     - 0.2201 met
-     - 0.1895 met
-   * - model eye height against the transistors' at the same corner (model against schematic)
-     - at most 20 %
-     - 6.943 met
-     - 5.6416 met
-   * - eye width at the summer output, slow corner (schematic)
-     - at least 0.35 UI
-     - 0.8664 met (stretch)
-     - 0.8739 met (stretch)
+     - ff_rc_high
+     - tt_rc_high
+   * - CTLE boost at 6 GHz over DC, top code, slow corner (schematic)
+     - at least 11 dB
+     - 14.71 met on the schematic
+     - 13.03 met on the schematic
+     - 12.03 met on the schematic
+     - 16.57 met on the schematic
+     - 15.55 met on the schematic
+   * - CTLE boost at 6 GHz over DC, top code, slow devices with resistors and capacitors 20% low (schematic)
+     - at least 11 dB
+     - 12.56 met on the schematic
+     - 13.03 met on the schematic
+     - 12.03 met on the schematic
+     - 16.57 met on the schematic
+     - 15.55 met on the schematic
+   * - CTLE boost at 6 GHz over DC, bottom code, slow corner (schematic)
+     - at most 4 dB
+     - 0.37 met on the schematic
+     - 0.19 met on the schematic
+     - 0.6 met on the schematic
+     - -0.17 met on the schematic
+     - 0.14 met on the schematic
+   * - differential input return loss, worst to 6 GHz, pads included (schematic)
+     - at most -10 dB
+     - -10.07 met on the schematic
+     - -11.22 met on the schematic
+     - -11.33 met on the schematic
+     - -9.96 missed on the schematic
+     - -10.02 met on the schematic
+   * - victim insertion loss at 6 GHz, pads included (channel model)
+     - at least 16, at most 16.5 dB
+     - 16.24 met on the schematic
+     - 16.24 met on the schematic
+     - 16.24 met on the schematic
+     - 16.24 met on the schematic
+     - 16.24 met on the schematic
+   * - each aggressor's far-end crosstalk under the through path at 6 GHz (channel model)
+     - at least 24.5, at most 25 dB
+     - 24.75 met on the schematic
+     - 24.75 met on the schematic
+     - 24.75 met on the schematic
+     - 24.75 met on the schematic
+     - 24.75 met on the schematic
+   * - training converged, offset calibration through SS-LMS, on the model of each corner (model)
+     - at most 100 us
+     - 21.312 met on the schematic
+     - 18.917 met on the schematic
+     - 18.6 met on the schematic
+     - 330.92 missed on the schematic
+     - 22.067 met on the schematic
+   * - peak-distortion vertical margin at worst crosstalk alignment (model)
+     - at least 20 mV
+     - 65.76 met on the schematic (stretch)
+     - 22.32 met on the schematic (stretch)
+     - 7.03 missed on the schematic (stretch)
+     - 101.34 met on the schematic (stretch)
+     - 75.26 met on the schematic (stretch)
+   * - least step of boost at 6 GHz from one code to the next (schematic)
+     - at least 0 dB
+     - 0.61 met on the schematic
+     - 0.53 met on the schematic
+     - 0.51 met on the schematic
+     - 0.7 met on the schematic
+     - 0.66 met on the schematic
+   * - share of the signal at the summer output with the calibration short closed, top code (schematic)
+     - at most 0.1
+     - 0.0813 met on the schematic
+     - 0.0704 met on the schematic
+     - 0.1087 missed on the schematic
+     - 0.0477 met on the schematic
+     - 0.0648 met on the schematic
+
+Bench lane
+----------
+
+The lane ran at ss_rc_low and ff_rc_high. Rule for the worst crossings: a training that did not converge ranks worst, then the lowest model pd_margin_mv, in the order of the plan for a tie, and a crossing whose model run failed is left out.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ff_hot_low
-     - ss_rc_low
+     - ss_rc_low (ss cscale=0.8 rscale=0.8)
+     - ff_rc_high (ff cscale=1.2 rscale=1.2)
    * - ``bits_compared``
      - 128
      - 128
@@ -745,42 +581,89 @@ The lane ran at ff_hot_low and ss_rc_low (the 2 worst by the rule). Rule for the
      - 0
      - 0
    * - ``eye_height_mv``
-     - 102.9337
-     - 68.6415
+     - 68.0459
+     - 237.3827
    * - ``eye_width_ui``
-     - 0.8664
-     - 0.8739
+     - 0.8780
+     - 0.8999
    * - ``energy_pj_per_bit``
-     - 0.2201
-     - 0.1895
+     - 0.2513
+     - 0.2837
    * - ``model_eye_mv``
-     - 110.0803
-     - 72.5140
+     - 72.6910
+     - 290.5153
    * - ``model_error_pct``
-     - 6.9430
-     - 5.6416
+     - 6.8264
+     - 22.3827
    * - ``tap_loop_delay_ps``
-     - 19.67
-     - 76.67
+     - 70.00
+     - 44.50
    * - ``sample_delay_ps``
-     - 23.45
-     - 35.21
+     - 37.20
+     - 20.03
    * - ``boost_code``
      - 15
-     - 15
+     - 9
    * - ``tap_code``
-     - 0
      - 1
+     - 34
    * - ``level_code``
-     - 14
-     - 7
+     - 6
+     - 63
    * - ``training_time_us``
-     - 20.928
-     - 19.840
+     - 20.547
+     - 330.923
    * - ``pd_margin_mv``
-     - 22.15
-     - 5.12
+     - 7.03
+     - 103.02
    * - ``cpu_minutes``
-     - 15.10
-     - 16.02
+     - 5.15
+     - 6.45
+
+Rows of the lane runs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_rc_low
+     - ff_rc_high
+   * - PRBS-7 errors at 12 Gb/s with aggressors, typical corner alone (schematic)
+     - at most 0 bits
+     - 0 met on the schematic
+     - 0 met on the schematic
+   * - PRBS-7 errors at 12 Gb/s with aggressors, every corner (schematic)
+     - at most 0 bits
+     - 0 met on the schematic
+     - 0 met on the schematic
+   * - PRBS-7 bits simulated and compared with those sent (schematic)
+     - at least 127 bits
+     - 128 met on the schematic
+     - 128 met on the schematic
+   * - eye height at the summer output, differential, slow corner (schematic)
+     - at least 50 mV
+     - 68.046 met on the schematic
+     - 237.38 met on the schematic
+   * - energy of the six blocks with their clock buffers, typical corner (schematic)
+     - at most 1.2 pJ/bit
+     - 0.2513 met on the schematic
+     - 0.2837 met on the schematic
+   * - model eye height against the transistors' at the same corner (model against schematic)
+     - at most 20 %
+     - 6.8264 met on the schematic
+     - 22.383 missed on the schematic
+   * - eye width at the summer output, slow corner (schematic)
+     - at least 0.35 UI
+     - 0.878 met on the schematic (stretch)
+     - 0.8999 met on the schematic (stretch)
+   * - clock edge to 90% of the tap step at the even summer output, slow corner (schematic)
+     - at most 70 ps
+     - 70 met on the schematic
+     - 44.5 met on the schematic
+   * - CPU time of the lane bench, children included, at each corner (bench's own record)
+     - at most 14 min
+     - 5.15 met on the schematic
+     - 6.45 met on the schematic
 

@@ -705,15 +705,14 @@ in ``signoff/pending``. ``doc/layout.png`` shows the routed logic of this run, m
 Crossed corners
 ---------------
 
-This section comes from ``make crossed`` on ``451a6bd``, before the repairs to the calibration
-short, the summer, the model and the logic, and was not rerun on this design.
-
 The locked corners pair slow devices with a hot die and a low supply, and fast devices with a
-cold die and a high supply. ``make crossed`` ran each block's shortest bench, the ac bench for
-the termination, CTLE and summers and the model bench for the slicers, clock buffer and
-training, once at each crossing that the specification's ranges allow, and the lane at the two
-crossings with the lowest peak-distortion margin, in a clean clone of ``451a6bd``. The full
-tables are in ``doc/crossed.rst``.
+cold die and a high supply. ``make crossed`` (``scripts/corners.tcl crossed -jobs 4``) ran each
+block's shortest bench, the ac bench for the termination, CTLE and summers and the model bench
+for the slicers, clock buffer and training, once at each crossing that the specification's
+ranges allow, and the lane at the two crossings ranked worst, in the clone of the fresh-clone CI
+run of ``0944f7d``. The file's header says that the tree held uncommitted changes: the only one
+was ``doc/wire2.rst``, which the ``make wire2`` run beside it had just written. The full tables
+are in ``doc/crossed.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -725,113 +724,118 @@ tables are in ``doc/crossed.rst``.
      - ff, R and C 20% high
      - tt, R and C 20% high
    * - Boost, top and bottom code
-     - 14.76, 0.42 dB
-     - 13.06, 0.22 dB
-     - 12.05, 0.62 dB
-     - 16.66, -0.09 dB
-     - 15.61, 0.20 dB
+     - 14.71, 0.37 dB
+     - 13.03, 0.19 dB
+     - 12.03, 0.60 dB
+     - 16.57, -0.17 dB
+     - 15.55, 0.14 dB
    * - Return loss
-     - -12.69 dB
-     - -13.63 dB
-     - -13.69 dB
-     - -12.64 dB
-     - -12.66 dB
+     - -10.07 dB
+     - -11.22 dB
+     - -11.33 dB
+     - -9.96 dB (missed)
+     - -10.02 dB
    * - Least boost step from one code to the next
      - 0.61 dB
      - 0.53 dB
      - 0.51 dB
      - 0.70 dB
      - 0.66 dB
-   * - Training time, converged
-     - 19.5 us
-     - 18.1 us
-     - 16.5 us
-     - 23.9 us
-     - 21.2 us
+   * - Training time
+     - 21.3 us
+     - 18.9 us
+     - 18.6 us
+     - 331 us, not converged (missed)
+     - 22.1 us
    * - Trained boost, tap, level
-     - 11, 18, 37
-     - 15, 1, 12
-     - 15, 1, 8
-     - 10, 21, 63
-     - 10, 17, 53
+     - 12, 18, 29
+     - 15, 0, 10
+     - 15, 1, 7
+     - 10, 27, 63
+     - 11, 17, 37
    * - Share of err ones at the level
-     - 0.52
-     - 0.68
-     - 0.38
-     - 0.91
-     - 0.49
+     - 0.55
+     - 0.40
+     - 0.07
+     - 0.53
+     - 0.54
    * - Main cursor (model)
-     - 181 mV
+     - 179 mV
      - 80 mV
-     - 50 mV
-     - 323 mV
-     - 235 mV
+     - 51 mV
+     - 327 mV
+     - 238 mV
    * - Peak-distortion margin (model, stretch)
-     - 57.3 mV
-     - 22.2 mV
-     - 5.1 mV (missed)
-     - 98.1 mV
-     - 71.8 mV
+     - 65.8 mV
+     - 22.3 mV
+     - 7.0 mV (missed)
+     - 101.3 mV
+     - 75.3 mV
+   * - Calibration short's leak
+     - 0.081
+     - 0.070
+     - 0.109 (missed)
+     - 0.048
+     - 0.065
    * - Data and error trim steps, largest
-     - 6.53, 6.69 mV
-     - 6.99, 7.18 mV
-     - 6.33, 6.16 mV
-     - 8.67, 8.27 mV (over 8 mV)
-     - 7.89, 7.93 mV
+     - 6.68, 6.45 mV
+     - 8.03, 7.70 mV
+     - 6.57, 6.41 mV
+     - 9.46, 8.42 mV
+     - 8.47, 7.88 mV
    * - Kickback at 150 mV
-     - 15.3 mV
-     - 7.4 mV
-     - 9.8 mV at 122 mV
-     - 5.4 mV
-     - 6.7 mV
+     - 11.6 mV
+     - 7.8 mV
+     - 7.3 mV
+     - 2.9 mV
+     - 8.1 mV
 
-The lane ran at the two crossings with the lowest margin, on mismatch seed 1:
+The lane ran at the two crossings ranked worst (a training that did not converge first, then the
+lowest margin), on mismatch seed 1:
 
 .. list-table::
    :header-rows: 1
 
    * - Lane figure
      - ss, R and C 20% low
-     - ff, 105 C, 0.665 V
+     - ff, R and C 20% high
    * - Bit errors, of 128 compared
      - 0
      - 0
    * - Eye height, each half-rate path
-     - 68.6 mV
-     - 102.9 mV
+     - 68.0 mV
+     - 237.4 mV
    * - Eye width
-     - 0.87 UI
-     - 0.87 UI
+     - 0.88 UI
+     - 0.90 UI
    * - Model eye and its error
-     - 72.5 mV, 5.6%
-     - 110.1 mV, 6.9%
+     - 72.7 mV, 6.8%
+     - 290.5 mV, 22.4% (missed)
    * - Energy
-     - 0.190 pJ/bit
-     - 0.220 pJ/bit
+     - 0.251 pJ/bit
+     - 0.284 pJ/bit
+   * - Direct tap loop
+     - 70.0 ps
+     - 44.5 ps
    * - Trained boost, tap, level
-     - 15, 1, 7
-     - 15, 0, 14
+     - 15, 1, 6
+     - 9, 34, 63
 
-Every lane row holds at both, the eye at the weakest crossing included (68.6 mV against the
-50 mV that the specification sets at the slow corner).
-
-Every binding row of the ac and model benches holds at every crossing. What fails there:
+Both lanes carried every compared bit without error. What fails at the crossings, each listed in
+``signoff/pending`` under a key with no colon:
 
 - With R and C 20% low at ss the front end loses about 5 dB of gain, the main cursor falls to
-  50 mV and the peak-distortion margin to 5.1 mV, under the stretch row's 20 mV
-  (``crossed_ss_rc_low_margin`` in ``signoff/pending``).
-- With R and C 20% high at ff the main cursor reaches 323 mV, above the error slicer's level
-  range of 245 mV, so the level ends at its top code and ``err`` is 1 for 91% of the ones. The
-  LMS loops then take their signs from the minority side alone. Training still converged, and
-  the margin there is 98.1 mV, but the level loop is out of range
-  (``crossed_ff_rc_high_level``).
-- At the same crossing the largest trim step is 8.67 mV, over the 8 mV that the trims are
-  sized to. The trim reaches 230 mV there against 186 mV at the locked ff corner, and the cause
-  is not analysed yet (``crossed_ff_rc_high_trim_step``).
-- At ss and 0 C the slicers kick 15.3 mV back into the summer output at 150 mV, about twice
-  the locked ss corner's on ``451a6bd``, which the model does not carry.
-- With R and C 20% low at ss the summer output reaches only 122 mV of the 150 mV at which the
-  kickback is stated, so the kickback there is stated at 122 mV.
+  51 mV and the peak-distortion margin to 7.0 mV, under the stretch row's 20 mV
+  (``crossed_ss_rc_low_margin``). The closed calibration short passes 0.109 of the signal there,
+  over the 0.10 of ``cal_leak`` (``crossed_ss_rc_low_cal_leak``).
+- With R and C 20% high at ff the main cursor reaches 327 mV, above the error slicer's level
+  range of 309 mV, so the level ends at its top code and training ends with stuck set and
+  converged clear after 331 us, as the logic repairs meant it to. The lane's model eye there
+  differs from the transistors' by 22.4% (``crossed_ff_rc_high_level``). At the same crossing
+  the return loss is -9.96 dB (``crossed_ff_rc_high_return_loss``) and the largest trim step
+  9.46 mV, over the 8 mV that the trims are sized to (``crossed_ff_rc_high_trim_step``).
+- At ss and 0 C the slicers kick 11.6 mV back into the summer output at 150 mV (15.3 mV on
+  ``451a6bd``), which the model does not carry.
 
 Doubled wire loads
 ------------------
