@@ -83,8 +83,11 @@ the machine, on the schematic netlists with 0.15 fF on every local net, unless i
 another run. Its `signoff run` ended with `SIGNOFF OPEN wurrel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`,
 and the run exited 0. 35 of 36 specification items passed, the lock's 2 items passed and all 4
 planted faults were caught. The one open item is the project row `flow_cpu` (23.29 against 15
-CPU minutes), which stands in `signoff/pending`. The whole run took 25.1 minutes and 129.2 CPU
-minutes (see the CPU ledger below).
+CPU minutes), which stands in `signoff/pending`. A fresh-clone run of `b47f9f6`, the final
+commit of the code, ended the same way and printed the same figures apart from CPU minutes
+(`flow_cpu` 25.05), with four more figures from the offset bench: the worst residual of each
+slicer kind (5.2, 9.6 and 5.6 mV at tt for the even, odd and error slicers) and the seed of the
+worst (2 at tt and ff, 7 at ss). Its time is in the CPU ledger below.
 
 Each figure says where it comes from: the schematic (ngspice on the blocks), the model (the link
 model on the same run's block simulations), the RTL (the logic under Verilator or Icarus) or the
@@ -180,40 +183,40 @@ open, and `flow_cpu` is open. The last release run was of `451a6bd` and ended `S
 CI must finish within 30 minutes on 8 cores and within 180 CPU minutes, so that a 2-core
 machine still finishes inside CI's 120 minutes. Every bench prints `cpu_minutes`, its own and
 its children's user and system time. The figures below come from the fresh-clone run of
-`0944f7d` above, with all four planted faults, alone on the machine. CPU time here rises with
-load: the same benches read two to three times higher on fully loaded cores than one at a time,
-and every CI run loads all 8 cores.
+`b47f9f6`, the final commit of the code, with all four planted faults, alone on the machine.
+CPU time here rises with load: the same benches read two to three times higher on fully loaded
+cores than one at a time, and every CI run loads all 8 cores.
 
 | Bench | tt | ss | ss, R and C 20% low | ff |
 |---|---|---|---|---|
-| ac | 0.06 | 0.07 | 0.06 | 0.06 |
-| model | 3.96 | 3.31 | | 4.42 |
-| offset | 11.58 | 11.79 | | 12.56 |
-| slicer | 0.95 | 0.96 | | 0.99 |
-| demux | 0.45 | 0.44 | | 0.48 |
-| lane | 6.63 | 5.96 | | 7.27 |
+| ac | 0.08 | 0.08 | 0.08 | 0.06 |
+| model | 4.07 | 3.52 | | 4.22 |
+| offset | 12.61 | 12.41 | | 13.35 |
+| slicer | 0.97 | 1.06 | | 1.03 |
+| demux | 0.47 | 0.48 | | 0.47 |
+| lane | 6.78 | 6.03 | | 7.53 |
 | logic (no corner) | 0.14 | | | |
-| flow (no corner) | 23.29 | | | |
+| flow (no corner) | 25.05 | | | |
 | fault `ctle_cap_decimal_point` (ac) | | | 0.08 | |
-| fault `summer_pair_flavour` (model) | 3.41 | 3.15 | | 3.64 |
-| fault `trim_end_not_failed` (logic, no corner) | 0.16 | | | |
-| fault `flow_derate_swapped` (flow, no corner) | 19.50 | | | |
+| fault `summer_pair_flavour` (model) | 4.44 | 4.05 | | 4.74 |
+| fault `trim_end_not_failed` (logic, no corner) | 0.23 | | | |
+| fault `flow_derate_swapped` (flow, no corner) | 22.64 | | | |
 
-| Total | `0944f7d` | `3eab211` |
-|---|---|---|
-| Benches, CPU minutes | 95.4 | 220.7 |
-| Planted faults' reruns, CPU minutes | 29.9 (four faults) | 24.7 (three faults) |
-| Whole run, CPU minutes (`/usr/bin/time`, user and system) | 129.2 | 266.8 |
-| Whole run, wall minutes (`/usr/bin/time`) | 25.1 | 53.3 |
-| signoff's spec check, wall seconds | 874 | 2404 |
-| signoff's faults check, wall seconds | 536 | 554 |
-| Unit tests | 559 passed in 53 s | 534 passed in 141 s |
+| Total | `b47f9f6` | `0944f7d` | `3eab211` |
+|---|---|---|---|
+| Benches, CPU minutes | 100.5 | 95.4 | 220.7 |
+| Planted faults' reruns, CPU minutes | 36.2 (four faults) | 29.9 (four faults) | 24.7 (three faults) |
+| Whole run, CPU minutes (`/usr/bin/time`, user and system) | 140.8 | 129.2 | 266.8 |
+| Whole run, wall minutes (`/usr/bin/time`) | 27.5 | 25.1 | 53.3 |
+| signoff's spec check, wall seconds | 914 | 874 | 2404 |
+| signoff's faults check, wall seconds | 630 | 536 | 554 |
+| Unit tests | 559 passed in 60 s | 559 passed in 53 s | 534 passed in 141 s |
 
-The run meets both budgets with all four planted faults. The lane's transmitters and clocks
-became functions of time with a 3 ps step ceiling, which halved the time points of its
-transient, the pulse run and the offset bench's threshold rounds go straight to source stepping,
-and the flow runs every step but detailed routing on one thread, leaves M2 to pin access and
-writes no per-step reports. The flow still misses its own row of 15 CPU minutes
-(`wurrel:spec:flow_cpu` in `signoff/pending`), because detailed routing alone takes about 15.
-An earlier fresh-clone run of `b2f20c4`, the same design with the layout fault under
-`--release` only, took 20.5 minutes and 109.4 CPU minutes, and printed the same figures apart from CPU minutes.
+Both runs with four faults meet both budgets, the wall time with 2.5 minutes to spare on the
+final commit. The lane's transmitters and clocks became functions of time with a 3 ps step
+ceiling, which halved the time points of its transient, the pulse run and the offset bench's
+threshold rounds go straight to source stepping, and the flow runs every step but detailed
+routing on one thread, leaves M2 to pin access and writes no per-step reports. The flow still
+misses its own row of 15 CPU minutes (`wurrel:spec:flow_cpu` in `signoff/pending`), because
+detailed routing alone takes about 15. An earlier fresh-clone run of `b2f20c4`, the same design
+with the layout fault under `--release` only, took 20.5 minutes and 109.4 CPU minutes.
