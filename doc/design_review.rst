@@ -532,6 +532,235 @@ calculation, with figures taken from the landed decks, and simulated nothing.
      - Both are kept in the ledger from each CI run.
      - ``ci_wall_budget`` in ``signoff/pending`` while it is missed.
 
+Review of the front-end offset trim plan
+----------------------------------------
+
+The plan "Front-end offset trim: the plan, not built" was read by a review that had no part in it,
+given only the specification, the architecture and the plan. It worked by reading and hand
+calculation and ran nothing; where a finding rests on its own estimate of a device, the finding says
+so. It found the trim's place sound (only a correction ahead of the summer pair gives its swing
+back) and the plan not sound to build as it stands. Nothing of the plan is built, so no row below
+has a fix in the design yet: each fix is what the plan must take before it is built, and the pending
+row summer_range stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FT-1
+     - The DAC has one binary-weighted current cell for each bit, in offset binary. Under the
+       project's model each cell is one instance with its own 15 mV draw, whatever its fin count. A
+       sink with 100 to 150 mV of overdrive under a 0.49 V common mode at ss moves 10 to 30% per
+       cell, not the 1% the plan states. At the major carry, between two's complement -1 and 0 where
+       every walk starts, the step error has a sigma of 2 x sqrt(32²+16²+8²+4²+2²+1²) x e = 73e
+       units against a nominal 2 units. At e = 10% that is 3.7 LSB. About 40% of paths then step
+       backwards at the carry, and about 60% step by more than 2 LSB (over 12 mV at the summer
+       output at ff) against fe_step_max of 7 mV. A walk that stops across such a step leaves up to
+       half of it in the summer.
+     - Misses a row (fe_step_max), biases calibration
+     - Build each weight from unit instances so that the weights average, thermometer-code the upper
+       bits so that no carry swaps more than a few units, and degenerate the units with ideal
+       resistors. Derive the step limit from the summer headroom budget rather than borrowing the
+       slicers' 7 mV, because the nominal ff step of 6.3 mV leaves only 11% of room.
+     - Offset bench prints each sample's 63-code table on transistors at every corner, with
+       fe_step_max and the count of backward steps. A logic case walks a non-monotonic table.
+   * - FT-2
+     - With the tap off the summer outputs sit 0.16 V under vdd at tt (0.540 V), so I_tail x RL is
+       about 0.32 V. When muted, each 1 kohm branch carries I_tail/2. To hold the tail node at its
+       working voltage the switch may drop only a few tens of mV, which needs Ron under about 0.2
+       RL. With its source near the tail node the switch has about 0.5 V of gate drive, where we
+       estimate several kohm per fin. It therefore needs tens of fins, as many as the summer's own
+       pair. Its junction sits behind 1 kohm with a time constant of a few ps against the loop's 6.5
+       ps, so the output sees most of it, not 0.3 to 0.45 fF, and at 1 ps per fF the loop passes 70
+       ps. A small switch instead leaves a muted differential with a sigma of about 13.6 mV x
+       Ron/R_branch (6% Ron sigma per switch), which goes straight into step 1.
+     - Misses a row (tap1_loop_ss), biases calibration
+     - Size the switch against both limits and simulate the branch before build. Returning each
+       branch to vss with the summer tail off gives the switch full gate drive and a larger branch
+       resistance, which roughly halves both the fin count and the muted differential. mute_cm_shift
+       then checks how the common mode tracks.
+     - R5 deck with the branch drawn and counted at full value. Offset bench reads the muted
+       differential over the samples (FT-4).
+   * - FT-3
+     - R3 compared the split stage without the DAC and without the gate pull-down, and as we read it
+       with the divider still in. Each copy's output is now 506 ohm per side and also carries six
+       steering drains and a pull-down. To turn the summer pair off the pull-down must sink several
+       hundred uA against those loads, or about 1.4 mA per side if it pulls to vss as written. Both
+       lower the copy's output pole, which sets boost_top_db at ss (at least 11 dB). The DAC's mean
+       of 102.5 uA per side at 506 ohm also drops about twice what 106 uA dropped at 253 ohm. Unless
+       the bias is reset, the summer input common mode falls by about 25 mV, and headroom is what
+       sank the other cure.
+     - Misses a row at risk (boost_top_db, summer headroom)
+     - Rerun R3 on the circuit as proposed, at trim code 0 and both ends, with wire 1 and 2, and
+       print the summer input common mode at each corner. Pull the gates only far enough to turn the
+       pair off. Set the DAC mean or the copy's loads so that the common mode holds.
+     - ac bench boost rows at both trim ends, the doubled-wire study, and a printed summer input
+       common mode.
+   * - FT-4
+     - mute_offset and fe_monotonic sit in the ac bench, which draws no mismatch. With ideal
+       resistors and no draw the muted outputs match and the DAC steps are equal by symmetry. Both
+       rows read 0 whatever the sizing, although the faults they should catch (FT-1, FT-2) come only
+       from the draw. Read honestly as the worst of 20 samples, a 0.5 mV limit would need Ron under
+       2% of the branch.
+     - Passes dishonestly
+     - Move both rows to the offset bench over the samples and print the worst. Set the mute_offset
+       limit from the residual budget together with the switch size.
+     - Offset bench.
+   * - FT-5
+     - Each pass runs the idle check after its first walk. If that walk is the muted one, the check
+       runs with the line cut off. A far end that is still sending then passes the check, and steps
+       2 and 3 walk on live data and keep their codes.
+     - Biases calibration
+     - Run the check with mute off after the first full set of three walks, then repeat the set from
+       the codes found. Write this order into the sequencer.
+     - A logic case with the far end live through the first set, which must return to zero codes.
+       The harness couples the line to the slicers only while mute is off.
+   * - FT-6
+     - The walks run with the tap off, where the summer output sits at 0.540 V at tt. The trained
+       tap moves it to 0.522 V (code 9), and the offset bench finds and reads the trims at 0.507 V
+       (code 21). By R6 a code moves the threshold about a fifth less for each 30 mV more common
+       mode, so at code 9 the trims act about 12% harder than when they were walked. The error
+       slicer's worst of 20 samples cancels about 2.1 x 26.5 = 56 mV. Up to 6.7 mV of error, plus up
+       to 3.5 mV of quantisation at a 7 mV step, then reaches the 10 mV of the specification's
+       residual row, and the bench never sees it.
+     - Passes dishonestly (binding residual row)
+     - Have the offset bench find each trim at the tap-off common mode and read the residual at the
+       trained tap's common mode, and give the harness the same slope. If the row then misses, scale
+       the slicer codes after LMS by the per-corner ratio of trim gain between the two common modes,
+       or take the finer slicer step.
+     - Offset bench offset_residual_mv, model bench.
+   * - FT-7
+     - Each copy has half the devices and twice the resistances at the same gain, so its output
+       noise power is twice that of the shared stage. The sinks add the channel noise of 205 uA
+       directly at the summer input. That is several times the current noise of the divider they
+       replace (gm near 2 mS per side, against 1/(4.7 kohm)). The plan runs no noise analysis, and
+       the model keeps 1.5 mV. If stage 2 gives half of today's noise power, the sigma becomes 1.84
+       mV and 7 sigma takes 2.4 mV more off each half eye.
+     - Misleads (model noise, rate estimate, pd_margin)
+     - A .noise run of pads, CTLE and summer, with the split and the DAC, at each corner. Its result
+       feeds the model's stated noise and the half-eye budget.
+     - ac bench noise figure, model bench noise statement.
+   * - FT-8
+     - The two copies take their own tail and pair mismatch. A tail with 150 to 200 mV of overdrive
+       moves 15 to 20% for a 15 mV draw. The paths' 6 GHz gain, where Cs bypasses Rs, therefore
+       differs by roughly 10 to 14% sigma, on top of the summers' own spread. Boost, tap and level
+       are trained on the even path alone, where the error slicer is. The odd path therefore runs
+       with h1 mis-cancelled by about that share, about 3 mV at the ss h1 of 30 mV, and no budget
+       line holds it. The model builds one front-end transfer for both paths.
+     - Biases training (odd path)
+     - Degenerate the copies' tails with ideal resistors. Measure each path's 6 GHz gain and h1 over
+       the samples, model the two paths separately, and give the odd path's mis-cancelled tap a
+       budget line.
+     - Offset bench prints the even-to-odd gain ratio per sample. Lane at its mismatch sample. Model
+       eye per path.
+   * - FT-9
+     - The architecture gives today's tap-1 loop as 78 ps to 90% at ss, and the plan's R5 gives 68.5
+       ps against a 70 ps row. At 1 ps per fF, the 1 ps the plan leaves is about 1 fF per summer
+       output. That 1 fF must hold the second tap's drain pair on both outputs and the edge slicers'
+       input pair and kickback, which gives the odd output as much slicer load as the error slicer
+       gives the even one. No item is counted in fF, and FT-2 may take the whole room.
+     - Blocks later work (tap1_loop_ss when tap 2 and the edge slicers land)
+     - Reconcile the two figures on one reference. Keep a capacitance ledger per summer output that
+       lists today's items, the mute branch, tap 2 and the edge slicer, and show the sum within 70
+       ps before build, or lower RL x CL now.
+     - R5 deck with the drawn items, tap1_loop_ss.
+   * - FT-10
+     - The reach covers four sigma only from code 7 at tt, 4 at ss and 8 at ff. At code 0 at tt the
+       worse path's 59 mV rms is 32.9 mV at the summer input. There 102 mV is 3.1 sigma, and about
+       0.2% of paths would flag a time-out although they fit at the trained code. The plan does not
+       name the boost code of the first pass. The two-tap mode picks the boost by scan, code 6 at ss
+       and not yet known at tt and ff.
+     - Spurious time-out
+     - Run the first pass at the top boost code, where the offset is smallest, and state it. Check
+       the reach at the two-tap codes when that mode is planned.
+     - A logic case whose offset fits at the top code but not at code 0, which must converge.
+   * - FT-11
+     - A pass now holds a muted walk of up to 16 codes and a front-end walk of up to 32 before the
+       slicer walk, about 10.6 us more at 0.22 us per code. If the calibration time-out in LIMITS is
+       kept as it is, a legal sample near the reach can flag. The training time row comes from the
+       lane's one mismatch sample, whose walks are short, so it hides the worst case, which we count
+       at about 35 us.
+     - Spurious time-out, training row measured on a benign case
+     - Recompute the calibration time-out from the longest legal pass, with margin. Add logic cases
+       one code inside the front-end reach in both signs, which must converge, and one outside,
+       which must flag. Have the model bench also train a sample at the edge of the reach and print
+       its time.
+     - Logic bench, model bench training_time_us.
+   * - FT-12
+     - summer_headroom subtracts four sigma of the post-trim offset linearly from the centred swing.
+       R2 shows that the swing read at the offset is lower, which allows a sigma of 13.8 against
+       15.7 mV at tt, 18.7 against 21.2 mV at ss and 28.2 against 31.1 mV at ff. A sigma over 20
+       samples also hides a single sample left off-centre by a large step (FT-1). The main cursor
+       leaves out the h1 that the pair carries before the tap subtracts it.
+     - Passes dishonestly
+     - Read each sample's swing from its own DC sweep at its residual, which the bench already runs,
+       and take the worst sample. State whether the swing must also carry h1.
+     - Offset bench summer_headroom.
+   * - FT-13
+     - summer_headroom replaces the listed summer_range. A locked limit is never revised, and a row
+       shown out of reach by analysis and three recorded attempts stays printed as unmet with its
+       best figure. The needs the plan quotes for the other cure (303 to 349 mV) are also not main
+       cursor plus four sigma, which gives 260 to 341 mV. The two rows therefore measure different
+       things.
+     - Breaks a project rule
+     - Keep summer_range printed, as unmet with its best figure if that is its state, and add
+       summer_headroom beside it. Define the needed swing once, for both rows.
+     - Limits file, offset bench printing both rows.
+   * - FT-14
+     - The limit of fe_reach_min is four sigma of a figure that the same run measures, and a fixed
+       limit cannot hold that. The offset-binary DAC also has no zero code. Two's complement 0 is
+       one unit high, so with the walker ending at -31 the reach is 63 units (105 mV) one way and 61
+       units (102 mV) the other, and code 0 leaves 1.7 mV at the summer input.
+     - Cosmetic
+     - Print the ratio of the least reach to the path sigma, on the shorter side, with a limit of at
+       least 4.
+     - Offset bench.
+   * - FT-15
+     - The muted pass repeats the own-threshold pass, which costs 7.8 CPU minutes at tt in CI and
+       10.8 at ss in R7, so ss costs more than the 8 per corner assumed. Scaling tt's 14.8 minutes
+       by R7 over R6 puts the offset bench at ss near 17.8 minutes today. With the pass added it
+       runs 28 to 30 minutes as one job, the longest of the run and at the 30-minute target. Faults
+       that rerun the offset bench pay this again, which the 152 to 164 minutes leave out.
+     - Breaks CI time
+     - Let the muted pass replace the own-threshold pass. It gives each slicer's threshold at the
+       calibration common mode and its sigma, so the bench grows only by the gain probe and the
+       sweeps. Otherwise split the offset bench by slicer, and record the measured minutes, fault
+       reruns included, in the ledger.
+     - CI ledger, wall time of the offset job at ss.
+   * - FT-16
+     - The model's trim row comes from a nominal sweep of the 63 codes, so the harness walks a
+       perfect DAC while the transistors carry FT-1's steps. Its muted slicer has its own threshold
+       and noise but no muted summer differential (FT-2) and no common-mode slope (FT-6). The codes
+       found on the model, and the residuals and times it prints, then describe a circuit that the
+       transistors are not. The plan also adds measurements (steps, reach, headroom, muted
+       differential) without tests.
+     - Passes dishonestly
+     - Feed the model each sample's code table and muted differential from the offset bench, and the
+       threshold's common-mode slope from the slicer data. Keep offset_sigma_mv as the sigma of the
+       whole path before any trim. Give each new measurement a known-answer test, unequal values in
+       both orders where it picks a worst, and a garbled input that must fail.
+     - Model bench, offset bench, measurement tests.
+   * - FT-17
+     - The sinks of the two paths draw 410 uA (0.29 mW, 0.024 pJ/bit), about twice today's divider
+       (2 x 106 uA). The plan does not say whether the figure is net of the divider or includes the
+       DAC's bias branch. The row is safe at about 0.285 of 1.2 pJ/bit. Against the architecture's
+       0.35 pJ/bit, with tap 2, three PIs and two edge slicers still to come, the DAC takes about a
+       quarter of the 0.089 pJ/bit left.
+     - Cosmetic
+     - State the net figure, including the bias branch.
+     - Lane energy_pj_per_bit at tt.
+   * - FT-18
+     - Four more states fill 15 of the 16 state codes, and the second tap, its boost scan and clock
+       recovery each need several.
+     - Blocks later work
+     - Widen the state register now, while the reset test and the flow check the change.
+     - Logic bench, Icarus reset test, flow slack.
+
 Planted faults
 --------------
 
@@ -565,5 +794,5 @@ Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a cop
      - The SDC's early and late derates are swapped, so the timer speeds up late paths and slows
        early ones by 5%, and every slack row still passes.
      - ``flow_derate`` (flow), from the derate that the bench measures on the timer
-     - ``signoff run --release`` only, because it reruns the whole flow (caught there on
-       ``451a6bd``, and in the CI run of ``b4dd9af``, which ran all four faults)
+     - the ``faults`` check of every CI run since ``0944f7d`` (before that ``signoff run
+       --release`` only, because the flow then cost more than CI could hold)
