@@ -34,6 +34,7 @@ proc wurrel::demux {} {
     foreach name {clk_to_data_min_ps clk_to_data_max_ps rise_edge_distance_ps sdc_min_margin_ps sdc_max_margin_ps} {
         puts "$name = [dict get $result $name]"
     }
+    puts "decision_latency_ui = [demux_latency $table $vdd $demux_windows]"
     puts "output_edges = [llength $edges]"
     puts "cpu_minutes = [cpu_minutes]"
 }
@@ -181,4 +182,113 @@ proc wurrel::demux_sdc {path} {
         fail "$path: the min input delay [dict get $found min] ps exceeds the max [dict get $found max] ps"
     }
     return [list [dict get $found min] [dict get $found max]]
+}
+
+# DECISION LATENCY
+
+# The bit that a latch output of demux_delay.sp carries at each of its clock edges: the even
+# stream is high for bits 0 to 3 of every eight, the odd one for bits 2 to 5.
+proc wurrel::demux_stream_bit {stream index} {
+    set offset [dict get {even 0 odd 2} $stream]
+    return [expr {($index - $offset) % 8 < 4}]
+}
+
+# Bits of the word as d0..d7 hold them at the capture edge, oldest first for each stream.
+namespace eval wurrel {
+    variable demux_word {even {d0 d2 d4 d6} odd {d1 d3 d5 d7}}
+}
+
+# The index modulo 8 of the newest bit of a stream whose four bits of the word read LEVELS,
+# oldest first.
+proc wurrel::demux_newest {stream levels where} {
+    set found {}
+    for {set newest 0} {$newest < 8} {incr newest} {
+        set expected [lmap age {3 2 1 0} {demux_stream_bit $stream [expr {$newest - $age}]}]
+        if {$expected eq $levels} {
+            lappend found $newest
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "$where: the $stream bits [join $levels {}] are no four bits of the bench's stream"
+    }
+    return [lindex $found 0]
+}
+
+# UI from the odd slicer's clock edge at the bench source for the newest bit of each word to
+# the rising edge of clk_1g5 that takes the word into the logic, the largest over the windows.
+# The levels at the capture edge give the newest bit modulo 8, since the streams repeat every
+# eight bits (16 UI), and the newest bit is the last one whose latch output came before the
+# falling edge at which the word register took it. The sampling instant follows the clock
+# edge by the lane's clock-to-sample delay (19 to 33 ps), so the figure is that much long.
+proc wurrel::demux_latency {path vdd windows} {
+    variable demux_first
+    variable demux_latch
+    variable demux_word
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set period [expr {2 / 12e9}]
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        if {[llength $words] != 10} {
+            fail "$path:$number: [llength $words] fields, not 10"
+        }
+        lassign $words window output fall cross open close level_open level_close
+        foreach value [list $window $fall $close $level_close] {
+            if {![string is double -strict $value]} {
+                fail "$path:$number: '$value' is not a number"
+            }
+        }
+        dict set rows $window $output [list $fall $close $level_close]
+    }
+    set latencies {}
+    for {set window 1} {$window <= $windows} {incr window} {
+        if {![dict exists $rows $window]} {
+            fail "$path: no lines for window $window"
+        }
+        set where "$path: window $window"
+        set newest {}
+        foreach {stream outputs} $demux_word {
+            set levels {}
+            foreach output $outputs {
+                if {![dict exists $rows $window $output]} {
+                    fail "$where has no line for $output"
+                }
+                lassign [dict get $rows $window $output] fall close level
+                if {$level < 0.1 * $vdd} {
+                    lappend levels 0
+                } elseif {$level > 0.9 * $vdd} {
+                    lappend levels 1
+                } else {
+                    fail "$where: $output reads $level V at the capture edge, no logic level"
+                }
+            }
+            dict set newest $stream [demux_newest $stream $levels $where]
+        }
+        if {[dict get $newest even] != [dict get $newest odd]} {
+            fail "$where: the newest even bit is [dict get $newest even] and the odd one [dict get $newest odd] modulo 8, not one pair"
+        }
+        set index [dict get $newest odd]
+        set edge [expr {$demux_first * 1e-12 + ($index + 0.5) * $period}]
+        set step [expr {8 * $period}]
+        set limit [expr {$fall - $demux_latch * 1e-12}]
+        if {$edge > $limit} {
+            fail "$where: no bit of its pattern reached the latch before the word register took it"
+        }
+        set edge [expr {$edge + floor(($limit - $edge) / $step) * $step}]
+        if {$close <= $edge} {
+            fail "$where: the capture edge comes before the newest bit"
+        }
+        lappend latencies [expr {($close - $edge) * 12e9}]
+    }
+    return [format %.2f [tcl::mathfunc::max {*}$latencies]]
 }

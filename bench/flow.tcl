@@ -50,6 +50,7 @@ proc wurrel::flow {} {
     puts "hold_slack_fast_ns = [dict get $fast hold_slack_ns]"
     puts "unconstrained_endpoints = $unconstrained"
     puts "unannotated_nets = $unannotated"
+    puts "code_path_ps = [flow_code_path $folder $results]"
     puts "cpu_minutes = [cpu_minutes]"
 
     # The slacks above leave out what no check reaches, so either count fails the bench.
@@ -59,6 +60,53 @@ proc wurrel::flow {} {
     if {$unannotated > 0} {
         fail "$unannotated driven nets have no parasitics from the routed design"
     }
+}
+
+# CODE PATH
+
+# The latest arrival at a code pin after the clk_1g5_i edge that launches it, routed, at the
+# slow corner, in ps. It takes in the divider and the clk_word tree, because the harness
+# counts a code's latency from the clk_1g5 edge on which clk_word rises.
+proc wurrel::flow_code_path {folder results} {
+    variable root
+    set libraries [flow_libraries WC_NLDM_LIB_FILES [file join $folder orfs]]
+    set script [file join $folder code_path.tcl]
+    set handle [open $script w]
+    puts $handle [list foreach path $libraries {read_liberty $path}]
+    puts $handle [list read_db [file join $results 6_final.odb]]
+    puts $handle [list set ::env(WURREL_DEMUX_DELAYS) [file join $root flow wurrel_dig demux_delays.sdc]]
+    puts $handle [list read_sdc [file join $root flow wurrel_dig constraint.sdc]]
+    puts $handle [list read_spef [file join $results 6_final.spef]]
+    puts $handle {set_propagated_clock [all_clocks]
+set latest {}
+foreach port [get_ports {b_o[*] t_o[*] l_o[*] re_o[*] ro_o[*] rx_o[*] cal_o}] {
+    set end [lindex [find_timing_paths -path_delay max -to $port] 0]
+    if {$end eq ""} {
+        error "no timed path to [get_full_name $port]"
+    }
+    lappend latest [$end data_arrival_time]
+}
+if {[llength $latest] != 35} {
+    error "[llength $latest] code pins, expected 35"
+}
+puts "code_path: [format %.1f [expr {[tcl::mathfunc::max {*}$latest] * 1e12}]]"}
+    close $handle
+    set log [file join $folder code_path.log]
+    if {[catch {exec -ignorestderr openroad -no_init -no_splash -threads 1 -exit $script >& $log} message]} {
+        fail "the code path run failed: $message (log $log)"
+    }
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    if {[regexp -line {^\s*(\[ERROR [A-Z]+-\d+\].*|Error:.*)$} $output -> line]} {
+        fail "the code path run reported: $line (log $log)"
+    }
+    if {[regexp -all -line {^code_path: } $output] != 1 ||
+        ![regexp -line {^code_path: (\S+)$} $output -> value] || ![string is double -strict $value] ||
+        $value <= 0 || $value >= 2666.7} {
+        fail "the code path run printed no single arrival within a clk_word period (log $log)"
+    }
+    return $value
 }
 
 # ROUTE

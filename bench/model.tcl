@@ -126,10 +126,97 @@ proc wurrel::pulse_run {trained tap_step budget} {
                 --tap $tap_step {*}$budget]
 }
 
+# CODE LATENCY
+
+# Each code steps by one near its trained value, across a carry so that several bits switch:
+# the boost from 7 to 8, the tap from 31 to 32 and the level from 23 to 24. The trims act
+# only while calibration runs, and the slicer bench's trim settling already bounds them.
+namespace eval wurrel {
+    variable code_step_at 100       ;# ps, the boost and tap steps at the pins
+    variable code_level_at 1100     ;# ps, the level step, once the tap has settled
+    variable code_step_stop 30000   ;# ps
+    variable code_steps {boost {a_b 4 7 8} tap {b_t 6 31 32} level {b_l 6 23 24}}
+}
+
+# Source lines for the code pins PREFIX0 and up. A bit that changes is driven through the
+# deck's drive resistor and route at the deck's parameter AT, the others are held.
+proc wurrel::code_pins {prefix count from to {at step}} {
+    set lines {}
+    foreach before [code_bits $from $count] after [code_bits $to $count] index [lrange {0 1 2 3 4 5} 0 $count-1] {
+        set pin $prefix$index
+        if {$before == $after} {
+            lappend lines "V$pin $pin 0 {$before*vdd}"
+        } else {
+            lappend lines "V${pin}_drive ${pin}_drive 0 pwl(0 {$before*vdd} {$at-edge/2} {$before*vdd} {$at+edge/2} {$after*vdd})" \
+                "R${pin}_drive ${pin}_drive $pin {drive}" "C${pin}_route $pin 0 {route*wire}"
+        }
+    }
+    return [join $lines \n]
+}
+
+# The bits of a step that rise and that fall, as two lists of indices.
+proc wurrel::code_switched {count from to} {
+    set rising {}
+    set falling {}
+    foreach before [code_bits $from $count] after [code_bits $to $count] index [lrange {0 1 2 3 4 5} 0 $count-1] {
+        if {$after > $before} {
+            lappend rising $index
+        } elseif {$after < $before} {
+            lappend falling $index
+        }
+    }
+    if {![llength $rising] || ![llength $falling]} {
+        fail "code step $from to $count bits of $to raises or lowers no bit"
+    }
+    return [list $rising $falling]
+}
+
+# Probes in the order that model.timing reads them: for each code a rising and a falling pin,
+# then its node. The level's node is the unit gate of every bit that switches.
+proc wurrel::code_steps_start {} {
+    variable code_step_at
+    variable code_level_at
+    variable code_step_stop
+    variable code_steps
+    set probes {}
+    dict for {name step} $code_steps {
+        lassign $step prefix count from to
+        lassign [code_switched $count $from $to] rising falling
+        lappend probes "v($prefix[lindex $rising 0])" "v($prefix[lindex $falling 0])"
+        switch -- $name {
+            boost {lappend probes "v(a_ctp)-v(a_ctn)"}
+            tap {lappend probes "v(b_sep)-v(b_sen)"}
+            level {
+                foreach bit [lsort -integer [concat $rising $falling]] {
+                    lappend probes "v(xb_slice_x.level_bias$bit)"
+                }
+                set gates [llength [concat $rising $falling]]
+            }
+        }
+    }
+    lassign [dict get $code_steps boost] - - from to
+    set boost [list [code_pins a_b 4 $from $to] [code_pins a_t 6 0 0]]
+    lassign [dict get $code_steps tap] - - from to
+    lassign [dict get $code_steps level] - - level_from level_to
+    set others [list [code_pins b_b 4 8 8] [code_pins b_t 6 $from $to] [code_pins b_l 6 $level_from $level_to level_step]]
+    foreach prefix {b_re b_rx} {
+        lappend others [code_pins $prefix 6 0 0]
+    }
+    set saved [lsort -unique [regexp -all -inline {v\([^)]+\)} [join $probes]]]
+    set tokens [list STEP $code_step_at LEVEL_STEP $code_level_at STOP $code_step_stop BOOST_PINS [join $boost \n] \
+                    TAP_LEVEL_PINS [join $others \n] SAVE [join $saved] PROBES [join $probes]]
+    return [list [spice_start [deck code_steps code_steps $tokens]] $gates]
+}
+
+proc wurrel::code_steps_result {gates} {
+    return [python -m model.timing code-steps [data code_steps.txt 100] --vdd [given SIGNOFF_VDD] --level-gates $gates]
+}
+
 # MODEL BENCH
 
-# The corner's table from its block runs, the lane AC session beside the tap and slicer steps.
-# Returns the table, the tap-step file and the search's figures.
+# The corner's table from its block runs, the lane AC session beside the tap and slicer steps,
+# with the latencies of the code-step run written in. Returns the table, the tap-step file and
+# the figures of the search and the latencies.
 proc wurrel::corner_table {} {
     set corner [corner]
     slicer_script
@@ -137,6 +224,7 @@ proc wurrel::corner_table {} {
     set noise [noise_start]
     set tap [tap_run]
     set loop [tap_settled_start]
+    lassign [code_steps_start] code gates
     set steps [slicer_run]
     spice_wait $noise
     set noise_mv [need [parse [noise_result]] noise_mv]
@@ -148,7 +236,11 @@ proc wurrel::corner_table {} {
     set table [file join [run_folder] wurrel_table.txt]
     set found [python -m model.link table [run_folder] --tap $tap --steps $steps --corner $corner --out $table \
                    {*}$budget]
-    return [list $table $tap $found $budget]
+    spice_wait $code
+    set settle [code_steps_result $gates]
+    set latency [python -m model.timing latency $table --settle-ps [need [parse $settle] code_settle_ps] \
+                     --source "the model bench's code-step run at $corner"]
+    return [list $table $tap [join [list $found $settle $latency] \n] $budget]
 }
 
 # The block runs at the corner, the model's search, the harness's table, the training on it and

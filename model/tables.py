@@ -18,19 +18,25 @@ VICTIM_SEED = 0x7F
 #   cal_leak             share of the signal that the calibration short passes, from the model bench
 #   tap_settled          share of the tap-1 step settled at t*, from the lane's tap-loop run
 #   decision_latency_ui  UI from the sampling instant of the newest bit of a capture to the
-#                        rising edge of clk_1g5 that takes it into the logic, from the demux bench
-#   code_latency_ui      UI from the rising edge of clk_word to a new code acting at the slicers
-#                        and summers, from the slicer bench's trim and level steps
+#                        rising edge of clk_1g5 that takes it into the logic, the budget that
+#                        the demux bench holds
+#   code_latency_ui      UI from the rising edge of clk_word to a new code acting at the summer
+#                        output or the slicer threshold, the flow bench's budget for the logic
+#                        and the model bench's code-step run
 SCALARS = ("noise_mv", "cal_leak", "tap_settled", "decision_latency_ui", "code_latency_ui")
 
-# Until those runs write them, a table takes these values and says so in its comments.
-# The decision latency is read off rx_demux: the retime flop on the falling edge of the late
-# clock, shift stage 0 on the next rising edge, the word register on the falling edge after,
-# and the logic's capture half a clk_1g5 period (4 UI) later, 6.4 UI in all at tt for the
-# newest (odd) bit and 13.4 UI for the oldest. Every step is a clock edge, so the figure holds
-# at each corner to a fraction of a UI. No run measures the code path yet, so one clk_word
-# period stands in for it.
+# Until those runs write them, a table takes these values and says so in its comments. The
+# model bench replaces both latencies (model/timing.py) before any training reads the table.
 PLACEHOLDERS = {"noise_mv": 1.5, "tap_settled": 0.9, "decision_latency_ui": 6.4, "code_latency_ui": 32.0}
+
+# LATENCY BUDGETS
+# The model bench does not run the flow or the demux, so it takes their parts as budgets that
+# rows of those benches hold. The routed logic's latest code pin came 690 ps after clk_1g5_i
+# at the slow corner (flow bench's code_path_ps), and the demux bench gave decision latencies
+# of 7.68, 8.31 and 7.29 UI at tt, ss and ff (both on the working tree of wip-latency). 9 UI is
+# the most for which the harness holds a capture for one clk_1g5 period.
+CODE_PATH_PS = 800.0
+DECISION_LATENCY_UI = 9.0
 
 
 class TableError(ValueError):

@@ -5,11 +5,19 @@ from pathlib import Path
 
 import numpy as np
 
-from model import channel, link, measure
+from model import channel, link, measure, tables
 from model.acdata import AcDataError, read_ac
 from model.link import UNIT_INTERVAL
 
 MIN_TAP_STEP = 1e-3  # V
+
+# CODE STEPS
+SETTLED_SHARE = 0.97
+TAIL_SHARE = 0.1      # last part of the run, which must already hold the final value
+TAIL_BAND = 0.01      # of the step
+# Least step at each node: one code of boost or tap moves the output by about 2.5 and 1.4 mV
+# at tt, and a level unit gate swings between ground and the slicer's common mode.
+MIN_CODE_STEP = {"boost": 0.5e-3, "tap": 0.5e-3, "level": 0.1}  # V
 
 
 class TimingError(ValueError):
@@ -119,6 +127,141 @@ def tap_settled(path, after, vdd_fraction=0.5, span_ui=1.8):
     return float((sample - before) / step)
 
 
+# CODE STEPS
+
+def pin_crossing(time, pins, vdd):
+    """The earliest mid-swing crossing of the switching code pins, which must start at a rail."""
+    if vdd <= 0:
+        raise TimingError(f"supply {vdd} V is not positive")
+    crossings = []
+    for number, pin in enumerate(pins):
+        if abs(pin[0]) > 0.1 * vdd and abs(pin[0] - vdd) > 0.1 * vdd:
+            raise TimingError(f"code pin {number} starts at {pin[0]:.3f} V, not at a rail")
+        side = pin > vdd / 2
+        changes = np.flatnonzero(side[1:] != side[:-1])
+        if changes.size == 0:
+            raise TimingError(f"code pin {number} never crosses {vdd / 2:.3f} V")
+        index = changes[0]
+        fraction = (vdd / 2 - pin[index]) / (pin[index + 1] - pin[index])
+        crossings.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return min(crossings)
+
+
+def pin_departure(time, pins, vdd):
+    """The first time that any of the pins leaves its starting rail by a tenth of the supply."""
+    moved = [np.flatnonzero(np.abs(pin - pin[0]) > 0.1 * vdd) for pin in pins]
+    if any(indices.size == 0 for indices in moved):
+        raise TimingError("a code pin never leaves its starting rail")
+    return min(time[indices[0]] for indices in moved)
+
+
+def settle_time(time, node, start, minimum, name="node", end=None):
+    """Time from start until node stays within 3% of its step of the final value.
+
+    The step runs from the node's value at the first point, before any pin moves, to its value
+    at the end of the window (the run's end unless given), which must hold over the window's
+    last tenth.
+    """
+    if end is not None:
+        inside = time <= end
+        if np.count_nonzero(inside) < 2 or end <= start:
+            raise TimingError(f"{name}: the window ends at {end * 1e12:.1f} ps, before its step")
+        time, node = time[inside], node[inside]
+    before, final = node[0], node[-1]
+    step = final - before
+    if abs(step) < minimum:
+        raise TimingError(f"{name} moves {step * 1e3:.3f} mV, less than the {minimum * 1e3:.1f} mV expected of a code step")
+    tail = time >= time[-1] - TAIL_SHARE * (time[-1] - time[0])
+    drift = np.max(np.abs(node[tail] - final))
+    if drift > TAIL_BAND * abs(step):
+        raise TimingError(f"{name} still moves {drift * 1e3:.3f} mV in the run's last tenth, so it has not settled")
+    band = (1 - SETTLED_SHARE) * abs(step)
+    outside = np.flatnonzero((time > start) & (np.abs(node - final) > band))
+    if outside.size == 0:
+        return 0.0
+    index = outside[-1]
+    if index + 1 >= time.size:
+        raise TimingError(f"{name} is outside its band at the end of the run")
+    # Straight between the last point outside the band and the next one.
+    before_gap = abs(node[index] - final) - band
+    after_gap = abs(node[index + 1] - final) - band
+    fraction = before_gap / (before_gap - after_gap) if before_gap != after_gap else 0.0
+    return float(time[index] + fraction * (time[index + 1] - time[index]) - start)
+
+
+def code_steps(path, vdd, level_gates):
+    """Settling of each code step of code_steps.sp, s: boost at the CTLE output, tap at the even
+    summer output, and level as the latest of the unit gates that switch.
+
+    Each code has a rising and a falling pin, then its node or, for the level, its gates.
+    """
+    if level_gates < 2:
+        raise TimingError(f"{level_gates} level gates, but a step switches at least two")
+    time, values = measure.read_wrdata(path, 8 + level_gates)
+    boost_start = pin_crossing(time, values[0:2], vdd)
+    tap_start = pin_crossing(time, values[3:5], vdd)
+    level_start = pin_crossing(time, values[6:8], vdd)
+    # The level step moves the summer output a little, so the tap is read before it.
+    tap_end = pin_departure(time, values[6:8], vdd)
+    settled = {
+        "boost": settle_time(time, values[2], boost_start, MIN_CODE_STEP["boost"], "the CTLE output"),
+        "tap": settle_time(time, values[5], tap_start, MIN_CODE_STEP["tap"], "the even summer output", tap_end),
+        "level": max(settle_time(time, values[8 + gate], level_start, MIN_CODE_STEP["level"],
+                                 f"level unit gate {gate + 1} of {level_gates}") for gate in range(level_gates)),
+    }
+    return settled
+
+
+# TABLE LATENCIES
+
+def code_latency_ui(settle):
+    """The logic's committed part of the code path and the slowest code step, in UI."""
+    if not 0 <= settle < 1e-6:
+        raise TimingError(f"a code step settling in {settle * 1e12:.1f} ps is out of range")
+    return (tables.CODE_PATH_PS * 1e-12 + settle) / UNIT_INTERVAL
+
+
+def write_latencies(path, settle, source):
+    """Put the decision and code latencies into a model table in place of the values it has.
+
+    Only the two scalar lines and their comments change. Every other line stays as it was, and
+    the result is read back through the table's own checks.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise TimingError(f"{path}: no such file")
+    values = {"decision_latency_ui": tables.DECISION_LATENCY_UI, "code_latency_ui": code_latency_ui(settle)}
+    comments = [f"# decision_latency_ui {values['decision_latency_ui']:g} is the budget that the demux bench's "
+                "row decision_latency holds",
+                f"# code_latency_ui {values['code_latency_ui']:.2f} is the flow bench's budget of "
+                f"{tables.CODE_PATH_PS:g} ps for the logic (row code_path)",
+                f"# and the slowest code step, {settle * 1e12:.1f} ps, of {source}"]
+    lines = path.read_text(errors="replace").splitlines()
+    kept, found = [], {name: 0 for name in values}
+    for line in lines:
+        words = line.split()
+        if line.startswith("#") and len(words) > 1 and words[1] in values:
+            continue
+        if words and words[0] in values:
+            found[words[0]] += 1
+            line = f"{words[0]} {values[words[0]]:.6e}"
+        kept.append(line)
+    for name, count in found.items():
+        if count != 1:
+            raise TimingError(f"{path}: {count} {name} lines, expected one")
+    header = next((index for index, line in enumerate(kept) if not line.startswith("#")), len(kept))
+    kept[header:header] = comments
+    temporary = path.with_name(path.name + ".new")
+    temporary.write_text("\n".join(kept) + "\n")
+    try:
+        tables.read(temporary)
+    except tables.TableError:
+        temporary.unlink()
+        raise
+    temporary.replace(path)
+    return values
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -134,6 +277,14 @@ def main(argv=None):
     settled = verbs.add_parser("tap-settled", help="share of the tap step settled one UI after its clock edge")
     settled.add_argument("path", help="tap_loop.txt of the tap-loop run")
     settled.add_argument("--after", type=float, required=True, help="time after which the odd decision flips, s")
+    latency = verbs.add_parser("latency", help="write the measured latencies into a model table")
+    latency.add_argument("table")
+    latency.add_argument("--settle-ps", type=float, required=True, help="slowest code step of the code-step run, ps")
+    latency.add_argument("--source", required=True, help="the run that gave the code step, for the table's comment")
+    steps = verbs.add_parser("code-steps", help="settling of the boost, tap and level code steps")
+    steps.add_argument("path", help="code_steps.txt of the code-step run")
+    steps.add_argument("--vdd", type=float, required=True)
+    steps.add_argument("--level-gates", type=int, required=True, help="level unit gates that switch, after the pins")
     arguments = parser.parse_args(argv)
     try:
         if arguments.verb == "sample-delay":
@@ -141,11 +292,20 @@ def main(argv=None):
                                              arguments.bisections, arguments.vdd)
             print(f"sample_delay_ps = {value * 1e12:.2f}")
             print(f"sample_resolution_ps = {resolution * 1e12:.2f}")
+        elif arguments.verb == "latency":
+            values = write_latencies(arguments.table, arguments.settle_ps * 1e-12, arguments.source)
+            for name, value in values.items():
+                print(f"{name} = {value:.2f}")
+        elif arguments.verb == "code-steps":
+            settled = code_steps(arguments.path, arguments.vdd, arguments.level_gates)
+            for name, value in settled.items():
+                print(f"code_settle_{name}_ps = {value * 1e12:.1f}")
+            print(f"code_settle_ps = {max(settled.values()) * 1e12:.1f}")
         elif arguments.verb == "tap-settled":
             print(f"tap_settled_fraction = {tap_settled(arguments.path, arguments.after):.4f}")
         else:
             print(f"pulse_settle_ui = {settle_at_summer(arguments.path):.1f}")
-    except (TimingError, AcDataError, measure.MeasurementError, OSError) as error:
+    except (TimingError, AcDataError, measure.MeasurementError, tables.TableError, OSError) as error:
         print(f"model.timing: {error}", file=sys.stderr)
         return 1
     return 0

@@ -321,3 +321,114 @@ def test_generator_refuses_a_missing_folder_and_unknown_words(tmp_path):
     result = subprocess.run(["tclsh", str(GENERATOR), "plot"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1 and "unknown command 'plot'" in result.stderr
     assert not (tmp_path / "demux_delays.sdc").exists()
+
+
+# DECISION LATENCY
+
+PERIOD = 2 / 12e9
+UNIT = 1 / 12e9
+FIRST = 100e-12
+
+
+def stream_bit(stream, index):
+    """The bit that demux_delay.sp's latch outputs carry: even high for bits 0 to 3 of eight, odd for 2 to 5."""
+    return int((index - (0 if stream == "even" else 2)) % 8 < 4)
+
+
+def latency_table(latencies, first_newest=10, vdd=VDD, change=None):
+    """Rows whose levels at the capture edge hold the four bit pairs up to the newest one, and whose
+    capture edge comes latencies[window] UI after the odd clock edge of that bit."""
+    lines = ["* window output fall_s cross_s open_s close_s open_v close_v low_v high_v"]
+    word = {"even": ("d0", "d2", "d4", "d6"), "odd": ("d1", "d3", "d5", "d7")}
+    for window, latency in enumerate(latencies, start=1):
+        newest = first_newest + 4 * (window - 1)
+        close = FIRST + (newest + 0.5) * PERIOD + latency * UNIT
+        open_, fall = close - WORD, close - WORD / 2
+        levels = {}
+        for stream, outputs in word.items():
+            for age, output in zip((3, 2, 1, 0), outputs):
+                levels[output] = stream_bit(stream, newest - age)
+        levels["err"] = 0
+        for output in OUTPUTS:
+            level = vdd if levels[output] else 0.0
+            row = [str(window), output] + [f"{value:.9E}" for value in
+                                           (fall, fall + 10e-12, open_, close, vdd - level, level, level, level)]
+            if change:
+                row = change(window, output, row)
+            lines.append(" ".join(row))
+    return "\n".join(lines) + "\n"
+
+
+def latency(tmp_path, table, vdd=VDD, windows=WINDOWS):
+    path = tmp_path / "demux_delay.txt"
+    path.write_text(table)
+    return tclsh("source bench/lib.tcl\nsource bench/demux.tcl\n"
+                 f"puts \"decision_latency_ui = [wurrel::demux_latency {path} {vdd} {windows}]\"\n")
+
+
+@pytest.mark.parametrize("value", [5.0, 7.5, 12.25])
+def test_latency_known_answer(tmp_path, value):
+    result = latency(tmp_path, latency_table([value] * WINDOWS))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["decision_latency_ui"] == pytest.approx(value, abs=0.01)
+
+
+@pytest.mark.parametrize("newest", range(8, 16))
+def test_latency_finds_the_newest_bit_at_any_word_phase(tmp_path, newest):
+    result = latency(tmp_path, latency_table([7.5] * WINDOWS, first_newest=newest))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["decision_latency_ui"] == pytest.approx(7.5, abs=0.01)
+
+
+@pytest.mark.parametrize("values", [[7.5, 8.25, 7.5, 7.5, 7.5, 7.5], [8.25, 7.5, 7.5, 7.5, 7.5, 7.5]])
+def test_latency_is_the_largest_of_the_windows_in_either_order(tmp_path, values):
+    result = latency(tmp_path, latency_table(values))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["decision_latency_ui"] == pytest.approx(8.25, abs=0.01)
+
+
+def test_latency_of_the_measured_tt_table(tmp_path):
+    result = latency(tmp_path, (CASES / "tt_edges.txt").read_text())
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["decision_latency_ui"] == 7.68
+
+
+def flip_level(window, output, vdd=VDD):
+    def change(row_window, row_output, row):
+        if (row_window, row_output) == (window, output):
+            row[7] = f"{vdd - float(row[7]):.9E}"
+        return row
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (flip_level(2, "d3"), "no four bits"),
+    (flip_level(4, "d4"), "no four bits"),
+    (lambda window, output, row: row[:7] + ["0.35"] + row[8:] if (window, output) == (3, "d6") else row,
+     "no logic level"),
+])
+def test_latency_refuses_a_word_off_the_pattern(tmp_path, change, message):
+    result = latency(tmp_path, latency_table([7.5] * WINDOWS, change=change))
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_latency_refuses_even_and_odd_bits_of_other_pairs(tmp_path):
+    table = latency_table([7.5] * WINDOWS)
+    shifted = latency_table([7.5] * WINDOWS, first_newest=11)
+    odd = {"d1", "d3", "d5", "d7"}
+    rows = [line if line.startswith("*") or line.split()[1] not in odd else other
+            for line, other in zip(table.splitlines(), shifted.splitlines())]
+    result = latency(tmp_path, "\n".join(rows) + "\n")
+    assert result.returncode != 0
+    assert "not one pair" in result.stderr
+
+
+def test_latency_refuses_a_missing_or_short_table(tmp_path):
+    result = latency(tmp_path, latency_table([7.5] * (WINDOWS - 1)))
+    assert result.returncode != 0
+    assert "no lines for window 6" in result.stderr
+    result = tclsh("source bench/lib.tcl\nsource bench/demux.tcl\n"
+                   f"wurrel::demux_latency {tmp_path / 'missing.txt'} 0.7 6\n")
+    assert result.returncode != 0
+    assert "missing" in result.stderr

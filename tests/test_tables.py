@@ -229,3 +229,15 @@ def test_reader_refuses_a_garbled_table(tmp_path, change, message):
     path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
     with pytest.raises(TableError, match=message):
         tables.read(path)
+
+
+# LATENCY BUDGETS
+
+def test_the_latency_budgets_are_the_rows_that_hold_them():
+    import tomllib
+    config = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "wurrel.toml").read_text())
+    rows = {row["name"]: row for row in config["spec"]}
+    assert rows["code_path"]["figure"] == "flow.code_path_ps"
+    assert rows["code_path"]["max"] == tables.CODE_PATH_PS
+    assert rows["decision_latency"]["figure"] == "demux.decision_latency_ui"
+    assert rows["decision_latency"]["max"] == tables.DECISION_LATENCY_UI

@@ -161,3 +161,166 @@ def test_tap_settled_bad_runs_fail(tmp_path, kind):
         path.write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises((timing.TimingError, timing.measure.MeasurementError)):
         timing.tap_settled(path, 650e-12)
+
+
+# CODE STEPS
+
+STEP_TIME = 100e-12
+LEVEL_TIME = 1100e-12
+PIN_EDGE = 20e-12
+
+
+def pin_wave(time, at, rising):
+    """A code pin driven rail to rail with a linear edge centred on at."""
+    share = np.clip((time - at) / PIN_EDGE + 0.5, 0.0, 1.0)
+    return VDD * (share if rising else 1 - share)
+
+
+def settling(time, at, before, after, tau):
+    """A single-pole move from before to after that starts at at."""
+    elapsed = np.clip(time - at, 0.0, None)
+    return before + (after - before) * (1 - np.exp(-elapsed / tau))
+
+
+def code_step_file(path, boost_tau=400e-12, tap_tau=20e-12, gate_taus=(150e-12, 900e-12), tap_drift=0.0,
+                   stop=12e-9, boost_mv=(31.2, 28.5)):
+    """Columns as code_steps.sp writes them, with known time constants."""
+    time = np.linspace(0.0, stop, 12001)
+    tap = settling(time, STEP_TIME, -78.2e-3, -79.6e-3, tap_tau)
+    # The level step pulls the summer output a little, which the tap must not see.
+    tap = tap + tap_drift * (time > LEVEL_TIME) * (1 - np.exp(-np.clip(time - LEVEL_TIME, 0, None) / 2e-9))
+    vectors = [pin_wave(time, STEP_TIME, True), pin_wave(time, STEP_TIME, False),
+               settling(time, STEP_TIME, boost_mv[0] * 1e-3, boost_mv[1] * 1e-3, boost_tau),
+               pin_wave(time, STEP_TIME, True), pin_wave(time, STEP_TIME, False), tap,
+               pin_wave(time, LEVEL_TIME, True), pin_wave(time, LEVEL_TIME, False)]
+    for number, tau in enumerate(gate_taus):
+        rising = number == len(gate_taus) - 1
+        vectors.append(settling(time, LEVEL_TIME, 0.0 if rising else 0.54, 0.54 if rising else 0.0, tau))
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e")
+    return path
+
+
+# A single pole reaches 97% at ln(1/0.03) time constants after it starts, which comes
+# PIN_EDGE/2 after the pin's mid-swing crossing less half the edge, so at the crossing itself.
+NINETY_SEVEN = np.log(1 / 0.03)
+
+
+def test_code_steps_known_answers(tmp_path):
+    settled = timing.code_steps(code_step_file(tmp_path / "steps.txt"), VDD, 2)
+    assert settled["boost"] == pytest.approx(NINETY_SEVEN * 400e-12, rel=0.01)
+    assert settled["tap"] == pytest.approx(NINETY_SEVEN * 20e-12, rel=0.02)
+    assert settled["level"] == pytest.approx(NINETY_SEVEN * 900e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("taus", [(150e-12, 900e-12), (900e-12, 150e-12)])
+def test_code_steps_take_the_latest_level_gate_in_either_order(tmp_path, taus):
+    settled = timing.code_steps(code_step_file(tmp_path / "steps.txt", gate_taus=taus), VDD, 2)
+    assert settled["level"] == pytest.approx(NINETY_SEVEN * 900e-12, rel=0.01)
+
+
+def test_code_steps_keep_a_falling_boost_and_a_rising_one_alike(tmp_path):
+    falling = timing.code_steps(code_step_file(tmp_path / "a.txt"), VDD, 2)
+    rising = timing.code_steps(code_step_file(tmp_path / "b.txt", boost_mv=(28.5, 31.2)), VDD, 2)
+    assert falling["boost"] == pytest.approx(rising["boost"], rel=1e-3)
+
+
+def test_code_steps_read_the_tap_before_the_level_moves(tmp_path):
+    quiet = timing.code_steps(code_step_file(tmp_path / "a.txt"), VDD, 2)
+    pulled = timing.code_steps(code_step_file(tmp_path / "b.txt", tap_drift=0.1e-3), VDD, 2)
+    assert pulled["tap"] == pytest.approx(quiet["tap"], rel=1e-3)
+
+
+def test_settle_time_known_answer_and_window():
+    time = np.linspace(0, 5e-9, 5001)
+    node = settling(time, 1e-9, 0.1, 0.3, 200e-12)
+    assert timing.settle_time(time, node, 1e-9, 0.01) == pytest.approx(NINETY_SEVEN * 200e-12, rel=0.01)
+    late = node + 0.2 * np.clip((time - 4e-9) / 1e-9, 0, 1)
+    with pytest.raises(timing.TimingError, match="still moves"):
+        timing.settle_time(time, late, 1e-9, 0.01)
+    assert timing.settle_time(time, late, 1e-9, 0.01, end=3.9e-9) == pytest.approx(NINETY_SEVEN * 200e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("unsettled", "has not settled"),
+    ("small", "less than"),
+    ("stuck_pin", "never crosses"),
+    ("mid_pin", "not at a rail"),
+])
+def test_code_steps_bad_runs_fail(tmp_path, kind, message):
+    path = tmp_path / "steps.txt"
+    if kind == "unsettled":
+        code_step_file(path, gate_taus=(150e-12, 4e-9))
+    elif kind == "small":
+        code_step_file(path, boost_mv=(31.2, 31.0))
+    else:
+        code_step_file(path)
+        table = np.loadtxt(path)
+        table[:, 1] = 0.0 if kind == "stuck_pin" else VDD / 2
+        np.savetxt(path, table, fmt="%.10e")
+    with pytest.raises(timing.TimingError, match=message):
+        timing.code_steps(path, VDD, 2)
+
+
+def test_code_steps_refuse_a_wrong_gate_count_and_garbled_files(tmp_path):
+    path = code_step_file(tmp_path / "steps.txt")
+    with pytest.raises(timing.TimingError, match="at least two"):
+        timing.code_steps(path, VDD, 1)
+    with pytest.raises(timing.measure.MeasurementError, match="columns"):
+        timing.code_steps(path, VDD, 3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(timing.measure.MeasurementError):
+        timing.code_steps(garbled, VDD, 2)
+    assert timing.main(["code-steps", str(tmp_path / "missing.txt"), "--vdd", "0.7", "--level-gates", "2"]) == 1
+
+
+# TABLE LATENCIES
+
+TABLE = Path(__file__).resolve().parent / "cases" / "logic" / "model_tt.table"
+
+
+def test_code_latency_adds_the_logic_budget():
+    assert timing.code_latency_ui(0.0) == pytest.approx(timing.tables.CODE_PATH_PS / 83.3333, rel=1e-4)
+    assert timing.code_latency_ui(1e-9) - timing.code_latency_ui(0.0) == pytest.approx(12.0)
+    with pytest.raises(timing.TimingError):
+        timing.code_latency_ui(-1e-12)
+
+
+def test_write_latencies_changes_only_the_latency_lines(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(TABLE.read_text())
+    values = timing.write_latencies(path, 5e-9, "a code-step run")
+    assert values["decision_latency_ui"] == timing.tables.DECISION_LATENCY_UI
+    assert values["code_latency_ui"] == pytest.approx((timing.tables.CODE_PATH_PS + 5000) / 83.3333, rel=1e-4)
+    before = [line for line in TABLE.read_text().splitlines() if "latency_ui" not in line]
+    after = [line for line in path.read_text().splitlines() if "latency_ui" not in line]
+    assert [line for line in after if not line.startswith("# and the slowest")] == before
+    back = timing.tables.read(path)
+    assert back["code_latency_ui"] == pytest.approx(values["code_latency_ui"], rel=1e-6)
+    assert back["decision_latency_ui"] == timing.tables.DECISION_LATENCY_UI
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("code_latency_ui 3.2", "code_latency_ui 3.2\ncode_latency_ui 3.2"), "2 code_latency_ui"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("decision_latency_ui")),
+     "0 decision_latency_ui"),
+])
+def test_write_latencies_refuses_a_table_without_one_line_of_each(tmp_path, change, message):
+    path = tmp_path / "table.txt"
+    path.write_text(change(TABLE.read_text()))
+    text = path.read_text()
+    with pytest.raises(timing.TimingError, match=message):
+        timing.write_latencies(path, 5e-9, "a run")
+    assert path.read_text() == text
+
+
+def test_write_latencies_leaves_a_refused_table_alone(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(TABLE.read_text())
+    with pytest.raises(timing.tables.TableError):
+        timing.write_latencies(path, 900e-9, "a run")
+    assert path.read_text() == TABLE.read_text()
+    assert not (tmp_path / "table.txt.new").exists()
