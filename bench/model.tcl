@@ -128,14 +128,15 @@ proc wurrel::pulse_run {trained tap_step budget} {
 
 # CODE LATENCY
 
-# Each code steps by one near its trained value, across a carry so that several bits switch:
-# the boost from 7 to 8, the tap from 31 to 32 and the level from 23 to 24. The trims act
-# only while calibration runs, and the slicer bench's trim settling already bounds them.
+# Each code steps by one across a carry near the codes that training finds (boost 10 to 14,
+# tap 0 to 14 and level 17 to 25 over the corners), so that several bits switch: the boost
+# from 11 to 12, the tap from 15 to 16 and the level from 23 to 24. The trims act only while
+# calibration runs, and the slicer bench's trim settling already bounds them.
 namespace eval wurrel {
     variable code_step_at 100       ;# ps, the boost and tap steps at the pins
     variable code_level_at 1100     ;# ps, the level step, once the tap has settled
     variable code_step_stop 30000   ;# ps
-    variable code_steps {boost {a_b 4 7 8} tap {b_t 6 31 32} level {b_l 6 23 24}}
+    variable code_steps {boost {a_b 4 11 12} tap {b_t 6 15 16} level {b_l 6 23 24}}
 }
 
 # Source lines for the code pins PREFIX0 and up. A bit that changes is driven through the
@@ -198,7 +199,7 @@ proc wurrel::code_steps_start {} {
     set boost [list [code_pins a_b 4 $from $to] [code_pins a_t 6 0 0]]
     lassign [dict get $code_steps tap] - - from to
     lassign [dict get $code_steps level] - - level_from level_to
-    set others [list [code_pins b_b 4 8 8] [code_pins b_t 6 $from $to] [code_pins b_l 6 $level_from $level_to level_step]]
+    set others [list [code_pins b_b 4 11 11] [code_pins b_t 6 $from $to] [code_pins b_l 6 $level_from $level_to level_step]]
     foreach prefix {b_re b_rx} {
         lappend others [code_pins $prefix 6 0 0]
     }
