@@ -429,10 +429,12 @@ case stands in ``signoff/pending``.
        settle count below the lane's latency still converges.
      - hides a latency bug
      - The harness holds each capture for the decision latency and each code for the code
-       latency, and scales tap 1 by its settled share. The decision latency is read off
-       ``rx_demux``, and the code latency is a placeholder that no run measures yet.
-     - The ``*_settle_short`` cases of the logic bench, which expect ``stale_words`` above zero;
-       the code latency stands in ``signoff/pending``.
+       latency, and scales tap 1 by its settled share. The model tables take the decision
+       latency and the logic's part of the code path as budgets, and add the slowest code step
+       of the model bench's own run at each corner.
+     - The ``*_settle_short`` cases of the logic bench, which expect ``stale_words`` above zero.
+       The demux bench's ``decision_latency`` row and the flow bench's ``code_path`` row hold
+       the budgets, and the model bench's code-step run gives the rest at every corner.
    * - RL-10
      - START while busy is dropped, and START with SOFT_RESET only stops the sequencer.
      - restart refused

@@ -1151,3 +1151,39 @@ The 6-bit magnitude needs one more trim pin on each slicer: ``rx_slicer`` would 
 pins. ``wurrel_rx`` gains ``re6``, ``ro6`` and ``rx6``, and the logic's trims, the firmware's
 register fields, the harness, the model tables and the slicer-step writer move from -31..+31 to
 -63..+63.
+
+Measured latencies
+------------------
+
+The harness holds each capture for the decision latency and each code for the code latency.
+Both were placeholders (6.4 UI read off ``rx_demux`` by hand, and 32 UI for the code path).
+The demux bench now derives the decision latency from its own run, the flow bench prints the
+routed code path, and the model bench runs one transient of code steps at every corner
+(``code_steps.sp``) and writes both into its tables.
+
+- The hand reading of the decision latency was 1.3 UI short. The demux bench puts the
+  clk_1g5 edge that takes a word into the logic 7.68, 8.31 and 7.29 UI after the odd clock
+  edge of the word's newest bit at tt, ss and ff (working tree of ``wip-latency``). The cause of
+  the difference was not traced. The tables take a budget of 9 UI, the most for which the
+  harness still holds a capture for one clk_1g5 period, and the bench's ``decision_latency``
+  row holds it.
+- The first code-step deck stepped the tap and the level at one instant on one front end. The
+  level units charge their gates through the error slicer's common-mode sense, which moved the
+  summer output by about 5% of a tap step for many nanoseconds and made the tap read 8.2 ns
+  instead of 73 ps (tt). The level now steps 1 ns after the tap.
+- With a 20 ps ceiling on the time step the code-step run stopped with a time step too small
+  at 134 ps on a code inverter of the CTLE. A 1 ps step over 30 ns cost 6 CPU minutes, so the
+  run takes a 10 ps ceiling, about 0.3 to 0.7 CPU minutes with the model bench's other runs
+  beside it.
+- The level DAC is slow. Each level unit gate is charged from the error slicer's common-mode
+  sense (two 100 kohm resistors and 20 fF) through one pmos fin, so the largest gate (64 fF)
+  took 18.3 ns at tt and 25.7 ns at ss to reach 97% of its swing on a step from code 31 to 32
+  (code-step deck run by hand on the working tree of ``wip-latency``). With the logic's budget
+  that is 318 UI at ss, beyond the 256 UI that the harness accepts for a latency. On that carry
+  the five lower gates discharge within about 1.5 ns, so the threshold falls by about 31 codes
+  before it rises to the new one. The model bench steps the level from 23 to 24 instead, inside
+  the trained codes (17 to 25), where the largest gate that switches is 16 fF, and the table
+  takes 7.8 to 11.1 ns from it. A stiff reference for the level gates, like the trim units'
+  divider, is the cure, and it was not built (``level_gate_settling`` in ``signoff/pending``).
+- The boost step leaves the CTLE output with an overshoot and a tail of several nanoseconds,
+  4.2 ns at tt and 5.2 ns at ss to 97% from code 11 to 12. The tail was not analysed further.
