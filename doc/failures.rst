@@ -1173,8 +1173,8 @@ routed code path, and the model bench runs one transient of code steps at every 
   instead of 73 ps (tt). The level now steps 1 ns after the tap.
 - With a 20 ps ceiling on the time step the code-step run stopped with a time step too small
   at 134 ps on a code inverter of the CTLE. A 1 ps step over 30 ns cost 6 CPU minutes, so the
-  run takes a 10 ps ceiling, about 0.3 to 0.7 CPU minutes with the model bench's other runs
-  beside it.
+  run takes a 10 ps ceiling, which cost 24 to 35 CPU seconds in the model bench runs on
+  ``e6c34f4`` with the bench's other runs beside it.
 - The level DAC is slow. Each level unit gate is charged from the error slicer's common-mode
   sense (two 100 kohm resistors and 20 fF) through one pmos fin, so the largest gate (64 fF)
   took 18.3 ns at tt and 25.7 ns at ss to reach 97% of its swing on a step from code 31 to 32
@@ -1182,8 +1182,8 @@ routed code path, and the model bench runs one transient of code steps at every 
   that is 318 UI at ss, beyond the 256 UI that the harness accepts for a latency. On that carry
   the five lower gates discharge within about 1.5 ns, so the threshold falls by about 31 codes
   before it rises to the new one. The model bench steps the level from 23 to 24 instead, inside
-  the trained codes (17 to 25), where the largest gate that switches is 16 fF, and the table
-  takes 7.8 to 11.1 ns from it. A stiff reference for the level gates, like the trim units'
+  the trained codes (17 to 25), where the largest gate that switches is 16 fF, and the tables
+  take 5.0 ns at ff, 7.8 ns at tt and 11.1 ns at ss from it. A stiff reference for the level gates, like the trim units'
   divider, is the cure, and it was not built (``level_gate_settling`` in ``signoff/pending``).
 - The boost step leaves the CTLE output with an overshoot and a tail of several nanoseconds,
   4.2 ns at tt and 5.2 ns at ss to 97% from code 11 to 12. The tail was not analysed further.

@@ -304,7 +304,7 @@ def test_write_latencies_changes_only_the_latency_lines(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("code_latency_ui 3.2", "code_latency_ui 3.2\ncode_latency_ui 3.2"), "2 code_latency_ui"),
+    (lambda text: text + "code_latency_ui 3.2e+01\n", "2 code_latency_ui"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("decision_latency_ui")),
      "0 decision_latency_ui"),
 ])
