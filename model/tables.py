@@ -31,10 +31,10 @@ PLACEHOLDERS = {"noise_mv": 1.5, "tap_settled": 0.9, "decision_latency_ui": 6.4,
 
 # LATENCY BUDGETS
 # The model bench does not run the flow or the demux, so it takes their parts as budgets that
-# rows of those benches hold. The routed logic's latest code pin came 690 ps after clk_1g5_i
-# at the slow corner (flow bench's code_path_ps), and the demux bench gave decision latencies
-# of 7.68, 8.31 and 7.29 UI at tt, ss and ff (both on the working tree of wip-latency). 9 UI is
-# the most for which the harness holds a capture for one clk_1g5 period.
+# rows of those benches hold (code_path and decision_latency). The routed logic's latest code
+# pin came 701.3 ps after clk_1g5_i at the slow corner (flow bench on 83266df), and the demux
+# bench gave decision latencies of 7.68, 8.31 and 7.29 UI at tt, ss and ff (on e6c34f4). 9 UI
+# is the most for which the harness holds a capture for one clk_1g5 period.
 CODE_PATH_PS = 800.0
 DECISION_LATENCY_UI = 9.0
 
