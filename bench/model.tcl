@@ -167,7 +167,7 @@ proc wurrel::code_switched {count from to} {
         }
     }
     if {![llength $rising] || ![llength $falling]} {
-        fail "code step $from to $count bits of $to raises or lowers no bit"
+        fail "the code step from $from to $to raises or lowers no bit of $count"
     }
     return [list $rising $falling]
 }
