@@ -1163,7 +1163,7 @@ routed code path, and the model bench runs one transient of code steps at every 
 
 - The hand reading of the decision latency was 1.3 UI short. The demux bench puts the
   clk_1g5 edge that takes a word into the logic 7.68, 8.31 and 7.29 UI after the odd clock
-  edge of the word's newest bit at tt, ss and ff (working tree of ``wip-latency``). The cause of
+  edge of the word's newest bit at tt, ss and ff (demux bench on ``e6c34f4``). The cause of
   the difference was not traced. The tables take a budget of 9 UI, the most for which the
   harness still holds a capture for one clk_1g5 period, and the bench's ``decision_latency``
   row holds it.
@@ -1183,7 +1183,8 @@ routed code path, and the model bench runs one transient of code steps at every 
   the five lower gates discharge within about 1.5 ns, so the threshold falls by about 31 codes
   before it rises to the new one. The model bench steps the level from 23 to 24 instead, inside
   the trained codes (17 to 25), where the largest gate that switches is 16 fF, and the tables
-  take 5.0 ns at ff, 7.8 ns at tt and 11.1 ns at ss from it. A stiff reference for the level gates, like the trim units'
-  divider, is the cure, and it was not built (``level_gate_settling`` in ``signoff/pending``).
+  take 5.0 ns at ff, 7.8 ns at tt and 11.1 ns at ss from it. A stiff reference for the level
+  gates, like the trim units' divider, is the cure, and it was not built
+  (``level_gate_settling`` in ``signoff/pending``).
 - The boost step leaves the CTLE output with an overshoot and a tail of several nanoseconds,
   4.2 ns at tt and 5.2 ns at ss to 97% from code 11 to 12. The tail was not analysed further.
