@@ -145,9 +145,9 @@ divides that clock by four into ``clk_word`` (375 MHz) and runs everything else 
      - error slicer level code
    * - ``re_o``, ``ro_o``, ``rx_o``
      - out
-     - 6 each
-     - trims of the even, odd and error slicers, bit 5 the sign (set for a negative trim), bits
-       4:0 the magnitude; a positive trim raises the slicer's threshold
+     - 7 each
+     - trims of the even, odd and error slicers, -63 to +63, bit 6 the sign (set for a negative
+       trim), bits 5:0 the magnitude; a positive trim raises the slicer's threshold
    * - ``cal_o``
      - out
      - 1
@@ -181,7 +181,8 @@ Registers, 32 bits at byte addresses on ``clk_word``:
        effect under override
    * - 0x0C
      - CODES1
-     - [5:0] even trim, [13:8] odd trim, [21:16] error trim
+     - [6:0] even trim, [14:8] odd trim, [22:16] error trim, each sign and magnitude as on
+       its port
    * - 0x10
      - LIMIT_CAL
      - [19:0] time-out of each calibration pass, its calibrations and idle checks together,
@@ -246,7 +247,7 @@ and converged clear.
 After each calibration the far end stays asked to be idle, ``cal`` opens, the tap goes to code
 0, and the error slicer is checked in two windows on either side of its calibrated zero. In the
 first it is held at level code 16, a quarter of its range above zero, and must see no ``err``
-one. In the second its trim is moved 12 codes below the calibrated code, about as far below zero
+one. In the second its trim is moved 24 codes below the calibrated code, about as far below zero
 as the level was above, and it must see no ``err`` zero. A live line fails at least one of the
 two whatever trim a calibration on it found, because no one threshold lies above every one of
 the data and below every zero. A check with both windows clean leads to one more calibration

@@ -1151,3 +1151,23 @@ The 6-bit magnitude needs one more trim pin on each slicer: ``rx_slicer`` would 
 pins. ``wurrel_rx`` gains ``re6``, ``ro6`` and ``rx6``, and the logic's trims, the firmware's
 register fields, the harness, the model tables and the slicer-step writer move from -31..+31 to
 -63..+63.
+
+Trims back to 7 bits in the logic
+---------------------------------
+
+- The logic, firmware, harness and cases are back on 7-bit trims, -63 to +63, driven as sign and
+  magnitude on 7 pins for the 6-bit magnitude above. The committed model tables still hold trim
+  rows measured on the 6-bit trims, so the case generator maps them onto half steps as before,
+  until the model bench's tables of the new slicers replace them.
+- The idle check's window below zero moved the error trim by 12 codes of the 6-bit trims. On the
+  new codes it moves by 24, which keeps the same voltage on the half-step rows: 84.7, 80.7 and
+  80.6 mV from code 0 at tt, ss and ff, against 91.1, 94.6 and 78.5 mV for level code 16 (the
+  committed model tables). The 6-bit magnitude measured in a scratch slicer has a mean step of
+  3.4 mV at ss, which gives about the same 82 mV.
+- With one code either side of the nearest accepted on the 7-bit codes, ``ss_level_top`` missed
+  by two codes at the odd slicer (``trim_odd_miss`` 2, logic bench at tt on the working tree of
+  wip-logic). Its training ends stuck after one pass, so its trims were found at boost 15, and
+  the harness judged them against the nearest trim at the final boost code, 11, where the odd
+  path offset is two codes larger. The trims found were the nearest at boost 15 at every slicer.
+  The harness now judges the trims at the boost code of the pass that found them, which is the
+  final code in every case that converges, and ``ss_level_top`` misses by 0.

@@ -30,7 +30,7 @@ uint32_t wurrel_poll_bound(const struct wurrel_limits *limits)
 
 int wurrel_trim_value(uint32_t code)
 {
-    int magnitude = (int)(code & (WURREL_CODE6_MASK & ~WURREL_TRIM_SIGN));
+    int magnitude = (int)(code & (WURREL_TRIM_MASK & ~WURREL_TRIM_SIGN));
     return (code & WURREL_TRIM_SIGN) ? -magnitude : magnitude;
 }
 
@@ -85,9 +85,9 @@ int wurrel_run_training(const struct wurrel_limits *limits, struct wurrel_result
     result->level = field(codes, WURREL_LEVEL_SHIFT, WURREL_CODE6_MASK);
 
     codes = wurrel_read(WURREL_CODES1);
-    result->trim_even = wurrel_trim_value(field(codes, WURREL_TRIM_EVEN_SHIFT, WURREL_CODE6_MASK));
-    result->trim_odd = wurrel_trim_value(field(codes, WURREL_TRIM_ODD_SHIFT, WURREL_CODE6_MASK));
-    result->trim_error = wurrel_trim_value(field(codes, WURREL_TRIM_ERROR_SHIFT, WURREL_CODE6_MASK));
+    result->trim_even = wurrel_trim_value(field(codes, WURREL_TRIM_EVEN_SHIFT, WURREL_TRIM_MASK));
+    result->trim_odd = wurrel_trim_value(field(codes, WURREL_TRIM_ODD_SHIFT, WURREL_TRIM_MASK));
+    result->trim_error = wurrel_trim_value(field(codes, WURREL_TRIM_ERROR_SHIFT, WURREL_TRIM_MASK));
 
     if (result->converged && !result->cal_timeout && !result->lms_timeout && !result->stuck)
         return 0;

@@ -47,7 +47,8 @@ extern "C" {
 #define WURREL_TRIM_ODD_SHIFT    8
 #define WURREL_TRIM_ERROR_SHIFT  16
 #define WURREL_CODE6_MASK   0x3Fu
-#define WURREL_TRIM_SIGN    0x20u
+#define WURREL_TRIM_MASK    0x7Fu   /* sign-magnitude, -63 to +63 */
+#define WURREL_TRIM_SIGN    0x40u
 
 /* LIMITS */
 #define WURREL_LIMIT_MASK         0xFFFFFu

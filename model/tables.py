@@ -6,7 +6,7 @@ import numpy as np
 CODES = 16
 TAP_CODES = 64
 LEVEL_CODES = 64
-TRIM_RANGE = 31
+TRIM_RANGE = 63
 SLICERS = ("even", "odd", "error")
 AGGRESSOR_SEEDS = {1: 0x35, 2: 0x4B}
 VICTIM_SEED = 0x7F

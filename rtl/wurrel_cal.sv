@@ -8,9 +8,9 @@ module wurrel_cal (
   input  logic [3:0]  word_err_i,
   input  logic [3:0]  window_i,       // log2 of the window, words
   input  logic [3:0]  settle_i,       // words after a step before counting
-  output logic [5:0]  trim_even_o,    // two's complement
-  output logic [5:0]  trim_odd_o,
-  output logic [5:0]  trim_error_o,
+  output logic [6:0]  trim_even_o,    // two's complement
+  output logic [6:0]  trim_odd_o,
+  output logic [6:0]  trim_error_o,
   output logic [2:0]  done_o,         // even, odd, error
   output logic [2:0]  fail_o
 );

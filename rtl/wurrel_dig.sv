@@ -19,9 +19,9 @@ module wurrel_dig (
   output logic [3:0]  b_o,
   output logic [5:0]  t_o,
   output logic [5:0]  l_o,
-  output logic [5:0]  re_o,
-  output logic [5:0]  ro_o,
-  output logic [5:0]  rx_o,
+  output logic [6:0]  re_o,         // sign-magnitude, sign in bit 6
+  output logic [6:0]  ro_o,
+  output logic [6:0]  rx_o,
   output logic        cal_o,
   output logic        idle_req_o
 );
@@ -65,7 +65,8 @@ module wurrel_dig (
   // REGISTERS
   logic        start, soft_reset, override, manual_idle, manual_cal;
   logic [3:0]  manual_boost;
-  logic [5:0]  manual_tap, manual_level, manual_even, manual_odd, manual_error;
+  logic [5:0]  manual_tap, manual_level;
+  logic [6:0]  manual_even, manual_odd, manual_error;
   logic [19:0] limit_cal, limit_lms;
   logic [15:0] wait_idle, wait_resume;
   logic [3:0]  window, level_length, tap_length, boost_length, reversals, settle;
@@ -73,7 +74,8 @@ module wurrel_dig (
   logic [31:0] status, timer;
 
   logic [3:0]  b_q;
-  logic [5:0]  t_q, l_q, re_q, ro_q, rx_q;
+  logic [5:0]  t_q, l_q;
+  logic [6:0]  re_q, ro_q, rx_q;
   logic        cal_q, idle_req_q;
 
   wurrel_regs u_regs (
@@ -166,7 +168,7 @@ module wurrel_dig (
   );
 
   // CALIBRATION
-  logic [5:0] trim_even, trim_odd, trim_error;
+  logic [6:0] trim_even, trim_odd, trim_error;
 
   wurrel_cal u_cal (
     .clk_i        (clk_word),
@@ -215,20 +217,22 @@ module wurrel_dig (
   // The analog codes come straight from flops so that they never glitch. The idle check
   // holds the error slicer a quarter of the level's range above its calibrated zero, where
   // the ones of a live far end reach at every corner even at the top boost code, and then
-  // CheckDrop trim codes below it, about as far as the level was above. The tap is at code 0
-  // through the check, because on an idle line its feedback alone swings the summer output by
-  // the tap weight either side of zero.
+  // CheckDrop trim codes below it, about as far as the level was above (24 codes, about 81 mV
+  // at ss against 95 mV for level code 16). The tap is at code 0 through the check, because on
+  // an idle line its feedback alone swings the summer output by the tap weight either side of
+  // zero.
   localparam logic [5:0]        CheckLevel = 6'd16;
-  localparam logic signed [5:0] CheckDrop  = 6'sd12;
-  localparam logic signed [5:0] TrimMin    = -6'sd31;
+  localparam logic signed [6:0] CheckDrop  = 7'sd24;
+  localparam logic signed [6:0] TrimMin    = -7'sd63;
 
-  function automatic logic [5:0] sign_magnitude(logic [5:0] value);
-    logic [4:0] magnitude;
-    magnitude = value[5] ? 5'd0 - value[4:0] : value[4:0];
-    return {value[5], magnitude};
+  function automatic logic [6:0] sign_magnitude(logic [6:0] value);
+    logic [5:0] magnitude;
+    magnitude = value[6] ? 6'd0 - value[5:0] : value[5:0];
+    return {value[6], magnitude};
   endfunction
 
-  logic [5:0] tap_out, level_out, trim_error_out;
+  logic [5:0] tap_out, level_out;
+  logic [6:0] trim_error_out;
 
   always_comb begin
     tap_out        = tap;

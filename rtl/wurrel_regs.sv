@@ -15,9 +15,9 @@ module wurrel_regs (
   input  logic [3:0]  boost_i,        // codes at the outputs, for read back
   input  logic [5:0]  tap_i,
   input  logic [5:0]  level_i,
-  input  logic [5:0]  trim_even_i,
-  input  logic [5:0]  trim_odd_i,
-  input  logic [5:0]  trim_error_i,
+  input  logic [6:0]  trim_even_i,    // sign-magnitude
+  input  logic [6:0]  trim_odd_i,
+  input  logic [6:0]  trim_error_i,
 
   output logic        start_o,
   output logic        soft_reset_o,
@@ -27,9 +27,9 @@ module wurrel_regs (
   output logic [3:0]  boost_o,        // manual codes
   output logic [5:0]  tap_o,
   output logic [5:0]  level_o,
-  output logic [5:0]  trim_even_o,
-  output logic [5:0]  trim_odd_o,
-  output logic [5:0]  trim_error_o,
+  output logic [6:0]  trim_even_o,
+  output logic [6:0]  trim_odd_o,
+  output logic [6:0]  trim_error_o,
 
   output logic [19:0] limit_cal_o,
   output logic [19:0] limit_lms_o,
@@ -71,7 +71,8 @@ module wurrel_regs (
   logic        write, read;
   logic        start_q, soft_reset_q, override_q, idle_req_q, cal_q;
   logic [3:0]  boost_q;
-  logic [5:0]  tap_q, level_q, trim_even_q, trim_odd_q, trim_error_q;
+  logic [5:0]  tap_q, level_q;
+  logic [6:0]  trim_even_q, trim_odd_q, trim_error_q;
   logic [19:0] limit_cal_q, limit_lms_q;
   logic [31:0] limit_wait_q, limit_loop_q;
   logic [31:0] prdata_q, read_data;
@@ -113,9 +114,9 @@ module wurrel_regs (
             level_q <= pwdata_i[21:16];
           end
           AddrCodes1: begin
-            trim_even_q  <= pwdata_i[5:0];
-            trim_odd_q   <= pwdata_i[13:8];
-            trim_error_q <= pwdata_i[21:16];
+            trim_even_q  <= pwdata_i[6:0];
+            trim_odd_q   <= pwdata_i[14:8];
+            trim_error_q <= pwdata_i[22:16];
           end
           AddrLimitCal:  limit_cal_q  <= pwdata_i[19:0];
           AddrLimitLms:  limit_lms_q  <= pwdata_i[19:0];
@@ -136,7 +137,7 @@ module wurrel_regs (
       AddrCtrl:      read_data = {27'd0, cal_q, idle_req_q, override_q, 2'd0};
       AddrStatus:    read_data = status_i;
       AddrCodes0:    read_data = {10'd0, level_i, 2'd0, tap_i, 4'd0, boost_i};
-      AddrCodes1:    read_data = {10'd0, trim_error_i, 2'd0, trim_odd_i, 2'd0, trim_even_i};
+      AddrCodes1:    read_data = {9'd0, trim_error_i, 1'd0, trim_odd_i, 1'd0, trim_even_i};
       AddrLimitCal:  read_data = {12'd0, limit_cal_q};
       AddrLimitLms:  read_data = {12'd0, limit_lms_q};
       AddrLimitWait: read_data = limit_wait_q;

@@ -9,14 +9,14 @@ module wurrel_trim (
   input  logic        overrun_i,  // window ran past its end, so its count is dropped
   input  logic [4:0]  ones_i,     // ones of this slicer in the word
   input  logic [19:0] half_i,     // half the samples of a window
-  output logic [5:0]  trim_o,     // two's complement, -31 to +31
+  output logic [6:0]  trim_o,     // two's complement, -63 to +63
   output logic        done_o,
   output logic        fail_o
 );
 
-  localparam logic signed [5:0] TrimMax = 6'sd31;
+  localparam logic signed [6:0] TrimMax = 7'sd63;
 
-  logic signed [5:0] trim_q, trim_d;
+  logic signed [6:0] trim_q, trim_d;
   logic [19:0]       ones_q, ones_d;
   logic [19:0]       distance_q, distance_d;  // from half, at the code before this one
   logic              moved_q, moved_d;
@@ -65,7 +65,7 @@ module wurrel_trim (
             done_d = 1'b1;
             fail_d = 1'b1;
           end else begin
-            trim_d     = above ? trim_q + 6'sd1 : trim_q - 6'sd1;
+            trim_d     = above ? trim_q + 7'sd1 : trim_q - 7'sd1;
             distance_d = distance;
             moved_d    = 1'b1;
             up_d       = above;
@@ -74,7 +74,7 @@ module wurrel_trim (
           // first reversal, keep the code nearer half
           done_d = 1'b1;
           if (distance_q < distance) begin
-            trim_d = up_q ? trim_q - 6'sd1 : trim_q + 6'sd1;
+            trim_d = up_q ? trim_q - 7'sd1 : trim_q + 7'sd1;
           end
         end
       end

@@ -25,8 +25,8 @@ bool Codes::operator==(const Codes &other) const {
 }
 
 int trim_from_code(unsigned code) {
-    int magnitude = (int)(code & 0x1F);
-    return (code & 0x20) ? -magnitude : magnitude;
+    int magnitude = (int)(code & 0x3F);
+    return (code & 0x40) ? -magnitude : magnitude;
 }
 
 // PRBS-7, x^7 + x^6 + 1, as model/measure.py generates it

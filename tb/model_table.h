@@ -9,8 +9,8 @@
 
 constexpr int kBoostCodes = 16;
 constexpr int kCodes6 = 64;
-constexpr int kTrimRange = 31;
-constexpr int kTrimSteps = 2 * kTrimRange + 1;   // signed trim -31..+31
+constexpr int kTrimRange = 63;
+constexpr int kTrimSteps = 2 * kTrimRange + 1;   // signed trim -63..+63
 constexpr int kSlicers = 3;      // even, odd, error
 
 struct TableError : std::runtime_error {

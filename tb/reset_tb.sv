@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam int Seed = 20240611;
-  localparam int OutputBits = 106;
+  localparam int OutputBits = 109;
 
   logic        clk_1g5, rst_n, err, psel, penable, pwrite;
   logic [7:0]  d, paddr;
@@ -13,7 +13,8 @@ module reset_tb;
   logic        clk_word, pready, cal, idle_req;
   logic [31:0] word, prdata;
   logic [3:0]  word_err, b;
-  logic [5:0]  t, l, re, ro, rx;
+  logic [5:0]  t, l;
+  logic [6:0]  re, ro, rx;
 
   wurrel_dig dut (
     .clk_1g5_i  (clk_1g5),

@@ -81,6 +81,7 @@ private:
     int cal_passes_ = 0;
     int cal_runs_ = 0;
     int cal_boost_[2] = {-1, -1};     // boost code at the first calibration of each pass
+    int trim_boost_ = -1;             // boost code of the latest pass
     int lms_level_ = -1;              // level code when the second pass starts
     uint64_t run_live_ = 0;           // live bits under cal in this calibration
     uint64_t kept_live_ = 0;          // the same, of the pass's last calibration
@@ -154,14 +155,14 @@ Codes Harness::codes() const {
 // edge later. The trims inside are two's complement.
 Codes Harness::current() const {
     const auto *root = top_.rootp;
-    auto signed6 = [](unsigned value) { return (value & 0x20) ? (int)(value & 0x3F) - 64 : (int)(value & 0x3F); };
+    auto signed7 = [](unsigned value) { return (value & 0x40) ? (int)(value & 0x7F) - 128 : (int)(value & 0x7F); };
     Codes now;
     now.boost = root->wurrel_dig__DOT__boost & 0xF;
     now.tap = root->wurrel_dig__DOT__tap & 0x3F;
     now.level = root->wurrel_dig__DOT__level_out & 0x3F;
-    now.trim[0] = signed6(root->wurrel_dig__DOT__trim_even);
-    now.trim[1] = signed6(root->wurrel_dig__DOT__trim_odd);
-    now.trim[2] = signed6(root->wurrel_dig__DOT__trim_error);
+    now.trim[0] = signed7(root->wurrel_dig__DOT__trim_even);
+    now.trim[1] = signed7(root->wurrel_dig__DOT__trim_odd);
+    now.trim[2] = signed7(root->wurrel_dig__DOT__trim_error);
     now.cal = root->wurrel_dig__DOT__cal_run;
     return now;
 }
@@ -175,6 +176,7 @@ void Harness::restart_monitors() {
     cal_passes_ = 0;
     cal_runs_ = 0;
     cal_boost_[0] = cal_boost_[1] = -1;
+    trim_boost_ = -1;
     lms_level_ = -1;
     run_live_ = kept_live_ = cal_bits_live_ = 0;
     steps_while_idle_ = 0;
@@ -218,6 +220,7 @@ void Harness::monitor(const Codes &now) {
         if (!pass_has_cal_) {
             if (cal_passes_ < 2)
                 cal_boost_[cal_passes_] = now.boost;
+            trim_boost_ = now.boost;
             // cal forces the level output to 0 on the same edge, so the LMS level is the one before
             if (cal_passes_ == 1)
                 lms_level_ = last_codes_.level;
@@ -421,9 +424,12 @@ void Harness::report(const wurrel_limits &limits, const wurrel_result &result) {
     std::printf("trim_even = %d\n", result.trim_even);
     std::printf("trim_odd = %d\n", result.trim_odd);
     std::printf("trim_error = %d\n", result.trim_error);
+    // The trims are judged at the boost code of the pass that found them. A training that ends
+    // stuck after one pass keeps trims found at boost 15 while the boost has moved on.
     int trims[kSlicers] = {result.trim_even, result.trim_odd, result.trim_error};
+    int trim_boost = trim_boost_ < 0 ? (int)result.boost : trim_boost_;
     for (int slicer = 0; slicer < kSlicers; ++slicer)
-        std::printf("trim_%s_miss = %d\n", slicer_name(slicer), trims[slicer] - ideal_trim(slicer, result.boost));
+        std::printf("trim_%s_miss = %d\n", slicer_name(slicer), trims[slicer] - ideal_trim(slicer, trim_boost));
     if (ones_ > 0)
         std::printf("err_share = %.4f\n", (double)err_ones_ / (double)ones_);
     else

@@ -12,15 +12,15 @@ TAP_STEP = "".join(f"tap {code} {-weight:.6f} {weight:.6f}\n"
 SLICER_STEPS = """\
 level 0 0.0
 level 63 0.252
-trim even -31 0.124
+trim even -63 0.124
 trim even 0 0.0
-trim even 31 -0.124
-trim odd -31 0.124
+trim even 63 -0.124
+trim odd -63 0.124
 trim odd 0 0.0
-trim odd 31 -0.124
-trim error -31 0.128
+trim odd 63 -0.124
+trim error -63 0.128
 trim error 0 0.004
-trim error 31 -0.120
+trim error 63 -0.120
 """
 
 

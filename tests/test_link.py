@@ -278,7 +278,7 @@ def test_table_command_on_a_flat_lane(tmp_path):
     assert found["search_boost_code"] == 7
     assert found["search_tap_code"] in (0, 1)
     assert found["search_trim_even"] == 0
-    assert found["search_trim_error"] == 1
+    assert found["search_trim_error"] == 2
     assert found["search_level_code"] in (59, 60)
     assert found["main_cursor_mv"] == pytest.approx(237.7, abs=1.0)
     assert found["crosstalk_mv"] == pytest.approx(2 * 6.0, abs=0.3)
@@ -298,8 +298,8 @@ def test_table_command_on_a_flat_lane(tmp_path):
 def test_table_command_refuses_a_swapped_trim(tmp_path):
     folder = synthetic.lane_folder(tmp_path / "runs")
     steps = folder / "slicer_steps.txt"
-    steps.write_text(steps.read_text().replace("trim odd -31 0.124", "trim odd -31 -0.124").replace(
-        "trim odd 31 -0.124", "trim odd 31 0.124"))
+    steps.write_text(steps.read_text().replace("trim odd -63 0.124", "trim odd -63 -0.124").replace(
+        "trim odd 63 -0.124", "trim odd 63 0.124"))
     result = run_table(folder, tmp_path / "table.txt")
     assert result.returncode != 0
     assert "trim odd" in result.stderr

@@ -14,16 +14,16 @@ STEPS = """\
 level 0 0.004
 level 32 0.100
 level 63 0.180
-trim even -31 0.150
+trim even -63 0.150
 trim even 0 0.000
-trim even 31 -0.150
-trim odd -31 0.140
+trim even 63 -0.150
+trim odd -63 0.140
 trim odd 0 0.002
 trim odd 16 -0.070
-trim odd 31 -0.138
-trim error -31 0.160
+trim odd 63 -0.138
+trim error -63 0.160
 trim error 0 0.004
-trim error 31 -0.152
+trim error 63 -0.152
 """
 
 
@@ -101,16 +101,16 @@ def test_slicer_steps_interpolate_to_every_code(tmp_path):
     assert level.shape == (64,)
     assert level[16] == pytest.approx(0.052)
     odd = tables.trim_table(trims["odd"], "odd")
-    assert odd.shape == (63,)
-    assert odd[31] == pytest.approx(0.002)       # s = 0
-    assert odd[31 + 8] == pytest.approx(-0.034)  # halfway from s = 0 to s = 16
-    assert odd[0] == pytest.approx(0.140)        # s = -31
-    assert odd[-1] == pytest.approx(-0.138)      # s = +31
+    assert odd.shape == (127,)
+    assert odd[63] == pytest.approx(0.002)       # s = 0
+    assert odd[63 + 8] == pytest.approx(-0.034)  # halfway from s = 0 to s = 16
+    assert odd[0] == pytest.approx(0.140)        # s = -63
+    assert odd[-1] == pytest.approx(-0.138)      # s = +63
 
 
 def test_trim_with_its_sign_swapped_is_refused(tmp_path):
-    swapped = STEPS.replace("trim even -31 0.150", "trim even -31 -0.150").replace(
-        "trim even 31 -0.150", "trim even 31 0.150")
+    swapped = STEPS.replace("trim even -63 0.150", "trim even -63 -0.150").replace(
+        "trim even 63 -0.150", "trim even 63 0.150")
     _, trims = tables.read_slicer_steps(steps_file(tmp_path, swapped))
     with pytest.raises(TableError, match="does not fall as s rises"):
         tables.trim_table(trims["even"], "even")
@@ -128,7 +128,8 @@ def test_level_that_falls_is_refused(tmp_path):
     (("level 32 0.100", "level 32 0.1oo"), "not a number"),
     (("level 32 0.100", "level 64 0.100"), "out of range or repeated"),
     (("level 32 0.100", "level 0 0.100"), "out of range or repeated"),
-    (("trim error 0 0.004", "trim error 32 0.004"), "out of range or repeated"),
+    (("trim error 0 0.004", "trim error 64 0.004"), "out of range or repeated"),
+    (("trim error 0 0.004", "trim error 63 0.004"), "out of range or repeated"),
     (("trim error 0 0.004", "trim errors 0 0.004"), "unknown slicer"),
     (("trim error 0 0.004", "trim error 0"), "expected `level CODE VOLTS`"),
     (("level 32 0.100", "lvl 32 0.100"), "expected `level CODE VOLTS`"),
@@ -177,7 +178,7 @@ def test_written_lines_follow_the_contract(tmp_path):
     assert [int(words[1]) for words in victim] == list(range(16))
     assert all(len(words) == 2 + 45 for words in victim)
     assert len([line for line in lines if line.startswith("tap ")][0].split()) == 65
-    assert len([line for line in lines if line.startswith("trim even")][0].split()) == 2 + 63
+    assert len([line for line in lines if line.startswith("trim even")][0].split()) == 2 + 127
     assert "noise_mv 1.200000e+00" in lines
     assert "tap_settled 8.500000e-01" in lines
     assert not any("placeholder" in line for line in lines)

@@ -12,8 +12,9 @@ HERE = Path(__file__).resolve().parent
 GENERATOR = "tests/cases/logic/make_cases.py"
 CODES = 16
 CODES6 = 64
-TRIM_RANGE = 31
+TRIM_RANGE = 63
 TRIM_STEPS = 2 * TRIM_RANGE + 1
+MEASURED_TRIM_RANGE = 31     # the 6-bit trims that the committed tables' trim rows were measured on
 SLICERS = ("even", "odd", "error")
 SCALARS = ("corner", "ui", "cursors_before", "cursors_after", "victim_seed", "noise_mv", "cal_leak", "tap_settled",
            "decision_latency_ui", "code_latency_ui")
@@ -72,7 +73,7 @@ CTLE_CROSSING = 6.0
 # Path offsets of the trim_choice case: a fraction of the way from each code to the next code up,
 # and noise as a share of the smallest of those steps, so that both codes of a reversal lie
 # well on either side of half and one is clearly nearer it.
-CHOICE_CODES = (3, -6, 2)
+CHOICE_CODES = (6, -12, 4)
 CHOICE_FRACTIONS = (0.3, 0.3, 0.7)
 CHOICE_NOISE = 0.5
 
@@ -148,6 +149,20 @@ def _integer(word, where):
         raise CaseError(f"{where}: {word!r} is not a whole number") from None
 
 
+def widened_trim(values):
+    """A trim row measured on the 6-bit trims (s = -31..31), on the 7-bit codes: the same voltage
+    reach in half steps, so new code s takes the measured value at s/2, interpolated, and the two
+    end codes take half a step more than the measured ends. The committed tables still hold rows
+    measured on the 6-bit slicers, so every case is made from rows mapped this way until the
+    model bench's tables of the 7-bit slicers replace them. A row of 127 codes is taken as it is."""
+    measured = np.arange(-MEASURED_TRIM_RANGE, MEASURED_TRIM_RANGE + 1)
+    half = np.arange(-TRIM_RANGE, TRIM_RANGE + 1) / 2
+    row = np.interp(half, measured, values)
+    row[0] = values[0] + (values[0] - values[1]) / 2
+    row[-1] = values[-1] + (values[-1] - values[-2]) / 2
+    return row
+
+
 def without_paths(comment):
     """A comment with no path of the machine that wrote the table."""
     return re.sub(r"(?:\s+in)?\s+/\S+", "", comment)
@@ -185,8 +200,12 @@ def read_table(path):
         elif key in ("trim", "offset"):
             if not values or values[0] not in SLICERS:
                 raise CaseError(f"{where}: '{key}' needs a slicer ({', '.join(SLICERS)})")
-            target = table.trim if key == "trim" else table.offset
-            target[values[0]] = _numbers(values[1:], where, TRIM_STEPS if key == "trim" else CODES)
+            if key == "offset":
+                table.offset[values[0]] = _numbers(values[1:], where, CODES)
+            elif len(values) - 1 == 2 * MEASURED_TRIM_RANGE + 1:
+                table.trim[values[0]] = widened_trim(_numbers(values[1:], where))
+            else:
+                table.trim[values[0]] = _numbers(values[1:], where, TRIM_STEPS)
         elif key in ("seed", "partner_idle_delay", "partner_resume_delay", "expect", "limits", "poke"):
             raise CaseError(f"{where}: '{key}' belongs in a case, not in a source table")
         else:
@@ -734,15 +753,15 @@ def make_cases(table, seed):
     # calibration where the trim would dither
     made = table.copy()
     steps_mv = []
-    for slicer, code in zip(SLICERS, (3, -6, 2)):
+    for slicer, code in zip(SLICERS, (6, -12, 4)):
         trim = table.trim[slicer]
         reference_level = table.level[0] if slicer == "error" else 0.0
         made.offset[slicer] = np.full(CODES, reference_level - (trim[code + TRIM_RANGE] + trim[code + TRIM_RANGE + 1]) / 2)
         steps_mv.append(abs(trim[code + TRIM_RANGE] - trim[code + TRIM_RANGE + 1]) * 1e3)
     made.scalars["noise_mv"] = f"{0.8 * min(steps_mv):.4g}"
     _, lines = lms_case(made)
-    cases.append(("cal_dither", "every path offset halfway between trim codes 3 and 4 (even), -6 and -5 (odd) and "
-                  "2 and 3 (error), with noise of 0.8 of the smallest of those trim steps, so each slicer sees "
+    cases.append(("cal_dither", "every path offset halfway between trim codes 6 and 7 (even), -12 and -11 (odd) and "
+                  "4 and 5 (error), with noise of 0.8 of the smallest of those trim steps, so each slicer sees "
                   "its count of ones near half at two codes",
                   made, [], converged_checks() + lines + trim_checks()))
 

@@ -25,7 +25,7 @@ def table_text(h1=0.05, crossing=9.0, main=0.15, offsets=(0.0, 0.0, 0.0), h1_slo
     lines += ["aggressor_seed 1 0x35", "aggressor_seed 2 0x4B", "victim_seed 0x7F",
               "tap " + " ".join(str(0.0025 * t) for t in range(64)),
               "level " + " ".join(str(0.004 * t) for t in range(64))]
-    lines += [f"trim {slicer} " + " ".join(str(-0.005 * s) for s in range(-31, 32)) for slicer in make_cases.SLICERS]
+    lines += [f"trim {slicer} " + " ".join(str(-0.0025 * s) for s in range(-63, 64)) for slicer in make_cases.SLICERS]
     lines += [f"offset {slicer} " + " ".join([str(offset)] * 16) for slicer, offset in zip(make_cases.SLICERS, offsets)]
     lines += ["noise_mv 1.5", "cal_leak 0.1", f"tap_settled {settled}", "decision_latency_ui 6.4", "code_latency_ui 32"]
     return "\n".join(lines) + "\n"
@@ -82,20 +82,21 @@ def test_tap_top_fails_where_no_code_has_h1_to_cancel(tmp_path):
 
 
 def test_calibration_keeps_the_nearer_code_from_either_side(tmp_path):
-    # trims of -5 mV a step: +12 mV is cancelled best at 2, -24 mV at -5, +3 mV at 1
+    # trims of -2.5 mV a step: +12 mV is cancelled best at 5, -24 mV at -10, +3 mV at 1
     table = make_cases.read_table(write(tmp_path, table_text(offsets=(0.012, -0.024, 0.003))))
-    wanted = {"even": 2, "odd": -5, "error": 1}
+    wanted = {"even": 5, "odd": -10, "error": 1}
     assert make_cases.calibrate(table, 15, {"even": 0, "odd": 0, "error": 0}) == wanted
     assert make_cases.calibrate(table, 15, {"even": 9, "odd": -12, "error": 8}) == wanted
     assert make_cases.calibrate(table, 15, {"even": -9, "odd": 12, "error": -8}) == wanted
 
 
 def test_first_reversal_names_the_codes_on_either_side_of_zero(tmp_path):
-    # trims of -5 mV a step: +12 mV reverses between 2 and 3, -24 mV between -4 and -5 from above
+    # trims of -2.5 mV a step: +12 mV reverses between 4 and 5, -24 mV between -9 and -10 from
+    # above, +3 mV between 1 and 2
     table = make_cases.read_table(write(tmp_path, table_text(offsets=(0.012, -0.024, 0.003))))
-    assert make_cases.first_reversal(table, "even", 15) == (2, 3)
-    assert make_cases.first_reversal(table, "odd", 15) == (-4, -5)
-    assert make_cases.first_reversal(table, "error", 15) == (0, 1)
+    assert make_cases.first_reversal(table, "even", 15) == (4, 5)
+    assert make_cases.first_reversal(table, "odd", 15) == (-9, -10)
+    assert make_cases.first_reversal(table, "error", 15) == (1, 2)
 
 
 def test_first_reversal_past_the_trim_range_fails(tmp_path):
@@ -127,7 +128,7 @@ def test_level_pass_follows_the_second_calibration(tmp_path):
     table = make_cases.read_table(write(tmp_path, table_text()))
     table.offset["error"][15] += 0.020
     reference, share = make_cases.lms_reference(table)
-    assert make_cases.calibrate(table, 15, dict.fromkeys(make_cases.SLICERS, 0))["error"] == 4
+    assert make_cases.calibrate(table, 15, dict.fromkeys(make_cases.SLICERS, 0))["error"] == 8
     assert 4 <= reference["level"][0] - reference["lms_level"][1] <= 6
     assert reference["level"][0] <= 38 <= reference["level"][1]
     assert 0.3 < share < 0.7
@@ -177,13 +178,13 @@ def test_tap_bottom_over_cancels_h1_wherever_the_boost_freezes(tmp_path):
 
 
 def test_level_bottom_offset_sits_on_a_trim_code(tmp_path):
-    # trims of -5 mV a step: 112 mV is nearest to what trim 22 cancels, 110 mV
+    # trims of -2.5 mV a step: 111 mV is nearest to what trim 44 cancels, 110 mV
     table = make_cases.read_table(write(tmp_path, table_text()))
-    offset = make_cases.centred_on_trim(table, "error", 0.112)
+    offset = make_cases.centred_on_trim(table, "error", 0.111)
     assert offset == pytest.approx(0.110)
     table.offset["error"][15] = offset
-    assert make_cases.cal_share(table, "error", 15, 22) == pytest.approx(0.5, abs=0.02)
-    assert make_cases.calibrate(table, 15, dict.fromkeys(make_cases.SLICERS, 0))["error"] == 22
+    assert make_cases.cal_share(table, "error", 15, 44) == pytest.approx(0.5, abs=0.02)
+    assert make_cases.calibrate(table, 15, dict.fromkeys(make_cases.SLICERS, 0))["error"] == 44
 
 
 def test_ctle_offset_needs_the_second_calibration(tmp_path):
@@ -213,7 +214,14 @@ def test_ctle_offset_needs_the_second_calibration(tmp_path):
 
 
 def test_ctle_offset_fails_where_the_dc_gain_is_flat(tmp_path):
-    table = make_cases.read_table(write(tmp_path, table_text()))
+    # only h2 moves the DC gain here, which carries the CTLE offset by about 6 mV over the
+    # codes, within one trim code of 10 mV
+    text = table_text()
+    for slicer in make_cases.SLICERS:
+        start = text.index(f"trim {slicer} ")
+        end = text.index("\n", start)
+        text = text[:start] + f"trim {slicer} " + " ".join(str(-0.01 * s) for s in range(-63, 64)) + text[end:]
+    table = make_cases.read_table(write(tmp_path, text))
     with pytest.raises(make_cases.CaseError, match="first calibration .* inside its window"):
         make_cases.make_cases(table, 7)
 
@@ -222,8 +230,32 @@ def test_offset_beyond_trim_lies_past_the_range(tmp_path):
     table = make_cases.read_table(write(tmp_path, table_text(gain_slope=0.1)))
     cases = {name: made for name, _, made, _, _ in make_cases.make_cases(table, 7)}
     offset = cases["tt_offset_beyond_trim"].offset["even"]
-    assert np.all(offset > 0.155)
-    assert np.all(cases["tt_normal"].offset["even"] < 0.155)
+    assert np.all(offset > 0.158)
+    assert np.all(cases["tt_normal"].offset["even"] < 0.158)
+
+
+def test_measured_trims_widen_to_half_steps():
+    # a row of 5 mV steps on s = -31..31 becomes 2.5 mV steps on s = -63..63
+    measured = -0.005 * np.arange(-31, 32)
+    row = make_cases.widened_trim(measured)
+    assert row.shape == (127,)
+    assert row[63] == pytest.approx(0.0)
+    assert row[63 + 2] == pytest.approx(measured[31 + 1])
+    assert row[63 + 3] == pytest.approx(-0.0075)
+    assert row[63 - 62] == pytest.approx(measured[0])
+    assert row[0] == pytest.approx(0.1575) and row[-1] == pytest.approx(-0.1575)
+    assert np.all(np.diff(row) < 0)
+
+
+def test_a_source_row_of_63_trims_is_widened(tmp_path):
+    text = table_text()
+    for slicer in make_cases.SLICERS:
+        start = text.index(f"trim {slicer} ")
+        end = text.index("\n", start)
+        text = text[:start] + f"trim {slicer} " + " ".join(str(-0.005 * s) for s in range(-31, 32)) + text[end:]
+    table = make_cases.read_table(write(tmp_path, text))
+    assert table.trim["odd"].shape == (127,)
+    assert table.trim["odd"][63 + 10] == pytest.approx(-0.025)
 
 
 def test_comments_lose_the_paths_of_the_machine():
