@@ -76,6 +76,9 @@ CTLE_CROSSING = 6.0
 CHOICE_CODES = (6, -12, 4)
 CHOICE_FRACTIONS = (0.3, 0.3, 0.7)
 CHOICE_NOISE = 0.5
+# Trims of the trim_reach case, three codes inside the ends, so the first calibration takes the
+# longest walk that still converges.
+REACH_CODES = (60, -60, 60)
 
 
 class CaseError(ValueError):
@@ -858,6 +861,20 @@ def make_cases(table, seed):
                   made, [], converged_checks() + lines
                   + [expect(f"trim_{slicer}", kept[slicer], kept[slicer]) for slicer in SLICERS]
                   + [expect(f"trim_{slicer}_miss", 0, 0) for slicer in SLICERS]))
+
+    # longest walk of the trims
+    made = table.copy()
+    for slicer, code in zip(SLICERS, REACH_CODES):
+        reference_level = table.level[0] if slicer == "error" else 0.0
+        made.offset[slicer] = np.full(CODES, reference_level - table.trim[slicer][code + TRIM_RANGE])
+    _, lines = lms_case(made)
+    cases.append(("trim_reach", f"every path offset cancelled exactly by trim codes "
+                  f"{', '.join(f'{c:+d}' for c in REACH_CODES)} (even, odd, error) at every boost code, three codes "
+                  f"inside the ends, so the first calibration walks {max(abs(c) for c in REACH_CODES)} codes from "
+                  "zero and the training must still converge within the training time",
+                  made, [], converged_checks() + lines
+                  + [expect(f"trim_{slicer}", code - TRIM_MISS, code + TRIM_MISS)
+                     for slicer, code in zip(SLICERS, REACH_CODES)] + trim_checks()))
 
     made_cases = []
     for index, (name, text, made, extra, checks, *left_out) in enumerate(cases):

@@ -137,7 +137,7 @@ def test_level_pass_follows_the_second_calibration(tmp_path):
 def test_cases_pin_each_loop_at_its_end(tmp_path):
     table = make_cases.read_table(write(tmp_path, table_text(gain_slope=0.1)))
     cases = {name: (made, checks) for name, _, made, _, checks in make_cases.make_cases(table, 7)}
-    assert len(cases) == 17
+    assert len(cases) == 18
     wanted = {"tt_boost_top": "expect boost_code 15 15", "tt_boost_bottom": "expect boost_code 0 0",
               "tt_tap_top": "expect tap_code 63 63", "tt_tap_bottom": "expect tap_code 0 0",
               "tt_level_top": "expect level_code 63 63", "tt_level_bottom": "expect level_code 0 0"}
@@ -316,7 +316,7 @@ def test_one_command_takes_new_tables_and_reruns_the_same(tmp_path):
     assert make_cases.main(arguments + ["--out", str(out)]) == 0
     assert (out / "model_ss.table").read_text().startswith("# test run at ss\n")
     cases = sorted(out.glob("*.case"))
-    assert len(cases) == 51
+    assert len(cases) == 54
     first = {path.name: path.read_text() for path in cases}
     assert "# Source note: test run at ff" in first["ff_normal.case"]
     assert "seed 300" in first["ff_normal.case"].splitlines()
@@ -344,3 +344,13 @@ def test_table_of_another_corner_fails(tmp_path, capsys):
     assert make_cases.main(arguments + ["--out", str(tmp_path)]) == 2
     assert "holds corner tt, not ss" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.case"))
+
+
+def test_trim_reach_walks_to_three_codes_inside_the_ends(tmp_path):
+    table = make_cases.read_table(write(tmp_path, table_text(gain_slope=0.1)))
+    cases = {name: (made, checks) for name, _, made, _, checks in make_cases.make_cases(table, 7)}
+    made, checks = cases["tt_trim_reach"]
+    start = dict.fromkeys(make_cases.SLICERS, 0)
+    assert make_cases.calibrate(made, 15, start) == {"even": 60, "odd": -60, "error": 60}
+    assert make_cases.calibrate(made, 3, start) == {"even": 60, "odd": -60, "error": 60}
+    assert "expect trim_odd -61 -59" in checks and "expect training_time_us 0 100" in checks
