@@ -1158,7 +1158,10 @@ Trims back to 7 bits in the logic
 - The logic, firmware, harness and cases are back on 7-bit trims, -63 to +63, driven as sign and
   magnitude on 7 pins for the 6-bit magnitude above. The committed model tables still hold trim
   rows measured on the 6-bit trims, so the case generator maps them onto half steps as before,
-  until the model bench's tables of the new slicers replace them.
+  until the model bench's tables of the new slicers replace them. The longest training of a
+  converging case rose from 28.3 to 28.7 us (``ff_tap_top`` and ``tt_ctle_offset``), and the
+  ``trim_reach`` cases, whose first calibration walks 60 codes, take 32.3 to 32.8 us (logic bench
+  at tt, on ``d8af2ef`` and ``7d8af5e``).
 - The idle check's window below zero moved the error trim by 12 codes of the 6-bit trims. On the
   new codes it moves by 24, which keeps the same voltage on the half-step rows: 84.7, 80.7 and
   80.6 mV from code 0 at tt, ss and ff, against 91.1, 94.6 and 78.5 mV for level code 16 (the
