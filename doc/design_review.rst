@@ -524,7 +524,7 @@ calculation, with figures taken from the landed decks, and simulated nothing.
        lets live data pass at a low main cursor.
      - false flags, missed live data
      - The check follows each calibration, with the error slicer trimmed, at level code 16 and
-       then 12 trim codes below zero.
+       then 24 trim codes below zero (12 on the 6-bit trims).
      - The ``*_offset_beyond_trim`` and late-partner cases of the logic bench.
    * - RV-10
      - CI's last run failed on wall time, not CPU, and the checks run in series.
