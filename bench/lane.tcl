@@ -9,12 +9,15 @@ namespace eval wurrel {
 }
 
 # One DC source a code pin; every bus LSB first. A trim is signed and goes out as sign and
-# magnitude, bit 5 set for a negative trim, as wurrel_dig drives it.
+# magnitude, bit 6 set for a negative trim, as wurrel_dig drives it.
 proc wurrel::code_sources {boost tap level {trims {0 0 0}}} {
     set lines [list "Vcal cal 0 0"]
     set codes [list b $boost 4 t $tap 6 l $level 6]
     foreach prefix {re ro rx} trim $trims {
-        lappend codes $prefix [expr {($trim < 0 ? 32 : 0) | abs($trim)}] 6
+        if {![string is integer -strict $trim] || abs($trim) > 63} {
+            fail "trim '$trim' is not an integer from -63 to 63"
+        }
+        lappend codes $prefix [expr {($trim < 0 ? 64 : 0) | abs($trim)}] 7
     }
     foreach {prefix code count} $codes {
         set index 0

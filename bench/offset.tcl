@@ -412,12 +412,36 @@ proc wurrel::offset_samples {table seeds} {
     return $mismatches
 }
 
-proc wurrel::offset {} {
+# WURREL_OFFSET_SEEDS replaces the bench's own seeds with a list of positive integers,
+# separated by spaces or commas, for runs on samples that CI never draws.
+proc wurrel::offset_seed_list {} {
     variable offset_seeds
+    if {![info exists ::env(WURREL_OFFSET_SEEDS)]} {
+        return $offset_seeds
+    }
+    set text $::env(WURREL_OFFSET_SEEDS)
+    set seeds [split [string trim [regsub -all {[\s,]+} $text " "]] " "]
+    if {[llength $seeds] == 0 || [lindex $seeds 0] eq ""} {
+        fail "WURREL_OFFSET_SEEDS holds no seed: '$text'"
+    }
+    set seeds [lmap seed $seeds {
+        if {![regexp {^[0-9]+$} $seed] || [scan $seed %d] < 1} {
+            fail "WURREL_OFFSET_SEEDS must list positive integers, and '$seed' is not one"
+        }
+        scan $seed %d
+    }]
+    if {[llength [lsort -unique -integer $seeds]] != [llength $seeds]} {
+        fail "WURREL_OFFSET_SEEDS names a seed twice: '$text'"
+    }
+    return $seeds
+}
+
+proc wurrel::offset {} {
     variable offset_spent {}
     corner
+    set seeds [offset_seed_list]
     set table [offset_table]
-    set mismatches [offset_samples $table $offset_seeds]
+    set mismatches [offset_samples $table $seeds]
 
     # CPU SPLIT
     set spent [dict merge $offset_spent [dict create end [cpu_minutes]]]
@@ -427,7 +451,7 @@ proc wurrel::offset {} {
         set previous [dict get $spent $step]
     }
     puts [format "cpu_per_sample_minutes = %.3f" \
-              [expr {([dict get $spent end] - [dict get $spent table]) / [llength $offset_seeds]}]]
+              [expr {([dict get $spent end] - [dict get $spent table]) / [llength $seeds]}]]
     puts "cpu_minutes = [cpu_minutes]"
     if {$mismatches != 0} {
         fail "$mismatches devices hold other draws in the offset decks than in the lane deck"

@@ -6,7 +6,7 @@ namespace eval wurrel {
         data_high dh 1 0
         error_high xh 1 0
     }
-    variable slicer_guess 0.18      ;# flip at a trim end, volts at the summer output
+    variable slicer_guess 0.235     ;# flip at a trim end, volts at the summer output
     variable slicer_ladder 7        ;# rising probes that find each flip
     variable slicer_rung 20e-3      ;# between ladder probes
     variable slicer_ladder_linear 0.1   ;# ladder flips from the early, linear regeneration only

@@ -3,9 +3,9 @@ namespace eval wurrel {
     # the codes it probes only while another slicer is still busy. Code 0 comes first, and the
     # error slicer's trim 0 is also its level 0.
     variable steps_plan {
-        e even {trim 0 trim 8 trim -8 trim 20 trim 31 trim -31} {trim -20 trim 4 trim 26 trim -4 trim 14}
-        o odd {trim 0 trim 8 trim -8 trim 20 trim 31 trim -31} {trim -20 trim 4 trim 26 trim -4 trim 14}
-        x error {trim 0 trim 8 level 16 level 40 level 63 trim -8 trim 31 trim -31} {}
+        e even {trim 0 trim 1 trim 16 trim -16 trim 31 trim 32 trim 63 trim -63} {trim 40 trim -40 trim 8 trim 52 trim -1}
+        o odd {trim 0 trim 1 trim 16 trim -16 trim 31 trim 32 trim 63 trim -63} {trim 40 trim -40 trim 8 trim 52 trim -1}
+        x error {trim 0 trim 1 trim 16 level 16 level 40 level 63 trim -16 trim 31 trim 32 trim 63 trim -63} {}
     }
     variable steps_tap 21            ;# near the trained tap at every corner of the first lane
     # A slicer leaves its operating point over its first few decisions. At ss its flip at
@@ -13,11 +13,11 @@ namespace eval wurrel {
     # four and within 0.2 mV after six, so every probe follows four warm-up decisions. The
     # slicer bench's trim_settling holds reads from there against reads 30 decisions later.
     variable steps_warm 4
-    variable steps_retries 14        ;# rounds the deck may add for pairs that miss
-    variable steps_tries 5           ;# extra pairs one code may take
-    variable steps_trim_slope 8e-3   ;# first guesses, volts per code at the summer output
+    variable steps_retries 18        ;# rounds the deck may add for pairs that miss
+    variable steps_tries 8           ;# extra pairs one code may take
+    variable steps_trim_slope 4e-3   ;# first guesses, volts per code at the summer output
     variable steps_level_slope 5e-3
-    variable steps_level_unit 1.0    ;# level unit against a trim unit, for the first level guess
+    variable steps_level_unit 1.3    ;# level unit against a trim unit, for the first level guess
     variable steps_error_scale 1.0   ;# error slicer's trim against the even slicer's
     variable steps_width 3e-3        ;# least half-width of a probe pair
     variable steps_bracket 10e-3     ;# widest bracket that ends a search
@@ -135,10 +135,10 @@ proc wurrel::steps_bits {code count} {
 # Code sources of one slicer as alter lines. The error slicer's other bank goes to zero.
 proc wurrel::steps_code_lines {tag kind code vdd} {
     set trim [expr {$kind eq "trim" ? $code : 0}]
-    set bits [steps_bits [expr {abs($trim)}] 5]
+    set bits [steps_bits [expr {abs($trim)}] 6]
     lappend bits [expr {$trim < 0}]
     set lines {}
-    foreach bit $bits index {0 1 2 3 4 5} {
+    foreach bit $bits index {0 1 2 3 4 5 6} {
         lappend lines "alter vr$tag$index dc = [expr {$bit * $vdd}]"
     }
     if {$tag eq "x"} {

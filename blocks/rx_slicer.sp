@@ -1,4 +1,4 @@
-.subckt rx_slicer inp inn ck q qb r0 r1 r2 r3 r4 r5 vdd vss
+.subckt rx_slicer inp inn ck q qb r0 r1 r2 r3 r4 r5 r6 vdd vss
 
 * INPUT PAIR AND TAIL
 Nin_p drain_p inp tail vss nmos_lvt l=20n nfin=19 asej={19*729e-18} adej={19*729e-18} psej={2*(19*27n+27n)} pdej={2*(19*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ lvt, 19 fins put one unit fin near 7 mV at tt
@@ -58,9 +58,9 @@ Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} 
 * UNIT BIAS
 * Trim unit gates are driven from a fixed share of vdd, not from the input common mode.
 * With gates at the common mode the trim reached 195 mV at ss but only 152 mV at ff. On a
-* stiff share of vdd, 0.905 vdd keeps it above four sigma of path offset at every corner with
-* the largest step under 8 mV (slicer-step run). A unit is switched at its gate, which leaves
-* no floating node to remember the previous decision.
+* stiff share of vdd, 0.905 vdd with the source resistors below reaches 232 mV at ss and
+* 242 mV at ff (slicer-step run). A unit is switched at its gate, which leaves no floating node
+* to remember the previous decision.
 * Every tail edge kicks the unit gates. Behind a 100 kohm divider and one-fin pass gates they
 * took several ns to recover, so the threshold drifted by 4 mV over the first 30 decisions at
 * ss and followed the data. The divider is 20 times stiffer and the pass gates are wide, so
@@ -70,12 +70,12 @@ Rref_bottom trim_ref vss {4.525k*rscale} $ 140 uA at tt, so a tail edge's kick o
 Cref trim_ref vss {100f*cscale} $ holds the reference while the unit gates recharge
 
 * sign select
-Nsign_n r5b r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
-Nsign_p r5b r5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
-Nrail_p_n rail_p r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, holds the unused rail at ground
-Nrail_p_p rail_p r5b trim_ref vdd pmos_lvt l=20n nfin=16 asej={16*729e-18} adej={16*729e-18} psej={2*(16*27n+27n)} pdej={2*(16*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 16 fins pass the recharge of all five bit nodes within a cycle
-Nrail_n_n rail_n r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, holds the unused rail at ground
-Nrail_n_p rail_n r5 trim_ref vdd pmos_lvt l=20n nfin=16 asej={16*729e-18} adej={16*729e-18} psej={2*(16*27n+27n)} pdej={2*(16*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 16 fins pass the recharge of all five bit nodes within a cycle
+Nsign_n r6b r6 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Nsign_p r6b r6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Nrail_p_n rail_p r6b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, holds the unused rail at ground
+Nrail_p_p rail_p r6b trim_ref vdd pmos_lvt l=20n nfin=24 asej={24*729e-18} adej={24*729e-18} psej={2*(24*27n+27n)} pdej={2*(24*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 24 fins pass the recharge of all six bit nodes within a cycle
+Nrail_n_n rail_n r6 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, holds the unused rail at ground
+Nrail_n_p rail_n r6 trim_ref vdd pmos_lvt l=20n nfin=24 asej={24*729e-18} adej={24*729e-18} psej={2*(24*27n+27n)} pdej={2*(24*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ 24 fins pass the recharge of all six bit nodes within a cycle
 Crail_p rail_p vss {10f*cscale}
 Crail_n rail_n vss {10f*cscale}
 
@@ -90,6 +90,8 @@ Ncode3_n r3b r3 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} 
 Ncode3_p r3b r3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
 Ncode4_n r4b r4 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
 Ncode4_p r4b r4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode5_n r5b r5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
+Ncode5_p r5b r5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, static logic
 
 * unit gate drivers
 Nbias_p0_n bias_p0 r0b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
@@ -97,109 +99,152 @@ Nbias_p0_p bias_p0 r0b rail_p vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8
 Cbias_p0 bias_p0 vss {1f*cscale} $ 1 fF per unit fin holds the gates through the tail edge
 Nbias_p1_n bias_p1 r1b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Nbias_p1_p bias_p1 r1b rail_p vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Cbias_p1 bias_p1 vss {2f*cscale}
+Cbias_p1 bias_p1 vss {1f*cscale}
 Nbias_p2_n bias_p2 r2b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Nbias_p2_p bias_p2 r2b rail_p vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Cbias_p2 bias_p2 vss {4f*cscale}
+Cbias_p2 bias_p2 vss {2f*cscale}
 Nbias_p3_n bias_p3 r3b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Nbias_p3_p bias_p3 r3b rail_p vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Cbias_p3 bias_p3 vss {8f*cscale}
+Cbias_p3 bias_p3 vss {4f*cscale}
 Nbias_p4_n bias_p4 r4b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Nbias_p4_p bias_p4 r4b rail_p vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Cbias_p4 bias_p4 vss {16f*cscale}
+Cbias_p4 bias_p4 vss {8f*cscale}
+Nbias_p5_n bias_p5 r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_p5_p bias_p5 r5b rail_p vdd pmos_lvt l=20n nfin=16 asej={16*729e-18} adej={16*729e-18} psej={2*(16*27n+27n)} pdej={2*(16*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ sixteen fins recharge the top bit's 16 unit gates within a cycle
+Cbias_p5 bias_p5 vss {16f*cscale}
 Nbias_n0_n bias_n0 r0b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Nbias_n0_p bias_n0 r0b rail_n vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 Cbias_n0 bias_n0 vss {1f*cscale}
 Nbias_n1_n bias_n1 r1b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Nbias_n1_p bias_n1 r1b rail_n vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Cbias_n1 bias_n1 vss {2f*cscale}
+Cbias_n1 bias_n1 vss {1f*cscale}
 Nbias_n2_n bias_n2 r2b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Nbias_n2_p bias_n2 r2b rail_n vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Cbias_n2 bias_n2 vss {4f*cscale}
+Cbias_n2 bias_n2 vss {2f*cscale}
 Nbias_n3_n bias_n3 r3b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Nbias_n3_p bias_n3 r3b rail_n vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Cbias_n3 bias_n3 vss {8f*cscale}
+Cbias_n3 bias_n3 vss {4f*cscale}
 Nbias_n4_n bias_n4 r4b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
 Nbias_n4_p bias_n4 r4b rail_n vdd pmos_lvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={2*(8*27n+27n)} pdej={2*(8*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Cbias_n4 bias_n4 vss {16f*cscale}
+Cbias_n4 bias_n4 vss {8f*cscale}
+Nbias_n5_n bias_n5 r5b vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ minimum, passes the reference to the gates only
+Nbias_n5_p bias_n5 r5b rail_n vdd pmos_lvt l=20n nfin=16 asej={16*729e-18} adej={16*729e-18} psej={2*(16*27n+27n)} pdej={2*(16*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Cbias_n5 bias_n5 vss {16f*cscale}
 
 * TRIM UNITS
-* A positive trim (r5 low) raises the threshold through the units on drain_n, a negative one
-* (r5 high) lowers it. Every unit is its own one-fin device, as a unit cell is in layout, so
-* each draws its own mismatch. The steps still shrink towards the top code, and a step
-* near code 0 is about 1.2 times the mean step.
+* A positive trim (r6 low) raises the threshold through the units on drain_n, a negative one
+* (r6 high) lowers it. Every unit is its own one-fin device, as a unit cell is in layout, so
+* each draws its own mismatch. r1 to r5 switch 1 to 16 units and r0 half a unit, two fins in
+* series, so each drain carries 32 trim fins as the 5-bit trim did. With 63 one-fin units a
+* side the tap loop at ss took 5 ps longer.
+* The units of one bit share a resistor to the tail, which keeps the steps even. Without them a
+* unit's share fell as more units turned on, and 63 units at 0.8 vdd stepped 3.9 mV at code 1
+* but 2.2 mV at code 63 (ss). Each bit's source node also carries 0.15 fF a unit, its wire load
+* included, so that every bit's source follows the tail edge alike. With the wire load alone
+* bits 1 to 3 stepped 6% less a unit than bits 4 and 5, and code 31 to 32 stepped 8 mV at ss.
+* The half unit still gives less with the other bits on than alone, so code 31 to 32 is the
+* largest step: 4.9 mV at ss, 5.1 mV at tt and 6.1 mV at ff.
 * drain_p, bit 0
-Ntrim_p0_0 drain_p bias_p0 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
+Ntrim_p0_0 drain_p bias_p0 mid_p0 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit; bit 0 stacks two, half a unit
+Ntrim_p0_1 mid_p0 bias_p0 src_p0 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_p, bit 1
-Ntrim_p1_0 drain_p bias_p1 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
-Ntrim_p1_1 drain_p bias_p1 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p1_0 drain_p bias_p1 src_p1 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit
 * drain_p, bit 2
-Ntrim_p2_0 drain_p bias_p2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
-Ntrim_p2_1 drain_p bias_p2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p2_2 drain_p bias_p2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p2_3 drain_p bias_p2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p2_0 drain_p bias_p2 src_p2 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit
+Ntrim_p2_1 drain_p bias_p2 src_p2 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_p, bit 3
-Ntrim_p3_0 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
-Ntrim_p3_1 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_2 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_3 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_4 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_5 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_6 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p3_7 drain_p bias_p3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_0 drain_p bias_p3 src_p3 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit
+Ntrim_p3_1 drain_p bias_p3 src_p3 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_2 drain_p bias_p3 src_p3 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p3_3 drain_p bias_p3 src_p3 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_p, bit 4
-Ntrim_p4_0 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
-Ntrim_p4_1 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_2 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_3 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_4 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_5 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_6 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_7 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_8 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_9 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_10 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_11 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_12 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_13 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_14 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_p4_15 drain_p bias_p4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_0 drain_p bias_p4 src_p4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit
+Ntrim_p4_1 drain_p bias_p4 src_p4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_2 drain_p bias_p4 src_p4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_3 drain_p bias_p4 src_p4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_4 drain_p bias_p4 src_p4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_5 drain_p bias_p4 src_p4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_6 drain_p bias_p4 src_p4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p4_7 drain_p bias_p4 src_p4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+* drain_p, bit 5
+Ntrim_p5_0 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit
+Ntrim_p5_1 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_2 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_3 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_4 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_5 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_6 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_7 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_8 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_9 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_10 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_11 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_12 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_13 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_14 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_p5_15 drain_p bias_p5 src_p5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_n, bit 0
-Ntrim_n0_0 drain_n bias_n0 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
+Ntrim_n0_0 drain_n bias_n0 mid_n0 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit; bit 0 stacks two, half a unit
+Ntrim_n0_1 mid_n0 bias_n0 src_n0 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_n, bit 1
-Ntrim_n1_0 drain_n bias_n1 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
-Ntrim_n1_1 drain_n bias_n1 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n1_0 drain_n bias_n1 src_n1 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit
 * drain_n, bit 2
-Ntrim_n2_0 drain_n bias_n2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
-Ntrim_n2_1 drain_n bias_n2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n2_2 drain_n bias_n2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n2_3 drain_n bias_n2 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n2_0 drain_n bias_n2 src_n2 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit
+Ntrim_n2_1 drain_n bias_n2 src_n2 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_n, bit 3
-Ntrim_n3_0 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
-Ntrim_n3_1 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_2 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_3 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_4 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_5 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_6 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n3_7 drain_n bias_n3 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_0 drain_n bias_n3 src_n3 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit
+Ntrim_n3_1 drain_n bias_n3 src_n3 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_2 drain_n bias_n3 src_n3 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n3_3 drain_n bias_n3 src_n3 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * drain_n, bit 4
-Ntrim_n4_0 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one rvt fin per unit, about 7.3 mV near code 0
-Ntrim_n4_1 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_2 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_3 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_4 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_5 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_6 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_7 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_8 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_9 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_10 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_11 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_12 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_13 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_14 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
-Ntrim_n4_15 drain_n bias_n4 tail vss nmos_rvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_0 drain_n bias_n4 src_n4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit
+Ntrim_n4_1 drain_n bias_n4 src_n4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_2 drain_n bias_n4 src_n4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_3 drain_n bias_n4 src_n4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_4 drain_n bias_n4 src_n4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_5 drain_n bias_n4 src_n4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_6 drain_n bias_n4 src_n4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n4_7 drain_n bias_n4 src_n4 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+* drain_n, bit 5
+Ntrim_n5_0 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit
+Ntrim_n5_1 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_2 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_3 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_4 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_5 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_6 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_7 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_8 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_9 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_10 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_11 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_12 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_13 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_14 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+Ntrim_n5_15 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
+* source resistors, one a bit and side
+Rdeg_p0 src_p0 tail {2800*rscale} $ 2.8 kohm under the stack, so that bit 0 still steps about half a unit with bits 1 to 4 on
+Rdeg_p1 src_p1 tail {4750*rscale} $ 4.75 kohm over the bit's unit count, sized for about 250 mV of reach at ff
+Rdeg_p2 src_p2 tail {2375*rscale}
+Rdeg_p3 src_p3 tail {1187.5*rscale}
+Rdeg_p4 src_p4 tail {593.75*rscale}
+Rdeg_p5 src_p5 tail {296.875*rscale}
+Rdeg_n0 src_n0 tail {2800*rscale}
+Rdeg_n1 src_n1 tail {4750*rscale}
+Rdeg_n2 src_n2 tail {2375*rscale}
+Rdeg_n3 src_n3 tail {1187.5*rscale}
+Rdeg_n4 src_n4 tail {593.75*rscale}
+Rdeg_n5 src_n5 tail {296.875*rscale}
+
+* source node loads
+Csrc_p2 src_p2 vss {0.15f*cscale} $ with the wire load, 0.15 fF a unit
+Csrc_p3 src_p3 vss {0.45f*cscale}
+Csrc_p4 src_p4 vss {1.05f*cscale}
+Csrc_p5 src_p5 vss {2.25f*cscale}
+Csrc_n2 src_n2 vss {0.15f*cscale}
+Csrc_n3 src_n3 vss {0.45f*cscale}
+Csrc_n4 src_n4 vss {1.05f*cscale}
+Csrc_n5 src_n5 vss {2.25f*cscale}
 
 * WIRE LOAD
 Cw_tail tail vss {0.15f*wire}
@@ -213,7 +258,7 @@ Cw_reset reset vss {0.15f*wire}
 Cw_q q vss {0.15f*wire}
 Cw_qb qb vss {0.15f*wire}
 Cw_trim_ref trim_ref vss {0.15f*wire}
-Cw_r5b r5b vss {0.15f*wire}
+Cw_r6b r6b vss {0.15f*wire}
 Cw_rail_p rail_p vss {0.15f*wire}
 Cw_rail_n rail_n vss {0.15f*wire}
 Cw_r0b r0b vss {0.15f*wire}
@@ -221,15 +266,32 @@ Cw_r1b r1b vss {0.15f*wire}
 Cw_r2b r2b vss {0.15f*wire}
 Cw_r3b r3b vss {0.15f*wire}
 Cw_r4b r4b vss {0.15f*wire}
+Cw_r5b r5b vss {0.15f*wire}
 Cw_bias_p0 bias_p0 vss {0.15f*wire}
 Cw_bias_p1 bias_p1 vss {0.15f*wire}
 Cw_bias_p2 bias_p2 vss {0.15f*wire}
 Cw_bias_p3 bias_p3 vss {0.15f*wire}
 Cw_bias_p4 bias_p4 vss {0.15f*wire}
+Cw_bias_p5 bias_p5 vss {0.15f*wire}
 Cw_bias_n0 bias_n0 vss {0.15f*wire}
 Cw_bias_n1 bias_n1 vss {0.15f*wire}
 Cw_bias_n2 bias_n2 vss {0.15f*wire}
 Cw_bias_n3 bias_n3 vss {0.15f*wire}
 Cw_bias_n4 bias_n4 vss {0.15f*wire}
+Cw_bias_n5 bias_n5 vss {0.15f*wire}
+Cw_mid_p0 mid_p0 vss {0.15f*wire}
+Cw_mid_n0 mid_n0 vss {0.15f*wire}
+Cw_src_p0 src_p0 vss {0.15f*wire}
+Cw_src_p1 src_p1 vss {0.15f*wire}
+Cw_src_p2 src_p2 vss {0.15f*wire}
+Cw_src_p3 src_p3 vss {0.15f*wire}
+Cw_src_p4 src_p4 vss {0.15f*wire}
+Cw_src_p5 src_p5 vss {0.15f*wire}
+Cw_src_n0 src_n0 vss {0.15f*wire}
+Cw_src_n1 src_n1 vss {0.15f*wire}
+Cw_src_n2 src_n2 vss {0.15f*wire}
+Cw_src_n3 src_n3 vss {0.15f*wire}
+Cw_src_n4 src_n4 vss {0.15f*wire}
+Cw_src_n5 src_n5 vss {0.15f*wire}
 
 .ends rx_slicer

@@ -1,5 +1,5 @@
 .subckt wurrel_rx inp inn cki ckbi cal b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5
-+ re0 re1 re2 re3 re4 re5 ro0 ro1 ro2 ro3 ro4 ro5 rx0 rx1 rx2 rx3 rx4 rx5
++ re0 re1 re2 re3 re4 re5 re6 ro0 ro1 ro2 ro3 ro4 ro5 ro6 rx0 rx1 rx2 rx3 rx4 rx5 rx6
 + d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd vss
 
 * FRONT END
@@ -14,9 +14,9 @@ xsum_o ctp ctn sop son qe qeb t0 t1 t2 t3 t4 t5 cal vdd vss rx_summer
 xclk cki ckbi ck_e ck_o ck_x ck_d ckb_d vdd vss rx_clkbuf
 
 * SLICERS
-xslice_e sep sen ck_e qe qeb re0 re1 re2 re3 re4 re5 vdd vss rx_slicer
-xslice_o sop son ck_o qo qob ro0 ro1 ro2 ro3 ro4 ro5 vdd vss rx_slicer
-xslice_x sep sen ck_x qx qxb l0 l1 l2 l3 l4 l5 rx0 rx1 rx2 rx3 rx4 rx5 vdd vss rx_errslicer
+xslice_e sep sen ck_e qe qeb re0 re1 re2 re3 re4 re5 re6 vdd vss rx_slicer
+xslice_o sop son ck_o qo qob ro0 ro1 ro2 ro3 ro4 ro5 ro6 vdd vss rx_slicer
+xslice_x sep sen ck_x qx qxb l0 l1 l2 l3 l4 l5 rx0 rx1 rx2 rx3 rx4 rx5 rx6 vdd vss rx_errslicer
 
 * DEMUX
 xdemux qe qeb qo qob qx qxb ck_d ckb_d d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd vss rx_demux

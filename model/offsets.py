@@ -14,7 +14,7 @@ CODES = tables.CODES
 TAP_CODES = tables.TAP_CODES
 TRIM_RANGE = tables.TRIM_RANGE
 START_CODE = 15
-GAIN_PROBE_LEAST = 8   # smallest trim magnitude probed for a sample's gain, so a 1 mV error is near 2%
+GAIN_PROBE_LEAST = 16  # smallest trim magnitude probed for a sample's gain, so a 1 mV error is near 2%
 SIGMAS = 4
 RECEIVER = "xrx"
 BLOCKS = {"frontend": ("xterm", "xctle", "xsum_e", "xsum_o"),
@@ -522,6 +522,16 @@ def figures_verb(arguments):
     if arguments.csv:
         write_csv(arguments.csv, rows)
     print_figures(figures)
+    print(worst_residual(rows), file=sys.stderr)
+
+
+def worst_residual(rows):
+    """The sample and slicer kind of the largest residual, as a line for the bench's log."""
+    if not rows:
+        raise OffsetError("no sample has a residual")
+    worst = max(rows, key=lambda row: abs(row["residual_mv"]))
+    return (f"worst residual: sample {worst['seed']}, {worst['slicer']} slicer, {worst['residual_mv']:+.3f} mV "
+            f"at trim {worst['trim']:+d} with a trim gain of {worst['trim_gain']:.3f}")
 
 
 def sample_verb(arguments):

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 SLICERS = ("even", "odd", "error")
-TRIM_END = 31
+TRIM_END = 63
 LEVEL_END = 63
 
 

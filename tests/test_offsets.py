@@ -195,9 +195,9 @@ def test_path_and_table_offsets_known_answer():
 
 
 def test_expected_flip_moves_against_the_trim_voltage():
-    trims = {name: np.linspace(0.15, -0.15, 63) for name in offsets.SLICERS}
+    trims = {name: np.linspace(0.15, -0.15, 127) for name in offsets.SLICERS}
     flips = offsets.expected_flips({"even": 1e-3, "odd": 0.0, "error": -2e-3}, trims,
-                                   {"even": 31, "odd": -31, "error": 0})
+                                   {"even": 63, "odd": -63, "error": 0})
     assert flips["even"] == pytest.approx(0.151)
     assert flips["odd"] == pytest.approx(-0.150)
     assert flips["error"] == pytest.approx(-2e-3)
@@ -225,10 +225,10 @@ def test_offsets_file_round_trip_and_garbled(tmp_path):
 # TRIM GAIN
 
 def test_trim_gain_known_answer_and_sign():
-    row = np.linspace(0.15, -0.15, 63)            # 4.84 mV a code, trim +10 adds -48.4 mV
-    nominal = row[10 + 31]
+    row = np.linspace(0.15, -0.15, 127)           # 2.38 mV a code, trim +10 adds -23.8 mV
+    nominal = row[10 + 63]
     assert offsets.trim_gain(2e-3, 2e-3 - 0.8 * nominal, row, 10) == pytest.approx(0.8)
-    assert offsets.trim_gain(-1e-3, -1e-3 - 1.3 * row[-12 + 31], row, -12) == pytest.approx(1.3)
+    assert offsets.trim_gain(-1e-3, -1e-3 - 1.3 * row[-12 + 63], row, -12) == pytest.approx(1.3)
     with pytest.raises(OffsetError, match="against the nominal"):
         offsets.trim_gain(2e-3, 2e-3 + 0.8 * nominal, row, 10)
     with pytest.raises(OffsetError, match="cannot give a gain"):
@@ -236,7 +236,7 @@ def test_trim_gain_known_answer_and_sign():
 
 
 def test_sample_trims_scale_the_nominal_row():
-    trims = {name: np.linspace(0.15, -0.15, 63) for name in offsets.SLICERS}
+    trims = {name: np.linspace(0.15, -0.15, 127) for name in offsets.SLICERS}
     scaled = offsets.sample_trims(trims, {"even": 0.75, "odd": 1.0, "error": 1.4})
     assert scaled["even"][0] == pytest.approx(0.1125)
     assert scaled["error"][-1] == pytest.approx(-0.21)
@@ -244,12 +244,13 @@ def test_sample_trims_scale_the_nominal_row():
 
 
 def test_probe_code_lands_against_the_path_offset():
-    row = np.linspace(0.155, -0.155, 63)          # 5 mV a code
-    assert offsets.probe_code(60e-3, row) == -12
-    assert offsets.probe_code(-60e-3, row) == 12
+    row = np.linspace(0.1575, -0.1575, 127)       # 2.5 mV a code
+    assert offsets.probe_code(60e-3, row) == -24
+    assert offsets.probe_code(-60e-3, row) == 24
     assert offsets.probe_code(10e-3, row) == -offsets.GAIN_PROBE_LEAST
     assert offsets.probe_code(-10e-3, row) == offsets.GAIN_PROBE_LEAST
-    assert offsets.probe_code(0.5, row) == -31
+    assert offsets.probe_code(0.5, row) == -63
+    assert offsets.probe_code(-0.5, row) == 63
 
 
 def test_own_thresholds_need_exactly_one_gain_probe(tmp_path):
@@ -278,7 +279,7 @@ def probe_line(name, code, flip, width=0.006):
             f"8e-12 0.001 -0.001 14e-12 {0.1 * (flip - x1) / width:.6e} {-0.1 * (x2 - flip) / width:.6e}")
 
 
-GAIN_CODE = -12
+GAIN_CODE = -24
 
 
 def probes(path, flips, codes=None, gains=None):
@@ -290,7 +291,7 @@ def probes(path, flips, codes=None, gains=None):
     trims = sample_table()["trim"]
     gains = gains or {name: 1.0 for name in offsets.SLICERS}
     lines += [probe_line(name, 0, flips[name]) for name in offsets.SLICERS]
-    lines += [probe_line(name, GAIN_CODE, flips[name] - gains[name] * trims[name][GAIN_CODE + 31])
+    lines += [probe_line(name, GAIN_CODE, flips[name] - gains[name] * trims[name][GAIN_CODE + 63])
               for name in offsets.SLICERS]
     return write(path, "\n".join(lines) + "\n")
 
@@ -368,11 +369,11 @@ def test_worst_tap_step_in_either_sample(tmp_path):
 
 def test_trim_reach_takes_the_smaller_end_of_the_weakest_slicer():
     for order in ((0.12, 0.15, 0.14), (0.15, 0.12, 0.14), (0.14, 0.15, 0.12)):
-        trims = {name: np.linspace(reach, -0.16, 63) for name, reach in zip(offsets.SLICERS, order)}
+        trims = {name: np.linspace(reach, -0.16, 127) for name, reach in zip(offsets.SLICERS, order)}
         reach, step = offsets.trim_reach(trims)
         assert reach == pytest.approx(0.12)
-        assert step == pytest.approx(0.31 / 62)
-    trims = {name: np.linspace(0.16, -0.11, 63) for name in offsets.SLICERS}
+        assert step == pytest.approx(0.31 / 126)
+    trims = {name: np.linspace(0.16, -0.11, 127) for name in offsets.SLICERS}
     assert offsets.trim_reach(trims)[0] == pytest.approx(0.11)
 
 
@@ -387,7 +388,8 @@ def test_read_training_refuses_garbled_lines(tmp_path):
     assert offsets.read_training(write(tmp_path / "t.txt", good))[4]["trim_even"] == -3
     for bad, message in ((good.replace("trim_odd 2", "trim_odd 2.5"), "not a whole number"),
                          (good.replace("trim_odd 2 ", ""), "no trim_odd"),
-                         (good.replace("trim_odd 2", "trim_odd 40"), "out of range"),
+                         (good.replace("trim_odd 2", "trim_odd 64"), "out of range"),
+                         (good.replace("trim_odd 2", "trim_odd -64"), "out of range"),
                          (good.replace("boost_code 12", "boost_code 16"), "out of range"),
                          (good.replace("seed 4", "sample 4"), "expected `seed N`"),
                          (good + good, "given twice")):
@@ -423,8 +425,8 @@ def test_train_command_writes_the_samples_table_and_its_guesses(tmp_path):
     assert table["trim"]["odd"] == pytest.approx(0.8 * trims["odd"], rel=1e-3)
     trained = offsets.read_training(out)[5]
     assert (trained["boost_code"], trained["trim_even"], trained["trim_odd"], trained["trim_error"]) == (12, -2, 3, 1)
-    assert trained["guess_even"] == pytest.approx(10e-3 - 1.25 * trims["even"][-2 + 31], abs=2e-5)
-    assert trained["guess_odd"] == pytest.approx(-4e-3 - 0.8 * trims["odd"][3 + 31], abs=2e-5)
+    assert trained["guess_even"] == pytest.approx(10e-3 - 1.25 * trims["even"][-2 + 63], abs=2e-5)
+    assert trained["guess_odd"] == pytest.approx(-4e-3 - 0.8 * trims["odd"][3 + 63], abs=2e-5)
 
 
 def test_figures_command_prints_every_figure_and_the_csv(tmp_path):
@@ -450,6 +452,7 @@ def test_figures_command_prints_every_figure_and_the_csv(tmp_path):
     assert float(printed["offset_residual_odd_mv"]) == pytest.approx(5.0, abs=1e-3)
     assert float(printed["offset_residual_even_mv"]) == pytest.approx(3.0, abs=1e-3)
     assert printed["offset_residual_seed"] == "5"
+    assert "worst residual: sample 5, odd slicer, +5.000 mV at trim +3" in result.stderr
     assert len(csv.read_text().splitlines()) == 4
 
 
@@ -496,10 +499,10 @@ def test_probes_command_known_answer_and_garbled_guess(tmp_path):
     words = result.stdout.split()
     assert words[:2] == ["probe", "5"]
     codes = {name: int(words[3 + 3 * index]) for index, name in enumerate(offsets.SLICERS)}
-    assert codes["even"] == int(np.argmin(np.abs(trims["even"] - 106e-3))) - 31 < 0
-    assert codes["odd"] == int(np.argmin(np.abs(trims["odd"] + 116e-3))) - 31 > 0
+    assert codes["even"] == int(np.argmin(np.abs(trims["even"] - 106e-3))) - 63 < 0
+    assert codes["odd"] == int(np.argmin(np.abs(trims["odd"] + 116e-3))) - 63 > 0
     assert codes["error"] == offsets.GAIN_PROBE_LEAST
-    assert float(words[4]) == pytest.approx(-trims["even"][codes["even"] + 31], rel=1e-5)
+    assert float(words[4]) == pytest.approx(-trims["even"][codes["even"] + 63], rel=1e-5)
     for guess in ("5:0.09,-0.1", "5:0.09,x,0", "0.09,0.1,0"):
         result = run("probes", "--nominal", nominal, "--frontend", frontend, "--guess", guess)
         assert result.returncode == 1
@@ -560,14 +563,14 @@ def draw_check(folder, lane_seed, offset_seed):
 def test_one_seed_draws_the_same_slicer_in_the_offset_decks_and_in_the_lane(tmp_path):
     assert draw_check(tmp_path, 3, 3) == 0
     lane = offsets.read_draws(tmp_path / "offset_check_lane.txt")
-    assert len(offsets.block_draws(lane, ["xslice_e"])) == 126
+    assert len(offsets.block_draws(lane, ["xslice_e"])) == 136
     header = (tmp_path / "offset_check_lane.sp").read_text()
     assert f".include {tmp_path / 'header_seed3.spice'}" in header and "mismatch=1" in header
     assert ".option seed=3" in (tmp_path / "header_seed3.spice").read_text()
 
 
 def test_draw_check_tells_two_seeds_apart(tmp_path):
-    assert draw_check(tmp_path, 3, 4) == 126
+    assert draw_check(tmp_path, 3, 4) == 136
 
 
 @pytest.mark.parametrize("header, seed, message", [
@@ -596,3 +599,51 @@ def test_gain_probe_guess_follows_the_flip_at_trim_0(tmp_path):
     assert lines[first + 1:first + 3] == ["let guess = 4.000000e-03", "let width = 9.000000e-03"]
     assert lines[second + 1:second + 3] == ["let guess = $r_e_1 + (-6.000000e-02)", "let width = 8.000000e-03"]
 
+
+
+# SEEDS OF THE RUN
+
+def seed_list(text=None):
+    environment = dict(os.environ)
+    environment.pop("WURREL_OFFSET_SEEDS", None)
+    if text is not None:
+        environment["WURREL_OFFSET_SEEDS"] = text
+    script = "source bench/lib.tcl\nsource bench/offset.tcl\nputs [wurrel::offset_seed_list]\n"
+    return subprocess.run(["tclsh"], input=script, cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=60)
+
+
+def test_the_bench_keeps_its_own_seeds_without_the_variable():
+    result = seed_list()
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == [str(seed) for seed in range(1, 21)]
+
+
+@pytest.mark.parametrize("text, seeds", [("503 501 502", ["503", "501", "502"]), ("501,520", ["501", "520"]),
+                                         (" 7 ,\t9 ", ["7", "9"]), ("08", ["8"])])
+def test_the_variable_replaces_the_seeds_in_its_own_order(text, seeds):
+    result = seed_list(text)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == seeds
+
+
+@pytest.mark.parametrize("text, message", [("", "holds no seed"), (" , ", "holds no seed"),
+                                           ("501 0", "'0' is not one"), ("501 -3", "'-3' is not one"),
+                                           ("501 5x", "'5x' is not one"), ("1.5", "'1.5' is not one"),
+                                           ("501 502 501", "names a seed twice")])
+def test_a_garbled_seed_list_fails(text, message):
+    result = seed_list(text)
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+# WORST RESIDUAL
+
+def test_worst_residual_names_its_sample_and_slicer_in_either_order():
+    small = {"seed": 3, "slicer": "even", "residual_mv": 4.0, "trim": -5, "trim_gain": 1.1}
+    large = {"seed": 17, "slicer": "error", "residual_mv": -6.5, "trim": 40, "trim_gain": 0.9}
+    for rows in ([small, large], [large, small]):
+        line = offsets.worst_residual(rows)
+        assert line.startswith("worst residual: sample 17, error slicer, -6.500 mV at trim +40")
+    with pytest.raises(OffsetError, match="no sample"):
+        offsets.worst_residual([])

@@ -93,8 +93,8 @@ def test_threshold_refuses_probes_out_of_order():
 def plan_lines(even_top=0.240, error_top=0.210, level_top=0.225):
     lines = []
     for name, top in (("even", even_top), ("odd", even_top), ("error", error_top)):
-        for code in (0, 8, -8, 31, -31):
-            lines.append(line("trim", name, code, top * code / 31))
+        for code in (0, 1, 16, -16, 63, -63):
+            lines.append(line("trim", name, code, top * code / 63))
     for code, flip in ((16, 0.072), (40, 0.165), (63, level_top)):
         lines.append(line("level", "error", code, flip))
     return lines
@@ -106,29 +106,37 @@ def test_steps_known_answer(tmp_path):
     levels, trims = slicer.steps(found)
     assert levels[0] == pytest.approx(0.0, abs=1e-9)
     assert levels[63] == pytest.approx(0.225)
-    assert trims["even"][31] == pytest.approx(-0.240)
-    assert trims["error"][-31] == pytest.approx(0.210)
+    assert trims["even"][63] == pytest.approx(-0.240)
+    assert trims["error"][-63] == pytest.approx(0.210)
     values = slicer.figures(found, levels, trims)
     assert values["level_full_scale_mv"] == pytest.approx(225.0)
-    assert values["trim_even_step_max_mv"] == pytest.approx(240 / 31)
+    assert values["trim_even_step_max_mv"] == pytest.approx(240 / 63)
+    assert values["trim_error_bottom_mv"] == pytest.approx(210.0)
 
     out = tmp_path / "slicer_steps.txt"
     slicer.write_steps(out, levels, trims)
     text = out.read_text().splitlines()
     assert "level 63 2.250000e-01" in text
-    assert "trim even 31 -2.400000e-01" in text
-    assert "trim error -31 2.100000e-01" in text
+    assert "trim even 63 -2.400000e-01" in text
+    assert "trim error -63 2.100000e-01" in text
 
 
 def test_steps_refuse_a_trim_that_raises_the_ones():
-    found = {("trim", name, code): (-0.008 * code, 0.006) for name in slicer.SLICERS for code in (-31, 0, 31)}
+    found = {("trim", name, code): (-0.004 * code, 0.006) for name in slicer.SLICERS for code in (-63, 0, 63)}
     found.update({("level", "error", 0): (0.0, 0.006), ("level", "error", 63): (0.2, 0.006)})
     with pytest.raises(slicer.SlicerError, match="not less than"):
         slicer.steps(found)
 
 
-def test_steps_refuse_a_level_that_falls():
+def test_steps_refuse_a_table_that_stops_short_of_the_trim_ends():
     found = {("trim", name, code): (0.008 * code, 0.006) for name in slicer.SLICERS for code in (-31, 0, 31)}
+    found.update({("level", "error", 0): (0.0, 0.006), ("level", "error", 63): (0.2, 0.006)})
+    with pytest.raises(slicer.SlicerError, match="has no trim -63"):
+        slicer.steps(found)
+
+
+def test_steps_refuse_a_level_that_falls():
+    found = {("trim", name, code): (0.004 * code, 0.006) for name in slicer.SLICERS for code in (-63, 0, 63)}
     found.update({("level", "error", 0): (0.0, 0.006), ("level", "error", 40): (0.15, 0.006),
                   ("level", "error", 63): (0.12, 0.006)})
     with pytest.raises(slicer.SlicerError, match="not above"):

@@ -22,10 +22,17 @@ def sources(text):
 
 
 def test_a_negative_trim_sets_its_magnitude_and_the_sign_bit():
-    run = code_lines("e", "trim", -19)
+    run = code_lines("e", "trim", -51)
     assert run.returncode == 0, run.stderr
     values = sources(run.stdout)
-    assert [values[f"vre{bit}"] for bit in range(6)] == [0.7, 0.7, 0, 0, 0.7, 0.7]
+    assert [values[f"vre{bit}"] for bit in range(7)] == [0.7, 0.7, 0, 0, 0.7, 0.7, 0.7]
+
+
+def test_a_positive_trim_leaves_the_sign_bit_low():
+    run = code_lines("o", "trim", 38)
+    assert run.returncode == 0, run.stderr
+    values = sources(run.stdout)
+    assert [values[f"vro{bit}"] for bit in range(7)] == [0, 0.7, 0.7, 0, 0, 0.7, 0]
 
 
 def test_the_level_goes_to_the_error_slicer_alone():
@@ -33,10 +40,10 @@ def test_the_level_goes_to_the_error_slicer_alone():
     assert run.returncode == 0, run.stderr
     values = sources(run.stdout)
     assert [values[f"vl{bit}"] for bit in range(6)] == [0, 0, 0, 0.7, 0, 0.7]
-    assert all(values[f"vrx{bit}"] == 0 for bit in range(6))
+    assert all(values[f"vrx{bit}"] == 0 for bit in range(7))
 
 
-@pytest.mark.parametrize("kind, code", [("trim", 32), ("trim", -32), ("level", 64), ("level", -1)])
+@pytest.mark.parametrize("kind, code", [("trim", 64), ("trim", -64), ("level", 64), ("level", -1)])
 def test_a_code_past_its_bits_fails(kind, code):
     run = code_lines("x", kind, code)
     assert run.returncode != 0
@@ -65,3 +72,27 @@ def test_every_probe_follows_the_warm_up_decisions(warm):
     assert len(rises) == warm + 2
     assert rises[warm] == pytest.approx(first)
     assert all(later - earlier > 1 / 12e9 for earlier, later in zip(rises, rises[1:]))
+
+
+def code_sources(trims):
+    script = (f"source bench/lib.tcl\nsource bench/lane.tcl\n"
+              f"puts [wurrel::code_sources 15 0 0 {{{trims}}}]\n")
+    return subprocess.run(["tclsh"], input=script, cwd=ROOT, env=dict(os.environ),
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_the_lane_drives_each_trim_as_magnitude_and_sign_on_seven_pins():
+    run = code_sources("-51 38 0")
+    assert run.returncode == 0, run.stderr
+    bits = {words[1]: words[3] for words in (line.split() for line in run.stdout.splitlines()) if len(words) == 4}
+    assert [bits[f"re{bit}"] for bit in range(7)] == ["{1*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}", "{1*vdd}", "{1*vdd}"]
+    assert [bits[f"ro{bit}"] for bit in range(7)] == ["{0*vdd}", "{1*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}", "{0*vdd}"]
+    assert all(bits[f"rx{bit}"] == "{0*vdd}" for bit in range(7))
+    assert "rx7" not in bits
+
+
+@pytest.mark.parametrize("trims", ["64 0 0", "0 -64 0", "0 0 1.5"])
+def test_the_lane_refuses_a_trim_past_its_pins(trims):
+    run = code_sources(trims)
+    assert run.returncode != 0
+    assert "from -63 to 63" in run.stderr

@@ -32,9 +32,9 @@ xclk cki ckbi ck_e ck_o ck_x ck_d ckb_d vdd 0 rx_clkbuf
 
 * SLICERS AS IN THE LANE, TRIMS AND LEVEL AT ZERO
 Vzero zero 0 0
-xslice_e sep sen ck_e qe qeb zero zero zero zero zero zero vdd 0 rx_slicer
-xslice_o sop son ck_o qo qob zero zero zero zero zero zero vdd 0 rx_slicer
-xslice_x sep sen ck_x qx qxb zero zero zero zero zero zero zero zero zero zero zero zero vdd 0 rx_errslicer
+xslice_e sep sen ck_e qe qeb zero zero zero zero zero zero zero vdd 0 rx_slicer
+xslice_o sop son ck_o qo qob zero zero zero zero zero zero zero vdd 0 rx_slicer
+xslice_x sep sen ck_x qx qxb zero zero zero zero zero zero zero zero zero zero zero zero zero vdd 0 rx_errslicer
 .nodeset v(qe)=0 v(qeb)=@VDD@ v(qo)=0 v(qob)=@VDD@ v(qx)=0 v(qxb)=@VDD@
 
 .save v(sep) v(sen) v(sop) v(son) v(ckis) v(ckbis)

@@ -42,8 +42,8 @@ xctle padp padn ctp ctn b0 b1 b2 b3 vdd 0 rx_ctle
 xsum_e ctp ctn sep sen qo qob zero zero zero zero zero zero cal vdd 0 rx_summer
 xsum_o ctp ctn sop son qe qeb zero zero zero zero zero zero cal vdd 0 rx_summer
 xclk cki ckbi ck_e ck_o ck_x ck_d ckb_d vdd 0 rx_clkbuf
-xslice_e sep sen ck_e qe qeb zero zero zero zero zero zero vdd 0 rx_slicer
-xslice_x sep sen ck_x qx qxb zero zero zero zero zero zero zero zero zero zero zero zero vdd 0 rx_errslicer
+xslice_e sep sen ck_e qe qeb zero zero zero zero zero zero zero vdd 0 rx_slicer
+xslice_x sep sen ck_x qx qxb zero zero zero zero zero zero zero zero zero zero zero zero zero vdd 0 rx_errslicer
 
 .save v(sep) v(sen) v(qe) v(qeb)
 

@@ -22,10 +22,10 @@ xclk_high cki ckbi ck_dh ck_oh ck_xh ckd_h ckbd_h vdd 0 rx_clkbuf
 Vrx vdd 0 {vdd}
 Vzero zero 0 0
 Vone one 0 {vdd}
-xdata_low sdlp sdln ck_dl qdl qdlb one one one one one one vdd 0 rx_slicer
-xerror_low sxlp sxln ck_xl qxl qxlb zero zero zero zero zero zero one one one one one one vdd 0 rx_errslicer
-xdata_high sdhp sdhn ck_dh qdh qdhb one one one one one zero vdd 0 rx_slicer
-xerror_high sxhp sxhn ck_xh qxh qxhb zero zero zero zero zero zero one one one one one zero vdd 0 rx_errslicer
+xdata_low sdlp sdln ck_dl qdl qdlb one one one one one one one vdd 0 rx_slicer
+xerror_low sxlp sxln ck_xl qxl qxlb zero zero zero zero zero zero one one one one one one one vdd 0 rx_errslicer
+xdata_high sdhp sdhn ck_dh qdh qdhb one one one one one one zero vdd 0 rx_slicer
+xerror_high sxhp sxhn ck_xh qxh qxhb zero zero zero zero zero zero one one one one one one zero vdd 0 rx_errslicer
 .nodeset v(qdl)=0 v(qdlb)=@VDD@ v(qxl)=0 v(qxlb)=@VDD@ v(qdh)=0 v(qdhb)=@VDD@ v(qxh)=0 v(qxhb)=@VDD@
 
 @SAVE@

@@ -49,27 +49,30 @@ Vre2 re2 0 0
 Vre3 re3 0 0
 Vre4 re4 0 0
 Vre5 re5 0 0
+Vre6 re6 0 0
 Vro0 ro0 0 0
 Vro1 ro1 0 0
 Vro2 ro2 0 0
 Vro3 ro3 0 0
 Vro4 ro4 0 0
 Vro5 ro5 0 0
+Vro6 ro6 0 0
 Vrx0 rx0 0 0
 Vrx1 rx1 0 0
 Vrx2 rx2 0 0
 Vrx3 rx3 0 0
 Vrx4 rx4 0 0
 Vrx5 rx5 0 0
+Vrx6 rx6 0 0
 Vl0 l0 0 0
 Vl1 l1 0 0
 Vl2 l2 0 0
 Vl3 l3 0 0
 Vl4 l4 0 0
 Vl5 l5 0 0
-xslice_e sep sen ck_e qe qeb re0 re1 re2 re3 re4 re5 vdd 0 rx_slicer
-xslice_o sop son ck_o qo qob ro0 ro1 ro2 ro3 ro4 ro5 vdd 0 rx_slicer
-xslice_x sxp sxn ck_x qx qxb l0 l1 l2 l3 l4 l5 rx0 rx1 rx2 rx3 rx4 rx5 vdd 0 rx_errslicer
+xslice_e sep sen ck_e qe qeb re0 re1 re2 re3 re4 re5 re6 vdd 0 rx_slicer
+xslice_o sop son ck_o qo qob ro0 ro1 ro2 ro3 ro4 ro5 ro6 vdd 0 rx_slicer
+xslice_x sxp sxn ck_x qx qxb l0 l1 l2 l3 l4 l5 rx0 rx1 rx2 rx3 rx4 rx5 rx6 vdd 0 rx_errslicer
 
 .save v(sep) v(sen) v(sop) v(son) v(sxp) v(sxn) v(qe) v(qeb) v(qo) v(qob) v(qx) v(qxb)
 .save v(ck_e) v(ck_o) v(ck_x)

@@ -34,9 +34,9 @@ Rckbi ckbis ckbi 50
 xclk cki ckbi ck_e ck_o ck_x ck_d ckb_d vdd 0 rx_clkbuf
 
 * SLICERS AND DEMUX AS IN THE LANE
-xslice_e sep sen ck_e qe qeb re0 re1 re2 re3 re4 re5 vdd 0 rx_slicer
-xslice_o slicep slicen ck_o qo qob ro0 ro1 ro2 ro3 ro4 ro5 vdd 0 rx_slicer
-xslice_x sep sen ck_x qx qxb l0 l1 l2 l3 l4 l5 rx0 rx1 rx2 rx3 rx4 rx5 vdd 0 rx_errslicer
+xslice_e sep sen ck_e qe qeb re0 re1 re2 re3 re4 re5 re6 vdd 0 rx_slicer
+xslice_o slicep slicen ck_o qo qob ro0 ro1 ro2 ro3 ro4 ro5 ro6 vdd 0 rx_slicer
+xslice_x sep sen ck_x qx qxb l0 l1 l2 l3 l4 l5 rx0 rx1 rx2 rx3 rx4 rx5 rx6 vdd 0 rx_errslicer
 xdemux qe qeb qo qob qx qxb ck_d ckb_d d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd 0 rx_demux
 .nodeset v(qe)=0 v(qeb)=@VDD@ v(qo)=0 v(qob)=@VDD@ v(qx)=0 v(qxb)=@VDD@
 

@@ -29,9 +29,9 @@ Eoutn outn vss vol = '0.5 - 0.5*v(pole)'
 .ends rx_summer
 
 * SLICERS: master tracks while ck is low, slave takes it while ck is high
-.subckt rx_slicer inp inn ck q qb r0 r1 r2 r3 r4 r5 vdd vss
-Bin in vss v = v(inp) - v(inn) + (1 - 2*v(r5)/v(vdd)) * 6m
-+ * (v(r0) + 2*v(r1) + 4*v(r2) + 8*v(r3) + 16*v(r4)) / v(vdd)
+.subckt rx_slicer inp inn ck q qb r0 r1 r2 r3 r4 r5 r6 vdd vss
+Bin in vss v = v(inp) - v(inn) + (1 - 2*v(r6)/v(vdd)) * 3.7m
++ * (v(r0) + 2*v(r1) + 4*v(r2) + 8*v(r3) + 16*v(r4) + 32*v(r5)) / v(vdd)
 Smaster in master vss ck swlow
 Cmaster master vss 10f
 Ebuf buf vss master vss 1
@@ -48,7 +48,7 @@ Cck ck vss 10f
 .model swhigh sw vt=0.35 vh=0.01 ron=100 roff=1e12
 .ends rx_slicer
 
-.subckt rx_errslicer inp inn ck q qb l0 l1 l2 l3 l4 l5 r0 r1 r2 r3 r4 r5 vdd vss
+.subckt rx_errslicer inp inn ck q qb l0 l1 l2 l3 l4 l5 r0 r1 r2 r3 r4 r5 r6 vdd vss
 Bin in vss v = v(inp) - v(inn) - 4m * (v(l0) + 2*v(l1) + 4*v(l2) + 8*v(l3) + 16*v(l4) + 32*v(l5)) / v(vdd)
 Smaster in master vss ck swlow
 Cmaster master vss 10f
