@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv logic logic-cases logic-sweep demux-delays flow lane test unit lane-standins crossed wire2 clean
+.PHONY: all venv logic logic-cases logic-sweep demux-delays flow lane test unit lane-standins crossed wire2 offset-fresh clean
 
 all: venv
 
@@ -59,6 +59,11 @@ crossed: venv logic
 WIRE1 ?=
 wire2: venv logic
 	tclsh scripts/corners.tcl wire2 $(if $(WIRE1),-reference $(WIRE1),-wire1)
+
+# Outside CI: the offset bench at ss and tt on mismatch seeds 501 to 520, which no recorded run
+# of the project drew before. The page goes to doc/offset_fresh.rst with the commit it ran on.
+offset-fresh: venv logic
+	tclsh scripts/offset_fresh.tcl run
 
 clean:
 	rm -rf build

@@ -1,0 +1,262 @@
+#!/usr/bin/env tclsh
+
+namespace eval offset_fresh {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable config signoff/wurrel.toml
+    variable corners {ss tt}
+    variable seeds {501 502 503 504 505 506 507 508 509 510 511 512 513 514 515 516 517 518 519 520}
+    variable figures {
+        offset_samples offset_sigma_mv offset_residual_mv offset_residual_even_mv offset_residual_odd_mv
+        offset_residual_error_mv offset_residual_seed cal_timeouts trim_reach_mv trim_step_max_mv
+        trim_gain_min trim_gain_max trim_cover_ratio cpu_minutes
+    }
+    variable runs [file join build offset_fresh]
+    variable page [file join doc offset_fresh.rst]
+}
+
+proc offset_fresh::fail {message} {
+    puts stderr "offset_fresh: $message"
+    exit 1
+}
+
+proc offset_fresh::usage {} {
+    fail "usage:
+  tclsh scripts/offset_fresh.tcl run \[-runs DIR\] \[-page FILE\]     the offset bench at ss and tt on seeds 501 to 520, then the page
+  tclsh scripts/offset_fresh.tcl write \[-runs DIR\] \[-page FILE\]   the page from runs already made"
+}
+
+proc offset_fresh::slurp {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc offset_fresh::options {arguments} {
+    variable root
+    variable runs
+    variable page
+    set given [dict create -runs [file join $root $runs] -page [file join $root $page]]
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {$option ni {-runs -page}} {
+            fail "unknown option '$option'; the options are -runs and -page"
+        }
+        if {![llength $arguments]} {
+            fail "$option needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set given $option [file normalize $value]
+    }
+    return $given
+}
+
+# The commit the runs start from, and whether the tree differs from it.
+proc offset_fresh::commit {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} head]} {
+        fail "cannot read the commit of $root: $head"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
+        fail "cannot read the state of $root: $changes"
+    }
+    return [list $head [expr {[string trim $changes] ne ""}]]
+}
+
+# RUNS
+
+# Both corners run at once, each in its own folder, at wire 1.
+proc offset_fresh::simulate {folder} {
+    variable root
+    variable config
+    variable corners
+    variable seeds
+    if {[auto_execok signoff] eq ""} {
+        fail "signoff is not on PATH"
+    }
+    unset -nocomplain ::env(WURREL_WIRE)
+    set ::env(WURREL_OFFSET_SEEDS) [join $seeds " "]
+    file mkdir $folder
+    lassign [commit] head changed
+    set handle [open [file join $folder commit.txt] w]
+    puts $handle "$head $changed"
+    close $handle
+
+    set here [pwd]
+    cd $root
+    set runs {}
+    foreach corner $corners {
+        set out [file join $folder $corner]
+        file delete -force $out $out.log
+        set command [list signoff sim -j 1 $config offset --corner $corner --out $out]
+        puts stderr "offset_fresh: WURREL_OFFSET_SEEDS='$::env(WURREL_OFFSET_SEEDS)' [join $command]"
+        lappend runs $corner [open [list | {*}$command >& $out.log] r]
+    }
+    cd $here
+    set failed {}
+    foreach {corner channel} $runs {
+        read $channel
+        if {[catch {close $channel}]} {
+            lappend failed $corner
+        }
+    }
+    if {[llength $failed]} {
+        fail "signoff sim failed at [join $failed {, }] (logs in $folder)"
+    }
+}
+
+# The figures of one corner's run as the offset bench printed them, and its worst residual line.
+proc offset_fresh::read_run {folder corner} {
+    variable figures
+    variable seeds
+    set out [file join $folder $corner]
+    set points [glob -nocomplain -type d -directory [file join $out spec offset] *]
+    if {[llength $points] != 1} {
+        fail "$out holds [llength $points] runs of the offset bench, not one; run `tclsh scripts/offset_fresh.tcl run`"
+    }
+    set point [lindex $points 0]
+    set first [string trim [lindex [split [slurp [file join $point header.spice]] \n] 0]]
+    if {$first ne "* $corner"} {
+        fail "[file join $point header.spice] is of '[string range $first 2 end]', not of corner $corner alone"
+    }
+    foreach seed $seeds {
+        if {![file isfile [file join $point header_seed$seed.spice]]} {
+            fail "$point drew no sample of seed $seed"
+        }
+    }
+    set log [file join $point command.log]
+    set found {}
+    set worst {}
+    set number 0
+    foreach line [split [slurp $log] \n] {
+        incr number
+        if {[regexp {^worst residual: (.*)$} [string trim $line] -> text]} {
+            set worst $text
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$} $line -> name value] || $name ni $figures} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            fail "$log:$number: $name is '$value', not a number"
+        }
+        if {[dict exists $found $name]} {
+            fail "$log:$number: $name is printed twice"
+        }
+        dict set found $name $value
+    }
+    foreach name $figures {
+        if {![dict exists $found $name]} {
+            fail "$log has no $name, so the run at $corner did not finish"
+        }
+    }
+    if {[dict get $found offset_samples] != [llength $seeds]} {
+        fail "$log: [dict get $found offset_samples] samples, not [llength $seeds]"
+    }
+    if {$worst eq ""} {
+        fail "$log names no worst residual"
+    }
+    dict set found worst $worst
+    return $found
+}
+
+# PAGE
+
+proc offset_fresh::shown {path} {
+    variable root
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+proc offset_fresh::row {label values} {
+    set lines [list "   * - $label"]
+    foreach value $values {
+        lappend lines "     - $value"
+    }
+    return [join $lines \n]
+}
+
+proc offset_fresh::text {measured folder} {
+    variable corners
+    variable seeds
+    lassign [split [string trim [slurp [file join $folder commit.txt]]]] head changed
+    set state [expr {$changed ? ", with uncommitted changes" : ""}]
+    set text ".. scripts/offset_fresh.tcl wrote this file from the signoff sim runs in [shown $folder] at commit $head$state.\n\n"
+    append text "Offset run on fresh seeds\n=========================\n\n"
+    append text "The offset bench ran at [join $corners { and }] on mismatch seeds [lindex $seeds 0] to [lindex $seeds end]\
+instead of its own 1 to 20 (``WURREL_OFFSET_SEEDS``, ``make offset-fresh``), on commit $head$state. No\
+recorded run of the project drew these seeds before, and the trims were not designed on them.\
+Figures are the values that the bench printed.\n\n"
+    append text ".. list-table::\n   :header-rows: 1\n\n"
+    append text [row Figure $corners]\n
+    foreach {label name format} {
+        "Samples" offset_samples %d
+        "Path offset sigma before trim" offset_sigma_mv "%.1f mV"
+        "Worst residual after trim (specification's limit 10 mV)" offset_residual_mv "%.2f mV"
+        "Worst residual, even slicers" offset_residual_even_mv "%.2f mV"
+        "Worst residual, odd slicers" offset_residual_odd_mv "%.2f mV"
+        "Worst residual, error slicers" offset_residual_error_mv "%.2f mV"
+        "Seed of the worst residual" offset_residual_seed %d
+        "Calibration time-outs" cal_timeouts %d
+        "Trim gain of the samples against nominal, least" trim_gain_min %.3f
+        "Trim gain of the samples against nominal, most" trim_gain_max %.3f
+        "Weakest sample's trim reach" trim_reach_mv "%.1f mV"
+        "Weakest sample's trim reach against four sigma" trim_cover_ratio %.3f
+        "Largest trim step with a sample's own gain" trim_step_max_mv "%.2f mV"
+        "CPU minutes" cpu_minutes %.1f
+    } {
+        set values [lmap corner $corners {format $format [dict get $measured $corner $name]}]
+        append text [row $label $values]\n
+    }
+    append text "\nThe worst residual of each run, as the bench's log gives it:\n\n"
+    foreach corner $corners {
+        append text "- $corner: [dict get $measured $corner worst]\n"
+    }
+    return $text
+}
+
+# Every corner is read before the page is touched, and the new text replaces it in one rename.
+proc offset_fresh::write {folder path} {
+    variable corners
+    if {![file isdirectory $folder]} {
+        fail "the run folder $folder is missing; run `tclsh scripts/offset_fresh.tcl run`"
+    }
+    set measured {}
+    foreach corner $corners {
+        dict set measured $corner [read_run $folder $corner]
+    }
+    set text [text $measured $folder]
+    if {![file isdirectory [file dirname $path]]} {
+        fail "the folder of $path is missing"
+    }
+    set temporary $path.new
+    set handle [open $temporary w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $temporary $path
+    puts -nonewline $text
+}
+
+proc offset_fresh::main {arguments} {
+    set arguments [lassign $arguments command]
+    switch -- $command {
+        run {
+            set given [options $arguments]
+            simulate [dict get $given -runs]
+            write [dict get $given -runs] [dict get $given -page]
+        }
+        write {
+            set given [options $arguments]
+            write [dict get $given -runs] [dict get $given -page]
+        }
+        "" {usage}
+        default {fail "unknown command '$command'; the commands are run and write"}
+    }
+}
+
+offset_fresh::main $argv
