@@ -58,7 +58,7 @@ Vb2 b2 0 0
 Vb3 b3 0 0
 Vzero zero 0 0
 xrx padp padn cki ckbi cal b0 b1 b2 b3 zero zero zero zero zero zero zero zero zero zero zero zero
-+ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd 0 wurrel_rx
 * Source stepping drops a nodeset and leaves each SR latch balanced, which holds both devices
 * of a tap pair half on and moved h1 by 4%. A pull of 100 Mohm to vdd on each qb, no more than

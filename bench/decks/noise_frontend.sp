@@ -33,7 +33,7 @@ Vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vb3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vlow low 0 0
 xrx padp padn cki ckbi low b0 b1 b2 b3 low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low low low low low low
 + d0 d1 d2 d3 d4 d5 d6 d7 err clk_1g5 vdd 0 wurrel_rx
 
 * The default solver, because KLU breaks .noise. The sweep is the band that is integrated.
