@@ -58,9 +58,9 @@ Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} 
 * UNIT BIAS
 * Trim unit gates are driven from a fixed share of vdd, not from the input common mode.
 * With gates at the common mode the trim reached 195 mV at ss but only 152 mV at ff. On a
-* stiff share of vdd, 0.905 vdd with the source resistors below reaches 232 mV at ss and
-* 242 mV at ff (slicer-step run). A unit is switched at its gate, which leaves no floating node
-* to remember the previous decision.
+* stiff share of vdd, 0.905 vdd with the source resistors below reaches 259 mV at ss and
+* 266 mV at ff with no step over 4.6 mV (slicer-step run). A unit is switched at its gate,
+* which leaves no floating node to remember the previous decision.
 * Every tail edge kicks the unit gates. Behind a 100 kohm divider and one-fin pass gates they
 * took several ns to recover, so the threshold drifted by 4 mV over the first 30 decisions at
 * ss and followed the data. The divider is 20 times stiffer and the pass gates are wide, so
@@ -139,11 +139,12 @@ Cbias_n5 bias_n5 vss {16f*cscale}
 * side the tap loop at ss took 5 ps longer.
 * The units of one bit share a resistor to the tail, which keeps the steps even. Without them a
 * unit's share fell as more units turned on, and 63 units at 0.8 vdd stepped 3.9 mV at code 1
-* but 2.2 mV at code 63 (ss). Each bit's source node also carries 0.15 fF a unit, its wire load
-* included, so that every bit's source follows the tail edge alike. With the wire load alone
-* bits 1 to 3 stepped 6% less a unit than bits 4 and 5, and code 31 to 32 stepped 8 mV at ss.
-* The half unit still gives less with the other bits on than alone, so code 31 to 32 is the
-* largest step: 4.9 mV at ss, 5.1 mV at tt and 6.1 mV at ff.
+* but 2.2 mV at code 63 (ss). Bits 1 to 3 sit on three quarters of their share of resistance.
+* Each source node carries its 0.15 fF of wire load, which delays a small bit's source, behind
+* its large resistor, more than a large bit's as the tail falls, so with exact shares bits 1 to
+* 3 stepped 6% less a unit than bits 4 and 5 and code 31 to 32 stepped 8 mV at ss. A load of
+* 0.15 fF a unit on every source node matched them as well, but slowed the tap loop at ss by
+* 1.5 ps.
 * drain_p, bit 0
 Ntrim_p0_0 drain_p bias_p0 mid_p0 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)} $ one lvt fin per unit; bit 0 stacks two, half a unit
 Ntrim_p0_1 mid_p0 bias_p0 src_p0 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
@@ -223,28 +224,19 @@ Ntrim_n5_13 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} ad
 Ntrim_n5_14 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 Ntrim_n5_15 drain_n bias_n5 src_n5 vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={2*(1*27n+27n)} pdej={2*(1*27n+27n)} delvtrand={mismatch*agauss(0,0.015,1)}
 * source resistors, one a bit and side
-Rdeg_p0 src_p0 tail {2800*rscale} $ 2.8 kohm under the stack, so that bit 0 still steps about half a unit with bits 1 to 4 on
-Rdeg_p1 src_p1 tail {4750*rscale} $ 4.75 kohm over the bit's unit count, sized for about 250 mV of reach at ff
-Rdeg_p2 src_p2 tail {2375*rscale}
-Rdeg_p3 src_p3 tail {1187.5*rscale}
-Rdeg_p4 src_p4 tail {593.75*rscale}
+Rdeg_p0 src_p0 tail {2800*rscale} $ 2.8 kohm under the stack, so that bit 0 steps about half a unit with bits 1 to 4 on
+Rdeg_p1 src_p1 tail {3562.5*rscale} $ three quarters of 4.75 kohm, the share of one unit, sized for about 250 mV of reach at ff
+Rdeg_p2 src_p2 tail {1781.25*rscale}
+Rdeg_p3 src_p3 tail {890.625*rscale}
+Rdeg_p4 src_p4 tail {593.75*rscale} $ 4.75 kohm over the bit's unit count
 Rdeg_p5 src_p5 tail {296.875*rscale}
 Rdeg_n0 src_n0 tail {2800*rscale}
-Rdeg_n1 src_n1 tail {4750*rscale}
-Rdeg_n2 src_n2 tail {2375*rscale}
-Rdeg_n3 src_n3 tail {1187.5*rscale}
+Rdeg_n1 src_n1 tail {3562.5*rscale}
+Rdeg_n2 src_n2 tail {1781.25*rscale}
+Rdeg_n3 src_n3 tail {890.625*rscale}
 Rdeg_n4 src_n4 tail {593.75*rscale}
 Rdeg_n5 src_n5 tail {296.875*rscale}
 
-* source node loads
-Csrc_p2 src_p2 vss {0.15f*cscale} $ with the wire load, 0.15 fF a unit
-Csrc_p3 src_p3 vss {0.45f*cscale}
-Csrc_p4 src_p4 vss {1.05f*cscale}
-Csrc_p5 src_p5 vss {2.25f*cscale}
-Csrc_n2 src_n2 vss {0.15f*cscale}
-Csrc_n3 src_n3 vss {0.45f*cscale}
-Csrc_n4 src_n4 vss {1.05f*cscale}
-Csrc_n5 src_n5 vss {2.25f*cscale}
 
 * WIRE LOAD
 Cw_tail tail vss {0.15f*wire}
