@@ -5,6 +5,7 @@ namespace eval wurrel {
     variable offset_zero_bracket 20e-3   ;# widest bracket that gives a slicer's own threshold
     variable offset_gain_spread 0.1      ;# first half-width of a gain probe, a share of its nominal move
     variable offset_residual_width 4.5e-3 ;# first half-width around a trimmed slicer's expected flip
+    variable offset_sessions 2           ;# ngspice sessions a threshold round runs in at once
     variable offset_blocks {
         frontend {xterm xctle xsum_e xsum_o}
         slicers {xclk xslice_e xslice_o xslice_x}
@@ -165,16 +166,18 @@ proc wurrel::offset_slicers {plans} {
     }]
 }
 
-# One transient session over every sample: each sample's draws, then a search of the three
-# slicers' flips at the given codes, first around the given guesses. Returns seed -> records.
+# Transient sessions over the samples, offset_sessions of them at once, one ngspice process and
+# thread each: each sample's draws, then a search of the three slicers' flips at the given
+# codes, first around the given guesses. Every sample's alter lines set every device, so a
+# sample's records do not depend on the session it runs in. The round ran as one session
+# until the offset bench became the longest job of CI. Returns seed -> records.
 proc wurrel::offset_thresholds {name alters plans guesses {widest {}}} {
+    variable offset_sessions
     set vdd [given SIGNOFF_VDD]
     set timing [steps_timing]
-    # Every round's operating point goes straight to source stepping. Both gmin stepping methods
-    # failed on 6 of the 22 residual rounds at tt before source stepping converged, which took a
-    # third of the session, and the records came out within 0.07 mV of those runs.
-    set lines [list "option gminsteps=0"]
     set records {}
+    set parts {}
+    set index 0
     dict for {seed files} $alters {
         set file ${name}_$seed.txt
         dict set records $seed $file
@@ -185,12 +188,24 @@ proc wurrel::offset_thresholds {name alters plans guesses {widest {}}} {
                 dict set known $tag,2 [dict get $guesses $seed $tag,2]
             }
         }
-        lappend lines "* SAMPLE $seed" {*}[alter_lines [dict get $files slicers]] \
+        dict lappend parts [expr {$index % $offset_sessions}] "* SAMPLE $seed" \
+            {*}[alter_lines [dict get $files slicers]] \
             [steps_pass [offset_slicers [dict get $plans $seed]] $timing $vdd $file $known $widest]
+        incr index
     }
-    lappend lines rusage
-    spice [deck slicer_steps $name [list CM [steps_common_mode] {*}[steps_clocks $timing $vdd] \
-                                        CONTROL [join $lines \n]]]
+    set runs {}
+    dict for {part lines} $parts {
+        # Every round's operating point goes straight to source stepping. Both gmin stepping
+        # methods failed on 6 of the 22 residual rounds at tt before source stepping converged,
+        # which took a third of the session, and the records came out within 0.07 mV of those
+        # runs.
+        set control [join [list "option gminsteps=0" {*}$lines rusage] \n]
+        lappend runs [spice_start [deck slicer_steps ${name}_part$part \
+                                      [list CM [steps_common_mode] {*}[steps_clocks $timing $vdd] CONTROL $control]]]
+    }
+    foreach run $runs {
+        spice_wait $run
+    }
     dict for {seed file} $records {
         dict set records $seed [data $file 2]
     }
