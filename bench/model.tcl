@@ -143,7 +143,7 @@ namespace eval wurrel {
 # deck's drive resistor and route at the deck's parameter AT, the others are held.
 proc wurrel::code_pins {prefix count from to {at step}} {
     set lines {}
-    foreach before [code_bits $from $count] after [code_bits $to $count] index [lrange {0 1 2 3 4 5} 0 $count-1] {
+    foreach before [code_bits $from $count] after [code_bits $to $count] index [lrange {0 1 2 3 4 5 6} 0 $count-1] {
         set pin $prefix$index
         if {$before == $after} {
             lappend lines "V$pin $pin 0 {$before*vdd}"
@@ -159,7 +159,7 @@ proc wurrel::code_pins {prefix count from to {at step}} {
 proc wurrel::code_switched {count from to} {
     set rising {}
     set falling {}
-    foreach before [code_bits $from $count] after [code_bits $to $count] index [lrange {0 1 2 3 4 5} 0 $count-1] {
+    foreach before [code_bits $from $count] after [code_bits $to $count] index [lrange {0 1 2 3 4 5 6} 0 $count-1] {
         if {$after > $before} {
             lappend rising $index
         } elseif {$after < $before} {
@@ -201,7 +201,7 @@ proc wurrel::code_steps_start {} {
     lassign [dict get $code_steps level] - - level_from level_to
     set others [list [code_pins b_b 4 11 11] [code_pins b_t 6 $from $to] [code_pins b_l 6 $level_from $level_to level_step]]
     foreach prefix {b_re b_rx} {
-        lappend others [code_pins $prefix 6 0 0]
+        lappend others [code_pins $prefix 7 0 0]
     }
     set saved [lsort -unique [regexp -all -inline {v\([^)]+\)} [join $probes]]]
     set tokens [list STEP $code_step_at LEVEL_STEP $code_level_at STOP $code_step_stop BOOST_PINS [join $boost \n] \

@@ -46,3 +46,9 @@ def test_code_pins_take_their_own_step_time():
     result = tclsh("puts [wurrel::code_pins b_l 6 23 24 level_step]\n")
     assert result.returncode == 0, result.stderr
     assert "{level_step-edge/2}" in result.stdout and "{step-edge/2}" not in result.stdout
+
+
+def test_trim_pins_hold_all_seven_bits():
+    result = tclsh("puts [wurrel::code_pins b_rx 7 0 0]\n")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip().splitlines() == [f"Vb_rx{bit} b_rx{bit} 0 {{0*vdd}}" for bit in range(7)]

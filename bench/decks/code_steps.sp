@@ -43,8 +43,8 @@ Vb_fbp b_fbp 0 {vdd}
 Vb_fbn b_fbn 0 0
 xb_sum_e b_ctp b_ctn b_sep b_sen b_fbp b_fbn b_t0 b_t1 b_t2 b_t3 b_t4 b_t5 b_cal vdd 0 rx_summer
 xb_sum_o b_ctp b_ctn b_sop b_son b_fbn b_fbp b_t0 b_t1 b_t2 b_t3 b_t4 b_t5 b_cal vdd 0 rx_summer
-xb_slice_e b_sep b_sen b_ck b_qe b_qeb b_re0 b_re1 b_re2 b_re3 b_re4 b_re5 vdd 0 rx_slicer
-xb_slice_x b_sep b_sen b_ck b_qx b_qxb b_l0 b_l1 b_l2 b_l3 b_l4 b_l5 b_rx0 b_rx1 b_rx2 b_rx3 b_rx4 b_rx5 vdd 0 rx_errslicer
+xb_slice_e b_sep b_sen b_ck b_qe b_qeb b_re0 b_re1 b_re2 b_re3 b_re4 b_re5 b_re6 vdd 0 rx_slicer
+xb_slice_x b_sep b_sen b_ck b_qx b_qxb b_l0 b_l1 b_l2 b_l3 b_l4 b_l5 b_rx0 b_rx1 b_rx2 b_rx3 b_rx4 b_rx5 b_rx6 vdd 0 rx_errslicer
 
 .save @SAVE@
 .control
