@@ -15,6 +15,15 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# CELLS
+# The AND-OR, OR-AND and wide gates below sat at 0.6 to 6 of the detailed router's first-pass
+# violations a cell, most of them end-of-line keep-out on M2 between pin accesses, against 0.04 to
+# 0.3 for inverters, NANDs and NORs. Synthesis does without them for 1.6% more cells. The platform
+# sets its own list after this file is read, so the whole list is given with override.
+override DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+  AO221* AO222* AO32* OA211* OA222* OA33* OA22* OR4* OR5* AND5*
+export DONT_USE_CELLS
+
 # FLOORPLAN
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
