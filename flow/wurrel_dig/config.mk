@@ -25,8 +25,11 @@ override DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
 export DONT_USE_CELLS
 
 # FLOORPLAN
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+# A smaller die shortens the wires that the detailed router searches. Its first two passes,
+# which reroute every net of each tile that holds a violation, cost about 12% less than at 45%
+# and 0.60, though the first leaves about 12% more violations.
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.70
 
 # Inputs only: a buffer on clk_word_o would sit on the word clock's root net, and the tree
 # builder then takes that net as built already and skips it (CTS-0105).
