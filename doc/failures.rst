@@ -1027,6 +1027,7 @@ The CPU columns are not alike: CI read the same benches two to three times highe
 cores. Run one after the other at a load of about 4, the model bench at tt took 3.54 CPU minutes
 on ``0554bef`` and 3.13 on ``8623f4d``. The offset bench at tt took 8.61 on ``0554bef`` and 7.13
 on ``8623f4d``, and the lane 11.83 and 6.07, at loads of 5 to 7.
+
 Flow CPU
 --------
 
@@ -1066,6 +1067,56 @@ single steps of the stock flow rerun on copies of that run on one thread.
 - The planted fault ``flow_derate_swapped``, applied to a copy of the same tree, still fails
   ``flow_derate`` with a measured derate of -5%, while every slack row is met (setup at the
   slow corner 0.1271 ns). That run cost 21.29 CPU minutes.
+
+We took the row up again on ``d8af2ef``. The figures below come from the same bench, run on
+scratch copies of the working tree of wip-flow with ``NUM_CORES`` as stated, on a machine shared
+with other runs, and from the router's first pass alone (``-droute_end_iter 0``) rerun on copies
+of those runs on one thread.
+
+- On ``d8af2ef`` the bench cost 26.89 CPU minutes (``NUM_CORES=2``). Detailed routing took 21.4
+  of them, in passes of 5.8, 6.9, 3.0, 0.4, 0.1 and 4.8 CPU minutes that left 1,681, 153, 47, 5, 5
+  and 0 violations. The last pass is the router's own search around violations that the passes
+  before it did not move, and for five violations it cost more than the third pass. Global
+  routing took 2.4 (its pin access 2.2), placement 0.8, the final report 0.4, synthesis 0.4, the
+  clock tree 0.3, the floorplan 0.3, fill 0.2 and the bench's timing 0.6. A rerun of the first
+  pass gave the same 1,681 violations.
+- The router's first three passes reroute every net of each tile of about 4 um that holds a
+  violation, so the second pass costs as much as the first unless most of the 169 tiles are
+  clean, which needs fewer than about 150 violations after the first. Of the 1,681, 570 were
+  end-of-line keep-out on M2, 639 were rechecks on 85 nets (most of them the reset buffers' nets
+  of 30 to 60 flops and the clock leaves) and 151 were spacing on M1. Counted by the cells whose
+  pins on a violating net lie within 0.3 um of the violation, AO221, OA33, OA222, FA, AO32 and
+  OA211 came to 1.1 to 6 violations a cell and the flops to 0.6, against 0.02 to 0.3 for
+  inverters, NANDs, NORs, half adders and tie cells.
+- Keeping AO221, AO222, AO32, OA211, OA222, OA33, OA22, OR4, OR5 and AND5 out of synthesis
+  added 1.6% cells and cut the first pass to 1,196 violations, 225 of them keep-out on M2. The
+  bench then cost 23.98 CPU minutes on one thread, with detailed routing 18.4 in passes of 6.2,
+  7.3, 2.2, 0.4, 0.1 and 1.8 that left 1,196, 82, 32, 1, 1 and 0, setup slack of 0.1734 and 0.3291
+  ns and hold slack of 0.0588 and 0.0237 ns at the slow and fast corners. This was taken. The
+  second pass cost as much as before, because the violations still lay in every tile.
+- Four more changes did not pay. Also keeping AO33, AND4 and NAND3 out left 1,230
+  violations. Dropping the platform's adder cells as well gave 19% more cells from synthesis,
+  so that run was stopped there. Clock routing from M2 instead of M4 left 787 violations at 80%
+  of the pass against 788. Padding each cell by one site at 0.70 density left 1,176 after a pass
+  of 6.3 CPU minutes, and that run was stopped in the second pass.
+- At 60% utilisation and 0.70 density the first pass left 1,346 violations, 12% more, on 4%
+  less wire, and cost 5.7 CPU minutes on one thread against 6.6 at 45% and 0.60. The bench cost
+  19.56 CPU minutes (``NUM_CORES=2``, 12.7 minutes of wall time): detailed routing 14.0 in passes
+  of 5.6, 6.3, 1.5 and 0.2 that left 1,346, 69, 27 and 0, global routing 2.6 (pin access 2.2),
+  placement 0.8, synthesis 0.4, the final report 0.4, the clock tree 0.3, the floorplan 0.3,
+  fill 0.2 and the bench's timing 0.7. It routed with no violation, with setup slack of 0.252
+  and 0.3306 ns and hold slack of 0.0564 and 0.0216 ns at the slow and fast corners, and a
+  measured derate of 5%. This was taken. No search around stubborn violations was needed in
+  this run, where the two runs before spent 1.8 and 4.8 CPU minutes on it, so part of the gain
+  is that.
+- At 70% utilisation and 0.80 density the first pass left 1,454 violations for the same 5.6
+  CPU minutes, and the passes after it cost more (6.2 and 3.3, leaving 120 and 56). The bench
+  cost 22.8 CPU minutes (``NUM_CORES=2``), so 60% and 0.70 stay.
+- The row is still missed. On this router the first two passes cost about 12 CPU minutes
+  whenever the first leaves violations in most tiles, and the steps around detailed routing cost
+  about 5.5, so 15 minutes needs a first pass with fewer than about 150 violations. The settings
+  tried here left 1,180 to 1,450. The rechecks on the reset and clock nets and the keep-out
+  between pin accesses on M2 are what remain.
    * - Slicer bench, blocks of ``0554bef`` (landed) and the working tree after ``1b3360c`` (now)
      - tt
      - ss
