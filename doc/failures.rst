@@ -1117,6 +1117,9 @@ of those runs on one thread.
   about 5.5, so 15 minutes needs a first pass with fewer than about 150 violations. The settings
   tried here left 1,180 to 1,450. The rechecks on the reset and clock nets and the keep-out
   between pin accesses on M2 are what remain.
+- ``make flow`` on ``5fbd826`` (``NUM_CORES=2``, at a load of 6 to 9) routed through the same
+  passes (1,346, 69, 27 and 0 violations), with detailed routing at 15.0 and global routing at 3.2
+  CPU minutes against 14.0 and 2.6 in the bench run above, and ``doc/layout.png`` comes from it.
    * - Slicer bench, blocks of ``0554bef`` (landed) and the working tree after ``1b3360c`` (now)
      - tt
      - ss
