@@ -15,9 +15,21 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# CELLS
+# The AND-OR, OR-AND and wide gates below sat at 0.6 to 6 of the detailed router's first-pass
+# violations a cell, most of them end-of-line keep-out on M2 between pin accesses, against 0.04 to
+# 0.3 for inverters, NANDs and NORs. Synthesis does without them for 1.6% more cells. The platform
+# sets its own list after this file is read, so the whole list is given with override.
+override DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+  AO221* AO222* AO32* OA211* OA222* OA33* OA22* OR4* OR5* AND5*
+export DONT_USE_CELLS
+
 # FLOORPLAN
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+# A smaller die shortens the wires that the detailed router searches. Its first two passes,
+# which reroute every net of each tile that holds a violation, cost about 12% less than at 45%
+# and 0.60, though the first leaves about 12% more violations.
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.70
 
 # Inputs only: a buffer on clk_word_o would sit on the word clock's root net, and the tree
 # builder then takes that net as built already and skips it (CTS-0105).
