@@ -58,16 +58,19 @@ Blocks and ports
        switched resistors has top steps of about half its mean step, and ``cal`` turns the tap
        off
    * - rx_slicer
-     - ``inp inn ck q qb r0..r5 vdd vss``
+     - ``inp inn ck q qb r0..r6 vdd vss``
      - StrongARM with buffered SR latch and a charge-cancelling dummy on each input. slvt
        precharge and a clocked equaliser across the regeneration nodes, with a capacitor from
        each output to the opposite latch node that cancels the latch's own memory, clear the
-       last decision each cycle. ``r5`` is the trim sign (high lowers the threshold) and
-       ``r0..r4`` the magnitude of a trim whose unit gates sit on a stiff divider from vdd
+       last decision each cycle. ``r6`` is the trim sign (high lowers the threshold) and
+       ``r0..r5`` the 6-bit magnitude of a trim whose unit gates sit on a stiff divider from
+       vdd. ``r1..r5`` switch 1 to 16 units a side, each bit's units on a source resistor of
+       their own, and ``r0`` one unit on a resistor that halves its step
    * - rx_errslicer
-     - ``inp inn ck q qb l0..l5 r0..r5 vdd vss``
-     - the same StrongARM whose threshold is raised by the 6-bit level, with the same trim and
-       clocked equalisers across both its drains and its regeneration nodes
+     - ``inp inn ck q qb l0..l5 r0..r6 vdd vss``
+     - the same StrongARM whose threshold is raised by the 6-bit level, with the same trim pins
+       on 1 to 32 units a side, each bit's units on a source resistor of their own, and clocked
+       equalisers across both its drains and its regeneration nodes
    * - rx_demux
      - ``de deb do dob e eb ck ckb d0..d7 err clk_1g5 vdd vss``
      - static master-slave flops that retime each half-rate stream, shift it 1:4 and divide the
@@ -77,6 +80,11 @@ Blocks and ports
    * - rx_clkbuf
      - ``cki ckbi ck_e ck_o ck_x ck_d ckb_d vdd vss``
      - an inverter chain for each clock, driven from the two bench clocks
+   * - wurrel_rx
+     - ``inp inn cki ckbi cal b0..b3 t0..t5 l0..l5 re0..re6 ro0..ro6 rx0..rx6 d0..d7 err
+       clk_1g5 vdd vss``
+     - the top level, which only wires the blocks. ``re``, ``ro`` and ``rx`` are the trims of
+       the even, odd and error slicers, bit 6 the sign, as ``wurrel_dig`` drives them
 
 Code inputs are CMOS levels, static during a lane run, and every bus is written LSB first.
 

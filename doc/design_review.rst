@@ -54,7 +54,7 @@ with a part that is not built yet, the row says so and the case stands in ``sign
        places it and sets those draws by name in its front-end and slicer decks. It prints
        ``draw_mismatches``, which must be 0, and
        ``tests/test_offsets.py::test_one_seed_draws_the_same_slicer_in_the_offset_decks_and_in_the_lane``
-       checks the 126 devices of ``xslice_e`` at one seed and tells two seeds apart.
+       checks the 136 devices of ``xslice_e`` at one seed and tells two seeds apart.
    * - DR-5
      - A bench clock set to the pulse peak at the summer output samples about 30 ps late,
        because of the clock buffer and the StrongARM's integration.

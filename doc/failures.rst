@@ -1152,6 +1152,68 @@ pins. ``wurrel_rx`` gains ``re6``, ``ro6`` and ``rx6``, and the logic's trims, t
 register fields, the harness, the model tables and the slicer-step writer move from -31..+31 to
 -63..+63.
 
+We then built the 6-bit magnitude. Every figure below comes from the slicer-step run alone
+(the model bench's ``slicer_steps`` in a scratch copy of the working tree of wip-slicer, one
+variant a copy) and reads the flip at codes 0, 1, 16, 31, 32, 63, -16 and -63, among others, so
+the step from code 0 to 1 and the binary carry from 31 to 32 are measured, not averaged. For
+every sample's step to stay at or under 7 mV across gains up to 1.38 the nominal step must stay
+at or under 5.07 mV, and the reach should be about 210 mV at ss and 250 mV at ff.
+
+- 63 one-fin rvt units a side, bits of 1 to 32 units, gates at 0.80 vdd on the shared tail as
+  before. The steps fell from 3.9 mV at code 1 to 2.2 mV near code 63 at ss, and the reach was
+  176 mV at ss and 215 mV at ff with a first step of 5.13 mV there. At 0.83 vdd it was 213 mV
+  with a first step of 4.79 mV at ss. The reach was only 42 to 45 largest steps, where ff needs
+  49, so no reference could meet both ends.
+- The same units with each bit's units on a resistor of their own to the tail (10 kohm over the
+  bit's weight, gates at 0.905 vdd) stepped evenly: 4.21 mV at code 1 and 227 mV of reach at
+  ss, 4.44 mV and 241 mV at ff, 54 largest steps. With 9.4 kohm the data slicer reached 231,
+  233 and 247 mV at ss, tt and ff with a largest step of 4.32 to 4.58 mV, and the slicer bench
+  at ss gave 0.438 mV of memory and 0.155 mV of settling. The tap loop, however, took 75.0 ps
+  at ss against 70.0 ps with the slicer of ``d8af2ef`` (scratch run of the lane bench's tap-loop
+  deck at boost 15, tap 63, trims at 0), because each drain carries 32 more unit fins. That
+  would take ``tap1_loop_ss`` (68.5 ps in CI) over 70 ps, so the data slicers do not use it. The
+  error slicer, which is not in the tap loop, does, with lvt units at 0.825 vdd on 11 kohm over
+  the bit's weight: 222 mV at ss and ff with a largest step of 3.9 mV. On 10 kohm it reached
+  about 235 mV at ss, where inputs 3 to 4 mV from the flip at trim -63 were still undecided when
+  the latch was read, and the search gave up.
+- Two diagnostic runs at ff without the resistors, one with a 64-fin tail and one with lvt
+  units, were stopped before they finished to stay within our share of the machine. They gave
+  no figure.
+- For the data slicers the magnitude was rebuilt on 32 fins a drain, as many as the 5-bit trim
+  had: bits 1 to 5 switch 1 to 16 one-fin units, each bit on a resistor of its own, and bit 0
+  switches half a unit. slvt units were about twice too strong at 4 kohm. slvt units at 0.97
+  vdd on 12 kohm reached about 271 mV at ff but about 305 mV at ss, where no probe pair at trim
+  63 decided in time. lvt units at 0.905 vdd on 5 kohm were as strong at ss as at ff (255 and
+  about 260 mV). The tap loop with 32 fins a drain took 70.0 ps at ss, as before.
+- Bit 0 as one fin on twice the resistance stepped 0.7 of a unit. On 3.4 times the resistance
+  it stepped half a unit at code 1, but code 31 to 32 stepped 7.55 mV at ss, and with bit 0 as
+  two fins in series on the unit resistance 8.09 mV. Bits 1 to 3 gave 6% less a unit than bits 4
+  and 5. The likely cause is the 0.15 fF of wire load on every source node, which delays the
+  source of a one-fin bit, behind its large resistor, more than that of a 16-fin bit as the tail
+  falls. With 0.15 fF a unit on every bit's source node, wire load included, the carry stepped
+  4.02 mV and the largest step was bit 0's 4.34 mV at ss (5 kohm, stack on 3.9 kohm).
+- With the stack's middle node carrying its own 0.15 fF of wire load, as every net must, bit 0
+  stepped 3.77 mV alone at code 1 but about 2 mV with bits 1 to 4 on, so code 31 to 32 stepped
+  5.25, 5.45 and 6.43 mV at ss, tt and ff (stack on 3.7 kohm, bits 1 to 5 on 4.75 kohm over their
+  unit count). On 2.8 kohm it was 4.90, 5.06 and 6.08 mV, with 232 to 242 mV of reach.
+- That design, committed as ``29e23bc``, took the lane's tap loop at ss to 71.0 ps (lane bench
+  at ss), over ``tap1_loop_ss``. Scratch runs of the tap-loop deck at the lane's codes (boost 12,
+  tap 11) gave 68.5 ps with the slicer of ``d8af2ef``, 71.0 ps with the source node loads to
+  ground, 70.5 ps with half of them or with them and a 52 or 56-fin tail, and 69.5 ps without
+  them or with them tied to the tail instead, which left the carry at about 8 mV. The loads
+  went, and bits 1 to 3 moved to 0.92, 0.85 and then 0.75 of their share of resistance instead,
+  which gave 7.55, 6.47 and 3.82 mV from code 31 to 32 at ss. The last is the design kept: 259 mV
+  of reach at ss and 266 mV at ff, no step over 4.56 mV at ss and 4.50 mV at ff (slicer-step
+  run), and 69.5 ps in the tap-loop deck at ss.
+- The error slicer keeps 1 to 32 one-fin units a side on 11 kohm over the bit's weight, and its
+  source nodes carry their wire load alone. With 0.15 fF a unit on them, as in the data
+  slicers, its memory at trim -63 was 0.598 and 0.607 mV at ss on 8.4 and 9.3 kohm (slicer
+  bench), over the 0.5 mV of ``slicer_memory``, and 9.3 kohm reached only 200 mV at ss. Without
+  them the slicer bench gives 0.438 mV at ss. Its reach of about 222 mV misses the 250 mV at ff
+  that a gain of 0.73 would need. Without the loads its small bits lag as the data slicers'
+  did, and code 31 to 32 steps 7.98 mV at ss (model bench on ``29e23bc``), against about
+  3.4 mV elsewhere. We kept the memory row and list the step.
+
 Trims back to 7 bits in the logic
 ---------------------------------
 
