@@ -93,13 +93,17 @@ proc offset_fresh::simulate {folder} {
         file delete -force $out $out.log
         set command [list signoff sim -j 1 $config offset --corner $corner --out $out]
         puts stderr "offset_fresh: WURREL_OFFSET_SEEDS='$::env(WURREL_OFFSET_SEEDS)' [join $command]"
-        lappend runs $corner [open [list | {*}$command >& $out.log] r]
+        lappend runs $corner [open [list | {*}$command 2>@1] r]
     }
     cd $here
     set failed {}
     foreach {corner channel} $runs {
-        read $channel
-        if {[catch {close $channel}]} {
+        set output [read $channel]
+        set status [catch {close $channel}]
+        set handle [open [file join $folder $corner.log] w]
+        puts -nonewline $handle $output
+        close $handle
+        if {$status} {
             lappend failed $corner
         }
     }
