@@ -478,6 +478,28 @@ differential):
      - 0.01 mV
 
 The trim range is the smaller of its two ends, over both data slicers for the data row. The
+trim figures in the table are those of the 5-bit trims. The 6-bit trims of ``4f19ba7`` give the
+following in the slicer-step run of the offset bench at each corner, where the largest step
+includes code 0 to 1 and the carry from 31 to 32:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Data slicers' trim range (largest step)
+     - 259 mV (4.78 mV)
+     - 259 mV (4.56 mV)
+     - 266 mV (4.50 mV)
+   * - Error slicer trim range (largest step)
+     - 213 mV (5.21 mV)
+     - 218 mV (7.13 mV)
+     - 219 mV (5.04 mV)
+
+The error slicer's largest step is its carry from code 31 to 32, where its small bits give less
+than their share. The
 ``cal`` short passes at most 9.5% of the signal against the 10% row (70 to 81% with the 64-fin
 short of ``451a6bd``), and the sequencer still asks the far end to go idle and checks that it
 did. The summer's linear range falls 56 to 117 mV short of the main cursor plus four sigma of
@@ -548,6 +570,56 @@ of the worst of all (``offset_residual_even_mv``, ``offset_residual_odd_mv``,
 calibration kept a code one away from the nearest there. With the summer's 600 ohm behind the
 slicer-step run the trims reach four sigma on every sample, but a step with a sample's own gain
 grows to 10.2 mV at ff, which stands open as ``trim_spread_samples`` in ``signoff/pending``.
+The same bench on the 6-bit trims of ``4f19ba7`` (``signoff sim`` of the offset bench, one corner
+a run, on a loaded machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Path offset sigma before trim, trained code
+     - 43.6 mV
+     - 38.7 mV
+     - 45.0 mV
+   * - Residual after trim, worst of 60 slicers
+     - 6.7 mV
+     - 8.0 mV
+     - 5.9 mV
+   * - Sample and slicer of the worst residual
+     - 1, odd (trim -12)
+     - 18, even (trim +6)
+     - 18, even (trim +7)
+   * - Calibration time-outs
+     - 0
+     - 0
+     - 0
+   * - Trim gain of the samples against nominal
+     - 0.81 to 1.20
+     - 0.83 to 1.28
+     - 0.83 to 1.16
+   * - Weakest sample's trim reach, against four sigma
+     - 190 mV, 1.09
+     - 194 mV, 1.25
+     - 196 mV, 1.09
+   * - Largest trim step with a sample's own gain
+     - 5.7 mV
+     - 8.2 mV
+     - 5.4 mV
+   * - CPU minutes
+     - 19.3
+     - 21.3
+     - 20.0
+
+The weakest reach is an error slicer's, and the 8.2 mV step at ss is the error slicer's carry
+from code 31 to 32 with a gain of 1.15. The data slicers step at most 4.6 mV nominally. The
+worst residuals are larger than half a step, most likely because each sample's trims are
+modelled as the nominal row times one gain, measured at one code, while its units' own mismatch
+moves other codes by a few mV. The bench logs the sample and slicer of its worst residual. The run on twenty seeds that
+no recorded run drew before is in ``doc/offset_fresh.rst``.
+
 The lane's mismatch sample, seed 1, has path offsets of -22.2, -98.1 and -38.1 mV at the top
 boost code at tt on the even, odd and error slicers (lane bench).
 
@@ -841,8 +913,10 @@ Both lanes carried every compared bit without error. What fails at the crossings
   range of 309 mV, so the level ends at its top code and training ends with stuck set and
   converged clear after 331 us, as the logic repairs meant it to. The lane's model eye there
   differs from the transistors' by 22.4% (``crossed_ff_rc_high_level``). At the same crossing
-  the return loss is -9.96 dB (``crossed_ff_rc_high_return_loss``) and the largest trim step
-  9.46 mV, over the 8 mV that the trims are sized to (``crossed_ff_rc_high_trim_step``).
+  the return loss is -9.96 dB (``crossed_ff_rc_high_return_loss``) and the largest trim step of
+  the 5-bit trims 9.46 mV, over the 8 mV that the trims are sized to. With the 6-bit trims of
+  ``4f19ba7`` the slicer-step run alone at that crossing gives 4.47 mV (data) and 4.73 mV
+  (error), with 244 and 184 mV of reach (scratch copy of the tree, not ``make crossed``).
 - At ss and 0 C the slicers kick 11.6 mV back into the summer output at 150 mV (15.3 mV on
   ``451a6bd``), which the model does not carry.
 
