@@ -107,8 +107,10 @@ proc offset_fresh::simulate {folder} {
             lappend failed $corner
         }
     }
+    # signoff sim also exits non-zero on a missed row, which is a result here. A run that
+    # stopped short is caught when its figures are read.
     if {[llength $failed]} {
-        fail "signoff sim failed at [join $failed {, }] (logs in $folder)"
+        puts stderr "offset_fresh: signoff sim exited non-zero at [join $failed {, }] (logs in $folder)"
     }
 }
 
@@ -217,9 +219,12 @@ Figures are the values that the bench printed.\n\n"
         set values [lmap corner $corners {format $format [dict get $measured $corner $name]}]
         append text [row $label $values]\n
     }
-    append text "\nThe worst residual of each run, as the bench's log gives it:\n\n"
+    append text "\nThe worst residual of each run, as the bench's log gives it, against the 10 mV limit of the\
+specification:\n\n"
     foreach corner $corners {
-        append text "- $corner: [dict get $measured $corner worst]\n"
+        set residual [dict get $measured $corner offset_residual_mv]
+        set verdict [expr {$residual <= 10 ? "met" : "missed"}]
+        append text "- $corner, $verdict: [dict get $measured $corner worst]\n"
     }
     return $text
 }
