@@ -59,8 +59,8 @@ Nkeep_qb_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} 
 * Trim unit gates are driven from a fixed share of vdd, not from the input common mode.
 * With gates at the common mode the trim reached 195 mV at ss but only 152 mV at ff. On a
 * stiff share of vdd, 0.905 vdd with the source resistors below reaches 259 mV at ss and
-* 266 mV at ff with no step over 4.6 mV (slicer-step run). A unit is switched at its gate,
-* which leaves no floating node to remember the previous decision.
+* 266 mV at ff, and code 1 to 2 is its largest step, 5.2 mV at tt (slicer-step run). A unit
+* is switched at its gate, which leaves no floating node to remember the previous decision.
 * Every tail edge kicks the unit gates. Behind a 100 kohm divider and one-fin pass gates they
 * took several ns to recover, so the threshold drifted by 4 mV over the first 30 decisions at
 * ss and followed the data. The divider is 20 times stiffer and the pass gates are wide, so

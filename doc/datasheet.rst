@@ -480,7 +480,8 @@ differential):
 The trim range is the smaller of its two ends, over both data slicers for the data row. The
 trim figures in the table are those of the 5-bit trims. The 6-bit trims of ``4f19ba7`` give the
 following in the slicer-step run of the offset bench at each corner, where the largest step
-includes code 0 to 1 and the carry from 31 to 32:
+includes code 0 to 1 and the carry from 31 to 32 but not code 1 to 2, which a later run at tt
+read as 5.2 mV for the data slicers (design failures, section Trim resolution):
 
 .. list-table::
    :header-rows: 1
@@ -618,7 +619,8 @@ from code 31 to 32 with a gain of 1.15. The data slicers step at most 4.6 mV nom
 worst residuals are larger than half a step, most likely because each sample's trims are
 modelled as the nominal row times one gain, measured at one code, while its units' own mismatch
 moves other codes by a few mV. The bench logs the sample and slicer of its worst residual. The run on twenty seeds that
-no recorded run drew before is in ``doc/offset_fresh.rst``.
+no recorded run drew before has a note of its own, Offset run on fresh seeds, and misses the
+10 mV row at tt with 15.0 mV (``fresh_seed_residual`` in ``signoff/pending``).
 
 The lane's mismatch sample, seed 1, has path offsets of -22.2, -98.1 and -38.1 mV at the top
 boost code at tt on the even, odd and error slicers (lane bench).

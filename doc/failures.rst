@@ -1213,6 +1213,20 @@ at or under 5.07 mV, and the reach should be about 210 mV at ss and 250 mV at ff
   that a gain of 0.73 would need. Without the loads its small bits lag as the data slicers'
   did, and code 31 to 32 steps 7.98 mV at ss (model bench on ``29e23bc``), against about
   3.4 mV elsewhere. We kept the memory row and list the step.
+- On twenty seeds that no recorded run drew before (``make offset-fresh`` on ``06318e5``, the
+  trims of ``4f19ba7``) the worst residual was 8.33 mV at ss but 15.03 mV at tt, over the 10 mV
+  of ``offset_residual``: sample 514's even slicer moved 31 mV at trim -4 where its model row,
+  the nominal row times its gain from trim -16, gave 15 mV. A slicer-step run at tt afterwards
+  (scratch copy of ``4f19ba7``, codes 0, 1, 2, 4, 8, 15, 16, -4 and +-63, nominal devices)
+  read 3.74, 8.94, 18.44, 37.34, 66.9 and 67.74 mV at codes 1, 2, 4, 8, 15 and 16. Bits 1 to 3,
+  on three quarters of their share of resistance, are 5 to 10% strong a unit when the other bits
+  are off, so the curve bulges up to 3.7 mV above the straight line that the model table draws
+  between codes 1 and 16, code 1 to 2 steps 5.2 mV and code 15 to 16 only 0.84 mV. The offset
+  bench's table probes only codes 0, 1, 16, 31, 32 and 63 (and -16, -63) and so does not see
+  it. A 2:1 error at trim -4 on one sample is more than that bulge, so the sample's own units
+  add to it. Not fixed in the time: probing codes 2 to 15 in the slicer-step run, and sizing
+  bits 1 to 3 between the exact share (8 mV carry) and three quarters of it, are the next
+  steps. Nothing was designed on the fresh seeds.
 
 Trims back to 7 bits in the logic
 ---------------------------------
