@@ -128,15 +128,17 @@ proc wurrel::pulse_run {trained tap_step budget} {
 
 # CODE LATENCY
 
-# Each code steps by one across a carry near the codes that training finds (boost 10 to 14,
-# tap 0 to 14 and level 17 to 25 over the corners), so that several bits switch: the boost
-# from 11 to 12, the tap from 15 to 16 and the level from 23 to 24. The trims act only while
-# calibration runs, and the slicer bench's trim settling already bounds them.
+# Each code steps by one across a carry, so that several bits switch. The boost steps from 11
+# to 12 and the tap from 15 to 16, near the codes that training finds (boost 10 to 14 and tap 0
+# to 14 over the corners). The level steps from 31 to 32, its major carry, where every unit gate
+# switches and the top bit's gates draw the most charge, so that the tables hold the slowest
+# level step that training can make. The trims act only while calibration runs, and the slicer
+# bench's trim settling already bounds them.
 namespace eval wurrel {
     variable code_step_at 100       ;# ps, the boost and tap steps at the pins
     variable code_level_at 1100     ;# ps, the level step, once the tap has settled
     variable code_step_stop 30000   ;# ps
-    variable code_steps {boost {a_b 4 11 12} tap {b_t 6 15 16} level {b_l 6 23 24}}
+    variable code_steps {boost {a_b 4 11 12} tap {b_t 6 15 16} level {b_l 6 31 32}}
 }
 
 # Source lines for the code pins PREFIX0 and up. A bit that changes is driven through the

@@ -48,6 +48,13 @@ def test_code_pins_take_their_own_step_time():
     assert "{level_step-edge/2}" in result.stdout and "{step-edge/2}" not in result.stdout
 
 
+def test_level_steps_across_its_major_carry():
+    result = tclsh("lassign [dict get $wurrel::code_steps level] prefix count from to\n"
+                   "puts [join [lmap bits [wurrel::code_switched $count $from $to] {join $bits ,}] |]\n")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "5|0,1,2,3,4"
+
+
 def test_trim_pins_hold_all_seven_bits():
     result = tclsh("puts [wurrel::code_pins b_rx 7 0 0]\n")
     assert result.returncode == 0, result.stderr

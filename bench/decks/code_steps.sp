@@ -29,9 +29,11 @@ xa_sum_o a_ctp a_ctn a_sop a_son a_fbn a_fbp a_t0 a_t1 a_t2 a_t3 a_t4 a_t5 a_cal
 * The input is at rest and the feedback holds one sign, so the even summer output moves by the
 * tap weight step alone. The level moves the error slicer's threshold only while it decides,
 * so its unit gates stand in for the threshold. The clocks are held low, which leaves the
-* slicers in precharge with their input pairs as the summer's load. The level units draw their
-* gate charge through the error slicer's common-mode sense, which moves the summer output by
-* about 5% of a tap step, so the level steps only once the tap has settled.
+* slicers in precharge with their input pairs as the summer's load. The bench steps the level
+* across 31 to 32, the worst carry, where all six unit gates switch and the top bit's gates
+* draw their charge from the common-mode reservoir. The sense then restores the reservoir from
+* the summer output, which moves that output a little, so the level steps only once the tap
+* has settled.
 Rb_sp b_padp 0 1meg
 Rb_sn b_padn 0 1meg
 Vb_cal b_cal 0 0
