@@ -3,6 +3,7 @@ Wurrel code steps, each from its pins to the node that the code moves
 .include @NETLIST@
 .param wire=@WIRE@ mismatch=0
 .param step=@STEP@p level_step=@LEVEL_STEP@p edge=20p drive=1k route=1f
+.option rshunt=1e8
 
 * Two front ends, so that the boost step moves no other code's node. Every pin that changes
 * is driven rail to rail with a 20 ps edge through 1 kohm, which stands in for the logic's
