@@ -1184,8 +1184,7 @@ routed code path, and the model bench runs one transient of code steps at every 
   before it rises to the new one. The model bench steps the level from 23 to 24 instead, inside
   the trained codes (17 to 25), where the largest gate that switches is 16 fF, and the tables
   take 5.0 ns at ff, 7.8 ns at tt and 11.1 ns at ss from it. A stiff reference for the level
-  gates, like the trim units' divider, is the cure, and it was not built
-  (``level_gate_settling`` in ``signoff/pending``).
+  gates was the cure, and it was not built then (see Level gate settling below).
 - The boost step leaves the CTLE output with an overshoot and a tail of several nanoseconds,
   4.2 ns at tt and 5.2 ns at ss to 97% from code 11 to 12. The tail was not analysed further.
 Trims back to 7 bits in the logic
@@ -1210,3 +1209,71 @@ Trims back to 7 bits in the logic
   path offset is two codes larger. The trims found were the nearest at boost 15 at every slicer.
   The harness now judges the trims at the boost code of the pass that found them, which is the
   final code in every case that converges, and ``ss_level_top`` misses by 0.
+
+Level gate settling
+-------------------
+
+The level unit gates were charged from the error slicer's common-mode sense alone (two 100 kohm
+resistors and 20 fF on cm) through one pmos fin a bit. On the step from 31 to 32 the top bit's
+64 fF pulled cm down by a third, and the sense recharged both. The top gate reached 97% of the
+common mode 25.4, 17.6 and 11.4 ns after its pin at ss, tt and ff (code-step deck with the level
+probes and cm, run by hand on the blocks of ``ad0c377``). A divider of vdd, as for the trim
+units, was not taken, because the level's weight is set by the unit gates against the input
+pair, and the sensed common mode follows the summer output from corner to corner. The gates now
+take their charge from a 4 pF reservoir on cm.
+
+- With eight-fin pass gates on every bit (sixteen on the top bit) and two-fin code inverters,
+  every gate settled within 1.3 ns at ss, and the wide pass gates' own channel charge dipped cm by
+  1.6%. The model bench on ``3f0cc39`` at ss gave 319.7 mV of level full scale against 313.4 mV.
+- The reservoir alone, on the one-fin pass gates, took 5.8 ns at ss (model bench on ``fb89900``).
+  One lvt pmos fin passes only 12 uA at ss with its gate at ground and its source at cm, so the top
+  gate's 77 fF slews at 0.13 V/ns. An earlier hand run that gave 0.4 ns for this case had the
+  sixteen-fin pass gate in it.
+- Two and four fins on the pass gates of bits 4 and 5 keep the other bits as they were. A carry
+  dips cm by 1.6% (0.4867 to 0.4790 V at ss, hand run), and the sense restores it with a time
+  constant of 50 kohm times the reservoir, 200 ns at tt.
+- The code-step deck still had six trim pins on each slicer after the 6-bit trim magnitude was
+  merged, so the model bench stopped at its code-step run at every corner (model bench at ss on
+  the tree of ``ad0c377``). It now wires and holds the seventh pin. Its operating point then
+  failed at tt and ff (time step too small at a CTLE code inverter), so it takes rshunt like the
+  other decks that hold a whole path.
+
+The slicer-step run reads the level higher than before, by 2.7% at ss and tt. That run starts
+every probe from the operating point and reads after four decisions. A hand transient of the
+error slicer alone at ss, at level 63 with the clock running (about 1 CPU minute a run), shows
+why. With 20 fF on cm, the tail edges pulled cm and the unit gates down by 2.4 mV within the
+first decision, and the sense then took tens of nanoseconds to bring them back. The top gate sat
+at 479.7 mV at the fifth decision and was still rising through 483.1 mV at 20 ns. With the
+reservoir it sits at 483.4 mV from the fifth decision on and ends at 483.7 mV. The gates settle to
+the same voltage in both designs, within 0.6 mV. The old run therefore read the level before its
+gates had settled, and the new figures are those of a running slicer.
+
+The figures below are from the model bench on ``ad0c377`` with the deck's seventh trim pin (before)
+and on ``c714d5f`` (after). The step from 31 to 32 before is the hand run above. The code latency
+before is that of the step from 23 to 24 that the tables then held, and at ff it is the committed
+table's, from the model bench on ``e6c34f4``, since the bench's own run at ff stopped at the code
+steps before the deck took rshunt.
+
+======  =============  ==========  ==================
+corner  step 31 to 32  boost step  code latency
+======  =============  ==========  ==================
+ss      25.4 to 1.47   5.15 ns     142.8 to 71.4 UI
+tt      17.6 to 0.85   4.23 ns     102.7 to 60.4 UI
+ff      11.4 to 0.49   3.83 ns     69.4 to 55.6 UI
+======  =============  ==========  ==================
+
+======  ================  ===============  ===============
+corner  level full scale  mean level step  max level step
+======  ================  ===============  ===============
+ss      313.4 to 321.8    4.98 to 5.11     7.08 to 7.19
+tt      323.2 to 332.1    5.13 to 5.27     6.89 to 7.02
+ff      327.9 to 336.6    5.20 to 5.34     6.89 to 7.01
+======  ================  ===============  ===============
+
+Steps are in ns and level figures in mV. The boost step is now the slowest code step at every
+corner, so the tables' code latency is the logic's 800 ps and the boost step.
+
+The slicer bench gives the same slicer_memory and trim_settling on ``ad0c377`` and ``c714d5f``
+at every corner, to 0.001 mV (0.434 and 0.155 mV at ss). At tt the shorter code latency and the
+higher level reading moved the trained codes (boost 10 to 11, tap 9 to 7, level 25 to 23), and
+pd_margin went from 77.9 to 73.6 mV.
