@@ -1187,6 +1187,7 @@ routed code path, and the model bench runs one transient of code steps at every 
   gates was the cure, and it was not built then (see Level gate settling below).
 - The boost step leaves the CTLE output with an overshoot and a tail of several nanoseconds,
   4.2 ns at tt and 5.2 ns at ss to 97% from code 11 to 12. The tail was not analysed further.
+
 Trims back to 7 bits in the logic
 ---------------------------------
 
