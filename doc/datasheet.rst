@@ -636,9 +636,13 @@ The model bench trains ``wurrel_dig`` under Verilator with the firmware, on a ta
 corner's cursors, crosstalk, tap, level and trim steps. The harness adds Gaussian noise at each
 decision with the sigma of the front end's noise run, holds each capture for the decision
 latency and each code for the code latency, and applies tap 1 in its settled share at t*, with
-the rest on d(n-3). The decision latency of 6.4 UI is read off ``rx_demux``, and the code latency
-of 32 UI is a placeholder that no run measures yet (``code_latency_unmeasured`` in
-``signoff/pending``). The settled share comes from a tap-loop run at the top boost and tap codes.
+the rest on d(n-3). The decision latency is the budget of 9 UI that the demux bench's row
+``decision_latency`` holds (7.68, 8.31 and 7.29 UI measured at tt, ss and ff on ``e6c34f4``). The
+code latency is the flow bench's budget of 800 ps for the logic's path to the code pins (row
+``code_path``, 701 ps measured on ``83266df``) plus the slowest step of the model bench's
+code-step run, the boost's 4.2, 5.2 and 3.8 ns, which gives 60.4, 71.4 and 55.6 UI at tt, ss
+and ff (model bench on the tree of ``36fd179``). The settled share comes from a tap-loop run at
+the top boost and tap codes.
 
 .. list-table::
    :header-rows: 1

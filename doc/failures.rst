@@ -574,6 +574,7 @@ that carries these fixes, with every case generated again by ``make logic-cases`
   after the LMS step on 2 seeds at ss, so the restart cases now write at poll 2000, which is in
   the LMS step at every seed and corner.
   Both sweeps ran with the 7-bit trims and were not repeated on the 6-bit trims.
+
 Front end headroom, calibration short and tap loop
 --------------------------------------------------
 
@@ -885,6 +886,37 @@ outside its probes at tt gave -1.1 mV, so the delay is now common to a block.
   the second and third decision, so its probes now follow four warm-up decisions, which makes
   each of its rounds about twice as long.
 
+The slicer bench on the landed blocks and on the repaired ones, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slicer bench, blocks of ``0554bef`` (landed) and the working tree after ``1b3360c`` (now)
+     - tt
+     - ss
+     - ff
+     - ss, wire 2
+   * - ``slicer_memory_mv`` landed
+     - 5.28
+     - 3.77
+     - did not finish
+     - did not finish
+   * - ``slicer_memory_mv`` now
+     - 0.415
+     - 0.368
+     - 0.274
+     - 0.304
+   * - ``trim_settling_mv`` landed
+     - 5.16
+     - 4.19
+     - did not finish
+     - did not finish
+   * - ``trim_settling_mv`` now
+     - 0.026
+     - 0.034
+     - 0.009
+     - 0.038
+
 .. list-table::
    :header-rows: 1
 
@@ -1120,31 +1152,6 @@ of those runs on one thread.
 - ``make flow`` on ``5fbd826`` (``NUM_CORES=2``, at a load of 6 to 9) routed through the same
   passes (1,346, 69, 27 and 0 violations), with detailed routing at 15.0 and global routing at 3.2
   CPU minutes against 14.0 and 2.6 in the bench run above, and ``doc/layout.png`` comes from it.
-   * - Slicer bench, blocks of ``0554bef`` (landed) and the working tree after ``1b3360c`` (now)
-     - tt
-     - ss
-     - ff
-     - ss, wire 2
-   * - ``slicer_memory_mv`` landed
-     - 5.28
-     - 3.77
-     - did not finish
-     - did not finish
-   * - ``slicer_memory_mv`` now
-     - 0.415
-     - 0.368
-     - 0.274
-     - 0.304
-   * - ``trim_settling_mv`` landed
-     - 5.16
-     - 4.19
-     - did not finish
-     - did not finish
-   * - ``trim_settling_mv`` now
-     - 0.026
-     - 0.034
-     - 0.009
-     - 0.038
 
 Slicer-step deck behind the old summer load
 -------------------------------------------
@@ -1206,41 +1213,6 @@ pins. ``wurrel_rx`` gains ``re6``, ``ro6`` and ``rx6``, and the logic's trims, t
 register fields, the harness, the model tables and the slicer-step writer move from -31..+31 to
 -63..+63.
 
-Measured latencies
-------------------
-
-The harness holds each capture for the decision latency and each code for the code latency.
-Both were placeholders (6.4 UI read off ``rx_demux`` by hand, and 32 UI for the code path).
-The demux bench now derives the decision latency from its own run, the flow bench prints the
-routed code path, and the model bench runs one transient of code steps at every corner
-(``code_steps.sp``) and writes both into its tables.
-
-- The hand reading of the decision latency was 1.3 UI short. The demux bench puts the
-  clk_1g5 edge that takes a word into the logic 7.68, 8.31 and 7.29 UI after the odd clock
-  edge of the word's newest bit at tt, ss and ff (demux bench on ``e6c34f4``). The cause of
-  the difference was not traced. The tables take a budget of 9 UI, the most for which the
-  harness still holds a capture for one clk_1g5 period, and the bench's ``decision_latency``
-  row holds it.
-- The first code-step deck stepped the tap and the level at one instant on one front end. The
-  level units charge their gates through the error slicer's common-mode sense, which moved the
-  summer output by about 5% of a tap step for many nanoseconds and made the tap read 8.2 ns
-  instead of 73 ps (tt). The level now steps 1 ns after the tap.
-- With a 20 ps ceiling on the time step the code-step run stopped with a time step too small
-  at 134 ps on a code inverter of the CTLE. A 1 ps step over 30 ns cost 6 CPU minutes, so the
-  run takes a 10 ps ceiling, which cost 24 to 35 CPU seconds in the model bench runs on
-  ``e6c34f4`` with the bench's other runs beside it.
-- The level DAC is slow. Each level unit gate is charged from the error slicer's common-mode
-  sense (two 100 kohm resistors and 20 fF) through one pmos fin, so the largest gate (64 fF)
-  took 18.3 ns at tt and 25.7 ns at ss to reach 97% of its swing on a step from code 31 to 32
-  (code-step deck run by hand on the working tree of ``wip-latency``). With the logic's budget
-  that is 318 UI at ss, beyond the 256 UI that the harness accepts for a latency. On that carry
-  the five lower gates discharge within about 1.5 ns, so the threshold falls by about 31 codes
-  before it rises to the new one. The model bench steps the level from 23 to 24 instead, inside
-  the trained codes (17 to 25), where the largest gate that switches is 16 fF, and the tables
-  take 5.0 ns at ff, 7.8 ns at tt and 11.1 ns at ss from it. A stiff reference for the level
-  gates was the cure, and it was not built then (see Level gate settling below).
-- The boost step leaves the CTLE output with an overshoot and a tail of several nanoseconds,
-  4.2 ns at tt and 5.2 ns at ss to 97% from code 11 to 12. The tail was not analysed further.
 We then built the 6-bit magnitude. Every figure below comes from the slicer-step run alone
 (the model bench's ``slicer_steps`` in a scratch copy of the working tree of wip-slicer, one
 variant a copy) and reads the flip at codes 0, 1, 16, 31, 32, 63, -16 and -63, among others, so
@@ -1316,6 +1288,42 @@ at or under 5.07 mV, and the reach should be about 210 mV at ss and 250 mV at ff
   add to it. Not fixed in the time: probing codes 2 to 15 in the slicer-step run, and sizing
   bits 1 to 3 between the exact share (8 mV carry) and three quarters of it, are the next
   steps. Nothing was designed on the fresh seeds.
+
+Measured latencies
+------------------
+
+The harness holds each capture for the decision latency and each code for the code latency.
+Both were placeholders (6.4 UI read off ``rx_demux`` by hand, and 32 UI for the code path).
+The demux bench now derives the decision latency from its own run, the flow bench prints the
+routed code path, and the model bench runs one transient of code steps at every corner
+(``code_steps.sp``) and writes both into its tables.
+
+- The hand reading of the decision latency was 1.3 UI short. The demux bench puts the
+  clk_1g5 edge that takes a word into the logic 7.68, 8.31 and 7.29 UI after the odd clock
+  edge of the word's newest bit at tt, ss and ff (demux bench on ``e6c34f4``). The cause of
+  the difference was not traced. The tables take a budget of 9 UI, the most for which the
+  harness still holds a capture for one clk_1g5 period, and the bench's ``decision_latency``
+  row holds it.
+- The first code-step deck stepped the tap and the level at one instant on one front end. The
+  level units charge their gates through the error slicer's common-mode sense, which moved the
+  summer output by about 5% of a tap step for many nanoseconds and made the tap read 8.2 ns
+  instead of 73 ps (tt). The level now steps 1 ns after the tap.
+- With a 20 ps ceiling on the time step the code-step run stopped with a time step too small
+  at 134 ps on a code inverter of the CTLE. A 1 ps step over 30 ns cost 6 CPU minutes, so the
+  run takes a 10 ps ceiling, which cost 24 to 35 CPU seconds in the model bench runs on
+  ``e6c34f4`` with the bench's other runs beside it.
+- The level DAC is slow. Each level unit gate is charged from the error slicer's common-mode
+  sense (two 100 kohm resistors and 20 fF) through one pmos fin, so the largest gate (64 fF)
+  took 18.3 ns at tt and 25.7 ns at ss to reach 97% of its swing on a step from code 31 to 32
+  (code-step deck run by hand on the working tree of ``wip-latency``). With the logic's budget
+  that is 318 UI at ss, beyond the 256 UI that the harness accepts for a latency. On that carry
+  the five lower gates discharge within about 1.5 ns, so the threshold falls by about 31 codes
+  before it rises to the new one. The model bench steps the level from 23 to 24 instead, inside
+  the trained codes (17 to 25), where the largest gate that switches is 16 fF, and the tables
+  take 5.0 ns at ff, 7.8 ns at tt and 11.1 ns at ss from it. A stiff reference for the level
+  gates was the cure, and it was not built then (see Level gate settling below).
+- The boost step leaves the CTLE output with an overshoot and a tail of several nanoseconds,
+  4.2 ns at tt and 5.2 ns at ss to 97% from code 11 to 12. The tail was not analysed further.
 
 Trims back to 7 bits in the logic
 ---------------------------------

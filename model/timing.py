@@ -242,6 +242,8 @@ def write_latencies(path, settle, source):
         words = line.split()
         if line.startswith("#") and len(words) > 1 and words[1] in values:
             continue
+        if line.startswith("# and the slowest code step,"):
+            continue   # the second line of an earlier code latency's comment
         if words and words[0] in values:
             found[words[0]] += 1
             line = f"{words[0]} {values[words[0]]:.6e}"

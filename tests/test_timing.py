@@ -295,9 +295,10 @@ def test_write_latencies_changes_only_the_latency_lines(tmp_path):
     values = timing.write_latencies(path, 5e-9, "a code-step run")
     assert values["decision_latency_ui"] == timing.tables.DECISION_LATENCY_UI
     assert values["code_latency_ui"] == pytest.approx((timing.tables.CODE_PATH_PS + 5000) / 83.3333, rel=1e-4)
-    before = [line for line in TABLE.read_text().splitlines() if "latency_ui" not in line]
-    after = [line for line in path.read_text().splitlines() if "latency_ui" not in line]
-    assert [line for line in after if not line.startswith("# and the slowest")] == before
+    kept = lambda text: [line for line in text.splitlines()
+                         if "latency_ui" not in line and not line.startswith("# and the slowest")]
+    assert kept(path.read_text()) == kept(TABLE.read_text())
+    assert sum(line.startswith("# and the slowest") for line in path.read_text().splitlines()) == 1
     back = timing.tables.read(path)
     assert back["code_latency_ui"] == pytest.approx(values["code_latency_ui"], rel=1e-6)
     assert back["decision_latency_ui"] == timing.tables.DECISION_LATENCY_UI
