@@ -52,12 +52,12 @@ unmet figures and of parts not built yet.
 | Bench | Corners | What it runs |
 |---|---|---|
 | `ac` | every corner | the channel's AC (a scikit-rf network, also written as `channel.s4p`) and the front end's AC over the sixteen boost codes |
-| `model` | every corner | the lane's AC on `wurrel_rx` over every code and both aggressors, the tap step at every code, the slicers' level and trim steps, a `.noise` run of the termination, CTLE and summer (default solver), the tap loop's settled share at t*, the model's table with the front end's own offsets at rest, training under Verilator, a transient pulse at the trained codes with the large-signal limit fitted on it, the peak-distortion margin there, the calibration short's leak, and the slicers' kickback |
+| `model` | every corner | the lane's AC on `wurrel_rx` over every code and both aggressors, the tap step at every code, the slicers' level and trim steps, a `.noise` run of the termination, CTLE and summer (default solver), the tap loop's settled share at t*, the model's table with the front end's own offsets at rest, training under Verilator, a transient pulse at the trained codes with the large-signal limit fitted on it, the peak-distortion margin there, the calibration short's leak, the slicers' kickback, and a code-step run of the boost, tap and level codes whose slowest step, with the logic's budget, is the tables' code latency |
 | `offset` | every corner | 20 named mismatch seeds drawn through `wurrel_rx`: each sample's path offsets from front-end operating points at every boost code, each slicer's own threshold and trim gain, training on the model of the sample, and one bracket of each found trim on transistors; the tap DAC's monotonicity on the same draws |
-| `slicer` | every corner | both slicers behind the summer's 600 ohm load, clocked through `rx_clkbuf`: the threshold after a 1 and after a 0 at both trim ends, and two reads 30 decisions apart at trim -31, after four warm-up decisions |
-| `logic` | none | fifty-one self-checking cases of `wurrel_dig` under `wurrel_train` around the model's tables of every corner, and the Icarus reset test |
-| `demux` | every corner | `rx_demux` behind `rx_clkbuf`: the delay of every output from the falling edge of `clk_1g5`, against the flow's input delays |
-| `flow` | none | `wurrel_dig` through the stock OpenROAD flow (`flow/run.tcl`, `flow/wurrel_dig/`), then its own timing of the routed design at the slow and the fast corner with a 5% derate |
+| `slicer` | every corner | both slicers behind the summer's 600 ohm load, clocked through `rx_clkbuf`: the threshold after a 1 and after a 0 at both trim ends (-63 and +63), and two reads 30 decisions apart at trim -63, after four warm-up decisions |
+| `logic` | none | fifty-four self-checking cases of `wurrel_dig` under `wurrel_train` around the model's tables of every corner, and the Icarus reset test |
+| `demux` | every corner | `rx_demux` behind `rx_clkbuf`: the delay of every output from the falling edge of `clk_1g5`, against the flow's input delays, and the decision latency from a bit's sampling instant to the `clk_1g5` edge that takes it into the logic |
+| `flow` | none | `wurrel_dig` through the stock OpenROAD flow (`flow/run.tcl`, `flow/wurrel_dig/`), then its own timing of the routed design at the slow and the fast corner with a 5% derate, and the logic's path from `clk_1g5` to the latest code pin |
 | `lane` | every corner | the model bench's runs again, training on the model of mismatch seed 1, the tap loop, the clock-to-sample delay, the aggressors' worst delay for the lane's own pattern, 168 bits of PRBS-7 on transistors (KLU, transmitters and clocks as functions of time, 3 ps step ceiling) with seed 1's mismatch and the trims found for it, the bits through `wurrel_dig` with the latency found on the 128 compared bits, the eye and the energy, and the model's eye on the same bits |
 
 ## Layout of the tree
