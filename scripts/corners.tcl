@@ -1,6 +1,10 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] runs.tcl]
+set runs::name corners
+
 namespace eval corners {
+    namespace import ::runs::fail ::runs::slurp
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config signoff/wurrel.toml
     variable locked {tt ss ff}
@@ -42,27 +46,12 @@ namespace eval corners {
     variable table_header {Row Limit Worst Unit Where Least Greatest Status}
 }
 
-proc corners::fail {message} {
-    puts stderr "corners: $message"
-    exit 1
-}
-
 proc corners::usage {} {
     fail "usage:
   tclsh scripts/corners.tcl crossed \[-jobs N\]
   tclsh scripts/corners.tcl wire2 \[-jobs N\] -reference DIR | -wire1
   tclsh scripts/corners.tcl table crossed|wire2 \[-runs DIR\] \[-reference DIR\] \[-doc FILE\]
   tclsh scripts/corners.tcl worst \[-runs DIR\]"
-}
-
-proc corners::slurp {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc corners::options {arguments allowed} {

@@ -1,7 +1,11 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] runs.tcl]
+set runs::name offset_fresh
+
 namespace eval offset_fresh {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    namespace import ::runs::*
+    variable root $::runs::root
     variable config signoff/wurrel.toml
     variable corners {ss tt}
     variable seeds {501 502 503 504 505 506 507 508 509 510 511 512 513 514 515 516 517 518 519 520}
@@ -14,44 +18,17 @@ namespace eval offset_fresh {
     variable page [file join doc offset_fresh.rst]
 }
 
-proc offset_fresh::fail {message} {
-    puts stderr "offset_fresh: $message"
-    exit 1
-}
-
 proc offset_fresh::usage {} {
     fail "usage:
   tclsh scripts/offset_fresh.tcl run \[-runs DIR\] \[-page FILE\]     the offset bench at ss and tt on seeds 501 to 520, then the page
   tclsh scripts/offset_fresh.tcl write \[-runs DIR\] \[-page FILE\]   the page from runs already made"
 }
 
-proc offset_fresh::slurp {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc offset_fresh::options {arguments} {
     variable root
     variable runs
     variable page
-    set given [dict create -runs [file join $root $runs] -page [file join $root $page]]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments option]
-        if {$option ni {-runs -page}} {
-            fail "unknown option '$option'; the options are -runs and -page"
-        }
-        if {![llength $arguments]} {
-            fail "$option needs a value"
-        }
-        set arguments [lassign $arguments value]
-        dict set given $option [file normalize $value]
-    }
-    return $given
+    return [runs::options $arguments [dict create -runs [file join $root $runs] -page [file join $root $page]]]
 }
 
 # The commit the runs start from, and whether the tree differs from it.
@@ -118,49 +95,20 @@ proc offset_fresh::simulate {folder} {
 proc offset_fresh::read_run {folder corner} {
     variable figures
     variable seeds
-    set out [file join $folder $corner]
-    set points [glob -nocomplain -type d -directory [file join $out spec offset] *]
-    if {[llength $points] != 1} {
-        fail "$out holds [llength $points] runs of the offset bench, not one; run `tclsh scripts/offset_fresh.tcl run`"
-    }
-    set point [lindex $points 0]
-    set first [string trim [lindex [split [slurp [file join $point header.spice]] \n] 0]]
-    if {$first ne "* $corner"} {
-        fail "[file join $point header.spice] is of '[string range $first 2 end]', not of corner $corner alone"
-    }
+    set point [header_corner [file join $folder $corner] offset $corner]
     foreach seed $seeds {
         if {![file isfile [file join $point header_seed$seed.spice]]} {
             fail "$point drew no sample of seed $seed"
         }
     }
     set log [file join $point command.log]
-    set found {}
-    set worst {}
-    set number 0
-    foreach line [split [slurp $log] \n] {
-        incr number
-        if {[regexp {^worst residual: (.*)$} [string trim $line] -> text]} {
-            set worst $text
-            continue
-        }
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$} $line -> name value] || $name ni $figures} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            fail "$log:$number: $name is '$value', not a number"
-        }
-        if {[dict exists $found $name]} {
-            fail "$log:$number: $name is printed twice"
-        }
-        dict set found $name $value
-    }
-    foreach name $figures {
-        if {![dict exists $found $name]} {
-            fail "$log has no $name, so the run at $corner did not finish"
-        }
-    }
+    set found [figures $log $figures $corner]
     if {[dict get $found offset_samples] != [llength $seeds]} {
         fail "$log: [dict get $found offset_samples] samples, not [llength $seeds]"
+    }
+    set worst {}
+    foreach line [split [slurp $log] \n] {
+        regexp {^worst residual: (.*)$} [string trim $line] -> worst
     }
     if {$worst eq ""} {
         fail "$log names no worst residual"
@@ -170,14 +118,6 @@ proc offset_fresh::read_run {folder corner} {
 }
 
 # PAGE
-
-proc offset_fresh::shown {path} {
-    variable root
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
 
 proc offset_fresh::row {label values} {
     set lines [list "   * - $label"]
@@ -229,43 +169,4 @@ specification:\n\n"
     return $text
 }
 
-# Every corner is read before the page is touched, and the new text replaces it in one rename.
-proc offset_fresh::write {folder path} {
-    variable corners
-    if {![file isdirectory $folder]} {
-        fail "the run folder $folder is missing; run `tclsh scripts/offset_fresh.tcl run`"
-    }
-    set measured {}
-    foreach corner $corners {
-        dict set measured $corner [read_run $folder $corner]
-    }
-    set text [text $measured $folder]
-    if {![file isdirectory [file dirname $path]]} {
-        fail "the folder of $path is missing"
-    }
-    set temporary $path.new
-    set handle [open $temporary w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $temporary $path
-    puts -nonewline $text
-}
-
-proc offset_fresh::main {arguments} {
-    set arguments [lassign $arguments command]
-    switch -- $command {
-        run {
-            set given [options $arguments]
-            simulate [dict get $given -runs]
-            write [dict get $given -runs] [dict get $given -page]
-        }
-        write {
-            set given [options $arguments]
-            write [dict get $given -runs] [dict get $given -page]
-        }
-        "" {usage}
-        default {fail "unknown command '$command'; the commands are run and write"}
-    }
-}
-
-offset_fresh::main $argv
+runs::main offset_fresh $argv -page
