@@ -482,15 +482,22 @@ calculation, with figures taken from the landed decks, and simulated nothing.
      - A 6-bit trim magnitude cannot show every step within 7 mV at a gain of 1.38 while the
        weakest sample reaches four sigma, and one gain per sample hides the carry steps.
      - misses the trim resolution
-     - Not landed with the 6-bit trims. The attempt reached 121 mV on its weakest sample against
-       about 153 mV.
-     - ``trim_spread_samples`` in ``signoff/pending``.
+     - A 6-bit magnitude on a seventh pin (``4f19ba7``): the data slicers keep 32 trim fins a
+       drain, each bit on its own source resistor with a half-unit bit 0, and step at most 4.78
+       mV over 259 to 266 mV; the error slicer steps 7.13 mV at its 31 to 32 carry at ss. On the
+       offset bench's seeds the largest step with a sample's own gain is 5.4 to 8.2 mV, and on
+       seeds 501 to 520 the worst residual is 15.0 mV at tt, where the model's trim rows, probed
+       at a few codes, miss the small bits' weights. The carry and the model's probes are not
+       mended yet.
+     - ``trim_spread_samples`` and ``fresh_seed_residual`` in ``signoff/pending``;
+       ``make offset-fresh`` and its page.
    * - RV-3
      - The slicer-step writer carries five magnitude bits, so a wider trim would be written
        silently short.
      - wrong trims, no flag
-     - The trims stay at a 5-bit magnitude, and the step writer refuses codes past its range.
-     - ``tests/test_slicer.py``.
+     - The step writer carries the six magnitude bits of the widened trims and refuses codes past
+       -63 and +63.
+     - ``tests/test_slicer.py`` and ``tests/test_lane.py`` (a trim past its pins is refused).
    * - RV-4
      - With the summer's gain and common mode kept, its linear range cannot carry the main cursor
        plus four sigma of path offset.

@@ -37,6 +37,7 @@ steered straight from the opposite half-rate SR latch, with no speculation.
 | `make demux-delays` | the `demux` bench at tt, ss and ff, written as the flow's input delays in `flow/wurrel_dig/demux_delays.sdc` |
 | `make crossed` | outside CI: the `ac` and `model` benches at five crossed corners through `signoff sim --at`, and the lane at the two worst, tables in `build/crossed/` and `doc/crossed.rst` |
 | `make wire2 [WIRE1=DIR]` | outside CI: the `ac`, `model` and `lane` benches at every corner with every wire load doubled, against wire 1 from `DIR` (a CI run's `build/signoff/wurrel`) or run again, tables in `build/wire2/` and `doc/wire2.rst` |
+| `make offset-fresh` | outside CI: the `offset` bench at ss and tt on mismatch seeds 501 to 520, which no recorded run drew before, runs in `build/offset_fresh/` and the page `doc/offset_fresh.rst` |
 
 The project needs the `signoff` command of the chip machine, with ngspice 45, Verilator 5,
 Icarus Verilog, the ASAP7 models under `$PDK_ROOT` and the stock OpenROAD flow with its asap7
@@ -72,7 +73,7 @@ unmet figures and of parts not built yet.
 | `model/` | the AC reader, the channel's network, the front end's figures, the link model and its tables, the training run, the lane's measurements |
 | `flow/` | `run.tcl`, which runs the stock OpenROAD flow, and the design folder `wurrel_dig/` with its configuration, constraints and the demux's input delays |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `scripts/` | the plots, `corners.tcl`, which runs the crossed corners and the doubled wire loads, `demux_delays.tcl` and `logic_sweep.py` |
+| `scripts/` | the plots, `corners.tcl`, which runs the crossed corners and the doubled wire loads, `demux_delays.tcl`, `offset_fresh.tcl` and the procedures they share in `runs.tcl`, and `logic_sweep.py` |
 | `tests/` | unit tests of the model and the measurements, the logic cases in `cases/logic/` with their generator, the planted faults' patches in `faults/`, the stand-ins |
 | `doc/` | the review table, the design failures, the datasheet and the plots |
 
