@@ -86,8 +86,9 @@ foreach port [get_ports {b_o[*] t_o[*] l_o[*] re_o[*] ro_o[*] rx_o[*] cal_o}] {
     }
     lappend latest [$end data_arrival_time]
 }
-if {[llength $latest] != 35} {
-    error "[llength $latest] code pins, expected 35"
+# b 4, t 6, l 6, the three 7-bit trims and cal
+if {[llength $latest] != 38} {
+    error "[llength $latest] code pins, expected 38"
 }
 puts "code_path: [format %.1f [expr {[tcl::mathfunc::max {*}$latest] * 1e12}]]"}
     close $handle

@@ -2,6 +2,9 @@ Wurrel clock-to-sample delay, a step at the pads bisected against one even clock
 .include @HEADER@
 .include @NETLIST@
 .param wire=@WIRE@ mismatch=0
+* As in the other whole-path decks. Without it the operating point at ff found no solution on the
+* merged 6-bit trim slicers and level reservoir (fresh-clone CI of 5764a01).
+.option rshunt=1e8
 .param period={2/12e9} edge=15p first=@FIRST@p step=@EARLY@ swing=20m
 
 * The source rises to swing after the operating point and falls to -swing at step (ps), with
