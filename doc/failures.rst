@@ -1415,3 +1415,23 @@ The slicer bench gives the same slicer_memory and trim_settling on ``ad0c377`` a
 at every corner, to 0.001 mV (0.434 and 0.155 mV at ss). At tt the shorter code latency and the
 higher level reading moved the trained codes (boost 10 to 11, tap 9 to 7, level 25 to 23), and
 pd_margin went from 77.9 to 73.6 mV.
+
+Merging the trims, the latencies and the level gates
+----------------------------------------------------
+
+- The first fresh-clone CI of the merged tree (``5764a01``) failed two benches that each branch
+  had passed alone. The flow bench's code-path run, written while the trims had 6 bits, counted
+  35 code pins where the 7-bit trims give 38 (b 4, t 6, l 6, three trims of 7 and cal), and
+  stopped the bench, so every flow row gave no value. The count is now 38; the same script on
+  that run's routed design gave 686.4 ps.
+- In the same run the lane at ff stopped in the clock-to-sample deck, whose operating point found
+  no solution by gmin or source stepping ("trouble with node cp", singular matrices at the data
+  slicer's neutralising devices). That deck was the one whole-path deck without rshunt. With
+  ``.option rshunt=1e8``, as the others have, the lane bench at ff on ``3689675`` met every row
+  (0 errors, eye 187.6 mV, tap loop 44.5 ps, 10.41 CPU minutes). Which of the merged changes
+  (the slicers' source resistors, the level reservoir) tipped the operating point was not
+  traced.
+- The offset bench now runs each threshold round in two ngspice sessions at once, each with half
+  the samples, because it was the longest job of CI (about 16 minutes of wall time at ss). On the
+  merged tree at ss, with the machine loaded to about 12, it took 13.4 minutes and 21.4 CPU
+  minutes (``signoff sim`` of the offset bench on ``5694980``).
