@@ -9,9 +9,12 @@ Wurrel lane, AC transfer from each transmitter to the pads and the even summer o
 * from every node to ground, so each node carries 100 Mohm, at most 7 nA. Newton's first
 * try and gmin stepping fail on the whole receiver at most codes, so each code goes straight
 * to source stepping, whose steps may take 200 iterations because one code in a session of
-* sixteen failed at the default 50.
+* sixteen failed at the default 50. With the summer pair of the planted fault
+* summer_pair_flavour, source stepping failed at code 8 at tt on the merged 6-bit trim slicers
+* and the run fell to a transient operating point that outlasted the bench's 20 minutes (CI of
+* 3689675); 400 source steps instead of the default converge there in seconds.
 .option rshunt=1e8
-.option noopiter gminsteps=0 itl2=200
+.option noopiter gminsteps=0 itl2=200 itl6=400
 .option indverbosity=1
 
 * TRANSMITTERS, ONE DIFFERENTIAL VOLT OPEN CIRCUIT
