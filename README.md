@@ -79,16 +79,19 @@ unmet figures and of parts not built yet.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit `0944f7d`, alone on
-the machine, on the schematic netlists with 0.15 fF on every local net, unless its row names
-another run. Its `signoff run` ended with `SIGNOFF OPEN wurrel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`,
-and the run exited 0. 35 of 36 specification items passed, the lock's 2 items passed and all 4
-planted faults were caught. The one open item is the project row `flow_cpu` (23.29 against 15
-CPU minutes), which stands in `signoff/pending`. A fresh-clone run of `b47f9f6`, the final
-commit of the code, ended the same way and printed the same figures apart from CPU minutes
-(`flow_cpu` 25.05), with four more figures from the offset bench: the worst residual of each
-slicer kind (5.2, 9.6 and 5.6 mV at tt for the even, odd and error slicers) and the seed of the
-worst (2 at tt and ff, 7 at ss). Its time is in the CPU ledger below.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit `3689675`, on the
+schematic netlists with 0.15 fF on every local net, unless its row names another run. Its
+`signoff run` ended with `SIGNOFF FAIL wurrel (not signed off): 1 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`,
+and the run exited 2. The lock's 2 items passed and 37 of the 38 specification items passed. The
+one open item is the project row `flow_cpu` (25.14 against 15 CPU minutes), which stands in
+`signoff/pending` as `wurrel:spec:flow_cpu`. Three of the four planted faults were caught
+(`ctle_cap_decimal_point`, `trim_end_not_failed` and `flow_derate_swapped`). The fourth,
+`summer_pair_flavour`, was not: under it the model bench at tt had not finished after 20 minutes,
+because the AC operating points of the lane took four to five minutes a code from code 4 on
+(source stepping failed five times in that log), so `training_time` gave no value there. The same
+fault run failed `training_time` at ff (106.7 us, not converged) and passed it at ss (30.2 us).
+signoff counts a row with a missing value as not caught, so the faults check failed, and this
+commit is not signed off.
 
 Each figure says where it comes from: the schematic (ngspice on the blocks), the model (the link
 model on the same run's block simulations), the RTL (the logic under Verilator or Icarus) or the
@@ -102,23 +105,26 @@ words that `wurrel_dig` assembled, which proves no error rate.
 |---|---|---|---|---|---|
 | PRBS-7 bit errors with both aggressors, mismatch seed 1 (lane) | schematic, RTL words | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | schematic | at least 127 | 128 | 128 | 128 |
-| Eye height at the summer output, each half-rate path (lane) | schematic | at least 50 mV at ss | 229 mV | 139 mV | 187 mV |
-| Eye width at the summer output (lane, stretch) | schematic | at least 0.35 UI at ss | 0.95 UI | 0.94 UI | 0.90 UI |
-| Energy of all seven blocks (lane) | schematic | at most 1.2 pJ/bit at tt | 0.261 pJ/bit | 0.198 pJ/bit | 0.357 pJ/bit |
-| Model eye against the lane's (lane) | model against schematic | at most 20% | 2.3% | 6.7% | 4.4% |
-| Tap-1 loop, clock edge to 90% of the tap step (lane, project row) | schematic | at most 70 ps at ss | 52.0 ps | 68.5 ps | 44.0 ps |
-| Slicer memory, threshold after a 1 less after a 0, worst of both slicers at both trim ends (slicer, project row) | schematic | at most 0.5 mV | 0.415 mV | 0.368 mV | 0.274 mV |
-| Threshold move between two reads 30 decisions apart at trim -31 (slicer, project row) | schematic | at most 0.3 mV | 0.026 mV | 0.034 mV | 0.009 mV |
-| Lane bench CPU (lane, project row) | bench's own record | at most 14 min | 6.63 | 5.96 | 7.27 |
-| Residual offset after trim, worst of 20 seeds and 3 slicers (offset) | schematic, model trims | at most 10 mV | 9.6 mV | 6.7 mV | 8.1 mV |
+| Eye height at the summer output, each half-rate path (lane) | schematic | at least 50 mV at ss | 232 mV | 140 mV | 188 mV |
+| Eye width at the summer output (lane, stretch) | schematic | at least 0.35 UI at ss | 0.94 UI | 0.93 UI | 0.90 UI |
+| Energy of all seven blocks (lane) | schematic | at most 1.2 pJ/bit at tt | 0.266 pJ/bit | 0.201 pJ/bit | 0.362 pJ/bit |
+| Model eye against the lane's (lane) | model against schematic | at most 20% | 1.1% | 5.5% | 4.0% |
+| Tap-1 loop, clock edge to 90% of the tap step (lane, project row) | schematic | at most 70 ps at ss | 52.5 ps | 69.5 ps | 44.5 ps |
+| Slicer memory, threshold after a 1 less after a 0, worst of both slicers at both trim ends (slicer, project row) | schematic | at most 0.5 mV | 0.282 mV | 0.434 mV | 0.192 mV |
+| Threshold move between two reads 30 decisions apart at trim -63 (slicer, project row) | schematic | at most 0.3 mV | 0.063 mV | 0.155 mV | 0.009 mV |
+| Lane bench CPU (lane, project row) | bench's own record | at most 14 min | 11.03 | 9.92 | 11.26 |
+| Residual offset after trim, worst of 20 seeds and 3 slicers (offset) | schematic, model trims | at most 10 mV | 6.7 mV | 4.4 mV | 5.9 mV |
 | Mismatch samples (offset) | schematic | at least 20 | 20 | 20 | 20 |
-| Path offset sigma before trim (offset, printed) | schematic | none | 43.6 mV | 37.8 mV | 45.7 mV |
-| Largest trim step over the samples (offset, printed) | schematic | none | 9.44 mV | 8.68 mV | 10.17 mV |
-| Training time to converged (model) | model, RTL | at most 100 us | 21.3 us | 19.8 us | 21.0 us |
-| Peak-distortion margin at the trained codes, worst crosstalk (model, stretch) | model | at least 20 mV | 78.1 mV | 32.4 mV | 56.7 mV |
-| Calibration short's leak at the summer output (model, project row) | schematic | at most 0.10 | 0.068 | 0.095 | 0.055 |
+| Path offset sigma before trim (offset, printed) | schematic | none | 43.7 mV | 38.6 mV | 45.2 mV |
+| Largest trim step with a sample's own gain (offset, printed) | schematic | none | 5.75 mV | 8.19 mV | 5.44 mV |
+| Training time to converged (model) | model, RTL | at most 100 us | 20.3 us | 20.3 us | 19.7 us |
+| Peak-distortion margin at the trained codes, worst crosstalk (model, stretch) | model | at least 20 mV | 73.6 mV | 32.7 mV | 57.9 mV |
+| Calibration short's leak at the summer output (model, project row) | schematic | at most 0.10 | 0.069 | 0.095 | 0.055 |
 | Noise at the summer output, rms (model, printed) | schematic, `.noise` | none | 1.84 mV | 1.84 mV | 1.78 mV |
-| Front end's large-signal limit V_L (model, pulse run) | schematic | none | 293 mV | 204 mV | 545 mV |
+| Front end's large-signal limit V_L (model, pulse run) | schematic | none | 296 mV | 204 mV | 552 mV |
+| Code latency, the flow's 800 ps budget and the slowest code step (model, printed) | schematic, layout budget | none | 60.4 UI | 71.4 UI | 55.6 UI |
+| Slowest code step, the boost's, to 97% (model, printed) | schematic | none | 4.23 ns | 5.15 ns | 3.83 ns |
+| Decision latency, odd slicer clock edge to the `clk_1g5` edge that takes the word (demux, project row) | schematic | at most 9 UI | 7.68 UI | 8.31 UI | 7.29 UI |
 | CTLE boost, top code (ac) | schematic | at least 11 dB at ss | 14.80 dB | 14.03 dB | 14.33 dB |
 | CTLE boost, top code, ss with R and C 20% low (ac) | schematic | at least 11 dB | | 12.03 dB | |
 | CTLE boost, bottom code (ac) | schematic | at most 4 dB at ss | 0.20 dB | 0.71 dB | 0.01 dB |
@@ -128,8 +134,8 @@ words that `wurrel_dig` assembled, which proves no error rate.
 | Far-end crosstalk under the through path (ac) | channel model | 24.5 to 25 dB | 24.75 dB each | | |
 | Least delay less the flow's minimum input delay of 7.1 ps (demux) | schematic | at least 0 ps | 3.21 ps | 8.43 ps | 0.09 ps |
 | Flow's maximum input delay of 19.0 ps less the greatest delay (demux) | schematic | at least 0 ps | 5.00 ps | 0.00 ps | 8.32 ps |
-| Logic cases (logic) | RTL | at least 4 | 51 | | |
-| Checks made in those cases (logic, printed) | RTL | none | 1188 | | |
+| Logic cases (logic) | RTL | at least 4 | 54 | | |
+| Checks made in those cases (logic, printed) | RTL | none | 1275 | | |
 | Failed checks (logic) | RTL | 0 | 0 | | |
 | Cases beyond the trim range that end in a flagged time-out (logic) | RTL | at least 1 | 3 | | |
 | Output bits unknown after reset (logic, Icarus) | RTL | 0 | 0 | | |
@@ -137,11 +143,12 @@ words that `wurrel_dig` assembled, which proves no error rate.
 | Derate, early and late (flow) | layout | at least 5% | 5% | | |
 | Period timed for `clk_1g5` (flow) | layout | at most 0.6667 ns | 0.666667 ns | | |
 | Period timed for `clk_word` (flow) | layout | at most 2.6667 ns | 2.666668 ns | | |
-| Worst setup slack, slow corner (flow) | layout | at least 0 ns | 0.219 ns | | |
-| Worst hold slack, slow corner (flow) | layout | at least 0 ns | 0.0547 ns | | |
-| Worst setup slack, fast corner (flow) | layout | at least 0 ns | 0.327 ns | | |
-| Worst hold slack, fast corner (flow) | layout | at least 0 ns | 0.0211 ns | | |
-| Flow bench CPU (flow, project row) | bench's own record | at most 15 min | 23.29 (listed) | | |
+| Worst setup slack, slow corner (flow) | layout | at least 0 ns | 0.238 ns | | |
+| Worst hold slack, slow corner (flow) | layout | at least 0 ns | 0.0598 ns | | |
+| Worst setup slack, fast corner (flow) | layout | at least 0 ns | 0.330 ns | | |
+| Worst hold slack, fast corner (flow) | layout | at least 0 ns | 0.0253 ns | | |
+| `clk_1g5_i` edge to the latest code pin, slow corner (flow, project row) | layout | at most 800 ps | 686.4 ps | | |
+| Flow bench CPU (flow, project row) | bench's own record | at most 15 min | 25.14 (listed) | | |
 
 The lane ran on the codes and trims that the logic and its firmware found on the model of its
 mismatch sample. The model bench's own training, without mismatch, and the model's peak-distortion
@@ -149,75 +156,77 @@ search are printed beside them as a check of where the loops should land.
 
 | Lane setting | Source | tt | ss | ff |
 |---|---|---|---|---|
-| Trained boost, tap, level, seed 1 (lane) | model, RTL | 11, 7, 24 | 12, 12, 18 | 13, 1, 17 |
-| Trained trims, even, odd, error, seed 1 (lane) | model, RTL | -3, -15, -6 | -3, -13, -5 | -3, -15, -5 |
-| Trained boost, tap, level, no mismatch (model) | model, RTL | 10, 9, 25 | 11, 14, 18 | 14, 0, 17 |
+| Trained boost, tap, level, seed 1 (lane) | model, RTL | 10, 9, 24 | 12, 12, 18 | 13, 1, 17 |
+| Trained trims, even, odd, error, seed 1 (lane) | model, RTL | -6, -12, +9 | -4, -7, +12 | -6, -13, +8 |
+| Trained boost, tap, level, no mismatch (model) | model, RTL | 11, 7, 23 | 11, 14, 18 | 13, 1, 17 |
 | Search's boost, tap (model) | model | 7, 16 | 12, 11 | 11, 4 |
-| Share of err ones at the trained level (model) | model, RTL | 0.47 | 0.53 | 0.50 |
+| Share of err ones at the trained level (model) | model, RTL | 0.61 | 0.48 | 0.61 |
 | Main cursor at the summer output, t* (model) | model | 169 mV | 123 mV | 130 mV |
-| Tap-1 settled share at t* (lane) | schematic | 1.021 | 1.018 | 1.047 |
-| Clock pin to the slicer's sampling instant (lane) | schematic | 26.8 ps | 36.2 ps | 20.7 ps |
-| Slicer kickback at 150 mV of input (model) | schematic | 9.0 mV | 8.7 mV | 7.5 mV |
+| Tap-1 settled share at t* (lane) | schematic | 1.017 | 1.012 | 1.047 |
+| Clock pin to the slicer's sampling instant (lane) | schematic | 26.1 ps | 36.0 ps | 20.5 ps |
+| Slicer kickback at 150 mV of input (model) | schematic | 8.5 mV | 8.4 mV | 7.3 mV |
 
-At ff the model's search puts the best eye at boost 11 with tap 4, but training lands on boost 14
-with tap 0, where the first post-cursor is 0.4 mV and the tap has nothing to cancel.
+The trims are sign and a 6-bit magnitude, -63 to +63. At ff the model's search puts the best eye
+at boost 11 with tap 4, but training lands on boost 13 with tap 1, where the first post-cursor is
+4.0 mV and the tap has little to cancel.
 
 The model's budget takes 7 sigma of the front end's own noise (`noise_mv`) and the tap-1 share
-that the tap-loop run leaves unsettled at t*, in place of the fixed 1.5 mV and 10% of earlier
-runs. `doc/eye_ss.png` and `doc/eye_tt.png` (`scripts/plot_eye.py` on the lane bench),
-`doc/bathtub_ss.png` (`scripts/plot_bathtub.py` on the model bench at ss),
-`doc/training_tt.png` (`scripts/plot_training.py` on the model bench's training trace at tt) and
-`doc/layout.png` (`scripts/plot_layout.py` on the flow bench) were drawn from the run folders of
-that CI run. `doc/channel.png` comes from `bench/decks/channel_ac.sp` (`scripts/plot_channel.py`),
-whose loss is unchanged. The datasheet is `doc/datasheet.rst`. Its crossed corners and doubled
-wire loads come from `make crossed` and `make wire2` on `0944f7d`, in the clone of that CI run,
-with wire 1 taken from its run folders.
+that the tap-loop run leaves unsettled at t*. The harness holds each decision for the budget of
+9 UI that `decision_latency` holds and each code for the code latency above. `doc/eye_ss.png`,
+`doc/eye_tt.png`, `doc/bathtub_ss.png` and `doc/training_tt.png` were drawn from the run folders of
+the fresh-clone CI run of `0944f7d`, and `doc/layout.png` from `make flow` on `5fbd826`. They were
+not drawn again from this run. `doc/channel.png` comes from `bench/decks/channel_ac.sp`
+(`scripts/plot_channel.py`), whose loss is unchanged. The datasheet is `doc/datasheet.rst`. Its
+crossed corners and doubled wire loads come from `make crossed` and `make wire2` on `0944f7d`,
+before the 6-bit trims, and were not run again on `3689675`.
 
 ### Release run
 
-`signoff run signoff/wurrel.toml --release` was not run on this design. Since `0944f7d` every
-planted fault runs in CI, so a release run adds only the release bars, which allow nothing
-open, and `flow_cpu` is open. The last release run was of `451a6bd` and ended `SIGNOFF PASS`.
+`signoff run signoff/wurrel.toml --release` was not run on this design. A release run allows
+nothing open, `flow_cpu` is open, and the faults check of the CI run of `3689675` failed. The last
+release run was of `451a6bd` and ended `SIGNOFF PASS`.
 
 ## CPU ledger
 
 CI must finish within 30 minutes on 8 cores and within 180 CPU minutes, so that a 2-core
 machine still finishes inside CI's 120 minutes. Every bench prints `cpu_minutes`, its own and
-its children's user and system time. The figures below come from the fresh-clone run of
-`b47f9f6`, the final commit of the code, with all four planted faults, alone on the machine.
-CPU time here rises with load: the same benches read two to three times higher on fully loaded
-cores than one at a time, and every CI run loads all 8 cores.
+its children's user and system time. The figures below come from the fresh-clone CI run of
+`3689675`, with all four planted faults. CPU time here rises with load: the same benches read two
+to three times higher on fully loaded cores than one at a time, and every CI run loads all 8
+cores.
 
 | Bench | tt | ss | ss, R and C 20% low | ff |
 |---|---|---|---|---|
-| ac | 0.08 | 0.08 | 0.08 | 0.06 |
-| model | 4.07 | 3.52 | | 4.22 |
-| offset | 12.61 | 12.41 | | 13.35 |
-| slicer | 0.97 | 1.06 | | 1.03 |
-| demux | 0.47 | 0.48 | | 0.47 |
-| lane | 6.78 | 6.03 | | 7.53 |
-| logic (no corner) | 0.14 | | | |
-| flow (no corner) | 25.05 | | | |
-| fault `ctle_cap_decimal_point` (ac) | | | 0.08 | |
-| fault `summer_pair_flavour` (model) | 4.44 | 4.05 | | 4.74 |
-| fault `trim_end_not_failed` (logic, no corner) | 0.23 | | | |
-| fault `flow_derate_swapped` (flow, no corner) | 22.64 | | | |
+| ac | 0.11 | 0.10 | 0.09 | 0.10 |
+| model | 7.06 | 6.02 | | 7.91 |
+| offset | 21.27 | 22.15 | | 21.38 |
+| slicer | 1.77 | 1.67 | | 1.71 |
+| demux | 0.73 | 0.67 | | 0.78 |
+| lane | 11.03 | 9.92 | | 11.26 |
+| logic (no corner) | 0.17 | | | |
+| flow (no corner) | 25.14 | | | |
+| fault `ctle_cap_decimal_point` (ac) | | | 0.12 | |
+| fault `summer_pair_flavour` (model) | stopped at 20 minutes of wall time, none printed | 6.50 | | 7.94 |
+| fault `trim_end_not_failed` (logic, no corner) | 0.19 | | | |
+| fault `flow_derate_swapped` (flow, no corner) | 23.20 | | | |
 
-| Total | `b47f9f6` | `0944f7d` | `3eab211` |
-|---|---|---|---|
-| Benches, CPU minutes | 100.5 | 95.4 | 220.7 |
-| Planted faults' reruns, CPU minutes | 36.2 (four faults) | 29.9 (four faults) | 24.7 (three faults) |
-| Whole run, CPU minutes (`/usr/bin/time`, user and system) | 140.8 | 129.2 | 266.8 |
-| Whole run, wall minutes (`/usr/bin/time`) | 27.5 | 25.1 | 53.3 |
-| signoff's spec check, wall seconds | 914 | 874 | 2404 |
-| signoff's faults check, wall seconds | 630 | 536 | 554 |
-| Unit tests | 559 passed in 60 s | 559 passed in 53 s | 534 passed in 141 s |
+| Total | `3689675` | `b47f9f6` | `0944f7d` | `3eab211` |
+|---|---|---|---|---|
+| Benches, CPU minutes | 151.0 | 100.5 | 95.4 | 220.7 |
+| Planted faults' reruns, CPU minutes | 38.0 printed (four faults, one model run at tt stopped without a figure) | 36.2 (four faults) | 29.9 (four faults) | 24.7 (three faults) |
+| Whole run, CPU minutes (`/usr/bin/time`, user and system) | 199.5 | 140.8 | 129.2 | 266.8 |
+| Whole run, wall minutes (`/usr/bin/time`) | 44.3 | 27.5 | 25.1 | 53.3 |
+| signoff's spec check, wall seconds | 1315 | 914 | 874 | 2404 |
+| signoff's faults check, wall seconds | 1206 | 630 | 536 | 554 |
+| Unit tests | 626 passed in 81 s | 559 passed in 60 s | 559 passed in 53 s | 534 passed in 141 s |
 
-Both runs with four faults meet both budgets, the wall time with 2.5 minutes to spare on the
-final commit. The lane's transmitters and clocks became functions of time with a 3 ps step
-ceiling, which halved the time points of its transient, the pulse run and the offset bench's
-threshold rounds go straight to source stepping, and the flow runs every step but detailed
-routing on one thread, leaves M2 to pin access and writes no per-step reports. The flow still
-misses its own row of 15 CPU minutes (`wurrel:spec:flow_cpu` in `signoff/pending`), because
-detailed routing alone takes about 15. An earlier fresh-clone run of `b2f20c4`, the same design
-with the layout fault under `--release` only, took 20.5 minutes and 109.4 CPU minutes.
+The run of `3689675` missed both budgets: 44.3 minutes of wall time against 30 and 199.5 CPU
+minutes against 180. The benches alone cost 50.5 CPU minutes more than on `b47f9f6`. The offset
+bench rose from about 12.8 to about 21.6 a corner with the 6-bit trims, in line with the 19.3 to
+21.3 that its own runs on `4f19ba7` gave. The lane rose from about 6.8 to about 10.7 a corner and
+the model bench from about 3.9 to about 7.0, and this run does not say which of the changes since
+`b47f9f6` (the code-step run, the 7-pin trims, the load of the machine) cost what. The faults check took 1206 seconds
+because the model bench under `summer_pair_flavour` ran to its 20-minute limit at tt. The flow
+still misses its own row of 15 CPU minutes (`wurrel:spec:flow_cpu` in `signoff/pending`): its
+router's first pass left 1,215 violations, and the bench cost 25.14 CPU minutes in CI against
+19.56 in its own run on the settings of `37ca158`.
