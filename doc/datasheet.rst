@@ -282,13 +282,15 @@ Figures
 -------
 
 Unless a section names another run, every figure here comes from one run of ``.ci/run`` in a
-fresh clone of commit ``0944f7d``, at the three locked corners. That commit holds the code, and
-the documents follow in later commits. The ac and model benches run without mismatch, the lane
-on mismatch seed 1 and the offset bench on 20 mismatch seeds. In this run 35 of the 36 rows of
-the specification passed, and the one open row is the flow's own CPU time (``flow_cpu``, listed
-in ``signoff/pending``). CI caught all four planted faults, and the whole run took 25.1 minutes
-of wall time and 129 CPU minutes. The plots in ``doc/`` (eyes, training, bathtub and layout) were
-drawn from the same run's folders, and the channel plot from the channel's own AC deck.
+fresh clone of commit ``3689675``, at the three locked corners. The ac and model benches run
+without mismatch, the lane on mismatch seed 1 and the offset bench on 20 mismatch seeds. In this
+run 37 of the 38 rows of the specification passed, and the one open row is the flow's own CPU
+time (``flow_cpu``, listed in ``signoff/pending``). CI caught three of the four planted faults.
+Under ``summer_pair_flavour`` the model bench at tt did not finish within its 20 minutes, so that
+fault was not counted as caught, and the run ended ``SIGNOFF FAIL``. The whole run took 44.3
+minutes of wall time and 199.5 CPU minutes. The eye, training and bathtub plots in ``doc/`` were
+drawn from the fresh-clone CI run of ``0944f7d``, before the 6-bit trims, the layout plot from
+``make flow`` on ``5fbd826``, and the channel plot from the channel's own AC deck.
 
 The channel's Touchstone file, which the ac bench writes, holds every term of the four-port,
 because its AC run drives each port in turn with the others matched. At 6 GHz the channel loses
@@ -372,51 +374,51 @@ trims that the logic trained on the model of that sample:
      - 0
      - 0
    * - Eye height at the summer output, each half-rate path
-     - 229 mV
-     - 139 mV
-     - 187 mV
+     - 232 mV
+     - 140 mV
+     - 188 mV
    * - Eye width at the summer output
-     - 0.95 UI
      - 0.94 UI
+     - 0.93 UI
      - 0.90 UI
    * - Energy of all seven blocks
-     - 0.261 pJ/bit
-     - 0.198 pJ/bit
-     - 0.357 pJ/bit
+     - 0.266 pJ/bit
+     - 0.201 pJ/bit
+     - 0.362 pJ/bit
    * - Trained boost, tap and level codes
-     - 11, 7, 24
+     - 10, 9, 24
      - 12, 12, 18
      - 13, 1, 17
    * - Trained trims, even, odd, error
-     - -3, -15, -6
-     - -3, -13, -5
-     - -3, -15, -5
+     - -6, -12, +9
+     - -4, -7, +12
+     - -6, -13, +8
    * - Model eye on the lane's bits, and its error
-     - 224 mV, 2.3%
-     - 148 mV, 6.7%
-     - 195 mV, 4.4%
+     - 229 mV, 1.1%
+     - 148 mV, 5.5%
+     - 195 mV, 4.0%
    * - Clock pin to sampling instant
-     - 26.8 ps
-     - 36.2 ps
-     - 20.7 ps
+     - 26.1 ps
+     - 36.0 ps
+     - 20.5 ps
    * - Direct tap loop to 90% settled
-     - 52.0 ps
-     - 68.5 ps
-     - 44.0 ps
+     - 52.5 ps
+     - 69.5 ps
+     - 44.5 ps
    * - Tap 1 settled at t*
-     - 1.021
-     - 1.018
+     - 1.017
+     - 1.012
      - 1.047
    * - CPU time of the bench
-     - 6.6 min
-     - 6.0 min
-     - 7.3 min
+     - 11.0 min
+     - 9.9 min
+     - 11.3 min
 
 The eye is read at the model's instant t* with the sent bits, on each half-rate summer for its
 own bits, because each slicer is trimmed against its own path's offset. Seed 1's odd path sits
-about 76 mV from its even path at tt. The direct tap loop at ss takes 68.5 ps of the 83.3 ps
-UI, within the 70 ps row (77.7 ps on ``451a6bd`` with 1.5 kohm summer loads). The energy rose
-by about a tenth against ``3eab211`` with the slicers' stiffer trim references and larger latches.
+about 30 mV from its even path at the top boost code at tt. The direct tap loop at ss takes
+69.5 ps of the 83.3 ps UI, within the 70 ps row (68.5 ps in the CI run of ``0944f7d`` with the
+5-bit trims, 77.7 ps on ``451a6bd`` with 1.5 kohm summer loads).
 
 Slicers and front end, from the model bench (threshold steps referred to the summer output,
 differential):
@@ -429,25 +431,25 @@ differential):
      - ss
      - ff
    * - Error slicer level, full scale (mean step)
-     - 329 mV (5.2 mV)
-     - 333 mV (5.3 mV)
      - 332 mV (5.3 mV)
+     - 322 mV (5.1 mV)
+     - 337 mV (5.3 mV)
    * - Data slicers' trim range (largest step)
-     - 217 mV (8.20 mV)
-     - 201 mV (7.56 mV)
-     - 239 mV (8.98 mV)
+     - 259 mV (4.78 mV)
+     - 259 mV (4.84 mV)
+     - 266 mV (4.50 mV)
    * - Error slicer trim range (largest step)
-     - 220 mV (7.66 mV)
-     - 207 mV (7.22 mV)
-     - 234 mV (8.11 mV)
+     - 213 mV (5.22 mV)
+     - 218 mV (7.13 mV)
+     - 219 mV (5.04 mV)
    * - Tap weight at code 63
      - 111 mV
      - 97 mV
      - 118 mV
    * - Kickback into the summer output at 150 mV
-     - 9.0 mV
-     - 8.7 mV
-     - 7.5 mV
+     - 8.5 mV
+     - 8.4 mV
+     - 7.3 mV
    * - Share of the signal past the closed ``cal`` short, top code
      - 6.8%
      - 9.5%
@@ -469,38 +471,21 @@ differential):
      - 1.84 mV
      - 1.78 mV
    * - Slicer memory, worst of both slicers at both trim ends (slicer bench)
-     - 0.42 mV
-     - 0.37 mV
-     - 0.27 mV
-   * - Threshold move over 30 decisions at trim -31 (slicer bench)
-     - 0.03 mV
-     - 0.03 mV
+     - 0.28 mV
+     - 0.43 mV
+     - 0.19 mV
+   * - Threshold move over 30 decisions at trim -63 (slicer bench)
+     - 0.06 mV
+     - 0.16 mV
      - 0.01 mV
 
-The trim range is the smaller of its two ends, over both data slicers for the data row. The
-trim figures in the table are those of the 5-bit trims. The 6-bit trims of ``4f19ba7`` give the
-following in the slicer-step run of the offset bench at each corner, where the largest step
-includes code 0 to 1 and the carry from 31 to 32 but not code 1 to 2, which a later run at tt
-read as 5.2 mV for the data slicers (design failures, section Trim resolution):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Data slicers' trim range (largest step)
-     - 259 mV (4.78 mV)
-     - 259 mV (4.56 mV)
-     - 266 mV (4.50 mV)
-   * - Error slicer trim range (largest step)
-     - 213 mV (5.21 mV)
-     - 218 mV (7.13 mV)
-     - 219 mV (5.04 mV)
-
-The error slicer's largest step is its carry from code 31 to 32, where its small bits give less
-than their share. The
+The trims are sign and a 6-bit magnitude, -63 to +63. The trim range is the smaller of its two
+ends, over both data slicers for the data row. The slicer-step run reads codes 0, 1, 16, 31, 32
+and 63 (and -16, -63), so the largest step includes code 0 to 1 and the carry from 31 to 32 but
+not code 1 to 2, which a separate run at tt on ``4f19ba7`` read as 5.2 mV for the data slicers
+(design failures, section Trim resolution). The error slicer's largest step at ss is its carry
+from code 31 to 32, where its small bits give less than their share. The slicer memory at ss
+(0.434 mV) is the error slicer's at trim -63. The
 ``cal`` short passes at most 9.5% of the signal against the 10% row (70 to 81% with the 64-fin
 short of ``451a6bd``), and the sequencer still asks the far end to go idle and checks that it
 did. The summer's linear range falls 56 to 117 mV short of the main cursor plus four sigma of
@@ -531,68 +516,25 @@ transistors.
      - ss
      - ff
    * - Path offset sigma before trim, start code 15
-     - 43.0 mV
-     - 37.6 mV
-     - 45.5 mV
+     - 43.1 mV
+     - 38.5 mV
+     - 44.9 mV
    * - Path offset sigma before trim, trained code
-     - 43.6 mV
-     - 37.8 mV
-     - 45.7 mV
-   * - Residual after trim, worst of 60 slicers (rms)
-     - 9.6 mV (3.0 mV)
-     - 6.7 mV (2.5 mV)
-     - 8.1 mV (3.5 mV)
-   * - Calibration time-outs
-     - 0
-     - 0
-     - 0
-   * - Trim gain of the samples against nominal
-     - 0.85 to 1.15
-     - 0.86 to 1.15
-     - 0.88 to 1.13
-   * - Weakest sample's trim reach, against four sigma
-     - 186 mV, 1.07
-     - 172 mV, 1.14
-     - 205 mV, 1.12
-   * - Largest trim step with a sample's own gain
-     - 9.4 mV
-     - 8.7 mV
-     - 10.2 mV
-   * - Tap DAC monotonic, samples of 20 (worst DNL)
-     - 20 (-0.62 LSB)
-     - 20 (-0.63 LSB)
-     - 20 (-0.63 LSB)
-
-The rms is taken over the 60 slicers of the bench's sample table (``offset_samples.csv``).
-Every residual meets the 10 mV row, the largest being 9.6 mV at tt on the odd slicer of seed 2
-(trim -7, trim gain 1.06). The bench prints the worst residual of each slicer kind and the seed
-of the worst of all (``offset_residual_even_mv``, ``offset_residual_odd_mv``,
-``offset_residual_error_mv`` and ``offset_residual_seed``). That residual is larger than the slicer's own step, so
-calibration kept a code one away from the nearest there. With the summer's 600 ohm behind the
-slicer-step run the trims reach four sigma on every sample, but a step with a sample's own gain
-grows to 10.2 mV at ff, which stands open as ``trim_spread_samples`` in ``signoff/pending``.
-The same bench on the 6-bit trims of ``4f19ba7`` (``signoff sim`` of the offset bench, one corner
-a run, on a loaded machine):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Path offset sigma before trim, trained code
-     - 43.6 mV
-     - 38.7 mV
-     - 45.0 mV
+     - 43.7 mV
+     - 38.6 mV
+     - 45.2 mV
    * - Residual after trim, worst of 60 slicers
      - 6.7 mV
-     - 8.0 mV
+     - 4.4 mV
      - 5.9 mV
+   * - Worst residual of the even, odd and error slicers
+     - 4.6, 6.7, 3.6 mV
+     - 4.4, 4.4, 4.4 mV
+     - 5.9, 4.2, 2.8 mV
    * - Sample and slicer of the worst residual
-     - 1, odd (trim -12)
-     - 18, even (trim +6)
-     - 18, even (trim +7)
+     - 1, odd (trim -12, gain 1.105)
+     - 14, error (trim +21, gain 0.991)
+     - 18, even (trim +7, gain 1.019)
    * - Calibration time-outs
      - 0
      - 0
@@ -604,25 +546,36 @@ a run, on a loaded machine):
    * - Weakest sample's trim reach, against four sigma
      - 190 mV, 1.09
      - 194 mV, 1.25
-     - 196 mV, 1.09
+     - 196 mV, 1.08
    * - Largest trim step with a sample's own gain
      - 5.7 mV
      - 8.2 mV
      - 5.4 mV
+   * - Tap DAC monotonic, samples of 20 (worst DNL)
+     - 20 (-0.62 LSB)
+     - 20 (-0.63 LSB)
+     - 20 (-0.63 LSB)
    * - CPU minutes
-     - 19.3
      - 21.3
-     - 20.0
+     - 22.2
+     - 21.4
 
-The weakest reach is an error slicer's, and the 8.2 mV step at ss is the error slicer's carry
-from code 31 to 32 with a gain of 1.15. The data slicers step at most 4.6 mV nominally. The
-worst residuals are larger than half a step, most likely because each sample's trims are
-modelled as the nominal row times one gain, measured at one code, while its units' own mismatch
-moves other codes by a few mV. The bench logs the sample and slicer of its worst residual. The run on twenty seeds that
-no recorded run drew before has a note of its own, Offset run on fresh seeds, and misses the
-10 mV row at tt with 15.0 mV (``fresh_seed_residual`` in ``signoff/pending``).
+Every residual meets the 10 mV row. The worst residuals are larger than half a step, most
+likely because each sample's trims are modelled as the nominal row times one gain, measured at
+one code, while its units' own mismatch moves other codes by a few mV. The weakest reach is an
+error slicer's, and the 8.2 mV step at ss is the error slicer's carry from code 31 to 32 times
+its sample's gain, over the 7 mV that the trims are sized to (``trim_spread_samples`` in
+``signoff/pending``). The bench's own runs on ``4f19ba7`` gave nearly the same sigma, gains,
+reach and steps, but a worst residual of 8.0 mV at ss (sample 18, even slicer, trim +6), where this run
+gives 4.4 mV on the error slicer of sample 14.
 
-The lane's mismatch sample, seed 1, has path offsets of -22.2, -98.1 and -38.1 mV at the top
+The offset bench on twenty seeds that no recorded run drew before (501 to 520, ``make
+offset-fresh`` on ``06318e5``, a separate run at ss and tt) has a note of its own, Offset run on
+fresh seeds. It misses the 10 mV row at tt with 15.03 mV (sample 514, even slicer, trim -4) and
+meets it at ss with 8.33 mV, with a path sigma of 53.7 and 44.9 mV and the weakest reach at 0.906
+of four sigma at tt. That stands open as ``fresh_seed_residual`` in ``signoff/pending``.
+
+The lane's mismatch sample, seed 1, has path offsets of -22.5, -52.4 and +35.2 mV at the top
 boost code at tt on the even, odd and error slicers (lane bench).
 
 Without mismatch the front end still has offsets of its own at rest, which the model bench takes
@@ -637,11 +590,12 @@ corner's cursors, crosstalk, tap, level and trim steps. The harness adds Gaussia
 decision with the sigma of the front end's noise run, holds each capture for the decision
 latency and each code for the code latency, and applies tap 1 in its settled share at t*, with
 the rest on d(n-3). The decision latency is the budget of 9 UI that the demux bench's row
-``decision_latency`` holds (7.68, 8.31 and 7.29 UI measured at tt, ss and ff on ``e6c34f4``). The
-code latency is the flow bench's budget of 800 ps for the logic's path to the code pins (row
-``code_path``, 701 ps measured on ``83266df``) plus the slowest step of the model bench's
-code-step run, the boost's 4.2, 5.2 and 3.8 ns, which gives 60.4, 71.4 and 55.6 UI at tt, ss
-and ff (model bench on the tree of ``36fd179``). The settled share comes from a tap-loop run at
+``decision_latency`` holds (7.68, 8.31 and 7.29 UI measured at tt, ss and ff). The code latency
+is the flow bench's budget of 800 ps for the logic's path to the code pins (row ``code_path``,
+686.4 ps measured on the routed logic at the slow corner) plus the slowest step of the model
+bench's code-step run, the boost's 4.23, 5.15 and 3.83 ns to 97%, which gives 60.4, 71.4 and
+55.6 UI at tt, ss and ff. The tap steps in 82, 100 and 67 ps and the level from 23 to 24 in 0.85,
+1.47 and 0.49 ns. The settled share comes from a tap-loop run at
 the top boost and tap codes.
 
 .. list-table::
@@ -652,56 +606,60 @@ the top boost and tap codes.
      - ss
      - ff
    * - Training time, converged
-     - 21.3 us
-     - 19.8 us
-     - 21.0 us
+     - 20.3 us
+     - 20.3 us
+     - 19.7 us
    * - Trained boost, tap and level codes
-     - 10, 9, 25
+     - 11, 7, 23
      - 11, 14, 18
-     - 14, 0, 17
+     - 13, 1, 17
    * - Tap 1 settled at t*
-     - 0.997
-     - 0.973
+     - 0.994
+     - 0.977
      - 1.000
    * - Large-signal limit V_L
-     - 293 mV
+     - 296 mV
      - 204 mV
-     - 545 mV
+     - 552 mV
    * - Half-eye budget
-     - 28.1 mV
-     - 29.9 mV
+     - 28.2 mV
+     - 29.5 mV
      - 27.4 mV
    * - Peak-distortion margin at the trained codes
-     - 78.1 mV
-     - 32.4 mV
-     - 56.7 mV
+     - 73.6 mV
+     - 32.7 mV
+     - 57.9 mV
    * - Small-signal search's margin
-     - 89.1 mV
-     - 42.5 mV
+     - 88.8 mV
+     - 42.8 mV
      - 71.0 mV
 
 A transient pulse of the whole receiver at the trained codes checks the AC-derived pulse and
 sets the front end's large-signal limit, v = V_L tanh(x / V_L). The peak-distortion margin
 takes every aggressor at its worst alignment, through that limit, less the half-eye budget of
 10 mV offset, 5 mV sensitivity, the unsettled share of 2*h1 and seven sigma of noise. The limit
-at ss is 0.70 of tt's. ``limit_ratio`` in ``signoff/pending`` aims for 0.85 and is not built,
+at ss is 0.69 of tt's. ``limit_ratio`` in ``signoff/pending`` aims for 0.85 and is not built,
 after three recorded attempts.
 
 ``doc/training_tt.png`` and ``doc/bathtub_ss.png`` come from the fresh-clone CI run of
-``0944f7d``, whose model takes the front end's own noise and the measured settled share of the
-tap. The bathtub is a model estimate with Gaussian noise and 1.0 ps rms of Gaussian jitter, and
+``0944f7d``, before the 6-bit trims, whose model takes the front end's own noise and the
+measured settled share of the tap. The bathtub is a model estimate with Gaussian noise and 1.0 ps rms of Gaussian jitter, and
 proves no rate on the transistors.
 
 Logic bench
 -----------
 
-The logic bench runs ``wurrel_dig`` with the firmware under Verilator in 51 cases, and a reset
-test under Icarus. The cases use committed model tables of every corner, which still hold
-1.5 mV of noise and a tap settled share of 0.9 as placeholders. All 1,188 checks pass
-(``signoff sim`` of the logic bench on 20f9cb1). In ``ff_late_partner`` the far end stays live
-through the first pass, and the idle check's window below zero sees it, so the pass ends once,
-flagged with no_idle and no slicer named. Three beyond-trim cases end in a calibration
-time-out that names a slicer, and no output bit is unknown after reset.
+The logic bench runs ``wurrel_dig`` with the firmware under Verilator in 54 cases, and a reset
+test under Icarus. The cases use the committed model tables of every corner, taken from the
+merged tree with the measured latencies and the 7-bit trims, and include a
+``trim_reach`` case at each corner whose first calibration walks 60 codes. All 1,275 checks
+pass, every case passes, three beyond-trim cases end in a calibration time-out that names a
+slicer, and no output bit is unknown after reset (logic bench in this run, 0.17 CPU minutes). In
+the ``late_partner`` cases, which pass, the far end stays live through the first pass, and the
+idle check's window below zero must see it and end the pass once, flagged with no_idle and no
+slicer named. The
+seed sweep of ``make logic-sweep`` ran on ``9027457``, before the 6-bit trims, and was not run
+again (``logic_seed_sweep`` in ``signoff/pending``).
 
 Logic after layout
 ------------------
@@ -711,9 +669,11 @@ Logic after layout
 corner, and every repair step sees both the slow and the fast corner. The flow bench then times
 the routed design with its extracted parasitics and propagated clocks in OpenROAD's timer, one
 corner a session, and fails on any endpoint without a check or any net without parasitics (none
-in this run). Synthesis gave 8,354 cells on a die 51.3 um square (synthesis report and final
-DEF of this run). The flow now writes no per-step reports, so the routed cell count and
-utilization of this run are not given.
+in this run). The flow places at 60% utilisation and 0.70 density and keeps the complex AND-OR
+and OR-AND cells and the widest gates out of synthesis. Synthesis gave 8,674 cells (1,140 um2)
+on a die 45.6 um square (synthesis report and final DEF of this run). The final DEF holds 9,770
+cells besides the fill, decap and tap cells, and the routing log gives 1,228 um2 of design area
+at 65% utilisation.
 
 ``clk_1g5`` is timed at 666.667 ps on ``clk_1g5_i``. ``clk_word`` is generated from it, divided by
 four, at the buffer behind the divider register. The word crossing from ``hold_q`` is a multicycle
@@ -767,27 +727,31 @@ The flow bench's figures, each held by a row of the specification:
      - 2.666668 ns
    * - Worst setup slack, slow corner
      - at least 0 ns
-     - 0.219 ns
+     - 0.238 ns
    * - Worst hold slack, slow corner
      - at least 0 ns
-     - 0.0547 ns
+     - 0.0598 ns
    * - Worst setup slack, fast corner
      - at least 0 ns
-     - 0.327 ns
+     - 0.330 ns
    * - Worst hold slack, fast corner
      - at least 0 ns
-     - 0.0211 ns
+     - 0.0253 ns
+   * - ``clk_1g5_i`` edge to the latest code pin, slow corner
+     - at most 800 ps
+     - 686.4 ps
    * - CPU time of the bench
      - at most 15 min
-     - 23.3 min (missed)
+     - 25.1 min (missed)
 
 The calibration registers each word's ones counts and window flags before its trim steps, and
 the LMS its error-product sums before its loops, which took the slow corner's setup slack from
--59.6 ps on ``3eab211`` to 219 ps. The worst setup path at the slow corner is now a ``clk_1g5``
-path from the word-clock divider. The flow runs every step but detailed routing on one thread,
-leaves M2 to pin access and writes no per-step reports, which took its CPU time from 72.2 to
-23.3 minutes in CI. Detailed routing still takes about 15 of them, so ``flow_cpu`` stands open
-in ``signoff/pending``. ``doc/layout.png`` shows the routed logic of this run, metal 1 to metal 7.
+-59.6 ps on ``3eab211`` to positive. The flow runs every step but detailed routing on one thread,
+leaves M2 to pin access and writes no per-step reports. In this run the router's first pass left
+1,215 violations and its later passes 69, 25, 1, 1 and 0, and the bench cost 25.1 CPU minutes
+against 19.56 in its own run on the settings of ``37ca158``, so ``flow_cpu`` stands open in
+``signoff/pending``. ``doc/layout.png`` shows the routed logic of ``make flow`` on ``5fbd826``,
+metal 1 to metal 7.
 
 Crossed corners
 ---------------
@@ -797,7 +761,8 @@ cold die and a high supply. ``make crossed`` (``scripts/corners.tcl crossed -job
 block's shortest bench, the ac bench for the termination, CTLE and summers and the model bench
 for the slicers, clock buffer and training, once at each crossing that the specification's
 ranges allow, and the lane at the two crossings ranked worst, in the clone of the fresh-clone CI
-run of ``0944f7d``. The file's header says that the tree held uncommitted changes: the only one
+run of ``0944f7d``. These runs predate the 6-bit trims and were not repeated on ``3689675``.
+The file's header says that the tree held uncommitted changes: the only one
 was ``doc/wire2.rst``, which the ``make wire2`` run beside it had just written. The full tables
 are in ``doc/crossed.rst``.
 
@@ -932,7 +897,8 @@ Doubled wire loads
 Nothing analog is drawn, so every local net's 0.15 fF estimate is doubled (``wire`` = 2) as the
 stand-in for layout. ``make wire2`` (``scripts/corners.tcl wire2 -jobs 4``), in the clone of the
 fresh-clone CI run of ``0944f7d``, ran the ac, model and lane benches at each locked corner with
-``WURREL_WIRE=2``, against that CI run at wire 1. The full tables are in ``doc/wire2.rst``.
+``WURREL_WIRE=2``, against that CI run at wire 1. These runs predate the 6-bit trims and were
+not repeated on ``3689675``. The full tables are in ``doc/wire2.rst``.
 
 .. list-table::
    :header-rows: 1
