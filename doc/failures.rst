@@ -1435,3 +1435,13 @@ Merging the trims, the latencies and the level gates
   the samples, because it was the longest job of CI (about 16 minutes of wall time at ss). On the
   merged tree at ss, with the machine loaded to about 12, it took 13.4 minutes and 21.4 CPU
   minutes (``signoff sim`` of the offset bench on ``5694980``).
+- The second fresh-clone CI of the merged tree (``3689675``) met every specification row but
+  ``flow_cpu`` and still ended ``SIGNOFF FAIL``: under the planted fault ``summer_pair_flavour``
+  the model bench at tt ran past its 20 minutes, so ``training_time`` gave no value there and the
+  fault check found no row that went from pass to fail (at ff it failed as it should, 106.7 us
+  and not converged; at ss it converged in 30.2 us). The lane AC deck's source stepping failed
+  at boost code 8 with the fault's summer pair, and ngspice fell to a transient operating point
+  that took minutes a code. Run by hand on that fault run's own deck, 400 source steps
+  (``itl6=400``) and gmin stepping each converged through code 8 in about 47 s, and the deck now
+  takes 400 source steps. The same run took 44.3 minutes and 199.5 CPU minutes (``ci_budget`` in
+  ``signoff/pending``).
