@@ -93,6 +93,29 @@ fault run failed `training_time` at ff (106.7 us, not converged) and passed it a
 signoff counts a row with a missing value as not caught, so the faults check failed, and this
 commit is not signed off.
 
+The final commit of the code, `23e629d`, changes only the lane AC deck's operating point (400
+source steps) against `3689675`. Its fresh-clone `.ci/run` ended with `SIGNOFF OPEN wurrel (not
+signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt,
+goals` and exited 0: 37 of 38 specification items passed, the open one `flow_cpu` (22.83 CPU
+minutes), and all four planted faults were caught. It took 35.0 minutes of wall time and 205.8
+CPU minutes, over both budgets (`ci_budget` in `signoff/pending`). The new operating points moved
+some figures of the model and the benches that use its runs; the rows that moved, against the
+table below (run of `3689675`):
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| Eye height, lane | 230.1 mV | 143.0 mV | 187.6 mV |
+| Eye width, lane | 0.937 UI | 0.933 UI | 0.899 UI |
+| Energy, lane | 0.2669 pJ/bit | 0.2005 pJ/bit | 0.3617 pJ/bit |
+| Model eye against the lane's | 0.27% | 5.07% | 3.99% |
+| Residual offset after trim, worst | 6.67 mV | 7.23 mV | 5.85 mV |
+| Path offset sigma | 43.6 mV | 38.6 mV | 45.2 mV |
+| Training time | 21.2 us | 20.2 us | 20.5 us |
+| Peak-distortion margin | 77.0 mV | 34.4 mV | 56.7 mV |
+| Trained boost, tap, level (model, no mismatch) | 10, 10, 24 | 13, 9, 17 | 14, 0, 16 |
+| Lane bench CPU minutes | 12.32 | 12.07 | 12.36 |
+| Flow bench CPU minutes | 22.83 | | |
+
 Each figure says where it comes from: the schematic (ngspice on the blocks), the model (the link
 model on the same run's block simulations), the RTL (the logic under Verilator or Icarus) or the
 layout (the logic through the stock OpenROAD flow, timed on the routed design with its extracted
