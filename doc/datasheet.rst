@@ -290,7 +290,7 @@ Under ``summer_pair_flavour`` the model bench at tt did not finish within its 20
 fault was not counted as caught, and the run ended ``SIGNOFF FAIL``. The whole run took 44.3
 minutes of wall time and 199.5 CPU minutes. The eye, training and bathtub plots in ``doc/`` were
 drawn from the fresh-clone CI run of ``0944f7d``, before the 6-bit trims, the layout plot from
-``make flow`` on ``5fbd826``, and the channel plot from the channel's own AC deck.
+``make flow`` on ``5fbd826``, and the channel plot from the channel's own AC deck. The final commit of the code, ``23e629d``, changes only the lane AC deck's operating point; its own fresh-clone CI (SIGNOFF OPEN, exit 0, all four faults caught, 35.0 minutes and 205.8 CPU minutes) moved some model and lane figures slightly, and the README lists the rows that moved.
 
 The channel's Touchstone file, which the ac bench writes, holds every term of the four-port,
 because its AC run drives each port in turn with the others matched. At 6 GHz the channel loses
