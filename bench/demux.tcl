@@ -39,24 +39,16 @@ proc wurrel::demux {} {
     puts "cpu_minutes = [cpu_minutes]"
 }
 
-# One edge a line: output, rise or fall, delay from the falling edge of clk_1g5 and the
-# distance to the nearer rising edge, both in ps. A window whose output does not make exactly
-# one clean edge between two rising edges of clk_1g5 fails the bench.
-proc wurrel::demux_edges {path vdd windows} {
-    variable demux_outputs
+# The demux deck's data rows, ten fields each, as pairs of FILE:LINE and the row's words;
+# blank lines and lines starting with * are passed over.
+proc wurrel::demux_rows {path} {
     if {![file readable $path]} {
         fail "$path is missing"
-    }
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        fail "vdd '$vdd' is not a positive number"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set mid [expr {$vdd / 2.0}]
-    set rail [expr {0.1 * $vdd}]
-    set edges {}
-    set seen {}
+    set rows {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -64,10 +56,27 @@ proc wurrel::demux_edges {path vdd windows} {
         if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
             continue
         }
-        set where "$path:$number"
         if {[llength $words] != 10} {
-            fail "$where: [llength $words] fields, not 10"
+            fail "$path:$number: [llength $words] fields, not 10"
         }
+        lappend rows $path:$number $words
+    }
+    return $rows
+}
+
+# One edge a line: output, rise or fall, delay from the falling edge of clk_1g5 and the
+# distance to the nearer rising edge, both in ps. A window whose output does not make exactly
+# one clean edge between two rising edges of clk_1g5 fails the bench.
+proc wurrel::demux_edges {path vdd windows} {
+    variable demux_outputs
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        fail "vdd '$vdd' is not a positive number"
+    }
+    set mid [expr {$vdd / 2.0}]
+    set rail [expr {0.1 * $vdd}]
+    set edges {}
+    set seen {}
+    foreach {where words} [demux_rows $path] {
         set values [lassign $words window output]
         if {![string is integer -strict $window] || $window < 1 || $window > $windows} {
             fail "$where: window '$window' is not one of 1 to $windows"
@@ -224,28 +233,13 @@ proc wurrel::demux_latency {path vdd windows} {
     variable demux_first
     variable demux_latch
     variable demux_word
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set period [expr {2 / 12e9}]
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
-            continue
-        }
-        if {[llength $words] != 10} {
-            fail "$path:$number: [llength $words] fields, not 10"
-        }
+    foreach {where words} [demux_rows $path] {
         lassign $words window output fall cross open close level_open level_close
         foreach value [list $window $fall $close $level_close] {
             if {![string is double -strict $value]} {
-                fail "$path:$number: '$value' is not a number"
+                fail "$where: '$value' is not a number"
             }
         }
         dict set rows $window $output [list $fall $close $level_close]
