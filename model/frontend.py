@@ -13,6 +13,7 @@ TOP_CODE = 15
 BOTTOM_CODE = 0
 NYQUIST = 6e9
 BAND = (10e6, 6e9)  # return loss band
+ON_POINT = 1e-6  # relative distance at which a sweep point counts as lying on a frequency
 REFERENCE = 100.0  # differential reference impedance, ohm
 MIN_ROWS = 20
 VECTORS = ("ctle_in", "ctle_out", "pad_current", "summer_out")
@@ -38,6 +39,8 @@ def read_code(path):
     if frequency[0] > BAND[0] or frequency[-1] < NYQUIST:
         raise FrontEndDataError(f"{path}: sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
                                 f"{BAND[0]:g} to {NYQUIST:g} Hz")
+    if not has_point(frequency, BAND[1]):
+        raise FrontEndDataError(f"{path}: no sweep point on {BAND[1]:g} Hz, the edge of the return loss band")
     if np.any(vectors["ctle_in"] == 0) or np.any(vectors["pad_current"] == 0):
         raise FrontEndDataError(f"{path}: zero input voltage or current")
     return frequency, vectors
@@ -112,11 +115,17 @@ def sdd11(voltage, current):
     return skrf.network.z2s(impedance.reshape(-1, 1, 1), z0=REFERENCE).reshape(impedance.shape)
 
 
+def has_point(frequency, target):
+    return bool(np.any(np.abs(np.asarray(frequency) / target - 1) <= ON_POINT))
+
+
 def worst_return_loss_db(frequency, voltage, current, band=BAND):
-    """Highest 20log10|Sdd11| inside the band."""
+    """Highest 20log10|Sdd11| over the sweep points inside the band, which must include its upper edge."""
     frequency = np.asarray(frequency)
+    if not has_point(frequency, band[1]):
+        raise FrontEndDataError(f"no sweep point on {band[1]:g} Hz, the edge of the return loss band")
     reflection = sdd11(np.broadcast_to(voltage, frequency.shape), np.broadcast_to(current, frequency.shape))
-    inside = (frequency >= band[0]) & (frequency <= band[1])
+    inside = (frequency >= band[0] * (1 - ON_POINT)) & (frequency <= band[1] * (1 + ON_POINT))
     return float(np.max(db(reflection[inside])))
 
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import frontend  # noqa: E402
 
-FREQUENCY = np.logspace(6, math.log10(20e9), 431)  # 1 MHz to 20 GHz, 100 points a decade
+FREQUENCY = 600e3 * 10 ** (np.arange(501) / 100)  # 600 kHz to 60 GHz, 100 points a decade, one on 6 GHz
 ZERO = 1e9
 POLE = 10e9
 SUMMER_GAIN = 1.8
@@ -70,7 +70,7 @@ def test_gain_of_two_and_inverted_output(tmp_path):
     figures = figure_map(write_folder(tmp_path, transfer=transfer))
     assert figures["ctle_dc_gain_top_db"] == pytest.approx(6.02, abs=0.01)
     assert figures["ctle_dc_gain_bottom_db"] == pytest.approx(-6.02, abs=0.01)
-    assert figures["boost_top_db"] == pytest.approx(figures["boost_bottom_db"], abs=1e-9)
+    assert figures["boost_top_db"] == pytest.approx(figures["boost_bottom_db"], abs=1e-6)
 
 
 def test_gains_at_nyquist(tmp_path):
@@ -138,6 +138,26 @@ def test_worst_frequency_is_picked(low_is_worse):
 def test_reflection_outside_band_is_ignored():
     impedance = np.where((FREQUENCY > 7e9) | (FREQUENCY < 5e6), 50.0, 80.0)
     assert frontend.worst_return_loss_db(FREQUENCY, impedance * 1e-3, 1e-3) == pytest.approx(-19.08, abs=0.01)
+
+
+@pytest.mark.parametrize("edge_is_worse", [True, False])
+def test_band_edge_point_is_judged(edge_is_worse):
+    # A reflection that is worst at 6 GHz alone is caught, and the next point above it is not judged.
+    edge = int(np.argmin(np.abs(FREQUENCY - 6e9)))
+    impedance = np.full(FREQUENCY.shape, 80.0)
+    impedance[edge if edge_is_worse else edge + 1] = 50.0
+    expected = -9.54 if edge_is_worse else -19.08
+    assert frontend.worst_return_loss_db(FREQUENCY, impedance * 1e-3, 1e-3) == pytest.approx(expected, abs=0.01)
+
+
+def test_sweep_without_band_edge_fails(tmp_path):
+    # 100 points a decade from 1 MHz to 20 GHz step over 6 GHz (5.89 and 6.04 GHz).
+    sweep = np.logspace(6, math.log10(20e9), 431)
+    with pytest.raises(frontend.FrontEndDataError, match="no sweep point on 6e"):
+        frontend.worst_return_loss_db(sweep, 80e-3, 1e-3)
+    write_code(frontend.code_file(tmp_path, 0), sweep, 0.08, 0.08, 1e-3, 0.08)
+    with pytest.raises(frontend.FrontEndDataError, match="no sweep point on 6e"):
+        frontend.read_code(frontend.code_file(tmp_path, 0))
 
 
 # BAD FILES

@@ -63,7 +63,9 @@ set wr_singlescale
 foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $step
   reset
-  ac dec 100 1e6 20e9
+  * Five whole decades from 600 kHz, so a point falls on 6 GHz itself, the edge of the
+  * return loss band.
+  ac dec 100 600e3 60e9
   let ctle_in = v(padp)-v(padn)
   let ctle_out = v(ctp)-v(ctn)
   let pad_current = (i(vsn)-i(vsp))/2
