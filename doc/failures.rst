@@ -640,6 +640,18 @@ Front end headroom, calibration short and tap loop
   return loss. 2304 fins gave a leak of 0.105 at ss with -10.31 dB, and 2560 fins give 0.095
   with -10.08 dB (model and ac benches at ss). No size meets both rows with more margin, because
   the PMOS's on resistance times its off capacitance is fixed by the kit.
+- Those return losses were read on a sweep of 100 points a decade from 1 MHz, whose last point
+  inside the band is 5.888 GHz, where the reflection at ss still rises by about 1.2 dB/GHz. With
+  a point on 6 GHz itself (``aa437a9``) the 2560-fin short gave -9.96 dB at ss, a miss, and
+  -10.91 and -11.11 dB at tt and ff (ac bench). At ss a pad carried 312 fF at 6 GHz, of which
+  200 fF is the pad, 98 fF the off short (71 fF of it diffusion sidewall) and about 14 fF the
+  CTLE (hand AC runs of the ac deck at code 15 with the short, the pads and the junction areas
+  taken out in turn). The short's gate and body sit at a differential ground whatever drives
+  them, so only its size and shape move that capacitance. In the same hand runs, with the leak
+  from the model bench's lane AC deck at code 15 alone: 2496 fins in 16-fin devices gave
+  -10.02 dB and 0.0974, 2432 fins -10.08 dB and 0.0996, and 2560 fins in 64-fin devices, whose
+  diffusion ends are fewer, -10.04 dB and 0.0952. 2496 fins in 64-fin devices were taken:
+  -10.09 dB at ss (ac bench) and a leak of 0.0973 at ss (model bench).
 - The direct tap loop at ss took 77.7 ps, of which the SR latch's own 90% point takes 62 ps.
   A load of 1 kohm cut it to 72.7 ps, and one of 600 ohm at 2.5 times the currents with an slvt
   tap pair of the same eight fins to 67.7 ps (tap-loop deck alone at ss, boost 12, tap 9). A load
