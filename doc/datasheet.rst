@@ -480,8 +480,11 @@ differential):
      - 0.01 mV
 
 The trims are sign and a 6-bit magnitude, -63 to +63. The trim range is the smaller of its two
-ends, over both data slicers for the data row. The slicer-step run reads codes 0, 1, 16, 31, 32
-and 63 (and -16, -63), so the largest step includes code 0 to 1 and the carry from 31 to 32 but
+ends, over both data slicers for the data row. Both trim ranges hold with the tap at code 21,
+whose summer output common mode the slicer-step run sets. With the tap off, where calibration
+walks the trims, the trims reach well short of these ranges. The slicer-step run reads codes 0,
+1, 16, 31, 32 and 63 (and -16, -63), so the largest step includes code 0 to 1 and the carry
+from 31 to 32 but
 not code 1 to 2, which a separate run at tt on ``4f19ba7`` read as 5.2 mV for the data slicers
 (design failures, section Trim resolution). The error slicer's largest step at ss is its carry
 from code 31 to 32, where its small bits give less than their share. The slicer memory at ss
@@ -506,7 +509,9 @@ For each sample it takes every slicer's whole-path offset at the summer output, 
 closed, the tap off and the level at zero, from operating points of the front end at every
 boost code and a transient of the three slicers. It measures each slicer's own trim gain,
 trains ``wurrel_dig`` on the model of that sample, and brackets each trim it found on the
-transistors.
+transistors. The slicers' thresholds, and so the residuals, are read at the summer output's
+common mode with the tap at code 21, which neither calibration (tap off) nor the trained lane
+sees.
 
 .. list-table::
    :header-rows: 1
@@ -543,7 +548,7 @@ transistors.
      - 0.81 to 1.20
      - 0.83 to 1.28
      - 0.83 to 1.16
-   * - Weakest sample's trim reach, against four sigma
+   * - Weakest sample's trim reach with the tap at code 21, against four sigma
      - 190 mV, 1.09
      - 194 mV, 1.25
      - 196 mV, 1.08
@@ -565,9 +570,11 @@ likely because each sample's trims are modelled as the nominal row times one gai
 one code, while its units' own mismatch moves other codes by a few mV. The weakest reach is an
 error slicer's, and the 8.2 mV step at ss is the error slicer's carry from code 31 to 32 times
 its sample's gain, over the 7 mV that the trims are sized to (``trim_spread_samples`` in
-``signoff/pending``). The bench's own runs on ``4f19ba7`` gave nearly the same sigma, gains,
-reach and steps, but a worst residual of 8.0 mV at ss (sample 18, even slicer, trim +6), where this run
-gives 4.4 mV on the error slicer of sample 14.
+``signoff/pending``). That reach holds with the tap at code 21. With the tap off the nominal
+error trim alone reaches less than four sigma of the path sigma, so a path offset of that size
+ends calibration in a flagged time-out (``trim_common_mode`` in ``signoff/pending``). The
+bench's own runs on ``4f19ba7`` gave nearly the same sigma, gains, reach and steps, but a
+worst residual of 8.0 mV at ss (sample 18, even slicer, trim +6), where this run gives 4.4 mV on the error slicer of sample 14.
 
 The offset bench on twenty seeds that no recorded run drew before (501 to 520, ``make
 offset-fresh`` on ``06318e5``, a separate run at ss and tt) has a note of its own, Offset run on

@@ -108,7 +108,7 @@ table below (run of `3689675`):
 | Eye width, lane | 0.937 UI | 0.933 UI | 0.899 UI |
 | Energy, lane | 0.2669 pJ/bit | 0.2005 pJ/bit | 0.3617 pJ/bit |
 | Model eye against the lane's | 0.27% | 5.07% | 3.99% |
-| Residual offset after trim, worst | 6.67 mV | 7.23 mV | 5.85 mV |
+| Residual offset after trim, worst, tap at code 21 | 6.67 mV | 7.23 mV | 5.85 mV |
 | Path offset sigma | 43.6 mV | 38.6 mV | 45.2 mV |
 | Training time | 21.2 us | 20.2 us | 20.5 us |
 | Peak-distortion margin | 77.0 mV | 34.4 mV | 56.7 mV |
@@ -136,7 +136,7 @@ words that `wurrel_dig` assembled, which proves no error rate.
 | Slicer memory, threshold after a 1 less after a 0, worst of both slicers at both trim ends (slicer, project row) | schematic | at most 0.5 mV | 0.282 mV | 0.434 mV | 0.192 mV |
 | Threshold move between two reads 30 decisions apart at trim -63 (slicer, project row) | schematic | at most 0.3 mV | 0.063 mV | 0.155 mV | 0.009 mV |
 | Lane bench CPU (lane, project row) | bench's own record | at most 14 min | 11.03 | 9.92 | 11.26 |
-| Residual offset after trim, worst of 20 seeds and 3 slicers (offset) | schematic, model trims | at most 10 mV | 6.7 mV | 4.4 mV | 5.9 mV |
+| Residual offset after trim, worst of 20 seeds and 3 slicers, thresholds read with the tap at code 21 (offset) | schematic, model trims | at most 10 mV | 6.7 mV | 4.4 mV | 5.9 mV |
 | Mismatch samples (offset) | schematic | at least 20 | 20 | 20 | 20 |
 | Path offset sigma before trim (offset, printed) | schematic | none | 43.7 mV | 38.6 mV | 45.2 mV |
 | Largest trim step with a sample's own gain (offset, printed) | schematic | none | 5.75 mV | 8.19 mV | 5.44 mV |
