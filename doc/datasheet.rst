@@ -46,7 +46,8 @@ Blocks and ports
    * - rx_term
      - ``inp inn cal vcm vdd vss``
      - 50 ohm from each pad to vcm, which a divider with 2 pF of decoupling sets. ``cal`` shorts
-       the pads through a PMOS of 2560 fins, sized to pass at most a tenth of the signal
+       the pads through a PMOS of 2496 fins in 64-fin devices, sized to pass at most a tenth of
+       the signal
    * - rx_ctle
      - ``inp inn outp outn b0..b3 vdd vss``
      - two degenerated NMOS stages with resistive loads. Each code bit shorts one R-C unit in
@@ -290,7 +291,13 @@ Under ``summer_pair_flavour`` the model bench at tt did not finish within its 20
 fault was not counted as caught, and the run ended ``SIGNOFF FAIL``. The whole run took 44.3
 minutes of wall time and 199.5 CPU minutes. The eye, training and bathtub plots in ``doc/`` were
 drawn from the fresh-clone CI run of ``0944f7d``, before the 6-bit trims, the layout plot from
-``make flow`` on ``5fbd826``, and the channel plot from the channel's own AC deck. The final commit of the code, ``23e629d``, changes only the lane AC deck's operating point; its own fresh-clone CI (SIGNOFF OPEN, exit 0, all four faults caught, 35.0 minutes and 205.8 CPU minutes) moved some model and lane figures slightly, and the README lists the rows that moved.
+``make flow`` on ``5fbd826``, and the channel plot from the channel's own AC deck. Since
+``3689675`` the lane AC deck's operating point takes 400 source steps (``23e629d``), the ac
+bench reads the return loss on a point at 6 GHz itself (``aa437a9``) and the calibration short
+is 2496 fins in 64-fin devices (``6254d5b``). The fresh-clone CI run of ``7cd2563``, which holds
+all three, ended SIGNOFF OPEN with exit 0: 37 of 38 rows passed, ``flow_cpu`` open, all four
+faults caught, in 35.3 minutes and 205.6 CPU minutes. Its figures for the return loss and the
+short's leak are given below where they are named, and the README gives all of its results.
 
 The channel's Touchstone file, which the ac bench writes, holds every term of the four-port,
 because its AC run drives each port in turn with the others matched. At 6 GHz the channel loses
@@ -351,10 +358,12 @@ Every code boosts more than the one below it, by at least 0.62 dB at tt, 0.59 dB
 
 At the top code the CTLE's gain is -15.7 dB at DC and -0.9 dB at 6 GHz at tt, -16.6 dB and
 -2.5 dB at ss, and -17.2 dB and -5.2 dB at ss with resistors and capacitors 20% low, where the
-top-code boost is 12.03 dB. Return loss to 6 GHz with the pads is -11.05 dB at tt, -10.08 dB at
-ss and -11.22 dB at ff, and -11.33 dB at ss with resistors and capacitors 20% low. The
-calibration short is as large as the return loss allows, which at ss lies 0.08 dB inside the
--10 dB row.
+top-code boost is 12.03 dB. Return loss to 6 GHz with the pads, worst over a sweep whose last
+point in the band is 6 GHz itself, is -11.05 dB at tt, -10.09 dB at ss and -11.23 dB at ff, and
+-11.34 dB at ss with resistors and capacitors 20% low (fresh-clone CI run of ``7cd2563``). At ss
+the reflection is worst at 6 GHz, where the calibration short's off capacitance sets it. The
+short is sized between the two rows that it trades: at ss it lies 0.09 dB inside the -10 dB row
+and passes 0.097 of the signal against the 0.10 of ``cal_leak``.
 
 The lane runs PRBS-7 at 12 Gb/s through the coupled channel, with both aggressors on other seeds
 at their worst delay for the lane's own pattern. The transient runs under KLU with a 3 ps ceiling
@@ -450,10 +459,10 @@ differential):
      - 8.5 mV
      - 8.4 mV
      - 7.3 mV
-   * - Share of the signal past the closed ``cal`` short, top code
-     - 6.8%
-     - 9.5%
-     - 5.5%
+   * - Share of the signal past the closed ``cal`` short, top code (CI of ``7cd2563``)
+     - 7.0%
+     - 9.7%
+     - 5.7%
    * - Summer gain
      - 1.80
      - 1.51
@@ -483,17 +492,16 @@ The trims are sign and a 6-bit magnitude, -63 to +63. The trim range is the smal
 ends, over both data slicers for the data row. Both trim ranges hold with the tap at code 21,
 whose summer output common mode the slicer-step run sets. With the tap off, where calibration
 walks the trims, the trims reach well short of these ranges. The slicer-step run reads codes 0,
-1, 16, 31, 32 and 63 (and -16, -63), so the largest step includes code 0 to 1 and the carry
-from 31 to 32 but
-not code 1 to 2, which a separate run at tt on ``4f19ba7`` read as 5.2 mV for the data slicers
-(design failures, section Trim resolution). The error slicer's largest step at ss is its carry
-from code 31 to 32, where its small bits give less than their share. The slicer memory at ss
-(0.434 mV) is the error slicer's at trim -63. The
-``cal`` short passes at most 9.5% of the signal against the 10% row (70 to 81% with the 64-fin
-short of ``451a6bd``), and the sequencer still asks the far end to go idle and checks that it
-did. The summer's linear range falls 56 to 117 mV short of the main cursor plus four sigma of
-path offset, which stands open as ``summer_range`` in ``signoff/pending``. That demand still
-takes the path sigma as a fixed 45.1 mV, from the offset run of ``451a6bd``.
+1, 16, 31, 32 and 63 (and -16, -63), so the largest step includes code 0 to 1 and the carry from
+31 to 32 but not code 1 to 2, which a separate run at tt on ``4f19ba7`` read as 5.2 mV for the
+data slicers (design failures, section Trim resolution). The error slicer's largest step at ss
+is its carry from code 31 to 32, where its small bits give less than their share. The slicer
+memory at ss (0.434 mV) is the error slicer's at trim -63. The ``cal`` short passes at most 9.7%
+of the signal against the 10% row (70 to 81% with the short of 64 fins in all on ``451a6bd``),
+and the sequencer still asks the far end to go idle and checks that it did. The summer's linear
+range falls 56 to 117 mV short of the main cursor plus four sigma of path offset, which stands
+open as ``summer_range`` in ``signoff/pending``. That demand still takes the path sigma as a
+fixed 45.1 mV, from the offset run of ``451a6bd``.
 
 The noise comes from a ``.noise`` run of the termination, CTLE and summer with the slicers as
 load, from 1 MHz to 30 GHz at boost codes 0 and 15, the larger of the two kept. The tap DAC's
@@ -886,12 +894,15 @@ Both lanes carried every compared bit without error. What fails at the crossings
 - With R and C 20% low at ss the front end loses about 5 dB of gain, the main cursor falls to
   51 mV and the peak-distortion margin to 7.0 mV, under the stretch row's 20 mV
   (``crossed_ss_rc_low_margin``). The closed calibration short passes 0.109 of the signal there,
-  over the 0.10 of ``cal_leak`` (``crossed_ss_rc_low_cal_leak``).
+  over the 0.10 of ``cal_leak`` (``crossed_ss_rc_low_cal_leak``). On the 6-bit trims the model
+  bench there stops in its slicer-step run before it reaches the leak
+  (``crossed_ss_rc_low_slicer_steps``).
 - With R and C 20% high at ff the main cursor reaches 327 mV, above the error slicer's level
   range of 309 mV, so the level ends at its top code and training ends with stuck set and
   converged clear after 331 us, as the logic repairs meant it to. The lane's model eye there
   differs from the transistors' by 22.4% (``crossed_ff_rc_high_level``). At the same crossing
-  the return loss is -9.96 dB (``crossed_ff_rc_high_return_loss``) and the largest trim step of
+  the return loss is -9.96 dB (``crossed_ff_rc_high_return_loss``; -9.97 dB with the 2496-fin
+  short of ``6254d5b`` read at 6 GHz itself, ac bench at that crossing) and the largest trim step of
   the 5-bit trims 9.46 mV, over the 8 mV that the trims are sized to. With the 6-bit trims of
   ``4f19ba7`` the slicer-step run alone at that crossing gives 4.47 mV (data) and 4.73 mV
   (error), with 244 and 184 mV of reach (scratch copy of the tree, not ``make crossed``).

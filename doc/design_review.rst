@@ -392,8 +392,8 @@ case stands in ``signoff/pending``.
      - The calibration short passes 70 to 81% of the signal, so calibration relies on the far
        end being idle and a neighbour's crosstalk reaches the slicers.
      - biases calibration in a real link
-     - A short of 2560 fins, which passes at most 9.5% at every corner while the return loss
-       stays within -10 dB with the pads.
+     - A PMOS short at the pads, sized to pass at most a tenth of the signal at every corner
+       (RV-5).
      - Rows ``cal_leak`` (model) and ``return_loss`` (ac).
    * - RL-5
      - The tap-1 loop at ss takes 77.7 ps of the 83.3 ps UI.
@@ -506,10 +506,10 @@ calculation, with figures taken from the landed decks, and simulated nothing.
        summer is the remaining cure.
      - ``summer_range`` in ``signoff/pending``.
    * - RV-5
-     - A short that passes 10% needs about 38 times less resistance, whose capacitance leaves
-       the return loss with no margin.
+     - A short passing 10% leaves the return loss no margin.
      - binding row with no margin
-     - Taken as found: 2560 fins give a leak of 0.095 and -10.08 dB at ss.
+     - 2496 fins in 64-fin devices: -10.09 dB and a 0.097 leak at ss, read at 6 GHz itself (CI
+       of ``7cd2563``).
      - Rows ``cal_leak`` and ``return_loss``.
    * - RV-6
      - Half the load resistance doubles the tap current that the latch must steer.

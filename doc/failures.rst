@@ -651,7 +651,8 @@ Front end headroom, calibration short and tap loop
   from the model bench's lane AC deck at code 15 alone: 2496 fins in 16-fin devices gave
   -10.02 dB and 0.0974, 2432 fins -10.08 dB and 0.0996, and 2560 fins in 64-fin devices, whose
   diffusion ends are fewer, -10.04 dB and 0.0952. 2496 fins in 64-fin devices were taken:
-  -10.09 dB at ss (ac bench) and a leak of 0.0973 at ss (model bench).
+  -10.09 dB at ss (ac bench) and a leak of 0.0973 at ss (model bench), and the fresh-clone CI
+  of ``7cd2563`` gave the same.
 - The direct tap loop at ss took 77.7 ps, of which the SR latch's own 90% point takes 62 ps.
   A load of 1 kohm cut it to 72.7 ps, and one of 600 ohm at 2.5 times the currents with an slvt
   tap pair of the same eight fins to 67.7 ps (tap-loop deck alone at ss, boost 12, tap 9). A load

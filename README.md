@@ -79,42 +79,15 @@ unmet figures and of parts not built yet.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit `3689675`, on the
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit `7cd2563`, on the
 schematic netlists with 0.15 fF on every local net, unless its row names another run. Its
-`signoff run` ended with `SIGNOFF FAIL wurrel (not signed off): 1 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`,
-and the run exited 2. The lock's 2 items passed and 37 of the 38 specification items passed. The
-one open item is the project row `flow_cpu` (25.14 against 15 CPU minutes), which stands in
-`signoff/pending` as `wurrel:spec:flow_cpu`. Three of the four planted faults were caught
-(`ctle_cap_decimal_point`, `trim_end_not_failed` and `flow_derate_swapped`). The fourth,
-`summer_pair_flavour`, was not: under it the model bench at tt had not finished after 20 minutes,
-because the AC operating points of the lane took four to five minutes a code from code 4 on
-(source stepping failed five times in that log), so `training_time` gave no value there. The same
-fault run failed `training_time` at ff (106.7 us, not converged) and passed it at ss (30.2 us).
-signoff counts a row with a missing value as not caught, so the faults check failed, and this
-commit is not signed off.
-
-The final commit of the code, `23e629d`, changes only the lane AC deck's operating point (400
-source steps) against `3689675`. Its fresh-clone `.ci/run` ended with `SIGNOFF OPEN wurrel (not
-signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt,
-goals` and exited 0: 37 of 38 specification items passed, the open one `flow_cpu` (22.83 CPU
-minutes), and all four planted faults were caught. It took 35.0 minutes of wall time and 205.8
-CPU minutes, over both budgets (`ci_budget` in `signoff/pending`). The new operating points moved
-some figures of the model and the benches that use its runs; the rows that moved, against the
-table below (run of `3689675`):
-
-| Row | tt | ss | ff |
-|---|---|---|---|
-| Eye height, lane | 230.1 mV | 143.0 mV | 187.6 mV |
-| Eye width, lane | 0.937 UI | 0.933 UI | 0.899 UI |
-| Energy, lane | 0.2669 pJ/bit | 0.2005 pJ/bit | 0.3617 pJ/bit |
-| Model eye against the lane's | 0.27% | 5.07% | 3.99% |
-| Residual offset after trim, worst, tap at code 21 | 6.67 mV | 7.23 mV | 5.85 mV |
-| Path offset sigma | 43.6 mV | 38.6 mV | 45.2 mV |
-| Training time | 21.2 us | 20.2 us | 20.5 us |
-| Peak-distortion margin | 77.0 mV | 34.4 mV | 56.7 mV |
-| Trained boost, tap, level (model, no mismatch) | 10, 10, 24 | 13, 9, 17 | 14, 0, 16 |
-| Lane bench CPU minutes | 12.32 | 12.07 | 12.36 |
-| Flow bench CPU minutes | 22.83 | | |
+`signoff run` ended with `SIGNOFF OPEN wurrel (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`,
+and the run exited 0. 37 of the 38 specification items passed. The one open item is the project
+row `flow_cpu` (26.47 against 15 CPU minutes), which stands in `signoff/pending` as
+`wurrel:spec:flow_cpu`. All four planted faults were caught. The clone had no `../shared` beside
+it, so that run compared no lock; `signoff lock` in the working tree ends `LOCK PASS`. The run took
+35.3 minutes of wall time and 205.6 CPU minutes, over both of CI's budgets (`ci_budget` in
+`signoff/pending`).
 
 Each figure says where it comes from: the schematic (ngspice on the blocks), the model (the link
 model on the same run's block simulations), the RTL (the logic under Verilator or Icarus) or the
@@ -128,23 +101,23 @@ words that `wurrel_dig` assembled, which proves no error rate.
 |---|---|---|---|---|---|
 | PRBS-7 bit errors with both aggressors, mismatch seed 1 (lane) | schematic, RTL words | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | schematic | at least 127 | 128 | 128 | 128 |
-| Eye height at the summer output, each half-rate path (lane) | schematic | at least 50 mV at ss | 232 mV | 140 mV | 188 mV |
+| Eye height at the summer output, each half-rate path (lane) | schematic | at least 50 mV at ss | 230 mV | 143 mV | 179 mV |
 | Eye width at the summer output (lane, stretch) | schematic | at least 0.35 UI at ss | 0.94 UI | 0.93 UI | 0.90 UI |
-| Energy of all seven blocks (lane) | schematic | at most 1.2 pJ/bit at tt | 0.266 pJ/bit | 0.201 pJ/bit | 0.362 pJ/bit |
-| Model eye against the lane's (lane) | model against schematic | at most 20% | 1.1% | 5.5% | 4.0% |
-| Tap-1 loop, clock edge to 90% of the tap step (lane, project row) | schematic | at most 70 ps at ss | 52.5 ps | 69.5 ps | 44.5 ps |
+| Energy of all seven blocks (lane) | schematic | at most 1.2 pJ/bit at tt | 0.267 pJ/bit | 0.200 pJ/bit | 0.361 pJ/bit |
+| Model eye against the lane's (lane) | model against schematic | at most 20% | 0.3% | 4.9% | 5.0% |
+| Tap-1 loop, clock edge to 90% of the tap step (lane, project row) | schematic | at most 70 ps at ss | 52.5 ps | 69.5 ps | 43.0 ps |
 | Slicer memory, threshold after a 1 less after a 0, worst of both slicers at both trim ends (slicer, project row) | schematic | at most 0.5 mV | 0.282 mV | 0.434 mV | 0.192 mV |
 | Threshold move between two reads 30 decisions apart at trim -63 (slicer, project row) | schematic | at most 0.3 mV | 0.063 mV | 0.155 mV | 0.009 mV |
-| Lane bench CPU (lane, project row) | bench's own record | at most 14 min | 11.03 | 9.92 | 11.26 |
-| Residual offset after trim, worst of 20 seeds and 3 slicers, thresholds read with the tap at code 21 (offset) | schematic, model trims | at most 10 mV | 6.7 mV | 4.4 mV | 5.9 mV |
+| Lane bench CPU (lane, project row) | bench's own record | at most 14 min | 11.14 | 10.89 | 11.08 |
+| Residual offset after trim, worst of 20 seeds and 3 slicers, thresholds read with the tap at code 21 (offset) | schematic, model trims | at most 10 mV | 6.7 mV | 4.4 mV | 7.1 mV |
 | Mismatch samples (offset) | schematic | at least 20 | 20 | 20 | 20 |
-| Path offset sigma before trim (offset, printed) | schematic | none | 43.7 mV | 38.6 mV | 45.2 mV |
+| Path offset sigma before trim (offset, printed) | schematic | none | 43.7 mV | 38.6 mV | 45.1 mV |
 | Largest trim step with a sample's own gain (offset, printed) | schematic | none | 5.75 mV | 8.19 mV | 5.44 mV |
-| Training time to converged (model) | model, RTL | at most 100 us | 20.3 us | 20.3 us | 19.7 us |
-| Peak-distortion margin at the trained codes, worst crosstalk (model, stretch) | model | at least 20 mV | 73.6 mV | 32.7 mV | 57.9 mV |
-| Calibration short's leak at the summer output (model, project row) | schematic | at most 0.10 | 0.069 | 0.095 | 0.055 |
+| Training time to converged (model) | model, RTL | at most 100 us | 20.8 us | 20.2 us | 20.9 us |
+| Peak-distortion margin at the trained codes, worst crosstalk (model, stretch) | model | at least 20 mV | 77.2 mV | 34.3 mV | 54.7 mV |
+| Calibration short's leak at the summer output (model, project row) | schematic | at most 0.10 | 0.070 | 0.097 | 0.057 |
 | Noise at the summer output, rms (model, printed) | schematic, `.noise` | none | 1.84 mV | 1.84 mV | 1.78 mV |
-| Front end's large-signal limit V_L (model, pulse run) | schematic | none | 296 mV | 204 mV | 552 mV |
+| Front end's large-signal limit V_L (model, pulse run) | schematic | none | 300 mV | 211 mV | 574 mV |
 | Code latency, the flow's 800 ps budget and the slowest code step (model, printed) | schematic, layout budget | none | 60.4 UI | 71.4 UI | 55.6 UI |
 | Slowest code step, the boost's, to 97% (model, printed) | schematic | none | 4.23 ns | 5.15 ns | 3.83 ns |
 | Decision latency, odd slicer clock edge to the `clk_1g5` edge that takes the word (demux, project row) | schematic | at most 9 UI | 7.68 UI | 8.31 UI | 7.29 UI |
@@ -152,7 +125,7 @@ words that `wurrel_dig` assembled, which proves no error rate.
 | CTLE boost, top code, ss with R and C 20% low (ac) | schematic | at least 11 dB | | 12.03 dB | |
 | CTLE boost, bottom code (ac) | schematic | at most 4 dB at ss | 0.20 dB | 0.71 dB | 0.01 dB |
 | Least boost step from one code to the next (ac) | schematic | at least 0 dB | 0.62 dB | 0.59 dB (0.51 dB with R and C 20% low) | 0.56 dB |
-| Return loss to 6 GHz, pads included (ac) | schematic | at most -10 dB | -11.05 dB | -10.08 dB (-11.33 dB with R and C 20% low) | -11.22 dB |
+| Return loss to 6 GHz, pads included, worst sweep point up to 6 GHz itself (ac) | schematic | at most -10 dB | -11.05 dB | -10.09 dB (-11.34 dB with R and C 20% low) | -11.23 dB |
 | Channel loss at 6 GHz (ac) | channel model | 16 to 16.5 dB | 16.24 dB | | |
 | Far-end crosstalk under the through path (ac) | channel model | 24.5 to 25 dB | 24.75 dB each | | |
 | Least delay less the flow's minimum input delay of 7.1 ps (demux) | schematic | at least 0 ps | 3.21 ps | 8.43 ps | 0.09 ps |
@@ -171,7 +144,7 @@ words that `wurrel_dig` assembled, which proves no error rate.
 | Worst setup slack, fast corner (flow) | layout | at least 0 ns | 0.330 ns | | |
 | Worst hold slack, fast corner (flow) | layout | at least 0 ns | 0.0253 ns | | |
 | `clk_1g5_i` edge to the latest code pin, slow corner (flow, project row) | layout | at most 800 ps | 686.4 ps | | |
-| Flow bench CPU (flow, project row) | bench's own record | at most 15 min | 25.14 (listed) | | |
+| Flow bench CPU (flow, project row) | bench's own record | at most 15 min | 26.47 (listed) | | |
 
 The lane ran on the codes and trims that the logic and its firmware found on the model of its
 mismatch sample. The model bench's own training, without mismatch, and the model's peak-distortion
@@ -179,19 +152,19 @@ search are printed beside them as a check of where the loops should land.
 
 | Lane setting | Source | tt | ss | ff |
 |---|---|---|---|---|
-| Trained boost, tap, level, seed 1 (lane) | model, RTL | 10, 9, 24 | 12, 12, 18 | 13, 1, 17 |
-| Trained trims, even, odd, error, seed 1 (lane) | model, RTL | -6, -12, +9 | -4, -7, +12 | -6, -13, +8 |
-| Trained boost, tap, level, no mismatch (model) | model, RTL | 11, 7, 23 | 11, 14, 18 | 13, 1, 17 |
-| Search's boost, tap (model) | model | 7, 16 | 12, 11 | 11, 4 |
-| Share of err ones at the trained level (model) | model, RTL | 0.61 | 0.48 | 0.61 |
-| Main cursor at the summer output, t* (model) | model | 169 mV | 123 mV | 130 mV |
-| Tap-1 settled share at t* (lane) | schematic | 1.017 | 1.012 | 1.047 |
-| Clock pin to the slicer's sampling instant (lane) | schematic | 26.1 ps | 36.0 ps | 20.5 ps |
+| Trained boost, tap, level, seed 1 (lane) | model, RTL | 10, 10, 24 | 12, 11, 18 | 14, 0, 16 |
+| Trained trims, even, odd, error, seed 1 (lane) | model, RTL | -6, -12, +9 | -4, -7, +12 | -6, -13, +9 |
+| Trained boost, tap, level, no mismatch (model) | model, RTL | 10, 10, 24 | 13, 9, 17 | 14, 0, 16 |
+| Search's boost, tap (model) | model | 9, 12 | 12, 10 | 10, 5 |
+| Share of err ones at the trained level (model) | model, RTL | 0.51 | 0.52 | 0.68 |
+| Main cursor at the summer output, t* (model) | model | 159 mV | 123 mV | 136 mV |
+| Tap-1 settled share at t* (lane) | schematic | 1.015 | 1.016 | 1.000 |
+| Clock pin to the slicer's sampling instant (lane) | schematic | 26.0 ps | 35.9 ps | 20.5 ps |
 | Slicer kickback at 150 mV of input (model) | schematic | 8.5 mV | 8.4 mV | 7.3 mV |
 
 The trims are sign and a 6-bit magnitude, -63 to +63. At ff the model's search puts the best eye
-at boost 11 with tap 4, but training lands on boost 13 with tap 1, where the first post-cursor is
-4.0 mV and the tap has little to cancel.
+at boost 10 with tap 5, but training lands on boost 14 with tap 0, where the first post-cursor is
+-1.0 mV and the tap has nothing to cancel.
 
 The model's budget takes 7 sigma of the front end's own noise (`noise_mv`) and the tap-1 share
 that the tap-loop run leaves unsettled at t*. The harness holds each decision for the budget of
@@ -201,55 +174,54 @@ the fresh-clone CI run of `0944f7d`, and `doc/layout.png` from `make flow` on `5
 not drawn again from this run. `doc/channel.png` comes from `bench/decks/channel_ac.sp`
 (`scripts/plot_channel.py`), whose loss is unchanged. The datasheet is `doc/datasheet.rst`. Its
 crossed corners and doubled wire loads come from `make crossed` and `make wire2` on `0944f7d`,
-before the 6-bit trims, and were not run again on `3689675`.
+before the 6-bit trims, and were not run again since.
 
 ### Release run
 
 `signoff run signoff/wurrel.toml --release` was not run on this design. A release run allows
-nothing open, `flow_cpu` is open, and the faults check of the CI run of `3689675` failed. The last
-release run was of `451a6bd` and ended `SIGNOFF PASS`.
+nothing open, and `flow_cpu` is open. The last release run was of `451a6bd` and ended
+`SIGNOFF PASS`.
 
 ## CPU ledger
 
 CI must finish within 30 minutes on 8 cores and within 180 CPU minutes, so that a 2-core
 machine still finishes inside CI's 120 minutes. Every bench prints `cpu_minutes`, its own and
 its children's user and system time. The figures below come from the fresh-clone CI run of
-`3689675`, with all four planted faults. CPU time here rises with load: the same benches read two
+`7cd2563`, with all four planted faults. CPU time here rises with load: the same benches read two
 to three times higher on fully loaded cores than one at a time, and every CI run loads all 8
 cores.
 
 | Bench | tt | ss | ss, R and C 20% low | ff |
 |---|---|---|---|---|
-| ac | 0.11 | 0.10 | 0.09 | 0.10 |
-| model | 7.06 | 6.02 | | 7.91 |
-| offset | 21.27 | 22.15 | | 21.38 |
-| slicer | 1.77 | 1.67 | | 1.71 |
-| demux | 0.73 | 0.67 | | 0.78 |
-| lane | 11.03 | 9.92 | | 11.26 |
-| logic (no corner) | 0.17 | | | |
-| flow (no corner) | 25.14 | | | |
-| fault `ctle_cap_decimal_point` (ac) | | | 0.12 | |
-| fault `summer_pair_flavour` (model) | stopped at 20 minutes of wall time, none printed | 6.50 | | 7.94 |
-| fault `trim_end_not_failed` (logic, no corner) | 0.19 | | | |
-| fault `flow_derate_swapped` (flow, no corner) | 23.20 | | | |
+| ac | 0.07 | 0.07 | 0.07 | 0.07 |
+| model | 7.50 | 7.26 | | 8.36 |
+| offset | 20.73 | 23.65 | | 20.70 |
+| slicer | 1.71 | 1.65 | | 1.68 |
+| demux | 0.66 | 0.63 | | 0.69 |
+| lane | 11.14 | 10.89 | | 11.08 |
+| logic (no corner) | 0.16 | | | |
+| flow (no corner) | 26.47 | | | |
+| fault `ctle_cap_decimal_point` (ac) | | | 0.14 | |
+| fault `summer_pair_flavour` (model) | 7.34 | 7.01 | | 8.07 |
+| fault `trim_end_not_failed` (logic, no corner) | 0.21 | | | |
+| fault `flow_derate_swapped` (flow, no corner) | 23.06 | | | |
 
-| Total | `3689675` | `b47f9f6` | `0944f7d` | `3eab211` |
-|---|---|---|---|---|
-| Benches, CPU minutes | 151.0 | 100.5 | 95.4 | 220.7 |
-| Planted faults' reruns, CPU minutes | 38.0 printed (four faults, one model run at tt stopped without a figure) | 36.2 (four faults) | 29.9 (four faults) | 24.7 (three faults) |
-| Whole run, CPU minutes (`/usr/bin/time`, user and system) | 199.5 | 140.8 | 129.2 | 266.8 |
-| Whole run, wall minutes (`/usr/bin/time`) | 44.3 | 27.5 | 25.1 | 53.3 |
-| signoff's spec check, wall seconds | 1315 | 914 | 874 | 2404 |
-| signoff's faults check, wall seconds | 1206 | 630 | 536 | 554 |
-| Unit tests | 626 passed in 81 s | 559 passed in 60 s | 559 passed in 53 s | 534 passed in 141 s |
+| Total | `7cd2563` | `3689675` | `b47f9f6` | `0944f7d` | `3eab211` |
+|---|---|---|---|---|---|
+| Benches, CPU minutes | 155.2 | 151.0 | 100.5 | 95.4 | 220.7 |
+| Planted faults' reruns, CPU minutes | 45.8 (four faults) | 38.0 printed (four faults, one model run at tt stopped without a figure) | 36.2 (four faults) | 29.9 (four faults) | 24.7 (three faults) |
+| Whole run, CPU minutes (`/usr/bin/time`, user and system) | 205.6 | 199.5 | 140.8 | 129.2 | 266.8 |
+| Whole run, wall minutes (`/usr/bin/time`) | 35.3 | 44.3 | 27.5 | 25.1 | 53.3 |
+| signoff's spec check, wall seconds | 1350 | 1315 | 914 | 874 | 2404 |
+| signoff's faults check, wall seconds | 650 | 1206 | 630 | 536 | 554 |
+| Unit tests | 629 passed in 70 s | 626 passed in 81 s | 559 passed in 60 s | 559 passed in 53 s | 534 passed in 141 s |
 
-The run of `3689675` missed both budgets: 44.3 minutes of wall time against 30 and 199.5 CPU
-minutes against 180. The benches alone cost 50.5 CPU minutes more than on `b47f9f6`. The offset
-bench rose from about 12.8 to about 21.6 a corner with the 6-bit trims, in line with the 19.3 to
-21.3 that its own runs on `4f19ba7` gave. The lane rose from about 6.8 to about 10.7 a corner and
-the model bench from about 3.9 to about 7.0, and this run does not say which of the changes since
-`b47f9f6` (the code-step run, the 7-pin trims, the load of the machine) cost what. The faults check took 1206 seconds
-because the model bench under `summer_pair_flavour` ran to its 20-minute limit at tt. The flow
-still misses its own row of 15 CPU minutes (`wurrel:spec:flow_cpu` in `signoff/pending`): its
-router's first pass left 1,215 violations, and the bench cost 25.14 CPU minutes in CI against
-19.56 in its own run on the settings of `37ca158`.
+The run of `7cd2563` missed both budgets: 35.3 minutes of wall time against 30 and 205.6 CPU
+minutes against 180. The benches alone cost 54.7 CPU minutes more than on `b47f9f6`. The offset
+bench rose from about 12.8 to about 21.7 a corner with the 6-bit trims, in line with the 19.3 to
+21.3 that its own runs on `4f19ba7` gave. The lane rose from about 6.8 to about 11.0 a corner and
+the model bench from about 3.9 to about 7.7, and no run has said which of the changes since
+`b47f9f6` (the code-step run, the 7-pin trims, the load of the machine) cost what. The flow
+still misses its own row of 15 CPU minutes (`wurrel:spec:flow_cpu` in `signoff/pending`), at
+26.47 CPU minutes in this run against 19.56 in its own run on the settings of `37ca158`, and with
+its planted fault it reruns once more for 23.06.
